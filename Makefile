@@ -1,0 +1,44 @@
+# hodretimer receive lane
+
+PYTHON ?= python3
+BUILD := build
+CORNER ?= tt
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all headers tables tables-commit lane test unit signoff handoff channel clean
+
+all: headers tables
+
+headers:
+	$(PYTHON) characterization/headers.py --out $(BUILD)/headers
+
+# Tables are rebuilt beside the committed ones, and signoff compares the two.
+tables: headers
+	$(PYTHON) characterization/sweep.py --header-dir $(BUILD)/headers --out $(BUILD)/characterization \
+		--tables $(BUILD)/characterization/tables --corners tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+tables-commit: tables
+	cp $(BUILD)/characterization/tables/*.csv characterization/tables/
+
+channel:
+	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png
+
+lane:
+	signoff sim signoff/rx.toml lane --corner $(CORNER)
+	$(PYTHON) lane/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/$(CORNER) doc/plots/eye_$(CORNER).png
+
+handoff: headers
+	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/rx.toml
+
+test: all channel unit signoff
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)
