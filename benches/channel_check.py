@@ -10,7 +10,9 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import transmitter  # noqa: E402
+from model.spectral import pulse_from_ac  # noqa: E402,F401
 
 BENCH_DIR = os.path.dirname(os.path.abspath(__file__))
 REPO_DIR = os.path.dirname(BENCH_DIR)
@@ -120,33 +122,6 @@ def group_delay(frequency, sdd21, at):
     phase = np.unwrap(np.angle(sdd21))
     delay = -np.gradient(phase, frequency) / (2 * np.pi)
     return float(np.interp(at, frequency, delay))
-
-
-def pulse_from_ac(frequency, transfer, source_times, source_values, oversample=32):
-    """Return (time, output) for a PWL source through a sampled transfer function.
-
-    frequency must be the uniform grid df, 2 df, ... The response at DC is taken as the
-    magnitude at the first point, and the response above the sweep as zero. The output is
-    periodic in 1/df, so the source must settle well inside that window.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
-    step = frequency[0]
-    if step <= 0 or len(frequency) < 2:
-        raise ValueError("frequency grid must start above zero")
-    if np.max(np.abs(np.diff(frequency) - step)) > 1e-6 * step:
-        raise ValueError("frequency grid must be df, 2 df, 3 df, ...")
-    points = oversample * 2 * (len(frequency) + 1)
-    window = 1.0 / step
-    time_axis = np.arange(points) * window / points
-    if source_times[-1] >= window:
-        raise ValueError("source runs past the FFT window")
-    source = np.interp(time_axis, source_times, source_values)
-    spectrum = np.fft.rfft(source)
-    response = np.zeros(len(spectrum), dtype=complex)
-    response[0] = np.abs(transfer[0])
-    response[1:len(transfer) + 1] = transfer
-    return time_axis, np.fft.irfft(spectrum * response, n=points)
 
 
 def compare_pulses(reference_time, reference, test_time, test, ui,

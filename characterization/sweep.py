@@ -517,7 +517,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "characterization"),
                         help="same as work_dir, which wins when both are given")
     parser.add_argument("--corners", default="tt", help="comma-separated corner names")
-    parser.add_argument("--header-dir", default="/tmp/headers", help="folder holding <corner>.spice model headers")
+    parser.add_argument("--header-dir", default=str(ROOT / "build/headers"), help="folder holding <corner>.spice model headers")
     parser.add_argument("--tables", default=str(ROOT / "characterization" / "tables"), help="output folder for CSV tables")
     args = parser.parse_args(argv)
 

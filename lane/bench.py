@@ -15,18 +15,25 @@ import transmitter  # noqa: E402
 from lane import codes, measure, spice  # noqa: E402
 from lane.trims import static_trims  # noqa: E402
 from model import peak_distortion as pda  # noqa: E402
+from model import spectral  # noqa: E402
 
 UI = 625e-12
 CLOCK = 2 * UI
 START = 2e-9
 SEED = 0x5A
 STARTUP_BITS = 100
+LATENCY_BITS = 32
 LANE_BITS = 432
-TAP_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 PULSE_SPAN = 14e-9
-PHASE_PERIODS = 5
+PULSE_LAUNCH = 3e-9
+AC_TAP_CODES = list(range(0, 32, 2)) + [31]
+AC_STEP = 20e6
+AC_POINTS = 300
+PHASE_PERIODS = 4
+PHASE_CODES = list(range(0, 64, 8))
 APERTURE = 0.0
 IREF = 50e-6
+TMAX = 25e-12
 AGGRESSOR_START = 2e-9
 AGGRESSOR_PERIOD = 10e-9
 AGGRESSOR_MEAN = (20e-3 * 0.5e-9 / 2 + 20e-3 * 1e-12) / AGGRESSOR_PERIOD
@@ -129,15 +136,6 @@ def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
     return lines
 
 
-def pulse_sides(launch):
-    """One +1 bit on a zero-differential baseline, with the transmitter's own edges."""
-    edge_times, edge_levels = transmitter.edge_profile()
-    amplitude = transmitter.SWING_OPEN_CIRCUIT / 2
-    times = np.concatenate([[0.0], launch + edge_times, launch + UI + edge_times])
-    values = np.concatenate([[0.0], amplitude * edge_levels, amplitude * (1 - edge_levels)])
-    return transmitter.pwl_text(times, values / 2), transmitter.pwl_text(times, -values / 2)
-
-
 def transmitter_lines(bits, stop):
     positive, negative = transmitter.pwl_sides(bits, 0.0, start=START)
     return [
@@ -151,84 +149,119 @@ def transmitter_lines(bits, stop):
 
 # characterisation runs
 
-def pulse_deck(env, vdd, trims):
-    """Single-bit pulse through the channel, termination and equaliser, one copy a tap code."""
-    lines = [f"* lane pulse responses, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
+def front_end(env, vdd, trims, tap_sources):
+    """Channel, termination, equaliser and four idle slicers, as in the lane."""
+    lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
     lines += ["xdecap vdd_die vss_die decoupling"]
-    stop = START + PULSE_SPAN
-    for code in TAP_CODES:
-        tag = f"c{code}"
-        positive, negative = pulse_sides(START + 1e-9)
-        lines += [
-            f"Vtxp_{tag} txp_src_{tag} 0 {positive}",
-            f"Vtxn_{tag} txn_src_{tag} 0 {negative}",
-            f"Rtxp_{tag} txp_src_{tag} txp_{tag} 50",
-            f"Rtxn_{tag} txn_src_{tag} txn_{tag} 50",
-            f"xchannel_{tag} txp_{tag} txn_{tag} pad_p_{tag} pad_n_{tag} channel",
-            f"xterm_{tag} pad_p_{tag} pad_n_{tag} vdd_die vss_die rx_termination",
-        ]
-        lines += iref_source(f"iref_{tag}")
-        pins = [(f"cal_{tag}", 0)]
-        pins += [(f"t{tag}_{i}", b) for i, b in enumerate(codes.bits(code, 5))]
-        pins += [(f"d{tag}_{i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
-        pins += [(f"g{tag}_{i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
-        ties, nets = tie_nets({f"eq{tag}": pins})
-        lines += ties
-        static = " ".join(pin for pin, _ in pins)
-        lines.append(
-            f"xeq_{tag} pad_p_{tag} pad_n_{tag} eqp_{tag} eqn_{tag} {connect(static, nets)} "
-            f"iref_{tag} vdd_die vss_die equalizer"
-        )
-        for slicer in range(4):
-            trim = " ".join([f"eq{tag}_lo"] * 7)
-            lines.append(
-                f"xs_{tag}_{slicer} eqp_{tag} eqn_{tag} vss_die o{tag}_{slicer} ob{tag}_{slicer} {trim} "
-                f"vdd_die vss_die slicer"
-            )
-        lines += [f"Cw_eqp_{tag} eqp_{tag} vss_die 30f", f"Cw_eqn_{tag} eqn_{tag} vss_die 30f"]
-    vectors = " ".join(f"v(eqp_c{c}) v(eqn_c{c})" for c in TAP_CODES)
+    lines += iref_source("iref_eq")
     lines += [
+        "Rtxp txp_src txp 50",
+        "Rtxn txn_src txn 50",
+        "xchannel txp txn pad_p pad_n channel",
+        "xterm pad_p pad_n vdd_die vss_die rx_termination",
+    ]
+    pins = [("cal", 0)]
+    pins += [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
+    pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
+    if not tap_sources:
+        pins += [(f"tap{4 - i}", b) for i, b in enumerate(codes.bits(trims["tap"], 5))]
+    ties, nets = tie_nets({"eq": pins})
+    lines += ties
+    if tap_sources:
+        lines += [f"Vtap{bit} tap{bit} 0 0" for bit in range(5)]
+    static = connect("cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0", nets)
+    lines.append(f"xeq pad_p pad_n eqp eqn {static} iref_eq vdd_die vss_die equalizer")
+    lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
+    for slicer in range(4):
+        trim = " ".join(["eq_lo"] * 7)
+        lines.append(f"xs{slicer} eqp eqn vss_die o{slicer} ob{slicer} {trim} vdd_die vss_die slicer")
+    return lines
+
+
+def ac_deck(env, vdd, trims):
+    """Small-signal response of the front end at every tap code."""
+    lines = front_end(env, vdd, trims, tap_sources=True)
+    lines += ["Vtxp txp_src 0 dc 0 ac 0.5", "Vtxn txn_src 0 dc 0 ac -0.5", ".control"]
+    for code in AC_TAP_CODES:
+        for bit in range(5):
+            lines.append(f"alter vtap{bit} dc = {vdd * ((code >> bit) & 1)}")
+        lines += [
+            f"ac lin {AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}",
+            "let h = v(eqp) - v(eqn)",
+            "let h_re = real(h)",
+            "let h_im = imag(h)",
+            f"wrdata ac_{code}.dat h_re h_im",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_pulses(env, vdd, trims, folder):
+    """Pulse response at every tap code from the small-signal transfer, for the code choice."""
+    spice.run(ac_deck(env, vdd, trims), folder, "ac")
+    times, values = pulse_source(PULSE_LAUNCH)
+    grid = np.arange(0, PULSE_SPAN, 1e-12)
+    responses = {}
+    for code in AC_TAP_CODES:
+        data = measure.read_wrdata(Path(folder) / f"ac_{code}.dat", ["h_re", "h_im"], scale="frequency")
+        time, pulse = spectral.pulse_from_ac(data["frequency"], data["h_re"] + 1j * data["h_im"], times, values)
+        responses[code] = np.interp(grid + PULSE_LAUNCH, time, pulse)
+    return grid, responses
+
+
+def pulse_source(launch):
+    """One +1 bit on a zero-differential baseline, with the transmitter's own edges."""
+    edge_times, edge_levels = transmitter.edge_profile()
+    amplitude = transmitter.SWING_OPEN_CIRCUIT / 2
+    times = np.concatenate([[0.0], launch + edge_times, launch + UI + edge_times])
+    values = np.concatenate([[0.0], amplitude * edge_levels, amplitude * (1 - edge_levels)])
+    return times, values
+
+
+def pulse_deck(env, vdd, trims):
+    """Large-signal pulse through the front end at the chosen tap code."""
+    times, values = pulse_source(PULSE_LAUNCH)
+    lines = front_end(env, vdd, trims, tap_sources=False)
+    lines += [
+        f"Vtxp txp_src 0 {transmitter.pwl_text(times, values / 2)}",
+        f"Vtxn txn_src 0 {transmitter.pwl_text(times, -values / 2)}",
         ".control",
-        f"tran 2p {stop:.4e} 0 5p",
-        f"wrdata pulse.dat {vectors}",
+        f"tran 10p {PULSE_LAUNCH + PULSE_SPAN:.4e} 0 {TMAX:.1e}",
+        "wrdata pulse.dat v(eqp) v(eqn)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def pulse_responses(env, vdd, trims, folder):
+def transient_pulse(env, vdd, trims, folder):
+    """Pulse response at the chosen tap code from a transient, for the model."""
     spice.run(pulse_deck(env, vdd, trims), folder, "pulse")
-    names = [f"v(eqp_c{c})" for c in TAP_CODES] + [f"v(eqn_c{c})" for c in TAP_CODES]
-    data = measure.read_wrdata(Path(folder) / "pulse.dat", names)
+    data = measure.read_wrdata(Path(folder) / "pulse.dat", ["v(eqp)", "v(eqn)"])
     time = data["time"]
-    launch = START + 1e-9
-    grid = np.arange(0, PULSE_SPAN - 1e-9, 1e-12)
-    responses = {}
-    for code in TAP_CODES:
-        diff = data[f"v(eqp_c{code})"] - data[f"v(eqn_c{code})"]
-        baseline = measure.mean_in(time, diff, launch - 0.5e-9, launch)
-        responses[code] = np.interp(grid + launch, time, diff) - baseline
-    return grid, responses
+    diff = data["v(eqp)"] - data["v(eqn)"]
+    baseline = measure.mean_in(time, diff, PULSE_LAUNCH - 0.5e-9, PULSE_LAUNCH)
+    grid = np.arange(0, PULSE_SPAN, 1e-12)
+    return grid, np.interp(grid + PULSE_LAUNCH, time, diff) - baseline
 
 
-def phase_deck(env, vdd, trims, folder):
-    """Data interpolator with the edge side's load, stepping through every code."""
+def phase_deck(env, vdd, trims):
+    """Interpolator with the edge clocks' load in the lane, stepping through the measured codes."""
     lines = [f"* interpolator phase table, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
     lines += ["xdecap vdd_die vss_die decoupling"]
     lines += clock_sources(vdd)
     lines += iref_source("iref_pi")
     step = PHASE_PERIODS * CLOCK
-    stop = START + 64 * step + CLOCK
+    stop = START + len(PHASE_CODES) * step + CLOCK
     code_pins = []
     for bit in range(5, -1, -1):
-        points = ["0", "0" if not (codes.gray(0) >> bit) & 1 else str(vdd)]
-        for code in range(1, 64):
-            level_before = (codes.gray(code - 1) >> bit) & 1
-            level = (codes.gray(code) >> bit) & 1
-            if level != level_before:
-                t = START + code * step - 3 * CLOCK / 4
-                points += [f"{t:.4e}", str(vdd * level_before), f"{t + 60e-12:.4e}", str(vdd * level)]
+        levels = [(codes.gray(code) >> bit) & 1 for code in PHASE_CODES]
+        points = ["0", str(vdd * levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                t = START + index * step - 3 * CLOCK / 4
+                points += [f"{t:.4e}", str(vdd * levels[index - 1]), f"{t + 60e-12:.4e}", str(vdd * levels[index])]
         lines.append(f"Vcode{bit} code{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rcode{bit} code{bit}_src code{bit} 100")
         code_pins.append(f"code{bit}")
@@ -242,12 +275,10 @@ def phase_deck(env, vdd, trims, folder):
         trim = "band_lo band_lo band_lo band_lo band_hi band_lo band_lo"
         lines.append(f"x{name} cmp cmn {clock} {name}p {name}n {trim} vdd_die vss_die slicer")
     lines += ["xcm cmp cmn vdd_die vss_die rx_termination"]
-    for i in range(12):
-        clock = "clk" if i < 7 else "clkb"
-        lines.append(f"xdum{i} vss_die {clock} dum{i} vdd_die vss_die retimer")
+    lines.append("xdummy clk clkb vdd_die vss_die clock_load")
     lines += [
         ".control",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
         "wrdata phase.dat v(clk) v(cki_p) v(cki_n) v(vdd_die) v(vss_die)",
         ".endc",
         ".end",
@@ -256,40 +287,53 @@ def phase_deck(env, vdd, trims, folder):
 
 
 def phase_table(env, vdd, trims, folder):
-    """Delay of the slicer clock edge after the I clock's rising crossing, for each code."""
-    text, step = phase_deck(env, vdd, trims, folder)
+    """Delay of the slicer clock edge after the I clock's rising crossing, for every code.
+
+    The measured codes are interpolated, and the wrap from 63 to 0 closes the circle."""
+    text, step = phase_deck(env, vdd, trims)
     spice.run(text, folder, "phase")
     data = measure.read_wrdata(Path(folder) / "phase.dat", ["v(clk)", "v(cki_p)", "v(cki_n)"])
-    time = data["time"]
-    clock_edges = measure.crossings(time, data["v(clk)"], vdd / 2)
-    reference = START
-    table = []
-    for code in range(64):
-        window_end = START + (code + 1) * step
-        window_start = window_end - 2 * CLOCK
-        inside = clock_edges[(clock_edges > window_start) & (clock_edges <= window_end)]
+    clock_edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2)
+    measured = []
+    for index, code in enumerate(PHASE_CODES):
+        window_end = START + (index + 1) * step
+        inside = clock_edges[(clock_edges > window_end - 2 * CLOCK) & (clock_edges <= window_end)]
         if inside.size == 0:
             raise measure.MeasureError(f"no interpolator edge at code {code}")
-        table.append(float(np.mod(inside[-1] - reference, CLOCK)))
-    return np.array(table)
+        measured.append(float(np.mod(inside[-1] - START, CLOCK)))
+    return interpolate_phases(PHASE_CODES, measured)
+
+
+def interpolate_phases(measured_codes, phases):
+    """Unwrap phases measured at increasing codes and interpolate them over all 64 codes."""
+    unwrapped = np.unwrap(np.asarray(phases) * 2 * np.pi / CLOCK) * CLOCK / (2 * np.pi)
+    if np.any(np.diff(unwrapped) <= 0):
+        raise measure.MeasureError("interpolator phase does not rise with code")
+    codes_closed = list(measured_codes) + [measured_codes[0] + 64]
+    phases_closed = list(unwrapped) + [unwrapped[0] + CLOCK]
+    if phases_closed[-1] <= phases_closed[-2]:
+        raise measure.MeasureError("interpolator phase does not rise across the wrap")
+    return np.mod(np.interp(np.arange(64), codes_closed, phases_closed), CLOCK)
 
 
 # code choice
 
-def choose_codes(grid, responses, table):
-    """Tap code and sampling instant with the largest worst-case eye, then the nearest phase code."""
+def choose_tap(grid, responses):
+    """Tap code with the largest worst-case eye by peak-distortion analysis."""
     best = None
     for code, pulse in responses.items():
         phase, eye = pda.best_phase(grid, pulse, UI, 2e-12)
-        print(f"  tap {code:2d}: peak-distortion eye {eye * 1e3:7.1f} mV at {phase * 1e12:7.1f} ps")
         if best is None or eye > best[2]:
             best = (code, phase, eye)
-    code, phase, eye = best
+    return best
+
+
+def nearest_code(table, phase):
+    """Phase code whose slicer clock edge lands nearest the sampling instant, even or odd bit."""
     error = np.full(len(table), np.inf)
     for wanted in (phase - APERTURE, phase - APERTURE + UI):
         error = np.minimum(error, np.abs(np.mod(table - wanted + CLOCK / 2, CLOCK) - CLOCK / 2))
-    phase_code = int(np.argmin(error))
-    return code, phase, eye, phase_code
+    return int(np.argmin(error))
 
 
 # lane run
@@ -310,7 +354,7 @@ def lane_deck(env, vdd, codeset, bits, stop):
     words = " ".join(f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8))
     lines += [
         ".control",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
         "wrdata lane.dat v(txp) v(txn) v(pad_p) v(pad_n) v(xlane.eqp) v(xlane.eqn) "
         "v(xlane.dclk) v(xlane.dclkb) v(vdd_die) v(vss_die) i(vbench) v(word_clk) " + words,
         ".endc",
@@ -322,7 +366,8 @@ def lane_deck(env, vdd, codeset, bits, stop):
 def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
     time = data["time"]
     stop = time[-1]
-    compare_from = START + STARTUP_BITS * UI
+    # Compare only words whose bits were all sent after the start-up bits.
+    compare_from = START + (STARTUP_BITS + LATENCY_BITS) * UI
 
     # words at the word clock
     buses = [[data[f"v({s}w{i})"] for i in range(8)] for s in ("d0", "d1", "e0", "e1")]
@@ -380,6 +425,7 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
     return {
         "bit_errors": errors,
         "bits_compared": len(received),
+        "first_compared_bit": offset,
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "energy_pj_per_bit": power * UI * 1e12,
@@ -435,15 +481,19 @@ def main():
     trims = static_trims(env["process"])
     print(f"lane bench at {env['corner']} ({env['process']}, {vdd} V), static trims {trims}", flush=True)
 
-    print("characterise channel and equaliser pulse responses", flush=True)
-    grid, responses = pulse_responses(env, vdd, trims, folder)
+    print("characterise the front end at every tap code (small signal)", flush=True)
+    grid, responses = ac_pulses(env, vdd, trims, folder)
+    tap, phase, eye = choose_tap(grid, responses)
+    print(f"  tap {tap}: peak-distortion eye {eye * 1e3:.1f} mV (small signal)")
+    trims["tap"] = tap
+    print(f"characterise the front end at tap {tap} (transient pulse)", flush=True)
+    grid, pulse = transient_pulse(env, vdd, trims, folder)
+    phase, eye = pda.best_phase(grid, pulse, UI, 2e-12)
+    print(f"  sampling {phase * 1e12:.1f} ps after launch, peak-distortion eye {eye * 1e3:.1f} mV", flush=True)
     print("characterise interpolator phase table", flush=True)
     table = phase_table(env, vdd, trims, folder)
-    steps = np.diff(np.concatenate([table, [table[0] + CLOCK]]))
-    print(f"  phase steps {np.mod(steps, CLOCK).min() * 1e12:.1f} to {np.mod(steps, CLOCK).max() * 1e12:.1f} ps")
-    tap, phase, eye, phase_code = choose_codes(grid, responses, table)
-    print(f"chosen: tap {tap}, sampling {phase * 1e12:.1f} ps after launch, phase code {phase_code}, "
-          f"peak-distortion eye {eye * 1e3:.1f} mV", flush=True)
+    phase_code = nearest_code(table, phase)
+    print(f"chosen: tap {tap}, phase code {phase_code} ({table[phase_code] * 1e12:.1f} ps)", flush=True)
 
     codeset = {
         "tap": tap, "delay": trims["delay"], "degen": trims["degen"], "band": trims["band"],
@@ -457,7 +507,7 @@ def main():
              "v(xlane.dclkb)", "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
     names += [f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8)]
     data = measure.read_wrdata(folder / "lane.dat", names)
-    figures = lane_figures(data, bits, vdd, grid, responses[tap], AGGRESSOR_MEAN)
+    figures = lane_figures(data, bits, vdd, grid, pulse, AGGRESSOR_MEAN)
 
     for name, value in figures.items():
         if value is not None:
@@ -467,6 +517,8 @@ def main():
         failures.append(f"mean differential voltage at the pad {figures['pad_mean_mv']:.2f} mV, over 5 mV")
     if abs(figures["launch_swing_mvppd"] - 800) > 80:
         failures.append(f"launched swing {figures['launch_swing_mvppd']:.0f} mVppd, not 800 mVppd within 10%")
+    if figures["first_compared_bit"] < STARTUP_BITS:
+        failures.append(f"compared bits start at bit {figures['first_compared_bit']}, inside the start-up")
     if figures["edge_order_errors"]:
         failures.append(f"{figures['edge_order_errors']} edge bits differ from the equal data bits around them")
     for failure in failures:

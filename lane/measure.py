@@ -6,7 +6,7 @@ class MeasureError(RuntimeError):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -20,15 +20,15 @@ def read_wrdata(path, names):
     if data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names")
     wanted = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         key = name.lower()
         if key not in columns:
             raise MeasureError(f"{path} has no column {name}")
         wanted[name] = data[:, columns[key]]
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not finite")
-    if np.any(np.diff(wanted["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(wanted[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return wanted
 
 

@@ -52,19 +52,8 @@ xre0a e0 dclk e0f vdd vss retimer
 xre0b e0f dclkb e0r vdd vss retimer
 xre1 e1 dclkb e1r vdd vss retimer
 
-* edge clock dummy load, one retimer for each clock pin on the data side
-xdum0 vss eclk dum0 vdd vss retimer
-xdum1 vss eclk dum1 vdd vss retimer
-xdum2 vss eclk dum2 vdd vss retimer
-xdum3 vss eclk dum3 vdd vss retimer
-xdum4 vss eclk dum4 vdd vss retimer
-xdum5 vss eclk dum5 vdd vss retimer
-xdum6 vss eclk dum6 vdd vss retimer
-xdum7 vss eclkb dum7 vdd vss retimer
-xdum8 vss eclkb dum8 vdd vss retimer
-xdum9 vss eclkb dum9 vdd vss retimer
-xdum10 vss eclkb dum10 vdd vss retimer
-xdum11 vss eclkb dum11 vdd vss retimer
+* edge clock dummy load, equal to the data clock's pins
+xdummy eclk eclkb vdd vss clock_load
 
 * deserializers and word clock
 xdiv dclk rst word_clk load vdd vss clock_divider

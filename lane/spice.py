@@ -14,7 +14,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name, timeout=3600):
+def run(deck_text, folder, name, timeout=4 * 3600):
     """Write a deck into folder, run ngspice in batch on one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

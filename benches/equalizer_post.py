@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Equalizer figures from the sweep the deck wrote."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lane.trims import STATIC_TRIMS  # noqa: E402
+
+DELAY_CODES = {process: trims["delay"] for process, trims in STATIC_TRIMS.items()}
+DELAY_CODE_COUNT = 16
+TAP_CODE_COUNT = 32
+SWEEP_FILE = "equalizer_sweep.txt"
+
+
+class SweepError(Exception):
+    pass
+
+
+def parse_sweep(text):
+    delays = {}
+    ratios = {}
+    boosts = {}
+    finished = False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "#":
+            finished = finished or fields[1:] == ["end"]
+            continue
+        try:
+            if fields[0] == "delay" and len(fields) == 4:
+                code = int(fields[1])
+                delays[code] = float(fields[2])
+                ratios[code] = float(fields[3])
+            elif fields[0] == "boost" and len(fields) == 4:
+                boosts[(int(fields[1]), int(fields[2]))] = float(fields[3])
+            else:
+                raise ValueError
+        except ValueError:
+            raise SweepError(f"line {number} is garbled: {line!r}") from None
+    if not finished:
+        raise SweepError("the sweep has no end marker, so the deck stopped early")
+    for value in list(delays.values()) + list(ratios.values()) + list(boosts.values()):
+        if not math.isfinite(value):
+            raise SweepError("the sweep holds a value that is not finite")
+    return delays, ratios, boosts
+
+
+def figures(delays, ratios, boosts, delay_code):
+    missing = [code for code in range(DELAY_CODE_COUNT) if code not in delays]
+    if missing:
+        raise SweepError(f"delay codes {missing} are missing")
+    curve = []
+    for tap in range(TAP_CODE_COUNT):
+        if (delay_code, tap) not in boosts:
+            raise SweepError(f"boost at delay code {delay_code}, tap code {tap} is missing")
+        curve.append(boosts[(delay_code, tap)])
+    steps = [abs(upper - lower) for lower, upper in zip(curve, curve[1:])]
+    return {
+        "tap_delay_ui": delays[delay_code],
+        "boost_min_db": curve[0],
+        "boost_max_db": curve[-1],
+        "ba_ratio_max": ratios[delay_code],
+        "boost_step_max_db": max(steps),
+    }
+
+
+def main():
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in DELAY_CODES:
+        print(f"equalizer_post: unknown process {process!r}", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / SWEEP_FILE
+    if not path.is_file():
+        print(f"equalizer_post: {path} is missing", file=sys.stderr)
+        return 1
+    delay_code = DELAY_CODES[process]
+    print(f"equalizer_post: process {process}, delay code {delay_code}")
+    try:
+        delays, ratios, boosts = parse_sweep(path.read_text())
+        results = figures(delays, ratios, boosts, delay_code)
+    except SweepError as error:
+        print(f"equalizer_post: {error}", file=sys.stderr)
+        return 1
+    for code in range(DELAY_CODE_COUNT):
+        print(f"equalizer_post: delay code {code:2d} gives {delays[code]:.3f} UI")
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+* One-tap feed-forward equalizer
+
+* Code line inverter
+.subckt eq_inverter in out vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends eq_inverter
+
+* Input transmission gate, on when en is high
+.subckt eq_switch a b en enb vdd vss
+* low-threshold devices, because at ss_cold a standard pair barely conducts at the 1.19 V input common mode
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends eq_switch
+
+* Delay trim bank on one chain node
+.subckt eq_trim node line3 line2 line1 line0 vss
+* nfet varactors, inverted when their line is low and depleted when it is high
+* 1.1 um x 0.5 um unit moves the node by about 3 fF, 16 codes span 0.72 to 1.33 UI at tt
+xc0 line0 node line0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xc1 line1 node line1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xc2 line2 node line2 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.55 as=2.55 pd=18.18 ps=18.18
+.ends eq_trim
+
+* Fixed chain load, 15 fF a side
+.subckt eq_fixed_load nodep noden vss
+xcp vss nodep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn vss noden vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends eq_fixed_load
+
+* Delay cell, unity gain
+.subckt eq_delay_cell inp inn outp outn nbias line3 line2 line1 line0 vdd vss
+* 700 ohm load gives about 60 ps a cell at delay code 7
+xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* same width per unit of tail current as the replica, so the lock holds their gm equal
+xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 656 ohm degeneration, unity gain with 1/gm near 290 ohm and the body effect
+xrs srcp srcn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+* split tails, 10 units a side
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtrp outp line3 line2 line1 line0 vss eq_trim
+xtrn outn line3 line2 line1 line0 vss eq_trim
+* wire to the next cell
+Cw_outp outp vss 3f
+Cw_outn outn vss 3f
+.ends eq_delay_cell
+
+* First delay cell, gain 0.5 so the chain stays linear at 800 mVppd
+.subckt eq_delay_first inp inn outp outn nbias line3 line2 line1 line0 vdd vss
+xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1.78 kohm degeneration for gain 0.5
+xrs srcp srcn vss sky130_fd_pr__res_high_po_0p69 l=2.66
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtrp outp line3 line2 line1 line0 vss eq_trim
+xtrn outn line3 line2 line1 line0 vss eq_trim
+Cw_outp outp vss 3f
+Cw_outn outn vss 3f
+.ends eq_delay_first
+
+* Tap DAC bit, steered to the tap pair or to the dump pair
+.subckt eq_dac_bit tail dump nbias bit bitb vss units=1
+xsrc source nbias vss vss sky130_fd_pr__nfet_01v8 w={8*units} l=0.5 ad={2.32*units} as={2.32*units} pd={16*units+0.58} ps={16*units+0.58}
+xon tail bit source vss sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
+xoff dump bitb source vss sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
+.ends eq_dac_bit
+
+.subckt equalizer inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 iref vdd vss
+
+* Code inverters
+xical cal calb vdd vss eq_inverter
+xitap4 tap4 tapb4 vdd vss eq_inverter
+xitap3 tap3 tapb3 vdd vss eq_inverter
+xitap2 tap2 tapb2 vdd vss eq_inverter
+xitap1 tap1 tapb1 vdd vss eq_inverter
+xitap0 tap0 tapb0 vdd vss eq_inverter
+xidl3 delay3 line3 vdd vss eq_inverter
+xidl2 delay2 line2 vdd vss eq_inverter
+xidl1 delay1 line1 vdd vss eq_inverter
+xidl0 delay0 line0 vdd vss eq_inverter
+
+* Constant-gm core, about 28 uA a branch at tt
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* K = 4
+xmn2 pgate ngate coresrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrb coresrc vss vss sky130_fd_pr__res_high_po_0p35 l=2.2
+* long pfets keep the mirror in saturation at ss_cold
+xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Start-up, iref kicks the core while ngate is low
+xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkick kick iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstart pgate startx kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-up, a few uA, so a running core holds startx low
+xmsensep startx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsensen startx ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Core bias line for the lock amplifier and the step currents
+xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_nbias nbias vss 30f
+Cw_ngate ngate vss 5f
+Cw_pgate pgate vss 5f
+
+* Chain gain lock. A half-scale replica cell sees a DC step of Ix*Rx and the
+* amplifier moves the nchain line until the replica's output step equals Ix*Ry.
+* Every pair biased from nchain then holds gm*R, and each delay cell its unity gain.
+* The replica input common mode, cmref, copies a chain node.
+xrcm1 vdd cmmid vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrcm2 cmmid cmref vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xmcm cmref nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Rx = Ry, a step near 85 mV
+xrx cmref stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
+* long step sinks so their currents match at unequal drain voltages
+xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica loads are two cell loads in series at half current
+xrrp1 vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp2 repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn1 vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn2 repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xmr1 repoutn cmref repsp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr2 repoutp stepin repsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrrs1 repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs2 repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xry repoutp target vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matching sink on the other replica output
+xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Lock amplifier
+* low-threshold mirror, because a standard pfet leaves the pair no drain headroom with inputs near 1.5 V
+xma1 lockout target ampsrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma2 lockref repoutn ampsrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmal lockout lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmar lockref lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole of the lock loop
+xccout vss lockout vss vss sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Steering pair, tail sized so it sits near balance at the needed chain current
+xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Locked tail line, 8 um at L 0.5 is one unit
+xmpd pchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpc nchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* small standing current so the lock never rests at zero
+xmpst nchain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* long line to 13 pairs of tails
+Cw_nchain nchain vss 40f
+
+* Input select, cal routes the pads' common mode to both paths
+xrcmp inp cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+xrcmn inn cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+xswp inp sigp calb cal vdd vss eq_switch
+xswn inn sign calb cal vdd vss eq_switch
+xswcp cmsense sigp cal calb vdd vss eq_switch
+xswcn cmsense sign cal calb vdd vss eq_switch
+Cw_sigp sigp vss 5f
+Cw_sign sign vss 5f
+
+* Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
+xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8
+xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
+* route to the four slicers
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+
+* Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
+* (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.
+xrmref vdd nmain vss sky130_fd_pr__res_high_po_0p35 l=16
+xmmref nmain nmain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Cw_nmain nmain vss 10f
+
+* Main pair, 8.5 times the reference a side
+xmm1 outn sigp mainsp vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xmm2 outp sign mainsn vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* 726 ohm degeneration, main gain 0.75 at degen 000
+xrsm mainsp mainsn vss sky130_fd_pr__res_high_po_1p41 l=1.95
+xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
+xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
+* peaking zero offsets the output pole, so tap code 0 keeps a small positive boost
+xcsm mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+
+* Degeneration steps, each bit adds conductance across the main sources
+xrdg0 mainsp dgn0 vss sky130_fd_pr__res_high_po_0p35 l=4.36
+xsdg0 dgn0 degen0 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdg1 mainsp dgn1 vss sky130_fd_pr__res_high_po_0p35 l=1.7
+xsdg1 dgn1 degen1 mainsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdg2 mainsp dgn2 vss sky130_fd_pr__res_high_po_1p41 l=4.6
+xsdg2 dgn2 degen2 mainsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Delay chain, eleven cells keep the loss at 1.15 UI under 6.5 dB
+xd1 sigp sign c1p c1n nchain line3 line2 line1 line0 vdd vss eq_delay_first
+xd2 c1p c1n c2p c2n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd3 c2p c2n c3p c3n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd4 c3p c3n c4p c4n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd5 c4p c4n c5p c5n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd6 c5p c5n c6p c6n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd7 c6p c6n c7p c7n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd8 c7p c7n c8p c8n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd9 c8p c8n c9p c9n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd10 c9p c9n c10p c10n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+xd11 c10p c10n c11p c11n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
+
+* Fixed loads, none on c11 because the tap pair's gates load it
+xf1 c1p c1n vss eq_fixed_load
+xf2 c2p c2n vss eq_fixed_load
+xf3 c3p c3n vss eq_fixed_load
+xf4 c4p c4n vss eq_fixed_load
+xf5 c5p c5n vss eq_fixed_load
+xf6 c6p c6n vss eq_fixed_load
+xf7 c7p c7n vss eq_fixed_load
+xf8 c8p c8n vss eq_fixed_load
+xf9 c9p c9n vss eq_fixed_load
+xf10 c10p c10n vss eq_fixed_load
+
+* Tap pair, outputs crossed so the tap subtracts
+* 31 units at code 31, same width per unit as the chain pairs
+xmtp outp c11p tapsp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmtn outn c11n tapsn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* light degeneration, 141 ohm a side, sets b/a near 0.93 at code 31
+xrtp tapsp taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
+xrtn tapsn taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
+
+* Tap DAC, binary from the locked unit
+xb0 taptail dump nchain tap0 tapb0 vss eq_dac_bit units=1
+xb1 taptail dump nchain tap1 tapb1 vss eq_dac_bit units=2
+xb2 taptail dump nchain tap2 tapb2 vss eq_dac_bit units=4
+xb3 taptail dump nchain tap3 tapb3 vss eq_dac_bit units=8
+xb4 taptail dump nchain tap4 tapb4 vss eq_dac_bit units=16
+
+* Dump pair takes the unused DAC current into both loads, so the output common mode holds over the tap code
+xrdt vdd dumpgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xrdb dumpgate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8
+xcdg vss dumpgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L 0.5 so the dump pair hardly loads the outputs at low tap codes
+xmdp outp dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn outn dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+.ends equalizer

@@ -1,0 +1,118 @@
+"""Equalizer post-script checks"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "equalizer_sweep_known.txt"
+
+spec = importlib.util.spec_from_file_location("equalizer_post", ROOT / "benches" / "equalizer_post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+
+def build_sweep(steps=None, end=True):
+    lines = ["# delay_code tap_delay_ui ba_ratio"]
+    for code in range(16):
+        lines.append(f"delay {code} {0.5 + 0.05 * code:.4f} {0.8 + 0.01 * code:.4f}")
+    for delay_code in post.DELAY_CODES.values():
+        boost = 1.0
+        for tap in range(32):
+            if tap:
+                boost += (steps or {}).get(tap, 0.25)
+            lines.append(f"boost {delay_code} {tap} {boost:.4f}")
+    if end:
+        lines.append("# end")
+    return "\n".join(lines) + "\n"
+
+
+def run_main(monkeypatch, tmp_path, text, process="tt"):
+    if text is not None:
+        (tmp_path / post.SWEEP_FILE).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    return post.main()
+
+
+def test_known_case_per_process():
+    print("checking the stored sweep for each process")
+    delays, ratios, boosts = post.parse_sweep(CASE.read_text())
+    tt = post.figures(delays, ratios, boosts, post.DELAY_CODES["tt"])
+    ff = post.figures(delays, ratios, boosts, post.DELAY_CODES["ff"])
+    assert tt["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 7)
+    assert ff["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 12)
+    assert tt["ba_ratio_max"] == pytest.approx(0.907)
+    assert tt["boost_min_db"] == pytest.approx(0.5)
+    assert tt["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 0.7 + 1.5)
+    assert ff["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 1.2 + 1.5)
+    assert tt["boost_step_max_db"] == pytest.approx(1.9)
+
+
+def test_least_and_greatest_codes_not_swapped():
+    print("checking that code 0 gives the least boost and code 31 the greatest")
+    result = post.figures(*post.parse_sweep(build_sweep()), 7)
+    assert result["boost_min_db"] == pytest.approx(1.0)
+    assert result["boost_max_db"] == pytest.approx(1.0 + 31 * 0.25)
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ({5: 2.0, 20: -3.0}, 3.0),
+    ({5: -3.0, 20: 2.0}, 3.0),
+    ({5: 3.0, 20: -2.0}, 3.0),
+])
+def test_largest_step_in_either_order(steps, expected):
+    print(f"checking the largest step with steps {steps}")
+    result = post.figures(*post.parse_sweep(build_sweep(steps)), 4)
+    assert result["boost_step_max_db"] == pytest.approx(expected)
+
+
+def test_missing_end_marker_fails():
+    print("checking that a sweep cut short fails")
+    with pytest.raises(post.SweepError):
+        post.parse_sweep(build_sweep(end=False))
+
+
+def test_garbled_line_fails():
+    print("checking that a value left blank by a failed measure fails")
+    text = build_sweep().replace("boost 7 3 1.7500", "boost 7 3")
+    with pytest.raises(post.SweepError):
+        post.parse_sweep(text)
+
+
+def test_not_finite_fails():
+    print("checking that a nan value fails")
+    text = build_sweep().replace("delay 3 0.6500", "delay 3 nan")
+    with pytest.raises(post.SweepError):
+        post.parse_sweep(text)
+
+
+def test_missing_codes_fail():
+    print("checking that missing delay and tap codes fail")
+    text = build_sweep()
+    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 9 "))
+    with pytest.raises(post.SweepError):
+        post.figures(*post.parse_sweep(without_delay), 7)
+    without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 7 30 "))
+    with pytest.raises(post.SweepError):
+        post.figures(*post.parse_sweep(without_tap), 7)
+
+
+def test_main_prints_figures(monkeypatch, tmp_path, capsys):
+    print("checking the printed figures")
+    assert run_main(monkeypatch, tmp_path, build_sweep(), "ss") == 0
+    output = capsys.readouterr().out
+    assert "tap_delay_ui = 0.7000" in output
+    assert "boost_max_db = 8.7500" in output
+
+
+def test_main_fails_without_sweep(monkeypatch, tmp_path):
+    print("checking that a missing sweep file fails")
+    assert run_main(monkeypatch, tmp_path, None) == 1
+
+
+def test_main_fails_on_unknown_process(monkeypatch, tmp_path):
+    print("checking that an unknown process fails")
+    assert run_main(monkeypatch, tmp_path, build_sweep(), "sf") == 1
+    assert run_main(monkeypatch, tmp_path, build_sweep(), "") == 1

@@ -1,0 +1,59 @@
+# hodretimer receive lane
+
+hodretimer is the receive lane of a retimer for a pluggable optical module, on SKY130 at 1.8 V ±5 % from -40 to 105 °C. It takes 1.6 GBd NRZ from the host through a 14 dB board route and connector, equalises it with a one-tap feed-forward analog equaliser, samples it at half rate with StrongARM data and edge slicers clocked by two CML phase interpolators, and hands 16 data bits and 16 edge bits a word to the logic at 100 MHz. Every block is a hand-written transistor subcircuit on the kit's devices.
+
+```
+ bench TX         channel            rx_termination
+ PRBS7 --------- RLGC ladder ------- pad --+-- equalizer --+-- slicer d0 --+
+ 800 mVppd       14 dB at 800 MHz          | main pair     +-- slicer d1 --+-- retimers --> deserializer x4 --> data words
+ 100 ohm, 80 ps  100 nF coupling           | delay chain   +-- slicer e0 --+                               --> edge words
+                 200 fF pads               | tap pair      +-- slicer e1 --+
+ bench I/Q 800 MHz --+-- phase_interpolator (data) --> d0, d1, retimers, deserializers, clock_divider --> word_clk
+                     +-- phase_interpolator (edge, +16 codes) --> e0, e1, clock_load (dummy equal to the data side)
+ package 0.1 ohm + 1 nH in VDD and VSS, decoupling, 20 mA aggressor every 10 ns
+```
+
+## Results
+
+Figures are from the schematic (no layout is drawn yet) at the typical corner unless a row says otherwise. The model column is the peak-distortion model built from the same corner's block runs. "Open" means the row stands in `signoff/pending`.
+
+RESULTS_TABLE
+
+The lane run compares the bits that the deserializers deliver with the PRBS7 sent, so a count of errors is only as good as its number of bits. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient.
+
+## Set-up and use
+
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Python 3.11 and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+
+You run the lane at the typical corner with
+
+    make lane
+
+which characterises the blocks at the corner, chooses the tap and phase codes, runs the transistor lane and prints its figures, and writes the eye plot `doc/plots/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. You pass the tests with
+
+    make test
+
+which builds the device tables and the channel check, runs the unit tests and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs and calls `make test`.
+
+Longer runs are make targets outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make tables` | gm/ID, delay and passive tables of the kit at every corner, into `build/`; `make tables-commit` copies them over `characterization/tables/` |
+| `make channel` | channel loss and its pulse response against an FFT of SDD21 |
+| `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one subcircuit a block, with the reason beside each size |
+| `lane/` | the lane top `rx_lane.sp` and the lane bench that characterises, chooses codes, runs and measures |
+| `benches/` | channel, transmitter, package and the block benches |
+| `model/` | peak-distortion analysis and spectral helpers |
+| `characterization/` | the table generator and its tables |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | block pages, the design review table, the failure notes and plots |
+| `tests/` | unit tests; `tests/cases/` holds inputs written for them |
+
+The design review table is in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`.

@@ -1,0 +1,108 @@
+# Retimer, deserializer and clock divider
+
+These three cells take the four slicer streams from the data and edge slicers onto one clock edge and turn them into 8-bit words for the logic. Every stream passes through one or two retimers and reaches its deserializer on the rising edge of the data interpolator's outp, and all four deserializers shift and load on that same edge. The divider counts that edge by eight, gives the deserializers a one-period load strobe, and gives the logic word_clk (100 MHz) half a word after the load. All three are built on transistors from true single-phase clock (TSPC) flops, transmission gates and inverters, and each block buffers its own clock pins so that the interpolator sees one small gate per pin. The flops are dynamic while their clock is low, which is safe because the data clock never stops.
+
+## Ports
+
+| Cell | Pin | Direction | Function |
+|---|---|---|---|
+| retimer | din | in | slicer output or previous retimer (CMOS) |
+| retimer | clk | in | outp or outn, as listed below |
+| retimer | dout | out | retimed stream, changes after the rising edge of clk |
+| deserializer | din | in | retimed stream |
+| deserializer | clk | in | outp |
+| deserializer | load | in | strobe from the divider, high for one clk period |
+| deserializer | dout7..dout0 | out | parallel word, dout0 is the oldest bit |
+| clock_divider | clk | in | outp |
+| clock_divider | rst | in | asynchronous reset, active high |
+| clock_divider | word_clk | out | 100 MHz, 50% duty |
+| clock_divider | load | out | strobe to the four deserializers |
+| all | vdd, vss | supply | 1.8 V nominal |
+
+The clock and control pins present these loads to the lane.
+
+| Pin | Load (gate estimate) |
+|---|---|
+| retimer clk | about 2 fF (1 µm / 0.5 µm inverter) |
+| deserializer clk | about 4 fF (2 µm / 1 µm inverter) |
+| clock_divider clk | about 2 fF (1 µm / 0.5 µm inverter) |
+| clock_divider rst | about 2 fF (1 µm / 0.5 µm inverter) |
+| deserializer load | about 30 fF of transmission-gate selects, select inverter and route |
+
+The load pin is not buffered inside the deserializer because the load path has one period from the divider's clock to the mux output. The divider drives all four load pins from one 6 µm / 3 µm inverter.
+
+## Retimer chaining
+
+The retimer is a single TSPC flop with a static output inverter, behind its own two-inverter clock buffer. The lane chains one or two of them per stream so that each sample of a data-clock period reaches the deserializers on the same rising edge of outp, and the last retimer of every stream is clocked by outn. Each hand-off therefore has at least half a period, and the last one leaves half a period ahead of the deserializer's edge, which covers the deserializer clock buffer's lag without a hold delay. The slicer output changes 100 to 400 ps after its own sampling edge.
+
+| Stream | Slicer clock | First retimer | Second retimer | Sample to deserializer edge |
+|---|---|---|---|---|
+| d0 (even) | outp rising | outn | outn | 2 periods |
+| e0 | outp rising + 0.25 period | outp | outn | 1.75 periods |
+| d1 (odd) | outn rising | outp | outn | 1.5 periods |
+| e1 | outn rising + 0.25 period | outn | none | 1.25 periods |
+
+The time each hand-off gets, in data-clock periods, is listed below. The second d0 hand-off runs from outn to outn, so it is a same-edge path whose hold margin rests on the flop's clock-to-Q.
+
+| Stream | Slicer to first retimer | First to second retimer | Last retimer to shift register |
+|---|---|---|---|
+| d0 | 0.5 | 1 | 0.5 |
+| e0 | 0.75 | 0.5 | 0.5 |
+| d1 | 0.5 | 0.5 | 0.5 |
+| e1 | 0.75 | none | 0.5 |
+
+## Word mapping
+
+Sample k of every stream enters its deserializer on the same outp edge, so the four words read at one word_clk edge hold the samples of the same eight periods. In time order, one period holds d0, e0, d1 and e1, taken at 0, 0.25, 0.5 and 0.75 of the period. The logic builds its 16-bit words with bit 0 as the oldest bit.
+
+| Word bit | Source |
+|---|---|
+| data_word[2i] | d0 dout_i |
+| data_word[2i+1] | d1 dout_i |
+| edge_word[2i] | e0 dout_i |
+| edge_word[2i+1] | e1 dout_i |
+
+edge_word[j] is therefore the sample between data_word[j] and data_word[j+1], and edge_word[15] lies between data_word[15] and data_word[0] of the next word.
+
+## Timing
+
+The divider is a Johnson ring of four TSPC flops with an asynchronous reset, with stage3 as word_clk. A load flop with the decode of state 0011 in its input stage raises load for the one period of state 0001. The deserializers' parallel register captures the shift register on the rising edge that ends that period, and word_clk falls on that same edge. word_clk rises four periods later, in the middle of the eight periods for which the parallel register holds the word.
+
+Counting rising edges of outp, with the capture edge as E:
+
+| Edge | Event |
+|---|---|
+| E - 1 | load rises (after the divider's clock-to-Q) |
+| E | parallel register takes the shift register, load and word_clk fall |
+| E + 4 | word_clk rises, the logic samples the words |
+| E + 8 | next capture |
+
+The words read at the word_clk edge E + 4 hold, in all four streams, the samples of the periods that start at edges E - 10 to E - 3. The hand-off bench checks this latency on every word.
+
+The parallel register is a transmission-gate mux in front of a plain flop (the mux feeds the flop's own output back when load is low). The kit's enable flop is not used because its 0.64 ns minimum clock pulse is longer than the 0.625 ns that 800 MHz gives.
+
+The deserializer and the retimers have no reset. They are filled with valid data within ten periods of the first slicer samples. The divider starts from state 0000 when rst is released.
+
+## Hand-off bench
+
+You run the hand-off bench with `make handoff`, which writes the corner headers and then calls `python3 benches/handoff.py --header-dir build/headers --out build/handoff`. By default it runs ss_hot, ss_cold and tt with a slicer clock-to-Q of 100 and 300 ps and 64 samples a stream. The bench reads each corner's model header from `--header-dir`, as written by `python3 characterization/headers.py --out DIR`. It fails if a header is missing.
+
+The deck (benches/handoff.sp) contains the seven retimers chained as in the lane, the four deserializers and the divider, on transistors. The data clocks are complementary 800 MHz CMOS clocks through 50 Ω with 60 ps edges and about 150 fF on each side. The data streams are one PRBS7 split into d0 (even bits) and d1 (odd bits), and the edge streams another PRBS7 split into e0 and e1. Each stream leaves a 50 Ω source with 60 ps edges at the set clock-to-Q after its own sampling edge.
+
+The bench assembles the 16-bit data and edge words from the four deserializers with the mapping above and compares every bit of every word with the serial bits at the designed latency. A swapped stream, a stream one period late or a one-bit slip all show as wrong words. It prints the worst setup and hold slack of each hand-off and `handoff_margin_ps`, the worst of all of them, and exits non-zero below 150 ps or on any wrong word.
+
+A slack is the measured time between the D pin's last (or next) crossing of vdd/2 and the 50% crossing of the flop's own clock pin, less the flop's setup (or hold) time. The setup and hold times are found at the same corner by bisection of the data edge, to 2 ps, on each flop subcircuit of the three blocks and on the kit's dfxtp_1, which stands for the logic's flop at word_clk. Each flop is clocked through a clkbuf_4 with the load of a deserializer's clock spine. The divider's load flop is read after a copy of its load driver, because its dynamic qb dips on every rising clock edge. Setup is the latest data edge at which clock-to-Q grows by no more than 10%, and hold is the earliest edge after which Q stays within 10% of the supply of its old value.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Schematic
+
+| Cell | Contents | Transistors |
+|---|---|---|
+| retimer | two-inverter clock buffer and one TSPC flop (11 transistors) | 15 |
+| deserializer | two-inverter clock buffer, select inverter, eight shift flops, eight transmission-gate muxes, eight word flops | 214 |
+| clock_divider | two-inverter clock buffer, reset inverter, four TSPC flops with reset and an inverter in a Johnson ring, a load flop with the decode in its input stage, load and word_clk drivers | 77 |
+
+Each block file also holds estimated wire capacitances (Cw_ capacitors) for the local clock, select and output nets.

@@ -1,0 +1,84 @@
+# Equalizer
+
+The equalizer is a one-tap feed-forward equalizer in CML, after the structure of "A 100-Gb/s, 1-tap Feed-forward based Analog Equalizer for Optical Communication Applications" (Section II). Its output is a·x(t) - b·x(t - T) with T = 1 UI (625 ps). A degenerated main pair gives a·x(t). A chain of eleven degenerated delay cells gives x(t - T), and a lightly degenerated tap pair, whose tail current comes from a 5-bit binary DAC, gives b·x(t - T). Both pairs share one pair of 462 ohm poly loads, and the tap pair's drains reach them crossed, so the tap subtracts. The outputs drive the four slicers directly.
+
+Every gain in the tap path is held by a gain lock inside the block. A half-scale replica of a delay cell receives a DC step of about 85 mV, and an amplifier moves the tail bias line (nchain) until the replica's output step equals the input step, which is set by two equal poly resistors. All delay cells, the replica and the tap DAC are biased from nchain with the same width per unit of current, so every cell keeps a gain of 1 and the tap pair's gm follows 1/R of the kit poly at each corner. The main pair's gain is mostly the ratio of its load to its degeneration resistor, so its tails are biased from a (vdd - Vgs)/R reference instead, which keeps the output common mode and the main pair's swing range steadier over the corners. A constant-gm core fed from iref biases the lock amplifier and the step currents, and iref starts the core.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential input from the termination, common mode about 0.69·vdd |
+| outp, outn | out | CML output to the slicers' inp and inn |
+| cal | in | 1 connects both paths to the pads' common mode, for offset calibration |
+| tap4..tap0 | in | tap weight, binary, 0 is the least boost |
+| delay3..delay0 | in | delay trim, binary, higher codes give more delay |
+| degen2..degen0 | in | main-pair degeneration, 000 is the nominal setting |
+| iref | in | 50 µA bias current into the pin |
+| vdd, vss | supply | 1.8 V nominal |
+
+All code inputs are static CMOS levels.
+
+## Codes
+
+The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.89 to 1.00 over the corners, and the boost at 800 MHz rises from under 1.1 dB at code 0 to more than 21 dB.
+
+Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
+
+| Process | Delay code | Tap delay at 27 °C |
+|---|---|---|
+| tt (1.8 V) | 7 | 0.995 UI |
+| ss (1.71 V, poly and capacitors high) | 4 | 1.015 UI |
+| ff (1.89 V, poly and capacitors low) | 12 | 0.992 UI |
+
+One delay step is about 0.04 UI at tt. Code 0 gives 0.60 UI (ff) to 0.84 UI (ss), and code 15 gives 1.09 UI (ff) to 1.52 UI (ss).
+
+The degeneration code switches poly resistors across the main pair's degeneration resistor, each step raising the main gain. At tt the main DC gain a rises from 0.75 at degen 000 to 1.09 at degen 111. A higher degen code lowers b/a and the boost at every tap code, and it narrows the input range over which the main pair stays linear. It also weakens the peaking that offsets the output pole, so at degen 111 the response at tap code 0 falls by 0.3 dB at 800 MHz. The figures below are at degen 000.
+
+When cal is 1, transmission gates disconnect the internal input from inp and inn and tie it to the midpoint of two 22 kohm resistors across the pads. The main pair and the delay chain then see the same common mode, so offset calibration includes the offsets of the chain and of the tap pair. With cal at 1 the differential gain from the pads falls below 1e-5 up to 800 MHz.
+
+## Measured figures (schematic)
+
+The equalizer bench (benches/equalizer.sp) drives the block from a differential source through 50 ohm a side at 0.694·vdd, with 70 fF on each output (four slicer inputs and the route). It measures the tap delay at all 16 delay codes, and the boost at all 32 tap codes for each process's delay code. Its post script (benches/equalizer_post.py) picks the delay code of the corner's process and prints the figures. Boost is |H(800 MHz)|/|H(1 MHz)|. The tap delay is the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 310 MHz. The figures were made with `signoff sim CONFIG equalizer --corner CORNER` from the project root, where CONFIG includes signoff/rx.limits.toml and lists the equalizer cell and the equalizer bench with `post = "python3 benches/equalizer_post.py"`. To run the deck on its own, put the corner's model header and blocks/equalizer.sp ahead of it, because the deck carries neither.
+
+| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.995 | 0.67 | 27.1 | 0.933 | 1.36 |
+| ss_cold | 4 | 1.010 | 1.10 | 26.7 | 0.926 | 1.20 |
+| ss_hot | 4 | 1.038 | 1.09 | 51.2 | 1.001 | 6.85 |
+| ff_hot | 12 | 1.000 | 0.30 | 21.9 | 0.891 | 1.50 |
+| ff_cold | 12 | 1.010 | 0.37 | 22.6 | 0.899 | 1.28 |
+
+Operating point and other figures, from runs in ngspice at the same loads:
+
+| Figure | tt | Corners |
+|---|---|---|
+| Supply current, iref included | 9.7 mA | 6.7 mA (ss_cold) to 15.2 mA (ff_hot) |
+| Output common mode, tap code 0 | 1.35 V | 1.26 V (ss_hot) to 1.49 V (ff_cold) |
+| Main DC gain a, degen 000 | 0.75 | 0.70 to 0.85 |
+| Output pole with 70 fF a side | 2.2 GHz | |
+| Chain loss at 800 MHz at 1.15 UI | 5.6 dB | 5.3 dB (ss_cold), 5.4 dB (ss_hot) |
+
+The block starts by itself. With the supply ramped from 0 V in 200 ns, the core, the lock and the outputs settle to the operating point within 3 µs at all five corners.
+
+## Linearity
+
+A single 625 ps bit of ±400 mV (800 mVppd, 80 ps edges) on a long run of zeros was applied at tap codes 0 and 31, with delay code 7, and compared with 5 times the response to a ±80 mV bit. The main cursor is the peak of the pulse response and the first post-cursor is taken 625 ps later.
+
+| Corner | Main cursor, tap 0 (V) | Compression, tap 0 | Main cursor, tap 31 (V) | Post-cursor, tap 31 (V) | Post-cursor, tap 31, small signal (V) |
+|---|---|---|---|---|---|
+| tt | 0.640 | 6.4% | 0.591 | -0.357 | -0.448 |
+| ss_cold | 0.655 | 11.5% | 0.619 | -0.268 | -0.433 |
+| ss_hot | 0.625 | 8.2% | 0.591 | -0.298 | -0.401 |
+| ff_hot | 0.588 | 2.9% | 0.523 | -0.378 | -0.409 |
+| ff_cold | 0.708 | 6.4% | 0.640 | -0.324 | -0.499 |
+
+At the full swing the main pair steers about 65% of its tail current at its peaks, so the main cursor is compressed by 3% to 12% over the corners. The tap path compresses more (8% to 38% on the post-cursor), because the lightly degenerated tap pair also steers most of its tail at code 31. The post-cursor at the ss and ff corners is taken with delay code 7, so it does not fall on their own delay, and it serves only for the comparison with the small-signal run.
+
+## Limits
+
+The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
+
+b/a at tap code 31 reaches 1.00 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is very large and the last tap step is 6.9 dB. The lower codes are unaffected.
+
+The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
