@@ -1,4 +1,4 @@
-"""Setup and hold windows of the kit flops, by bisection of the data edge"""
+"""Setup and hold windows of the lane's flops, by bisection of the data edge"""
 
 import subprocess
 from pathlib import Path
@@ -7,18 +7,18 @@ import numpy as np
 
 from handoff_timing import crossings, read_raw, window_from_sweep
 
-# instance line, output inversion and output load of each flop the hand-offs use
+# instance line and extra output load of each flop the hand-offs use
 FLOPS = {
-    "retimer_flop": ("{clock} {data} {out} vdd vss retimer_flop", False, []),
-    "deserializer_flop": ("{clock} {data} {out} vdd vss deserializer_flop", False, []),
-    "clock_divider_flop": ("{clock} {data} vdd {out} vdd vss clock_divider_flop", False, []),
+    "retimer_flop": ("{clock} {data} {out} vdd vss retimer_flop", []),
+    "deserializer_flop": ("{clock} {data} {out} vdd vss deserializer_flop", []),
+    "clock_divider_flop": ("{clock} {data} vdd {out} vdd vss clock_divider_flop", []),
     # b held high, so qb is the inverse of a as captured. qb dips on every rising clock
     # edge, so the window is read after the divider's load driver, as the block delivers it.
-    "clock_divider_load_flop": ("{clock} {data} vdd qb vdd vss clock_divider_load_flop", False, [
+    "clock_divider_load_flop": ("{clock} {data} vdd qb vdd vss clock_divider_load_flop", [
         "Xdriver_p out qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
         "Xdriver_n out qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
         "Cw_load out vss 145f"]),
-    "dfxtp_1": ("{clock} {data} vss vss vdd vdd {out} sky130_fd_sc_hd__dfxtp_1", False, []),
+    "dfxtp_1": ("{clock} {data} vss vss vdd vdd {out} sky130_fd_sc_hd__dfxtp_1", []),
 }
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9
@@ -47,7 +47,7 @@ def single_deck(header, includes, cell, rising, offset):
         "Xdriver data_source vss vss vdd vdd data sky130_fd_sc_hd__clkbuf_1",
         "Xflop " + flop,
         "Cw_out out vss 5f",
-        *FLOPS[cell][2],
+        *FLOPS[cell][1],
         ".save v(clock_local) v(data) v(out)",
         f".tran 2p {test_edge + PERIOD - 0.1e-9:.5g} 0 20p",
         ".control", "run", "write point.raw", ".endc", ".end", ""])
@@ -93,8 +93,7 @@ def run_point(run_dir, header, includes, cell, rising, offset, vdd, reference):
     clock_edges = crossings(time, waves["clock_local"], vdd / 2, +1)
     if data_edges.size != 1 or clock_edges.size < 2:
         raise ValueError(f"{cell} at {offset * 1e12:.0f} ps: edges missing")
-    out_rising = rising != FLOPS[cell][1]
-    outcome, delay = classify(time, waves["clock_local"], waves["out"], vdd, out_rising, reference)
+    outcome, delay = classify(time, waves["clock_local"], waves["out"], vdd, rising, reference)
     return data_edges[0] - clock_edges[1], outcome, delay
 
 

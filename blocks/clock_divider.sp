@@ -18,7 +18,7 @@ xn9 n3 y n4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xn10 n4 reset_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp11 qb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Static output inverter
-* L=0.4 holds clock-to-Q near 260 ps at ss, as in the retimer flop, so ring hand-offs keep 150 ps of hold.
+* L=0.4 as in the retimer flop, so ring hand-offs keep 150 ps of hold at ss and tt.
 xp12 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn13 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends clock_divider_flop
@@ -37,7 +37,7 @@ xp4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xn5 y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn6 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output stage
-* The 0.75 um pull-down limits the dip of qb when y precharges at the falling clock edge, while the large driver gate holds qb.
+* The 0.75 um pull-down limits the dip of qb while y settles after a clock edge (1.5 um let late data disturb qb at ss_cold), and the large driver gate holds qb.
 xp7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn8 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xn9 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

@@ -239,3 +239,18 @@ def test_classify_missing_edge_fails():
     clock = np.where(time > 0.5e-9, VDD, 0.0)
     with pytest.raises(ValueError):
         classify(time, clock, np.zeros_like(time), VDD, True, None)
+
+
+def test_window_deck_per_flop():
+    print("window: each flop's deck places the D edge at its offset and drives out")
+    for cell in handoff_window.FLOPS:
+        deck = handoff_window.single_deck("* header", ["cells.sp"], cell, True, 100e-12)
+        flop = [line for line in deck.splitlines() if line.startswith("Xflop ")]
+        assert len(flop) == 1 and cell in flop[0]
+        assert "out" in deck.split("Xflop ")[1].split()
+        data = [line for line in deck.splitlines() if line.startswith("Vdata")][0]
+        times = [float(value) for value in data.split("pwl(")[1].rstrip(")").split()[0::2]]
+        test_edge = handoff_window.FIRST_EDGE + handoff_window.PERIOD
+        assert times[1] + 30e-12 == pytest.approx(test_edge + 100e-12 - 60e-12)
+    load = handoff_window.single_deck("* header", [], "clock_divider_load_flop", False, 0.0)
+    assert "Xdriver_p out qb" in load and "pwl(0 {vdd}" in load

@@ -89,13 +89,49 @@ You run the hand-off bench with `make handoff`, which writes the corner headers 
 
 The deck (benches/handoff.sp) contains the seven retimers chained as in the lane, the four deserializers and the divider, on transistors. The data clocks are complementary 800 MHz CMOS clocks through 50 Ω with 60 ps edges and about 150 fF on each side. The data streams are one PRBS7 split into d0 (even bits) and d1 (odd bits), and the edge streams another PRBS7 split into e0 and e1. Each stream leaves a 50 Ω source with 60 ps edges at the set clock-to-Q after its own sampling edge.
 
-The bench assembles the 16-bit data and edge words from the four deserializers with the mapping above and compares every bit of every word with the serial bits at the designed latency. A swapped stream, a stream one period late or a one-bit slip all show as wrong words. It prints the worst setup and hold slack of each hand-off and `handoff_margin_ps`, the worst of all of them, and exits non-zero below 150 ps or on any wrong word.
+The bench assembles the 16-bit data and edge words from the four deserializers with the mapping above and compares every bit of every word with the serial bits at the designed latency. A swapped stream, a stream one period late or a one-bit slip all show as wrong words. It prints the worst setup and hold slack of each hand-off and `handoff_margin_ps`, the worst of all of them, and exits non-zero below 150 ps or on any wrong word. Each transient also prints a short hash of the three block files, so that you can tell which netlists a figure came from.
 
 A slack is the measured time between the D pin's last (or next) crossing of vdd/2 and the 50% crossing of the flop's own clock pin, less the flop's setup (or hold) time. The setup and hold times are found at the same corner by bisection of the data edge, to 2 ps, on each flop subcircuit of the three blocks and on the kit's dfxtp_1, which stands for the logic's flop at word_clk. Each flop is clocked through a clkbuf_4 with the load of a deserializer's clock spine. The divider's load flop is read after a copy of its load driver, because its dynamic qb dips on every rising clock edge. Setup is the latest data edge at which clock-to-Q grows by no more than 10%, and hold is the earliest edge after which Q stays within 10% of the supply of its old value.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below are for the schematic netlists of the three blocks. Each corner was run with
+
+```
+python3 benches/handoff.py --header-dir build/headers --corners CORNER --delays-ps DELAYS --bits 48
+```
+
+where DELAYS is 400 300 100 at ss_cold and 300 100 at ss_hot and tt. The 400 ps case covers the slicer's measured clock-to-Q (about 300 ps at tt and 350 ps at ss_cold). With 48 samples a stream, each run compares 4 data words and 4 edge words (128 bits). Every word was right at the designed latency in every run, and every case passed. The block files had the hashes retimer.sp 77ef414c0d, deserializer.sp a4c186a206 and clock_divider.sp 8aab8e83a8 (as the bench prints them) in every case except ss_cold at 100 ps, which ran on the next revision (5e0ab3e57a, d7cea19957, 20e0b78715) with the flop windows of the earlier one.
+
+| Hand-off (setup / hold, ps) | ss_cold, 400 ps | ss_cold, 300 ps | ss_cold, 100 ps | ss_hot, 300 ps | ss_hot, 100 ps | tt, 300 ps | tt, 100 ps |
+|---|---|---|---|---|---|---|---|
+| slicer to retimer, d0 and d1 | 180 / 877 | 280 / 777 | 479 / 577 | 337 / 784 | 536 / 585 | 327 / 813 | 526 / 614 |
+| slicer to retimer, e0 and e1 | 492 / 564 | 593 / 464 | 792 / 265 | 649 / 472 | 849 / 272 | 640 / 501 | 839 / 301 |
+| retimer to retimer, d0 (outn to outn) | 839 / 217 | 839 / 217 | 840 / 217 | 868 / 229 | 869 / 229 | 963 / 178 | 962 / 178 |
+| retimer to retimer, d1 and e0 (outp to outn) | 217 / 840 | 216 / 840 | 216 / 839 | 242 / 852 | 243 / 852 | 339 / 801 | 339 / 801 |
+| retimer to shift register | 290 / 761 | 291 / 759 | 291 / 761 | 320 / 767 | 320 / 767 | 402 / 732 | 402 / 732 |
+| shift register | 787 / 223 | 788 / 223 | 788 / 223 | 827 / 250 | 827 / 250 | 923 / 182 | 923 / 182 |
+| shift register to word (load path) | 522 / 385 | 522 / 385 | 521 / 385 | 589 / 417 | 589 / 417 | 735 / 302 | 735 / 302 |
+| word to logic at word_clk | 5129 / 4803 | 5129 / 4803 | 5129 / 4802 | 5114 / 4817 | 5114 / 4817 | 5091 / 4861 | 5091 / 4861 |
+| divider ring | 734 / 220 | 734 / 221 | 732 / 220 | 779 / 249 | 779 / 249 | 890 / 174 | 889 / 175 |
+| divider load register | 659 / 246 | 659 / 246 | 659 / 246 | 700 / 293 | 700 / 293 | 828 / 203 | 829 / 203 |
+| handoff_margin_ps of the case | 179.8 | 215.9 | 216.4 | 229.3 | 228.7 | 174.4 | 174.6 |
+| supply current, all twelve blocks (mA) | 1.495 | 1.495 | 1.494 | 1.595 | 1.593 | 1.643 | 1.642 |
+| wrong data words / words read | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 |
+| wrong edge words / words read | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 | 0/4 |
+
+Each figure is the worst over the streams that have that hand-off. The tightest setup is the slicer to the first retimer of d0 and d1 at ss_cold with 400 ps, and the tightest holds are the same-edge hand-offs (d0's second retimer, the shift register and the divider ring) at tt. The word to logic row assumes the logic captures with a dfxtp_1 at word_clk as it leaves the divider, so the skew of the logic's clock tree must be subtracted from it.
+
+The flop windows found at each corner (setup / hold, ps) were:
+
+| Corner | retimer_flop | deserializer_flop | clock_divider_flop | clock_divider_load_flop | dfxtp_1 |
+|---|---|---|---|---|---|
+| ss_cold | 149 / 39 | 149 / 39 | 149 / 37 | 171 / 51 | 66 / -17 |
+| ss_hot | 97 / 27 | 97 / 27 | 97 / 26 | 118 / 42 | 71 / -33 |
+| tt | 83 / 22 | 83 / 22 | 83 / 22 | 98 / 34 | 55 / -19 |
+
+The fast corners (ff_hot, ff_cold) and the default 64-sample runs of `make handoff` have not been run. The same-edge holds shrink with clock-to-Q, and at tt they are already 174 to 182 ps, so the fast corners may fall below 150 ps and must be run before these blocks are frozen. Each transient takes about 4 minutes and each corner's window sweep about 2.5 minutes, so a full `make handoff` takes about 35 minutes.
+
 
 ## Schematic
 
