@@ -44,12 +44,29 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Control-language values were lost after `reset`.** A new analysis starts a new plot, so values are carried in shell variables.
 - **Kit FETs instanced with `M` found no model.** They are subcircuits in the kit and are instanced with `X`.
 
+## Phase interpolator
+
+- **The bench ran for about an hour.** About 1,000 devices, mostly kit flops, simulated at 7 s per ns. The block uses 9- and 13-transistor flops of its own, and the bench a 20 ps maximum step.
+- **Steps ran from 4.5 to 61 ps.** Fast input edges and fully switched pairs made the summed current square. The input buffers shape the edges with an RC, the pair width was tuned (W = 5) and the summing-node capacitance raised.
+- **The step shape changed with process** (largest at the quadrant ends at ss, mid-quadrant at ff). Pair width 5 µm and a 210 fF band unit cover ff_cold.
+- **The converter was dead at ss_cold.** A self-biased first inverter had gain under one at 800 MHz. It was made larger.
+- **Converter delay was 430 ps at ss_cold and varied with code**, giving 4.6 ps steps behind a smooth summing node. A CML gain stage now precedes the inverters. Steps at ss_hot and ss_cold still run from 4.8 to 38.5 ps with band code 0 (and 2.0 to 39.2 ps with band code 1), so this failure stands at ss.
+- **A 4.5 ns AC-coupling constant left phase unsettled in each code window.** It is 15 kΩ with 40 fF, about 0.6 ns.
+- **The register clock was too slow.** A clkbuf_4 driving 200 fF of flop clock gave 500 ps edges, the dynamic flops raced, and a 20 mV supply step moved the phase by 62 to 94 ps. A hand-sized two-stage clock driver replaced it.
+- **A dynamic flop output floated** while the clock was low and drove the steering switches. Both register outputs are buffered.
+- **Supply sensitivity was 0.47 ps/mV at tt.** Slow edges into the first inverters turned the threshold shift into delay. The first inverter is three times larger (0.34 ps/mV at tt). ss_cold still reads 0.69 ps/mV.
+
 ## Retimer, deserializer and divider
 
 - **Retimer-to-shift-register hold was 105 ps at tt.** The deserializer's clkbuf_4 lags the retimer's clkbuf_1 by about 100 ps. The retimer chain now leaves on the falling data edge, half a period ahead of the deserializer's rising edge.
 - **The load path had 144 ps of setup at ss_cold.** A local buf_2 on load in each deserializer cost 267 ps. The divider's buf_8 drives all 32 selects.
 - **A one-transient window sweep ran for over 10 minutes.** The default maximum step equals the print step (1 ps). The sweep bisects one flop a run with a 20 ps maximum step.
 - **`.options interp` with a maximum step wrote a raw file with a gap.** interp is not used.
+- **Kit flops made the lane too slow.** Kit cells were 57 % of the lane's 4,700 transistors. Hand-written 9-transistor flops with a static output inverter cut the three blocks from 2,348 to 1,038 transistors in the hand-off deck, and the run time by about three.
+- **Minimum-length output inverters left under 150 ps of hold** on the same-edge paths at ss (143 to 198 ps clock-to-Q). The output inverter has L = 0.4 µm and a 1.2 : 0.42 ratio.
+- **Falling-data setup was 171 ps at ss_cold** with a 1 µm input pull-up. A 2 µm pull-up gives 148 ps.
+- **Late data disturbed the divider's load flop at ss_cold** through a 1.5 µm output pull-down. It is 0.75 µm.
+- **The hand-off bench broke when the blocks changed under it** (a net it read had moved). It now checks that every net it reads is saved, names a missing one, and prints a hash of each block file.
 - **Two retimer flops a stream gave unequal word slots.** With two flops on every stream, the four streams arrive on one edge but from different periods, so edge_word straddles two words. One flop a cell, chained one or two deep a stream, brings all four samples of a period to the same deserializer edge.
 
 ## Lane

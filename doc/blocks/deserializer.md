@@ -21,13 +21,13 @@ These three cells take the four slicer streams from the data and edge slicers on
 
 The clock and control pins present these loads to the lane.
 
-| Pin | Load (gate estimate) |
+| Pin | Load at tt (charge of a 0 to vdd step, over vdd) |
 |---|---|
-| retimer clk | about 2 fF (1 µm / 0.5 µm inverter) |
-| deserializer clk | about 4 fF (2 µm / 1 µm inverter) |
-| clock_divider clk | about 2 fF (1 µm / 0.5 µm inverter) |
-| clock_divider rst | about 2 fF (1 µm / 0.5 µm inverter) |
-| deserializer load | about 30 fF of transmission-gate selects, select inverter and route |
+| retimer clk | 1.9 fF (1 µm / 0.5 µm inverter) |
+| deserializer clk | 3.8 fF (2 µm / 1 µm inverter) |
+| clock_divider clk | 1.9 fF (1 µm / 0.5 µm inverter) |
+| clock_divider rst | 1.9 fF (1 µm / 0.5 µm inverter) |
+| deserializer load | 23 fF (transmission-gate selects, select inverter and 12 fF of route) |
 
 The load pin is not buffered inside the deserializer because the load path has one period from the divider's clock to the mux output. The divider drives all four load pins from one 6 µm / 3 µm inverter.
 
@@ -50,6 +50,14 @@ The time each hand-off gets, in data-clock periods, is listed below. The second 
 | e0 | 0.75 | 0.5 | 0.5 |
 | d1 | 0.5 | 0.5 | 0.5 |
 | e1 | 0.75 | none | 0.5 |
+
+## Flop circuit
+
+Every flop in the three cells is the same TSPC flop, a rising-edge flop of nine transistors followed by a static output inverter. The input stage follows D while clk is low. The evaluate stage is precharged while clk is low and discharges on the rising edge when the flop takes a 0. The output stage drives qb only while clk is high. Every output that leaves a cell or feeds a mux comes from an output inverter, so it is static.
+
+The output inverter has L = 0.4 µm. This sets clock-to-Q, from the flop's own clock pin, near 300 ps at ss and 220 ps at tt, so that the same-edge hand-offs (d0's second retimer, the shift register, the shift register to the word and the divider ring) keep 150 ps of hold at ss and tt while the half-period hand-offs keep 150 ps of setup. The input stage pull-up is 2 µm because the falling-D setup time sets the half-period margin (1 µm gave 171 ps of setup at ss_cold, 2 µm gives 148 ps).
+
+The ring flops of the divider reset asynchronously. While rst is high, reset_n pulls qb high through a PMOS and opens the qb pull-down, so every stage reads 0. The load flop has no reset. It takes the decode of state 0000, which is low, on the first clock edge in reset. Its input stage is a clocked NAND of stage2 and stage1_n, and its qb drives the 6 µm / 3 µm load driver directly. The dip of qb at the rising clock edge reaches 85% of vdd at worst, and load stays within 10 mV of vss while it is low at every corner.
 
 ## Word mapping
 
@@ -142,3 +150,27 @@ The fast corners (ff_hot, ff_cold) and the default 64-sample runs of `make hando
 | clock_divider | two-inverter clock buffer, reset inverter, four TSPC flops with reset and an inverter in a Johnson ring, a load flop with the decode in its input stage, load and word_clk drivers | 77 |
 
 Each block file also holds estimated wire capacitances (Cw_ capacitors) for the local clock, select and output nets.
+
+## Fast corners and run time
+
+The fast corners were run on the same netlists with a copy of the hand-off bench, 48 samples a stream and one slicer clock-to-Q each. Every word was right at the designed latency. The same-edge holds fall below 150 ps at ff_cold, where the 150 ps rule does not apply, and stay above 120 ps.
+
+| Hand-off (setup / hold, ps) | ff_hot, 100 ps | ff_cold, 300 ps |
+|---|---|---|
+| slicer to retimer | 550 / 324 | 324 / 524 |
+| retimer to retimer | 401 / 154 | 399 / 134 |
+| retimer to shift register | 459 / 714 | 453 / 699 |
+| shift register | 1000 / 163 | 991 / 131 |
+| shift register to word | 855 / 256 | 852 / 219 |
+| divider ring | 975 / 154 | 969 / 127 |
+| divider load register | 922 / 184 | 925 / 144 |
+| handoff_margin_ps of the case | 153.7 | 126.9 |
+| supply current, all twelve blocks (mA) | 1.850 | 1.695 |
+| wrong data and edge words / words read | 0/8 | 0/8 |
+
+| Corner | Flop windows, setup / hold (ps) | Clock-to-Q (ps) |
+|---|---|---|
+| ff_hot | 48 / 11 | 178 |
+| ff_cold | 70 / 16 | 153 to 171 |
+
+The three blocks hold 15, 214 and 77 transistors, against 28, 490 and 192 with kit standard cells. The hand-off deck (seven retimers, four deserializers and the divider) falls from 2,348 to 1,038 transistors, and the lane, with its twelve dummy retimers, from about 4,700 to about 3,230. At tt with 64 samples a stream, the hand-off transient took 6.0 minutes against 17.4 minutes for the standard-cell blocks, on a shared machine with a load of about ten runs, so the ratio is more reliable than the times.
