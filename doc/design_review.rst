@@ -96,7 +96,10 @@ First review
      - Every stream retimed onto the rising data edge, mux and plain flop, word_clk half a
        word after the load.
      - ``make handoff``: a transistor run of the retimers, deserializers and divider at
-       ss_hot and ss_cold, failing below 150 ps.
+       ss_hot, ss_cold and tt with 100 and 300 ps of slicer clock-to-Q, failing below
+       150 ps or on any wrong word. Its last runs (48 samples a stream) left 174 ps at tt,
+       at least 216 ps at ss and 180 ps at ss_cold with 400 ps of clock-to-Q. The fast
+       corners are not run.
    * - DR13
      - 354 bits give only 14 whole words.
      - Minor
@@ -142,8 +145,9 @@ First review
      - The edge interpolator drives a fifth of the data interpolator's load.
      - Minor
      - Dummy load on the edge interpolator; phase table at the lane's load.
-     - Lane top carries twelve dummy retimers on the edge clocks; the lane bench measures
-       the phase table with that load and reads the eye at the clock edges of the run.
+     - The lane top carries ``clock_load``, gate capacitance equal to the data clock's
+       pins, on the edge clocks; the lane bench measures the phase table with that load and
+       reads the eye at the clock edges of the run.
    * - DR22
      - One iref net for three pins.
      - Minor
@@ -176,7 +180,8 @@ Second review
      - edge_word[i] is the sample between data bits i and i+1; all four streams reach the
        deserializers with equal latency.
      - Lane bench fails when an edge bit between two equal data bits differs from them
-       (``edge_order_errors``).
+       (``edge_order_errors``); the hand-off bench checks every bit of the data and edge
+       words against the four streams.
    * - SR3
      - Delay and band trims chosen anew at each temperature flatter the hot and cold
        corners.
