@@ -34,6 +34,8 @@ PHASE_CODES = list(range(0, 64, 8))
 APERTURE = 0.0
 IREF = 50e-6
 TMAX = 25e-12
+# The lane run takes a longer cap, because its clocks and flops set the step anyway and it runs 272 ns.
+LANE_TMAX = 50e-12
 AGGRESSOR_START = 2e-9
 AGGRESSOR_PERIOD = 10e-9
 AGGRESSOR_MEAN = (20e-3 * 0.5e-9 / 2 + 20e-3 * 1e-12) / AGGRESSOR_PERIOD
@@ -354,7 +356,7 @@ def lane_deck(env, vdd, codeset, bits, stop):
     words = " ".join(f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8))
     lines += [
         ".control",
-        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
+        f"tran 10p {stop:.4e} 0 {LANE_TMAX:.1e}",
         "wrdata lane.dat v(txp) v(txn) v(pad_p) v(pad_n) v(xlane.eqp) v(xlane.eqn) "
         "v(xlane.dclk) v(xlane.dclkb) v(vdd_die) v(vss_die) i(vbench) v(word_clk) " + words,
         ".endc",
