@@ -19,12 +19,12 @@ Figures are from the schematic (no layout is drawn yet) at the typical corner un
 
 | Row | Limit | Typical | Worst of five corners | Source and run | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | LANE_ERR_TT | LANE_ERR_ALL | schematic, lane bench | LANE_ERR_STATUS |
-| Bits compared | at least 254 | LANE_BITS_TT | LANE_BITS_ALL | schematic, lane bench | LANE_BITS_STATUS |
-| Eye height at the slicer input | at least 50 mVppd | LANE_EH_TT | LANE_EH_ALL | schematic, lane bench | LANE_EH_STATUS |
-| Eye width at the slicer input (tt) | at least 0.45 UI | LANE_EW_TT | | schematic, lane bench | LANE_EW_STATUS |
-| Energy (tt) | at most 60 pJ/b | LANE_EN_TT | | schematic, lane bench | LANE_EN_STATUS |
-| Model against transistors, eye height | at most 20 % | LANE_MA_TT | LANE_MA_ALL | model and schematic, lane bench | LANE_MA_STATUS |
+| PRBS7 bit errors, transistor lane | 0 | not read | not read | schematic, lane bench | run unfinished |
+| Bits compared | at least 254 | not read | not read | schematic, lane bench | run unfinished |
+| Eye height at the slicer input | at least 50 mVppd | not read | not read | schematic, lane bench | run unfinished |
+| Eye width at the slicer input (tt) | at least 0.45 UI | not read | | schematic, lane bench | run unfinished |
+| Energy (tt) | at most 60 pJ/b | not read | | schematic, lane bench | run unfinished |
+| Model against transistors, eye height | at most 20 % | not read | not read | model and schematic, lane bench | run unfinished |
 | Boost at 800 MHz, tap code 0 | under 2 dB | 0.67 dB | 1.10 dB (ss_cold) | schematic, equalizer bench | met |
 | Boost at 800 MHz, tap code 31 | at least 14 dB | 27.1 dB | 21.9 dB (ff_hot) | schematic, equalizer bench | met |
 | Tap delay after trim | 0.85 to 1.15 UI | 0.995 UI | 1.038 UI (ss_hot) | schematic, equalizer bench | met |
@@ -35,18 +35,18 @@ Figures are from the schematic (no layout is drawn yet) at the typical corner un
 | Interpolator supply sensitivity | at most 0.5 ps/mV | 0.34 ps/mV | 0.69 ps/mV (ss_cold) | schematic, interpolator bench | open |
 | Training, CDR lock, timing margin, logic, flow | | | | not built | open |
 
-The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, and the lane figures from the lane bench in the CI run of `signoff run signoff/rx.toml`. Other figures measured on the way:
+The lane rows read "not read" because the whole lane runs at the five corners had not finished when these figures were written; `make lane` prints them. The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, and the lane figures from the lane bench in the CI run of `signoff run signoff/rx.toml`. Other figures measured on the way:
 
 | Figure | Value | Source and run |
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Peak-distortion eye at the chosen tap, transient pulse | LANE_PDA | model, lane bench |
-| Supply ripple at the die | LANE_RIPPLE | schematic, lane bench |
+| Peak-distortion eye at the chosen tap, transient pulse | 150 to 198 mV over the five corners (180 mV at tt) | model, lane bench |
+| Supply ripple at the die | not read | schematic, lane bench |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
 | Interpolator current | 3.7 mA | schematic, interpolator bench |
-| Lane bench CPU time | LANE_CPU | lane bench |
+| Lane bench CPU time | over 85 CPU minutes a corner (budget 12) | lane bench |
 
 
 The lane run compares the bits that the deserializers deliver with the PRBS7 sent, so a count of errors is only as good as its number of bits. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient.
