@@ -24,8 +24,9 @@ First review
      - Serious
      - The transmitter holds zero differential until it starts, and a lane run whose mean
        differential voltage at the pad is more than 5 mV from zero fails.
-     - Lane bench (``lane/bench.py``): ``pad_mean_mv`` is printed and the run exits
-       non-zero beyond 5 mV. Transmitter test ``tests/test_transmitter.py``.
+     - Lane bench (``lane/bench.py``): ``pad_mean_mv``, averaged over whole PRBS7 periods,
+       is printed and the run exits non-zero beyond 5 mV. Transmitter test
+       ``tests/test_transmitter.py``.
    * - DR2
      - Delay-cell gain follows mobility and the resistor corner, so eight cells span 0.1 to
        8 times typical and the tap cannot reach its ratio at ff_hot.

@@ -24,6 +24,7 @@ SEED = 0x5A
 STARTUP_BITS = 100
 LATENCY_BITS = 32
 LANE_BITS = 432
+PRBS_PERIOD = 127
 PULSE_SPAN = 14e-9
 PULSE_LAUNCH = 3e-9
 AC_TAP_CODES = list(range(0, 32, 2)) + [31]
@@ -36,10 +37,12 @@ IREF = 50e-6
 TMAX = 25e-12
 # The lane run takes a longer cap, because its clocks and flops set the step anyway and it runs 272 ns.
 LANE_TMAX = 50e-12
+OP_RAW = "op.raw"
 AGGRESSOR_START = 2e-9
 AGGRESSOR_PERIOD = 10e-9
 AGGRESSOR_MEAN = (20e-3 * 0.5e-9 / 2 + 20e-3 * 1e-12) / AGGRESSOR_PERIOD
-POWER_PINS = "vdd vss"
+# supply ripple budget at the die from the design review (DR4), printed, not a row
+RIPPLE_BUDGET_MVPP = 20.0
 
 
 # bench pieces
@@ -138,7 +141,7 @@ def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
     return lines
 
 
-def transmitter_lines(bits, stop):
+def transmitter_lines(bits):
     positive, negative = transmitter.pwl_sides(bits, 0.0, start=START)
     return [
         f"Vtxp txp_src 0 {positive}",
@@ -340,12 +343,13 @@ def nearest_code(table, phase):
 
 # lane run
 
-def lane_deck(env, vdd, codeset, bits, stop):
+def lane_circuit(env, vdd, codeset, bits):
+    """The lane with its bench, without analysis lines."""
     lines = [f"* receive lane, PRBS7, corner {env['corner']}"] + includes(env)
     lines.append(f".include {ROOT / 'lane/rx_lane.sp'}")
     lines += bench_supply(vdd)
     lines += [f"xagg vdd_die vss_die aggressor start={AGGRESSOR_START:.4e}"]
-    lines += transmitter_lines(bits, stop)
+    lines += transmitter_lines(bits)
     lines += clock_sources(vdd)
     lines += reset_source(vdd, START + 4 * CLOCK)
     for node in ("iref_eq", "iref_pid", "iref_pie"):
@@ -353,8 +357,28 @@ def lane_deck(env, vdd, codeset, bits, stop):
     ties, nets = tie_nets(lane_pins(codeset))
     lines += ties
     lines.append(f"xlane {connect(LANE_PORTS, nets)} rx_lane")
+    return lines
+
+
+def operating_point_deck(env, vdd, codeset, bits):
+    """The lane's operating point with the sparse solver, written as an ASCII raw file."""
+    lines = lane_circuit(env, vdd, codeset, bits)
+    lines += [".control", "op", "set filetype=ascii", f"write {OP_RAW} all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_deck(env, vdd, codeset, bits, stop, start_point):
+    """The lane's transient under KLU, started from the operating point of the sparse run.
+
+    KLU solves the lane's matrix about three times faster than the sparse solver, but its own
+    operating-point search fails at some corners and falls back to a transient that leaves the
+    100 nF coupling capacitors uncharged. Every node is set to the sparse run's solution, from
+    which KLU's Newton iteration converges at once."""
+    lines = lane_circuit(env, vdd, codeset, bits)
+    lines += spice.nodesets(start_point)
     words = " ".join(f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8))
     lines += [
+        ".option klu",
         ".control",
         f"tran 10p {stop:.4e} 0 {LANE_TMAX:.1e}",
         "wrdata lane.dat v(txp) v(txn) v(pad_p) v(pad_n) v(xlane.eqp) v(xlane.eqn) "
@@ -415,7 +439,8 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
 
     # pad, launch, supply
     pad = data["v(pad_p)"] - data["v(pad_n)"]
-    pad_mean = measure.mean_in(time, pad, window[0], window[1])
+    # whole PRBS7 periods, so that the window adds only the pattern's own one bit in 127
+    pad_mean = measure.mean_over_periods(time, pad, window[0], window[1], PRBS_PERIOD * UI)
     launch_values = measure.sample(time, data["v(txp)"] - data["v(txn)"], launches[launches < stop - UI] + UI * 0.9)
     high, low = measure.settled_levels(launch_values, bits[:len(launch_values)], 5)
     swing = float(np.median(high) - np.median(low))
@@ -504,7 +529,11 @@ def main():
     bits = transmitter.prbs7(LANE_BITS, SEED)
     stop = START + LANE_BITS * UI
     print(f"run the transistor lane, {LANE_BITS} bits", flush=True)
-    spice.run(lane_deck(env, vdd, codeset, bits, stop), folder, "lane")
+    print("solve the lane's operating point (sparse solver)", flush=True)
+    spice.run(operating_point_deck(env, vdd, codeset, bits), folder, "op")
+    start_point = spice.read_operating_point(folder / OP_RAW)
+    print(f"  {len(start_point)} node voltages", flush=True)
+    spice.run(lane_deck(env, vdd, codeset, bits, stop, start_point), folder, "lane")
     names = ["v(txp)", "v(txn)", "v(pad_p)", "v(pad_n)", "v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.dclk)",
              "v(xlane.dclkb)", "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
     names += [f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8)]
@@ -514,6 +543,9 @@ def main():
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
+    ripple = figures["supply_ripple_mvpp"]
+    verdict = "within" if ripple <= RIPPLE_BUDGET_MVPP else "over"
+    print(f"supply ripple at the die {ripple:.1f} mVpp, {verdict} the {RIPPLE_BUDGET_MVPP:.0f} mVpp budget (DR4)")
     failures = []
     if abs(figures["pad_mean_mv"]) > 5:
         failures.append(f"mean differential voltage at the pad {figures['pad_mean_mv']:.2f} mV, over 5 mV")

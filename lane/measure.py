@@ -108,6 +108,18 @@ def mean_in(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def mean_over_periods(time, value, start, stop, period):
+    """Time average over the most whole periods that end at stop and start no earlier than start.
+
+    A periodic pattern then adds only its own mean, whatever part of its period the window cuts."""
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("averaging window shorter than one period")
+    return mean_in(time, value, stop - count * period, stop)
+
+
 def peak_to_peak(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:

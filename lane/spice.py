@@ -7,7 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n"
-FATAL = re.compile(r"(^error|\berror:|fatal|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|could not find)", re.I | re.M)
+FATAL = re.compile(r"(^error|\berror:|fatal|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|could not find|transient op started)", re.I | re.M)
+
+# a singular matrix met during true gmin stepping, with nothing but blank lines before its completion
+RECOVERED = re.compile(r"Warning: (singular matrix):  ?check node \S+\s*\n(?:\s*\n)*Note: True gmin stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -31,10 +34,24 @@ def run(deck_text, folder, name, timeout=4 * 3600):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    match = FATAL.search(text)
-    if match:
-        raise SimulationError(f"{deck.name}: '{match.group(0)}' in {log}")
+    problem = fatal(text)
+    if problem:
+        raise SimulationError(f"{deck.name}: '{problem}' in {log}")
     return text
+
+
+def fatal(text):
+    """The first line of an ngspice log that voids the run, or None.
+
+    A singular-matrix warning inside gmin stepping that ngspice then reports completed is part of
+    the operating-point search, not a failure; any other match voids the run."""
+    recovered = set()
+    for match in RECOVERED.finditer(text):
+        recovered.update(range(match.start(), match.end()))
+    for match in FATAL.finditer(text):
+        if match.start() not in recovered:
+            return match.group(0)
+    return None
 
 
 def subckt_text(path, name):
@@ -54,3 +71,42 @@ def subckt_text(path, name):
 
 def defines(text, name):
     return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.I | re.M) is not None
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file written by 'write' after an op.
+
+    Device-internal nodes (names with '#') and branch currents are left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"can't read {path}: {error}") from error
+    if "Plotname: Operating Point" not in lines or "Variables:" not in lines or "Values:" not in lines:
+        raise SimulationError(f"{path} is not an ASCII raw file of an operating point")
+    first, last = lines.index("Variables:"), lines.index("Values:")
+    variables = [line.split() for line in lines[first + 1:last]]
+    values = [line.split() for line in lines[last + 1:] if line.strip()]
+    count = [line.split(":")[1] for line in lines[:first] if line.startswith("No. Variables:")]
+    if not count or int(count[0]) != len(variables) or len(values) != len(variables):
+        raise SimulationError(f"{path}: {len(values)} values for {len(variables)} variables")
+    voltages = {}
+    for index, (variable, value) in enumerate(zip(variables, values)):
+        if len(variable) != 3 or int(variable[0]) != index or len(value) not in (1, 2):
+            raise SimulationError(f"{path}: unreadable variable {index}")
+        name, kind = variable[1], variable[2]
+        try:
+            number = float(value[-1])
+        except ValueError as error:
+            raise SimulationError(f"{path}: value of {name} is not a number") from error
+        if kind == "voltage" and "#" not in name:
+            if not (name.startswith("v(") and name.endswith(")")):
+                raise SimulationError(f"{path}: voltage {name} is not named v(node)")
+            voltages[name[2:-1]] = number
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def nodesets(voltages):
+    """.nodeset lines that start the operating-point search at the given node voltages."""
+    return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

@@ -113,6 +113,30 @@ def test_mean_and_peak_to_peak_known():
         measure.mean_in(time, value, 0.5e-9, 2e-9)
 
 
+def test_mean_over_periods_drops_the_cut_period():
+    # a square pattern of period 1 ns (0.3 high) on a 5 mV offset, read over 2.6 periods
+    period = 1e-9
+    time = np.linspace(0, 3e-9, 30001)
+    value = 0.005 + np.where((time % period) < 0.3e-9, 0.2, -0.2)
+    whole = 0.005 + 0.3 * 0.2 - 0.7 * 0.2
+    assert measure.mean_over_periods(time, value, 0.4e-9, 3e-9, period) == pytest.approx(whole, abs=2e-4)
+    # the plain mean over the same window is pulled off by the cut period
+    assert abs(measure.mean_in(time, value, 0.4e-9, 3e-9) - whole) > 0.01
+    # half the pattern's period cuts it again
+    assert abs(measure.mean_over_periods(time, value, 0.4e-9, 3e-9, period / 2) - whole) > 0.01
+
+
+def test_mean_over_periods_needs_a_whole_period():
+    time = np.linspace(0, 3e-9, 3001)
+    value = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over_periods(time, value, 1e-9, 1.5e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over_periods(time, value, 0, 3e-9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over_periods(time, value, 0, 4e-9, 1e-9)
+
+
 def test_words_at_reads_bus_at_rising_edges():
     time = np.linspace(0, 20e-9, 20001)
     clock = np.where((time % 10e-9) > 5e-9, 1.8, 0.0)

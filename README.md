@@ -19,12 +19,12 @@ Figures are from the schematic (no layout is drawn yet) at the typical corner un
 
 | Row | Limit | Typical | Worst of five corners | Source and run | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | not read | not read | schematic, lane bench | run unfinished |
-| Bits compared | at least 254 | not read | not read | schematic, lane bench | run unfinished |
-| Eye height at the slicer input | at least 50 mVppd | not read | not read | schematic, lane bench | run unfinished |
-| Eye width at the slicer input (tt) | at least 0.45 UI | not read | | schematic, lane bench | run unfinished |
-| Energy (tt) | at most 60 pJ/b | not read | | schematic, lane bench | run unfinished |
-| Model against transistors, eye height | at most 20 % | not read | not read | model and schematic, lane bench | run unfinished |
+| PRBS7 bit errors, transistor lane | 0 | 0 | 0 at every corner | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
+| Bits compared | at least 254 | 304 | 288 (ss_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
+| Eye height at the slicer input | at least 50 mVppd | 191 mV | 156 mV (ff_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.89 UI | | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
+| Energy (tt) | at most 60 pJ/b | 21.4 pJ/b | | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
+| Model against transistors, eye height | at most 20 % | 2.1 % | 7.3 % (ss_cold) | model and schematic, same run | met |
 | Boost at 800 MHz, tap code 0 | under 2 dB | 0.67 dB | 1.10 dB (ss_cold) | schematic, equalizer bench | met |
 | Boost at 800 MHz, tap code 31 | at least 14 dB | 27.1 dB | 21.9 dB (ff_hot) | schematic, equalizer bench | met |
 | Tap delay after trim | 0.85 to 1.15 UI | 0.995 UI | 1.038 UI (ss_hot) | schematic, equalizer bench | met |
@@ -35,21 +35,28 @@ Figures are from the schematic (no layout is drawn yet) at the typical corner un
 | Interpolator supply sensitivity | at most 0.5 ps/mV | 0.34 ps/mV | 0.69 ps/mV (ss_cold) | schematic, interpolator bench | open |
 | Training, CDR lock, timing margin, logic, flow | | | | not built | open |
 
-The lane rows read "not read" because the whole lane runs at the five corners had not finished when these figures were written; `make lane` prints them. The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, and the lane figures from the lane bench in the CI run of `signoff run signoff/rx.toml`. Other figures measured on the way:
+The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, and the lane figures from `signoff sim signoff/rx.toml lane` at all five corners on 2026-12-21, which runs the same lane bench as CI's `signoff run signoff/rx.toml`. The lane compares every bit of 18 or 19 whole 16-bit words sent after bit 132 of the PRBS7. Other figures measured on the way:
 
 | Figure | Value | Source and run |
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
 | Peak-distortion eye at the chosen tap, transient pulse | 150 to 198 mV over the five corners (180 mV at tt) | model, lane bench |
-| Supply ripple at the die | not read | schematic, lane bench |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.3 mVpp at tt, 15.3 mVpp at worst (ss_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
 | Interpolator current | 3.7 mA | schematic, interpolator bench |
-| Lane bench CPU time | over 85 CPU minutes a corner (budget 12) | lane bench |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
+| Launched swing at the transmitter pads (DR14, 800 mVppd within 10 %) | 829 to 851 mVppd | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
+| Edge bits that differ from two equal data bits around them (SR2) | 0 at every corner | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
+| Lane bench CPU time | 35 minutes at tt, 45 at ff_cold, on one CPU a corner (budget 12) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
 
 
 The lane run compares the bits that the deserializers deliver with the PRBS7 sent, so a count of errors is only as good as its number of bits. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient.
+
+![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
+
+The eye above is the equaliser's output around each slicer clock edge of the tt run named in the table (schematic); `make lane` redraws it.
 
 ## Set-up and use
 

@@ -72,3 +72,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 ## Lane
 
 - **Lane characterisation took over 10 minutes at tt.** A 5 ps maximum step forced 3,200 steps in 16 ns across thousands of devices. A 20 ps maximum step gives the same pulse response within 0.3 mV and runs five times faster.
+- **The lane run took over 85 CPU minutes a corner.** A 12 ns run of the lane deck spent 101 s factoring the matrix and 105 s loading the devices out of 296 s. KLU took the same run to 86 s (9 s factoring), with the equaliser output within 0.3 mV of the sparse solver's. The whole 272 ns run now takes about 30 minutes at tt.
+- **KLU's operating-point search failed.** From zero, its first Newton iteration overflowed a poly resistor's body expression (`out of range for ^`). Started at gmin stepping instead, ss_cold converged only after a singular-matrix warning, and at ff_cold gmin and source stepping both failed and ngspice fell back to a transient operating point. That left the 100 nF coupling capacitors uncharged: the pads sat at 0.55 V instead of 1.30 V, the equaliser's input pair was nearly off, and the eye read 27 mV although no bit was wrong. The sparse solver finds the operating point at every corner (by source stepping at ff_cold). The lane bench now solves it so, writes it out, and starts KLU's transient from it with a nodeset on every node, from which KLU converges at once. A transient operating point now voids any run.
+- **ss_cold's lane run was voided by a warning.** Dynamic gmin stepping failed, true gmin stepping met a singular matrix on one step and then completed, and the transient ran to its end. The log check voided any singular-matrix line. It now passes one that stands inside true gmin stepping that completes, and still voids any other.
+- **A short lane run read 26 of 64 word bits wrong.** Its 72 bits left no word past the start-up, so the first word it compared began one bit before the PRBS7 did and could not be aligned. The slicers, retimers and deserializers were right: a trace of every stream (an 80-bit run at tt) showed both data samples of a period reaching the deserializers on one edge, d0's bit first, and each edge sample between the two data bits around it. The lane bench compares only words sent after bit 132.
+- **The pad's mean voltage read 11 to 16 mV and failed DR1's 5 mV.** It was averaged over about 300 bits, whose share of ones and zeros is not the PRBS7's. The mean is now taken over whole PRBS7 periods (254 bits), where the pattern adds only its own one bit in 127, about 3 mV.
