@@ -10,7 +10,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset wr_si
 FATAL = re.compile(r"(^error|\berror:|fatal|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|could not find|transient op started)", re.I | re.M)
 
 # a singular matrix met during true gmin stepping, with nothing but blank lines before its completion
-RECOVERED = re.compile(r"Warning: (singular matrix):  ?check node \S+\s*\n(?:\s*\n)*Note: True gmin stepping completed")
+RECOVERED = re.compile(r"Warning: singular matrix:  ?check node \S+\s*\n(?:\s*\n)*Note: True gmin stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -45,11 +45,9 @@ def fatal(text):
 
     A singular-matrix warning inside gmin stepping that ngspice then reports completed is part of
     the operating-point search, not a failure; any other match voids the run."""
-    recovered = set()
-    for match in RECOVERED.finditer(text):
-        recovered.update(range(match.start(), match.end()))
+    recovered = [match.span() for match in RECOVERED.finditer(text)]
     for match in FATAL.finditer(text):
-        if match.start() not in recovered:
+        if not any(start <= match.start() < end for start, end in recovered):
             return match.group(0)
     return None
 

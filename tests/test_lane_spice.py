@@ -50,14 +50,14 @@ def test_transient_operating_point_fails():
 
 
 def test_operating_point_reads_node_voltages_only():
-    voltages = spice.read_operating_point(CASES / "operating_point.raw")
+    voltages = spice.read_operating_point(CASES / "operating_point_ascii.txt")
     assert voltages == {"top": 1.8, "mid": 0.9, "x1.inner": 0.45}
 
 
 def test_operating_point_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_operating_point(tmp_path / "none.raw")
-    text = (CASES / "operating_point.raw").read_text()
+    text = (CASES / "operating_point_ascii.txt").read_text()
     short = tmp_path / "short.raw"
     short.write_text(text.replace("\t-9.000000000000000e-04\n", ""))
     with pytest.raises(spice.SimulationError):

@@ -15,7 +15,7 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet) at the typical corner unless a row says otherwise. The model column is the peak-distortion model built from the same corner's block runs. "Open" means the row stands in `signoff/pending`.
+Figures are from the schematic (no layout is drawn yet) at the typical corner unless a row says otherwise. The model figures come from the peak-distortion model built from the same corner's block runs. "Open" means the row stands in `signoff/pending`.
 
 | Row | Limit | Typical | Worst of five corners | Source and run | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` 
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Peak-distortion eye at the chosen tap, transient pulse | 150 to 198 mV over the five corners (180 mV at tt) | model, lane bench |
+| Peak-distortion eye at the chosen tap, transient pulse | 150 to 198 mV over the five corners (180 mV at tt) | model, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
 | Supply ripple at the die (DR4 budget 20 mVpp) | 14.3 mVpp at tt, 15.3 mVpp at worst (ss_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
