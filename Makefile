@@ -5,11 +5,17 @@ BUILD := build
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all headers tables tables-commit lane test unit signoff handoff channel clean
+.PHONY: all setup headers tables tables-commit lane test unit signoff handoff channel clean
 
-all: headers tables
+all: setup headers tables
 
-headers:
+# Install the Python packages where this interpreter lacks one
+setup:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+		echo "install the Python packages of requirements.txt"; \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
+
+headers: setup
 	$(PYTHON) characterization/headers.py --out $(BUILD)/headers
 
 # Tables are rebuilt beside the committed ones, and signoff compares the two.
@@ -20,17 +26,17 @@ tables: headers
 tables-commit: tables
 	cp $(BUILD)/characterization/tables/*.csv characterization/tables/
 
-channel:
+channel: setup
 	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png
 
-lane:
+lane: setup
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 	$(PYTHON) lane/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/$(CORNER) doc/plots/eye_$(CORNER).png
 
 handoff: headers
 	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -60,7 +60,7 @@ The eye above is the equaliser's output around each slicer clock edge of the tt 
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Python 3.11 and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Python 3.11, Verilator 5, Icarus Verilog, gcc and g++, and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Both commands below install the Python packages of `requirements.txt` where they are missing and build the logic harness from source, so nothing else needs setting up.
 
 You run the lane at the typical corner with
 
