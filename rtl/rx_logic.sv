@@ -1,0 +1,168 @@
+// Receive lane logic
+
+module rx_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_write_data,
+    input  logic        reg_write,
+    output logic [15:0] reg_read_data,
+    input  logic [15:0] data_word,
+    input  logic [15:0] edge_word,
+    output logic        cal,
+    output logic [4:0]  tap,
+    output logic [3:0]  delay,
+    output logic [2:0]  degen,
+    output logic [6:0]  trim_d0,
+    output logic [6:0]  trim_d1,
+    output logic [6:0]  trim_e0,
+    output logic [6:0]  trim_e1,
+    output logic [5:0]  data_code_gray,
+    output logic [5:0]  edge_code_gray,
+    output logic [1:0]  band
+);
+
+    // Register fields
+    logic        start;
+    logic        soft_reset;
+    logic        manual;
+    logic        loop_enable;
+    logic        manual_cal;
+    logic [4:0]  manual_tap;
+    logic [6:0]  manual_trim_d0;
+    logic [6:0]  manual_trim_d1;
+    logic [6:0]  manual_trim_e0;
+    logic [6:0]  manual_trim_e1;
+    logic        phase_write;
+    logic [5:0]  phase_target;
+    logic [3:0]  proportional_gain;
+    logic [3:0]  integral_gain;
+    logic [15:0] acquire_limit;
+    logic [15:0] tap_limit;
+    logic [7:0]  eye_min;
+    logic [7:0]  signal_min;
+    logic        register_clear_counts;
+
+    // Status
+    logic [3:0]  state;
+    logic        done;
+    logic        failed;
+    logic [2:0]  fail_code;
+
+    // Checker, detector and loop
+    logic        in_sync;
+    logic        even_error;
+    logic        odd_error;
+    logic [15:0] error_words;
+    logic [15:0] checked_words;
+    logic [4:0]  early;
+    logic [4:0]  late;
+    logic [5:0]  code;
+    logic        locked;
+    logic        quiet;
+
+    // Sequencer and calibration
+    logic [2:0]  command;
+    logic        restart;
+    logic        sequencer_cal;
+    logic        loop_run;
+    logic        loop_hold;
+    logic        clear_frequency;
+    logic        clear_lock;
+    logic        sequencer_clear_counts;
+    logic        calibration_done;
+    logic        signal_present;
+    logic        searching;
+    logic [4:0]  calibration_tap;
+    logic [6:0]  calibration_trim_d0;
+    logic [6:0]  calibration_trim_d1;
+    logic [6:0]  calibration_trim_e0;
+    logic [6:0]  calibration_trim_e1;
+    logic [7:0]  eye_height;
+    logic [4:0]  eye_tap;
+
+    // Convert a two's complement trim (-63 to 63) to sign and magnitude
+    function automatic logic [6:0] sign_magnitude(input logic [6:0] value);
+        sign_magnitude = {value[6], value[6] ? ~value[5:0] + 6'd1 : value[5:0]};
+    endfunction
+
+    registers registers (
+        .clk, .rst_n,
+        .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read_data(reg_read_data),
+        .state, .done, .failed, .fail_code, .locked,
+        .live_tap(tap), .live_trim_d0(trim_d0), .live_trim_d1(trim_d1), .live_trim_e0(trim_e0),
+        .live_trim_e1(trim_e1), .live_code(code),
+        .error_words, .checked_words, .eye_height, .eye_tap,
+        .start, .soft_reset, .manual, .loop_enable, .manual_cal, .manual_tap, .delay, .degen,
+        .manual_trim_d0, .manual_trim_d1, .manual_trim_e0, .manual_trim_e1,
+        .phase_write, .phase_target, .band, .proportional_gain, .integral_gain,
+        .acquire_limit, .tap_limit, .eye_min, .signal_min, .clear_counts(register_clear_counts)
+    );
+
+    phase_detector phase_detector (
+        .clk, .rst_n, .data_word, .edge_word, .early, .late
+    );
+
+    prbs7_checker prbs7_checker (
+        .clk, .rst_n, .data_word,
+        .clear(register_clear_counts || sequencer_clear_counts || soft_reset),
+        .in_sync, .even_error, .odd_error, .error_words, .checked_words
+    );
+
+    // Soft reset ramps the phase back to code 0
+    loop_filter loop_filter (
+        .clk, .rst_n, .early, .late,
+        .run(loop_run), .hold(loop_hold),
+        .proportional_gain, .integral_gain,
+        .clear_frequency, .clear_lock,
+        .ramp(phase_write || soft_reset), .ramp_target(soft_reset ? 6'd0 : phase_target),
+        .code, .data_code_gray, .edge_code_gray, .locked, .quiet
+    );
+
+    calibration calibration (
+        .clk, .rst_n, .restart, .command, .signal_min, .data_word, .edge_word,
+        .in_sync, .even_error, .odd_error,
+        .done(calibration_done), .signal_present, .searching,
+        .tap(calibration_tap),
+        .trim_d0(calibration_trim_d0), .trim_d1(calibration_trim_d1),
+        .trim_e0(calibration_trim_e0), .trim_e1(calibration_trim_e1),
+        .eye_height, .eye_tap
+    );
+
+    sequencer sequencer (
+        .clk, .rst_n, .start, .soft_reset, .manual, .manual_loop(loop_enable), .manual_cal,
+        .acquire_limit, .tap_limit, .eye_min, .locked, .quiet,
+        .calibration_done, .signal_present, .searching, .eye_height,
+        .word_error(even_error || odd_error), .error_words,
+        .command, .restart, .cal(sequencer_cal), .loop_run, .loop_hold,
+        .clear_frequency, .clear_lock, .clear_counts(sequencer_clear_counts),
+        .state, .done, .failed, .fail_code
+    );
+
+    // Lane codes from flops: the registers in manual mode, else the sequencer's
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal <= 1'b0;
+            tap <= 5'd16;
+            trim_d0 <= '0;
+            trim_d1 <= '0;
+            trim_e0 <= '0;
+            trim_e1 <= '0;
+        end else if (manual) begin
+            cal <= manual_cal;
+            tap <= manual_tap;
+            trim_d0 <= manual_trim_d0;
+            trim_d1 <= manual_trim_d1;
+            trim_e0 <= manual_trim_e0;
+            trim_e1 <= manual_trim_e1;
+        end else begin
+            cal <= sequencer_cal;
+            tap <= calibration_tap;
+            trim_d0 <= sign_magnitude(calibration_trim_d0);
+            trim_d1 <= sign_magnitude(calibration_trim_d1);
+            trim_e0 <= sign_magnitude(calibration_trim_e0);
+            trim_e1 <= sign_magnitude(calibration_trim_e1);
+        end
+    end
+
+endmodule

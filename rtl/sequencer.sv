@@ -1,0 +1,224 @@
+// Training sequencer
+
+module sequencer #(
+    parameter int OFFSET_LIMIT = 1024,
+    parameter int SIGNAL_LIMIT = 512,
+    parameter int EDGE_LIMIT = 1024,
+    parameter int CHECK_SETTLE = 128,
+    parameter int CHECK_WORDS = 1024,
+    parameter int CHECK_LIMIT = 2048
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        soft_reset,
+    input  logic        manual,
+    input  logic        manual_loop,
+    input  logic        manual_cal,
+    input  logic [15:0] acquire_limit,
+    input  logic [15:0] tap_limit,
+    input  logic [7:0]  eye_min,
+    input  logic        locked,
+    input  logic        quiet,
+    input  logic        calibration_done,
+    input  logic        signal_present,
+    input  logic        searching,
+    input  logic [7:0]  eye_height,
+    input  logic        word_error,
+    input  logic [15:0] error_words,
+    output logic [2:0]  command,
+    output logic        restart,
+    output logic        cal,
+    output logic        loop_run,
+    output logic        loop_hold,
+    output logic        clear_frequency,
+    output logic        clear_lock,
+    output logic        clear_counts,
+    output logic [3:0]  state,
+    output logic        done,
+    output logic        failed,
+    output logic [2:0]  fail_code
+);
+
+    typedef enum logic [3:0] {
+        IDLE = 4'd0,
+        OFFSET = 4'd1,
+        SIGNAL = 4'd2,
+        ACQUIRE = 4'd3,
+        TAPS = 4'd4,
+        REACQUIRE = 4'd5,
+        EDGE_OFFSET = 4'd6,
+        CHECK = 4'd7,
+        DONE = 4'd8,
+        FAILED = 4'd9
+    } step_t;
+
+    localparam logic [2:0] NO_SIGNAL = 3'd1;
+    localparam logic [2:0] LOCK_TIMEOUT = 3'd2;
+    localparam logic [2:0] TAP_UNREACHABLE = 3'd3;
+    localparam logic [2:0] PRBS_ERRORS = 3'd4;
+    localparam logic [2:0] STEP_TIMEOUT = 3'd5;
+
+    step_t       step;
+    logic [15:0] step_words;
+    logic [15:0] step_limit;
+    logic        timed_out;
+    logic        finish;
+    logic        fail;
+    logic [2:0]  fail_reason;
+    step_t       next_step;
+
+    assign state = step;
+
+    // Step time-outs
+    always_comb begin
+        case (step)
+            OFFSET: step_limit = 16'(OFFSET_LIMIT);
+            SIGNAL: step_limit = 16'(SIGNAL_LIMIT);
+            ACQUIRE, REACQUIRE: step_limit = acquire_limit;
+            TAPS: step_limit = tap_limit;
+            EDGE_OFFSET: step_limit = 16'(EDGE_LIMIT);
+            CHECK: step_limit = 16'(CHECK_LIMIT);
+            default: step_limit = 16'hFFFF;
+        endcase
+    end
+
+    assign timed_out = step_words >= step_limit && step != IDLE && step != DONE && step != FAILED;
+
+    // Calibration commands, one word after a step begins so that a restart has passed
+    always_comb begin
+        command = 3'd0;
+        if (step_words == 16'd1) begin
+            case (step)
+                OFFSET: command = 3'd1;
+                EDGE_OFFSET: command = 3'd2;
+                SIGNAL: command = 3'd3;
+                TAPS: command = 3'd4;
+                default: command = 3'd0;
+            endcase
+        end
+    end
+
+    assign restart = soft_reset || (start && !manual);
+    assign clear_frequency = restart;
+    assign clear_lock = restart || ((step == ACQUIRE || step == REACQUIRE) && step_words == 16'd0);
+    assign clear_counts = step == CHECK && step_words == 16'(CHECK_SETTLE);
+
+    // Loop and cal controls
+    always_comb begin
+        if (manual) begin
+            cal = manual_cal;
+            loop_run = manual_loop;
+            loop_hold = manual_cal;
+        end else begin
+            cal = step == OFFSET || step == EDGE_OFFSET;
+            loop_run = step == ACQUIRE || step == TAPS || step == REACQUIRE || step == EDGE_OFFSET
+                       || step == CHECK || step == DONE;
+
+            // Hold the proportional and integral paths while the detector has no valid data.
+            // The frequency term keeps turning the phase, which tracks a frequency offset.
+            loop_hold = step == EDGE_OFFSET || (step == TAPS && searching && word_error);
+        end
+    end
+
+    // Step outcome
+    always_comb begin
+        next_step = step;
+        finish = 1'b0;
+        fail = 1'b0;
+        fail_reason = 3'd0;
+
+        case (step)
+            OFFSET: if (calibration_done) next_step = SIGNAL;
+
+            SIGNAL: begin
+                if (calibration_done) begin
+                    if (signal_present) next_step = ACQUIRE;
+                    else begin
+                        fail = 1'b1;
+                        fail_reason = NO_SIGNAL;
+                    end
+                end
+            end
+
+            ACQUIRE, REACQUIRE: begin
+                if (step_words != 16'd0 && quiet) begin
+                    fail = 1'b1;
+                    fail_reason = NO_SIGNAL;
+                end else if (step_words != 16'd0 && locked) begin
+                    if (step == ACQUIRE) next_step = TAPS;
+                    else next_step = EDGE_OFFSET;
+                end
+            end
+
+            TAPS: begin
+                if (calibration_done) begin
+                    if (eye_height < eye_min) begin
+                        fail = 1'b1;
+                        fail_reason = TAP_UNREACHABLE;
+                    end else begin
+                        next_step = REACQUIRE;
+                    end
+                end
+            end
+
+            EDGE_OFFSET: if (calibration_done) next_step = CHECK;
+
+            CHECK: begin
+                if (step_words == 16'(CHECK_SETTLE + CHECK_WORDS)) begin
+                    if (error_words == 16'd0) finish = 1'b1;
+                    else begin
+                        fail = 1'b1;
+                        fail_reason = PRBS_ERRORS;
+                    end
+                end
+            end
+
+            default: next_step = step;
+        endcase
+
+        if (!fail && !finish && next_step == step && timed_out) begin
+            fail = 1'b1;
+            fail_reason = step == ACQUIRE || step == REACQUIRE ? LOCK_TIMEOUT : STEP_TIMEOUT;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step <= IDLE;
+            step_words <= '0;
+            done <= 1'b0;
+            failed <= 1'b0;
+            fail_code <= '0;
+        end else if (soft_reset || manual) begin
+            step <= IDLE;
+            step_words <= '0;
+            if (soft_reset) begin
+                done <= 1'b0;
+                failed <= 1'b0;
+                fail_code <= '0;
+            end
+        end else if (start) begin
+            step <= OFFSET;
+            step_words <= '0;
+            done <= 1'b0;
+            failed <= 1'b0;
+            fail_code <= '0;
+        end else if (fail) begin
+            step <= FAILED;
+            step_words <= '0;
+            failed <= 1'b1;
+            fail_code <= fail_reason;
+        end else if (finish) begin
+            step <= DONE;
+            step_words <= '0;
+            done <= 1'b1;
+        end else if (next_step != step) begin
+            step <= next_step;
+            step_words <= '0;
+        end else if (step_words != 16'hFFFF) begin
+            step_words <= step_words + 16'd1;
+        end
+    end
+
+endmodule

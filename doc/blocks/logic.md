@@ -1,0 +1,136 @@
+# Lane logic
+
+The lane logic (`rtl/`, top module `rx_logic`) recovers the clock from the slicer words, calibrates the slicer offsets and the equaliser tap, and checks PRBS7. It runs on word_clk (100 MHz, connected to `clk`) with an asynchronous active-low reset `rst_n`. Every output leaves a flop, so the lane sees no combinational glitch, and every flop is reset, so no output is unknown after reset with unknown inputs. You reach it through a synchronous register port and can either let the sequencer train the lane after a single start write or drive every code yourself in manual mode.
+
+| Module | Function |
+|---|---|
+| `rx_logic` | top: register port, output flops for cal, tap and trims, the modules below |
+| `registers` | register map, write strobe and registered read data |
+| `phase_detector` | early and late votes of a word, summed into two 5-bit counts |
+| `prbs7_checker` | sync, even and odd error flags a word, saturating word counts |
+| `loop_filter` | second-order loop, Gray-coded data and edge codes, lock detector |
+| `calibration` | offset search, signal detect, eye search over the tap codes |
+| `sequencer` | training steps, their time-outs and the fail code |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | word_clk |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_address | in | 4 | register address |
+| reg_write_data | in | 16 | write data |
+| reg_write | in | 1 | writes at the rising edge where it is 1 |
+| reg_read_data | out | 16 | the register addressed at the previous rising edge |
+| data_word | in | 16 | data samples, bit 0 earliest, even bits from d0 and odd bits from d1 |
+| edge_word | in | 16 | edge samples, bit i between data bits i and i+1, even bits from e0 |
+| cal | out | 1 | equaliser input switched to the common mode |
+| tap | out | 5 | equaliser tap code |
+| delay | out | 4 | static delay-chain trim, from EQUALIZER |
+| degen | out | 3 | static degeneration code, from EQUALIZER |
+| trim_d0, trim_d1, trim_e0, trim_e1 | out | 7 | slicer trims, sign and magnitude (bit 6 set for negative) |
+| data_code_gray | out | 6 | data interpolator code, Gray coded |
+| edge_code_gray | out | 6 | edge interpolator code (data code + 16), Gray coded |
+| band | out | 2 | static interpolator band trim, from PHASE |
+
+## Registers
+
+Every register is 16 bits. A read returns the register addressed at the previous rising edge, so a read takes one word clock. EQUALIZER, OFFSET and PHASE read the live codes on the outputs, whichever mode drives them.
+
+| Address | Name | Fields | Reset value |
+|---|---|---|---|
+| 0x0 | ID | constant | 0x7258 |
+| 0x1 | CONTROL | [0] start, [1] soft reset (both self-clearing, read as 0), [2] manual, [3] loop enable, [4] cal | 0x0000 |
+| 0x2 | STATUS | [3:0] step, [4] done, [5] failed, [8:6] fail code, [9] locked | 0x0000 |
+| 0x3 | EQUALIZER | [4:0] tap, [8:5] delay, [11:9] degen | 0x00F0 (tap 16, delay 7, degen 0) |
+| 0x4 to 0x7 | OFFSET_D0, OFFSET_D1, OFFSET_E0, OFFSET_E1 | [6:0] trim | 0x0000 |
+| 0x8 | PHASE | [5:0] data code, [7:6] band | 0x0080 (code 0, band 2) |
+| 0x9 | LOOP | [3:0] proportional gain, [7:4] integral gain | 0x0052 |
+| 0xA | ACQUIRE_LIMIT | words | 4000 (0x0FA0) |
+| 0xB | TAP_LIMIT | words | 20000 (0x4E20) |
+| 0xC | EYE_MIN, SIGNAL_MIN | [7:0] least eye, [15:8] signal-detect threshold, trim steps | 0x0F19 (25 and 15 steps) |
+| 0xD | PRBS_ERRORS | errored words, saturating at 0xFFFF | 0x0000 |
+| 0xE | PRBS_WORDS | checked words, saturating at 0xFFFF | 0x0000 |
+| 0xF | EYE | [7:0] tallest eye in trim steps, [12:8] its tap code | 0x1000 (0 at tap 16) |
+
+The delay, degen and band fields drive the lane in every mode. They are static trims, so the training code writes them before it starts the sequencer. A PHASE write also moves the data code to its [5:0] field, one step a word the short way round, so write back the code that PHASE reads when you only mean to set the band. Soft reset returns the sequencer to its idle step, clears STATUS, the calibration results, the loop's frequency and the PRBS counts, and ramps the data code back to 0. It leaves every other register as written.
+
+The PRBS counts run from reset. A write of any value to PRBS_ERRORS or PRBS_WORDS clears both, and so does the PRBS check at the end of training, after which they keep counting. A word counts as errored if any bit differs from the checker's PRBS7 or if the checker is out of sync.
+
+In manual mode the tap, trims and cal come from EQUALIZER, the OFFSET registers and CONTROL[4], the sequencer stays idle, and the loop runs only while CONTROL[3] is set. The trained codes are not copied into these registers, so write them there before you set manual if you want to keep them.
+
+## Clock recovery
+
+The phase detector votes on each transition between data bits i and i+1. The clock is late when edge bit i equals data bit i+1 and early when it equals data bit i. Edge bit 15 pairs with the next word's bit 0, so its vote is counted with the next word. The detector registers its two counts, and the loop filter compares them. More early than late votes move the code up (later sampling), and more late votes move it down. A tie moves nothing but the frequency term.
+
+The loop filter is a second-order bang-bang loop. Its phase accumulator holds the 6-bit code above 21 fraction bits. Each word it adds the frequency register and, unless held, a proportional step in the direction of the vote. The frequency register is clamped to ±0.75 code a word, so the code never moves more than one step a word. It covers ±1460 ppm, well beyond the ±1000 ppm (0.51 code a word) required. Both codes are Gray coded from the next accumulator value and registered, so a step changes one bit of each, 63 to 0 included. A word presented at one rising edge moves the code at the next edge, two word clocks of logic latency. The lane adds about two words more.
+
+| LOOP field | Value | Step |
+|---|---|---|
+| [3:0] proportional, p | 0 | proportional path off |
+| | 1 to 15 | 2^-(p+1) code a word (p = 1 is 1/4 code, p = 2 is 1/8 code) |
+| [7:4] integral, i | 0 | frequency held at its value |
+| | 1 to 15 | 2^-(i+6) code a word, added to the frequency each word (i = 5 is 2^-11) |
+
+The reset gains are p = 2 and i = 5. On a word-level model with about 6 words of total latency, 0.02 UI rms jitter and ±0.05 UI of pattern jitter, these gains held a peak dither of 0.05 UI and locked from 16 phases at ±200 ppm within 180 words (1.8 µs). The proportional step of 1/8 code a word (about 244 ppm) is what lets the loop pull in a 200 ppm offset before the integral path has learnt it. With p = 1 the dither grew to 0.08 UI.
+
+While the loop is held (cal asserted, or a word with errors while the eye search has moved the data thresholds) the proportional and integral paths stop and the frequency term keeps turning the phase, so a 200 ppm offset is tracked through every step. A PHASE write, a soft reset or a ramp suspends the loop until the code reaches its target.
+
+The lock detector sums the votes over windows of 64 words. A window with fewer than 64 votes sets the detector's quiet flag. A window with at least 64 votes whose imbalance |early - late| is within a quarter of the votes is balanced, and STATUS[9] (locked) is set after two balanced windows in a row and cleared by any window that is not balanced.
+
+## PRBS7 checker
+
+The checker compares data_word with x^7 + x^6 + 1 in the bit order of the bench transmitter. Out of sync it checks each word against the bits received before it, and it declares sync after 8 clean words whose last 7 bits are not all zero and whose 128 transitions number 56 to 72 (PRBS7 gives 64 or 65). In sync a local generator runs freely, so each wrong bit counts once. The even bits (d0) and odd bits (d1) are flagged apart, which lets the eye search move the two data slicers together. Sync is dropped after 32 words in a row with errors on both sides, because the eye search drives one side into errors on purpose. All-zero, all-one and 1010 input never sync.
+
+## Training
+
+You start training by writing 1 to CONTROL[0]. The sequencer then runs the steps below, each with its own time-out, and stops in DONE (STATUS[4]) or FAILED (STATUS[5]) with a fail code. STATUS[3:0] shows the step. A new start restarts from the first step.
+
+| Step | STATUS[3:0] | What it does | Words | Time-out, fail code |
+|---|---|---|---|---|
+| Offset calibration | 1 | cal asserted, all four trims found by successive approximation | 154 | 1024, STEP_TIMEOUT |
+| Signal detect | 2 | all four thresholds at +SIGNAL_MIN, then -SIGNAL_MIN | 76 | 512, STEP_TIMEOUT |
+| Acquisition | 3 | loop runs at tap 16 until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
+| Tap calibration | 4 | eye height at all 32 tap codes, tallest kept, data trims re-centred | about 9000 | TAP_LIMIT, STEP_TIMEOUT |
+| Second acquisition | 5 | loop runs at the chosen tap until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
+| Edge offset calibration | 6 | cal asserted, edge trims found again at the chosen tap | 154 | 1024, STEP_TIMEOUT |
+| PRBS check | 7 | 128 words to settle, counts cleared, 1024 words checked | 1152 | 2048, STEP_TIMEOUT |
+| Done | 8 | loop keeps tracking, counts keep running | | |
+| Failed | 9 | loop stopped | | |
+
+A training on a healthy word-level lane (88-step eye, 5 mV rms noise, ±200 ppm) took about 11,000 words, 9,000 of them in tap calibration. The training code should poll within a budget longer than the sum of the limits, 2 × ACQUIRE_LIMIT + TAP_LIMIT + 4608 words.
+
+Offset calibration runs 7 trials for each slicer. A trial sets the trim, waits 6 words for the lane's latency and counts the slicer's ones in 16 words (128 samples). More than 64 ones mean the threshold is below the slicer's input, so the trial's bit is kept. The search ends between the last code found low and the next one up.
+
+Signal detect moves the thresholds of all four slicers to +SIGNAL_MIN above their calibrated centres for 32 words and then to -SIGNAL_MIN below them for 32 more, after 6 words of settling each. It needs at least 16 samples above the upper threshold and 16 below the lower one out of 1024 each, or training ends in NO_SIGNAL. The edge slicers take part because before acquisition the data slicers may sample on the crossings of a 1010 pattern, which would read as no signal. Trims are limited to the code range.
+
+Acquisition clears the lock detector and waits for lock. A quiet window ends it in NO_SIGNAL.
+
+Tap calibration visits the tap codes in the order 16 to 31 and then 15 down to 0. At each code it waits 32 words with the trims at their centres while the loop re-settles, and then up to 32 words for the checker to sync. A code without sync gets an eye of 0. Otherwise the search moves both data trims up from their centres in points of 12 words, 6 to settle and 6 checked (48 bits a slicer). It steps 4 trim codes a point until a slicer sees errors, then returns to one step above that slicer's last clean point and steps by one. A slicer's edge is its last clean displacement, or the end of the trim range if no error comes first. A slicer that has found its edge returns to its centre while the other goes on. The search then waits for sync and does the same downward. The eye at a code is the smaller of the two slicers' heights, up edge plus down edge in trim steps. The tallest eye is kept in EYE, the first code wins a tie, and at the end the tap is set to that code and each data trim to the middle of its two edges there. A tallest eye under EYE_MIN ends training in TAP_UNREACHABLE.
+
+The PRBS check fails with PRBS_ERRORS if any of the 1024 words is errored, including a word out of sync.
+
+| Fail code | Name | Cause |
+|---|---|---|
+| 0 | none | |
+| 1 | NO_SIGNAL | no samples beyond ±SIGNAL_MIN, or fewer than 64 votes in a lock window |
+| 2 | LOCK_TIMEOUT | no lock within ACQUIRE_LIMIT words |
+| 3 | TAP_UNREACHABLE | tallest eye under EYE_MIN |
+| 4 | PRBS_ERRORS | an errored word in the PRBS check |
+| 5 | STEP_TIMEOUT | tap calibration over TAP_LIMIT words, or a fixed step over its limit |
+
+No input and constant input end in NO_SIGNAL at signal detect. A 1010 pattern passes signal detect and acquisition but never syncs the checker, so every tap code has an eye of 0 and training ends in TAP_UNREACHABLE.
+
+## Verification
+
+The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py` with Icarus Verilog (`python3 -m pytest tests/test_logic_units.py`).
+
+| Testbench | Checks |
+|---|---|
+| `tb_phase_detector` | votes of hand-made words, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
+| `tb_prbs7_checker` | sync on PRBS7 within 9 words, no errors on 500 clean words, even and odd flags, sync kept with one side wrong, loss after 32 zero words, no sync on all-zero, all-one, 1010 and 0101, saturation of both counts |
+| `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector |
+| `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after a word |
+| `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, TAP_UNREACHABLE for 1010 and for a channel the tap cannot open |
+
+The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It prints `unknown_outputs = N`, the number of outputs unknown at either check. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
