@@ -4,10 +4,14 @@ PYTHON ?= python3
 BUILD := build
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
+# numpy's maths library stays on one thread, as every bench runs on one core
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all setup headers tables tables-commit lane test unit signoff handoff channel clean
+include harness/harness.mk
 
-all: setup headers tables
+.PHONY: all setup headers tables tables-commit lane logic test unit signoff handoff channel clean
+
+all: setup headers tables harness
 
 # Install the Python packages where this interpreter lacks one
 setup:
@@ -32,6 +36,9 @@ channel: setup
 lane: setup
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 	$(PYTHON) lane/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/$(CORNER) doc/plots/eye_$(CORNER).png
+
+logic: setup
+	$(PYTHON) benches/logic_bench.py
 
 handoff: headers
 	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff

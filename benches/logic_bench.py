@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Logic bench"""
+import argparse
+import csv
+import os
+import sys
+import traceback
+from dataclasses import dataclass
+from pathlib import Path
+
+# Pin BLAS to one thread before numpy loads. The model's small products run several times slower
+# spread over threads, and the bench has one core.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from harness import logic  # noqa: E402
+from lane.trims import static_trims  # noqa: E402
+from model import analytic, lock, samples  # noqa: E402
+
+OUT_DIR = ROOT / "build" / "logic_bench"
+TRACE_CSV = "training_trace.csv"
+SEED = 0x10C1C
+PROCESS = "tt"
+EQ_OFFSET_V = 20e-3
+LOCK_PPMS = (200.0, -200.0)
+LOCK_PHASES = 16
+LOCK_LIMIT_S = 20e-6
+LOCK_WORDS = int(round(lock.RUN_TIME / lock.WORD_TIME))
+
+# sequencer states in STATUS[3:0]
+STATE_OFFSET = 1
+STATE_SIGNAL = 2
+STATE_ACQUIRE = 3
+STATE_TAP = 4
+
+# A loop that has locked keeps its data code inside the lock window (0.125 UI either side) over the
+# last words of acquisition. The logic's own lock flag is taken only with this, because a loop that
+# slews can still balance its votes.
+HELD_WORDS = 64
+HELD_SPAN_CODES = 8
+
+FAIL_NO_SIGNAL = 1
+FAIL_TAP_UNREACHABLE = 3
+STATUS_LOCKED = 1 << 9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    lane: str
+    pattern: str
+    ppm: float
+    expect: str
+
+
+CASES = (
+    Case("nominal, 0 ppm", "nominal", "prbs7", 0.0, "done"),
+    Case("nominal, +200 ppm", "nominal", "prbs7", 200.0, "done"),
+    Case("nominal, -200 ppm", "nominal", "prbs7", -200.0, "done"),
+    Case("unreachable channel", "long", "prbs7", 0.0, "unreachable"),
+    Case("no input", "nominal", "none", 0.0, "no signal"),
+    Case("constant 0", "nominal", "zeros", 0.0, "no signal"),
+    Case("constant 1", "nominal", "ones", 0.0, "no signal"),
+    Case("1010", "nominal", "1010", 0.0, "failure"),
+    Case("equaliser offset 20 mV", "offset", "prbs7", 0.0, "done"),
+)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def state_runs(trace):
+    """(state, first word, last word) of each run of one sequencer state in a trace's STATUS column."""
+    states = trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF
+    runs = []
+    for word, state in enumerate(states):
+        state = int(state)
+        if runs and runs[-1][0] == state:
+            runs[-1][2] = word
+        else:
+            runs.append([state, word, word])
+    return [tuple(run) for run in runs]
+
+
+def code_span(codes):
+    """Codes covered by a run of data codes, unwrapped round the 64-code circle."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        return 0
+    steps = (np.diff(codes) + 32) % 64 - 32
+    path = np.concatenate([[0], np.cumsum(steps)])
+    return int(path.max() - path.min())
+
+
+def acquisition_passed(trace):
+    """True when the trace steps from offset calibration through signal detect and acquisition into the
+    tap step, with lock shown by the end of acquisition and the data code held over its last words."""
+    runs = state_runs(trace)
+    states = [run[0] for run in runs]
+    path = [STATE_OFFSET, STATE_SIGNAL, STATE_ACQUIRE, STATE_TAP]
+    for index in range(len(states) - len(path) + 1):
+        if states[index:index + len(path)] == path:
+            _, first, last = runs[index + 2]
+            status = trace[first:last + 2, logic.TRACE_COLUMNS.index("status")]
+            codes = trace[max(first, last + 1 - HELD_WORDS):last + 1, logic.TRACE_COLUMNS.index("data_code")]
+            return bool(((status & STATUS_LOCKED) != 0).any()) and code_span(codes) <= HELD_SPAN_CODES
+    return False
+
+
+def unreachable_reported(result, eye_min):
+    """1 for TAP_UNREACHABLE with the eye under EYE_MIN after offset calibration, signal detect and
+    acquisition passed, else 0."""
+    if result is None or result.trace is None or result.trace.size == 0:
+        return 0
+    reported = (result.outcome == "failed" and result.fail_code == FAIL_TAP_UNREACHABLE
+                and result.eye < eye_min and acquisition_passed(result.trace))
+    return int(reported)
+
+
+def verdict(case, result, eye_min):
+    """(ended as expected, what was seen) for one training case."""
+    seen = (f"{result.outcome}, fail code {result.fail_code} ({result.fail_name}), "
+            f"PRBS errors {result.prbs_errors} of {result.prbs_words} words, eye {result.eye}")
+    if case.expect == "done":
+        good = result.done and result.prbs_errors == 0 and result.prbs_words > 0
+    elif case.expect == "no signal":
+        good = result.outcome == "failed" and result.fail_code == FAIL_NO_SIGNAL
+    elif case.expect == "unreachable":
+        good = unreachable_reported(result, eye_min) == 1
+    elif case.expect == "failure":
+        good = result.outcome == "failed" and result.fail_code in logic.FAIL_NAMES and result.fail_code != 0
+    else:
+        raise BenchError(f"case {case.name} expects {case.expect!r}, which the bench does not know")
+    return good, seen
+
+
+def write_trace(path, trace):
+    """Data code, tap code and STATUS a word, for the plot of a training run."""
+    columns = logic.TRACE_COLUMNS
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["word", "time_us", "data_code", "edge_code", "tap", "status", "state", "locked"])
+        for word, row in enumerate(trace):
+            status = int(row[columns.index("status")])
+            writer.writerow([word, f"{word * lock.WORD_TIME * 1e6:.2f}", int(row[columns.index("data_code")]),
+                             int(row[columns.index("edge_code")]), int(row[columns.index("tap")]), status,
+                             status & 0xF, int(bool(status & STATUS_LOCKED))])
+
+
+def build_lanes(log):
+    log("lanes: analytic lane, nominal route, longer route and 20 mV equaliser offset")
+    return {
+        "nominal": analytic.analytic_lane(),
+        "long": analytic.analytic_lane(sections=analytic.LONG_ROUTE_SECTIONS),
+        "offset": analytic.analytic_lane(eq_offset_v=EQ_OFFSET_V),
+    }
+
+
+def training_config():
+    trims = static_trims(PROCESS)
+    return logic.TrainingConfig(delay=trims["delay"], degen=trims["degen"], band=trims["band"])
+
+
+def run_training(rx, lanes, config, log):
+    results = {}
+    failures = []
+    eye_min = None
+    for index, case in enumerate(CASES):
+        begin = cpu_seconds()
+        source = samples.SampleSource(lanes[case.lane], case.pattern, case.ppm, 0.0, seed=SEED + index)
+        result = rx.train(source, config, trace=True)
+        if eye_min is None:
+            eye_min = rx.read(logic.REGISTERS["THRESHOLDS"]) & 0xFF
+        good, seen = verdict(case, result, eye_min)
+        results[case.name] = result
+        log(f"case {case.name}: {seen}; tap {result.tap}, data code {result.data_code}, trims "
+            f"{result.trims['d0']}/{result.trims['d1']}/{result.trims['e0']}/{result.trims['e1']}, "
+            f"{result.words} words, {cpu_seconds() - begin:.1f} s; expected {case.expect}: "
+            f"{'as expected' if good else 'NOT AS EXPECTED'}")
+        if not good:
+            failures.append(case.name)
+    return results, failures, eye_min
+
+
+def lock_run(rx, lane, tap, trims, ppm, start_phase_s, seed):
+    """Sampling phases of a 30 us loop-only run in manual mode from one starting phase."""
+    source = samples.SampleSource(lane, "prbs7", ppm, start_phase_s, seed=seed)
+    rx.reset(source)
+    static = static_trims(PROCESS)
+    rx.write(logic.REGISTERS["EQUALIZER"], tap | (static["delay"] << 5) | (static["degen"] << 9))
+    for name in ("d0", "d1", "e0", "e1"):
+        steps = trims[name]
+        rx.write(logic.REGISTERS[f"OFFSET_{name.upper()}"], abs(steps) | (0x40 if steps < 0 else 0))
+    rx.write(logic.REGISTERS["PHASE"], (static["band"] << 6) | rx.codes()["data_code"])
+    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_MANUAL | logic.CONTROL_LOOP_ENABLE)
+    begin = len(source.phases_ui)
+    rx.tick(LOCK_WORDS)
+    return source.phases_ui[begin:begin + LOCK_WORDS]
+
+
+def run_lock(rx, lane, tap, trims, log):
+    failures = []
+    worst = 0.0
+    for ppm in LOCK_PPMS:
+        for phase in range(LOCK_PHASES):
+            name = f"lock, {ppm:+.0f} ppm, start phase {phase}/{LOCK_PHASES} UI"
+            start = phase * lane.ui / LOCK_PHASES
+            phases = lock_run(rx, lane, tap, trims, ppm, start, SEED + 100 + phase)
+            time = lock.lock_time(phases)
+            peak, _, _ = lock.dither(phases)
+            good = time < LOCK_LIMIT_S
+            worst = max(worst, time)
+            log(f"case {name}: lock time {time * 1e6:.2f} us, dither {peak:.3f} UI peak; "
+                f"{'as expected' if good else 'NOT AS EXPECTED'}")
+            if not good:
+                failures.append(name)
+    log(f"lock: worst {worst * 1e6:.2f} us over {len(LOCK_PPMS) * LOCK_PHASES} runs (limit {LOCK_LIMIT_S * 1e6:.0f} us)")
+    return failures
+
+
+def reset_unknowns(out_dir, log):
+    import logic_reset
+    log("reset: Icarus run of rx_logic with unknown inputs (benches/logic_reset.py)")
+    count = logic_reset.unknown_outputs(ROOT, out_dir / "reset")
+    return int(count)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=OUT_DIR)
+    parser.add_argument("--build-dir", type=Path, default=logic.BUILD_DIR)
+    args = parser.parse_args(argv)
+
+    def log(text):
+        print(text, flush=True)
+
+    try:
+        build_dir = logic.build(args.build_dir, log=log)
+        rx = logic.RxLogic(build_dir / logic.LOGIC_LIBRARY)
+        logic.PhaseDetector(build_dir / logic.DETECTOR_LIBRARY)
+        lanes = build_lanes(log)
+        config = training_config()
+        log(f"training: static codes delay {config.delay}, degen {config.degen}, band {config.band} ({PROCESS})")
+        results, failures, eye_min = run_training(rx, lanes, config, log)
+        nominal = results[CASES[0].name]
+        write_trace(args.out / TRACE_CSV, nominal.trace)
+        log(f"trace: {len(nominal.trace)} words of the nominal 0 ppm training in {args.out / TRACE_CSV}")
+        # Run the sweep on the tallest eye's tap and untrimmed slicers when training failed, so that
+        # the loop is still judged.
+        if nominal.done:
+            tap, trims = nominal.tap, nominal.trims
+            log(f"lock: tap {tap} and trims of the nominal 0 ppm training, manual mode with the loop enabled")
+        else:
+            tap, trims = nominal.eye_tap, {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
+            log(f"lock: nominal training did not end done, so tap {tap} (its tallest eye) and zero trims")
+        failures += run_lock(rx, lanes["nominal"], tap, trims, log)
+        unknowns = reset_unknowns(args.out, log)
+        unreachable = results["unreachable channel"]
+        reported = unreachable_reported(unreachable, eye_min)
+        log(f"unreachable: {unreachable.fail_name}, EYE {unreachable.eye} against EYE_MIN {eye_min}, offset, signal "
+            f"detect and a held acquisition {'seen' if acquisition_passed(unreachable.trace) else 'NOT seen'}")
+    except Exception:
+        traceback.print_exc()
+        print("logic bench: could not run", flush=True)
+        return 1
+
+    for name in failures:
+        log(f"failed case: {name}")
+    print(f"failures = {len(failures)}")
+    print(f"unknown_outputs = {unknowns}")
+    print(f"unreachable_reported = {reported}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

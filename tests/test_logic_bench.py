@@ -1,0 +1,157 @@
+"""Logic bench judgements"""
+import csv
+
+import numpy as np
+import pytest
+
+import logic_bench as bench
+from harness import logic
+
+LOCKED = 1 << 9
+EYE_MIN = 25
+
+
+def trace_of(steps):
+    """Trace rows from (state, words, extra STATUS bits) runs; the codes are left at zero."""
+    rows = []
+    for state, words, extra in steps:
+        for _ in range(words):
+            row = [0] * len(logic.TRACE_COLUMNS)
+            row[logic.TRACE_COLUMNS.index("status")] = state | extra
+            rows.append(row)
+    return np.array(rows, dtype=np.int32)
+
+
+UNREACHABLE_PATH = [(0, 5, 0), (1, 40, 0), (2, 20, 0), (3, 10, 0), (3, 2, LOCKED), (4, 30, LOCKED),
+                    (9, 3, 0x20 | (3 << 6))]
+
+
+def result_of(outcome="failed", fail_code=3, eye=3, prbs_errors=0, prbs_words=0, status=None, trace=None):
+    if status is None:
+        status = (0x20 | (fail_code << 6)) if outcome == "failed" else 0x10 | 8
+    return logic.TrainingResult(outcome=outcome, status=status, fail_code=fail_code, tap=20,
+                                trims={"d0": 0, "d1": 0, "e0": 0, "e1": 0}, data_code=0, eye=eye, eye_tap=20,
+                                prbs_errors=prbs_errors, prbs_words=prbs_words, words=110, budget=1000,
+                                trace=trace)
+
+
+def test_unreachable_reported_on_the_full_path():
+    print("TAP_UNREACHABLE after offset, signal detect and a locked acquisition")
+    result = result_of(trace=trace_of(UNREACHABLE_PATH))
+    assert bench.unreachable_reported(result, EYE_MIN) == 1
+
+
+@pytest.mark.parametrize("eye, expected", [(EYE_MIN - 1, 1), (EYE_MIN, 0), (EYE_MIN + 40, 0)])
+def test_unreachable_needs_eye_under_eye_min(eye, expected):
+    result = result_of(eye=eye, trace=trace_of(UNREACHABLE_PATH))
+    assert bench.unreachable_reported(result, EYE_MIN) == expected
+
+
+@pytest.mark.parametrize("fail_code", [1, 2, 4, 5])
+def test_unreachable_needs_its_fail_code(fail_code):
+    result = result_of(fail_code=fail_code, trace=trace_of(UNREACHABLE_PATH))
+    assert bench.unreachable_reported(result, EYE_MIN) == 0
+
+
+def test_unreachable_rejects_acquisition_without_lock():
+    steps = [(0, 5, 0), (1, 40, 0), (2, 20, 0), (3, 12, 0), (4, 30, 0), (9, 3, 0x20 | (3 << 6))]
+    assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
+
+
+def test_unreachable_rejects_a_skipped_signal_detect():
+    steps = [(0, 5, 0), (1, 40, 0), (3, 12, LOCKED), (4, 30, LOCKED), (9, 3, 0x20 | (3 << 6))]
+    assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
+
+
+def test_unreachable_rejects_steps_out_of_order():
+    steps = [(0, 5, 0), (2, 20, 0), (1, 40, 0), (3, 12, LOCKED), (4, 30, LOCKED), (9, 3, 0x20 | (3 << 6))]
+    assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
+
+
+def test_unreachable_rejects_a_missing_trace():
+    assert bench.unreachable_reported(result_of(trace=None), EYE_MIN) == 0
+    assert bench.unreachable_reported(None, EYE_MIN) == 0
+    empty = np.zeros((0, len(logic.TRACE_COLUMNS)), dtype=np.int32)
+    assert bench.unreachable_reported(result_of(trace=empty), EYE_MIN) == 0
+
+
+def test_state_runs():
+    runs = bench.state_runs(trace_of([(0, 2, 0), (1, 3, 0), (2, 1, LOCKED)]))
+    assert runs == [(0, 0, 1), (1, 2, 4), (2, 5, 5)]
+
+
+def case(expect):
+    return bench.Case("test", "nominal", "prbs7", 0.0, expect)
+
+
+def test_done_needs_zero_errors_over_checked_words():
+    assert bench.verdict(case("done"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
+    assert not bench.verdict(case("done"), result_of("trained", 0, 90, 1, 1033), EYE_MIN)[0]
+    assert not bench.verdict(case("done"), result_of("trained", 0, 90, 0, 0), EYE_MIN)[0]
+    assert not bench.verdict(case("done"), result_of("budget exhausted", 0, 90, 0, 1033, status=3), EYE_MIN)[0]
+
+
+def test_no_signal_needs_its_fail_code():
+    assert bench.verdict(case("no signal"), result_of("failed", 1), EYE_MIN)[0]
+    assert not bench.verdict(case("no signal"), result_of("failed", 3), EYE_MIN)[0]
+    assert not bench.verdict(case("no signal"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
+
+
+def test_failure_must_be_reported_by_the_sequencer():
+    assert bench.verdict(case("failure"), result_of("failed", 3), EYE_MIN)[0]
+    assert not bench.verdict(case("failure"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
+    assert not bench.verdict(case("failure"), result_of("budget exhausted", 0, status=4), EYE_MIN)[0]
+
+
+def test_unknown_expectation_fails():
+    with pytest.raises(bench.BenchError):
+        bench.verdict(case("maybe"), result_of(), EYE_MIN)
+
+
+def test_trace_file(tmp_path):
+    trace = trace_of([(3, 2, LOCKED)])
+    trace[:, logic.TRACE_COLUMNS.index("data_code")] = [5, 6]
+    trace[:, logic.TRACE_COLUMNS.index("edge_code")] = [21, 22]
+    trace[:, logic.TRACE_COLUMNS.index("tap")] = [16, 17]
+    path = tmp_path / "trace.csv"
+    bench.write_trace(path, trace)
+    rows = list(csv.DictReader(open(path)))
+    assert len(rows) == 2
+    assert rows[1]["word"] == "1" and rows[1]["time_us"] == "0.01"
+    assert rows[1]["data_code"] == "6" and rows[1]["edge_code"] == "22" and rows[1]["tap"] == "17"
+    assert rows[0]["state"] == "3" and rows[0]["locked"] == "1" and rows[0]["status"] == str(3 | LOCKED)
+
+
+def test_cpu_seconds_counts_children():
+    import subprocess
+    before = bench.cpu_seconds()
+    subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
+    assert bench.cpu_seconds() - before > 0.02
+
+
+def test_code_span_unwraps_the_circle():
+    assert bench.code_span([62, 63, 0, 1]) == 3
+    assert bench.code_span([1, 0, 63, 62]) == 3
+    assert bench.code_span([10, 12, 11]) == 2
+    assert bench.code_span(list(range(0, 64)) + [0, 1]) == 65
+    assert bench.code_span([]) == 0
+
+
+def slewing_trace(step):
+    trace = trace_of(UNREACHABLE_PATH)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = (np.arange(acquire.size) * step) % 64
+    return trace
+
+
+def test_unreachable_rejects_a_slewing_loop_with_its_lock_flag():
+    # 12 acquisition words at 1 code a word span 11 codes, more than the 8 of the lock window
+    assert bench.unreachable_reported(result_of(trace=slewing_trace(1)), EYE_MIN) == 0
+    assert bench.code_span(np.arange(12) % 64) > bench.HELD_SPAN_CODES
+
+
+def test_unreachable_accepts_a_held_code_that_wraps():
+    trace = trace_of(UNREACHABLE_PATH)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = [62, 63, 0, 1, 0, 63, 62, 63, 0, 1, 2, 1]
+    assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN) == 1
