@@ -1,0 +1,149 @@
+"""Lane description for the model"""
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 625e-12
+CLOCK = 2 * UI
+TAP_CODES = 32
+PHASE_CODES = 64
+SLICERS = ("d0", "d1", "e0", "e1")
+TRIM_STEP = 2e-3
+NOISE_RMS = 5e-3
+
+
+class LaneError(ValueError):
+    pass
+
+
+def _finite_array(name, values, length=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LaneError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise LaneError(f"{name} must be one-dimensional")
+    if length is not None and array.size != length:
+        raise LaneError(f"{name} has {array.size} entries, not {length}")
+    if not np.all(np.isfinite(array)):
+        raise LaneError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _finite_scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LaneError(f"{name} is not a number") from None
+    if not np.isfinite(number):
+        raise LaneError(f"{name} is not finite")
+    return number
+
+
+@dataclass
+class LaneModel:
+    """The lane as the model sees it, at one corner.
+
+    pulses maps every tap code to (time_s, volts), the differential response at the slicer input
+    to one +1 bit launched at time 0. The phase table gives the data clock's rising edge after
+    the I clock's rising edge for each interpolator code, and need not rise with code.
+    """
+
+    pulses: dict
+    eq_offset_v: np.ndarray
+    slicer_offset_v: dict
+    trim_step_v: float
+    phase_table_s: np.ndarray
+    noise_rms_v: float = NOISE_RMS
+    ui: float = UI
+    description: str = ""
+
+    def __post_init__(self):
+        self.validate()
+
+    @property
+    def clock(self):
+        return 2 * self.ui
+
+    def validate(self):
+        self.ui = _finite_scalar("ui", self.ui)
+        if self.ui <= 0:
+            raise LaneError("ui must be positive")
+
+        # check the pulses, one a tap code
+        if not isinstance(self.pulses, dict):
+            raise LaneError("pulses must be a dict of tap code to (time, volts)")
+        missing = [code for code in range(TAP_CODES) if code not in self.pulses]
+        if missing:
+            raise LaneError(f"pulses miss tap codes {missing}")
+        extra = sorted(set(self.pulses) - set(range(TAP_CODES)), key=str)
+        if extra:
+            raise LaneError(f"pulses hold unknown tap codes {extra}")
+        checked = {}
+        for code in range(TAP_CODES):
+            try:
+                time, volts = self.pulses[code]
+            except (TypeError, ValueError):
+                raise LaneError(f"pulse at tap code {code} is not a (time, volts) pair") from None
+            time = _finite_array(f"pulse time at tap code {code}", time)
+            volts = _finite_array(f"pulse at tap code {code}", volts, time.size)
+            if time.size < 2 or np.any(np.diff(time) <= 0):
+                raise LaneError(f"pulse time at tap code {code} does not increase")
+            checked[code] = (time, volts)
+        self.pulses = checked
+
+        # check the tables and scalars
+        self.eq_offset_v = _finite_array("eq_offset_v", self.eq_offset_v, TAP_CODES)
+        self.phase_table_s = _finite_array("phase_table_s", self.phase_table_s, PHASE_CODES)
+        if not isinstance(self.slicer_offset_v, dict):
+            raise LaneError("slicer_offset_v must be a dict of d0, d1, e0, e1")
+        absent = [name for name in SLICERS if name not in self.slicer_offset_v]
+        if absent:
+            raise LaneError(f"slicer_offset_v misses {absent}")
+        self.slicer_offset_v = {name: _finite_scalar(f"slicer offset {name}", self.slicer_offset_v[name])
+                                for name in SLICERS}
+        self.trim_step_v = _finite_scalar("trim_step_v", self.trim_step_v)
+        if self.trim_step_v <= 0:
+            raise LaneError("trim_step_v must be positive")
+        self.noise_rms_v = _finite_scalar("noise_rms_v", self.noise_rms_v)
+        if self.noise_rms_v < 0:
+            raise LaneError("noise_rms_v must not be negative")
+
+    def pulse(self, tap):
+        return self.pulses[int(tap)]
+
+    def threshold(self, slicer, trim_steps):
+        """Slicer threshold: a positive trim raises it."""
+        return self.slicer_offset_v[slicer] + trim_steps * self.trim_step_v
+
+
+def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
+                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised"):
+    """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
+
+    pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
+    eq_offset_v a sequence of 32 or a dict of tap code to volts.
+    """
+    if not isinstance(pulses, dict):
+        raise LaneError("pulses must be a dict keyed by tap code")
+    converted = {}
+    for code, entry in pulses.items():
+        if isinstance(entry, dict):
+            try:
+                entry = (entry["time"], entry["volts"])
+            except KeyError as missing:
+                raise LaneError(f"pulse at tap code {code} has no {missing}") from None
+        converted[int(code)] = entry
+    if isinstance(eq_offset_v, dict):
+        missing = [code for code in range(TAP_CODES) if code not in eq_offset_v]
+        if missing:
+            raise LaneError(f"eq_offset_v misses tap codes {missing}")
+        eq_offset_v = [eq_offset_v[code] for code in range(TAP_CODES)]
+    return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
+                     trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
+                     ui=ui, description=description)
+
+
+def even_phase_table(delay_s=0.0, clock=CLOCK):
+    """Interpolator phases evenly spaced around the clock, after a fixed delay."""
+    return np.mod(np.arange(PHASE_CODES) * clock / PHASE_CODES + delay_s, clock)

@@ -1,0 +1,108 @@
+"""Lane description tests"""
+import numpy as np
+import pytest
+
+from model import lane as lanemodel
+
+UI = lanemodel.UI
+
+
+def characterisation():
+    time = np.arange(0, 30 * UI, 1e-12)
+    pulses = {code: {"time": time, "volts": np.exp(-((time - 1e-9) / 200e-12) ** 2) * (1 + code / 31)}
+              for code in range(32)}
+    return dict(
+        pulses=pulses,
+        eq_offset_v={code: 1e-3 * code for code in range(32)},
+        slicer_offset_v={"d0": 3e-3, "d1": -2e-3, "e0": 0.0, "e1": 1e-3},
+        trim_step_v=2e-3,
+        phase_table_s=lanemodel.even_phase_table(100e-12),
+    )
+
+
+def test_builds_from_characterisation_dicts():
+    lane = lanemodel.from_characterisation(**characterisation())
+    assert sorted(lane.pulses) == list(range(32))
+    assert lane.eq_offset_v[31] == pytest.approx(31e-3)
+    assert lane.pulse(31)[1].max() == pytest.approx(2.0)
+    assert lane.noise_rms_v == pytest.approx(5e-3)
+
+
+def test_threshold_rises_with_positive_trim():
+    lane = lanemodel.from_characterisation(**characterisation())
+    assert lane.threshold("d0", 5) == pytest.approx(3e-3 + 10e-3)
+    assert lane.threshold("d1", -4) == pytest.approx(-2e-3 - 8e-3)
+
+
+def test_even_phase_table_steps_and_wrap():
+    table = lanemodel.even_phase_table(100e-12)
+    assert len(table) == 64
+    assert table[0] == pytest.approx(100e-12)
+    assert table[1] - table[0] == pytest.approx(lanemodel.CLOCK / 64)
+    steps = np.mod(np.diff(np.append(table, table[0])), lanemodel.CLOCK)
+    assert np.allclose(steps, lanemodel.CLOCK / 64)
+
+
+def test_accepts_a_phase_table_that_does_not_rise():
+    data = characterisation()
+    table = lanemodel.even_phase_table()
+    table[16:32] = table[16:32][::-1]
+    data["phase_table_s"] = table
+    lane = lanemodel.from_characterisation(**data)
+    assert np.any(np.diff(lane.phase_table_s) < 0)
+
+
+def test_refuses_a_missing_tap_code():
+    data = characterisation()
+    del data["pulses"][17]
+    with pytest.raises(lanemodel.LaneError, match="17"):
+        lanemodel.from_characterisation(**data)
+
+
+def test_refuses_a_missing_offset_code():
+    data = characterisation()
+    del data["eq_offset_v"][0]
+    with pytest.raises(lanemodel.LaneError, match="eq_offset_v"):
+        lanemodel.from_characterisation(**data)
+
+
+@pytest.mark.parametrize("length", [63, 65])
+def test_refuses_a_phase_table_of_the_wrong_length(length):
+    data = characterisation()
+    data["phase_table_s"] = np.zeros(length)
+    with pytest.raises(lanemodel.LaneError, match="phase_table_s"):
+        lanemodel.from_characterisation(**data)
+
+
+@pytest.mark.parametrize("where", ["pulse", "offset", "phase", "slicer", "trim"])
+def test_refuses_a_value_that_is_not_finite(where):
+    data = characterisation()
+    if where == "pulse":
+        data["pulses"][5]["volts"] = data["pulses"][5]["volts"].copy()
+        data["pulses"][5]["volts"][10] = np.nan
+    elif where == "offset":
+        data["eq_offset_v"][3] = np.inf
+    elif where == "phase":
+        data["phase_table_s"] = data["phase_table_s"].copy()
+        data["phase_table_s"][40] = np.nan
+    elif where == "slicer":
+        data["slicer_offset_v"]["e1"] = np.nan
+    else:
+        data["trim_step_v"] = np.inf
+    with pytest.raises(lanemodel.LaneError):
+        lanemodel.from_characterisation(**data)
+
+
+def test_refuses_garbled_pulses():
+    data = characterisation()
+    data["pulses"][2] = {"time": data["pulses"][2]["time"][::-1], "volts": data["pulses"][2]["volts"]}
+    with pytest.raises(lanemodel.LaneError, match="increase"):
+        lanemodel.from_characterisation(**data)
+    data = characterisation()
+    data["pulses"][4] = {"time": data["pulses"][4]["time"]}
+    with pytest.raises(lanemodel.LaneError, match="volts"):
+        lanemodel.from_characterisation(**data)
+    data = characterisation()
+    data["slicer_offset_v"].pop("d1")
+    with pytest.raises(lanemodel.LaneError, match="d1"):
+        lanemodel.from_characterisation(**data)
