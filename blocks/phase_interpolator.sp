@@ -24,6 +24,15 @@ xsq tail_q sel cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsi tail_i sel_b cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pi_unit
 
+* Double unit cell, two units steered together
+.subckt pi_unit2 tail_i tail_q sel sel_b nbias vss
+* 80 uA, two unit sources side by side
+xcs cs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the unit switch for the same drop at twice the current
+xsq tail_q sel cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsi tail_i sel_b cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends pi_unit2
+
 * CML gain stage ahead of the CMOS converters
 .subckt pi_gain inp inn outp outn nbias vdd vss
 * tail 400 uA, forty reference fingers
@@ -31,9 +40,9 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 ad=0.58 as=0.58 
 * gain about 3 at mid-code swing
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loads about 1.5 kohm, 0.6 V swing on each side
-xrp vdd outp vss sky130_fd_pr__res_high_po_0p69 l=2
-xrn vdd outn vss sky130_fd_pr__res_high_po_0p69 l=2
+* Loads about 2 kohm, up to 0.8 V swing on each side. The larger swing keeps the converter's first inverter out of its slow, supply-sensitive region at ss_cold.
+xrp vdd outp vss sky130_fd_pr__res_high_po_0p69 l=2.6
+xrn vdd outn vss sky130_fd_pr__res_high_po_0p69 l=2.6
 .ends pi_gain
 
 * CML to CMOS, one side
@@ -42,9 +51,11 @@ xrn vdd outn vss sky130_fd_pr__res_high_po_0p69 l=2
 xcc in a sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * self-bias of the first inverter at its trip point, 0.6 ns with the coupling cap
 xrf a y1 vss sky130_fd_pr__res_high_po_0p35 l=13
-* Sized for gain at its trip point at ss, 1.71 V and -40 C. A slow edge here turns the vdd/2 shift of the next threshold into supply sensitivity.
-xp1 y1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 y1 a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Sized for gain at its trip point at ss, 1.71 V and -40 C. A standard pfet has little overdrive there, and its delay
+* followed the supply (0.64 ps/mV at ss_cold), so a low-threshold pfet at its 0.35 um least length is used.
+* The self-bias sets the duty cycle near the trip point over vdd, so the 12/8 um pair keeps that trip close to vdd/2.
+xp1 y1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 y1 a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * fanout about 2 from the first inverter
 xp2 tap y1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 tap y1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,28 +123,30 @@ xsip src_ip pos_i tail_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1
 xsin src_in neg_i tail_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsqp src_qp pos_q tail_q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsqn src_qn neg_q tail_q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long tail nets across the 16 cells
+* Keep-alive bleeds, one reference finger under each pair. Both signs of a side get the same bleed, so it cancels
+* in the sum, and a pair with no weight keeps its source near its working point. Without them the first unit after
+* an empty side was still 1.8 ps from its phase 1.7 ns after the switch.
+xbip src_ip iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbin src_in iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbqp src_qp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbqn src_qn iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long tail nets across the nine cells
 Cw_tail_i tail_i vss 15f
 Cw_tail_q tail_q vss 15f
 
-* Unit cells
-xu0 tail_i tail_q t0 t0_b iref vss pi_unit
-xu1 tail_i tail_q t1 t1_b iref vss pi_unit
-xu2 tail_i tail_q t2 t2_b iref vss pi_unit
-xu3 tail_i tail_q t3 t3_b iref vss pi_unit
-xu4 tail_i tail_q t4 t4_b iref vss pi_unit
-xu5 tail_i tail_q t5 t5_b iref vss pi_unit
-xu6 tail_i tail_q t6 t6_b iref vss pi_unit
-xu7 tail_i tail_q t7 t7_b iref vss pi_unit
-xu8 tail_i tail_q t8 t8_b iref vss pi_unit
-xu9 tail_i tail_q t9 t9_b iref vss pi_unit
-xu10 tail_i tail_q t10 t10_b iref vss pi_unit
-xu11 tail_i tail_q t11 t11_b iref vss pi_unit
-xu12 tail_i tail_q t12 t12_b iref vss pi_unit
-xu13 tail_i tail_q t13 t13_b iref vss pi_unit
-xu14 tail_i tail_q t14 t14_b iref vss pi_unit
+* Unit cells, one single and seven double
+* The Q-side count is k + odd, with k the 4-bit binary value of the low Gray bits. Pairing the upper units halves the
+* register and decode, and the odd count still moves one unit a code.
+xu tail_i tail_q lsb lsb_b iref vss pi_unit
+xw0 tail_i tail_q w0 w0_b iref vss pi_unit2
+xw1 tail_i tail_q w1 w1_b iref vss pi_unit2
+xw2 tail_i tail_q w2 w2_b iref vss pi_unit2
+xw3 tail_i tail_q w3 w3_b iref vss pi_unit2
+xw4 tail_i tail_q w4 w4_b iref vss pi_unit2
+xw5 tail_i tail_q w5 w5_b iref vss pi_unit2
+xw6 tail_i tail_q w6 w6_b iref vss pi_unit2
 * the odd quadrants add this cell to the Q side
-xu15 tail_i tail_q odd odd_b iref vss pi_unit
+xuo tail_i tail_q odd odd_b iref vss pi_unit
 
 * Summing loads, about 700 ohm for 0.45 V a side at the full 640 uA
 xrsp vdd sump vss sky130_fd_pr__res_high_po_0p69 l=0.9
@@ -161,7 +174,7 @@ Cw_outp outp vss 5f
 Cw_outn outn vss 5f
 
 * Register clock, rising with outn
-* The dynamic flops race through on a slow clock edge, so the 30-flop clock net gets its own two-stage driver.
+* The dynamic flops race through on a slow clock edge, so the 17-flop clock net gets its own two-stage driver.
 xpk1 clk_mid tap_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnk1 clk_mid tap_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpk2 clk_reg clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -169,67 +182,48 @@ xnk2 clk_reg clk_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1
 * matching load on the other side
 xpkd clk_dummy tap_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnkd clk_dummy tap_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clock net across 30 flops
-Cw_clk_reg clk_reg vss 30f
+* clock net across 17 flops
+Cw_clk_reg clk_reg vss 17f
 
-* Synchronise the Gray code, two inverting flops a bit
-xs1_5 clk_reg code5 s1_5 vdd vss pi_dffn
-xs1_4 clk_reg code4 s1_4 vdd vss pi_dffn
-xs1_3 clk_reg code3 s1_3 vdd vss pi_dffn
-xs1_2 clk_reg code2 s1_2 vdd vss pi_dffn
-xs1_1 clk_reg code1 s1_1 vdd vss pi_dffn
-xs1_0 clk_reg code0 s1_0 vdd vss pi_dffn
-xs2_5 clk_reg s1_5 g5 vdd vss pi_dffn
-xs2_4 clk_reg s1_4 g4 vdd vss pi_dffn
-xs2_3 clk_reg s1_3 g3 vdd vss pi_dffn
-xs2_2 clk_reg s1_2 g2 vdd vss pi_dffn
-xs2_1 clk_reg s1_1 g1 vdd vss pi_dffn
-xs2_0 clk_reg s1_0 g0 vdd vss pi_dffn
+* Synchronise the Gray code, one inverting flop a bit
+* A single stage is enough because the code changes one bit at a time and the register below gives the
+* decode a whole period, which is also the time a late flop has to resolve. The outputs are inverted Gray.
+xs5 clk_reg code5 a5 vdd vss pi_dffn
+xs4 clk_reg code4 a4 vdd vss pi_dffn
+xs3 clk_reg code3 a3 vdd vss pi_dffn
+xs2 clk_reg code2 a2 vdd vss pi_dffn
+xs1 clk_reg code1 a1 vdd vss pi_dffn
+xs0 clk_reg code0 a0 vdd vss pi_dffn
 
 * Decode the low Gray bits to binary
 * The reflected Gray code runs its low four bits backwards in odd quadrants, so their binary value is already the Q-side count less the odd cell.
-xk2 g3 g2 vss vss vdd vdd k2 sky130_fd_sc_hd__xor2_1
-xk1 k2 g1 vss vss vdd vdd k1 sky130_fd_sc_hd__xor2_1
-xk0 k1 g0 vss vss vdd vdd k0 sky130_fd_sc_hd__xor2_1
-xodd g5 g4 vss vss vdd vdd odd_d sky130_fd_sc_hd__xor2_1
+* Pairs of inverted bits give a plain XOR, single ones an XNOR.
+xg3 a3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
+xk2 a3 a2 vss vss vdd vdd k2 sky130_fd_sc_hd__xor2_1
+xk1 k2 a1 vss vss vdd vdd k1 sky130_fd_sc_hd__xnor2_1
+xk0 k1 a0 vss vss vdd vdd k0 sky130_fd_sc_hd__xnor2_1
+xodd a5 a4 vss vss vdd vdd odd_d sky130_fd_sc_hd__xor2_1
 
-* Decode to a 15-wire thermometer, t(4h+l) = hi(h) | hi(h-1) & lo(l)
-xlo0 k1 k0 vss vss vdd vdd lo0 sky130_fd_sc_hd__or2_1
-xlo2 k1 k0 vss vss vdd vdd lo2 sky130_fd_sc_hd__and2_1
-xhi0 g3 k2 vss vss vdd vdd hi0 sky130_fd_sc_hd__or2_1
-xhi2 g3 k2 vss vss vdd vdd hi2 sky130_fd_sc_hd__and2_1
-xd0 hi0 lo0 vss vss vdd vdd d0 sky130_fd_sc_hd__or2_1
-xd1 hi0 k1 vss vss vdd vdd d1 sky130_fd_sc_hd__or2_1
-xd2 hi0 lo2 vss vss vdd vdd d2 sky130_fd_sc_hd__or2_1
-xd4 hi0 lo0 g3 vss vss vdd vdd d4 sky130_fd_sc_hd__a21o_1
-xd5 hi0 k1 g3 vss vss vdd vdd d5 sky130_fd_sc_hd__a21o_1
-xd6 hi0 lo2 g3 vss vss vdd vdd d6 sky130_fd_sc_hd__a21o_1
-xd8 g3 lo0 hi2 vss vss vdd vdd d8 sky130_fd_sc_hd__a21o_1
-xd9 g3 k1 hi2 vss vss vdd vdd d9 sky130_fd_sc_hd__a21o_1
-xd10 g3 lo2 hi2 vss vss vdd vdd d10 sky130_fd_sc_hd__a21o_1
-xd12 hi2 lo0 vss vss vdd vdd d12 sky130_fd_sc_hd__and2_1
-xd13 hi2 k1 vss vss vdd vdd d13 sky130_fd_sc_hd__and2_1
-xd14 hi2 lo2 vss vss vdd vdd d14 sky130_fd_sc_hd__and2_1
+* Decode k3 k2 k1 to a 7-wire thermometer for the double cells, w(j) = (k >> 1) > j
+xd0 g3 k2 k1 vss vss vdd vdd d0 sky130_fd_sc_hd__or3_1
+xd1 g3 k2 vss vss vdd vdd d1 sky130_fd_sc_hd__or2_1
+xd2 k2 k1 g3 vss vss vdd vdd d2 sky130_fd_sc_hd__a21o_1
+xd4 k2 k1 g3 vss vss vdd vdd d4 sky130_fd_sc_hd__o21a_1
+xd5 g3 k2 vss vss vdd vdd d5 sky130_fd_sc_hd__and2_1
+xd6 g3 k2 k1 vss vss vdd vdd d6 sky130_fd_sc_hd__and3_1
 
 * Register the weights and signs on clk_reg
-xr0 clk_reg d0 t0 t0_b vdd vss pi_dff
-xr1 clk_reg d1 t1 t1_b vdd vss pi_dff
-xr2 clk_reg d2 t2 t2_b vdd vss pi_dff
-xr3 clk_reg hi0 t3 t3_b vdd vss pi_dff
-xr4 clk_reg d4 t4 t4_b vdd vss pi_dff
-xr5 clk_reg d5 t5 t5_b vdd vss pi_dff
-xr6 clk_reg d6 t6 t6_b vdd vss pi_dff
-xr7 clk_reg g3 t7 t7_b vdd vss pi_dff
-xr8 clk_reg d8 t8 t8_b vdd vss pi_dff
-xr9 clk_reg d9 t9 t9_b vdd vss pi_dff
-xr10 clk_reg d10 t10 t10_b vdd vss pi_dff
-xr11 clk_reg hi2 t11 t11_b vdd vss pi_dff
-xr12 clk_reg d12 t12 t12_b vdd vss pi_dff
-xr13 clk_reg d13 t13 t13_b vdd vss pi_dff
-xr14 clk_reg d14 t14 t14_b vdd vss pi_dff
-xr15 clk_reg odd_d odd odd_b vdd vss pi_dff
-* Gray bit 4 marks the negative I half, bit 5 the negative Q half
-xri clk_reg g4 neg_i pos_i vdd vss pi_dff
-xrq clk_reg g5 neg_q pos_q vdd vss pi_dff
+xrl clk_reg k0 lsb lsb_b vdd vss pi_dff
+xr0 clk_reg d0 w0 w0_b vdd vss pi_dff
+xr1 clk_reg d1 w1 w1_b vdd vss pi_dff
+xr2 clk_reg d2 w2 w2_b vdd vss pi_dff
+xr3 clk_reg g3 w3 w3_b vdd vss pi_dff
+xr4 clk_reg d4 w4 w4_b vdd vss pi_dff
+xr5 clk_reg d5 w5 w5_b vdd vss pi_dff
+xr6 clk_reg d6 w6 w6_b vdd vss pi_dff
+xro clk_reg odd_d odd odd_b vdd vss pi_dff
+* Gray bit 4 marks the negative I half, bit 5 the negative Q half, so the inverted bits drive the positive side
+xri clk_reg a4 pos_i neg_i vdd vss pi_dff
+xrq clk_reg a5 pos_q neg_q vdd vss pi_dff
 
 .ends phase_interpolator

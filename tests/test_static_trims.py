@@ -1,11 +1,11 @@
 """Static trims agree across the benches"""
 import re
+import sys
 from pathlib import Path
 
 from lane.trims import STATIC_TRIMS
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLY = {"ss": 1.71, "tt": 1.8, "ff": 1.89}
 
 
 def test_equalizer_bench_sweeps_every_process_delay_code():
@@ -16,16 +16,16 @@ def test_equalizer_bench_sweeps_every_process_delay_code():
     assert swept == {trims["delay"] for trims in STATIC_TRIMS.values()}
 
 
-def test_interpolator_bench_band_code_follows_process_supply():
-    deck = (ROOT / "benches/interpolator.sp").read_text()
-    match = re.search(r"^\.param bandcode=\{vdd < ([\d.]+) \? (\d) : vdd > ([\d.]+) \? (\d) : (\d)\}", deck, re.M)
-    assert match, "interpolator bench has no band-code rule"
-    low, low_code, high, high_code, middle_code = match.groups()
-    for process, supply in SUPPLY.items():
-        if supply < float(low):
-            code = int(low_code)
-        elif supply > float(high):
-            code = int(high_code)
-        else:
-            code = int(middle_code)
-        assert code == STATIC_TRIMS[process]["band"], process
+def test_interpolator_bench_band_code_follows_process():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import interpolator
+
+    windows = interpolator.schedule()
+    times = interpolator.change_times(windows)
+    for process, trims in STATIC_TRIMS.items():
+        print(f"interpolator band pins for {process} at 1.8 V")
+        deck = interpolator.deck("header", "cells", 1.8, interpolator.static_trims(process)["band"], windows, times)
+        line = next(line for line in deck.splitlines() if line.startswith("xdut "))
+        band_pins = line.split()[11:13]
+        expected = ["vdd" if (trims["band"] >> bit) & 1 else "0" for bit in (1, 0)]
+        assert band_pins == expected, process

@@ -1,6 +1,6 @@
 # Phase interpolator
 
-The phase interpolator makes the lane's sampling clocks. It takes the 800 MHz quadrature clocks from the bench, mixes them in a current-mode (CML) interpolator with 16 unit cells per quadrant, and delivers a complementary rail-to-rail CMOS clock pair. A 6-bit Gray code selects one of 64 phases per 1.25 ns period, so the mean step is 19.5 ps. The lane uses two of these cells: one for the data slicers and one, 16 codes later, for the edge slicers.
+The phase interpolator makes the lane's sampling clocks. It takes the 800 MHz quadrature clocks from the bench, mixes them in a current-mode (CML) interpolator with 16 units of current per quadrant, and delivers a complementary rail-to-rail CMOS clock pair. A 6-bit Gray code selects one of 64 phases per 1.25 ns period, so the mean step is 19.5 ps. The lane uses two of these cells: one for the data slicers and one, 16 codes later, for the edge slicers.
 
 ## Ports
 
@@ -14,11 +14,11 @@ The phase interpolator makes the lane's sampling clocks. It takes the 800 MHz qu
 | iref | input | 50 uA bias current into the pin |
 | vdd, vss | supply | 1.8 V ±5% |
 
-outp rises a fixed delay after the I clock's rising crossing at code 0, and each code step moves it later by one 64th of the period. outn is the complement of outp and drives the odd-bit slicer. Each output is sized for 250 fF; the lane loads it with about 150 fF.
+outp rises a fixed delay after the I clock's rising crossing at code 0, and each code step moves it later by one 64th of the period. outn rises half a period after outp and clocks the odd-bit slicer. In the lane, each output drives one slicer clock, the clock pins of the retimers, deserializers and divider (or the clock_load dummy on the edge interpolator) and about 20 to 40 fF of wire.
 
 ## Phase code
 
-The code is a reflected Gray code, so every step of one code changes exactly one bit, including the step from 63 back to 0. You must move the code one step at a time. The code is synchronised by two flops on the interpolator's own clock, decoded to 16 unary weights and two quadrant signs, and registered on the rising edge of outn, which is away from the rising outp edge that samples the even bits. A new code therefore reaches the current switches three clock periods after it is applied.
+The code is a reflected Gray code, so every step of one code changes exactly one bit, including the step from 63 back to 0. You must move the code one step at a time. Each bit is synchronised by one flop on the interpolator's own clock, decoded to unit weights and two quadrant signs, and registered on the rising edge of outn, which is away from the rising outp edge that samples the even bits. A new code reaches the current switches one to two clock periods after it is applied, depending on where it falls in the period.
 
 | Codes | Phase moves from | to | Gray bit 5 | Gray bit 4 |
 |---|---|---|---|---|
@@ -27,19 +27,17 @@ The code is a reflected Gray code, so every step of one code changes exactly one
 | 32 to 47 | -I | -Q | 1 | 1 |
 | 48 to 63 | -Q | +I | 1 | 0 |
 
-Gray bit 4 selects the negative I pair and Gray bit 5 the negative Q pair. The low four Gray bits, decoded as a plain binary number, count the unit cells on the Q side, because the reflected code runs them backwards in the odd quadrants. One extra cell joins the Q side in the odd quadrants.
+Gray bit 4 selects the negative I pair and Gray bit 5 the negative Q pair. The low four Gray bits, read as a plain binary number k, count the units on the Q side, because the reflected code runs them backwards in the odd quadrants. Bit 0 of k drives a single-unit cell, bits 3 to 1 are decoded to a thermometer of seven double-unit cells, and one more single-unit cell joins the Q side in the odd quadrants. The Q side therefore carries k units, plus one in the odd quadrants, and the I side carries the rest of the 16.
 
 ## Band trim
 
-The band code switches MOS capacitance onto both summing nodes (band0 one unit, band1 two units, about 210 fF a unit when switched on). A larger code slows the summing node, which straightens the phase steps when the devices are fast. The code is chosen per process at 27 °C and kept unchanged at hot and cold.
+The band code switches MOS capacitance onto both summing nodes (band0 one unit, band1 two units, about 210 fF a unit when switched on). A larger code slows the summing node, which straightens the phase steps when the devices are fast. The code is chosen per process at 27 °C and kept unchanged at hot and cold, as a trim at test would be. Both the lane bench and the interpolator testbench take it from the process through `lane/trims.py`.
 
 | Process | band1 | band0 | Summing-node capacitance added |
 |---|---|---|---|
 | ss | 0 | 0 | none |
 | tt | 1 | 0 | about 420 fF a side |
 | ff | 1 | 1 | about 630 fF a side |
-
-The interpolator testbench takes the band code from the corner's supply, which is 1.71 V for ss, 1.8 V for tt and 1.89 V for ff in the lane's corner table.
 
 ## Schematic
 
@@ -49,52 +47,61 @@ The interpolator testbench takes the band code from the corner's supply, which i
  ckq --[CML buffer, RC-shaped]--+--> +Q pair --+   loads,     +-- sumn --------------+--[AC-coupled inverter x3]--> outp
                                 +--> -Q pair --+   band caps                                         |
                                      |                                                               +-> register clock
-                          sign switches (Gray bits 4, 5)
+                          sign switches (Gray bits 4, 5), 10 uA bleed under each pair
                                      |
-                     tail_i / tail_q <- 16 unit cells of 40 uA, each steered to I or Q
+                tail_i / tail_q <- 1 + 7 x 2 + 1 units of 40 uA, each cell steered to I or Q
 
- code[5:0] --> 2 flops --> Gray to thermometer --> register on outn --> unit-cell and sign switches
+ code[5:0] --> 1 flop --> Gray to weights --> register on outn --> unit-cell and sign switches
 ```
 
-The input buffers slow the bench clock edges to about 180 ps with MIM capacitors, so that the weighted sum of I and Q crosses zero at a phase close to linear in the weight. The pairs are sized so that their tanh shaping cancels most of the bow left by the RC edges. A CML gain stage follows the summing nodes and drives two AC-coupled CMOS chains, each with a self-biased first inverter, so the output duty cycle stays near 50% without a DC level shift.
+The input buffers slow the bench clock edges to about 180 ps with MIM capacitors, so that the weighted sum of I and Q crosses zero at a phase close to linear in the weight. The pairs are sized so that their tanh shaping cancels most of the bow left by the RC edges. A 10 µA bleed under every pair keeps the source node of a pair with no weight near its working point. Both signs of a side carry the same bleed, so it cancels in the sum, and a code next to a quadrant end settles as fast as the others.
 
-The flops are true single-phase clock flops written in the block, because the kit's static flops cost 24 to 28 devices each and the lane simulates two interpolators. They are refreshed every clock period and need a sharp clock, which a two-stage driver from the outp chain provides. The combinational decode uses kit standard cells.
+A CML gain stage follows the summing nodes. At mid-code it swings about 0.6 V a side at ss_cold and 0.3 V at ff, where the band trim leaves the smallest summing-node swing. It drives two AC-coupled CMOS chains, each with a first inverter self-biased through 15 kΩ from its own output. That first inverter uses a low-threshold pfet, because a standard pfet has too little overdrive at ss_cold and its delay followed the supply. The self-bias holds the duty cycle near the ratio of the inverter's trip point to vdd, so the pair is sized to keep the trip point near vdd/2.
 
-## Figures
+The flops are true single-phase clock flops written in the block, because the kit's static flops cost 24 to 28 devices each and the lane simulates two interpolators. They are refreshed every clock period and need a sharp clock, which a two-stage driver from the outp chain provides. The combinational decode uses kit standard cells. The block holds 363 transistors, 203 of them in the flops and their clock driver, which switch every cycle.
 
-Run the testbench the way CI does, from the project root, with a configuration that lists the cell and the bench (post script `python3 benches/interpolator_post.py`):
+## Testbench
+
+`benches/interpolator.py` is a command bench. It writes one ngspice deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs it and measures the result. Run it the way CI does, from the project root:
 
 ```
-signoff sim CONFIG interpolator --corner tt
+signoff sim signoff/rx.toml interpolator --corner tt -j 1 --out build/sim/interp/tt
 ```
 
-The testbench steps the Gray code through all 64 codes and back to 0 in one transient, 5 clock periods a code, and takes the last rising outp edge of each window. It then reruns codes 0 to 8 at 20 mV above and below the supply. The post script prints the figures below and writes the phase table (outp rising edge after the I clock's rising crossing, per code) to interpolator_phase_table.csv in the run folder.
+The block is loaded as the lane's edge interpolator: 20 fF of wire on each output, a slicer clocked by each output (with a fixed 20 mV input, so both decide every cycle) and the clock_load dummy across both. The band code comes from the corner's process. The transient steps the Gray code through all 64 codes and back to 0, three clock periods a code, then holds codes 8 and 40 for one window at 20 mV above and one at 20 mV below the supply. Each code changes just after an outp rising edge of the code before it, so every code reaches the switches with the same latency, and the phase is read at the last outp rising edge before the next change, about 1.7 ns after the switches moved. The maximum time step is 15 ps. On codes 0 to 11, steps from these settings are within 0.35 ps at tt and 0.65 ps at ss_cold of a run with six periods a code and a 10 ps step.
 
-| Figure | Limit | tt | ff_cold |
-|---|---|---|---|
-| monotonic | 1 | 1 | 1 |
-| step_min_ps | at least 8 | 15.5 | 12.0 |
-| step_max_ps | at most 32 | 24.3 | 29.1 |
-| supply_ps_per_mv | at most 0.5 | 0.34 | 0.24 |
-| current_ma | | 3.73 | 4.18 |
-| outp_rise_ps, 20 to 80%, 150 fF | | 58.3 | 58.4 |
-| outp_fall_ps, 20 to 80%, 150 fF | | 48.5 | 51.3 |
-| outp_duty_pct | | 48.9 | 47.1 |
+The phase of a code is the delay from the I clock's rising crossing to the outp crossing of half the supply. The bench prints the figures below and the CPU time, and writes the phase table (per code, in ps) to `interpolator_phase_table.csv` in the run folder. `monotonic` is 1 only if all 64 steps around the circle, 63 to 0 included, are positive and add up to one period. `supply_ps_per_mv` is the larger phase shift of codes 8 and 40 between the two supply windows, per mV. The mid-quadrant codes have the smallest summing-node swing and moved most with the supply at ss_cold. The edge rates and duty cycle are medians over the sweep.
 
-Every figure above is from the schematic with estimated wire loads.
+## Results
 
-## Corners
+Every figure below is from the schematic with estimated wire loads, run with `signoff sim signoff/rx.toml interpolator --corner CORNER -j 1 --out build/sim/interp/CORNER` on 2026-12-21 (run folder build/sim/interp/CORNER).
 
-The other corners were checked with static codes over quadrant 0 (codes 0 to 16, the code registers replaced by fixed levels), which is a quick check and not the testbench. Supply sensitivity there is taken at code 8 with the supply 20 mV above and below nominal.
+| Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| step_min_ps | at least 8 | 15.30 | 17.31 | 14.89 | 15.55 | 11.85 |
+| step_max_ps | at most 32 | 23.67 | 22.84 | 24.74 | 23.10 | 29.10 |
+| supply_ps_per_mv | at most 0.5 | 0.229 | 0.207 | 0.322 | 0.128 | 0.177 |
+| current_ma | | 3.62 | 3.29 | 3.03 | 5.07 | 4.25 |
+| outp_rise_ps, 20 to 80% | | 40.3 | 39.9 | 38.3 | 55.9 | 41.8 |
+| outp_fall_ps, 20 to 80% | | 35.9 | 33.2 | 27.7 | 50.8 | 39.0 |
+| outp_duty_pct | | 52.9 | 51.1 | 51.0 | 48.5 | 52.5 |
+| cpu_seconds | | 367 | 353 | 334 | 335 | 342 |
 
-| Corner | Band code | Steps | Summing swing at code 8 | Supply sensitivity |
-|---|---|---|---|---|
-| ss_hot | 0 | 17.0 to 21.8 ps | 1.0 Vppd | 0.34 ps/mV |
-| ss_cold | 0 | 15.0 to 25.3 ps | 1.0 Vppd | |
-| ff_hot | 3 | 15.8 to 23.5 ps | 0.45 Vppd | |
+The steps are largest mid-quadrant at ff_cold (up to 29.1 ps, from code 8 to code 10 of each quadrant) and smallest next to the quadrant ends. The four quadrants agree within 1.2 ps at every code.
 
-Note that ff_cold is the corner closest to the step limit, because fast devices square up the pair currents even with the largest band code.
+The crossed corners were run once each with the same bench:
+
+| Figure | ss_cold at 1.89 V | ff_hot at 1.71 V |
+|---|---|---|
+| monotonic | 1 | 1 |
+| step_min_ps | 15.17 | 15.95 |
+| step_max_ps | 24.65 | 22.69 |
+| supply_ps_per_mv | 0.174 | 0.207 |
+| outp_duty_pct | 50.7 | 50.6 |
+
+They come from `signoff sim signoff/rx.toml interpolator --corner ss_cold --at vdd=1.89 -j 1 --out build/sim/interp/ss_cold_1v89` and `--corner ff_hot --at vdd=1.71 -j 1 --out build/sim/interp/ff_hot_1v71` on 2026-12-21, schematic, with the band code of the process (0 and 3).
 
 ## Limitations
 
-The testbench costs about 9 minutes of CPU time a corner, over the two-minute budget, because the transistor-level logic needs about 30,000 time points for 65 code windows. The supply sensitivity is measured at codes 0 to 8 only, which include the mid-quadrant code with the smallest summing-node swing. The block draws 3.7 mA at tt, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
+The testbench takes about 5.5 to 6 CPU minutes a corner, over the 4-minute budget. The two slicers in the load are 242 of the 609 transistors in the deck, and each time point costs about the same for every device, so the load alone is about 40% of the time. The supply sensitivity is read at codes 8 and 40 only. The block draws 3.0 to 5.1 mA over the corners, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
