@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit lane logic test unit signoff handoff channel clean
+.PHONY: all setup headers tables tables-commit lane logic test unit signoff handoff crossed channel clean
 
 all: setup headers tables harness
 
@@ -42,6 +42,13 @@ logic: setup
 
 handoff: headers
 	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff
+
+# Crossed corners of the supply, temperature and passives, outside CI
+crossed: setup
+	$(PYTHON) characterization/headers.py --limits benches/crossed/crossed.toml --out $(BUILD)/crossed/headers
+	signoff sim benches/crossed/crossed.toml equalizer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high -j 2 --out $(BUILD)/crossed/equalizer
+	signoff sim benches/crossed/crossed.toml slicer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 4 -j 2 --out $(BUILD)/crossed/slicer
+	$(PYTHON) benches/handoff.py --corners ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high --header-dir $(BUILD)/crossed/headers --out $(BUILD)/crossed/handoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -41,46 +41,41 @@ vtb0 tb0 0 0
 xa inpa inna outpa outna cal ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refa vdd 0 equalizer
 xb inpb innb outpb outnb cal tb4 tb3 tb2 tb1 tb0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refb vdd 0 equalizer
 
-* Four slicer inputs (10 fF each) and 30 fF of wire a side
-cloadpa outpa 0 70f
-cloadna outna 0 70f
-cloadpb outpb 0 70f
-cloadnb outnb 0 70f
+* Slicer clocks and trims
+* The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so at any instant two slicers evaluate and two
+* precharge. The evaluating pair is held high here and the other low, all at trim code 0.
+vckhi ckhi 0 {vdd}
+vcklo cklo 0 0
+vtrim trimlo 0 0
+
+* Each copy drives its output bus and the lane's four slicers
+cwpa outpa 0 30f
+cwna outna 0 30f
+xd0a outpa outna ckhi d0pa d0na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xd1a outpa outna cklo d1pa d1na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe0a outpa outna ckhi e0pa e0na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe1a outpa outna cklo e1pa e1na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+cwpb outpb 0 30f
+cwnb outnb 0 30f
+xd0b outpb outnb ckhi d0pb d0nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xd1b outpb outnb cklo d1pb d1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe0b outpb outnb ckhi e0pb e0nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe1b outpb outnb cklo e1pb e1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+
+* Operating point
+* Direct Newton fails on this bench at every code and falls back to gmin stepping, so skip straight to it. KLU gave
+* the same sweep at tt as the default solver in 20% less time. The evaluating slicers' latches rest at their balance
+* point, with both integration nodes discharged as after a decision.
+.option noopiter klu
 
 .control
 let vhi = @vsup[dc]
 let ui = 625e-12
 echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
 
-* Tap delay at every delay code, tap code 0 on xa and 31 on xb
-alter vtb4 dc = $&vhi
-alter vtb3 dc = $&vhi
-alter vtb2 dc = $&vhi
-alter vtb1 dc = $&vhi
-alter vtb0 dc = $&vhi
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let value = $code
-  let bit3 = floor(value/8)*vhi
-  let bit2 = (floor(value/4) - 2*floor(value/8))*vhi
-  let bit1 = (floor(value/2) - 2*floor(value/4))*vhi
-  let bit0 = (value - 2*floor(value/2))*vhi
-  alter vdl3 dc = $&bit3
-  alter vdl2 dc = $&bit2
-  alter vdl1 dc = $&bit1
-  alter vdl0 dc = $&bit0
-  ac lin 16 10e6 310e6
-  let hmain = v(outpa)-v(outna)
-  let htap = (v(outpb)-v(outnb)) - hmain
-  let dphase = (cph(htap)[15]-cph(htap)[14]) - (cph(hmain)[15]-cph(hmain)[14])
-  let delay = -dphase/(2*pi*20e6)/ui
-  let ratio = 1 - real((v(outpb)[0]-v(outnb)[0])/hmain[0])
-  echo "delay_code $code: tap delay $&delay UI, b/a $&ratio"
-  echo "delay $code $&delay $&ratio" >> equalizer_sweep.txt
-end
-
-* Boost at every tap code for the ss, tt and ff delay codes of the post script
-alter vtb4 dc = $&vhi
-alter vta4 dc = 0
+* Boost at every tap code for the ss, tt and ff delay codes of lane/trims.py
+* Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and
+* also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz.
 foreach code 4 7 12
   let value = $code
   let bit3 = floor(value/8)*vhi
@@ -97,22 +92,44 @@ foreach code 4 7 12
     let tbit2 = (floor(tapvalue/4) - 2*floor(tapvalue/8))*vhi
     let tbit1 = (floor(tapvalue/2) - 2*floor(tapvalue/4))*vhi
     let tbit0 = (tapvalue - 2*floor(tapvalue/2))*vhi
+    let cbit3 = vhi - tbit3
+    let cbit2 = vhi - tbit2
+    let cbit1 = vhi - tbit1
+    let cbit0 = vhi - tbit0
+    alter vta4 dc = 0
     alter vta3 dc = $&tbit3
     alter vta2 dc = $&tbit2
     alter vta1 dc = $&tbit1
     alter vta0 dc = $&tbit0
-    alter vtb3 dc = $&tbit3
-    alter vtb2 dc = $&tbit2
-    alter vtb1 dc = $&tbit1
-    alter vtb0 dc = $&tbit0
-    ac lin 3 1e6 800e6
+    alter vtb4 dc = $&vhi
+    alter vtb3 dc = $&cbit3
+    alter vtb2 dc = $&cbit2
+    alter vtb1 dc = $&cbit1
+    alter vtb0 dc = $&cbit0
+    if tapvalue = 0
+      ac lin 48 1e6 800e6
+      let last = 47
+    else
+      ac lin 3 1e6 800e6
+      let last = 2
+    end
     let ha = v(outpa)-v(outna)
     let hb = v(outpb)-v(outnb)
-    let boosta = db(mag(ha[2])/mag(ha[0]))
-    let boostb = db(mag(hb[2])/mag(hb[0]))
-    let upper = $tap + 16
+    let boosta = db(mag(ha[last])/mag(ha[0]))
+    let boostb = db(mag(hb[last])/mag(hb[0]))
+    let upper = 31 - tapvalue
     echo "boost $code $tap $&boosta" >> equalizer_sweep.txt
     echo "boost $code $&upper $&boostb" >> equalizer_sweep.txt
+
+    * Tap delay: group delay of H(31) - H(0) less that of H(0), between 290 and 307 MHz
+    if tapvalue = 0
+      let htap = hb - ha
+      let dphase = (cph(htap)[18]-cph(htap)[17]) - (cph(ha)[18]-cph(ha)[17])
+      let delay = -dphase/(2*pi*17e6)/ui
+      let ratio = 1 - real(hb[0]/ha[0])
+      echo "delay_code $code: tap delay $&delay UI, b/a $&ratio"
+      echo "delay $code $&delay $&ratio" >> equalizer_sweep.txt
+    end
   end
 end
 echo "# end" >> equalizer_sweep.txt

@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lane.trims import STATIC_TRIMS  # noqa: E402
 
 DELAY_CODES = {process: trims["delay"] for process, trims in STATIC_TRIMS.items()}
-DELAY_CODE_COUNT = 16
 TAP_CODE_COUNT = 32
 SWEEP_FILE = "equalizer_sweep.txt"
 
@@ -51,9 +50,8 @@ def parse_sweep(text):
 
 
 def figures(delays, ratios, boosts, delay_code):
-    missing = [code for code in range(DELAY_CODE_COUNT) if code not in delays]
-    if missing:
-        raise SweepError(f"delay codes {missing} are missing")
+    if delay_code not in delays:
+        raise SweepError(f"the tap delay at delay code {delay_code} is missing")
     curve = []
     for tap in range(TAP_CODE_COUNT):
         if (delay_code, tap) not in boosts:
@@ -87,7 +85,7 @@ def main():
     except SweepError as error:
         print(f"equalizer_post: {error}", file=sys.stderr)
         return 1
-    for code in range(DELAY_CODE_COUNT):
+    for code in sorted(delays):
         print(f"equalizer_post: delay code {code:2d} gives {delays[code]:.3f} UI")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")

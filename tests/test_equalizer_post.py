@@ -91,12 +91,46 @@ def test_not_finite_fails():
 def test_missing_codes_fail():
     print("checking that missing delay and tap codes fail")
     text = build_sweep()
-    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 9 "))
+    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 7 "))
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(without_delay), 7)
     without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 7 30 "))
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(without_tap), 7)
+
+
+def paired_sweep(delays):
+    """Sweep in the deck's order: tap t on one copy and 31 - t on the other, delay lines for a few codes."""
+    lines = ["# delay_code tap_delay_ui ba_ratio"]
+    for delay_code, (delay, ratio) in delays.items():
+        for tap in range(16):
+            lines.append(f"boost {delay_code} {tap} {0.5 + 0.1 * tap:.4f}")
+            lines.append(f"boost {delay_code} {31 - tap} {20.0 - 0.2 * tap:.4f}")
+            if tap == 0:
+                lines.append(f"delay {delay_code} {delay:.4f} {ratio:.4f}")
+    lines.append("# end")
+    return "\n".join(lines) + "\n"
+
+
+def test_paired_order_and_process_delay_codes_only():
+    print("checking a sweep in the deck's order with the three process delay codes only")
+    text = paired_sweep({4: (1.02, 0.93), 7: (0.98, 0.91), 12: (1.06, 0.89)})
+    delays, ratios, boosts = post.parse_sweep(text)
+    result = post.figures(delays, ratios, boosts, 7)
+    assert result["tap_delay_ui"] == pytest.approx(0.98)
+    assert result["ba_ratio_max"] == pytest.approx(0.91)
+    assert result["boost_min_db"] == pytest.approx(0.5)
+    assert result["boost_max_db"] == pytest.approx(20.0)
+    # codes 15 and 16 come from different copies, 17.0 - 2.0 apart
+    assert result["boost_step_max_db"] == pytest.approx(17.0 - 2.0)
+    assert post.figures(delays, ratios, boosts, 12)["tap_delay_ui"] == pytest.approx(1.06)
+
+
+def test_paired_sweep_without_its_delay_code_fails():
+    print("checking that a sweep lacking the process's delay code fails")
+    delays, ratios, boosts = post.parse_sweep(paired_sweep({4: (1.02, 0.93), 12: (1.06, 0.89)}))
+    with pytest.raises(post.SweepError):
+        post.figures(delays, ratios, boosts, 7)
 
 
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):

@@ -21,7 +21,7 @@ All code inputs are static CMOS levels.
 
 ## Codes
 
-The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.89 to 1.00 over the corners, and the boost at 800 MHz rises from under 1.1 dB at code 0 to more than 21 dB.
+The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.89 to 1.00 over the corners, and the boost at 800 MHz rises from under 1.3 dB at code 0 to more than 21 dB.
 
 Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
 
@@ -39,17 +39,25 @@ When cal is 1, transmission gates disconnect the internal input from inp and inn
 
 ## Measured figures (schematic)
 
-The equalizer bench (benches/equalizer.sp) drives the block from a differential source through 50 ohm a side at 0.694·vdd, with 70 fF on each output (four slicer inputs and the route). It measures the tap delay at all 16 delay codes, and the boost at all 32 tap codes for each process's delay code. Its post script (benches/equalizer_post.py) picks the delay code of the corner's process and prints the figures. Boost is |H(800 MHz)|/|H(1 MHz)|. The tap delay is the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 310 MHz. The figures were made with `signoff sim CONFIG equalizer --corner CORNER` from the project root, where CONFIG includes signoff/rx.limits.toml and lists the equalizer cell and the equalizer bench with `post = "python3 benches/equalizer_post.py"`. To run the deck on its own, put the corner's model header and blocks/equalizer.sp ahead of it, because the deck carries neither.
+The equalizer bench (benches/equalizer.sp) drives two copies of the block from a differential source through 50 ohm a side at 0.694·vdd. Each copy is loaded as in the lane: its output bus carries 30 fF a side, and four slicer instances hang on it at trim code 0. The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so the bench holds two slicer clocks high (evaluating) and two low (precharging), as at any instant in the lane. In the operating point the evaluating slicers have both integration nodes discharged, as after a decision, and their latches rest at the balance point.
+
+One copy takes tap code t and the other 31 - t, so 16 AC runs give the boost at all 32 tap codes. The bench does this for each delay code that lane/trims.py holds for a process (4, 7 and 12), and its post script (benches/equalizer_post.py) picks the one of the corner's process. Boost is |H(800 MHz)|/|H(1 MHz)|. The first run of each delay code compares tap codes 0 and 31 on a sweep with 17 MHz steps, and the tap delay is the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 307 MHz. If lane/trims.py changes a delay code, the deck's list must change with it, or the post script fails on the missing code.
+
+You run it with `signoff sim signoff/rx.toml equalizer --corner CORNER`, and the bench must list `slicer` beside `equalizer` among its cells. It takes about 2.5 CPU minutes a corner, most of it in the operating point of each AC run, where direct Newton fails and gmin stepping takes about 170 iterations. To run the deck on its own, put the corner's model header, blocks/equalizer.sp and blocks/slicer.sp ahead of it, because the deck carries none of them.
+
+The figures below are from `signoff sim signoff/rx.toml equalizer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the schematic.
 
 | Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) |
 |---|---|---|---|---|---|---|
-| tt | 7 | 0.995 | 0.67 | 27.1 | 0.933 | 1.36 |
-| ss_cold | 4 | 1.010 | 1.10 | 26.7 | 0.926 | 1.20 |
-| ss_hot | 4 | 1.038 | 1.09 | 51.2 | 1.001 | 6.85 |
-| ff_hot | 12 | 1.000 | 0.30 | 21.9 | 0.891 | 1.50 |
-| ff_cold | 12 | 1.010 | 0.37 | 22.6 | 0.899 | 1.28 |
+| tt | 7 | 0.997 | 0.79 | 27.2 | 0.934 | 1.36 |
+| ss_cold | 4 | 1.011 | 1.25 | 26.9 | 0.927 | 1.20 |
+| ss_hot | 4 | 1.039 | 1.25 | 51.3 | 1.002 | 6.85 |
+| ff_hot | 12 | 1.002 | 0.39 | 22.0 | 0.891 | 1.50 |
+| ff_cold | 12 | 1.006 | 0.45 | 22.8 | 0.899 | 1.00 |
 
-Operating point and other figures, from runs in ngspice at the same loads:
+With the slicers in place of the earlier 70 fF capacitors, the boost at tap code 0 rose by 0.08 to 0.16 dB and at tap code 31 by 0.1 to 0.23 dB, and the tap delay moved by at most 0.004 UI.
+
+Operating point and other figures, from earlier runs in ngspice with 70 fF on each output:
 
 | Figure | tt | Corners |
 |---|---|---|
@@ -60,6 +68,19 @@ Operating point and other figures, from runs in ngspice at the same loads:
 | Chain loss at 800 MHz at 1.15 UI | 5.6 dB | 5.3 dB (ss_cold), 5.4 dB (ss_hot) |
 
 The block starts by itself. With the supply ramped from 0 V in 200 ns, the core, the lock and the outputs settle to the operating point within 3 µs at all five corners.
+
+## Crossed corners
+
+The locked corners pair slow transistors with the low supply and high poly and capacitors, and fast transistors with the opposite. The specification's ranges also allow the crossings below, which benches/crossed/crossed.toml holds outside CI. The figures are from the schematic, `signoff sim benches/crossed/crossed.toml equalizer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high`, with the delay code of the corner's process from lane/trims.py.
+
+| Corner | Transistors, supply, temperature, poly and capacitors | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.89 V, -40 °C, high | 4 | 1.015 | 1.34 | 35.9 | 0.974 | 3.03 |
+| ff_hot_lv | ff, 1.71 V, 105 °C, low | 12 | 1.006 | 0.33 | 19.8 | 0.862 | 1.42 |
+| ss_rc_low | ss, 1.8 V, 27 °C, low | 4 | 0.757 | 0.46 | 26.4 | 0.926 | 1.46 |
+| ff_rc_high | ff, 1.8 V, 27 °C, high | 12 | 1.372 | 1.17 | 23.4 | 0.920 | 1.05 |
+
+The tap delay misses the 0.85 to 1.15 UI row at ss_rc_low and ff_rc_high. The chain's delay follows its poly loads, while lane/trims.py keys the delay code to the transistor process alone, which assumes the poly and capacitor corner that the locked corners pair with it. The block itself reaches 1.0 UI at both crossings: a 16-code sweep of the same bench gives 0.996 UI at code 11 for ss_rc_low and 0.995 UI at code 4 for ff_rc_high (schematic, the crossed run's deck with the delay code swept, tap codes 0 and 31). A trim chosen on each part at test would therefore hold the row, and a trim chosen from the transistor corner would not. The supply crossings move the delay by under 0.01 UI. At ss_cold_hv the higher supply raises b/a at tap code 31 toward the ss_hot figure, so the last tap step grows to 3.0 dB.
 
 ## Linearity
 

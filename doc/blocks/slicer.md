@@ -41,31 +41,63 @@ The step shrinks toward the ends of the range because each enabled unit adds to 
 
 Clock-to-Q runs from `clk` at 50% to the later of `outp` and `outn` at 50%, with 5 fF on each output. The rising output comes one NOR delay after the falling one.
 
+The slicer bench loads `outp` with the retimer instead, and reads the worst of the four output edges after a ±60 mV input. Over its 20 mismatch samples (schematic, `signoff sim signoff/rx.toml slicer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 20`) it gives:
+
+| Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Clock-to-Q, worst edge | 266 to 272 ps | 352 to 375 ps | 318 to 330 ps | 240 to 249 ps | 196 to 203 ps |
+
 ## Testbench
 
-`benches/slicer.sp` searches the trim inside the run and prints the offset left after trim. It drives the inputs through 300 Ω per side from a 1.4 V common mode, and the clock through 50 Ω with 50 ps edges.
+`benches/slicer.sp` searches the trim inside one transient and prints the offset left after trim. It drives the inputs through 300 Ω per side from a 1.4 V common mode, and the clock through 50 Ω with 50 ps edges. As in the lane, `outp` drives a retimer (blocks/retimer.sp) clocked on the opposite phase, and `outn` carries only the slicer's own wire. The bench lists `retimer` beside `slicer` among its cells.
 
 1. Six clock periods with a ±60 mV input give the clock-to-Q figure.
-2. With zero input the trim pins count through +0 to +63 and then -0 to -63, one code a clock period. Exactly one of the two halves contains a flip of the decision, and the flip gives the two codes on either side of zero offset.
-3. A second analysis holds each of those two codes while the input ramps over ±6 mV in 48 periods (0.25 mV a period), then holds code 0 while the input ramps over a window around the expected untrimmed offset.
-4. The threshold of each segment is the input midway between the last low and the first high decision. The code whose threshold is nearer zero is kept.
+2. With zero input the trim pins count through the even codes +0 to +30 and then -0 to -30, one code a clock period. The decision flips between two even codes, and the odd code between them is within one step of zero offset. A flip between +0 and -0 shows in neither half, only as a low end of the first half and a high start of the second, and code 0 is then taken.
+3. A second analysis holds the odd code while the input ramps over ±6 mV in 16 periods (0.8 mV a period), then holds code 0 while the input ramps over a window around the expected untrimmed offset.
+4. A third analysis holds the neighbouring code on the other side of zero (one code up if the odd code's threshold is below zero, one down if above) for the same ±6 mV ramp.
+5. The threshold of each segment is the input midway between the last low and the first high decision. Of the two codes around zero, the one whose threshold is nearer zero is kept.
 
 | Figure | Meaning |
 |---|---|
-| offset_mv | Threshold at the kept code, in mV |
-| offset_untrimmed_mv | Threshold at code 0, in mV, resolution about 1.5% of the window |
-| trim_step_mv | Mean step between code 0 and the kept code, in mV |
+| offset_mv | Threshold at the kept code, in mV, resolution 0.8 mV |
+| offset_untrimmed_mv | Threshold at code 0, in mV, resolution 1/15 of its window |
+| trim_step_mv | Mean step between code 0 and the kept code, or the step between the two codes when code 0 is kept, in mV |
 | trim_code | Kept signed code |
 | clk_to_q_ps | Worst clock-to-Q of the four output edges, in ps |
 
-The measures `flip_up` and `flip_down` look for the flip in each half of the scan, and one of them always finds nothing, so the bench lists both in its `may_fail`. If neither half flips, the offset is outside the trim range and the bench prints no offset, which fails the row.
+The measures `flip_up` and `flip_down` look for the flip in each half of the scan, and at least one of them finds nothing, so the bench lists both in its `may_fail`. If neither half flips and the halves do not meet at code 0, the offset is outside the scanned codes and the bench prints no offset, which fails the row. The scan stops at ±30 codes, about five times the rms mismatch offset at tt in trim steps, although the trim reaches ±63.
 
-The ramps approach the threshold from below after a run of low decisions, so the figure includes the latch memory in that direction (about 1 mV at typical).
+The ramps approach the threshold from below after a run of low decisions, so the figure includes the latch memory in that direction (about 1 mV at typical). The bench caps the time step at 100 ps, and a 50 ps cap moved the kept threshold of one tt sample by one ramp step (0.8 mV).
+
+A sample takes about 0.2 CPU minutes (12.2 s on average over the 100 samples of the five-corner run, 13.5 s at tt), against 0.50 minutes for the earlier bench that scanned every code from -63 to +63 and ramped each code over 48 periods.
 
 ## Mismatch
 
-At tt over the 20-sample mismatch run, the untrimmed offset spans -33 to +30 mV (15.9 mV rms). After the trim search the offset spans -1.5 to +1.0 mV, and the mean step spans 2.51 to 2.81 mV. The other corners have not yet been run with mismatch.
+The figures below are from the 20-sample mismatch run at each corner (schematic, `signoff sim signoff/rx.toml slicer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 20`). Every sample meets the 12 mV limit, and the largest kept code (14) is well inside the scanned ±30.
+
+| Corner | Untrimmed offset | rms | Offset after trim | Kept codes | Mean step |
+|---|---|---|---|---|---|
+| tt | -32.4 to +30.7 mV | 15.9 mV | -1.6 to +1.6 mV | -11 to +12 | 2.4 to 3.2 mV |
+| ss_hot | -32.4 to +28.5 mV | 15.9 mV | -0.8 to +0.8 mV | -13 to +14 | 2.2 to 2.9 mV |
+| ss_cold | -33.2 to +28.5 mV | 15.5 mV | -1.6 to +1.6 mV | -13 to +14 | 1.8 to 2.6 mV |
+| ff_hot | -34.1 to +30.7 mV | 16.5 mV | -1.6 to +1.6 mV | -10 to +12 | 2.4 to 4.0 mV |
+| ff_cold | -31.0 to +28.1 mV | 14.7 mV | -1.6 to +2.4 mV | -9 to +10 | 2.4 to 3.3 mV |
+
+The offset after trim falls on multiples of the 0.8 mV ramp step. The two mean steps above 3.3 mV (ff_hot) come from samples that kept code 0 or 1, where a single step is read at the ramps' resolution.
+
+## Crossed corners
+
+The locked corners pair slow transistors with the low supply and fast ones with the high supply, and poly and capacitors with the transistors. The specification's ranges also allow the crossings below, which benches/crossed/crossed.toml holds outside CI. The figures are from the schematic, `signoff sim benches/crossed/crossed.toml slicer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 4`, four mismatch samples a corner.
+
+| Corner | Transistors, supply, temperature, poly and capacitors | Offset after trim | Kept codes | Clock-to-Q, worst edge |
+|---|---|---|---|---|
+| ss_cold_hv | ss, 1.89 V, -40 °C, high | -0.8 to +0.8 mV | -11 to +8 | 272 to 275 ps |
+| ff_hot_lv | ff, 1.71 V, 105 °C, low | -0.8 to +0.8 mV | -12 to +8 | 269 to 271 ps |
+| ss_rc_low | ss, 1.8 V, 27 °C, low | -0.8 to +0.8 mV | -12 to +9 | 308 to 323 ps |
+| ff_rc_high | ff, 1.8 V, 27 °C, high | -0.8 to +1.6 mV | -11 to +8 | 238 to 249 ps |
+
+Every sample meets the 12 mV limit at every crossing.
 
 ## Limits
 
-The clock-to-Q target of 250 ps at ss_cold is not met (349 ps). The varactor overlap on the integration nodes and the two gate delays of the SR latch are the main terms.
+The clock-to-Q target of 250 ps at ss_cold is not met (349 ps with 5 fF, 330 ps with the retimer), and with the retimer the slowest corner is ss_hot (375 ps). The varactor overlap on the integration nodes and the two gate delays of the SR latch are the main terms.
