@@ -52,38 +52,48 @@ First review
      - Whole-code loop steps with four words of latency dither outside the lock window.
      - Serious
      - Fraction bits in the phase accumulator, proportional step at most 1/4 code a word.
-     - None yet (logic and model not built).
+     - ``rtl/loop_filter.sv`` carries 21 fraction bits and a reset proportional step of
+       1/8 code a word; ``tests/logic/tb_loop_filter.sv`` checks one step a word at most. The
+       logic bench locks from 16 phases at +200 and -200 ppm (worst 1.69 us, dither about
+       0.04 UI peak), and the model bench does the same on each corner's characterised lane.
    * - DR6
      - An 80 mVppd eye and 0.55 UI cannot carry the timing margin at 1e-12.
      - Serious
      - Design targets of 120 mVppd and 0.65 UI, margin written as the sum of its terms.
-     - Lane bench prints eye height and width; the margin sum is none yet (model).
+     - Lane bench prints eye height and width. The model bench prints the timing margin at
+       the loop's settled point with its dither and the terms of the sum (at tt: width 0.85,
+       jitter -0.23, noise -0.09, dither -0.08, half step -0.02 UI).
    * - DR7
      - Peak-distortion analysis and 254 bits of PRBS7 measure different eyes.
      - Serious
      - The comparison uses the model's response on the same bits at the same phase.
-     - Lane bench: ``eye_height_error_pct`` compares the superposed pulse response on the
-       sent bits at the slicer clock edges of the run with the transistor eye.
+     - Lane bench: ``eye_height_error_pct`` compares the model's pulse at the trained tap
+       code, superposed on the sent bits at the slicer clock edges of the run, with the
+       transistor eye.
    * - DR8
      - With no input the lane trains successfully.
      - Serious
      - Checker syncs only on PRBS7 density, least vote count, NO_SIGNAL, eye search stops
        at the trim range.
-     - None yet (logic not built).
+     - Logic bench: no input, constant 0 and constant 1 end in NO_SIGNAL, 1010 ends in
+       TAP_UNREACHABLE with EYE 0. ``tests/logic/tb_prbs7_checker.sv`` refuses all-zero,
+       all-one and 1010.
    * - DR9
      - Offset calibration misses the delay chain and runs at the wrong tap code.
      - Serious
      - cal switches the equaliser input ahead of both paths; data trims re-centred at the
        chosen tap.
-     - The cal switch is in the equaliser schematic. The mismatch run and logic case are
-       none yet.
+     - The cal switch is in the equaliser schematic. Logic bench: a 20 mV equaliser offset
+       that grows with tap code trains to done with no PRBS7 error. The mismatch run is none
+       yet.
    * - DR10
      - Interpolator codes change as binary words on the clock they make.
      - Serious
      - Unary decode registered on the interpolator's own clock, one step a word, ramps.
        The code also arrives Gray-coded (second review, item SR1).
-     - Interpolator bench steps the code through all 64 codes in one transient. The
-       quadrant-boundary run with divider and deserializer attached is none yet.
+     - Interpolator bench steps the code through all 64 codes in one transient. The logic's
+       Gray outputs come from flops and move one bit a step (``tests/logic/tb_loop_filter.sv``).
+       The quadrant-boundary run with divider and deserializer attached is none yet.
    * - DR11
      - Interpolator steps reach 46 ps at ff_cold.
      - Serious
@@ -105,7 +115,8 @@ First review
      - 354 bits give only 14 whole words.
      - Minor
      - About 420 bits, at least 16 whole words compared.
-     - Lane bench: 432 bits, ``bits_compared`` printed (row ``prbs_bits``).
+     - Lane bench: 307 bits, which hold 16 whole words after 16 start-up bits and 32 of
+       latency at any word-clock phase; the run fails under 16 words (row ``prbs_bits``).
    * - DR14
      - Open-circuit and matched amplitude conventions differ by two.
      - Minor
@@ -126,29 +137,36 @@ First review
      - The unreachable-channel row can pass for the wrong reason.
      - Minor
      - Row prints 1 only for TAP_UNREACHABLE after calibration and acquisition passed.
-     - None yet (logic not built).
+     - Logic bench (``unreachable_reported``): 1 only when the trace runs offset
+       calibration, signal detect and a locked acquisition into the tap step and the case
+       then ends in TAP_UNREACHABLE with EYE under EYE_MIN (3 against 25 steps).
    * - DR18
      - A noise-free model never toggles evenly, so offset calibration times out.
      - Minor
      - Seeded 5 mV rms noise on each model sample.
-     - None yet (model not built).
+     - ``model/samples.py`` adds seeded noise to every sample; offset calibration completes
+       in the logic bench and the model bench.
    * - DR19
      - The lock-time figure can hide a loop that never locks.
      - Minor
      - A start that never locks prints the run length.
-     - None yet (model not built).
+     - ``model/lock.py`` returns the run length for a start that never locks, tested in
+       ``tests/test_model_lock.py``; the loop_filter_sign fault shows it (no run locks).
    * - DR20
      - One time-out for every sequencer step.
      - Minor
      - Separate acquisition and tap limits, polling budget over their sum.
-     - None yet (logic not built).
+     - ACQUIRE_LIMIT and TAP_LIMIT registers with their own time-outs; the training code
+       polls for 2 ACQUIRE_LIMIT + TAP_LIMIT + 8192 words (``tests/test_harness_firmware.py``).
+       A healthy training takes about 12,700 words.
    * - DR21
      - The edge interpolator drives a fifth of the data interpolator's load.
      - Minor
      - Dummy load on the edge interpolator; phase table at the lane's load.
      - The lane top carries ``clock_load``, gate capacitance equal to the data clock's
-       pins, on the edge clocks; the lane bench measures the phase table with that load and
-       reads the eye at the clock edges of the run.
+       pins, on the edge clocks. The characterisation measures the phase table at that load
+       with the slicer's aperture added, and the lane bench reads the eye at the clock edges
+       of the run. The interpolator bench carries the same load.
    * - DR22
      - One iref net for three pins.
      - Minor
@@ -173,8 +191,9 @@ Second review
      - Serious
      - The code arrives Gray-coded, is synchronised on the interpolator's own clock and is
        only then decoded and registered.
-     - Interpolator bench steps a Gray code through every code and the wrap. The logic's
-       Gray output is none yet.
+     - Interpolator bench steps a Gray code through every code and the wrap. The logic
+       launches both codes Gray-coded from flops, and ``tests/logic/tb_loop_filter.sv``
+       checks one bit a step, 63 to 0 included, with the edge code 16 ahead.
    * - SR2
      - The order and latency of edge_word against data_word are not defined.
      - Serious
@@ -191,3 +210,97 @@ Second review
        cold.
      - Static trim table ``lane/trims.py``, used by the lane, equaliser and interpolator
        benches.
+
+Review of the logic, training and model
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR1
+     - A lane with no input acquires lock, because slicers trimmed to their own offset toggle
+       on noise alone and feed the detector random votes.
+     - Serious
+     - A signal-detect step after offset calibration moves the thresholds to ±SIGNAL_MIN
+       and needs samples beyond both, or ends in NO_SIGNAL.
+     - Logic bench: no input, constant 0 and constant 1 end in NO_SIGNAL after 255 words.
+   * - RR2
+     - PRBS7's own imbalance reads up to 5.9 mV at the pad in a window that is not whole
+       periods.
+     - Serious
+     - No change: the pad mean is taken over whole PRBS7 periods.
+     - Lane bench ``pad_mean_mv`` over two whole periods; ``tests/test_lane_measure.py``.
+   * - RR3
+     - The edge order and the phase table are never checked against the detector on
+       transistors.
+     - Serious
+     - The lane bench passes its transistor words through the logic's own phase detector
+       and prints the vote balance beside the model's at the same codes.
+     - Lane bench: ``vote_balance`` and ``model_vote_balance`` from the Verilated
+       ``phase_detector``, and ``edge_order_errors``.
+   * - RR4
+     - The CPU budgets do not hold once training, the model bench and the new faults are
+       added.
+     - Serious
+     - Budgets from measured rates, each command bench prints its CPU time, CI under 200
+       CPU minutes.
+     - Every command bench prints ``cpu_seconds`` by stage, and ``.ci/run`` prints the CPU
+       minutes of the whole run. The lane bench still takes about 24 CPU minutes at tt
+       against its 15, so the budget is not met (``lane_cpu`` in ``signoff/pending``).
+   * - RR5
+     - Peak-distortion analysis over the whole tail takes in the coupling capacitors, and a
+       fixed 12 post-cursors leaves out the skin-effect tail.
+     - Serious
+     - Every cursor over the pulse window (at least 20 UI after the main cursor), coupling
+       high-pass left out, baseline wander bounded apart.
+     - ``model/peak_distortion.py`` refuses a window under 20 UI past the main cursor;
+       ``baseline_wander`` gives 0.04 mV over PRBS7's longest run on the analytic lane;
+       ``tests/test_peak_distortion.py``.
+   * - RR6
+     - A model that answers in the same word under-states the loop's dither.
+     - Minor
+     - The model answers with the lane's own latency.
+     - ``model/samples.py`` answers two words late (``tests/test_model_samples.py``), so
+       the lock runs carry six words of loop latency in all.
+   * - RR7
+     - The margin sum leaves out the voltage noise at the crossing slope.
+     - Minor
+     - The margin is read from a bathtub of noise and jitter together, and the sum carries
+       the noise term.
+     - Model bench: ``timing_margin_ui`` from ``model/statistical_eye.py``, with the terms of
+       the sum (noise term 0.09 UI at tt, crossing slope about half the 1 mV/ps assumed) in
+       its log.
+   * - RR8
+     - The edge slicers keep their calibration-time offset while the equaliser's offset
+       moves with the tap code.
+     - Minor
+     - The edge slicers are calibrated again with cal asserted at the chosen code.
+     - Sequencer step after the second acquisition; logic bench's 20 mV offset case trains
+       to done.
+   * - RR9
+     - Training never runs with a frequency offset, so a sequencer that holds the loop
+       during tap calibration passes every bench.
+     - Minor
+     - The nominal training case also runs at +200 and -200 ppm.
+     - Logic bench: both cases end done with no PRBS7 error.
+   * - RR10
+     - A committed typical-corner characterisation is a waveform.
+     - Minor
+     - The logic bench runs on an analytic lane with no transistor data.
+     - ``model/analytic.py``: the channel ladder in ABCD form (SDD21 -14.01 dB at 800 MHz),
+       the equaliser as a·x(t) - b·x(t - T) with the typical tap table typed in, an even
+       phase table.
+   * - RR11
+     - A lock window on the eye centre, where a bang-bang loop does not settle, makes the
+       lock time jump with the gains.
+     - Minor
+     - Lock is judged against the loop's settled sampling point, and the margin is read
+       there with the dither, with the offset printed.
+     - ``model/lock.py``; the model bench prints each run's settled point and the worst
+       run's offset from the eye centre (-0.057 UI at tt).

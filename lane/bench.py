@@ -2,6 +2,7 @@
 """Lane bench at one corner"""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,31 +13,38 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import transmitter  # noqa: E402
-from lane import codes, measure, spice  # noqa: E402
+from harness import logic  # noqa: E402
+from lane import characterise, codes, measure, spice, training  # noqa: E402
+from lane.characterise import (IREF, bench_supply, clock_sources, connect, includes, iref_source,  # noqa: E402
+                               tie_nets)
 from lane.trims import static_trims  # noqa: E402
+from model import lane as lanemodel  # noqa: E402
+from model import lock  # noqa: E402
 from model import peak_distortion as pda  # noqa: E402
-from model import spectral  # noqa: E402
 
 UI = 625e-12
 CLOCK = 2 * UI
 START = 2e-9
 SEED = 0x5A
-STARTUP_BITS = 100
+# Reset is released at bit 8 and the divider's first word clock follows near bit 15.
+STARTUP_BITS = 16
 LATENCY_BITS = 32
-LANE_BITS = 432
+WORD_BITS = 16
+COMPARED_WORDS = 16
+# Any span of 16 word periods holds 16 word clock edges, and the word window ends 0.2 ns before the stop.
+LANE_BITS = STARTUP_BITS + LATENCY_BITS + COMPARED_WORDS * WORD_BITS + 3
 PRBS_PERIOD = 127
-PULSE_SPAN = 14e-9
-PULSE_LAUNCH = 3e-9
-AC_TAP_CODES = list(range(0, 32, 2)) + [31]
-AC_STEP = 20e6
-AC_POINTS = 300
-PHASE_PERIODS = 4
-PHASE_CODES = list(range(0, 64, 8))
-APERTURE = 0.0
-IREF = 50e-6
-TMAX = 25e-12
-# The lane run takes a longer cap, because its clocks and flops set the step anyway and it runs 272 ns.
+# The lane run's step cap binds between edges. A 150 ps cap took more iterations than 50 ps, because
+# its steps ran over clock edges and were rejected, and it moved slicer clock edges by up to 19 ps.
 LANE_TMAX = 50e-12
+# The lane keeps ngspice's default tolerances. With reltol=2e-3 and trtol=10 the ff_cold run read
+# 19 of 256 bits wrong with an open eye, and the same deck at the defaults read the first words right.
+LANE_OPTIONS = "klu"
+LANE_VECTORS = (
+    ["v(txp)", "v(txn)", "v(pad_p)", "v(pad_n)", "v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.dclk)", "v(xlane.dclkb)",
+     "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
+    + [f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8)]
+)
 OP_RAW = "op.raw"
 AGGRESSOR_START = 2e-9
 AGGRESSOR_PERIOD = 10e-9
@@ -47,56 +55,11 @@ RIPPLE_BUDGET_MVPP = 20.0
 
 # bench pieces
 
-def bench_supply(vdd):
-    return [
-        f"Vbench vdd_bench 0 {vdd}",
-        "xpkg vdd_bench 0 vdd_die vss_die package",
-    ]
-
-
-def iref_source(node):
-    return [
-        f"I_{node} vdd_bench {node} {IREF}",
-        f"R_{node} vdd_bench {node} 1meg",
-        f"C_{node} vdd_bench {node} 1p",
-    ]
-
-
-def clock_sources(vdd):
-    """Quadrature 800 MHz clocks, 0.4 Vpp a side around 1.3 V, 80 ps 20-80 %, 50 ohm a side."""
-    low, high = 1.1, 1.5
-    ramp = 80e-12 / 0.6
-    lines = []
-    for name, delay in (("cki", 0.0), ("ckq", CLOCK / 4)):
-        start = START + delay - ramp / 2
-        for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            lines.append(
-                f"V{name}_{side} {name}_{side}_src 0 PULSE({first} {second} {start:.4e} {ramp:.4e} {ramp:.4e} "
-                f"{CLOCK / 2 - ramp:.4e} {CLOCK:.4e})"
-            )
-            lines.append(f"R{name}_{side} {name}_{side}_src {name}_{side} 50")
-    return lines
-
-
 def reset_source(vdd, release):
     return [
         f"Vrst rst_src 0 PWL(0 {vdd} {release:.4e} {vdd} {release + 60e-12:.4e} 0)",
         "Rrst rst_src rst 50",
     ]
-
-
-def tie_nets(groups):
-    """Kit tie cells, one a code group, and the tie net that each static pin takes."""
-    lines, nets = [], {}
-    for group, pins in groups.items():
-        lines.append(f"xtie_{group} vss_die vss_die vdd_die vdd_die {group}_hi {group}_lo sky130_fd_sc_hd__conb_1")
-        for pin, level in pins:
-            nets[pin] = f"{group}_{'hi' if level else 'lo'}"
-    return lines, nets
-
-
-def connect(ports, nets):
-    return " ".join(nets.get(port, port) for port in ports.split())
 
 
 def lane_pins(codeset):
@@ -128,220 +91,55 @@ LANE_PORTS = (
 )
 
 
-def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
-    netlist = Path(env["netlist"]).read_text()
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    for cell in extra_cells:
-        if not spice.defines(netlist, cell):
-            lines.append(spice.subckt_text(spice.STDCELLS, cell).rstrip())
-    lines += [
-        f".include {ROOT / 'benches/channel.sp'}",
-        f".include {ROOT / 'benches/package.sp'}",
-    ]
-    return lines
-
-
-def transmitter_lines(bits):
-    positive, negative = transmitter.pwl_sides(bits, 0.0, start=START)
-    return [
-        f"Vtxp txp_src 0 {positive}",
-        f"Vtxn txn_src 0 {negative}",
-        "Rtxp txp_src txp 50",
-        "Rtxn txn_src txn 50",
-        "xchannel txp txn pad_p pad_n channel",
-    ]
-
-
-# characterisation runs
-
-def front_end(env, vdd, trims, tap_sources):
-    """Channel, termination, equaliser and four idle slicers, as in the lane."""
-    lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
-    lines += ["xdecap vdd_die vss_die decoupling"]
-    lines += iref_source("iref_eq")
-    lines += [
-        "Rtxp txp_src txp 50",
-        "Rtxn txn_src txn 50",
-        "xchannel txp txn pad_p pad_n channel",
-        "xterm pad_p pad_n vdd_die vss_die rx_termination",
-    ]
-    pins = [("cal", 0)]
-    pins += [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
-    pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
-    if not tap_sources:
-        pins += [(f"tap{4 - i}", b) for i, b in enumerate(codes.bits(trims["tap"], 5))]
-    ties, nets = tie_nets({"eq": pins})
-    lines += ties
-    if tap_sources:
-        lines += [f"Vtap{bit} tap{bit} 0 0" for bit in range(5)]
-    static = connect("cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0", nets)
-    lines.append(f"xeq pad_p pad_n eqp eqn {static} iref_eq vdd_die vss_die equalizer")
-    lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
-    for slicer in range(4):
-        trim = " ".join(["eq_lo"] * 7)
-        lines.append(f"xs{slicer} eqp eqn vss_die o{slicer} ob{slicer} {trim} vdd_die vss_die slicer")
-    return lines
-
-
-def ac_deck(env, vdd, trims):
-    """Small-signal response of the front end at every tap code."""
-    lines = front_end(env, vdd, trims, tap_sources=True)
-    lines += ["Vtxp txp_src 0 dc 0 ac 0.5", "Vtxn txn_src 0 dc 0 ac -0.5", ".control"]
-    for code in AC_TAP_CODES:
-        for bit in range(5):
-            lines.append(f"alter vtap{bit} dc = {vdd * ((code >> bit) & 1)}")
-        lines += [
-            f"ac lin {AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}",
-            "let h = v(eqp) - v(eqn)",
-            "let h_re = real(h)",
-            "let h_im = imag(h)",
-            f"wrdata ac_{code}.dat h_re h_im",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ac_pulses(env, vdd, trims, folder):
-    """Pulse response at every tap code from the small-signal transfer, for the code choice."""
-    spice.run(ac_deck(env, vdd, trims), folder, "ac")
-    times, values = pulse_source(PULSE_LAUNCH)
-    grid = np.arange(0, PULSE_SPAN, 1e-12)
-    responses = {}
-    for code in AC_TAP_CODES:
-        data = measure.read_wrdata(Path(folder) / f"ac_{code}.dat", ["h_re", "h_im"], scale="frequency")
-        time, pulse = spectral.pulse_from_ac(data["frequency"], data["h_re"] + 1j * data["h_im"], times, values)
-        responses[code] = np.interp(grid + PULSE_LAUNCH, time, pulse)
-    return grid, responses
-
-
-def pulse_source(launch):
-    """One +1 bit on a zero-differential baseline, with the transmitter's own edges."""
-    edge_times, edge_levels = transmitter.edge_profile()
-    amplitude = transmitter.SWING_OPEN_CIRCUIT / 2
-    times = np.concatenate([[0.0], launch + edge_times, launch + UI + edge_times])
-    values = np.concatenate([[0.0], amplitude * edge_levels, amplitude * (1 - edge_levels)])
-    return times, values
-
-
-def pulse_deck(env, vdd, trims):
-    """Large-signal pulse through the front end at the chosen tap code."""
-    times, values = pulse_source(PULSE_LAUNCH)
-    lines = front_end(env, vdd, trims, tap_sources=False)
-    lines += [
-        f"Vtxp txp_src 0 {transmitter.pwl_text(times, values / 2)}",
-        f"Vtxn txn_src 0 {transmitter.pwl_text(times, -values / 2)}",
-        ".control",
-        f"tran 10p {PULSE_LAUNCH + PULSE_SPAN:.4e} 0 {TMAX:.1e}",
-        "wrdata pulse.dat v(eqp) v(eqn)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def transient_pulse(env, vdd, trims, folder):
-    """Pulse response at the chosen tap code from a transient, for the model."""
-    spice.run(pulse_deck(env, vdd, trims), folder, "pulse")
-    data = measure.read_wrdata(Path(folder) / "pulse.dat", ["v(eqp)", "v(eqn)"])
-    time = data["time"]
-    diff = data["v(eqp)"] - data["v(eqn)"]
-    baseline = measure.mean_in(time, diff, PULSE_LAUNCH - 0.5e-9, PULSE_LAUNCH)
-    grid = np.arange(0, PULSE_SPAN, 1e-12)
-    return grid, np.interp(grid + PULSE_LAUNCH, time, diff) - baseline
-
-
-def phase_deck(env, vdd, trims):
-    """Interpolator with the edge clocks' load in the lane, stepping through the measured codes."""
-    lines = [f"* interpolator phase table, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
-    lines += ["xdecap vdd_die vss_die decoupling"]
-    lines += clock_sources(vdd)
-    lines += iref_source("iref_pi")
-    step = PHASE_PERIODS * CLOCK
-    stop = START + len(PHASE_CODES) * step + CLOCK
-    code_pins = []
-    for bit in range(5, -1, -1):
-        levels = [(codes.gray(code) >> bit) & 1 for code in PHASE_CODES]
-        points = ["0", str(vdd * levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                t = START + index * step - 3 * CLOCK / 4
-                points += [f"{t:.4e}", str(vdd * levels[index - 1]), f"{t + 60e-12:.4e}", str(vdd * levels[index])]
-        lines.append(f"Vcode{bit} code{bit}_src 0 PWL({' '.join(points)})")
-        lines.append(f"Rcode{bit} code{bit}_src code{bit} 100")
-        code_pins.append(f"code{bit}")
-    ties, nets = tie_nets({"band": [(f"band{1 - i}", b) for i, b in enumerate(codes.bits(trims["band"], 2))]})
-    lines += ties
-    band = connect("band1 band0", nets)
-    lines.append(f"xpi cki_p cki_n ckq_p ckq_n {' '.join(code_pins)} {band} clk clkb iref_pi vdd_die vss_die phase_interpolator")
-    lines += ["Cw_clk clk vss_die 20f", "Cw_clkb clkb vss_die 20f"]
-    for name, clock in (("s0", "clk"), ("s1", "clkb")):
-        # a few trim steps of offset keep the idle slicers off their metastable point
-        trim = "band_lo band_lo band_lo band_lo band_hi band_lo band_lo"
-        lines.append(f"x{name} cmp cmn {clock} {name}p {name}n {trim} vdd_die vss_die slicer")
-    lines += ["xcm cmp cmn vdd_die vss_die rx_termination"]
-    lines.append("xdummy clk clkb vdd_die vss_die clock_load")
-    lines += [
-        ".control",
-        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
-        "wrdata phase.dat v(clk) v(cki_p) v(cki_n) v(vdd_die) v(vss_die)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", step
-
-
-def phase_table(env, vdd, trims, folder):
-    """Delay of the slicer clock edge after the I clock's rising crossing, for every code.
-
-    The measured codes are interpolated, and the wrap from 63 to 0 closes the circle."""
-    text, step = phase_deck(env, vdd, trims)
-    spice.run(text, folder, "phase")
-    data = measure.read_wrdata(Path(folder) / "phase.dat", ["v(clk)", "v(cki_p)", "v(cki_n)"])
-    clock_edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2)
-    measured = []
-    for index, code in enumerate(PHASE_CODES):
-        window_end = START + (index + 1) * step
-        inside = clock_edges[(clock_edges > window_end - 2 * CLOCK) & (clock_edges <= window_end)]
-        if inside.size == 0:
-            raise measure.MeasureError(f"no interpolator edge at code {code}")
-        measured.append(float(np.mod(inside[-1] - START, CLOCK)))
-    return interpolate_phases(PHASE_CODES, measured)
-
-
-def interpolate_phases(measured_codes, phases):
-    """Unwrap phases measured at increasing codes and interpolate them over all 64 codes."""
-    unwrapped = np.unwrap(np.asarray(phases) * 2 * np.pi / CLOCK) * CLOCK / (2 * np.pi)
-    if np.any(np.diff(unwrapped) <= 0):
-        raise measure.MeasureError("interpolator phase does not rise with code")
-    codes_closed = list(measured_codes) + [measured_codes[0] + 64]
-    phases_closed = list(unwrapped) + [unwrapped[0] + CLOCK]
-    if phases_closed[-1] <= phases_closed[-2]:
-        raise measure.MeasureError("interpolator phase does not rise across the wrap")
-    return np.mod(np.interp(np.arange(64), codes_closed, phases_closed), CLOCK)
-
-
-# code choice
-
-def choose_tap(grid, responses):
-    """Tap code with the largest worst-case eye by peak-distortion analysis."""
-    best = None
-    for code, pulse in responses.items():
-        phase, eye = pda.best_phase(grid, pulse, UI, 2e-12)
-        if best is None or eye > best[2]:
-            best = (code, phase, eye)
-    return best
-
-
-def nearest_code(table, phase):
-    """Phase code whose slicer clock edge lands nearest the sampling instant, even or odd bit."""
-    error = np.full(len(table), np.inf)
-    for wanted in (phase - APERTURE, phase - APERTURE + UI):
-        error = np.minimum(error, np.abs(np.mod(table - wanted + CLOCK / 2, CLOCK) - CLOCK / 2))
-    return int(np.argmin(error))
-
-
 # lane run
+
+def time_pwl(name, node, times, values, width=8):
+    """A B source that follows a PWL waveform of time and holds its last value."""
+    # pwl() extrapolates the last segment, so a flat point is added a microsecond on.
+    times, values = list(times) + [times[-1] + 1e-6], list(values) + [values[-1]]
+    pairs = [f"{t:.9g}, {v:.6g}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 V = pwl(time,"]
+    for index in range(0, len(pairs), width):
+        lines.append("+ " + ", ".join(pairs[index:index + width]) + ("," if index + width < len(pairs) else ")"))
+    return lines
+
+
+def pulse_points(line, stop):
+    """Corners of a PULSE source line up to stop, as (name, node, times, values)."""
+    words = line.replace("(", " ").replace(")", " ").split()
+    if len(words) != 11 or words[3].upper() != "PULSE":
+        raise ValueError(f"not a PULSE source: {line}")
+    first, second, delay, rise, fall, width, period = (float(word) for word in words[4:])
+    times, values = [0.0], [first]
+    edge = delay
+    while edge < stop:
+        times += [edge, edge + rise, edge + rise + width, edge + rise + width + fall]
+        values += [first, second, second, first]
+        edge += period
+    times.append(edge)
+    values.append(first)
+    return words[0], words[1], times, values
+
+
+def lane_sources(vdd, bits):
+    """Transmitter and clocks of the lane run as B sources of time.
+
+    A PWL or PULSE source sets a breakpoint at every corner, and ngspice cuts the step to a tenth
+    after each, which took half the lane's time points. The B sources give the same waveforms
+    without breakpoints, and the step control follows the circuit's own edges."""
+    stop = START + (len(bits) + 2) * UI
+    times, differential = transmitter.differential_waveform(bits, start=START)
+    lines = time_pwl("Btxp", "txp_src", times, differential / 2)
+    lines += time_pwl("Btxn", "txn_src", times, -differential / 2)
+    lines += ["Rtxp txp_src txp 50", "Rtxn txn_src txn 50", "xchannel txp txn pad_p pad_n channel"]
+    for line in clock_sources(vdd):
+        if line.startswith("V"):
+            name, node, times, values = pulse_points(line, stop)
+            lines += time_pwl("B" + name[1:], node, times, values)
+        else:
+            lines.append(line)
+    return lines
+
 
 def lane_circuit(env, vdd, codeset, bits):
     """The lane with its bench, without analysis lines."""
@@ -349,8 +147,7 @@ def lane_circuit(env, vdd, codeset, bits):
     lines.append(f".include {ROOT / 'lane/rx_lane.sp'}")
     lines += bench_supply(vdd)
     lines += [f"xagg vdd_die vss_die aggressor start={AGGRESSOR_START:.4e}"]
-    lines += transmitter_lines(bits)
-    lines += clock_sources(vdd)
+    lines += lane_sources(vdd, bits)
     lines += reset_source(vdd, START + 4 * CLOCK)
     for node in ("iref_eq", "iref_pid", "iref_pie"):
         lines += iref_source(node)
@@ -361,9 +158,13 @@ def lane_circuit(env, vdd, codeset, bits):
 
 
 def operating_point_deck(env, vdd, codeset, bits):
-    """The lane's operating point with the sparse solver, written as an ASCII raw file."""
+    """The lane's operating point with the sparse solver, written as an ASCII raw file.
+
+    Newton's method from zero fails on the lane at every corner run so far, so the search goes
+    straight to gmin stepping (then source stepping), which ends at the same point and saves the
+    hundred iterations of the failed first attempt."""
     lines = lane_circuit(env, vdd, codeset, bits)
-    lines += [".control", "op", "set filetype=ascii", f"write {OP_RAW} all", ".endc", ".end"]
+    lines += [".option noopiter", ".control", "op", "set filetype=ascii", f"write {OP_RAW} all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -376,13 +177,14 @@ def lane_deck(env, vdd, codeset, bits, stop, start_point):
     which KLU's Newton iteration converges at once."""
     lines = lane_circuit(env, vdd, codeset, bits)
     lines += spice.nodesets(start_point)
-    words = " ".join(f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8))
+    vectors = " ".join(LANE_VECTORS)
     lines += [
-        ".option klu",
+        f".option {LANE_OPTIONS}",
         ".control",
+        f"save {vectors}",
         f"tran 10p {stop:.4e} 0 {LANE_TMAX:.1e}",
-        "wrdata lane.dat v(txp) v(txn) v(pad_p) v(pad_n) v(xlane.eqp) v(xlane.eqn) "
-        "v(xlane.dclk) v(xlane.dclkb) v(vdd_die) v(vss_die) i(vbench) v(word_clk) " + words,
+        "rusage totiter traniter tranpoints accept rejected trantime",
+        f"wrdata lane.dat {vectors}",
         ".endc",
         ".end",
     ]
@@ -464,6 +266,8 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
         "launch_swing_mvppd": swing * 1e3,
         "supply_ripple_mvpp": ripple * 1e3,
         "lane_power_mw": power * 1e3,
+        "received": received,
+        "edge_bits": edge_bits,
     }
 
 
@@ -493,8 +297,53 @@ def corner_env(args):
     return env
 
 
+def model_figures(rx, lane, result, trims):
+    """Model bench figures: training, lock from 16 phases at +-200 ppm, margin and eye."""
+    codes_left = training.result_codes(result, trims)
+    if not result.done:
+        print(f"training did not end done, so the loop runs at the codes it left: {training.describe(codes_left)}")
+    print(f"lock sweep from {training.LOCK_PHASES} phases at {', '.join(f'{ppm:+.0f}' for ppm in training.LOCK_PPMS)} "
+          f"ppm, {lock.RUN_TIME * 1e6:.0f} us a run, at {training.describe(codes_left)}", flush=True)
+    runs = training.lock_sweep(rx, lane, codes_left)
+    worst = max(runs, key=lambda run: run["lock_time_s"])
+    print(f"worst lock {worst['lock_time_s'] * 1e6:.2f} us at {worst['ppm']:+.0f} ppm from {worst['start_ui']:.4f} UI "
+          f"over {len(runs)} runs")
+    margin = training.timing_margin(lane, codes_left, runs)
+    return {
+        "training_passed": int(result.done and result.prbs_errors == 0 and result.prbs_words > 0),
+        "lock_time_us": worst["lock_time_s"] * 1e6,
+        "timing_margin_ui": margin["timing_margin_ui"],
+        "eye_height_mv": margin["eye_height_mv"],
+        "centre_offset_ui": margin["centre_offset_ui"],
+    }
+
+
+def vote_balance(figures, lane, codeset):
+    """The logic's own phase detector on the transistor words and on the model's at the same codes (RR3)."""
+    data, edge = training.transistor_words(figures.pop("received"), figures.pop("edge_bits"))
+    early, late = logic.votes(data, edge)
+    model_data, model_edge = training.model_words(lane, codeset)
+    model_early, model_late = logic.votes(model_data, model_edge)
+    transistor, model = training.balance(early, late), training.balance(model_early, model_late)
+    print(f"phase detector votes: transistor lane {early} early and {late} late over {len(data)} words "
+          f"(balance {transistor if transistor is None else f'{transistor:+.2f}'}), model {model_early} early and "
+          f"{model_late} late over {len(model_data)} words (balance {model if model is None else f'{model:+.2f}'})")
+    figures["vote_balance"] = transistor
+    figures["model_vote_balance"] = model
+
+
+def print_cpu(stages):
+    previous = 0.0
+    for stage, total in stages.items():
+        print(f"cpu {stage}: {total - previous:.1f} s")
+        previous = total
+    print(f"cpu_seconds = {previous:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane",
+                        help="model: train and judge the model; lane: train, then run the transistor lane")
     parser.add_argument("--corner")
     parser.add_argument("--process")
     parser.add_argument("--vdd", type=float)
@@ -506,26 +355,34 @@ def main():
     vdd = env["vdd"]
     folder = Path(env["folder"])
     trims = static_trims(env["process"])
-    print(f"lane bench at {env['corner']} ({env['process']}, {vdd} V), static trims {trims}", flush=True)
+    print(f"{args.stage} bench at {env['corner']} ({env['process']}, {vdd} V), static trims {trims}", flush=True)
 
-    print("characterise the front end at every tap code (small signal)", flush=True)
-    grid, responses = ac_pulses(env, vdd, trims, folder)
-    tap, phase, eye = choose_tap(grid, responses)
-    print(f"  tap {tap}: peak-distortion eye {eye * 1e3:.1f} mV (small signal)")
-    trims["tap"] = tap
-    print(f"characterise the front end at tap {tap} (transient pulse)", flush=True)
-    grid, pulse = transient_pulse(env, vdd, trims, folder)
-    phase, eye = pda.best_phase(grid, pulse, UI, 2e-12)
-    print(f"  sampling {phase * 1e12:.1f} ps after launch, peak-distortion eye {eye * 1e3:.1f} mV", flush=True)
-    print("characterise interpolator phase table", flush=True)
-    table = phase_table(env, vdd, trims, folder)
-    phase_code = nearest_code(table, phase)
-    print(f"chosen: tap {tap}, phase code {phase_code} ({table[phase_code] * 1e12:.1f} ps)", flush=True)
+    # characterise the blocks for the model
+    stages = {}
+    parameters = characterise.characterise(env, vdd, trims, folder)
+    lane = lanemodel.LaneModel(**parameters)
+    stages["characterisation"] = spice.cpu_seconds()
 
-    codeset = {
-        "tap": tap, "delay": trims["delay"], "degen": trims["degen"], "band": trims["band"],
-        "phase": phase_code, "trim": {"d0": 0, "d1": 0, "e0": 0, "e1": 0},
-    }
+    # train the logic on the model
+    print("build the logic harness and train on the model (PRBS7, 0 ppm)", flush=True)
+    rx = training.open_logic()
+    result = training.train(rx, lane, trims)
+    stages["training"] = spice.cpu_seconds()
+
+    if args.stage == "model":
+        figures = model_figures(rx, lane, result, trims)
+        stages["lock and margin"] = spice.cpu_seconds()
+        print_cpu(stages)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    try:
+        codeset = training.trained_codes(result, trims)
+    except training.TrainingError as error:
+        print(f"lane bench: {error}")
+        return 1
+    print(f"lane codes from training on the model: {training.describe(codeset)}", flush=True)
     bits = transmitter.prbs7(LANE_BITS, SEED)
     stop = START + LANE_BITS * UI
     print(f"run the transistor lane, {LANE_BITS} bits", flush=True)
@@ -533,12 +390,18 @@ def main():
     spice.run(operating_point_deck(env, vdd, codeset, bits), folder, "op")
     start_point = spice.read_operating_point(folder / OP_RAW)
     print(f"  {len(start_point)} node voltages", flush=True)
-    spice.run(lane_deck(env, vdd, codeset, bits, stop, start_point), folder, "lane")
-    names = ["v(txp)", "v(txn)", "v(pad_p)", "v(pad_n)", "v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.dclk)",
-             "v(xlane.dclkb)", "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
-    names += [f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8)]
-    data = measure.read_wrdata(folder / "lane.dat", names)
+    stages["operating point"] = spice.cpu_seconds()
+    log = spice.run(lane_deck(env, vdd, codeset, bits, stop, start_point), folder, "lane")
+    stages["transient"] = spice.cpu_seconds()
+    counts = dict(re.findall(r"^(Transient timepoints|Transient iterations|Rejected timepoints) = (\d+)", log, re.M))
+    if counts:
+        print("  " + ", ".join(f"{value} {name.lower()}" for name, value in counts.items()), flush=True)
+    data = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
+    grid, pulse = lane.pulse(codeset["tap"])
     figures = lane_figures(data, bits, vdd, grid, pulse, AGGRESSOR_MEAN)
+    vote_balance(figures, lane, codeset)
+    stages["measurement"] = spice.cpu_seconds()
+    print_cpu(stages)
 
     for name, value in figures.items():
         if value is not None:
@@ -551,6 +414,8 @@ def main():
         failures.append(f"mean differential voltage at the pad {figures['pad_mean_mv']:.2f} mV, over 5 mV")
     if abs(figures["launch_swing_mvppd"] - 800) > 80:
         failures.append(f"launched swing {figures['launch_swing_mvppd']:.0f} mVppd, not 800 mVppd within 10%")
+    if figures["bits_compared"] < COMPARED_WORDS * WORD_BITS:
+        failures.append(f"{figures['bits_compared']} bits compared, under {COMPARED_WORDS} whole words")
     if figures["first_compared_bit"] < STARTUP_BITS:
         failures.append(f"compared bits start at bit {figures['first_compared_bit']}, inside the start-up")
     if figures["edge_order_errors"]:

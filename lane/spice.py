@@ -1,6 +1,7 @@
 """ngspice runs for the lane benches"""
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -38,6 +39,13 @@ def run(deck_text, folder, name, timeout=4 * 3600):
     if problem:
         raise SimulationError(f"{deck.name}: '{problem}' in {log}")
     return text
+
+
+def cpu_seconds():
+    """CPU time of this process and of the finished child processes, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def fatal(text):

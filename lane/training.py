@@ -35,14 +35,19 @@ def train(rx, lane, trims, log=print, seed=SEED):
     return result
 
 
-def trained_codes(result, trims):
-    """The codes the transistor lane runs with, from a training that ended done."""
-    if not result.done:
-        raise TrainingError(f"training ended {result.outcome} ({result.fail_name}), so it gave no codes")
+def result_codes(result, trims):
+    """The codes a training left in the logic, with the static trims, whatever its outcome."""
     return {
         "tap": int(result.tap), "delay": trims["delay"], "degen": trims["degen"], "band": trims["band"],
         "phase": int(result.data_code), "trim": {name: int(result.trims[name]) for name in SLICERS},
     }
+
+
+def trained_codes(result, trims):
+    """The codes the transistor lane runs with, from a training that ended done."""
+    if not result.done:
+        raise TrainingError(f"training ended {result.outcome} ({result.fail_name}), so it gave no codes")
+    return result_codes(result, trims)
 
 
 def describe(codes):

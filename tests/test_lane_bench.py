@@ -1,46 +1,12 @@
 """Lane bench helper tests"""
+import subprocess
+
 import numpy as np
 import pytest
 
-from lane import bench, codes, measure
+from lane import bench, codes, measure, spice
 
 CLOCK = bench.CLOCK
-
-
-def test_interpolate_phases_linear_with_wrap():
-    measured = [0, 8, 16, 24, 32, 40, 48, 56]
-    phases = [(100e-12 + code * CLOCK / 64) % CLOCK for code in measured]
-    table = bench.interpolate_phases(measured, phases)
-    expected = np.mod(100e-12 + np.arange(64) * CLOCK / 64, CLOCK)
-    assert table == pytest.approx(expected, abs=1e-15)
-
-
-def test_interpolate_phases_refuses_backward_steps():
-    measured = [0, 8, 16, 24, 32, 40, 48, 56]
-    phases = [(code * CLOCK / 64) % CLOCK for code in measured]
-    phases[3], phases[4] = phases[4], phases[3]
-    with pytest.raises(measure.MeasureError):
-        bench.interpolate_phases(measured, phases)
-
-
-def test_choose_tap_picks_taller_eye_in_either_order():
-    grid = np.arange(0, 10e-9, 1e-12)
-    clean = np.exp(-(((grid - 2e-9) / 150e-12) ** 2))
-    tailed = clean + 0.4 * np.exp(-(((grid - 2e-9 - bench.UI) / 150e-12) ** 2))
-    for responses in ({3: tailed, 9: clean}, {9: clean, 3: tailed}):
-        tap, phase, eye = bench.choose_tap(grid, responses)
-        assert tap == 9
-        assert phase == pytest.approx(2e-9, abs=3e-12)
-        assert eye == pytest.approx(2.0, rel=1e-3)
-
-
-def test_nearest_code_even_or_odd_bit():
-    table = np.mod(100e-12 + np.arange(64) * CLOCK / 64, CLOCK)
-    # 2 ns is 750 ps into a period; 125 ps also samples the same grid of bits, one UI on
-    code = bench.nearest_code(table, 2e-9)
-    assert code in (int(round((750e-12 - 100e-12) / (CLOCK / 64))), int(round((125e-12 - 100e-12) / (CLOCK / 64))))
-    assert bench.nearest_code(table, 100e-12) == 0
-    assert bench.nearest_code(table, 100e-12 + 5 * CLOCK / 64) == 5
 
 
 def test_gray_and_trim_words():
@@ -72,3 +38,83 @@ def test_best_shift_finds_latency():
     index = np.arange(6, 18)
     values = np.array([0.1 if bits[i - 3] else -0.1 for i in index])
     assert bench.best_shift(values, bits, index) == (3, 0)
+
+
+def test_pulse_points_reproduce_pulse_corners():
+    line = "Vck ck_src 0 PULSE(1.1 1.5 1.0000e-09 1.0000e-10 2.0000e-10 5.0000e-10 2.0000e-09)"
+    name, node, times, values = bench.pulse_points(line, 4.5e-9)
+    assert (name, node) == ("Vck", "ck_src")
+    expected = [0.0, 1e-9, 1.1e-9, 1.6e-9, 1.8e-9, 3e-9, 3.1e-9, 3.6e-9, 3.8e-9, 5e-9]
+    assert times == pytest.approx(expected, abs=1e-18)
+    assert values == [1.1] + [1.1, 1.5, 1.5, 1.1] * 2 + [1.1]
+
+
+def test_pulse_points_refuse_other_sources():
+    with pytest.raises(ValueError):
+        bench.pulse_points("Vck ck_src 0 PWL(0 0 1n 1)", 4e-9)
+    with pytest.raises(ValueError):
+        bench.pulse_points("Vck ck_src 0 PULSE(1.1 1.5 1n)", 4e-9)
+
+
+def pwl_numbers(lines):
+    body = " ".join(line.lstrip("+") for line in lines)
+    body = body[body.index("pwl(time,") + len("pwl(time,"):body.rindex(")")]
+    numbers = [float(word) for word in body.split(",")]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_lane_sources_keep_the_transmitter_and_clock_waveforms():
+    import transmitter
+
+    bits = transmitter.prbs7(40, bench.SEED)
+    lines = bench.lane_sources(1.8, bits)
+    assert not [line for line in lines if line.startswith("V")]
+    sources = {}
+    for line in lines:
+        if line.startswith("B"):
+            current = sources.setdefault(line.split()[0], [])
+        if line.startswith(("B", "+")):
+            current.append(line)
+    assert sorted(sources) == ["Bcki_n", "Bcki_p", "Bckq_n", "Bckq_p", "Btxn", "Btxp"]
+
+    times, differential = transmitter.differential_waveform(bits, start=bench.START)
+    sent_times, sent_values = pwl_numbers(sources["Btxp"])
+    assert sent_times[:-1] == pytest.approx(list(times), rel=1e-8)
+    assert sent_values[:-1] == pytest.approx(list(differential / 2), abs=1e-6)
+    assert sent_values[-1] == sent_values[-2]
+    assert sent_times[-1] > bench.START + len(bits) * bench.UI
+    negative_times, negative_values = pwl_numbers(sources["Btxn"])
+    assert negative_values == pytest.approx([-value for value in sent_values], abs=1e-6)
+
+    clock_times, clock_values = pwl_numbers(sources["Bckq_p"])
+    ramp = 80e-12 / 0.6
+    first = bench.START + bench.CLOCK / 4 - ramp / 2
+    assert clock_times[1:5] == pytest.approx([first, first + ramp, first + bench.CLOCK / 2, first + bench.CLOCK / 2 + ramp],
+                                             abs=1e-13)
+    assert clock_values[:5] == [1.1, 1.1, 1.5, 1.5, 1.1]
+    assert clock_times[-1] >= bench.START + len(bits) * bench.UI
+
+
+def test_time_pwl_follows_its_points_and_holds_the_last(tmp_path):
+    times = [0.0, 1e-9, 1.2e-9, 2e-9]
+    values = [0.0, 0.0, 0.8, 0.6]
+    deck = ["* time pwl"] + bench.time_pwl("Bsource", "out", times, values, width=3)
+    deck += ["Rload out 0 1k", ".control", "tran 10p 3n 0 20p", "wrdata pwl.dat v(out)", ".endc", ".end"]
+    (tmp_path / "pwl.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "pwl.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = measure.read_wrdata(tmp_path / "pwl.dat", ["v(out)"])
+    at = np.array([0.5e-9, 1.1e-9, 1.6e-9, 2.5e-9, 3e-9])
+    assert measure.sample(data["time"], data["v(out)"], at) == pytest.approx([0.0, 0.4, 0.7, 0.6, 0.6], abs=2e-3)
+
+
+def test_lane_bits_hold_sixteen_words_at_any_word_phase():
+    compare_from = bench.START + (bench.STARTUP_BITS + bench.LATENCY_BITS) * bench.UI
+    stop = bench.START + bench.LANE_BITS * bench.UI
+    period = bench.WORD_BITS * bench.UI
+    for phase in np.linspace(0, period, 257):
+        edges = phase + period * np.arange(40)
+        inside = edges[(edges >= compare_from) & (edges <= stop - 0.2e-9)]
+        assert len(inside) >= bench.COMPARED_WORDS
+    assert bench.COMPARED_WORDS * bench.WORD_BITS >= 254

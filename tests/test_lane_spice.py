@@ -1,4 +1,6 @@
 """ngspice log check of the lane benches"""
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -74,3 +76,11 @@ def test_operating_point_fails_on_missing_or_garbled_files(tmp_path):
 
 def test_nodesets_carry_each_voltage():
     assert spice.nodesets({"top": 1.8, "x1.inner": 0.45}) == [".nodeset v(top)=1.8", ".nodeset v(x1.inner)=0.45"]
+
+
+def test_cpu_seconds_counts_finished_children():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.25 < spent < 0.6

@@ -1,0 +1,787 @@
+"""Block characterisation for the lane model"""
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import transmitter  # noqa: E402
+from lane import codes, measure, spice  # noqa: E402
+from model import peak_distortion, spectral  # noqa: E402
+
+UI = 625e-12
+CLOCK = 2 * UI
+START = 2e-9
+IREF = 50e-6
+# A 50 ps cap moved the interpolator's edges by up to 2.5 ps and saved only 8 % of its run.
+TMAX = 25e-12
+# The slicer run gives the same thresholds and aperture with a 50 ps cap, in a quarter less time.
+SLICER_TMAX = 50e-12
+TAP_CODES = list(range(32))
+CHECK_TAP = 16
+PULSE_LAUNCH = 3e-9
+PULSE_SPAN = 20e-9
+CHECK_LAUNCH = 1e-9
+CHECK_SPAN = 6e-9
+GRID_STEP = 1e-12
+AC_STEP = 20e6
+AC_POINTS = 160
+QUADRANT = 16
+PHASE_CODES = [quadrant + code for quadrant in range(0, 64, QUADRANT) for code in (0, 4, 8, 12, 15)]
+PHASE_PERIODS = 2.5
+# Periods after a code change within which no output edge can carry the new code, for a code path
+# of one or two synchroniser flops ahead of the weight register.
+REACHES = (1.25, 2.25)
+# An output edge has moved once it carries a tenth of the step, or 2 ps for small steps, clear of
+# the 0.5 ps of numerical noise at a 25 ps time step. Steps under 5 ps are not checked.
+LATENCY_SHARE = 0.1
+LATENCY_FLOOR = 2e-12
+LATENCY_JUMP = 5e-12
+SLICER_SOURCE = 500.0
+TRIM_CODE = 48
+THRESHOLD_SPAN = 0.16
+OFFSET_SPAN = 0.02
+THRESHOLD_CYCLES = 40
+FINE_CYCLES = 24
+APERTURE_OFFSETS = np.arange(-20e-12, 100e-12 + 1e-15, 5e-12)
+APERTURE_SWING = 0.15
+APERTURE_RAMP = 250e-12
+START_RAW = "start.raw"
+# nodes that take a nodeset from the start point
+START_NODES = re.compile(r"^(xeq\.[^.]*|eqp|eqn|pad_p|pad_n)$")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# bench pieces
+
+def bench_supply(vdd):
+    return [
+        f"Vbench vdd_bench 0 {vdd}",
+        "xpkg vdd_bench 0 vdd_die vss_die package",
+    ]
+
+
+def iref_source(node):
+    return [
+        f"I_{node} vdd_bench {node} {IREF}",
+        f"R_{node} vdd_bench {node} 1meg",
+        f"C_{node} vdd_bench {node} 1p",
+    ]
+
+
+def clock_sources(vdd):
+    """Quadrature 800 MHz clocks, 0.4 Vpp a side around 1.3 V, 80 ps 20-80 %, 50 ohm a side."""
+    low, high = 1.1, 1.5
+    ramp = 80e-12 / 0.6
+    lines = []
+    for name, delay in (("cki", 0.0), ("ckq", CLOCK / 4)):
+        start = START + delay - ramp / 2
+        for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
+            lines.append(
+                f"V{name}_{side} {name}_{side}_src 0 PULSE({first} {second} {start:.4e} {ramp:.4e} {ramp:.4e} "
+                f"{CLOCK / 2 - ramp:.4e} {CLOCK:.4e})"
+            )
+            lines.append(f"R{name}_{side} {name}_{side}_src {name}_{side} 50")
+    return lines
+
+
+def tie_nets(groups):
+    """Kit tie cells, one a code group, and the tie net that each static pin takes."""
+    lines, nets = [], {}
+    for group, pins in groups.items():
+        lines.append(f"xtie_{group} vss_die vss_die vdd_die vdd_die {group}_hi {group}_lo sky130_fd_sc_hd__conb_1")
+        for pin, level in pins:
+            nets[pin] = f"{group}_{'hi' if level else 'lo'}"
+    return lines, nets
+
+
+def connect(ports, nets):
+    return " ".join(nets.get(port, port) for port in ports.split())
+
+
+def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
+    netlist = Path(env["netlist"]).read_text()
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    for cell in extra_cells:
+        if not spice.defines(netlist, cell):
+            lines.append(spice.subckt_text(spice.STDCELLS, cell).rstrip())
+    lines += [
+        f".include {ROOT / 'benches/channel.sp'}",
+        f".include {ROOT / 'benches/package.sp'}",
+    ]
+    return lines
+
+
+def pwl(times, values):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, values)) + ")"
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# front end
+
+def front_end(env, vdd, trims):
+    """Channel, termination, equaliser and four idle slicers as in the lane, with the tap and cal pins on sources.
+
+    The tap bits follow the level of vcode, so one alter sets the whole tap code."""
+    lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
+    lines += ["xdecap vdd_die vss_die decoupling"]
+    lines += iref_source("iref_eq")
+    lines += [
+        "Rtxp txp_src txp 50",
+        "Rtxn txn_src txn 50",
+        "xchannel txp txn pad_p pad_n channel",
+        "xterm pad_p pad_n vdd_die vss_die rx_termination",
+    ]
+    pins = [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
+    pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
+    ties, nets = tie_nets({"eq": pins})
+    lines += ties
+
+    # tap code and cal from the bench
+    lines += [f"Vcode code 0 {CHECK_TAP}", "Vcal cal 0 0"]
+    for bit in range(5):
+        level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
+        lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
+
+    static = connect("cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0", nets)
+    lines.append(f"xeq pad_p pad_n eqp eqn {static} iref_eq vdd_die vss_die equalizer")
+    lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
+    for slicer in range(4):
+        trim = " ".join(["eq_lo"] * 7)
+        lines.append(f"xs{slicer} eqp eqn vss_die o{slicer} ob{slicer} {trim} vdd_die vss_die slicer")
+    return lines
+
+
+def start_point_deck(env, vdd, trims):
+    """Operating point of the front end at the middle tap code, with the sparse solver."""
+    lines = front_end(env, vdd, trims)
+    lines += ["Vtxp txp_src 0 0", "Vtxn txn_src 0 0"]
+    lines += [".control", "op", "set filetype=ascii", f"write {START_RAW} all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def small_signal_deck(env, vdd, trims, start_point):
+    """Transfer to the slicer input and the equaliser's output offset with cal asserted, at every tap
+    code, then the large-signal pulse at the check code.
+
+    KLU starts each operating point from the sparse solver's solution at the middle code. The
+    transmitter sources carry the AC drive and the pulse together, so one deck load serves both."""
+    times, values = pulse_source(CHECK_LAUNCH)
+    lines = front_end(env, vdd, trims)
+    lines += [
+        f"Vtxp txp_src 0 dc 0 ac 0.5 {transmitter.pwl_text(times, values / 2)}",
+        f"Vtxn txn_src 0 dc 0 ac -0.5 {transmitter.pwl_text(times, -values / 2)}",
+    ]
+    lines += start_nodesets(start_point)
+    lines += [".option klu", ".control"]
+    for code in TAP_CODES:
+        lines += [
+            f"alter vcode dc = {code}",
+            f"alter vcal dc = {vdd}",
+            "op",
+            "let offset = v(eqp) - v(eqn)",
+            "let common = (v(eqp) + v(eqn)) / 2",
+            f'echo "eq_offset {code} $&offset $&common"',
+            "destroy all",
+            "alter vcal dc = 0",
+            f"ac lin {AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}",
+            "let h = v(eqp) - v(eqn)",
+            "let h_re = real(h)",
+            "let h_im = imag(h)",
+            f"wrdata ac_{code}.dat h_re h_im",
+            "destroy all",
+        ]
+    lines += [
+        f"alter vcode dc = {CHECK_TAP}",
+        f"tran 10p {CHECK_LAUNCH + CHECK_SPAN:.4e} 0 {TMAX:.1e}",
+        "wrdata pulse.dat v(eqp) v(eqn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_nodesets(start_point):
+    """Nodesets on the equaliser's own nodes and its pads only.
+
+    Each nodeset costs time in every Newton iteration, and the equaliser's bias loops are what the
+    operating-point search needs help with. These 73 nodes take an operating point in about 0.4 s,
+    against 0.5 s with the 157 nodes inside the equaliser's cells, 2 s with all 850 nodes of the
+    front end, and 2.6 s from the sparse solver alone."""
+    chosen = {node: value for node, value in start_point.items() if START_NODES.match(node)}
+    if not chosen:
+        raise CharacteriseError("the start point holds no equaliser node")
+    return spice.nodesets(chosen)
+
+
+def pulse_source(launch):
+    """One +1 bit on a zero-differential baseline, with the transmitter's own edges."""
+    edge_times, edge_levels = transmitter.edge_profile()
+    amplitude = transmitter.SWING_OPEN_CIRCUIT / 2
+    times = np.concatenate([[0.0], launch + edge_times, launch + UI + edge_times])
+    values = np.concatenate([[0.0], amplitude * edge_levels, amplitude * (1 - edge_levels)])
+    return times, values
+
+
+def pulses_from_ac(folder):
+    """Pulse response at the slicer input at every tap code, from the small-signal transfer."""
+    times, values = pulse_source(PULSE_LAUNCH)
+    grid = np.arange(0, PULSE_SPAN, GRID_STEP)
+    pulses = {}
+    for code in TAP_CODES:
+        data = measure.read_wrdata(Path(folder) / f"ac_{code}.dat", ["h_re", "h_im"], scale="frequency")
+        if len(data["frequency"]) != AC_POINTS:
+            raise CharacteriseError(f"ac_{code}.dat holds {len(data['frequency'])} points, not {AC_POINTS}")
+        time_axis, pulse = spectral.pulse_from_ac(data["frequency"], data["h_re"] + 1j * data["h_im"], times, values)
+        pulses[code] = (grid, np.interp(grid + PULSE_LAUNCH, time_axis, pulse))
+    return pulses
+
+
+def equaliser_offsets(log):
+    """Output offset and common mode of the equaliser with cal asserted, one a tap code, from the deck's log."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("eq_offset"):
+            continue
+        words = line.split()
+        try:
+            code, offset, common = int(words[1]), float(words[2]), float(words[3])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"unreadable offset line '{line}'") from None
+        if len(words) != 4 or code in found or not (np.isfinite(offset) and np.isfinite(common)):
+            raise CharacteriseError(f"unreadable offset line '{line}'")
+        found[code] = (offset, common)
+    missing = [code for code in TAP_CODES if code not in found]
+    if missing or len(found) != len(TAP_CODES):
+        raise CharacteriseError(f"no equaliser offset at tap codes {missing}")
+    offsets = np.array([found[code][0] for code in TAP_CODES])
+    common = np.array([found[code][1] for code in TAP_CODES])
+    return offsets, common
+
+
+def transient_pulse(path):
+    data = measure.read_wrdata(path, ["v(eqp)", "v(eqn)"])
+    time_axis = data["time"]
+    difference = data["v(eqp)"] - data["v(eqn)"]
+    baseline = measure.mean_in(time_axis, difference, CHECK_LAUNCH - 0.5e-9, CHECK_LAUNCH)
+    grid = np.arange(0, CHECK_SPAN, GRID_STEP)
+    return grid, np.interp(grid + CHECK_LAUNCH, time_axis, difference) - baseline
+
+
+# interpolator
+
+def phase_schedule():
+    """Times at which each measured phase code is applied, and the end of the run.
+
+    The first code holds from the operating point for two more periods, so that the bias settles."""
+    hold = PHASE_PERIODS * CLOCK
+    first = START + 2 * CLOCK + hold - 3 * CLOCK / 4
+    changes = [0.0] + [first + index * hold for index in range(len(PHASE_CODES) - 1)]
+    stop = changes[-1] + hold + max(REACHES) * CLOCK + 0.1e-9
+    return changes, stop
+
+
+def phase_deck(env, vdd, trims):
+    """Interpolator with the edge clock's load in the lane, stepping through the measured codes."""
+    lines = [f"* interpolator phase table, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
+    lines += ["xdecap vdd_die vss_die decoupling"]
+    lines += clock_sources(vdd)
+    lines += iref_source("iref_pi")
+
+    # Gray code pins, one code a hold
+    changes, stop = phase_schedule()
+    code_pins = []
+    for bit in range(5, -1, -1):
+        levels = [(codes.gray(code) >> bit) & 1 for code in PHASE_CODES]
+        times, values = [0.0], [vdd * levels[0]]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                times += [changes[index], changes[index] + 60e-12]
+                values += [vdd * levels[index - 1], vdd * levels[index]]
+        lines.append(f"Vcode{bit} code{bit}_src 0 {pwl(times, values)}")
+        lines.append(f"Rcode{bit} code{bit}_src code{bit} 100")
+        code_pins.append(f"code{bit}")
+
+    ties, nets = tie_nets({"band": [(f"band{1 - i}", b) for i, b in enumerate(codes.bits(trims["band"], 2))]})
+    lines += ties
+    band = connect("band1 band0", nets)
+    lines.append(f"xpi cki_p cki_n ckq_p ckq_n {' '.join(code_pins)} {band} clk clkb iref_pi vdd_die vss_die "
+                 "phase_interpolator")
+    lines += ["Cw_clk clk vss_die 20f", "Cw_clkb clkb vss_die 20f"]
+    for name, clock in (("s0", "clk"), ("s1", "clkb")):
+        # a few trim steps of offset keep the idle slicers off their metastable point
+        trim = "band_lo band_lo band_lo band_lo band_hi band_lo band_lo"
+        lines.append(f"x{name} cmp cmn {clock} {name}p {name}n {trim} vdd_die vss_die slicer")
+    lines += ["xcm cmp cmn vdd_die vss_die rx_termination"]
+    lines.append("xdummy clk clkb vdd_die vss_die clock_load")
+    lines += [
+        ".option klu",
+        ".control",
+        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
+        "wrdata phase.dat v(clk) v(clkb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def code_edges(edges, changes, reach):
+    """The clock edge that stands for each code: the last one before the next code can reach the output.
+
+    A new code passes the synchroniser flops and the weight register, each clocked just after an
+    output falling edge, so with n flops in all no output edge moves until about n - 0.5 periods
+    after the change, and never before reach = n - 0.75 periods. With codes 2.5 periods apart, the
+    edge taken is then at least the second one to carry its code, which leaves under 1 % of the
+    step from the previous code.
+
+    Each code's first moved edge is found on the run. One that comes within reach of its change
+    fails, because the edge taken for the code before may then carry it. A code whose first moved
+    edge is the one taken is returned as unsettled, not failed, because a faulty interpolator
+    settles slowly and must still reach the model."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    ends = list(changes[1:]) + [changes[-1] + PHASE_PERIODS * CLOCK]
+    chosen = []
+    for index, end in enumerate(ends):
+        limit = end + reach * CLOCK
+        inside = np.nonzero((edges > limit - CLOCK) & (edges <= limit))[0]
+        if inside.size != 1:
+            raise CharacteriseError(f"{inside.size} clock edges in the period that stands for phase code "
+                                    f"{PHASE_CODES[index]}, not one")
+        chosen.append(int(inside[0]))
+
+    # the first edge to move after each code change
+    phases = np.mod(edges - START, CLOCK)
+    unsettled = []
+    for index in range(1, len(chosen)):
+        before = phases[chosen[index - 1]]
+        jump = abs(float(wrap(phases[chosen[index]] - before)))
+        if jump < LATENCY_JUMP:
+            continue
+        later = np.arange(chosen[index - 1] + 1, chosen[index] + 1)
+        moved = later[np.abs(wrap(phases[later] - before)) > max(LATENCY_SHARE * jump, LATENCY_FLOOR)][0]
+        code = PHASE_CODES[index]
+        if edges[moved] <= changes[index] + reach * CLOCK:
+            delay = (edges[moved] - changes[index]) / CLOCK
+            raise CharacteriseError(f"phase code {code} reaches the output {delay:.2f} periods after it changes, "
+                                    "so the previous code's edge may carry it")
+        if moved == chosen[index]:
+            unsettled.append(code)
+    return edges[chosen], unsettled
+
+
+def wrap(value, period=CLOCK):
+    """Value wrapped into [-period/2, period/2)."""
+    return np.mod(np.asarray(value) + period / 2, period) - period / 2
+
+
+def interpolate_phases(measured_codes, phases):
+    """Phase of all 64 codes from the measured ones, interpolated inside each quadrant only.
+
+    Each quadrant must hold its first and last code. Neighbouring measured codes are taken the
+    short way round the circle, and nothing is required to rise with code, because a faulty
+    interpolator must reach the model as it is."""
+    measured = dict(zip(measured_codes, phases))
+    if len(measured) != len(list(measured_codes)):
+        raise CharacteriseError("a phase code is measured twice")
+    table = np.zeros(64)
+    for quadrant in range(0, 64, QUADRANT):
+        inside = sorted(code for code in measured if quadrant <= code < quadrant + QUADRANT)
+        if not inside or inside[0] != quadrant or inside[-1] != quadrant + QUADRANT - 1:
+            raise CharacteriseError(f"quadrant {quadrant // QUADRANT} lacks a measured end code")
+        values = [measured[inside[0]]]
+        for code in inside[1:]:
+            values.append(values[-1] + float(wrap(measured[code] - values[-1])))
+        span = np.arange(quadrant, quadrant + QUADRANT)
+        table[span] = np.interp(span, inside, values)
+    return np.mod(table, CLOCK)
+
+
+def phase_steps(table):
+    """Step from each code to the next, 63 to 0 included, taken the short way round."""
+    table = np.asarray(table, dtype=float)
+    return wrap(np.roll(table, -1) - table)
+
+
+def phase_measurements(path, vdd):
+    """Slicer clock phase after the I clock at each measured code, the clock's 20-80 % rise, how late the
+    odd edge comes against half a period after the even one, the code reach that fits the run, and the
+    codes whose edge may not have settled."""
+    data = measure.read_wrdata(path, ["v(clk)", "v(clkb)"])
+    time_axis, clock = data["time"], data["v(clk)"]
+    changes, stop = phase_schedule()
+    if time_axis[-1] < stop - 1e-12:
+        raise CharacteriseError(f"{path} ends at {time_axis[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    edges = measure.crossings(time_axis, clock, vdd / 2)
+    # Take the first reach that leaves every code settled, else the first that the run allows.
+    fits, failures = [], []
+    for reach in REACHES:
+        try:
+            fits.append((reach,) + code_edges(edges, changes, reach))
+        except CharacteriseError as error:
+            failures.append(f"reach {reach}: {error}")
+    if not fits:
+        raise CharacteriseError("no code latency fits the interpolator run; " + "; ".join(failures))
+    settled = [fit for fit in fits if not fit[2]]
+    reach, chosen, unsettled = (settled or fits)[0]
+    phases = np.mod(chosen - START, CLOCK)
+
+    # rise time and the odd sampling edge at the chosen edges
+    low = measure.crossings(time_axis, clock, 0.2 * vdd)
+    high = measure.crossings(time_axis, clock, 0.8 * vdd)
+    rises = []
+    for edge in chosen:
+        before, after = low[low < edge], high[high > edge]
+        if before.size == 0 or after.size == 0:
+            raise CharacteriseError("a chosen clock edge has no 20 % or 80 % crossing")
+        rises.append(after[0] - before[-1])
+    # The odd edge half a period ahead of the chosen one carries the same code, and the run may end
+    # before the one after it.
+    odd = measure.crossings(time_axis, data["v(clkb)"], vdd / 2)
+    duty = []
+    for edge in chosen:
+        earlier = odd[(odd < edge) & (odd > edge - CLOCK)]
+        if earlier.size != 1:
+            raise CharacteriseError(f"{earlier.size} odd clock edges in the period before a chosen even one")
+        duty.append(CLOCK / 2 - (edge - earlier[0]))
+    return phases, float(np.mean(rises)), np.array(duty), reach, unsettled
+
+
+# slicer
+
+def slicer_segments(windows=None):
+    """Parts of a slicer run: name, trim, first clock edge, cycle count and the ramp's ends.
+
+    Without windows this is the first pass: the offset, both trim thresholds over the whole trim
+    span, and the aperture. With windows (from fine_windows) it is the second pass, a fine ramp
+    across each trim threshold's window. A ramp's ends are input volts, and the aperture sweep's
+    are the delays of its input crossings after the nominal clock edges."""
+    if windows is None:
+        parts = [
+            ("offset", 0, THRESHOLD_CYCLES, (-OFFSET_SPAN, OFFSET_SPAN)),
+            ("raised", TRIM_CODE, THRESHOLD_CYCLES, (-THRESHOLD_SPAN, THRESHOLD_SPAN)),
+            ("lowered", -TRIM_CODE, THRESHOLD_CYCLES, (-THRESHOLD_SPAN, THRESHOLD_SPAN)),
+            ("aperture", 0, len(APERTURE_OFFSETS), APERTURE_OFFSETS),
+        ]
+    else:
+        trims = (("raised", TRIM_CODE), ("lowered", -TRIM_CODE))
+        parts = [(name, trim, FINE_CYCLES, windows[name]) for name, trim in trims]
+    segments, first = [], 2
+    for name, trim, cycles, ends in parts:
+        segments.append({"name": name, "trim": trim, "first": first, "cycles": cycles, "ends": ends})
+        first += cycles
+    return segments, first
+
+
+def slicer_edge(index):
+    return START + index * CLOCK
+
+
+def slicer_input(windows=None):
+    """Differential input of a slicer run: slow ramps for the thresholds, then fast ramps for the aperture."""
+    segments, _ = slicer_segments(windows)
+    times, values = [0.0], [segments[0]["ends"][0]]
+    for segment in segments:
+        first, cycles = segment["first"], segment["cycles"]
+        begin = slicer_edge(first) - CLOCK / 2 + 60e-12
+        if segment["name"] != "aperture":
+            low, high = segment["ends"]
+            origin = slicer_edge(first) - CLOCK / 2
+            end = slicer_edge(first + cycles) - CLOCK / 2
+            slope = (high - low) / (cycles * CLOCK)
+            times += [begin, end]
+            values += [low + slope * (begin - origin), high]
+            continue
+        times.append(begin)
+        values.append(-APERTURE_SWING)
+        for cycle, offset in enumerate(segment["ends"]):
+            edge = slicer_edge(first + cycle)
+            crossing = edge + offset
+            times += [crossing - APERTURE_RAMP / 2, crossing + APERTURE_RAMP / 2, edge + 450e-12, edge + 700e-12]
+            values += [-APERTURE_SWING, APERTURE_SWING, APERTURE_SWING, -APERTURE_SWING]
+    times, values = np.array(times), np.array(values)
+    if np.any(np.diff(times) <= 0):
+        raise CharacteriseError("slicer input points do not advance in time")
+    return times, values
+
+
+def slicer_deck(env, vdd, common_mode, rise, windows=None, output="slicer.dat"):
+    """One slicer as in the lane (bus wire on its inputs, a retimer on its output) on a known input.
+
+    The clock edge copies the interpolator's measured 20-80 % rise at the lane's load."""
+    segments, cycles = slicer_segments(windows)
+    stop = slicer_edge(cycles) + 0.1e-9
+    # The bench supply drives the die directly, as in the slicer's own bench. Alone on the package,
+    # one slicer's current spikes ring the supply and double the time points.
+    lines = [f"* slicer trim and aperture, corner {env['corner']}"] + includes(env)
+    lines += [f"Vdie vdd_die 0 {vdd}", "Vsdie vss_die 0 0"]
+
+    # clock and its complement for the retimer
+    # Both sources share one delay, because breakpoints of two sources half a period apart land a
+    # rounding error from each other and stop the transient.
+    ramp = rise / 0.6
+    begin = START - ramp / 2
+    for name, (first, second) in (("clk", (0, vdd)), ("clkb", (vdd, 0))):
+        lines.append(f"V{name} {name}_src 0 PULSE({first} {second} {begin:.4e} {ramp:.4e} {ramp:.4e} "
+                     f"{CLOCK / 2 - ramp:.4e} {CLOCK:.4e})")
+        lines.append(f"R{name} {name}_src {name} 50")
+
+    # input through the equaliser's output resistance
+    times, values = slicer_input(windows)
+    lines.append(f"Vinp inp_src 0 {pwl(times, common_mode + values / 2)}")
+    lines.append(f"Vinn inn_src 0 {pwl(times, common_mode - values / 2)}")
+    lines += [f"Rinp inp_src inp {SLICER_SOURCE:g}", f"Rinn inn_src inn {SLICER_SOURCE:g}"]
+    lines += ["Cw_inp inp vss_die 30f", "Cw_inn inn vss_die 30f"]
+
+    # trim pins, changed 0.6 ns ahead of the first edge of each part
+    trim_pins = []
+    for bit in range(6, -1, -1):
+        times, levels = [0.0], [codes.trim_word(segments[0]["trim"])[6 - bit]]
+        for segment in segments[1:]:
+            level = codes.trim_word(segment["trim"])[6 - bit]
+            if level != levels[-1]:
+                change = slicer_edge(segment["first"]) - 0.6e-9
+                times += [change, change + 50e-12]
+                levels += [levels[-1], level]
+        lines.append(f"Vtrim{bit} trim{bit}_src 0 {pwl(times, [vdd * level for level in levels])}")
+        lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} 100")
+        trim_pins.append(f"trim{bit}")
+
+    lines.append(f"xslicer inp inn clk outp outn {' '.join(trim_pins)} vdd_die vss_die slicer")
+    lines.append("xretimer outp clkb retimed vdd_die vss_die retimer")
+    lines += [
+        ".control",
+        f"tran 10p {stop:.4e} 0 {SLICER_TMAX:.1e}",
+        f"wrdata {output} v(clk) v(outp) v(inp) v(inn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_threshold(inputs, decisions):
+    """Input at which decisions on a rising ramp turn from 0 to 1.
+
+    The count of zeros places the flip, so that one stray decision near it moves the answer by
+    one ramp step at most."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if inputs.size < 2 or inputs.size != decisions.size or np.any(np.diff(inputs) <= 0):
+        raise CharacteriseError("a threshold ramp needs rising inputs, one decision each")
+    zeros = int(np.count_nonzero(decisions == 0))
+    if zeros == 0 or zeros == decisions.size:
+        raise CharacteriseError(f"the slicer never flips over {inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise CharacteriseError("slicer decisions do not follow a rising input (output inverted)")
+    return float((inputs[zeros - 1] + inputs[zeros]) / 2)
+
+
+def trim_step(raised, lowered, code=TRIM_CODE):
+    """Volts a trim step from the thresholds at +code and -code; a positive trim must raise the threshold."""
+    step = (raised - lowered) / (2 * code)
+    if step <= 0:
+        raise CharacteriseError(f"trim {code:+d} gives {raised * 1e3:.1f} mV and {-code:+d} gives "
+                                f"{lowered * 1e3:.1f} mV, so a positive trim lowers the threshold")
+    return float(step)
+
+
+def aperture_delay(delays, decisions):
+    """Delay of the input's zero crossing after the clock edge at which the decision turns from 1 to 0."""
+    delays = np.asarray(delays, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if delays.size < 2 or delays.size != decisions.size or np.any(np.diff(delays) <= 0):
+        raise CharacteriseError("an aperture sweep needs later crossings, one decision each")
+    ones = int(np.count_nonzero(decisions == 1))
+    if ones == 0 or ones == decisions.size or decisions[0] != 1 or decisions[-1] != 0:
+        raise CharacteriseError(f"the slicer's sampling instant lies outside {delays[0] * 1e12:.0f} to "
+                                f"{delays[-1] * 1e12:.0f} ps of its clock edge")
+    return float((delays[ones - 1] + delays[ones]) / 2)
+
+
+def slicer_measurements(path, vdd, windows=None):
+    """Thresholds and trim step from a slicer run, and from the first pass the offset and aperture delay."""
+    data = measure.read_wrdata(path, ["v(clk)", "v(outp)", "v(inp)", "v(inn)"])
+    time_axis = data["time"]
+    segments, cycles = slicer_segments(windows)
+    edges = measure.crossings(time_axis, data["v(clk)"], vdd / 2)
+    source_times, source_values = slicer_input(windows)
+
+    # clock crossing and decision of every cycle
+    crossing, decision = {}, {}
+    for index in range(segments[0]["first"], cycles):
+        near = edges[np.abs(edges - slicer_edge(index)) < CLOCK / 4]
+        if near.size != 1:
+            raise CharacteriseError(f"{near.size} slicer clock edges near cycle {index}")
+        crossing[index] = float(near[0])
+        level = measure.sample(time_axis, data["v(outp)"], [near[0] + 0.9 * CLOCK])[0]
+        decision[index] = int(level > vdd / 2)
+
+    # thresholds on the slow ramps
+    thresholds, ramp_steps = {}, {}
+    for segment in segments:
+        if segment["name"] == "aperture":
+            continue
+        span = range(segment["first"], segment["first"] + segment["cycles"])
+        inputs = np.interp([crossing[index] for index in span], source_times, source_values)
+        thresholds[segment["name"]] = ramp_threshold(inputs, [decision[index] for index in span])
+        ramp_steps[segment["name"]] = float(np.mean(np.diff(inputs)))
+    step = trim_step(thresholds["raised"], thresholds["lowered"])
+    result = {"trim_step_v": step, "thresholds_v": thresholds, "ramp_steps_v": ramp_steps}
+    if windows is not None:
+        return result
+
+    # Take the aperture from the zero crossings at the slicer's own pins. Decisions within a few ps of
+    # the sampling instant are not monotonic in the crossing time (seen at ss_cold), so the count of
+    # ones places it, as the count of zeros places a threshold.
+    segment = segments[-1]
+    difference = data["v(inp)"] - data["v(inn)"]
+    rising = measure.crossings(time_axis, difference, 0.0)
+    delays, decisions = [], []
+    for cycle in range(segment["cycles"]):
+        index = segment["first"] + cycle
+        nominal = slicer_edge(index) + segment["ends"][cycle]
+        near = rising[np.abs(rising - nominal) < APERTURE_RAMP / 2]
+        if near.size == 0:
+            raise CharacteriseError(f"no input crossing near aperture cycle {cycle}")
+        delays.append(near[np.argmin(np.abs(near - nominal))] - crossing[index])
+        decisions.append(decision[index])
+    order = np.argsort(delays)
+    slope = 2 * APERTURE_SWING / APERTURE_RAMP
+    delays, decisions = np.array(delays)[order], np.array(decisions)[order]
+    offset = thresholds["offset"]
+    aperture = aperture_delay(delays, decisions) + offset / slope
+    return dict(result, offset_v=offset, aperture_s=aperture)
+
+
+def fine_windows(first_pass):
+    """Second-pass input windows: two coarse ramp steps either side of each trim threshold."""
+    windows = {}
+    for name in ("raised", "lowered"):
+        threshold, step = first_pass["thresholds_v"][name], first_pass["ramp_steps_v"][name]
+        windows[name] = (threshold - 2 * step, threshold + 2 * step)
+    return windows
+
+
+# whole characterisation
+
+def characterise(env, vdd, trims, folder, figures=None):
+    """Block runs at one corner, returned as the fields of the lane model.
+
+    The four slicers take the offset of the one slicer measured, since the corner runs carry no
+    mismatch. A dict passed as figures receives the by-products: the transient check, the clock's
+    rise and odd-edge error, the aperture, the measured codes and the CPU time of each stage."""
+    folder = Path(folder)
+    corner = env["corner"]
+    stages = {}
+    begin = cpu_seconds()
+
+    def stage_done(name, since):
+        stages[name] = cpu_seconds() - since
+        print(f"  {name}: {stages[name]:.1f} CPU s", flush=True)
+        return cpu_seconds()
+
+    print(f"characterise the front end at {corner}: operating point at tap code {CHECK_TAP}", flush=True)
+    mark = cpu_seconds()
+    spice.run(start_point_deck(env, vdd, trims), folder, "start")
+    start_point = spice.read_operating_point(folder / START_RAW)
+    mark = stage_done("operating point", mark)
+
+    print(f"characterise the front end at tap codes {TAP_CODES[0]} to {TAP_CODES[-1]} (small signal, cal), "
+          f"and a transient pulse at tap code {CHECK_TAP}", flush=True)
+    log = spice.run(small_signal_deck(env, vdd, trims, start_point), folder, "small_signal")
+    pulses = pulses_from_ac(folder)
+    eq_offsets, eq_common = equaliser_offsets(log)
+    for code in (0, CHECK_TAP, TAP_CODES[-1]):
+        grid, pulse = pulses[code]
+        phase, eye = peak_distortion.best_phase(grid, pulse, UI, 2e-12)
+        print(f"  tap {code}: pulse peak {pulse.max() * 1e3:.1f} mV, peak-distortion eye {eye * 1e3:.1f} mV "
+              f"at {phase * 1e12:.0f} ps", flush=True)
+    print(f"  equaliser offset with cal {eq_offsets.min() * 1e3:.3f} to {eq_offsets.max() * 1e3:.3f} mV, "
+          f"output common mode {eq_common.min():.3f} to {eq_common.max():.3f} V", flush=True)
+
+    # large-signal check of the small-signal pulse
+    check_grid, check_pulse = transient_pulse(folder / "pulse.dat")
+    small = np.interp(check_grid, *pulses[CHECK_TAP])
+    peak_difference = float(check_pulse.max() - small.max())
+    largest_difference = float(np.max(np.abs(check_pulse - small)))
+    print(f"  tap {CHECK_TAP} transient peak {check_pulse.max() * 1e3:.1f} mV against {small.max() * 1e3:.1f} mV "
+          f"small-signal ({peak_difference * 1e3:+.2f} mV), largest difference {largest_difference * 1e3:.2f} mV",
+          flush=True)
+    mark = stage_done("small signal and pulse check", mark)
+
+    print(f"characterise the interpolator at {len(PHASE_CODES)} codes", flush=True)
+    spice.run(phase_deck(env, vdd, trims), folder, "phase")
+    clock_phases, rise, duty, reach, unsettled = phase_measurements(folder / "phase.dat", vdd)
+    print(f"  slicer clock 20-80 % rise {rise * 1e12:.1f} ps, odd edge {duty.min() * 1e12:+.1f} to "
+          f"{duty.max() * 1e12:+.1f} ps from half a period, codes reach the output after {reach} periods or more",
+          flush=True)
+    if unsettled:
+        print(f"  phase codes {unsettled} were taken at the first edge to carry them and may not have settled",
+              flush=True)
+    mark = stage_done("phase table", mark)
+
+    print("characterise one slicer: offset, trim step, aperture", flush=True)
+    common_mode = float(eq_common[CHECK_TAP])
+    spice.run(slicer_deck(env, vdd, common_mode, rise), folder, "slicer")
+    slicer = slicer_measurements(folder / "slicer.dat", vdd)
+    windows = fine_windows(slicer)
+    spice.run(slicer_deck(env, vdd, common_mode, rise, windows, "slicer_fine.dat"), folder, "slicer_fine")
+    fine = slicer_measurements(folder / "slicer_fine.dat", vdd, windows)
+    thresholds = dict(slicer["thresholds_v"], **fine["thresholds_v"])
+    print(f"  offset {slicer['offset_v'] * 1e3:+.2f} mV, trim step {fine['trim_step_v'] * 1e3:.3f} mV "
+          f"(+{TRIM_CODE} at {thresholds['raised'] * 1e3:+.2f} mV, "
+          f"-{TRIM_CODE} at {thresholds['lowered'] * 1e3:+.2f} mV), "
+          f"{slicer['trim_step_v'] * 1e3:.3f} mV from the first pass; aperture {slicer['aperture_s'] * 1e12:+.1f} ps",
+          flush=True)
+    mark = stage_done("slicer", mark)
+
+    # phase table with the aperture
+    table = interpolate_phases(PHASE_CODES, np.mod(clock_phases + slicer["aperture_s"], CLOCK))
+    steps = phase_steps(table)
+    falling = [code for code in range(64) if steps[code] <= 0]
+    print(f"  phase table, slicer clock crossing plus the aperture: code 0 at {table[0] * 1e12:.1f} ps, "
+          f"steps {steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps", flush=True)
+    if falling:
+        print(f"  phase does not rise from codes {falling} to the next", flush=True)
+
+    total = cpu_seconds() - begin
+    print(f"characterisation at {corner}: {total:.1f} CPU s in all", flush=True)
+    if figures is not None:
+        figures.update({
+            "eq_common_v": eq_common,
+            "check_tap": CHECK_TAP,
+            "check_pulse": (check_grid, check_pulse),
+            "check_peak_difference_v": peak_difference,
+            "check_largest_difference_v": largest_difference,
+            "measured_phase_codes": list(PHASE_CODES),
+            "clock_phase_s": clock_phases,
+            "clock_rise_s": rise,
+            "odd_edge_error_s": duty,
+            "code_reach_periods": reach,
+            "unsettled_phase_codes": unsettled,
+            "aperture_s": slicer["aperture_s"],
+            "slicer_thresholds_v": thresholds,
+            "phase_steps_s": steps,
+            "cpu_s": dict(stages, total=total),
+        })
+    return {
+        "pulses": pulses,
+        "eq_offset_v": eq_offsets,
+        "slicer_offset_v": {name: slicer["offset_v"] for name in ("d0", "d1", "e0", "e1")},
+        "trim_step_v": fine["trim_step_v"],
+        "phase_table_s": table,
+        "ui": UI,
+        "description": f"characterised at {corner}",
+    }

@@ -1,0 +1,318 @@
+"""Characterisation measurement tests"""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lane import characterise as ch
+from lane import measure
+
+CASES = Path(__file__).parent / "cases"
+CLOCK = ch.CLOCK
+VDD = 1.8
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+def clock_wave(time, rising, rise):
+    """CMOS clock with linear edges of the given 20-80 % time, rising at vdd/2 at each listed instant."""
+    ramp = rise / 0.6
+    wave = np.zeros_like(time)
+    for edge in rising:
+        up = np.clip((time - edge + ramp / 2) / ramp, 0, 1)
+        down = np.clip((time - edge - CLOCK / 2 + ramp / 2) / ramp, 0, 1)
+        wave += up - down
+    return VDD * wave
+
+
+# phase table
+
+def linear_table(delay):
+    return np.mod(delay + np.arange(64) * CLOCK / 64, CLOCK)
+
+
+def test_interpolated_table_is_exact_for_an_even_interpolator_across_the_wrap():
+    print("even table, 900 ps at code 0 so that it wraps inside a quadrant")
+    expected = linear_table(900e-12)
+    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    assert table == pytest.approx(expected, abs=1e-16)
+    steps = ch.phase_steps(table)
+    assert steps == pytest.approx(np.full(64, CLOCK / 64), abs=1e-16)
+
+
+def test_interpolation_stays_inside_each_quadrant():
+    print("curved quadrants: codes 13 and 14 come from 12 and 15 alone")
+    expected = linear_table(100e-12)
+    expected[15] += 10e-12
+    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    assert table[13] == pytest.approx(expected[12] + (expected[15] - expected[12]) / 3, abs=1e-16)
+    assert table[16] == pytest.approx(expected[16], abs=1e-16)
+
+
+def test_a_reversed_quadrant_reaches_the_table_without_an_error():
+    print("quadrant 2 half a period off: two falling steps, no error")
+    expected = linear_table(300e-12)
+    expected[32:48] = np.mod(expected[32:48] + CLOCK / 2, CLOCK)
+    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    assert table == pytest.approx(expected, abs=1e-16)
+    steps = ch.phase_steps(table)
+    assert list(np.nonzero(steps <= 0)[0]) == [31, 47]
+    assert steps[31] == pytest.approx(-CLOCK / 2 + CLOCK / 64, abs=1e-16)
+
+
+def test_a_falling_table_keeps_its_falling_steps():
+    print("phase falls with code, as with a Q select of the wrong sign: every step negative, no error")
+    expected = np.mod(400e-12 - np.arange(64) * CLOCK / 64, CLOCK)
+    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    assert table == pytest.approx(expected, abs=1e-16)
+    assert np.all(ch.phase_steps(table) < 0)
+
+
+def test_a_quadrant_without_its_end_code_fails():
+    codes = [code for code in ch.PHASE_CODES if code != 47]
+    with pytest.raises(ch.CharacteriseError):
+        ch.interpolate_phases(codes, linear_table(0)[codes])
+
+
+def synthetic_phase_run(path, table, rise=50e-12, odd_error=3e-12, latency=2.5):
+    """Interpolator output that takes each code's phase a latency after the code changes."""
+    changes, stop = ch.phase_schedule()
+    time = np.arange(0, stop + 0.05e-9, 1e-12)
+    phase = table[ch.PHASE_CODES[0]]
+    rising = [ch.START + phase]
+    while rising[-1] < stop:
+        active = [index for index, change in enumerate(changes) if change + latency * CLOCK < rising[-1] + CLOCK]
+        following = table[ch.PHASE_CODES[max(active, default=0)]]
+        rising.append(rising[-1] + CLOCK + float(ch.wrap(following - phase)))
+        phase = following
+    rising = np.array(rising)
+    clock = clock_wave(time, rising, rise)
+    odd = clock_wave(time, rising + CLOCK / 2 + odd_error, rise)
+    write_wrdata(path, {"time": time, "v(clk)": clock, "v(clkb)": odd})
+
+
+def test_phase_measurement_picks_settled_edges(tmp_path):
+    print("synthetic interpolator output, one or two synchroniser flops, either side of the wrap")
+    for delay, latency in ((200e-12, 1.3), (1150e-12, 1.7), (200e-12, 2.3), (1150e-12, 2.7), (700e-12, 2.5)):
+        expected = linear_table(delay)
+        synthetic_phase_run(tmp_path / "phase.dat", expected, latency=latency)
+        phases, rise, duty, reach, unsettled = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+        assert phases == pytest.approx(expected[ch.PHASE_CODES], abs=0.2e-12)
+        assert rise == pytest.approx(50e-12, abs=1e-12)
+        assert duty == pytest.approx(np.full(len(ch.PHASE_CODES), 3e-12), abs=0.3e-12)
+        assert reach == (ch.REACHES[0] if latency < 2 else ch.REACHES[1])
+        assert unsettled == []
+
+
+def test_phase_measurement_of_a_faulty_quadrant_does_not_fail(tmp_path):
+    print("synthetic interpolator with quadrant 2 moved 0.4 of a period: measured as it is, no error")
+    expected = linear_table(600e-12)
+    expected[32:48] = np.mod(expected[32:48] + 0.4 * CLOCK, CLOCK)
+    synthetic_phase_run(tmp_path / "phase.dat", expected)
+    phases, _, _, _, _ = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+    assert phases == pytest.approx(expected[ch.PHASE_CODES], abs=0.2e-12)
+    table = ch.interpolate_phases(ch.PHASE_CODES, phases)
+    assert table == pytest.approx(expected, abs=0.2e-12)
+    assert list(np.nonzero(ch.phase_steps(table) <= 0)[0]) == [47]
+
+
+def test_phase_measurement_flags_codes_taken_before_they_settle(tmp_path):
+    print("a latency between one and two synchroniser flops leaves some codes unsettled: flagged, not failed")
+    for latency in (2.0, 3.0):
+        synthetic_phase_run(tmp_path / "phase.dat", linear_table(200e-12), latency=latency)
+        phases, _, _, _, unsettled = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+        assert len(phases) == len(ch.PHASE_CODES)
+        assert unsettled and set(unsettled) <= set(ch.PHASE_CODES[1:])
+
+
+def test_phase_measurement_fails_on_a_short_garbled_or_missing_file(tmp_path):
+    synthetic_phase_run(tmp_path / "phase.dat", linear_table(0))
+    lines = (tmp_path / "phase.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.phase_measurements(tmp_path / "short.dat", VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.phase_measurements(CASES / "characterise_phase_garbled.dat", VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.phase_measurements(tmp_path / "absent.dat", VDD)
+
+
+def test_phase_measurement_fails_when_the_clock_stops(tmp_path):
+    synthetic_phase_run(tmp_path / "phase.dat", linear_table(0))
+    data = measure.read_wrdata(tmp_path / "phase.dat", ["v(clk)", "v(clkb)"])
+    dead = data["time"] > 30e-9
+    data["v(clk)"][dead] = 0.0
+    write_wrdata(tmp_path / "dead.dat", {"time": data["time"], "v(clk)": data["v(clk)"], "v(clkb)": data["v(clkb)"]})
+    with pytest.raises(ch.CharacteriseError):
+        ch.phase_measurements(tmp_path / "dead.dat", VDD)
+
+
+# slicer
+
+def test_ramp_threshold_and_trim_step_from_known_flips():
+    print("flips at +61 and -59 mV for trims of +32 and -32: 1.875 mV a step")
+    ramp = np.linspace(-0.1, 0.1, 81)
+    raised = ch.ramp_threshold(ramp, (ramp > 0.061).astype(int))
+    lowered = ch.ramp_threshold(ramp, (ramp > -0.059).astype(int))
+    assert raised == pytest.approx(0.06125, abs=1.3e-3)
+    assert lowered == pytest.approx(-0.05875, abs=1.3e-3)
+    assert ch.trim_step(0.06, -0.06, 32) == pytest.approx(1.875e-3)
+    assert ch.trim_step(0.061, -0.059, 32) == pytest.approx(1.875e-3)
+    assert ch.trim_step(0.096, -0.096) == pytest.approx(0.096 / ch.TRIM_CODE)
+
+
+def test_a_swapped_trim_sign_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.trim_step(-0.06, 0.06)
+    with pytest.raises(ch.CharacteriseError):
+        ch.trim_step(0.01, 0.01)
+
+
+def test_ramp_threshold_fails_without_a_flip_or_on_an_inverted_output():
+    ramp = np.linspace(-0.02, 0.02, 81)
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_threshold(ramp, np.zeros(81, dtype=int))
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_threshold(ramp, np.ones(81, dtype=int))
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_threshold(ramp, (ramp < 0.005).astype(int))
+
+
+def test_aperture_from_a_known_flip():
+    delays = np.arange(-60e-12, 100e-12 + 1e-15, 4e-12)
+    assert ch.aperture_delay(delays, (delays < 21e-12).astype(int)) == pytest.approx(22e-12, abs=1e-15)
+    print("decisions that flicker near the flip: the count of ones places it")
+    flicker = (delays < 21e-12).astype(int)
+    flicker[np.searchsorted(delays, 14e-12)] = 0
+    flicker[np.searchsorted(delays, 26e-12)] = 1
+    assert ch.aperture_delay(delays, flicker) == pytest.approx(22e-12, abs=1e-15)
+    with pytest.raises(ch.CharacteriseError):
+        ch.aperture_delay(delays, (delays > 21e-12).astype(int))
+    with pytest.raises(ch.CharacteriseError):
+        ch.aperture_delay(delays, np.ones(delays.size, dtype=int))
+
+
+def synthetic_slicer_run(path, offset, step, aperture, clock_delay=30e-12, windows=None):
+    """A slicer with a known threshold and sampling instant on the bench's own input."""
+    segments, cycles = ch.slicer_segments(windows)
+    stop = ch.slicer_edge(cycles) + 0.1e-9
+    time = np.arange(0, stop, 2e-12)
+    source_times, source_values = ch.slicer_input(windows)
+    source = np.interp(time, source_times, source_values)
+    rising = np.array([ch.slicer_edge(index) + clock_delay for index in range(cycles + 1)])
+    clock = clock_wave(time, rising, 40e-12)
+    trims = {}
+    for segment in segments:
+        for index in range(segment["first"], segment["first"] + segment["cycles"]):
+            trims[index] = segment["trim"]
+    output = np.zeros_like(time)
+    for index in range(segments[0]["first"], cycles):
+        instant = rising[index] + aperture
+        decision = np.interp(instant, source_times, source_values) > offset + trims[index] * step
+        output[(time >= rising[index] + 300e-12) & (time < rising[index] + CLOCK + 300e-12)] = VDD * decision
+    write_wrdata(path, {"time": time, "v(clk)": clock, "v(outp)": output, "v(inp)": 1.3 + source / 2,
+                        "v(inn)": 1.3 - source / 2})
+
+
+def test_slicer_measurements_recover_offset_step_and_aperture(tmp_path):
+    print("slicer at +3 mV offset, 1.7 mV a step, sampling 20 ps after its clock edge, coarse then fine")
+    synthetic_slicer_run(tmp_path / "slicer.dat", 3e-3, 1.7e-3, 20e-12)
+    result = ch.slicer_measurements(tmp_path / "slicer.dat", VDD)
+    assert result["offset_v"] == pytest.approx(3e-3, abs=0.3e-3)
+    assert result["trim_step_v"] == pytest.approx(1.7e-3, abs=0.09e-3)
+    assert result["aperture_s"] == pytest.approx(20e-12, abs=2.5e-12)
+    windows = ch.fine_windows(result)
+    synthetic_slicer_run(tmp_path / "fine.dat", 3e-3, 1.7e-3, 20e-12, windows=windows)
+    fine = ch.slicer_measurements(tmp_path / "fine.dat", VDD, windows)
+    assert fine["thresholds_v"]["raised"] == pytest.approx(3e-3 + ch.TRIM_CODE * 1.7e-3, abs=0.7e-3)
+    assert fine["trim_step_v"] == pytest.approx(1.7e-3, abs=0.015e-3)
+
+
+def test_slicer_measurements_catch_a_reversed_trim(tmp_path):
+    synthetic_slicer_run(tmp_path / "slicer.dat", 0.0, -2e-3, 20e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.slicer_measurements(tmp_path / "slicer.dat", VDD)
+
+
+def test_slicer_measurements_fail_on_a_garbled_or_missing_file(tmp_path):
+    synthetic_slicer_run(tmp_path / "slicer.dat", 0.0, 2e-3, 20e-12)
+    lines = (tmp_path / "slicer.dat").read_text().splitlines()
+    lines[1000] = lines[1000].replace("e", "x", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        ch.slicer_measurements(tmp_path / "garbled.dat", VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.slicer_measurements(tmp_path / "absent.dat", VDD)
+
+
+# front end
+
+def test_equaliser_offsets_from_the_log():
+    print("32 offset lines among solver notes")
+    offsets, common = ch.equaliser_offsets((CASES / "characterise_offsets.log").read_text())
+    assert offsets == pytest.approx((np.arange(32) - 10) * 1e-5)
+    assert common[31] == pytest.approx(1.35 - 31e-3)
+
+
+def test_equaliser_offsets_fail_on_a_missing_or_garbled_line():
+    text = (CASES / "characterise_offsets.log").read_text()
+    with pytest.raises(ch.CharacteriseError):
+        ch.equaliser_offsets(text.replace("eq_offset 17 ", "eq_offsat 17 "))
+    with pytest.raises(ch.CharacteriseError):
+        ch.equaliser_offsets(text.replace("eq_offset 5 -5.000000e-05", "eq_offset 5 -5.0OOOOOe-05"))
+    with pytest.raises(ch.CharacteriseError):
+        ch.equaliser_offsets(text + "eq_offset 3 0.0 1.3\n")
+
+
+def write_ac(folder, code, transfer, points=ch.AC_POINTS):
+    frequency = ch.AC_STEP * np.arange(1, points + 1)
+    values = transfer(frequency)
+    write_wrdata(folder / f"ac_{code}.dat", {"frequency": frequency, "h_re": values.real, "h_im": values.imag})
+
+
+def test_pulses_from_ac_of_a_delayed_gaussian_transfer(tmp_path):
+    print("gain 0.25, 1 ns delay, Gaussian roll-off at 2 GHz: 0.2 V peak about 1.37 ns after launch")
+
+    def transfer(frequency):
+        return 0.25 * np.exp(-((frequency / 2e9) ** 2)) * np.exp(-2j * np.pi * frequency * 1e-9)
+
+    for code in ch.TAP_CODES:
+        write_ac(tmp_path, code, transfer)
+    pulses = ch.pulses_from_ac(tmp_path)
+    grid, pulse = pulses[7]
+    amplitude = ch.transmitter.SWING_OPEN_CIRCUIT / 2
+    centre = 1e-9 + ch.transmitter.edge_duration() / 2 + ch.UI / 2
+    assert pulse.max() == pytest.approx(0.995 * 0.25 * amplitude, rel=0.01)
+    assert grid[np.argmax(pulse)] == pytest.approx(centre, abs=3e-12)
+    assert abs(pulse[grid > 2.5e-9]).max() < 1e-3 * amplitude
+
+
+def test_pulses_from_ac_fail_on_a_missing_or_short_sweep(tmp_path):
+    for code in ch.TAP_CODES[:-1]:
+        write_ac(tmp_path, code, lambda frequency: np.ones(frequency.size, dtype=complex))
+    with pytest.raises(measure.MeasureError):
+        ch.pulses_from_ac(tmp_path)
+    write_ac(tmp_path, ch.TAP_CODES[-1], lambda frequency: np.ones(frequency.size, dtype=complex), points=100)
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulses_from_ac(tmp_path)
+
+
+def test_tap_code_sources_drive_each_bit_with_its_weight(tmp_path):
+    print("the five tap sources decode vcode into tap4..tap0, most significant first")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__conb_1 vgnd vnb vpb vpwr hi lo\n.ends\n")
+    env = {"corner": "tt", "header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+    lines = ch.front_end(env, VDD, {"delay": 7, "degen": 0})
+    sources = {line.split()[1]: line.split("V = ", 1)[1] for line in lines if line.startswith("Btap")}
+    assert sorted(sources) == [f"tap{bit}" for bit in range(5)]
+    for code in range(32):
+        for level in (code, code - 1e-9, code + 1e-9):
+            values = {node: eval(text.replace("v(code)", repr(level)), {"floor": np.floor})
+                      for node, text in sources.items()}
+            assert [values[f"tap{bit}"] / VDD for bit in range(4, -1, -1)] == ch.codes.bits(code, 5)

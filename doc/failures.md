@@ -32,6 +32,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The cal input switch barely conducted at ss_cold** with a 1.19 V common mode. The switches are low-threshold devices.
 - **Bench mechanics.** In ngspice 45, `ac lin 2` returns one point, `ac list` is not supported, `$code-2` is read as a variable name, and vectors vanish after a new analysis. The deck works around each.
 - **Including the model header in a signoff deck ran every corner at 27 °C and 1.8 V**, because the header's `.temp` and `.param vdd` stayed. Signoff decks carry no includes.
+- **Direct Newton failed at every operating point of the loaded equaliser bench.** With four slicers on the outputs, gmin stepping took about 170 iterations a point and the bench ran 7.3 minutes a corner. The bench solves with `.option noopiter klu`, which gives the same sweep at tt in 2.5 minutes.
+- **The delay trim missed the tap-delay row at the crossed passive corners** (0.757 UI with slow transistors and low resistors and capacitors, 1.372 UI with fast transistors and high ones). The code is chosen per transistor process, but the chain's delay follows its poly loads. Codes 11 and 4 give 0.996 and 0.995 UI there, so a trim chosen per part at test would meet the row. The static trim table is still keyed on the transistor process alone, and this case stands open.
 
 ## Slicer
 
@@ -43,6 +45,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The bench saw a false flip at the 31 to 32 trim change.** The MSB decode had not settled before the clock edge. Trims change 0.6 ns before the edge and the upper decode is larger.
 - **Control-language values were lost after `reset`.** A new analysis starts a new plot, so values are carried in shell variables.
 - **Kit FETs instanced with `M` found no model.** They are subcircuits in the kit and are instanced with `X`.
+- **The slicer bench could not see a flip between +0 and -0.** A slicer without mismatch found no flip and printed no offset. The search now ramps the neighbouring code on the other side of zero as well.
 
 ## Phase interpolator
 
@@ -55,6 +58,11 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The register clock was too slow.** A clkbuf_4 driving 200 fF of flop clock gave 500 ps edges, the dynamic flops raced, and a 20 mV supply step moved the phase by 62 to 94 ps. A hand-sized two-stage clock driver replaced it.
 - **A dynamic flop output floated** while the clock was low and drove the steering switches. Both register outputs are buffered.
 - **Supply sensitivity was 0.47 ps/mV at tt.** Slow edges into the first inverters turned the threshold shift into delay. The first inverter is three times larger (0.34 ps/mV at tt). ss_cold still reads 0.69 ps/mV.
+- **The ss step failure (4.8 and 38.5 ps) came mostly from the bench.** With two synchroniser flops a new code could reach the switches about three periods after it changed, so the five-period window sometimes read the edge still moving, a short step then a long one (4.8 + 38.5 is about twice 21.7 ps). The old circuit in the new loaded bench at six periods a code gave 16.0 to 23.9 ps at ss_cold. One synchroniser flop a bit and a code change timed just after an output edge give every code the same latency.
+- **The first unit after an empty side was 1.8 ps off its phase** 1.7 ns after the switch. A 10 µA bleed under each of the four pairs keeps every pair conducting.
+- **The converter's first inverter gave most of the 0.64 ps/mV at ss_cold.** A larger gain-stage swing gave 0.55 ps/mV and a low-threshold nfet 0.54. A low-threshold pfet gives 0.20 to 0.32 ps/mV and is kept.
+- **The duty cycle drifted to 56.6 % at tt** with a 16 µm low-threshold pfet, because the self-bias holds the duty near the trip point over the supply. A replica bias gave 46 % but 0.88 ps/mV. A 12/8 µm pair gives 48.5 to 52.9 %.
+- **A 40 ps time step gave step errors up to 2.7 ps.** The bench uses 15 ps, within 0.65 ps of a 10 ps run.
 
 ## Retimer, deserializer and divider
 
@@ -69,6 +77,14 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The hand-off bench broke when the blocks changed under it** (a net it read had moved). It now checks that every net it reads is saved, names a missing one, and prints a hash of each block file.
 - **Two retimer flops a stream gave unequal word slots.** With two flops on every stream, the four streams arrive on one edge but from different periods, so edge_word straddles two words. One flop a cell, chained one or two deep a stream, brings all four samples of a period to the same deserializer edge.
 
+## Logic and training
+
+- **1010 ended in NO_SIGNAL with signal detect on the data slicers alone.** Before acquisition the data slicers can sit on the crossings of a 1010 pattern and see nothing beyond the thresholds. Signal detect uses all four slicers, and 1010 ends in TAP_UNREACHABLE with EYE 0.
+- **Icarus 13 miscounts `$countones(a ^ b)`.** The testbenches XOR into a variable first.
+- **Yosys's `read_verilog -sv` rejects `return` and `inside`.** The logic avoids both.
+- **numpy's maths library ran the model about five times slower on several threads.** The benches and tests hold it to one thread (`OPENBLAS_NUM_THREADS=1`).
+- **A lock flag from the vote balance alone can show a drifting loop as locked.** Under the loop_filter_sign fault, acquisitions at 200 ppm set the flag while the code moved about 14 codes in 64 words. The logic bench's unreachable case therefore also needs the data code held within 8 codes over the last 64 acquisition words. The lock detector itself is unchanged.
+
 ## Lane
 
 - **Lane characterisation took over 10 minutes at tt.** A 5 ps maximum step forced 3,200 steps in 16 ns across thousands of devices. A 20 ps maximum step gives the same pulse response within 0.3 mV and runs five times faster.
@@ -77,3 +93,17 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **ss_cold's lane run was voided by a warning.** Dynamic gmin stepping failed, true gmin stepping met a singular matrix on one step and then completed, and the transient ran to its end. The log check voided any singular-matrix line. It now passes one that stands inside true gmin stepping that completes, and still voids any other.
 - **A short lane run read 26 of 64 word bits wrong.** Its 72 bits left no word past the start-up, so the first word it compared began one bit before the PRBS7 did and could not be aligned. The slicers, retimers and deserializers were right: a trace of every stream (an 80-bit run at tt) showed both data samples of a period reaching the deserializers on one edge, d0's bit first, and each edge sample between the two data bits around it. The lane bench compares only words sent after bit 132.
 - **The pad's mean voltage read 11 to 16 mV and failed DR1's 5 mV.** It was averaged over about 300 bits, whose share of ones and zeros is not the PRBS7's. The mean is now taken over whole PRBS7 periods (254 bits), where the pattern adds only its own one bit in 127, about 3 mV.
+- **Loosened tolerances made false bit errors at ff_cold.** With reltol=2e-3 and trtol=10 the lane read 19 of 256 bits wrong with an open eye (169 mV), and a short ff_cold deck at the default tolerances read the same words right. The lane keeps ngspice's default tolerances.
+- **Half the lane's time points came from source breakpoints.** ngspice cuts the step to a tenth after every PWL and PULSE corner. The transmitter and bench clocks are B sources of time with the same corners, behind the same 50 ohm, which took a 30 ns deck from 285 to 177 CPU s.
+- **The KLU start from nodesets costs about 4 s an iteration.** ngspice clears a matrix row for every nodeset on every load. Fewer nodesets raised the iteration count more than they saved, so every node keeps its nodeset.
+- **A `uic` start left the package inductors at zero current,** a 10 mV supply dip at the start, and was rejected. `bypass=1` saved 48 % of a short deck but moved the supply current by 1 to 3 %, and was rejected.
+- **The lane run still takes about 20 CPU minutes at tt** (307 bits), against a 10-minute share of the lane bench's 15. Device loading is 75 % of the transient. This stands open.
+
+## Characterisation for the model
+
+- **Fixed edge choices read the wrong interpolator edge** once the synchroniser went from two flops to one, so a new code reached the output a period sooner. The phase-table run now works out each code's latency from the run, fails if the next code arrives too soon, and warns where a code was read before it settled, so a faulty interpolator still yields a table.
+- **The slicer aperture is not sharp at ss_cold.** Near the sampling instant the decisions are not monotonic over about 5 ps, so a fine aperture pass that raised on this was dropped. The flip is placed by counting decisions.
+- **One pass read the trim step 3 % low** at ss_cold (1.667 against 1.722 mV). A second pass narrows both thresholds to 0.7 mV.
+- **Operating points of the front end cost 2.6 s each with the sparse solver**, and a DC sweep of the tap code took 85 s. KLU with nodesets on the 73 equaliser and pad nodes solves each tap code's point, and nodesets on nodes held only by sources are left out because they draw a "needed element" warning.
+- **Two pulse sources half a period apart stopped a transient** with "timestep too small". They share one delay with inverted levels.
+- **One slicer on the package model doubled its run's time points.** The slicer run takes the bench supply directly.
