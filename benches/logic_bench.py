@@ -20,6 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 from harness import logic  # noqa: E402
+from lane import training  # noqa: E402
+from lane.spice import cpu_seconds  # noqa: E402
 from lane.trims import static_trims  # noqa: E402
 from model import analytic, lock, samples  # noqa: E402
 
@@ -74,11 +76,6 @@ CASES = (
     Case("1010", "nominal", "1010", 0.0, "failure"),
     Case("equaliser offset 20 mV", "offset", "prbs7", 0.0, "done"),
 )
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def state_runs(trace):
@@ -197,18 +194,10 @@ def run_training(rx, lanes, config, log):
 
 def lock_run(rx, lane, tap, trims, ppm, start_phase_s, seed):
     """Sampling phases of a 30 us loop-only run in manual mode from one starting phase."""
-    source = samples.SampleSource(lane, "prbs7", ppm, start_phase_s, seed=seed)
-    rx.reset(source)
     static = static_trims(PROCESS)
-    rx.write(logic.REGISTERS["EQUALIZER"], tap | (static["delay"] << 5) | (static["degen"] << 9))
-    for name in ("d0", "d1", "e0", "e1"):
-        steps = trims[name]
-        rx.write(logic.REGISTERS[f"OFFSET_{name.upper()}"], abs(steps) | (0x40 if steps < 0 else 0))
-    rx.write(logic.REGISTERS["PHASE"], (static["band"] << 6) | rx.codes()["data_code"])
-    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_MANUAL | logic.CONTROL_LOOP_ENABLE)
-    begin = len(source.phases_ui)
-    rx.tick(LOCK_WORDS)
-    return source.phases_ui[begin:begin + LOCK_WORDS]
+    codes = {"tap": tap, "delay": static["delay"], "degen": static["degen"], "band": static["band"],
+             "phase": 0, "trim": dict(trims)}
+    return training.lock_run(rx, lane, codes, ppm, start_phase_s, seed)
 
 
 def run_lock(rx, lane, tap, trims, log):

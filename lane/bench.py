@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
+# Hold numpy's maths library to one thread before it loads, as the bench has one core
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -191,7 +194,7 @@ def lane_deck(env, vdd, codeset, bits, stop, start_point):
     return "\n".join(lines) + "\n"
 
 
-def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
+def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean, aperture=0.0):
     time = data["time"]
     stop = time[-1]
     # Compare only words whose bits were all sent after the start-up bits.
@@ -214,28 +217,26 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
         if received[i] == received[i + 1] and edge_bits[i] != received[i]:
             edge_errors += 1
 
-    # eye at the slicer clock edges
+    # eye at the slicers' sampling instants
+    # A StrongARM decides one aperture after its clock crosses mid-supply, so the eye is read there,
+    # with the aperture that the corner's slicer run measured.
     window = (compare_from, edges[-1])
-    clock_edges = np.sort(np.concatenate([
-        measure.crossings(time, data["v(xlane.dclk)"], vdd / 2),
-        measure.crossings(time, data["v(xlane.dclkb)"], vdd / 2),
-    ]))
-    clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
+    instants = sampling_instants(time, data["v(xlane.dclk)"], data["v(xlane.dclkb)"], vdd, window, aperture)
     eq = data["v(xlane.eqp)"] - data["v(xlane.eqn)"]
-    values = measure.sample(time, eq, clock_edges)
-    index = np.round((clock_edges - START) / UI).astype(int)
+    values = measure.sample(time, eq, instants)
+    index = np.round((instants - START) / UI).astype(int)
     shift, sign_errors = best_shift(values, bits, index)
     sampled_bits = np.array([bits[i - shift] for i in index])
     height = measure.eye_height(values, sampled_bits)
-    width = measure.eye_width(time, eq, clock_edges, sampled_bits, UI, 2e-12)
+    width = measure.eye_width(time, eq, instants, sampled_bits, UI, 2e-12)
 
     # model on the same bits at the same instants
     launches = START + UI * np.arange(len(bits))
     symbols = 2 * np.asarray(bits) - 1
-    model_values = pda.response(grid, pulse, launches, symbols, clock_edges)
+    model_values = pda.response(grid, pulse, launches, symbols, instants)
     model_height = measure.eye_height(model_values, sampled_bits)
     offsets = np.arange(-UI, UI, 2e-12)
-    traces = np.array([measure.sample(time, eq, np.clip(edge + offsets, time[0], time[-1])) for edge in clock_edges])
+    traces = np.array([measure.sample(time, eq, np.clip(edge + offsets, time[0], time[-1])) for edge in instants])
     np.savez_compressed(Path(os.environ.get("SIGNOFF_DIR", ".")) / "eye.npz", offsets=offsets, traces=traces,
                         bits=sampled_bits, height=height, width=width)
 
@@ -269,6 +270,18 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean):
         "received": received,
         "edge_bits": edge_bits,
     }
+
+
+def sampling_instants(time, clock, clock_bar, vdd, window, aperture):
+    """Rising mid-supply crossings of both slicer clocks inside the window, each one aperture later."""
+    edges = np.sort(np.concatenate([
+        measure.crossings(time, clock, vdd / 2),
+        measure.crossings(time, clock_bar, vdd / 2),
+    ]))
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if edges.size == 0:
+        raise measure.MeasureError("no slicer clock edge inside the compared window")
+    return edges + aperture
 
 
 def best_shift(values, bits, index, span=16):
@@ -359,7 +372,8 @@ def main():
 
     # characterise the blocks for the model
     stages = {}
-    parameters = characterise.characterise(env, vdd, trims, folder)
+    found = {}
+    parameters = characterise.characterise(env, vdd, trims, folder, found)
     lane = lanemodel.LaneModel(**parameters)
     stages["characterisation"] = spice.cpu_seconds()
 
@@ -398,7 +412,9 @@ def main():
         print("  " + ", ".join(f"{value} {name.lower()}" for name, value in counts.items()), flush=True)
     data = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
     grid, pulse = lane.pulse(codeset["tap"])
-    figures = lane_figures(data, bits, vdd, grid, pulse, AGGRESSOR_MEAN)
+    print(f"eye read {found['aperture_s'] * 1e12:.1f} ps after each slicer clock edge, the slicer's aperture",
+          flush=True)
+    figures = lane_figures(data, bits, vdd, grid, pulse, AGGRESSOR_MEAN, found["aperture_s"])
     vote_balance(figures, lane, codeset)
     stages["measurement"] = spice.cpu_seconds()
     print_cpu(stages)

@@ -1,6 +1,5 @@
 """Block characterisation for the lane model"""
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -122,12 +121,6 @@ def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
 
 def pwl(times, values):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, values)) + ")"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # front end
@@ -685,15 +678,15 @@ def characterise(env, vdd, trims, folder, figures=None):
     folder = Path(folder)
     corner = env["corner"]
     stages = {}
-    begin = cpu_seconds()
+    begin = spice.cpu_seconds()
 
     def stage_done(name, since):
-        stages[name] = cpu_seconds() - since
+        stages[name] = spice.cpu_seconds() - since
         print(f"  {name}: {stages[name]:.1f} CPU s", flush=True)
-        return cpu_seconds()
+        return spice.cpu_seconds()
 
     print(f"characterise the front end at {corner}: operating point at tap code {CHECK_TAP}", flush=True)
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
     spice.run(start_point_deck(env, vdd, trims), folder, "start")
     start_point = spice.read_operating_point(folder / START_RAW)
     mark = stage_done("operating point", mark)
@@ -756,7 +749,7 @@ def characterise(env, vdd, trims, folder, figures=None):
     if falling:
         print(f"  phase does not rise from codes {falling} to the next", flush=True)
 
-    total = cpu_seconds() - begin
+    total = spice.cpu_seconds() - begin
     print(f"characterisation at {corner}: {total:.1f} CPU s in all", flush=True)
     if figures is not None:
         figures.update({

@@ -20,7 +20,7 @@ def main():
     for trace in saved["traces"]:
         axes.plot(offsets, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.6, antialiased=False)
     axes.axvline(0, color="gray", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("time from slicer clock edge (ps)")
+    axes.set_xlabel("time from the slicer sampling instant (ps)")
     axes.set_ylabel("equaliser output (mV, differential)")
     axes.set_title(f"transistor lane, schematic, {folder.name}: eye {float(saved['height']) * 1e3:.0f} mV, "
                    f"{float(saved['width']):.2f} UI", fontsize=9)

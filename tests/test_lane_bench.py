@@ -118,3 +118,22 @@ def test_lane_bits_hold_sixteen_words_at_any_word_phase():
         inside = edges[(edges >= compare_from) & (edges <= stop - 0.2e-9)]
         assert len(inside) >= bench.COMPARED_WORDS
     assert bench.COMPARED_WORDS * bench.WORD_BITS >= 254
+
+
+def test_sampling_instants_take_both_clocks_and_the_aperture():
+    time = np.arange(0, 5e-9, 1e-12)
+    clock = np.where(np.mod(time, CLOCK) < CLOCK / 2, 1.8, 0.0)
+    clock_bar = 1.8 - clock
+    instants = bench.sampling_instants(time, clock, clock_bar, 1.8, (0.1e-9, 4.9e-9), 50e-12)
+    expected = np.arange(1, 8) * CLOCK / 2 + 50e-12
+    assert instants == pytest.approx(expected, abs=1.5e-12)
+    # a later aperture moves every instant later
+    later = bench.sampling_instants(time, clock, clock_bar, 1.8, (0.1e-9, 4.9e-9), 80e-12)
+    assert later - instants == pytest.approx(np.full(7, 30e-12), abs=1e-15)
+
+
+def test_sampling_instants_refuse_a_window_without_edges():
+    time = np.arange(0, 1e-9, 1e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        bench.sampling_instants(time, flat, flat, 1.8, (0.1e-9, 0.9e-9), 50e-12)
