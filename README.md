@@ -15,48 +15,66 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet) at the typical corner unless a row says otherwise. The model figures come from the peak-distortion model built from the same corner's block runs. "Open" means the row stands in `signoff/pending`.
+Figures are from the schematic, since no layout is drawn yet. The model figures come from the lane model built from the same corner's block runs, trained by the logic and training code. Each row names the run that made it. "Open" means the row stands in `signoff/pending`.
 
 | Row | Limit | Typical | Worst of five corners | Source and run | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 | 0 at every corner | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
-| Bits compared | at least 254 | 304 | 288 (ss_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
-| Eye height at the slicer input | at least 50 mVppd | 191 mV | 156 mV (ff_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.89 UI | | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
-| Energy (tt) | at most 60 pJ/b | 21.4 pJ/b | | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) | met |
-| Model against transistors, eye height | at most 20 % | 2.1 % | 7.3 % (ss_cold) | model and schematic, same run | met |
-| Boost at 800 MHz, tap code 0 | under 2 dB | 0.67 dB | 1.10 dB (ss_cold) | schematic, equalizer bench | met |
-| Boost at 800 MHz, tap code 31 | at least 14 dB | 27.1 dB | 21.9 dB (ff_hot) | schematic, equalizer bench | met |
-| Tap delay after trim | 0.85 to 1.15 UI | 0.995 UI | 1.038 UI (ss_hot) | schematic, equalizer bench | met |
-| Slicer offset after trim, 20 samples | within 12 mV | -1.5 to 1.0 mV | -2.3 mV (ff_hot) | schematic, slicer bench | met |
-| Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench | met |
-| Smallest interpolator step | at least 8 ps | 15.5 ps | 4.8 ps (ss_hot) | schematic, interpolator bench | open |
-| Largest interpolator step | at most 32 ps | 24.3 ps | 38.5 ps (ss_cold) | schematic, interpolator bench | open |
-| Interpolator supply sensitivity | at most 0.5 ps/mV | 0.34 ps/mV | 0.69 ps/mV (ss_cold) | schematic, interpolator bench | open |
-| Training, CDR lock, timing margin, logic, flow | | | | not built | open |
+| PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | schematic, lane bench, R2 | met |
+| Bits compared | at least 254 | 256 | 256 at every corner | schematic, lane bench, R2 | met |
+| Eye height at the slicer input | at least 50 mVppd | 172 mV | 143 mV (ff_cold) | schematic, lane bench, R2 | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.87 UI | | schematic, lane bench, R2 | met |
+| Energy (tt) | at most 60 pJ/b | 21.8 pJ/b | | schematic, lane bench, R2 | met |
+| Model against transistors, eye height | at most 20 % | 9.2 % | 31.1 % (ff_cold), 25.4 % (ss_cold) | model and schematic, lane bench, R2 | open |
+| Training on the nominal channel | passes | passed | passed at every corner | model, model bench, R1 | met |
+| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.75 µs (ff_cold) | model, model bench, R1 | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.51 UI (ff_hot, ff_cold) | model estimate, model bench, R1 | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 180 mV | 140 mV (ff_hot) | model, model bench, R1 | met |
+| Boost at 800 MHz, tap code 0 | under 2 dB | 0.79 dB | 1.25 dB (ss_hot) | schematic, equaliser bench, R3 | met |
+| Boost at 800 MHz, tap code 31 | at least 14 dB | 27.2 dB | 22.0 dB (ff_hot) | schematic, equaliser bench, R3 | met |
+| Tap delay after trim | 0.85 to 1.15 UI | 0.997 UI | 1.039 UI (ss_hot) | schematic, equaliser bench, R3 | met |
+| Slicer offset after trim, 20 samples | within 12 mV | -1.6 to 1.6 mV | 2.4 mV (ff_cold) | schematic, slicer bench, R3 | met |
+| Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench, R4 | met |
+| Smallest interpolator step | at least 8 ps | 15.3 ps | 11.9 ps (ff_cold) | schematic, interpolator bench, R4 | met |
+| Largest interpolator step | at most 32 ps | 23.7 ps | 29.1 ps (ff_cold) | schematic, interpolator bench, R4 | met |
+| Interpolator supply sensitivity | at most 0.5 ps/mV | 0.23 ps/mV | 0.32 ps/mV (ss_cold) | schematic, interpolator bench, R4 | met |
+| Logic bench failures | 0 | 0 | | logic bench, R5 | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench, R5 | met |
+| Unreachable channel reported | yes | yes | | logic bench, R5 | met |
+| Logic flow slack and routing | | | | not built | open |
 
-The block figures come from `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, and the lane figures from `signoff sim signoff/rx.toml lane` at all five corners on 2026-12-21, which runs the same lane bench as CI's `signoff run signoff/rx.toml`. The lane compares every bit of 18 or 19 whole 16-bit words sent after bit 132 of the PRBS7. Other figures measured on the way:
+The runs are these. Each is `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, the same bench that CI's `signoff run signoff/rx.toml` uses.
+
+| Run | What ran |
+|---|---|
+| R1 | model bench at all five corners, 2026-12-21 |
+| R2 | lane bench at all five corners, 2026-12-21; the eye height, width and model agreement were read again from the same waveforms at the slicer's sampling instant (clock edge plus the aperture measured at the corner) by the committed `lane/bench.py` |
+| R3 | equaliser bench at all five corners, slicer bench with 20 samples at all five corners, 2026-12-21 |
+| R4 | interpolator bench at all five corners, 2026-12-21 |
+| R5 | logic bench (`make logic`), run once, 2026-12-21 |
+
+The lane runs 307 bits and compares every bit of 16 whole words sent after the first 48, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither.
+
+Other figures measured on the way:
 
 | Figure | Value | Source and run |
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Peak-distortion eye at the chosen tap, transient pulse | 150 to 198 mV over the five corners (180 mV at tt) | model, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.3 mVpp at tt, 15.3 mVpp at worst (ss_hot) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
+| Trained tap code | 9 at tt, 7 to 10 over the corners | model, lane bench, R2 |
+| Loop dither about the settled point | 0.04 UI peak at tt, 0.05 UI worst (ff_hot) | model, model bench, R1 |
+| Settled point against the eye centre | -0.06 UI at tt | model, model bench, R1 |
+| Phase detector vote balance on the trained codes, transistor and model | +0.91 and +0.05 at tt; the transistor lane votes early at every corner (+0.75 to +0.94 over 16 words) where the model balances (-0.05 to +0.08 over 256 words) | schematic and model, lane bench, R2 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.4 to 14.9 mVpp over the corners | schematic, lane bench, R2 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.2 mV | schematic, lane bench, R2 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
-| Interpolator current | 3.7 mA | schematic, interpolator bench |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
-| Launched swing at the transmitter pads (DR14, 800 mVppd within 10 %) | 829 to 851 mVppd | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
-| Edge bits that differ from two equal data bits around them (SR2) | 0 at every corner | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
-| Lane bench CPU time | 35 minutes at tt, 45 at ff_cold, on one CPU a corner (budget 12) | schematic, lane bench (`signoff sim signoff/rx.toml lane`, 2026-12-21) |
-
-
-The lane run compares the bits that the deserializers deliver with the PRBS7 sent, so a count of errors is only as good as its number of bits. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient.
+| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R4 |
+| Lane bench CPU time | 23.7 minutes at tt, 21.6 to 31.5 over the corners (budget 15) | lane bench, R2 |
+| Model bench CPU time | 3.8 to 4.2 minutes a corner | model bench, R1 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
 
-The eye above is the equaliser's output around each slicer clock edge of the tt run named in the table (schematic); `make lane` redraws it.
+The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R2 (schematic); `make lane` redraws it.
 
 ## Set-up and use
 
@@ -66,11 +84,11 @@ You run the lane at the typical corner with
 
     make lane
 
-which characterises the blocks at the corner, chooses the tap and phase codes, runs the transistor lane and prints its figures, and writes the eye plot `doc/plots/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. You pass the tests with
+which characterises the blocks at the corner, builds the lane model from them, trains the logic and training code on the model, runs the transistor lane on the trained codes and prints its figures, and writes the eye plot `doc/plots/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. You pass the tests with
 
     make test
 
-which builds the device tables and the channel check, runs the unit tests and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs and calls `make test`.
+which builds the device tables, the channel check and the logic harness, runs the unit tests and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs, calls `make test` and prints the CPU minutes of the whole run.
 
 Longer runs are make targets outside CI:
 
@@ -78,19 +96,29 @@ Longer runs are make targets outside CI:
 |---|---|
 | `make tables` | gm/ID, delay and passive tables of the kit at every corner, into `build/`; `make tables-commit` copies them over `characterization/tables/` |
 | `make channel` | channel loss and its pulse response against an FFT of SDD21 |
+| `make logic` | the logic bench alone: training cases and lock sweep around the analytic lane, and the Icarus reset run |
+| `make harness` | the Verilator harness of the logic and the training code, into `build/harness/` |
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
+| `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
+
+### Crossed corners
+
+`make crossed` runs the equaliser, slicer (4 samples) and hand-off benches once at slow transistors and -40 °C at 1.89 V, fast transistors and 105 °C at 1.71 V, and slow and fast transistors against low and high resistors and capacitors at 27 °C and 1.8 V. The interpolator bench was run at the first two. Every block works at each crossing and no word is wrong. Two figures miss, and both stand in `signoff/pending`. The tap delay reads 0.757 UI and 1.372 UI at the crossed passive corners, because the static delay code is chosen per transistor process while the chain follows its poly loads (codes 11 and 4 give 0.996 and 0.995 UI there). The divider ring's hold slack reads 149.4 ps against 150 ps with fast transistors and high passives. The block pages hold the tables.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one subcircuit a block, with the reason beside each size |
-| `lane/` | the lane top `rx_lane.sp` and the lane bench that characterises, chooses codes, runs and measures |
-| `benches/` | channel, transmitter, package and the block benches |
-| `model/` | peak-distortion analysis and spectral helpers |
+| `lane/` | the lane top `rx_lane.sp`, the block characterisation for the model, training and loop runs on the model, and the lane and model bench |
+| `benches/` | channel, transmitter, package, the block benches and the logic bench |
+| `model/` | the lane model: analytic lane, pulse responses and peak-distortion analysis, statistical eye and bathtub, the sample source the logic sees, lock time |
+| `rtl/` | the logic in SystemVerilog, one module a file |
+| `firmware/` | the training code in C |
+| `harness/` | the Verilator harness that joins the logic, the training code and the Python model |
 | `characterization/` | the table generator and its tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block pages, the design review table, the failure notes and plots |
-| `tests/` | unit tests; `tests/cases/` holds inputs written for them |
+| `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults, `tests/logic/` the logic testbenches |
 
-The design review table is in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`.
+The design review table is in `doc/design_review.rst` and the design failures met so far in `doc/failures.md`. The logic's registers and training steps are in `doc/blocks/logic.md`.

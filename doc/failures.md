@@ -108,6 +108,6 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Two pulse sources half a period apart stopped a transient** with "timestep too small". They share one delay with inverted levels.
 - **One slicer on the package model doubled its run's time points.** The slicer run takes the bench supply directly.
 - **Every front-end operating point at ff_cold falls back to gmin stepping under KLU** (65 of them a run), so the small-signal stage takes 274 CPU s there against 64 s at tt. The figures are unaffected. This stands open as part of the lane and model benches' CPU time.
-- **The lane read its eye one aperture early.** On trained codes the slicer clock crosses mid-supply about 54 ps (tt) to 74 ps (ss_hot) before the slicer decides, because the phase table the training uses includes the aperture. Read at the crossing, the eye fell to 139 to 148 mV and the model agreement to 37 % at ss_cold. The lane reads the eye, and the model's, at the clock edge plus the aperture measured at the corner, which gives 147 to 189 mV.
-- **The model's eye still misses the transistors' by 25 % at ss_cold.** The difference is about 19 mV rms at every offset from the clock edge, so it is not slicer kickback, and the pulse tail past 32 UI holds only 2.5 mV. The cause is not yet found, and the row stands open.
+- **The lane read its eye one aperture early.** On trained codes the slicer clock crosses mid-supply about 54 ps (tt) to 74 ps (ss_hot) before the slicer decides, because the phase table the training uses includes the aperture. Read at the crossing, the eye fell to 139 to 148 mV and the model agreement to 37 % at ss_cold. The lane reads the eye, and the model's, at the clock edge plus the aperture measured at the corner, which gives 143 to 189 mV.
+- **The model's eye still misses the transistors' by 25 % at ss_cold and 31 % at ff_cold.** The difference is about 19 mV rms at every offset from the clock edge, so it is not slicer kickback, and the pulse tail past 32 UI holds only 2.5 mV. The cause is not yet found, and the row stands open.
 - **The transistor lane's detector votes early at the trained codes** (balance +0.75 to +0.94) where the model's balances, so the model's sampling instant is some tens of picoseconds off. The cause is not yet found.
