@@ -576,7 +576,11 @@ def ramp_threshold(inputs, decisions):
     zeros = int(np.count_nonzero(decisions == 0))
     if zeros == 0 or zeros == decisions.size:
         raise CharacteriseError(f"the slicer never flips over {inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV")
-    if decisions[0] != 0 or decisions[-1] != 1:
+    # Judge the ramp by its decisions that disagree with the counted flip. A stray decision near the
+    # threshold, even at a ramp end, is noise; an inverted output disagrees almost everywhere.
+    step = (np.arange(decisions.size) >= zeros).astype(int)
+    strays = int(np.count_nonzero(decisions != step))
+    if strays > max(2, decisions.size // 10):
         raise CharacteriseError("slicer decisions do not follow a rising input (output inverted)")
     return float((inputs[zeros - 1] + inputs[zeros]) / 2)
 

@@ -184,6 +184,17 @@ def test_ramp_threshold_fails_without_a_flip_or_on_an_inverted_output():
         ch.ramp_threshold(ramp, (ramp < 0.005).astype(int))
 
 
+def test_ramp_threshold_takes_a_stray_decision_at_a_ramp_end():
+    print("fine ramp of 24 decisions with the last one stray: the flip stays where the count puts it")
+    ramp = np.linspace(-0.7e-3, 0.7e-3, 24)
+    decisions = (ramp > 0.1e-3).astype(int)
+    step = ramp[1] - ramp[0]
+    decisions[-1] = 0
+    assert ch.ramp_threshold(ramp, decisions) == pytest.approx(0.1e-3, abs=1.5 * step)
+    decisions[0] = 1
+    assert ch.ramp_threshold(ramp, decisions) == pytest.approx(0.1e-3, abs=1.5 * step)
+
+
 def test_aperture_from_a_known_flip():
     delays = np.arange(-60e-12, 100e-12 + 1e-15, 4e-12)
     assert ch.aperture_delay(delays, (delays < 21e-12).astype(int)) == pytest.approx(22e-12, abs=1e-15)

@@ -103,6 +103,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 - **Fixed edge choices read the wrong interpolator edge** once the synchroniser went from two flops to one, so a new code reached the output a period sooner. The phase-table run now works out each code's latency from the run, fails if the next code arrives too soon, and warns where a code was read before it settled, so a faulty interpolator still yields a table.
 - **The slicer aperture is not sharp at ss_cold.** Near the sampling instant the decisions are not monotonic over about 5 ps, so a fine aperture pass that raised on this was dropped. The flip is placed by counting decisions.
+- **One stray slicer decision at the end of a fine ramp stopped the model bench** at ff_cold under the interpolator_quadrant fault, whose clock rise differed from the clean run's by 0.2 ps. The ramp check rejected any ramp whose first or last decision was off, though the flip is placed by counting. It now rejects a ramp only where more than a tenth of the decisions (at least three) disagree with the counted flip, which still catches an inverted output.
 - **One pass read the trim step 3 % low** at ss_cold (1.667 against 1.722 mV). A second pass narrows both thresholds to 0.7 mV.
 - **Operating points of the front end cost 2.6 s each with the sparse solver**, and a DC sweep of the tap code took 85 s. KLU with nodesets on the 73 equaliser and pad nodes solves each tap code's point, and nodesets on nodes held only by sources are left out because they draw a "needed element" warning.
 - **Two pulse sources half a period apart stopped a transient** with "timestep too small". They share one delay with inverted levels.
