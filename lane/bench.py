@@ -18,16 +18,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import transmitter  # noqa: E402
 from harness import logic  # noqa: E402
 from lane import characterise, codes, measure, spice, training  # noqa: E402
-from lane.characterise import (IREF, bench_supply, clock_sources, connect, includes, iref_source,  # noqa: E402
-                               tie_nets)
+# The bench clocks and the transmitter share one time origin, so the timing constants come from one place.
+from lane.characterise import (CLOCK, IREF, START, UI, bench_supply, clock_sources, connect,  # noqa: E402
+                               includes, iref_source, tie_nets)
 from lane.trims import static_trims  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
 from model import lock  # noqa: E402
 from model import peak_distortion as pda  # noqa: E402
 
-UI = 625e-12
-CLOCK = 2 * UI
-START = 2e-9
 SEED = 0x5A
 # Reset is released at bit 8 and the divider's first word clock follows near bit 15.
 STARTUP_BITS = 16
