@@ -18,11 +18,19 @@ from lane.trims import static_trims  # noqa: E402
 PERIOD = 1.25e-9
 CODES = 64
 START = 5e-9
-PERIODS_PER_CODE = 3
+PERIODS_PER_CODE = 2
+# A code reaches the current switches 1.5 periods after the output edge that it follows. Each window is read on the
+# edge one period past its end, the second edge after its own switch and half a period before the next code's.
+READ_DELAY = PERIOD
 # A code changes this long after an I clock edge, plus the share of a period that the previous code moved the output.
 CODE_DELAY = 0.6e-9
 CODE_EDGE = 100e-12
 TMAX = 15e-12
+# Device bypass, which skips devices whose terminals have not moved, saves about a quarter of the CPU at the same
+# time points. The tighter reltol keeps every step within 0.5 ps, and the smallest and largest within 0.15 ps, of a
+# run without bypass at the default 1e-3.
+# At the default chgtol of 1e-14 C the small digital nodes rejected about 600 time points a run, and at 1e-13 C none.
+OPTIONS = "bypass=1 reltol=5e-4 chgtol=1e-13"
 SUPPLY_STEP = 0.02
 # Mid-quadrant codes have the smallest summing-node swing and move most with the supply. Codes 8 and 40 use all
 # four pairs between them.
@@ -77,17 +85,18 @@ def pwl(levels, times, edge=CODE_EDGE):
 # deck
 
 def deck(header, netlist, vdd, band, windows, times, tmax=TMAX):
-    stop = times[-1] + PERIOD
+    stop = times[-1] + READ_DELAY + PERIOD
+    supply = pwl([offset for _, offset in windows], [time + READ_DELAY for time in times])
     lines = [
         "* Phase interpolator code sweep",
         f".include {header}",
         f".include {netlist}",
         "",
-        "* supply, stepped for the sensitivity windows",
+        "* supply, stepped for the sensitivity windows one period after the code so that it spans the read edge",
         f"Vbench vdd_bench 0 {vdd}",
-        f"Vstep vdd vdd_bench {pwl([offset for _, offset in windows], times)}",
+        f"Vstep vdd vdd_bench {supply}",
         "* the load's own supply, stepped alike, keeps its current out of the block's",
-        f"Vstep_load vdd_load vdd_bench {pwl([offset for _, offset in windows], times)}",
+        f"Vstep_load vdd_load vdd_bench {supply}",
         "",
         "* quadrature clocks, 0.4 Vpp a side around 1.3 V, 80 ps 20-80 %, 50 ohm a side",
     ]
@@ -136,6 +145,7 @@ def deck(header, netlist, vdd, band, windows, times, tmax=TMAX):
         "",
         ".control",
         "option klu",
+        f"option {OPTIONS}",
         f"tran 5p {stop:.6e} 0 {tmax:.3e}",
         f"wrdata {DATA} v(cki_p,cki_n) v(outp) v(outn) v(vdd) i(vstep)",
         ".endc",
@@ -193,12 +203,11 @@ def falling_crossings(time, value, level):
 
 
 def window_phases(time, reference, output, supply, times):
-    """Delay of each window's closing output edge after the preceding reference edge.
+    """Delay of each window's read edge after the preceding reference edge.
 
-    The closing edge is the rising edge from three quarters of a period before the window's end to a quarter after,
-    which takes in the edge that the next code change follows at every corner. A new code needs more than a period
-    to pass the synchroniser, so an edge just after the end still belongs to the window's own code. The output is
-    read at half of the supply present at the time."""
+    The read edge is the rising edge from three quarters of a period before READ_DELAY after the window's end to a
+    quarter after. It is the second edge after the window's code reaches the current switches, and the next code
+    reaches them half a period after it. The output is read at half of the supply present at the time."""
     ref_edges = rising_crossings(time, reference, 0.0)
     out_edges = rising_crossings(time, output - supply / 2, 0.0)
     if len(ref_edges) < 2:
@@ -206,14 +215,14 @@ def window_phases(time, reference, output, supply, times):
     if abs(np.median(np.diff(ref_edges)) - PERIOD) > 2e-12:
         raise MeasureError(f"reference period {np.median(np.diff(ref_edges)) * 1e12:.1f} ps is not the expected one")
     count = len(times) - 1
-    if time[-1] < times[-1] + PERIOD / 4:
+    if time[-1] < times[-1] + READ_DELAY + PERIOD / 4:
         raise MeasureError(f"the run stops at {time[-1] * 1e9:.1f} ns, before window {count - 1} ends")
     phases = []
     for index in range(count):
-        end = times[index + 1]
+        end = times[index + 1] + READ_DELAY
         edges = out_edges[(out_edges >= end - 3 * PERIOD / 4) & (out_edges < end + PERIOD / 4)]
         if len(edges) != 1:
-            raise MeasureError(f"window {index} has {len(edges)} output edges near its end")
+            raise MeasureError(f"window {index} has {len(edges)} output edges near its read time")
         earlier = ref_edges[ref_edges <= edges[0]]
         if len(earlier) == 0:
             raise MeasureError(f"window {index} has no reference edge before the output edge")

@@ -34,7 +34,10 @@ First review
      - Replica bias so gm·R follows the kit's poly resistor, degenerated delay cells, few
        cells.
      - Equaliser bench prints the tap ratio at the top code and the largest boost step.
-       The linearity pulse at every corner is none yet.
+       The model and lane benches' characterisation sweeps the pads through ±0.5 V at six
+       tap codes at every corner and prints each path's large-signal gain on PRBS7 (tap
+       path 0.59 to 0.85 of its small-signal weight at ss_cold and ff_cold), which the
+       model's pulses carry (``lane/characterise.py``, ``model/large_signal.py``).
    * - DR3
      - A tap ratio of 0.75 with 8 cells and a 1.6 GHz output pole gives 13.85 dB of boost.
      - Serious
@@ -115,8 +118,9 @@ First review
      - 354 bits give only 14 whole words.
      - Minor
      - About 420 bits, at least 16 whole words compared.
-     - Lane bench: 307 bits, which hold 16 whole words after 16 start-up bits and 32 of
-       latency at any word-clock phase; the run fails under 16 words (row ``prbs_bits``).
+     - Lane bench: 299 bits, which hold 16 whole words after 16 start-up bits and 24 of
+       latency (the word clock falls 15.4 to 15.8 bits after each word boundary at every
+       corner); the run fails under 16 words (row ``prbs_bits``).
    * - DR14
      - Open-circuit and matched amplitude conventions differ by two.
      - Minor

@@ -29,7 +29,9 @@ from model import peak_distortion as pda  # noqa: E402
 SEED = 0x5A
 # Reset is released at bit 8 and the divider's first word clock follows near bit 15.
 STARTUP_BITS = 16
-LATENCY_BITS = 32
+# Word clock edges fall 15.4 to 15.8 bits after each 16-bit boundary at every corner, so the first
+# edge after bit 40 carries bits 16 to 31, with 8 bits of room for a later or earlier word clock.
+LATENCY_BITS = 24
 WORD_BITS = 16
 COMPARED_WORDS = 16
 # Any span of 16 word periods holds 16 word clock edges, and the word window ends 0.2 ns before the stop.
@@ -38,9 +40,17 @@ PRBS_PERIOD = 127
 # The lane run's step cap binds between edges. A 150 ps cap took more iterations than 50 ps, because
 # its steps ran over clock edges and were rejected, and it moved slicer clock edges by up to 19 ps.
 LANE_TMAX = 50e-12
-# The lane keeps ngspice's default tolerances. With reltol=2e-3 and trtol=10 the ff_cold run read
-# 19 of 256 bits wrong with an open eye, and the same deck at the defaults read the first words right.
-LANE_OPTIONS = "klu"
+# Bypass skips the evaluation of a device whose terminal voltages have not moved. It cut the
+# transient by a fifth at tt and by 8 % at ff_cold, with the same data words, the eye within
+# 1.1 mV and the energy within 1.3 %.
+# The step keeps the default truncation-error tolerances. Looser ones (chgtol=1e-13, or reltol=2e-3
+# with trtol=10) let the step reach the 50 ps cap across a slicer clock edge, which is longer than
+# the 34 ps aperture at ff_cold. The StrongARMs there resolved against 70 to 100 mV at their input,
+# so 19 to 44 of 256 bits were wrong with an open eye, and Newton took up to 15 iterations a point.
+LANE_OPTIONS = "klu bypass=1"
+# The channel is a linear network, so its operating point needs no start. Under KLU each nodeset
+# costs a search of every matrix column in every fixed-point iteration of the operating point.
+UNSET_NODES = re.compile(r"^xchannel\.")
 LANE_VECTORS = (
     ["v(txp)", "v(txn)", "v(pad_p)", "v(pad_n)", "v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.dclk)", "v(xlane.dclkb)",
      "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
@@ -173,11 +183,12 @@ def lane_deck(env, vdd, codeset, bits, stop, start_point):
     """The lane's transient under KLU, started from the operating point of the sparse run.
 
     KLU solves the lane's matrix about three times faster than the sparse solver, but its own
-    operating-point search fails at some corners and falls back to a transient that leaves the
-    100 nF coupling capacitors uncharged. Every node is set to the sparse run's solution, from
-    which KLU's Newton iteration converges at once."""
+    operating-point search from nothing leaves flops in other states or meets an out-of-range
+    error at some corners, and it once fell back to a transient that left the 100 nF coupling
+    capacitors uncharged. Every node outside the channel is set to the sparse run's
+    solution, from which KLU's Newton iteration converges in 50 to 70 iterations without stepping."""
     lines = lane_circuit(env, vdd, codeset, bits)
-    lines += spice.nodesets(start_point)
+    lines += spice.nodesets({node: value for node, value in start_point.items() if not UNSET_NODES.match(node)})
     vectors = " ".join(LANE_VECTORS)
     lines += [
         f".option {LANE_OPTIONS}",

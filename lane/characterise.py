@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import transmitter  # noqa: E402
 from lane import codes, measure, spice  # noqa: E402
-from model import peak_distortion, spectral  # noqa: E402
+from model import large_signal, peak_distortion, spectral  # noqa: E402
 
 UI = 625e-12
 CLOCK = 2 * UI
@@ -22,6 +22,8 @@ TMAX = 25e-12
 # The slicer run gives the same thresholds and aperture with a 50 ps cap, in a quarter less time.
 SLICER_TMAX = 50e-12
 TAP_CODES = list(range(32))
+# The offset follows the tap current, so it is taken at every fourth code and interpolated.
+OFFSET_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 CHECK_TAP = 16
 PULSE_LAUNCH = 3e-9
 PULSE_SPAN = 20e-9
@@ -51,6 +53,16 @@ APERTURE_OFFSETS = np.arange(-20e-12, 100e-12 + 1e-15, 5e-12)
 APERTURE_SWING = 0.15
 APERTURE_RAMP = 250e-12
 START_RAW = "start.raw"
+# The static curves span the pads' largest swing on PRBS7 (about 0.36 V) with room to spare.
+LINEARITY_CODES = (0, 2, 5, 10, 20, 31)
+LINEARITY_SWING = 0.5
+LINEARITY_SETTLE = 2e-9
+LINEARITY_RAMP = 6e-9
+LINEARITY_TAIL = 1.5e-9
+LINEARITY_TMAX = 100e-12
+LINEARITY_LEVELS = np.linspace(-0.9, 0.9, 91) * LINEARITY_SWING
+LINEARITY_DELAYS = np.arange(0, LINEARITY_TAIL + 1e-15, 10e-12)
+LINEARITY_STEP = 10e-12
 # nodes that take a nodeset from the start point
 START_NODES = re.compile(r"^(xeq\.[^.]*|eqp|eqn|pad_p|pad_n)$")
 
@@ -125,26 +137,28 @@ def pwl(times, values):
 
 # front end
 
-def front_end(env, vdd, trims):
+def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}"):
     """Channel, termination, equaliser and four idle slicers as in the lane, with the tap and cal pins on sources.
 
-    The tap bits follow the level of vcode, so one alter sets the whole tap code."""
+    The tap bits follow the level of vcode, so one alter sets the whole tap code. Without the
+    channel the bench drives the pads itself."""
     lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
     lines += ["xdecap vdd_die vss_die decoupling"]
     lines += iref_source("iref_eq")
-    lines += [
-        "Rtxp txp_src txp 50",
-        "Rtxn txn_src txn 50",
-        "xchannel txp txn pad_p pad_n channel",
-        "xterm pad_p pad_n vdd_die vss_die rx_termination",
-    ]
+    if channel:
+        lines += [
+            "Rtxp txp_src txp 50",
+            "Rtxn txn_src txn 50",
+            "xchannel txp txn pad_p pad_n channel",
+        ]
+    lines.append("xterm pad_p pad_n vdd_die vss_die rx_termination")
     pins = [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
     pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
     ties, nets = tie_nets({"eq": pins})
     lines += ties
 
     # tap code and cal from the bench
-    lines += [f"Vcode code 0 {CHECK_TAP}", "Vcal cal 0 0"]
+    lines += [code_source, "Vcal cal 0 0"]
     for bit in range(5):
         level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
         lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
@@ -167,11 +181,14 @@ def start_point_deck(env, vdd, trims):
 
 
 def small_signal_deck(env, vdd, trims, start_point):
-    """Transfer to the slicer input and the equaliser's output offset with cal asserted, at every tap
-    code, then the large-signal pulse at the check code.
+    """Transfer to the slicer input at every tap code, the equaliser's output offset with cal asserted
+    at OFFSET_CODES, then the large-signal pulse at the check code.
 
-    KLU starts each operating point from the sparse solver's solution at the middle code. The
-    transmitter sources carry the AC drive and the pulse together, so one deck load serves both."""
+    KLU starts each operating point from the sparse solver's solution at the middle code. Direct
+    Newton fails on every operating point at ff_cold and gmin stepping then costs over 4 s, so
+    each search starts with gmin stepping, which ends at the same point in about 2 s there and
+    costs about 0.7 s more at the corners where Newton converges. The transmitter sources carry
+    the AC drive and the pulse together, so one deck load serves both."""
     times, values = pulse_source(CHECK_LAUNCH)
     lines = front_end(env, vdd, trims)
     lines += [
@@ -179,17 +196,20 @@ def small_signal_deck(env, vdd, trims, start_point):
         f"Vtxn txn_src 0 dc 0 ac -0.5 {transmitter.pwl_text(times, -values / 2)}",
     ]
     lines += start_nodesets(start_point)
-    lines += [".option klu", ".control"]
+    lines += [".option klu noopiter", ".control"]
     for code in TAP_CODES:
+        lines.append(f"alter vcode dc = {code}")
+        if code in OFFSET_CODES:
+            lines += [
+                f"alter vcal dc = {vdd}",
+                "op",
+                "let offset = v(eqp) - v(eqn)",
+                "let common = (v(eqp) + v(eqn)) / 2",
+                f'echo "eq_offset {code} $&offset $&common"',
+                "destroy all",
+                "alter vcal dc = 0",
+            ]
         lines += [
-            f"alter vcode dc = {code}",
-            f"alter vcal dc = {vdd}",
-            "op",
-            "let offset = v(eqp) - v(eqn)",
-            "let common = (v(eqp) + v(eqn)) / 2",
-            f'echo "eq_offset {code} $&offset $&common"',
-            "destroy all",
-            "alter vcal dc = 0",
             f"ac lin {AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}",
             "let h = v(eqp) - v(eqn)",
             "let h_re = real(h)",
@@ -244,7 +264,8 @@ def pulses_from_ac(folder):
 
 
 def equaliser_offsets(log):
-    """Output offset and common mode of the equaliser with cal asserted, one a tap code, from the deck's log."""
+    """Output offset and common mode of the equaliser with cal asserted at every tap code, from the
+    deck's log, interpolated between the codes it holds, which must include OFFSET_CODES."""
     found = {}
     for line in log.splitlines():
         if not line.startswith("eq_offset"):
@@ -257,11 +278,15 @@ def equaliser_offsets(log):
         if len(words) != 4 or code in found or not (np.isfinite(offset) and np.isfinite(common)):
             raise CharacteriseError(f"unreadable offset line '{line}'")
         found[code] = (offset, common)
-    missing = [code for code in TAP_CODES if code not in found]
-    if missing or len(found) != len(TAP_CODES):
+    missing = [code for code in OFFSET_CODES if code not in found]
+    if missing:
         raise CharacteriseError(f"no equaliser offset at tap codes {missing}")
-    offsets = np.array([found[code][0] for code in TAP_CODES])
-    common = np.array([found[code][1] for code in TAP_CODES])
+    stray = [code for code in found if code not in TAP_CODES]
+    if stray:
+        raise CharacteriseError(f"equaliser offset at tap codes {stray}, outside the code range")
+    measured = sorted(found)
+    offsets = np.interp(TAP_CODES, measured, [found[code][0] for code in measured])
+    common = np.interp(TAP_CODES, measured, [found[code][1] for code in measured])
     return offsets, common
 
 
@@ -272,6 +297,112 @@ def transient_pulse(path):
     baseline = measure.mean_in(time_axis, difference, CHECK_LAUNCH - 0.5e-9, CHECK_LAUNCH)
     grid = np.arange(0, CHECK_SPAN, GRID_STEP)
     return grid, np.interp(grid + CHECK_LAUNCH, time_axis, difference) - baseline
+
+
+# static curves at the lane's swing
+
+def linearity_schedule():
+    """Start of each code's segment, and the end of the run.
+
+    A segment holds the pads at -LINEARITY_SWING, ramps them to +LINEARITY_SWING and back, and
+    holds again for the longest delay the fit tries."""
+    length = LINEARITY_SETTLE + 2 * LINEARITY_RAMP + LINEARITY_TAIL
+    starts = [index * length for index in range(len(LINEARITY_CODES))]
+    return starts, starts[-1] + length
+
+
+def linearity_deck(env, vdd, trims):
+    """Front end without its channel, the pads swept slowly through the lane's swing at a few tap codes.
+
+    The ramps are slow beside the equaliser's bandwidth, so each path follows its static curve
+    with its own delay, which the measurement takes out."""
+    starts, stop = linearity_schedule()
+    code_times, code_values, pad_times, pad_values = [0.0], [LINEARITY_CODES[0]], [0.0], [-LINEARITY_SWING]
+    for index, start in enumerate(starts):
+        if index:
+            code_times += [start, start + 100e-12]
+            code_values += [LINEARITY_CODES[index - 1], LINEARITY_CODES[index]]
+        rise = start + LINEARITY_SETTLE
+        pad_times += [rise, rise + LINEARITY_RAMP, rise + 2 * LINEARITY_RAMP]
+        pad_values += [-LINEARITY_SWING, LINEARITY_SWING, -LINEARITY_SWING]
+    lines = front_end(env, vdd, trims, channel=False, code_source=f"Vcode code 0 {pwl(code_times, code_values)}")
+    lines += [f"Vpads pad_p pad_n {pwl(pad_times, pad_values)}"]
+    lines += [
+        ".option klu",
+        ".control",
+        f"tran 10p {stop:.4e} 0 {LINEARITY_TMAX:.1e}",
+        "wrdata linearity.dat v(eqp) v(eqn) v(pad_p) v(pad_n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def branch_curve(relative, pads, output, delay):
+    """Output against the pads' level one delay earlier, on the rising and the falling ramp."""
+    delayed = np.interp(relative - delay, relative, pads)
+    rising_from = LINEARITY_SETTLE + delay
+    falling_from = rising_from + LINEARITY_RAMP
+    curves = []
+    for begin, end in ((rising_from, falling_from), (falling_from, falling_from + LINEARITY_RAMP)):
+        inside = (relative >= begin) & (relative <= end)
+        levels, values = delayed[inside], output[inside]
+        order = np.argsort(levels)
+        levels, values = levels[order], values[order]
+        if levels.size < 10 or levels[0] > LINEARITY_LEVELS[0] or levels[-1] < LINEARITY_LEVELS[-1]:
+            raise CharacteriseError("a ramp of the static-curve run does not span the curve's levels")
+        curves.append(np.interp(LINEARITY_LEVELS, levels, values))
+    return curves
+
+
+def path_curve(relative, pads, output):
+    """Static curve of one path, at the delay that lays its rising and falling ramps over each other."""
+    best = None
+    for delay in LINEARITY_DELAYS:
+        rising, falling = branch_curve(relative, pads, output, delay)
+        mismatch = float(np.sqrt(np.mean((rising - falling) ** 2)))
+        if best is None or mismatch < best[0]:
+            best = (mismatch, delay, (rising + falling) / 2)
+    mismatch, delay, curve = best
+    return delay, mismatch, curve
+
+
+def static_curves(path):
+    """Static curves of the main path (code 0) and of each code's tap path, from the linearity run.
+
+    A tap path is the output at its code less the output at code 0 at the same point of the
+    segment. Returns {code: (delay_s, mismatch_v, outputs)} on LINEARITY_LEVELS."""
+    data = measure.read_wrdata(path, ["v(eqp)", "v(eqn)", "v(pad_p)", "v(pad_n)"])
+    time = data["time"]
+    starts, stop = linearity_schedule()
+    if time[-1] < stop - LINEARITY_STEP:
+        raise CharacteriseError(f"the static-curve run ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    output = data["v(eqp)"] - data["v(eqn)"]
+    pads = data["v(pad_p)"] - data["v(pad_n)"]
+    length = stop / len(starts)
+    relative = np.arange(0, length, LINEARITY_STEP)
+    segments = {code: (np.interp(start + relative, time, pads), np.interp(start + relative, time, output))
+                for code, start in zip(LINEARITY_CODES, starts)}
+    main_pads, main_output = segments[LINEARITY_CODES[0]]
+    curves = {LINEARITY_CODES[0]: path_curve(relative, main_pads, main_output)}
+    for code in LINEARITY_CODES[1:]:
+        code_pads, code_output = segments[code]
+        curves[code] = path_curve(relative, code_pads, code_output - main_output)
+    return curves
+
+
+def path_gains(pulses, curves, ui=UI):
+    """Large-signal gain of the main path and of each measured code's tap path on PRBS7."""
+    bits = transmitter.prbs7(large_signal.PRBS7_PERIOD)
+    grid, main = pulses[LINEARITY_CODES[0]]
+    main_gain = large_signal.describing_gain(LINEARITY_LEVELS, curves[LINEARITY_CODES[0]][2],
+                                             large_signal.prbs_signal(grid, main, bits, ui))
+    tap_gains = {}
+    for code in LINEARITY_CODES[1:]:
+        tap = pulses[code][1] - main
+        tap_gains[code] = large_signal.describing_gain(LINEARITY_LEVELS, curves[code][2],
+                                                       large_signal.prbs_signal(grid, tap, bits, ui))
+    return main_gain, tap_gains
 
 
 # interpolator
@@ -718,6 +849,22 @@ def characterise(env, vdd, trims, folder, figures=None):
           flush=True)
     mark = stage_done("small signal and pulse check", mark)
 
+    # large-signal gains of the two paths on PRBS7
+    print(f"characterise the equaliser's static curves at tap codes {', '.join(map(str, LINEARITY_CODES))}, "
+          f"pads swept over +-{LINEARITY_SWING:.2f} V", flush=True)
+    spice.run(linearity_deck(env, vdd, trims), folder, "linearity")
+    curves = static_curves(folder / "linearity.dat")
+    main_gain, measured_gains = path_gains(pulses, curves)
+    tap_gains = large_signal.interpolate_gains(measured_gains, TAP_CODES)
+    small_signal_pulses = pulses
+    pulses = large_signal.large_signal_pulses(pulses, main_gain, tap_gains)
+    print(f"  main path {main_gain:.3f} of its small-signal gain on PRBS7, tap path "
+          + ", ".join(f"{measured_gains[code]:.3f} at code {code}" for code in LINEARITY_CODES[1:]), flush=True)
+    print("  tap path delay " + ", ".join(f"{curves[code][0] * 1e12:.0f}" for code in LINEARITY_CODES[1:])
+          + f" ps, main path {curves[LINEARITY_CODES[0]][0] * 1e12:.0f} ps; rising and falling ramps differ by "
+          + f"{max(curve[1] for curve in curves.values()) * 1e3:.2f} mV rms at most", flush=True)
+    mark = stage_done("static curves", mark)
+
     print(f"characterise the interpolator at {len(PHASE_CODES)} codes", flush=True)
     spice.run(phase_deck(env, vdd, trims), folder, "phase")
     clock_phases, rise, duty, reach, unsettled = phase_measurements(folder / "phase.dat", vdd)
@@ -762,6 +909,10 @@ def characterise(env, vdd, trims, folder, figures=None):
             "check_pulse": (check_grid, check_pulse),
             "check_peak_difference_v": peak_difference,
             "check_largest_difference_v": largest_difference,
+            "small_signal_pulses": small_signal_pulses,
+            "static_curves": curves,
+            "main_path_gain": main_gain,
+            "tap_path_gains": measured_gains,
             "measured_phase_codes": list(PHASE_CODES),
             "clock_phase_s": clock_phases,
             "clock_rise_s": rise,

@@ -274,11 +274,21 @@ def test_equaliser_offsets_from_the_log():
 def test_equaliser_offsets_fail_on_a_missing_or_garbled_line():
     text = (CASES / "characterise_offsets.log").read_text()
     with pytest.raises(ch.CharacteriseError):
-        ch.equaliser_offsets(text.replace("eq_offset 17 ", "eq_offsat 17 "))
+        ch.equaliser_offsets(text.replace("eq_offset 16 ", "eq_offsat 16 "))
     with pytest.raises(ch.CharacteriseError):
         ch.equaliser_offsets(text.replace("eq_offset 5 -5.000000e-05", "eq_offset 5 -5.0OOOOOe-05"))
     with pytest.raises(ch.CharacteriseError):
         ch.equaliser_offsets(text + "eq_offset 3 0.0 1.3\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.equaliser_offsets(text + "eq_offset 32 0.0 1.3\n")
+
+
+def test_equaliser_offsets_between_the_measured_codes():
+    print("offsets at every fourth code, interpolated to all 32")
+    text = "".join(f"eq_offset {code} {(code - 10) * 1e-5:.6e} {1.35 - code * 1e-3:.6f}\n" for code in ch.OFFSET_CODES)
+    offsets, common = ch.equaliser_offsets(text)
+    assert offsets == pytest.approx((np.arange(32) - 10) * 1e-5)
+    assert common[17] == pytest.approx(1.35 - 17e-3)
 
 
 def write_ac(folder, code, transfer, points=ch.AC_POINTS):
@@ -327,3 +337,71 @@ def test_tap_code_sources_drive_each_bit_with_its_weight(tmp_path):
             values = {node: eval(text.replace("v(code)", repr(level)), {"floor": np.floor})
                       for node, text in sources.items()}
             assert [values[f"tap{bit}"] / VDD for bit in range(4, -1, -1)] == ch.codes.bits(code, 5)
+
+
+# static curves at the lane's swing
+
+def pad_wave(time):
+    starts, stop = ch.linearity_schedule()
+    wave = np.full_like(time, -ch.LINEARITY_SWING)
+    for start in starts:
+        rise = start + ch.LINEARITY_SETTLE
+        up = (time - rise) / ch.LINEARITY_RAMP
+        wave = np.where((up >= 0) & (up <= 1), -ch.LINEARITY_SWING + 2 * ch.LINEARITY_SWING * up, wave)
+        wave = np.where((up > 1) & (up <= 2), ch.LINEARITY_SWING - 2 * ch.LINEARITY_SWING * (up - 1), wave)
+    return wave
+
+
+def tap_curve(code, level):
+    return -0.02 * code * 0.3 * np.tanh(level / 0.3)
+
+
+def write_linearity(path, main_delay=10e-12, tap_delay=625e-12, stop=None):
+    starts, end = ch.linearity_schedule()
+    time = np.arange(0, (stop or end) + 1e-12, 5e-12)
+    pads = pad_wave(time)
+    output = 0.8 * np.interp(time - main_delay, time, pads)
+    for code, start in zip(ch.LINEARITY_CODES, starts):
+        inside = (time >= start) & (time < start + end / len(starts))
+        output[inside] += tap_curve(code, np.interp(time[inside] - tap_delay, time, pads))
+    write_wrdata(path, {"time": time, "v(eqp)": 1.3 + output / 2, "v(eqn)": 1.3 - output / 2,
+                        "v(pad_p)": 1.2 + pads / 2, "v(pad_n)": 1.2 - pads / 2})
+
+
+def test_static_curves_recover_each_path_and_its_delay(tmp_path):
+    print("main path 0.8 after 10 ps, tap paths -0.02 code tanh after 625 ps")
+    write_linearity(tmp_path / "linearity.dat")
+    curves = ch.static_curves(tmp_path / "linearity.dat")
+    delay, mismatch, main = curves[0]
+    assert delay == pytest.approx(10e-12, abs=6e-12)
+    assert main == pytest.approx(0.8 * ch.LINEARITY_LEVELS, abs=2e-3)
+    for code in ch.LINEARITY_CODES[1:]:
+        delay, mismatch, outputs = curves[code]
+        assert delay == pytest.approx(625e-12, abs=11e-12)
+        assert mismatch < 2e-3
+        assert outputs == pytest.approx(tap_curve(code, ch.LINEARITY_LEVELS), abs=2e-3)
+
+
+def test_static_curves_fail_on_a_short_or_missing_run(tmp_path):
+    write_linearity(tmp_path / "short.dat", stop=40e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.static_curves(tmp_path / "short.dat")
+    with pytest.raises((measure.MeasureError, OSError)):
+        ch.static_curves(tmp_path / "missing.dat")
+
+
+def test_path_gains_of_linear_and_compressed_paths():
+    print("linear main path gives 1; a tap path clipped at 40 mV gives less than 1")
+    grid = np.arange(0, 20e-9, 1e-12)
+    main = 0.1 * np.exp(-((grid - 1e-9) / 0.3e-9) ** 2)
+    tap = -0.05 * np.exp(-((grid - 1.625e-9) / 0.3e-9) ** 2)
+    pulses = {code: (grid, main + code / 31 * tap) for code in ch.TAP_CODES}
+    curves = {0: (0.0, 0.0, 0.8 * ch.LINEARITY_LEVELS)}
+    for code in ch.LINEARITY_CODES[1:]:
+        curves[code] = (625e-12, 0.0, -0.5 * code / 31 * np.clip(ch.LINEARITY_LEVELS, -0.04, 0.04))
+    main_gain, tap_gains = ch.path_gains(pulses, curves)
+    assert main_gain == pytest.approx(1.0)
+    assert all(0.3 < gain < 0.95 for gain in tap_gains.values())
+    assert max(tap_gains.values()) - min(tap_gains.values()) < 1e-9
+    curves[10] = (625e-12, 0.0, -0.5 * 10 / 31 * ch.LINEARITY_LEVELS)
+    assert ch.path_gains(pulses, curves)[1][10] == pytest.approx(1.0)

@@ -21,23 +21,31 @@ WINDOWS = bench.schedule()
 TIMES = bench.change_times(WINDOWS)
 
 
-def synthetic(phases, supply_shift=0.0, ramp=50e-12, step=5e-12, vdd=VDD, windows=WINDOWS, times=TIMES, latency=1.5):
+def synthetic(phases, supply_shift=0.0, ramp=50e-12, step=5e-12, vdd=VDD, windows=WINDOWS, times=TIMES, latency=1.5,
+              first_error=0.0):
     """Columns of a run whose output rises at each window's phase, later by supply_shift per volt above nominal.
 
-    A window's code takes effect latency periods after the window starts, as through the synchroniser."""
-    stop = times[-1] + bench.PERIOD
+    An edge carries the code present latency periods before it, as through the synchroniser, and a code's
+    first edge is first_error late, as a code that has not settled. The supply steps READ_DELAY after the code."""
+    stop = times[-1] + bench.READ_DELAY + bench.PERIOD
     time = np.arange(0, stop, step)
     reference = np.sin(2 * np.pi * time / bench.PERIOD)
     supply = np.full_like(time, vdd)
     for index, (code, offset) in enumerate(windows):
-        supply[(time >= times[index]) & (time < times[index + 1])] = vdd + offset
+        held = (time >= times[index] + bench.READ_DELAY) & (time < times[index + 1] + bench.READ_DELAY)
+        supply[held] = vdd + offset
     points_t, points_v = [0.0], [0.0]
     last_fall = -1.0
+    last_index, code = -1, windows[0][0]
     for cycle in range(int(stop / bench.PERIOD) + 1):
-        effect = cycle * bench.PERIOD - latency * bench.PERIOD
+        effect = cycle * bench.PERIOD + phases[code] - latency * bench.PERIOD
         index = int(np.clip(np.searchsorted(times, effect, side="right") - 1, 0, len(windows) - 1))
         code, offset = windows[index]
-        rise = cycle * bench.PERIOD + phases[code] + supply_shift * offset
+        supply_offset = np.interp(cycle * bench.PERIOD + phases[code], time, supply) - vdd
+        rise = cycle * bench.PERIOD + phases[code] + supply_shift * supply_offset
+        if index != last_index:
+            rise += first_error
+            last_index = index
         if rise < last_fall + 2 * ramp or rise < ramp or rise + bench.PERIOD / 2 + ramp >= stop:
             continue
         last_fall = rise + bench.PERIOD / 2
@@ -75,6 +83,18 @@ def test_even_steps():
     assert figures["outp_rise_ps"] == pytest.approx(30.0, abs=1.0)
     assert figures["current_ma"] == pytest.approx(CURRENT * 1e3, rel=1e-3)
     assert figures["phases"][10] * 1e12 == pytest.approx(352 + 10 * 19.53, abs=0.1)
+
+
+def test_unsettled_first_edge_not_read():
+    print("the first edge of each code is 5 ps late and must not be read")
+    steps = np.full(64, (bench.PERIOD - 53e-12 - 12e-12) / 62)
+    steps[10] = 12e-12
+    steps[63] = 53e-12
+    figures = measure(synthetic(sweep_phases(steps), supply_shift=2e-12 / 1e-3, first_error=5e-12))
+    assert figures["step_min_ps"] == pytest.approx(12.0, abs=0.05)
+    assert figures["step_max_ps"] == pytest.approx(53.0, abs=0.05)
+    assert figures["supply_ps_per_mv"] == pytest.approx(2.0, abs=0.02)
+    assert figures["phases"][10] * 1e12 == pytest.approx(352 + 10 * steps[0] * 1e12, abs=0.1)
 
 
 def test_unequal_steps_and_wrap():
@@ -160,12 +180,28 @@ def test_band_code_follows_process_not_supply():
         assert pins == ["vdd" if bit else "0" for bit in bench.codes.bits(band, 2)], process
 
 
+def test_supply_steps_a_period_after_the_code():
+    print("supply steps follow the code by READ_DELAY, so each read edge sees its own window's supply")
+    text = bench.deck("header.spice", "cells.spice", 1.8, 2, WINDOWS, TIMES)
+    line = next(line for line in text.splitlines() if line.startswith("Vstep "))
+    values = [float(value) for value in line[line.index("PWL(") + 4:-1].split()]
+    corners = list(zip(values[0::2], values[1::2]))
+    steps = [time for (time, level), (_, after) in zip(corners[1:], corners[2:]) if level != after]
+    sweep_end = TIMES[bench.CODES + 1]
+    assert steps[0] == pytest.approx(sweep_end + bench.READ_DELAY, abs=2e-13)
+    assert len(steps) == 4
+    for step in steps:
+        edges = [time + bench.READ_DELAY for time in TIMES[1:]]
+        assert min(abs(step - edge) for edge in edges) < 2e-13
+
+
 def test_missing_edge_fails():
     print("output stuck low for one window")
     data = synthetic(sweep_phases(np.full(64, STEP)))
     window = 30
-    # hold it low past the window so that the release makes no edge near its end
-    stuck = (data[:, 0] > TIMES[window]) & (data[:, 0] < TIMES[window + 1] + 0.7e-9)
+    # hold it low past the read edge so that the release makes no edge near it
+    read = TIMES[window + 1] + bench.READ_DELAY
+    stuck = (data[:, 0] > read - bench.PERIOD) & (data[:, 0] < read + 0.7e-9)
     data[stuck, 2] = 0.0
     with pytest.raises(bench.MeasureError, match="window 30"):
         measure(data)

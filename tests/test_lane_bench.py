@@ -137,3 +137,18 @@ def test_sampling_instants_refuse_a_window_without_edges():
     flat = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         bench.sampling_instants(time, flat, flat, 1.8, (0.1e-9, 0.9e-9), 50e-12)
+
+
+def test_lane_deck_starts_every_node_but_the_channel(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    env = {"corner": "tt", "header": str(tmp_path / "header.spice"), "netlist": str(cells)}
+    codeset = {"tap": 9, "delay": 7, "degen": 0, "band": 2, "phase": 7,
+               "trim": {"d0": -3, "d1": 1, "e0": 0, "e1": 0}}
+    start = {"pad_p": 1.24, "xlane.xeq.target": 0.7, "xchannel.xladder_p.n1": 0.0, "xchannel": 0.5}
+    deck = bench.lane_deck(env, 1.8, codeset, [1, 0, 1, 1], 6e-9, start).splitlines()
+    nodesets = [line for line in deck if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(pad_p)=1.24", ".nodeset v(xlane.xeq.target)=0.7", ".nodeset v(xchannel)=0.5"]
+    assert f".option {bench.LANE_OPTIONS}" in deck
+    assert bench.LANE_OPTIONS.split()[0] == "klu"
+    assert "tran 10p 6.0000e-09 0 5.0e-11" in deck

@@ -15,27 +15,27 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-Figures are from the schematic, since no layout is drawn yet. The model figures come from the lane model built from the same corner's block runs, trained by the logic and training code. Each row names the run that made it. "Open" means the row stands in `signoff/pending`.
+Figures are from the schematic, since no layout is drawn yet. The model figures come from the lane model built from the same corner's block runs, with each equaliser path scaled to its gain at the lane's swing, trained by the logic and training code. Each row names the run that made it. "Open" means the row stands in `signoff/pending`.
 
 | Row | Limit | Typical | Worst of five corners | Source and run | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | schematic, lane bench, R2 | met |
 | Bits compared | at least 254 | 256 | 256 at every corner | schematic, lane bench, R2 | met |
-| Eye height at the slicer input | at least 50 mVppd | 172 mV | 143 mV (ff_cold) | schematic, lane bench, R2 | met |
+| Eye height at the slicer input | at least 50 mVppd | 185 mV | 151 mV (ff_hot) | schematic, lane bench, R2 | met |
 | Eye width at the slicer input (tt) | at least 0.45 UI | 0.87 UI | | schematic, lane bench, R2 | met |
-| Energy (tt) | at most 60 pJ/b | 21.8 pJ/b | | schematic, lane bench, R2 | met |
-| Model against transistors, eye height | at most 20 % | 9.2 % | 31.1 % (ff_cold), 25.4 % (ss_cold) | model and schematic, lane bench, R2 | open |
+| Energy (tt) | at most 60 pJ/b | 22.0 pJ/b | | schematic, lane bench, R2 | met |
+| Model against transistors, eye height | at most 20 % | 0.4 % | 4.9 % (ff_cold) | model and schematic, lane bench, R2 | met |
 | Training on the nominal channel | passes | passed | passed at every corner | model, model bench, R1 | met |
-| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.75 µs (ff_cold) | model, model bench, R1 | met |
-| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.51 UI (ff_hot, ff_cold) | model estimate, model bench, R1 | met |
-| Eye height, peak distortion (stretch) | at least 50 mVppd | 180 mV | 140 mV (ff_hot) | model, model bench, R1 | met |
+| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.72 µs (tt, ss_cold) | model, model bench, R1 | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.50 UI (ff_hot, ff_cold) | model estimate, model bench, R1 | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 175 mV | 139 mV (ff_hot) | model, model bench, R1 | met |
 | Boost at 800 MHz, tap code 0 | under 2 dB | 0.79 dB | 1.25 dB (ss_hot) | schematic, equaliser bench, R3 | met |
 | Boost at 800 MHz, tap code 31 | at least 14 dB | 27.2 dB | 22.0 dB (ff_hot) | schematic, equaliser bench, R3 | met |
 | Tap delay after trim | 0.85 to 1.15 UI | 0.997 UI | 1.039 UI (ss_hot) | schematic, equaliser bench, R3 | met |
 | Slicer offset after trim, 20 samples | within 12 mV | -1.6 to 1.6 mV | 2.4 mV (ff_cold) | schematic, slicer bench, R3 | met |
 | Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench, R4 | met |
 | Smallest interpolator step | at least 8 ps | 15.3 ps | 11.9 ps (ff_cold) | schematic, interpolator bench, R4 | met |
-| Largest interpolator step | at most 32 ps | 23.7 ps | 29.1 ps (ff_cold) | schematic, interpolator bench, R4 | met |
+| Largest interpolator step | at most 32 ps | 23.6 ps | 29.1 ps (ff_cold) | schematic, interpolator bench, R4 | met |
 | Interpolator supply sensitivity | at most 0.5 ps/mV | 0.23 ps/mV | 0.32 ps/mV (ss_cold) | schematic, interpolator bench, R4 | met |
 | Logic bench failures | 0 | 0 | | logic bench, R5 | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench, R5 | met |
@@ -46,13 +46,13 @@ The runs are these. Each is `signoff sim signoff/rx.toml BENCH --corner CORNER` 
 
 | Run | What ran |
 |---|---|
-| R1 | model bench at all five corners, 2026-12-21 |
-| R2 | lane bench at all five corners, 2026-12-21; the eye height, width and model agreement were read again from the same waveforms at the slicer's sampling instant (clock edge plus the aperture measured at the corner) by the committed `lane/bench.py` |
+| R1 | model bench at all five corners, 2026-12-21, `--out build/sim/final/model_CORNER` |
+| R2 | lane bench at all five corners, 2026-12-21, `--out build/sim/final/lane_CORNER` |
 | R3 | equaliser bench at all five corners, slicer bench with 20 samples at all five corners, 2026-12-21 |
-| R4 | interpolator bench at all five corners, 2026-12-21 |
+| R4 | interpolator bench at all five corners, 2026-12-21, `--out build/sim/interpcpu/CORNER` |
 | R5 | logic bench (`make logic`), run once, 2026-12-21 |
 
-The lane runs 307 bits and compares every bit of 16 whole words sent after the first 48, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither.
+The lane runs 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither.
 
 Other figures measured on the way:
 
@@ -60,17 +60,19 @@ Other figures measured on the way:
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Trained tap code | 9 at tt, 7 to 10 over the corners | model, lane bench, R2 |
-| Loop dither about the settled point | 0.04 UI peak at tt, 0.05 UI worst (ff_hot) | model, model bench, R1 |
+| Trained tap code | 11 at tt, 8 (ff_hot) to 16 (ff_cold) over the corners | model, lane bench, R2 |
+| Loop dither about the settled point | 0.04 UI peak at tt, 0.054 UI worst (ff_hot) | model, model bench, R1 |
 | Settled point against the eye centre | -0.06 UI at tt | model, model bench, R1 |
-| Phase detector vote balance on the trained codes, transistor and model | +0.91 and +0.05 at tt; the transistor lane votes early at every corner (+0.75 to +0.94 over 16 words) where the model balances (-0.05 to +0.08 over 256 words) | schematic and model, lane bench, R2 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.4 to 14.9 mVpp over the corners | schematic, lane bench, R2 |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.2 mV | schematic, lane bench, R2 |
+| Phase detector vote balance on the trained codes, transistor and model | +0.46 and +0.12 at tt; the transistor lane votes early at every corner (+0.19 to +0.78 over 16 words) where the model nearly balances (-0.07 to +0.15 over 256 words) | schematic and model, lane bench, R2 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 15.1 mVpp at tt, 13.5 to 17.3 mVpp over the corners | schematic, lane bench, R2 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.1 mV | schematic, lane bench, R2 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
 | Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R4 |
-| Lane bench CPU time | 23.7 minutes at tt, 21.6 to 31.5 over the corners (budget 15) | lane bench, R2 |
-| Model bench CPU time | 3.8 to 4.2 minutes a corner | model bench, R1 |
+| Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, 0.59 to 0.84 at ss_cold | schematic, characterisation in the model bench, R1 |
+| Lane bench CPU time | 23.9 minutes at tt, 21.9 to 28.0 over the corners with eight runs at once on eight cores (budget 15) | lane bench, R2 |
+| Model bench CPU time | 4.9 to 5.6 minutes a corner with eight runs at once (budget 5) | model bench, R1 |
+| Interpolator bench CPU time | 2.7 to 3.6 minutes a corner (budget 4) | interpolator bench, R4 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
 

@@ -97,7 +97,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Half the lane's time points came from source breakpoints.** ngspice cuts the step to a tenth after every PWL and PULSE corner. The transmitter and bench clocks are B sources of time with the same corners, behind the same 50 ohm, which took a 30 ns deck from 285 to 177 CPU s.
 - **The KLU start from nodesets costs about 4 s an iteration.** ngspice clears a matrix row for every nodeset on every load. Fewer nodesets raised the iteration count more than they saved, so every node keeps its nodeset.
 - **A `uic` start left the package inductors at zero current,** a 10 mV supply dip at the start, and was rejected. `bypass=1` saved 48 % of a short deck but moved the supply current by 1 to 3 %, and was rejected.
-- **The lane run still takes about 20 CPU minutes at tt** (307 bits), against a 10-minute share of the lane bench's 15. Device loading is 75 % of the transient. This stands open.
+- **The lane run still took about 20 CPU minutes at tt** (307 bits), against a 10-minute share of the lane bench's 15. Device loading is 76 % of an iteration, factoring 12 % and solving 3 %, and every rejected time point comes from the truncation-error check, none from Newton failures. A second pass over the solver settings gained 17 to 20 %: device bypass (a fifth of the tt transient, the same data words, the eye within 1.1 mV and the energy within 1.3 %), 24 start-up bits in place of 32 (the word clock falls 15.4 to 15.8 bits after each word boundary at every corner, so the first compared word keeps 8 bits of room), and no nodesets on the channel's 450 linear nodes (the KLU start from 62 s to 46 s at tt). The operating point and transient then take 953 s at tt and 1197 s at ff_cold. Two settings that would have halved it read false bit errors at ff_cold: with `chgtol=1e-13`, or `reltol=2e-3` with `trtol=10`, the step reached its 50 ps cap straight across a slicer clock edge, longer than the 33.5 ps aperture there, and the StrongARMs resolved on integration error against 70 to 105 mV at their inputs (30 and 44 of 256 bits wrong with an open eye and no sign error). A 75 or 100 ps cap moved edges by up to 29 ps, and looser abstol and vntol saved 2.5 %. The lane bench stays over its 15 minutes, and the row stands open in `signoff/pending`.
+- **Device bypass stalled the slicer clock of the phase-table run.** With `bypass=1` (and reltol 5e-4, chgtol 1e-13) the interpolator's output stopped between 1.8 and 28 ns at ss_cold, so the measurement found no edge for code 0. The phase-table run keeps the default settings. The lane and the interpolator bench use bypass, and there a stall would show as bit errors or a failed step measurement, not as a figure.
 
 ## Characterisation for the model
 
@@ -108,7 +109,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Operating points of the front end cost 2.6 s each with the sparse solver**, and a DC sweep of the tap code took 85 s. KLU with nodesets on the 73 equaliser and pad nodes solves each tap code's point, and nodesets on nodes held only by sources are left out because they draw a "needed element" warning.
 - **Two pulse sources half a period apart stopped a transient** with "timestep too small". They share one delay with inverted levels.
 - **One slicer on the package model doubled its run's time points.** The slicer run takes the bench supply directly.
-- **Every front-end operating point at ff_cold falls back to gmin stepping under KLU** (65 of them a run), so the small-signal stage takes 274 CPU s there against 64 s at tt. The figures are unaffected. This stands open as part of the lane and model benches' CPU time.
+- **Every front-end operating point at ff_cold fell back to gmin stepping under KLU** (65 of them a run), so the small-signal stage took 274 CPU s there against 64 s at tt. Direct Newton fails there from the start point's nodesets and from nothing, with 400 iterations, with abstol at 1e-10 A, with vntol at 1e-5 V and with a 1 Gohm shunt on every node, so the cause is not a floating node or a tolerance. Each search now starts with gmin stepping (`noopiter`), which takes about 2 s a point at ff_cold against 4.5 s before and about 0.7 s more than direct Newton at the other corners. The offset with cal asserted is taken at every fourth tap code and interpolated, which halves the count of operating points. The stage now takes 98 CPU s at ff_cold and 111 s at ss_cold.
 - **The lane read its eye one aperture early.** On trained codes the slicer clock crosses mid-supply about 54 ps (tt) to 74 ps (ss_hot) before the slicer decides, because the phase table the training uses includes the aperture. Read at the crossing, the eye fell to 139 to 148 mV and the model agreement to 37 % at ss_cold. The lane reads the eye, and the model's, at the clock edge plus the aperture measured at the corner, which gives 143 to 189 mV.
-- **The model's eye still misses the transistors' by 25 % at ss_cold and 31 % at ff_cold.** The difference is about 19 mV rms at every offset from the clock edge, so it is not slicer kickback, and the pulse tail past 32 UI holds only 2.5 mV. The cause is not yet found, and the row stands open.
-- **The transistor lane's detector votes early at the trained codes** (balance +0.75 to +0.94) where the model's balances, so the model's sampling instant is some tens of picoseconds off. The cause is not yet found.
+- **The model's eye missed the transistors' by 25 % at ss_cold and 31 % at ff_cold.** The difference was about 19 mV rms at every offset from the clock edge. A least-squares fit of cursors to the lane's own samples found the main cursor right and the first two post-cursors 12 to 14 mV above the model's, so the tap subtracted less in the lane than in the small-signal pulses. The front end alone on the same PRBS7 at a quarter, half and the whole of the lane's swing (ss_cold, tap 10) gave a first post-cursor of 7.2, 10.4 and 18.6 mV against 5.8 mV small-signal. The equaliser's tap path compresses at the lane's swing: the pads reach about ±0.36 V on the longest runs, the eleventh delay cell's slope at the peak falls to 0.34 of 0.48, and the tap pair, running at a few units of current, is near full switching. On PRBS7 the tap path gives 0.59 (code 2) to 0.84 (code 31) of its small-signal weight at ss_cold and the main path 0.98. The characterisation now sweeps the pads slowly through ±0.5 V at six tap codes, takes each path's static curve, and scales each code's tap path and the main path by their describing-function gains on the PRBS7 signal that the small-signal pulses give. That predicted 0.64 at tap 4, 0.75 at tap 10 and 0.81 at tap 20 at ss_cold against 0.64, 0.73 and 0.80 fitted on the front end's own PRBS7 run. Training on the corrected model picks higher tap codes (14 at ss_cold and 16 at ff_cold, where it picked 10), the transistor lane's eye there grew from 173 and 143 mV to 213 and 180 mV, and the model's eye now agrees with the transistors' within 0.2 to 4.9 % at the five corners (lane bench, 2026-12-21). The equaliser itself is unchanged, and its compression stands as the linearity figure of DR2.
+- **The transistor lane's detector votes early at the trained codes** (balance +0.75 to +0.94 on the small-signal model's codes, +0.19 to +0.78 on the large-signal model's) where the model's nearly balances. At ss_cold the equaliser output's zero crossings fall a median 22.3 ps after the midpoint of the data sampling instants, where the model's fall 3.0 ps after it (20.8 and 6.7 ps at tt), while the whole waveform matches the model's best 6 ps later, within 8.2 mV rms. The crossings move more than the levels, as slewing of the equaliser's output after long runs would make them, but that is not shown. Loading the front end with two evaluating and two precharging slicers, as in the lane, instead of four precharging ones, delays the small-signal response by only 2.5 ps. The cause is not yet found.

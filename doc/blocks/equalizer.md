@@ -96,6 +96,18 @@ A single 625 ps bit of ±400 mV (800 mVppd, 80 ps edges) on a long run of zeros 
 
 At the full swing the main pair steers about 65% of its tail current at its peaks, so the main cursor is compressed by 3% to 12% over the corners. The tap path compresses more (8% to 38% on the post-cursor), because the lightly degenerated tap pair also steers most of its tail at code 31. The post-cursor at the ss and ff corners is taken with delay code 7, so it does not fall on their own delay, and it serves only for the comparison with the small-signal run.
 
+On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the lane model needs each path's gain at that swing. The model and lane benches sweep the pads slowly through ±0.5 V at tap codes 0, 2, 5, 10, 20 and 31 with the corner's delay code, take the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0, against the pads one tap delay earlier), and weigh each curve with the PRBS7 signal of that path from the small-signal pulses. The table gives that describing-function gain, as a fraction of the small-signal gain, from the model bench runs of 2026-12-21 (`signoff sim signoff/rx.toml model --corner CORNER -j 1 --out build/sim/final/model_CORNER`, schematic). The model scales each code's pulses by these gains, interpolated between the codes.
+
+| Corner | Main path | Tap 2 | Tap 5 | Tap 10 | Tap 20 | Tap 31 |
+|---|---|---|---|---|---|---|
+| tt | 0.990 | 0.699 | 0.786 | 0.854 | 0.904 | 0.920 |
+| ss_hot | 0.986 | 0.672 | 0.754 | 0.828 | 0.885 | 0.904 |
+| ss_cold | 0.984 | 0.586 | 0.669 | 0.745 | 0.813 | 0.837 |
+| ff_hot | 0.993 | 0.833 | 0.902 | 0.944 | 0.968 | 0.974 |
+| ff_cold | 0.990 | 0.619 | 0.679 | 0.750 | 0.820 | 0.847 |
+
+The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive and the delay chain's eleventh cell also flattens at the peaks. Training on the lane therefore settles on higher tap codes than the small-signal pulses suggest (11 at tt and 14 to 16 at the cold corners). At ss_cold these gains agree within 0.02 with a least-squares fit of the front end's own response to 300 bits of PRBS7 at the lane's swing (0.644, 0.733 and 0.797 at tap codes 4, 10 and 20).
+
 ## Limits
 
 The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.

@@ -68,29 +68,33 @@ The flops are true single-phase clock flops written in the block, because the ki
 signoff sim signoff/rx.toml interpolator --corner tt -j 1 --out build/sim/interp/tt
 ```
 
-The block is loaded as the lane's edge interpolator: 20 fF of wire on each output, a slicer clocked by each output (with a fixed 20 mV input, so both decide every cycle) and the clock_load dummy across both. The band code comes from the corner's process. The transient steps the Gray code through all 64 codes and back to 0, three clock periods a code, then holds codes 8 and 40 for one window at 20 mV above and one at 20 mV below the supply. Each code changes just after an outp rising edge of the code before it, so every code reaches the switches with the same latency, and the phase is read at the last outp rising edge before the next change, about 1.7 ns after the switches moved. The maximum time step is 15 ps. On codes 0 to 11, steps from these settings are within 0.35 ps at tt and 0.65 ps at ss_cold of a run with six periods a code and a 10 ps step.
+The block is loaded as the lane's edge interpolator: 20 fF of wire on each output, a slicer clocked by each output (with a fixed 20 mV input, so both decide every cycle) and the clock_load dummy across both. The band code comes from the corner's process. The transient steps the Gray code through all 64 codes and back to 0, two clock periods a code, then holds codes 8 and 40 for one window at 20 mV above and one at 20 mV below the supply. Each code changes just after an outp rising edge of the code before it, so every code reaches the switches with the same latency, 1.5 periods after that edge. The phase of a code is read on the outp rising edge one period after its window ends, which is the second edge after its own switch and half a period before the next code's switch. The supply steps one period after the code, so that the step spans the read edge. The maximum time step is 15 ps. The solver runs with device bypass, which saves about a quarter of each iteration's load time, with reltol tightened to 5e-4 so that every step stays within 0.3 ps of a run without bypass at the default reltol, and with chgtol at 1e-13 C, which removes about 580 rejected time points a run. Every code's phase shifts together by -0.4 to +0.9 ps under bypass, which cancels in every figure. On codes 0 to 11, steps from the earlier three-period settings were within 0.35 ps at tt and 0.65 ps at ss_cold of a run with six periods a code and a 10 ps step, and the two-period reading moved every code's phase by at most 0.05 ps at tt against the three-period one.
 
 The phase of a code is the delay from the I clock's rising crossing to the outp crossing of half the supply. The bench prints the figures below and the CPU time, and writes the phase table (per code, in ps) to `interpolator_phase_table.csv` in the run folder. `monotonic` is 1 only if all 64 steps around the circle, 63 to 0 included, are positive and add up to one period. `supply_ps_per_mv` is the larger phase shift of codes 8 and 40 between the two supply windows, per mV. The mid-quadrant codes have the smallest summing-node swing and moved most with the supply at ss_cold. The edge rates and duty cycle are medians over the sweep.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run with `signoff sim signoff/rx.toml interpolator --corner CORNER -j 1 --out build/sim/interp/CORNER` on 2026-12-21 (run folder build/sim/interp/CORNER).
+Every figure below is from the schematic with estimated wire loads, run with `signoff sim signoff/rx.toml interpolator --corner CORNER -j 1 --out build/sim/interpcpu/CORNER` on 2026-12-21 (run folder build/sim/interpcpu/CORNER).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
-| step_min_ps | at least 8 | 15.30 | 17.31 | 14.89 | 15.55 | 11.85 |
-| step_max_ps | at most 32 | 23.67 | 22.84 | 24.74 | 23.10 | 29.10 |
-| supply_ps_per_mv | at most 0.5 | 0.229 | 0.207 | 0.322 | 0.128 | 0.177 |
-| current_ma | | 3.62 | 3.29 | 3.03 | 5.07 | 4.25 |
-| outp_rise_ps, 20 to 80% | | 40.3 | 39.9 | 38.3 | 55.9 | 41.8 |
-| outp_fall_ps, 20 to 80% | | 35.9 | 33.2 | 27.7 | 50.8 | 39.0 |
-| outp_duty_pct | | 52.9 | 51.1 | 51.0 | 48.5 | 52.5 |
-| cpu_seconds | | 367 | 353 | 334 | 335 | 342 |
+| step_min_ps | at least 8 | 15.30 | 17.32 | 14.85 | 15.45 | 11.87 |
+| step_max_ps | at most 32 | 23.63 | 22.83 | 24.74 | 23.22 | 29.13 |
+| supply_ps_per_mv | at most 0.5 | 0.232 | 0.206 | 0.323 | 0.123 | 0.183 |
+| current_ma | | 3.61 | 3.27 | 3.02 | 5.06 | 4.23 |
+| outp_rise_ps, 20 to 80% | | 40.4 | 40.0 | 38.3 | 56.4 | 42.2 |
+| outp_fall_ps, 20 to 80% | | 36.0 | 33.3 | 27.7 | 51.0 | 39.3 |
+| outp_duty_pct | | 53.0 | 51.3 | 51.2 | 48.5 | 52.7 |
+| cpu_seconds | 240 | 160 | 210 | 218 | 201 | 200 |
+
+The CPU time varies by about 20% with the machine's load. The ss_cold deck took 59,621 Newton iterations against 59,188 at tt, yet 218 s against 160 s, with a load average of 5 to 7.
+
+Read one edge later (the third after the switch, with three-period windows), the supply windows that follow the code jumps of 8 and 32 codes move by 1.2 and 2.2 ps, and the supply figure at tt falls to 0.175 ps/mV. The figure in the table therefore still carries some of the code's settling and errs high.
 
 The steps are largest mid-quadrant at ff_cold (up to 29.1 ps, from code 8 to code 10 of each quadrant) and smallest next to the quadrant ends. The four quadrants agree within 1.2 ps at every code.
 
-The crossed corners were run once each with the same bench:
+The crossed corners were run once each with the three-period bench that stood before the change above:
 
 | Figure | ss_cold at 1.89 V | ff_hot at 1.71 V |
 |---|---|---|
@@ -104,4 +108,4 @@ They come from `signoff sim signoff/rx.toml interpolator --corner ss_cold --at v
 
 ## Limitations
 
-The testbench takes about 5.5 to 6 CPU minutes a corner, over the 4-minute budget. The two slicers in the load are 242 of the 609 transistors in the deck, and each time point costs about the same for every device, so the load alone is about 40% of the time. The supply sensitivity is read at codes 8 and 40 only. The block draws 3.0 to 5.1 mA over the corners, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
+The testbench takes 2.7 to 3.6 CPU minutes a corner, within the 4-minute budget with little to spare on a loaded machine. The two slicers in the load are 242 of the 609 transistors in the deck, and each time point costs about the same for every device, so the load alone is about 40% of the time. The supply sensitivity is read at codes 8 and 40 only. The block draws 3.0 to 5.1 mA over the corners, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
