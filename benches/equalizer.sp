@@ -73,9 +73,11 @@ let vhi = @vsup[dc]
 let ui = 625e-12
 echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
 
-* Boost at every tap code for the ss, tt and ff delay codes of lane/trims.py
+* Tap delay and the least and greatest boost at the ss, tt and ff delay codes of lane/trims.py, and the boost at
+* every tap code at the tt delay code only, whose curve gives the largest step between neighbouring codes
 * Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and
-* also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz.
+* also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz. Each run needs its
+* own operating point, about 3 CPU s at tt, so the whole curve at all three delay codes took 48 of them.
 foreach code 4 7 12
   let value = $code
   let bit3 = floor(value/8)*vhi
@@ -86,7 +88,12 @@ foreach code 4 7 12
   alter vdl2 dc = $&bit2
   alter vdl1 dc = $&bit1
   alter vdl0 dc = $&bit0
-  foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if value = 7
+    set taps = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  else
+    set taps = ( 0 )
+  end
+  foreach tap $taps
     let tapvalue = $tap
     let tbit3 = floor(tapvalue/8)*vhi
     let tbit2 = (floor(tapvalue/4) - 2*floor(tapvalue/8))*vhi

@@ -10,6 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lane.trims import STATIC_TRIMS  # noqa: E402
 
 DELAY_CODES = {process: trims["delay"] for process, trims in STATIC_TRIMS.items()}
+# The deck takes the boost at every tap code at the typical delay code only; the least and greatest
+# codes and the tap delay come at each process's own delay code.
+CURVE_CODE = DELAY_CODES["tt"]
 TAP_CODE_COUNT = 32
 SWEEP_FILE = "equalizer_sweep.txt"
 
@@ -50,18 +53,23 @@ def parse_sweep(text):
 
 
 def figures(delays, ratios, boosts, delay_code):
+    """Figures at the process's delay code; the largest step between neighbouring tap codes comes from the
+    whole curve at CURVE_CODE."""
     if delay_code not in delays:
         raise SweepError(f"the tap delay at delay code {delay_code} is missing")
-    curve = []
-    for tap in range(TAP_CODE_COUNT):
+    for tap in (0, TAP_CODE_COUNT - 1):
         if (delay_code, tap) not in boosts:
             raise SweepError(f"boost at delay code {delay_code}, tap code {tap} is missing")
-        curve.append(boosts[(delay_code, tap)])
+    curve = []
+    for tap in range(TAP_CODE_COUNT):
+        if (CURVE_CODE, tap) not in boosts:
+            raise SweepError(f"boost at delay code {CURVE_CODE}, tap code {tap} is missing")
+        curve.append(boosts[(CURVE_CODE, tap)])
     steps = [abs(upper - lower) for lower, upper in zip(curve, curve[1:])]
     return {
         "tap_delay_ui": delays[delay_code],
-        "boost_min_db": curve[0],
-        "boost_max_db": curve[-1],
+        "boost_min_db": boosts[(delay_code, 0)],
+        "boost_max_db": boosts[(delay_code, TAP_CODE_COUNT - 1)],
         "ba_ratio_max": ratios[delay_code],
         "boost_step_max_db": max(steps),
     }
@@ -87,6 +95,7 @@ def main():
         return 1
     for code in sorted(delays):
         print(f"equalizer_post: delay code {code:2d} gives {delays[code]:.3f} UI")
+    print(f"equalizer_post: boost_step_max_db over the tap codes at delay code {CURVE_CODE}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
     return 0

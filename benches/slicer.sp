@@ -100,6 +100,9 @@ Rtrim6 trim6_src trim6 100
 Xdut inp inn clk outp outn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 slicer
 Xretime outp clkb retimed vdd 0 retimer
 
+* KLU gave the same offset, trim step and clock-to-Q as the default solver on samples at tt, ff_cold and ss_hot,
+* in 16 % less time.
+.option klu
 
 .control
 set wr_singlescale

@@ -255,8 +255,9 @@ Review of the logic, training and model
      - Budgets from measured rates, each command bench prints its CPU time, CI under 200
        CPU minutes.
      - Every command bench prints ``cpu_seconds`` by stage, and ``.ci/run`` prints the CPU
-       minutes of the whole run. The lane bench still takes about 24 CPU minutes at tt
-       against its 15, so the budget is not met (``lane_cpu`` in ``signoff/pending``).
+       minutes of the whole run. The lane bench still takes about 16 CPU minutes at tt
+       (15.8 to 19.2 over the corners) against its 15, so the budget is not met
+       (``lane_cpu`` in ``signoff/pending``).
    * - RR5
      - Peak-distortion analysis over the whole tail takes in the coupling capacitors, and a
        fixed 12 post-cursors leaves out the skin-effect tail.

@@ -37,17 +37,20 @@ COMPARED_WORDS = 16
 # Any span of 16 word periods holds 16 word clock edges, and the word window ends 0.2 ns before the stop.
 LANE_BITS = STARTUP_BITS + LATENCY_BITS + COMPARED_WORDS * WORD_BITS + 3
 PRBS_PERIOD = 127
-# The lane run's step cap binds between edges. A 150 ps cap took more iterations than 50 ps, because
+# The step cap stays under the slicer's aperture at its fastest corner (33.5 ps at ff_cold), so no
+# step can cross a slicer clock edge whole. A 150 ps cap took more iterations than 50 ps, because
 # its steps ran over clock edges and were rejected, and it moved slicer clock edges by up to 19 ps.
-LANE_TMAX = 50e-12
+LANE_TMAX = 30e-12
 # Bypass skips the evaluation of a device whose terminal voltages have not moved. It cut the
 # transient by a fifth at tt and by 8 % at ff_cold, with the same data words, the eye within
 # 1.1 mV and the energy within 1.3 %.
-# The step keeps the default truncation-error tolerances. Looser ones (chgtol=1e-13, or reltol=2e-3
-# with trtol=10) let the step reach the 50 ps cap across a slicer clock edge, which is longer than
-# the 34 ps aperture at ff_cold. The StrongARMs there resolved against 70 to 100 mV at their input,
-# so 19 to 44 of 256 bits were wrong with an open eye, and Newton took up to 15 iterations a point.
-LANE_OPTIONS = "klu bypass=1"
+# reltol=2e-3 under the 30 ps cap took a 25 ns run at tt from 5956 to 4786 iterations, and its
+# rejected time points from 287 to 19; the whole bench read no bit wrong at any corner, with the eye
+# 1.9 to 3.7 mV lower and a third less CPU time. Looser settings under the old 50 ps cap (chgtol=1e-13, or
+# reltol=2e-3 with trtol=10) let the step reach that cap straight across a slicer clock edge at
+# ff_cold, where the StrongARMs resolved against 70 to 100 mV at their input, so 19 to 44 of 256
+# bits were wrong with an open eye, and Newton took up to 15 iterations a point.
+LANE_OPTIONS = "klu bypass=1 reltol=2e-3"
 # The channel is a linear network, so its operating point needs no start. Under KLU each nodeset
 # costs a search of every matrix column in every fixed-point iteration of the operating point.
 UNSET_NODES = re.compile(r"^xchannel\.")

@@ -150,3 +150,49 @@ def test_main_fails_on_unknown_process(monkeypatch, tmp_path):
     print("checking that an unknown process fails")
     assert run_main(monkeypatch, tmp_path, build_sweep(), "sf") == 1
     assert run_main(monkeypatch, tmp_path, build_sweep(), "") == 1
+
+
+def deck_order_sweep(ends, curve=True):
+    """Sweep in the deck's present order: codes 0 and 31 and the tap delay at each delay code in ends,
+    and the whole curve at the typical delay code."""
+    lines = ["# delay_code tap_delay_ui ba_ratio"]
+    for delay_code, (low, high, delay) in ends.items():
+        taps = range(16) if curve and delay_code == post.CURVE_CODE else [0]
+        for tap in taps:
+            if tap == 0:
+                lines += [f"boost {delay_code} 0 {low:.4f}", f"boost {delay_code} 31 {high:.4f}",
+                          f"delay {delay_code} {delay:.4f} 0.9000"]
+            else:
+                lines += [f"boost {delay_code} {tap} {low + 0.3 * tap:.4f}",
+                          f"boost {delay_code} {31 - tap} {high - 0.2 * tap:.4f}"]
+    lines.append("# end")
+    return "\n".join(lines) + "\n"
+
+
+def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code():
+    print("checking that the least and greatest boost and the delay come from each process's code")
+    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
+    delays, ratios, boosts = post.parse_sweep(deck_order_sweep(ends))
+    for process, code in (("ss", 4), ("tt", 7), ("ff", 12)):
+        result = post.figures(delays, ratios, boosts, post.DELAY_CODES[process])
+        low, high, delay = ends[code]
+        assert result["boost_min_db"] == pytest.approx(low)
+        assert result["boost_max_db"] == pytest.approx(high)
+        assert result["tap_delay_ui"] == pytest.approx(delay)
+        # codes 15 and 16 of the tt curve: 0.5 + 4.5 and 18.0 - 3.0, 10.0 apart
+        assert result["boost_step_max_db"] == pytest.approx(10.0)
+
+
+def test_deck_order_without_the_typical_curve_fails():
+    print("checking that a sweep without the whole curve at the typical delay code fails")
+    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
+    with pytest.raises(post.SweepError):
+        post.figures(*post.parse_sweep(deck_order_sweep(ends, curve=False)), post.DELAY_CODES["ss"])
+
+
+def test_deck_order_without_the_greatest_code_fails():
+    print("checking that a sweep lacking code 31 at the process's delay code fails")
+    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
+    text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 4 31 16.0000")
+    with pytest.raises(post.SweepError):
+        post.figures(*post.parse_sweep(text), post.DELAY_CODES["ss"])

@@ -151,4 +151,4 @@ def test_lane_deck_starts_every_node_but_the_channel(tmp_path):
     assert nodesets == [".nodeset v(pad_p)=1.24", ".nodeset v(xlane.xeq.target)=0.7", ".nodeset v(xchannel)=0.5"]
     assert f".option {bench.LANE_OPTIONS}" in deck
     assert bench.LANE_OPTIONS.split()[0] == "klu"
-    assert "tran 10p 6.0000e-09 0 5.0e-11" in deck
+    assert "tran 10p 6.0000e-09 0 3.0e-11" in deck

@@ -21,10 +21,10 @@ Figures are from the schematic, since no layout is drawn yet. The model figures 
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | schematic, lane bench, R2 | met |
 | Bits compared | at least 254 | 256 | 256 at every corner | schematic, lane bench, R2 | met |
-| Eye height at the slicer input | at least 50 mVppd | 185 mV | 151 mV (ff_hot) | schematic, lane bench, R2 | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.87 UI | | schematic, lane bench, R2 | met |
+| Eye height at the slicer input | at least 50 mVppd | 182 mV | 148 mV (ff_hot) | schematic, lane bench, R2 | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.88 UI | | schematic, lane bench, R2 | met |
 | Energy (tt) | at most 60 pJ/b | 22.0 pJ/b | | schematic, lane bench, R2 | met |
-| Model against transistors, eye height | at most 20 % | 0.4 % | 4.9 % (ff_cold) | model and schematic, lane bench, R2 | met |
+| Model against transistors, eye height | at most 20 % | 2.3 % | 6.3 % (ff_cold) | model and schematic, lane bench, R2 | met |
 | Training on the nominal channel | passes | passed | passed at every corner | model, model bench, R1 | met |
 | CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.72 µs (tt, ss_cold) | model, model bench, R1 | met |
 | Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.50 UI (ff_hot, ff_cold) | model estimate, model bench, R1 | met |
@@ -47,8 +47,8 @@ The runs are these. Each is `signoff sim signoff/rx.toml BENCH --corner CORNER` 
 | Run | What ran |
 |---|---|
 | R1 | model bench at all five corners, 2026-12-21, `--out build/sim/final/model_CORNER` |
-| R2 | lane bench at all five corners, 2026-12-21, `--out build/sim/final/lane_CORNER` |
-| R3 | equaliser bench at all five corners, slicer bench with 20 samples at all five corners, 2026-12-21 |
+| R2 | lane bench at all five corners, five runs at once, 2026-12-21, `--out build/sim/rel2/lane_CORNER` |
+| R3 | equaliser bench at all five corners (`--out build/sim/cpu/eq2_CORNER`, the 18-run sweep, same figures as the earlier 48-run one), slicer bench with 20 samples at all five corners, 2026-12-21 |
 | R4 | interpolator bench at all five corners, 2026-12-21, `--out build/sim/interpcpu/CORNER` |
 | R5 | logic bench (`make logic`), run once, 2026-12-21 |
 
@@ -63,9 +63,9 @@ Other figures measured on the way:
 | Trained tap code | 11 at tt, 8 (ff_hot) to 16 (ff_cold) over the corners | model, lane bench, R2 |
 | Loop dither about the settled point | 0.04 UI peak at tt, 0.054 UI worst (ff_hot) | model, model bench, R1 |
 | Settled point against the eye centre | -0.06 UI at tt | model, model bench, R1 |
-| Phase detector vote balance on the trained codes, transistor and model | +0.46 and +0.12 at tt; the transistor lane votes early at every corner (+0.19 to +0.78 over 16 words) where the model nearly balances (-0.07 to +0.15 over 256 words) | schematic and model, lane bench, R2 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 15.1 mVpp at tt, 13.5 to 17.3 mVpp over the corners | schematic, lane bench, R2 |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.1 mV | schematic, lane bench, R2 |
+| Phase detector vote balance on the trained codes, transistor and model | +0.46 and +0.12 at tt; the transistor lane votes early at every corner (+0.21 to +0.71 over 16 words) where the model nearly balances (-0.07 to +0.15 over 256 words) | schematic and model, lane bench, R2 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.4 to 15.3 mVpp over the corners | schematic, lane bench, R2 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.2 mV | schematic, lane bench, R2 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
 | Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R4 |

@@ -41,19 +41,19 @@ When cal is 1, transmission gates disconnect the internal input from inp and inn
 
 The equalizer bench (benches/equalizer.sp) drives two copies of the block from a differential source through 50 ohm a side at 0.694·vdd. Each copy is loaded as in the lane: its output bus carries 30 fF a side, and four slicer instances hang on it at trim code 0. The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so the bench holds two slicer clocks high (evaluating) and two low (precharging), as at any instant in the lane. In the operating point the evaluating slicers have both integration nodes discharged, as after a decision, and their latches rest at the balance point.
 
-One copy takes tap code t and the other 31 - t, so 16 AC runs give the boost at all 32 tap codes. The bench does this for each delay code that lane/trims.py holds for a process (4, 7 and 12), and its post script (benches/equalizer_post.py) picks the one of the corner's process. Boost is |H(800 MHz)|/|H(1 MHz)|. The first run of each delay code compares tap codes 0 and 31 on a sweep with 17 MHz steps, and the tap delay is the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 307 MHz. If lane/trims.py changes a delay code, the deck's list must change with it, or the post script fails on the missing code.
+One copy takes tap code t and the other 31 - t, so one AC run compares two tap codes. For each delay code that lane/trims.py holds for a process (4, 7 and 12), the first run compares tap codes 0 and 31 on a sweep with 17 MHz steps and gives the tap delay, the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 307 MHz. At the tt delay code (7) 15 more runs give the boost at all 32 tap codes, whose largest step between neighbouring codes the bench prints. Boost is |H(800 MHz)|/|H(1 MHz)|. The post script (benches/equalizer_post.py) takes the boost at codes 0 and 31 and the tap delay at the delay code of the corner's process. If lane/trims.py changes a delay code, the deck's list must change with it, or the post script fails on the missing code.
 
-You run it with `signoff sim signoff/rx.toml equalizer --corner CORNER`, and the bench must list `slicer` beside `equalizer` among its cells. It takes about 2.5 CPU minutes a corner, most of it in the operating point of each AC run, where direct Newton fails and gmin stepping takes about 170 iterations. To run the deck on its own, put the corner's model header, blocks/equalizer.sp and blocks/slicer.sp ahead of it, because the deck carries none of them.
+You run it with `signoff sim signoff/rx.toml equalizer --corner CORNER`, and the bench must list `slicer` beside `equalizer` among its cells. Each AC run needs its own operating point, where direct Newton fails and gmin stepping takes about 170 iterations, about 3 CPU s at tt. The whole curve at all three delay codes took 48 of them and 2.9 CPU minutes at tt; the 18 runs now take 0.8 to 1.2 CPU minutes a corner (1.1 at tt, with five lane runs beside it, 2026-12-21), with the same figures at tt. To run the deck on its own, put the corner's model header, blocks/equalizer.sp and blocks/slicer.sp ahead of it, because the deck carries none of them.
 
-The figures below are from `signoff sim signoff/rx.toml equalizer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the schematic.
+The figures below are from `signoff sim signoff/rx.toml equalizer --corner C -j 1` at each corner on the schematic (2026-12-21). The largest boost step is taken over the curve at delay code 7 at every corner; the earlier bench took it at the corner's own code (6.85 dB at ss_hot, 1.50 at ff_hot, 1.00 at ff_cold, 1.20 at ss_cold), and every other figure is the same in both.
 
-| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) |
-|---|---|---|---|---|---|---|
-| tt | 7 | 0.997 | 0.79 | 27.2 | 0.934 | 1.36 |
-| ss_cold | 4 | 1.011 | 1.25 | 26.9 | 0.927 | 1.20 |
-| ss_hot | 4 | 1.039 | 1.25 | 51.3 | 1.002 | 6.85 |
-| ff_hot | 12 | 1.002 | 0.39 | 22.0 | 0.891 | 1.50 |
-| ff_cold | 12 | 1.006 | 0.45 | 22.8 | 0.899 | 1.00 |
+| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step, delay code 7 (dB) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 0.997 | 0.79 | 27.2 | 0.934 | 1.36 | 1.1 |
+| ss_cold | 4 | 1.011 | 1.25 | 26.9 | 0.927 | 1.19 | 0.8 |
+| ss_hot | 4 | 1.039 | 1.25 | 51.3 | 1.002 | 6.31 | 0.9 |
+| ff_hot | 12 | 1.002 | 0.39 | 22.0 | 0.891 | 1.57 | 0.8 |
+| ff_cold | 12 | 1.006 | 0.45 | 22.8 | 0.899 | 1.05 | 1.2 |
 
 With the slicers in place of the earlier 70 fF capacitors, the boost at tap code 0 rose by 0.08 to 0.16 dB and at tap code 31 by 0.1 to 0.23 dB, and the tap delay moved by at most 0.004 UI.
 

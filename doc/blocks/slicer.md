@@ -69,7 +69,7 @@ The measures `flip_up` and `flip_down` look for the flip in each half of the sca
 
 The ramps approach the threshold from below after a run of low decisions, so the figure includes the latch memory in that direction (about 1 mV at typical). The bench caps the time step at 100 ps, and a 50 ps cap moved the kept threshold of one tt sample by one ramp step (0.8 mV).
 
-A sample takes about 0.2 CPU minutes (12.2 s on average over the 100 samples of the five-corner run, 13.5 s at tt), against 0.50 minutes for the earlier bench that scanned every code from -63 to +63 and ramped each code over 48 periods.
+A sample takes about 0.2 CPU minutes (12.2 s on average over the 100 samples of the five-corner run, 13.5 s at tt), against 0.50 minutes for the earlier bench that scanned every code from -63 to +63 and ramped each code over 48 periods. The deck now solves with KLU, which gave the same offset, trim step and clock-to-Q on one sample at tt and two each at ff_cold and ss_hot, in about 16 % less time (8.8 against 7.4 CPU s for the tt deck run alone, 2026-12-21).
 
 ## Mismatch
 
