@@ -68,6 +68,7 @@ Other figures measured on the way:
 | Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.2 mV | schematic, lane bench, R2 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
+| CPU time, lane bench a corner (budget 15 min) and the whole of CI (budget 200 min) | 16.5 to 20.5 min (18.1 at tt); 189.5 min | `.ci/run` on a clean clone of 0e228b3, 2026-12-21 |
 | Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R4 |
 | Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, 0.59 to 0.84 at ss_cold | schematic, characterisation in the model bench, R1 |
 | Lane bench CPU time | 23.9 minutes at tt, 21.9 to 28.0 over the corners with eight runs at once on eight cores (budget 15) | lane bench, R2 |
