@@ -40,15 +40,25 @@ STATE_OFFSET = 1
 STATE_SIGNAL = 2
 STATE_ACQUIRE = 3
 STATE_TAP = 4
+STATE_DONE = 8
+TRAINING_PATH = list(range(STATE_OFFSET, STATE_DONE + 1))
 
 # A loop that has locked keeps its data code inside the lock window (0.125 UI either side) over the
-# last words of acquisition. The logic's own lock flag is taken only with this, because a loop that
-# slews can still balance its votes.
+# last words of acquisition, once the drift of the frequency offset is taken out. The logic's own lock
+# flag is taken only with this, because a loop that slews can still balance its votes.
 HELD_WORDS = 64
 HELD_SPAN_CODES = 8
+# The data code falls by this many codes a word for each ppm that the transmitter runs fast
+CODES_PER_WORD_PPM = 16 * 32 * 1e-6
+
+# A training at a large offset must end within this fraction of the 0 ppm eye, or in LOCK_TIMEOUT
+OFFSET_EYE_TOLERANCE = 0.15
+REFERENCE_CASE = "nominal, 0 ppm"
 
 FAIL_NO_SIGNAL = 1
+FAIL_LOCK_TIMEOUT = 2
 FAIL_TAP_UNREACHABLE = 3
+FAIL_CLOCK_PATTERN = 6
 STATUS_LOCKED = 1 << 9
 
 
@@ -63,19 +73,30 @@ class Case:
     pattern: str
     ppm: float
     expect: str
+    after: str = None
 
 
 CASES = (
     Case("nominal, 0 ppm", "nominal", "prbs7", 0.0, "done"),
     Case("nominal, +200 ppm", "nominal", "prbs7", 200.0, "done"),
     Case("nominal, -200 ppm", "nominal", "prbs7", -200.0, "done"),
+    Case("nominal, +1000 ppm", "nominal", "prbs7", 1000.0, "done or lock timeout"),
+    Case("nominal, -1000 ppm", "nominal", "prbs7", -1000.0, "done or lock timeout"),
     Case("unreachable channel", "long", "prbs7", 0.0, "unreachable"),
+    Case("unreachable channel, +200 ppm", "long", "prbs7", 200.0, "unreachable"),
+    Case("unreachable channel, -200 ppm", "long", "prbs7", -200.0, "unreachable"),
     Case("no input", "nominal", "none", 0.0, "no signal"),
     Case("constant 0", "nominal", "zeros", 0.0, "no signal"),
     Case("constant 1", "nominal", "ones", 0.0, "no signal"),
-    Case("1010", "nominal", "1010", 0.0, "failure"),
+    Case("1010", "nominal", "1010", 0.0, "clock pattern"),
     Case("equaliser offset 20 mV", "offset", "prbs7", 0.0, "done"),
 )
+
+# Second trainings without a reset, on the nominal channel after each of these cases
+RETRAIN_AFTER = ("no input", "constant 0", "constant 1", "1010", "unreachable channel", "nominal, 0 ppm")
+RETRAINS = tuple(Case(f"nominal after {name}, no reset", "nominal", "prbs7", 0.0, "fresh done", after=name)
+                 for name in RETRAIN_AFTER)
+UNREACHABLE_CASES = tuple(case.name for case in CASES if case.expect == "unreachable")
 
 
 def state_runs(trace):
@@ -101,7 +122,22 @@ def code_span(codes):
     return int(path.max() - path.min())
 
 
-def acquisition_passed(trace):
+def contains_path(states, path):
+    """True when the list of states holds the path as a run of consecutive entries."""
+    return any(states[index:index + len(path)] == path for index in range(len(states) - len(path) + 1))
+
+
+def held_span(codes, ppm=0.0):
+    """Codes covered by a run of data codes once the drift that the frequency offset needs is taken out."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        return 0.0
+    steps = (np.diff(codes) + 32) % 64 - 32
+    path = np.concatenate([[0], np.cumsum(steps)]) + ppm * CODES_PER_WORD_PPM * np.arange(codes.size)
+    return float(path.max() - path.min())
+
+
+def acquisition_passed(trace, ppm=0.0):
     """True when the trace steps from offset calibration through signal detect and acquisition into the
     tap step, with lock shown by the end of acquisition and the data code held over its last words."""
     runs = state_runs(trace)
@@ -112,32 +148,52 @@ def acquisition_passed(trace):
             _, first, last = runs[index + 2]
             status = trace[first:last + 2, logic.TRACE_COLUMNS.index("status")]
             codes = trace[max(first, last + 1 - HELD_WORDS):last + 1, logic.TRACE_COLUMNS.index("data_code")]
-            return bool(((status & STATUS_LOCKED) != 0).any()) and code_span(codes) <= HELD_SPAN_CODES
+            return bool(((status & STATUS_LOCKED) != 0).any()) and held_span(codes, ppm) <= HELD_SPAN_CODES
     return False
 
 
-def unreachable_reported(result, eye_min):
+def fresh_training(trace):
+    """True when the trace runs every step of a training from offset calibration to DONE."""
+    if trace is None or trace.size == 0:
+        return False
+    return contains_path([run[0] for run in state_runs(trace)], TRAINING_PATH)
+
+
+def unreachable_reported(result, eye_min, ppm=0.0):
     """1 for TAP_UNREACHABLE with the eye under EYE_MIN after offset calibration, signal detect and
     acquisition passed, else 0."""
     if result is None or result.trace is None or result.trace.size == 0:
         return 0
     reported = (result.outcome == "failed" and result.fail_code == FAIL_TAP_UNREACHABLE
-                and result.eye < eye_min and acquisition_passed(result.trace))
+                and result.eye < eye_min and acquisition_passed(result.trace, ppm))
     return int(reported)
 
 
-def verdict(case, result, eye_min):
-    """(ended as expected, what was seen) for one training case."""
+def trained_clean(result):
+    return result.done and result.prbs_errors == 0 and result.prbs_words > 0
+
+
+def verdict(case, result, eye_min, reference_eye=None):
+    """(ended as expected, what was seen) for one training case; reference_eye is the 0 ppm eye."""
     seen = (f"{result.outcome}, fail code {result.fail_code} ({result.fail_name}), "
             f"PRBS errors {result.prbs_errors} of {result.prbs_words} words, eye {result.eye}")
     if case.expect == "done":
-        good = result.done and result.prbs_errors == 0 and result.prbs_words > 0
+        good = trained_clean(result)
+    elif case.expect == "fresh done":
+        good = trained_clean(result) and fresh_training(result.trace)
+    elif case.expect == "done or lock timeout":
+        if reference_eye is None:
+            raise BenchError(f"case {case.name} needs the 0 ppm eye")
+        near = abs(result.eye - reference_eye) <= OFFSET_EYE_TOLERANCE * reference_eye
+        timed_out = result.outcome == "failed" and result.fail_code == FAIL_LOCK_TIMEOUT
+        good = (trained_clean(result) and near) or timed_out
+        seen += f" against {reference_eye} at 0 ppm"
     elif case.expect == "no signal":
         good = result.outcome == "failed" and result.fail_code == FAIL_NO_SIGNAL
+    elif case.expect == "clock pattern":
+        good = result.outcome == "failed" and result.fail_code == FAIL_CLOCK_PATTERN
     elif case.expect == "unreachable":
-        good = unreachable_reported(result, eye_min) == 1
-    elif case.expect == "failure":
-        good = result.outcome == "failed" and result.fail_code in logic.FAIL_NAMES and result.fail_code != 0
+        good = unreachable_reported(result, eye_min, case.ppm) == 1
     else:
         raise BenchError(f"case {case.name} expects {case.expect!r}, which the bench does not know")
     return good, seen
@@ -171,52 +227,107 @@ def training_config():
     return logic.TrainingConfig(delay=trims["delay"], degen=trims["degen"], band=trims["band"])
 
 
+def describe(result):
+    return (f"tap {result.tap}, data code {result.data_code}, trims "
+            f"{result.trims['d0']}/{result.trims['d1']}/{result.trims['e0']}/{result.trims['e1']}, "
+            f"{result.words} words")
+
+
+def acquisition_words(trace):
+    """Words of the first acquisition step in a trace, or None without one."""
+    for state, first, last in state_runs(trace):
+        if state == STATE_ACQUIRE:
+            return last - first + 1
+    return None
+
+
 def run_training(rx, lanes, config, log):
     results = {}
     failures = []
     eye_min = None
+    reference_eye = None
     for index, case in enumerate(CASES):
         begin = cpu_seconds()
         source = samples.SampleSource(lanes[case.lane], case.pattern, case.ppm, 0.0, seed=SEED + index)
         result = rx.train(source, config, trace=True)
         if eye_min is None:
             eye_min = rx.read(logic.REGISTERS["THRESHOLDS"]) & 0xFF
-        good, seen = verdict(case, result, eye_min)
+        if case.name == REFERENCE_CASE:
+            reference_eye = result.eye
+        good, seen = verdict(case, result, eye_min, reference_eye)
         results[case.name] = result
-        log(f"case {case.name}: {seen}; tap {result.tap}, data code {result.data_code}, trims "
-            f"{result.trims['d0']}/{result.trims['d1']}/{result.trims['e0']}/{result.trims['e1']}, "
-            f"{result.words} words, {cpu_seconds() - begin:.1f} s; expected {case.expect}: "
-            f"{'as expected' if good else 'NOT AS EXPECTED'}")
+        acquired = acquisition_words(result.trace)
+        acquisition = "" if acquired is None else f", acquisition {acquired} words"
+        log(f"case {case.name}: {seen}; {describe(result)}{acquisition}, {cpu_seconds() - begin:.1f} s; "
+            f"expected {case.expect}: {'as expected' if good else 'NOT AS EXPECTED'}")
         if not good:
             failures.append(case.name)
     return results, failures, eye_min
 
 
+def run_retraining(rx, lanes, config, eye_min, log):
+    """Train on each earlier case's input, then on the nominal channel without a reset."""
+    failures = []
+    earlier = {case.name: case for case in CASES}
+    for index, case in enumerate(RETRAINS):
+        begin = cpu_seconds()
+        first_case = earlier[case.after]
+        first_seed = SEED + list(earlier).index(case.after)
+        source = samples.SampleSource(lanes[first_case.lane], first_case.pattern, first_case.ppm, 0.0,
+                                      seed=first_seed)
+        first = rx.train(source, config, trace=True)
+        first_good, first_seen = verdict(first_case, first, eye_min)
+        source = samples.SampleSource(lanes[case.lane], case.pattern, case.ppm, 0.0, seed=SEED + 200 + index)
+        second = rx.train(source, config, trace=True, reset=False)
+        good, seen = verdict(case, second, eye_min)
+        good = good and first_good
+        log(f"case {case.name}: first {first_seen}; then {seen}; {describe(second)}, every step "
+            f"{'run' if fresh_training(second.trace) else 'NOT run'}, {cpu_seconds() - begin:.1f} s; expected "
+            f"{case.after} as before, then {case.expect}: {'as expected' if good else 'NOT AS EXPECTED'}")
+        if not good:
+            failures.append(case.name)
+    return failures
+
+
 def lock_run(rx, lane, tap, trims, ppm, start_phase_s, seed):
-    """Sampling phases of a 30 us loop-only run in manual mode from one starting phase."""
+    """Sampling phases of a 30 us loop-only run in manual mode from one starting phase, and the
+    logic's STATUS a word over it."""
     static = static_trims(PROCESS)
     codes = {"tap": tap, "delay": static["delay"], "degen": static["degen"], "band": static["band"],
              "phase": 0, "trim": dict(trims)}
-    return training.lock_run(rx, lane, codes, ppm, start_phase_s, seed)
+    phases = training.lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=True)
+    return phases, rx.trace()[:, logic.TRACE_COLUMNS.index("status")]
+
+
+def flag_time(status):
+    """Time after which STATUS shows locked to the end of the run, or the run length if it never does."""
+    unlocked = np.flatnonzero((np.asarray(status) & STATUS_LOCKED) == 0)
+    if unlocked.size == 0:
+        return 0.0
+    return float((int(unlocked[-1]) + 1) * lock.WORD_TIME)
 
 
 def run_lock(rx, lane, tap, trims, log):
     failures = []
     worst = 0.0
+    worst_flag = 0.0
     for ppm in LOCK_PPMS:
         for phase in range(LOCK_PHASES):
             name = f"lock, {ppm:+.0f} ppm, start phase {phase}/{LOCK_PHASES} UI"
             start = phase * lane.ui / LOCK_PHASES
-            phases = lock_run(rx, lane, tap, trims, ppm, start, SEED + 100 + phase)
+            phases, status = lock_run(rx, lane, tap, trims, ppm, start, SEED + 100 + phase)
             time = lock.lock_time(phases)
+            flagged = flag_time(status)
             peak, _, _ = lock.dither(phases)
-            good = time < LOCK_LIMIT_S
+            good = time < LOCK_LIMIT_S and flagged < LOCK_LIMIT_S
             worst = max(worst, time)
-            log(f"case {name}: lock time {time * 1e6:.2f} us, dither {peak:.3f} UI peak; "
-                f"{'as expected' if good else 'NOT AS EXPECTED'}")
+            worst_flag = max(worst_flag, flagged)
+            log(f"case {name}: lock time {time * 1e6:.2f} us, STATUS locked from {flagged * 1e6:.2f} us, "
+                f"dither {peak:.3f} UI peak; {'as expected' if good else 'NOT AS EXPECTED'}")
             if not good:
                 failures.append(name)
-    log(f"lock: worst {worst * 1e6:.2f} us over {len(LOCK_PPMS) * LOCK_PHASES} runs (limit {LOCK_LIMIT_S * 1e6:.0f} us)")
+    log(f"lock: worst {worst * 1e6:.2f} us, STATUS locked from {worst_flag * 1e6:.2f} us at worst, over "
+        f"{len(LOCK_PPMS) * LOCK_PHASES} runs (limit {LOCK_LIMIT_S * 1e6:.0f} us)")
     return failures
 
 
@@ -244,6 +355,7 @@ def main(argv=None):
         config = training_config()
         log(f"training: static codes delay {config.delay}, degen {config.degen}, band {config.band} ({PROCESS})")
         results, failures, eye_min = run_training(rx, lanes, config, log)
+        failures += run_retraining(rx, lanes, config, eye_min, log)
         nominal = results[CASES[0].name]
         write_trace(args.out / TRACE_CSV, nominal.trace)
         log(f"trace: {len(nominal.trace)} words of the nominal 0 ppm training in {args.out / TRACE_CSV}")
@@ -257,10 +369,15 @@ def main(argv=None):
             log(f"lock: nominal training did not end done, so tap {tap} (its tallest eye) and zero trims")
         failures += run_lock(rx, lanes["nominal"], tap, trims, log)
         unknowns = reset_unknowns(args.out, log)
-        unreachable = results["unreachable channel"]
-        reported = unreachable_reported(unreachable, eye_min)
-        log(f"unreachable: {unreachable.fail_name}, EYE {unreachable.eye} against EYE_MIN {eye_min}, offset, signal "
-            f"detect and a held acquisition {'seen' if acquisition_passed(unreachable.trace) else 'NOT seen'}")
+        reported = 1
+        for case in CASES:
+            if case.name not in UNREACHABLE_CASES:
+                continue
+            unreachable = results[case.name]
+            held = acquisition_passed(unreachable.trace, case.ppm)
+            reported = min(reported, unreachable_reported(unreachable, eye_min, case.ppm))
+            log(f"unreachable, {case.ppm:+.0f} ppm: {unreachable.fail_name}, EYE {unreachable.eye} against EYE_MIN "
+                f"{eye_min}, offset, signal detect and a held acquisition {'seen' if held else 'NOT seen'}")
     except Exception:
         traceback.print_exc()
         print("logic bench: could not run", flush=True)

@@ -79,8 +79,8 @@ First review
      - Checker syncs only on PRBS7 density, least vote count, NO_SIGNAL, eye search stops
        at the trim range.
      - Logic bench: no input, constant 0 and constant 1 end in NO_SIGNAL, 1010 ends in
-       TAP_UNREACHABLE with EYE 0. ``tests/logic/tb_prbs7_checker.sv`` refuses all-zero,
-       all-one and 1010.
+       CLOCK_PATTERN. ``tests/logic/tb_prbs7_checker.sv`` refuses all-zero, all-one and
+       1010.
    * - DR9
      - Offset calibration misses the delay chain and runs at the wrong tap code.
      - Serious
@@ -143,7 +143,8 @@ First review
      - Row prints 1 only for TAP_UNREACHABLE after calibration and acquisition passed.
      - Logic bench (``unreachable_reported``): 1 only when the trace runs offset
        calibration, signal detect and a locked acquisition into the tap step and the case
-       then ends in TAP_UNREACHABLE with EYE under EYE_MIN (3 against 25 steps).
+       then ends in TAP_UNREACHABLE with EYE under EYE_MIN, at 0, +200 and -200 ppm (2, 3
+       and 3 against 25 steps).
    * - DR18
      - A noise-free model never toggles evenly, so offset calibration times out.
      - Minor

@@ -43,6 +43,7 @@ enum {
 #define STATUS_FAILED (1u << 5)
 #define STATUS_FAIL_CODE(s) (((s) >> 6) & 0x7u)
 #define STATUS_LOCKED (1u << 9)
+#define STATUS_BUSY (1u << 10)
 
 /* fail codes */
 enum {
@@ -51,7 +52,8 @@ enum {
     FAIL_LOCK_TIMEOUT = 2,
     FAIL_TAP_UNREACHABLE = 3,
     FAIL_PRBS_ERRORS = 4,
-    FAIL_STEP_TIMEOUT = 5
+    FAIL_STEP_TIMEOUT = 5,
+    FAIL_CLOCK_PATTERN = 6
 };
 
 /* Each call takes exactly one word clock, and wait_words(n) takes n. */

@@ -6,6 +6,9 @@
    sequencer (1024, 512, 1024 and 2048 words). The allowance covers their sum with room to spare. */
 #define RX_FIXED_STEP_WORDS 8192u
 
+/* STATUS shows busy from the first read after the start write, so a few words are plenty. */
+#define RX_START_WORDS 16u
+
 static uint32_t words_taken;
 
 static uint32_t read_register(uint32_t address)
@@ -96,7 +99,7 @@ static void read_codes(struct rx_training_result *result)
 int rx_training_run(const struct rx_training_config *config, struct rx_training_result *result)
 {
     uint32_t status = 0, start, interval;
-    int finished = 0;
+    int started = 0, finished = 0;
 
     *result = (struct rx_training_result){0};
     words_taken = 0;
@@ -111,11 +114,21 @@ int rx_training_run(const struct rx_training_config *config, struct rx_training_
     configure(config);
     result->budget = polling_budget(config);
 
-    /* start the sequencer and poll within the budget */
+    /* start the sequencer and wait for STATUS to show the new run */
     write_register(REG_CONTROL, CONTROL_START);
     start = words_taken;
+    while (words_taken - start < RX_START_WORDS) {
+        status = read_register(REG_STATUS);
+        if (status & STATUS_BUSY) {
+            started = 1;
+            break;
+        }
+    }
+
+    /* poll for its end within the budget */
+    start = words_taken;
     interval = config->poll_interval;
-    while (words_taken - start < result->budget) {
+    while (started && words_taken - start < result->budget) {
         wait_for(interval);
         status = read_register(REG_STATUS);
         if (status & (STATUS_DONE | STATUS_FAILED)) {
@@ -127,7 +140,9 @@ int rx_training_run(const struct rx_training_config *config, struct rx_training_
     result->status = status;
     result->fail_code = STATUS_FAIL_CODE(status);
     read_codes(result);
-    if (!finished)
+    if (!started)
+        result->outcome = RX_NOT_STARTED;
+    else if (!finished)
         result->outcome = RX_BUDGET_EXHAUSTED;
     else if (status & STATUS_FAILED)
         result->outcome = RX_FAILED;

@@ -26,7 +26,8 @@ enum rx_training_outcome {
     RX_TRAINED = 0,
     RX_FAILED = 1,
     RX_BUDGET_EXHAUSTED = 2,
-    RX_NO_LOGIC = 3
+    RX_NO_LOGIC = 3,
+    RX_NOT_STARTED = 4
 };
 
 struct rx_training_result {

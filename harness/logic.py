@@ -24,8 +24,8 @@ REGISTERS = {
 }
 CONTROL_START, CONTROL_SOFT_RESET, CONTROL_MANUAL, CONTROL_LOOP_ENABLE, CONTROL_CAL = 1, 2, 4, 8, 16
 FAIL_NAMES = {0: "NONE", 1: "NO_SIGNAL", 2: "LOCK_TIMEOUT", 3: "TAP_UNREACHABLE", 4: "PRBS_ERRORS",
-              5: "STEP_TIMEOUT"}
-OUTCOMES = {0: "trained", 1: "failed", 2: "budget exhausted", 3: "no logic", -1: "aborted"}
+              5: "STEP_TIMEOUT", 6: "CLOCK_PATTERN"}
+OUTCOMES = {0: "trained", 1: "failed", 2: "budget exhausted", 3: "no logic", 4: "not started", -1: "aborted"}
 TRACE_WORDS = 262144
 
 LaneCallback = ctypes.CFUNCTYPE(None, ctypes.POINTER(ctypes.c_int32), ctypes.POINTER(ctypes.c_uint32),
@@ -239,9 +239,13 @@ class RxLogic:
         self.library.rx_trace_copy(buffer, length)
         return np.ctypeslib.as_array(buffer).reshape(length, len(TRACE_COLUMNS)).copy()
 
-    def train(self, source, config, trace=False, trace_words=TRACE_WORDS):
-        """Reset, then run the training code against the source; trace holds one row a word."""
-        self.reset(source)
+    def train(self, source, config, trace=False, trace_words=TRACE_WORDS, reset=True):
+        """Run the training code against the source, after a reset unless reset is False; trace holds one
+        row a word."""
+        if reset:
+            self.reset(source)
+        else:
+            self.set_source(source)
         self.start_trace(trace_words if trace else 0)
         result = _Result()
         outcome = self.library.rx_train(ctypes.byref(config.structure()), ctypes.byref(result))

@@ -56,8 +56,12 @@ def describe(codes):
             f"steps, delay {codes['delay']}, degen {codes['degen']}, band {codes['band']}")
 
 
-def lock_run(rx, lane, codes, ppm, start_phase_s, seed):
-    """Sampling phases (UI) of a 30 us loop-only run in manual mode from one starting phase."""
+def lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=False):
+    """Sampling phases (UI) of a 30 us loop-only run in manual mode from one starting phase.
+
+    With trace, STATUS is read once after the loop starts and the logic's trace is recorded over the run,
+    so rx.trace() then holds STATUS a word.
+    """
     source = samples.SampleSource(lane, "prbs7", ppm, start_phase_s, seed=seed)
     rx.reset(source)
     rx.write(logic.REGISTERS["EQUALIZER"], codes["tap"] | (codes["delay"] << 5) | (codes["degen"] << 9))
@@ -66,6 +70,9 @@ def lock_run(rx, lane, codes, ppm, start_phase_s, seed):
         rx.write(logic.REGISTERS[f"OFFSET_{name.upper()}"], abs(steps) | (0x40 if steps < 0 else 0))
     rx.write(logic.REGISTERS["PHASE"], (codes["band"] << 6) | rx.codes()["data_code"])
     rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_MANUAL | logic.CONTROL_LOOP_ENABLE)
+    if trace:
+        rx.read(logic.REGISTERS["STATUS"])
+        rx.start_trace(LOCK_WORDS)
     begin = len(source.phases_ui)
     rx.tick(LOCK_WORDS)
     phases = np.asarray(source.phases_ui[begin:begin + LOCK_WORDS])

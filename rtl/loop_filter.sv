@@ -22,7 +22,8 @@ module loop_filter #(
     output logic [5:0] data_code_gray,
     output logic [5:0] edge_code_gray,
     output logic       locked,
-    output logic       quiet
+    output logic       quiet,
+    output logic       dense
 );
 
     localparam int PHASE_BITS = 6 + FRACTION;
@@ -126,48 +127,92 @@ module loop_filter #(
 
     assign code = phase[PHASE_BITS-1:FRACTION];
 
-    // Lock detector: vote balance over a window, with a least vote count
-    logic [$clog2(LOCK_WINDOW)-1:0] window_words;
-    logic [10:0]                    early_total;
-    logic [10:0]                    late_total;
-    logic [10:0]                    early_sum;
-    logic [10:0]                    late_sum;
-    logic [11:0]                    vote_total;
-    logic [11:0]                    imbalance;
-    logic [1:0]                     balanced_windows;
+    // Lock detector: vote balance over a window and over each quarter of it, with a least vote count.
+    // A loop that slips about a UI a window can still balance the window's votes, but each quarter's votes
+    // then fall nearly all one way. On the analytic lane a held loop kept each quarter under a third.
+    localparam int QUARTER_WORDS = LOCK_WINDOW / 4;
+    localparam int WINDOW_BITS = $clog2(LOCK_WINDOW);
+    localparam int QUARTER_BITS = $clog2(QUARTER_WORDS);
+
+    logic [WINDOW_BITS-1:0]  window_words;
+    logic [10:0]             early_total;
+    logic [10:0]             late_total;
+    logic [10:0]             early_sum;
+    logic [10:0]             late_sum;
+    logic [11:0]             vote_total;
+    logic [11:0]             imbalance;
+    logic [8:0]              quarter_early;
+    logic [8:0]              quarter_late;
+    logic [8:0]              quarter_early_sum;
+    logic [8:0]              quarter_late_sum;
+    logic [9:0]              quarter_total;
+    logic [9:0]              quarter_imbalance;
+    logic                    quarter_end;
+    logic                    quarter_balanced;
+    logic                    quarters_balanced;
+    logic                    window_balanced;
+    logic [1:0]              balanced_windows;
 
     assign early_sum = early_total + 11'(early);
     assign late_sum = late_total + 11'(late);
     assign vote_total = {1'b0, early_sum} + {1'b0, late_sum};
     assign imbalance = early_sum > late_sum ? {1'b0, early_sum - late_sum} : {1'b0, late_sum - early_sum};
+    assign window_balanced = {imbalance, 2'b00} <= {2'b00, vote_total};
+
+    assign quarter_early_sum = quarter_early + 9'(early);
+    assign quarter_late_sum = quarter_late + 9'(late);
+    assign quarter_total = {1'b0, quarter_early_sum} + {1'b0, quarter_late_sum};
+    assign quarter_imbalance = quarter_early_sum > quarter_late_sum ? {1'b0, quarter_early_sum - quarter_late_sum}
+                                                                    : {1'b0, quarter_late_sum - quarter_early_sum};
+    assign quarter_end = window_words[QUARTER_BITS-1:0] == QUARTER_BITS'(QUARTER_WORDS - 1);
+    assign quarter_balanced = {quarter_imbalance, 1'b0} <= {1'b0, quarter_total};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_words <= '0;
             early_total <= '0;
             late_total <= '0;
+            quarter_early <= '0;
+            quarter_late <= '0;
+            quarters_balanced <= 1'b1;
             balanced_windows <= '0;
             locked <= 1'b0;
             quiet <= 1'b0;
+            dense <= 1'b0;
         end else if (clear_lock) begin
             window_words <= '0;
             early_total <= '0;
             late_total <= '0;
+            quarter_early <= '0;
+            quarter_late <= '0;
+            quarters_balanced <= 1'b1;
             balanced_windows <= '0;
             locked <= 1'b0;
             quiet <= 1'b0;
+            dense <= 1'b0;
         end else if (tracking && !hold) begin
-            if (window_words == ($clog2(LOCK_WINDOW))'(LOCK_WINDOW - 1)) begin
+            // Judge each quarter: imbalance within half of its votes
+            if (quarter_end) begin
+                quarter_early <= '0;
+                quarter_late <= '0;
+            end else begin
+                quarter_early <= quarter_early_sum;
+                quarter_late <= quarter_late_sum;
+            end
+
+            if (window_words == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
                 window_words <= '0;
                 early_total <= '0;
                 late_total <= '0;
+                quarters_balanced <= 1'b1;
 
-                // Judge the window: imbalance within a quarter of the votes
+                // Judge the window: toggle density, vote count, balance of the whole and of each quarter
+                dense <= {vote_total, 2'b00} > 14'(LOCK_WINDOW * 16 * 3);
                 if (vote_total < 12'(LOCK_VOTES)) begin
                     quiet <= 1'b1;
                     balanced_windows <= '0;
                     locked <= 1'b0;
-                end else if ({imbalance, 2'b00} <= {2'b00, vote_total}) begin
+                end else if (window_balanced && quarters_balanced && quarter_balanced) begin
                     quiet <= 1'b0;
                     if (balanced_windows != 2'(LOCK_WINDOWS - 1)) balanced_windows <= balanced_windows + 2'd1;
                     else locked <= 1'b1;
@@ -180,6 +225,7 @@ module loop_filter #(
                 window_words <= window_words + 1'b1;
                 early_total <= early_sum;
                 late_total <= late_sum;
+                if (quarter_end && !quarter_balanced) quarters_balanced <= 1'b0;
             end
         end
     end

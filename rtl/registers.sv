@@ -21,6 +21,7 @@ module registers #(
     output logic [15:0] read_data,
 
     input  logic [3:0]  state,
+    input  logic        busy,
     input  logic        done,
     input  logic        failed,
     input  logic [2:0]  fail_code,
@@ -156,7 +157,7 @@ module registers #(
             case (address)
                 ADDRESS_ID: read_data <= ID;
                 ADDRESS_CONTROL: read_data <= {11'b0, manual_cal, loop_enable, manual, 2'b00};
-                ADDRESS_STATUS: read_data <= {6'b0, locked, fail_code, failed, done, state};
+                ADDRESS_STATUS: read_data <= {5'b0, busy, locked, fail_code, failed, done, state};
                 ADDRESS_EQUALIZER: read_data <= {4'b0, degen, delay, live_tap};
                 ADDRESS_OFFSET_D0: read_data <= {9'b0, live_trim_d0};
                 ADDRESS_OFFSET_D1: read_data <= {9'b0, live_trim_d1};

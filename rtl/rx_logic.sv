@@ -45,6 +45,7 @@ module rx_logic (
 
     // Status
     logic [3:0]  state;
+    logic        busy;
     logic        done;
     logic        failed;
     logic [2:0]  fail_code;
@@ -60,6 +61,7 @@ module rx_logic (
     logic [5:0]  code;
     logic        locked;
     logic        quiet;
+    logic        dense;
 
     // Sequencer and calibration
     logic [2:0]  command;
@@ -89,7 +91,7 @@ module rx_logic (
     registers registers (
         .clk, .rst_n,
         .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read_data(reg_read_data),
-        .state, .done, .failed, .fail_code, .locked,
+        .state, .busy, .done, .failed, .fail_code, .locked,
         .live_tap(tap), .live_trim_d0(trim_d0), .live_trim_d1(trim_d1), .live_trim_e0(trim_e0),
         .live_trim_e1(trim_e1), .live_code(code),
         .error_words, .checked_words, .eye_height, .eye_tap,
@@ -116,7 +118,7 @@ module rx_logic (
         .proportional_gain, .integral_gain,
         .clear_frequency, .clear_lock,
         .ramp(phase_write || soft_reset), .ramp_target(soft_reset ? 6'd0 : phase_target),
-        .code, .data_code_gray, .edge_code_gray, .locked, .quiet
+        .code, .data_code_gray, .edge_code_gray, .locked, .quiet, .dense
     );
 
     calibration calibration (
@@ -131,12 +133,12 @@ module rx_logic (
 
     sequencer sequencer (
         .clk, .rst_n, .start, .soft_reset, .manual, .manual_loop(loop_enable), .manual_cal,
-        .acquire_limit, .tap_limit, .eye_min, .locked, .quiet,
+        .acquire_limit, .tap_limit, .eye_min, .locked, .quiet, .dense,
         .calibration_done, .signal_present, .searching, .eye_height,
         .word_error(even_error || odd_error), .error_words,
         .command, .restart, .cal(sequencer_cal), .loop_run, .loop_hold,
         .clear_frequency, .clear_lock, .clear_counts(sequencer_clear_counts),
-        .state, .done, .failed, .fail_code
+        .state, .busy, .done, .failed, .fail_code
     );
 
     // Lane codes from flops: the registers in manual mode, else the sequencer's

@@ -20,6 +20,7 @@ module sequencer #(
     input  logic [7:0]  eye_min,
     input  logic        locked,
     input  logic        quiet,
+    input  logic        dense,
     input  logic        calibration_done,
     input  logic        signal_present,
     input  logic        searching,
@@ -35,6 +36,7 @@ module sequencer #(
     output logic        clear_lock,
     output logic        clear_counts,
     output logic [3:0]  state,
+    output logic        busy,
     output logic        done,
     output logic        failed,
     output logic [2:0]  fail_code
@@ -58,8 +60,13 @@ module sequencer #(
     localparam logic [2:0] TAP_UNREACHABLE = 3'd3;
     localparam logic [2:0] PRBS_ERRORS = 3'd4;
     localparam logic [2:0] STEP_TIMEOUT = 3'd5;
+    localparam logic [2:0] CLOCK_PATTERN = 3'd6;
 
     step_t       step;
+    logic        starting;
+    logic        done_flag;
+    logic        failed_flag;
+    logic [2:0]  fail_flag_code;
     logic [15:0] step_words;
     logic [15:0] step_limit;
     logic        timed_out;
@@ -68,7 +75,13 @@ module sequencer #(
     logic [2:0]  fail_reason;
     step_t       next_step;
 
-    assign state = step;
+    // Status: busy from the word after a start write, so that no read after it shows the last result
+    assign starting = start && !manual && !soft_reset;
+    assign state = starting ? OFFSET : step;
+    assign busy = starting || (step != IDLE && step != DONE && step != FAILED);
+    assign done = done_flag && !starting;
+    assign failed = failed_flag && !starting;
+    assign fail_code = starting ? 3'd0 : fail_flag_code;
 
     // Step time-outs
     always_comb begin
@@ -145,6 +158,9 @@ module sequencer #(
                 if (step_words != 16'd0 && quiet) begin
                     fail = 1'b1;
                     fail_reason = NO_SIGNAL;
+                end else if (step_words != 16'd0 && dense) begin
+                    fail = 1'b1;
+                    fail_reason = CLOCK_PATTERN;
                 end else if (step_words != 16'd0 && locked) begin
                     if (step == ACQUIRE) next_step = TAPS;
                     else next_step = EDGE_OFFSET;
@@ -187,32 +203,32 @@ module sequencer #(
         if (!rst_n) begin
             step <= IDLE;
             step_words <= '0;
-            done <= 1'b0;
-            failed <= 1'b0;
-            fail_code <= '0;
+            done_flag <= 1'b0;
+            failed_flag <= 1'b0;
+            fail_flag_code <= '0;
         end else if (soft_reset || manual) begin
             step <= IDLE;
             step_words <= '0;
             if (soft_reset) begin
-                done <= 1'b0;
-                failed <= 1'b0;
-                fail_code <= '0;
+                done_flag <= 1'b0;
+                failed_flag <= 1'b0;
+                fail_flag_code <= '0;
             end
         end else if (start) begin
             step <= OFFSET;
             step_words <= '0;
-            done <= 1'b0;
-            failed <= 1'b0;
-            fail_code <= '0;
+            done_flag <= 1'b0;
+            failed_flag <= 1'b0;
+            fail_flag_code <= '0;
         end else if (fail) begin
             step <= FAILED;
             step_words <= '0;
-            failed <= 1'b1;
-            fail_code <= fail_reason;
+            failed_flag <= 1'b1;
+            fail_flag_code <= fail_reason;
         end else if (finish) begin
             step <= DONE;
             step_words <= '0;
-            done <= 1'b1;
+            done_flag <= 1'b1;
         end else if (next_step != step) begin
             step <= next_step;
             step_words <= '0;

@@ -155,6 +155,17 @@ def test_no_input_ends_in_no_signal(rx, lane):
     assert result.trace[-1, logic.TRACE_COLUMNS.index("status")] == result.status
 
 
+def test_second_training_without_reset_runs_again(rx, lane):
+    print("two trainings on a lane with no input, the second without a reset")
+    config = logic.TrainingConfig(delay=7, degen=0, band=2)
+    first = rx.train(samples.SampleSource(lane, "none", 0.0, 0.0, seed=7), config)
+    second = rx.train(samples.SampleSource(lane, "none", 0.0, 0.0, seed=8), config, trace=True, reset=False)
+    assert first.fail_name == "NO_SIGNAL" and second.fail_name == "NO_SIGNAL"
+    assert second.words > 200
+    states = set((second.trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF).tolist())
+    assert {1, 2} <= states
+
+
 def test_polling_budget_exhausted(rx, lane):
     source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=7)
     config = logic.TrainingConfig(delay=7, degen=0, band=2, poll_budget=300)

@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The mock raises STATUS to its final value after a set number of words and logs every write.
+# The mock holds a stale STATUS until a start, shows busy a set number of words after it (never if
+# negative), raises STATUS to its final value after a set number of words and logs every write.
 MOCK = r"""
 #include <stdio.h>
 #include <stdlib.h>
@@ -17,12 +18,17 @@ static uint32_t registers[16];
 static unsigned long words;
 static unsigned long finish_after;
 static uint32_t final_status;
+static long busy_delay;
+static unsigned long started_at;
+static int started;
 
 static void advance(unsigned long count)
 {
     words += count;
     if (finish_after && words >= finish_after)
         registers[REG_STATUS] = final_status;
+    else if (started && busy_delay >= 0 && words >= started_at + (unsigned long)busy_delay)
+        registers[REG_STATUS] = STATUS_BUSY | 3u;
 }
 
 uint32_t reg_read(uint32_t address) { advance(1); return registers[address & 0xF]; }
@@ -32,6 +38,10 @@ void reg_write(uint32_t address, uint32_t value)
     printf("write %u %u\n", address, value);
     if (address != REG_CONTROL)
         registers[address & 0xF] = value;
+    else if (value & CONTROL_START) {
+        started = 1;
+        started_at = words;
+    }
 }
 void wait_words(uint32_t count) { advance(count); }
 
@@ -41,13 +51,15 @@ int main(int argc, char **argv)
     struct rx_training_result result;
     int outcome;
 
-    if (argc != 6)
+    if (argc != 8)
         return 2;
     registers[REG_ID] = (uint32_t)strtoul(argv[1], 0, 0);
     finish_after = strtoul(argv[2], 0, 0);
     final_status = (uint32_t)strtoul(argv[3], 0, 0);
     config.poll_budget = (uint32_t)strtoul(argv[4], 0, 0);
     config.poll_interval = (uint32_t)strtoul(argv[5], 0, 0);
+    registers[REG_STATUS] = (uint32_t)strtoul(argv[6], 0, 0);
+    busy_delay = strtol(argv[7], 0, 0);
     registers[REG_EQUALIZER] = 16;
     registers[REG_PHASE] = 5;
     registers[REG_ACQUIRE_LIMIT] = 4000;
@@ -75,9 +87,10 @@ def firmware(tmp_path_factory):
     return program
 
 
-def run(firmware, finish_after, status, budget=0, interval=0, identity=0x7258):
+def run(firmware, finish_after, status, budget=0, interval=0, identity=0x7258, stale=0, busy_delay=0):
     output = subprocess.run([str(firmware), str(identity), str(finish_after), str(status), str(budget),
-                             str(interval)], check=True, capture_output=True, text=True).stdout
+                             str(interval), str(stale), str(busy_delay)],
+                            check=True, capture_output=True, text=True).stdout
     writes = [tuple(int(value) for value in line.split()[1:]) for line in output.splitlines()
               if line.startswith("write")]
     fields = output.splitlines()[-1].split()
@@ -131,3 +144,23 @@ def test_budget_longer_than_step_limits(firmware):
 def test_wrong_id_is_no_logic(firmware):
     writes, result = run(firmware, 10, 0x10, identity=0x1234)
     assert result["outcome"] == 3 and writes == []
+
+
+@pytest.mark.parametrize("stale, final, outcome, fail_code", [
+    (0x20 | (1 << 6) | 9, 0x10 | 8, 0, 0),
+    (0x10 | 8, 0x20 | (3 << 6) | 9, 1, 3),
+])
+def test_retraining_waits_for_the_new_run(firmware, stale, final, outcome, fail_code):
+    # STATUS still holds the last run's end for a word after the start
+    print(f"stale STATUS 0x{stale:03x}, final 0x{final:03x}")
+    _, result = run(firmware, 900, final, stale=stale, busy_delay=2)
+    assert result["outcome"] == outcome and result["fail"] == fail_code
+    assert result["status"] == final
+    assert result["words"] >= 900
+
+
+def test_start_never_shown(firmware):
+    _, result = run(firmware, 0, 0, stale=0x10 | 8, busy_delay=-1)
+    assert result["outcome"] == 4
+    assert result["status"] == 0x10 | 8
+    assert result["words"] < 40

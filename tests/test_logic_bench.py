@@ -97,10 +97,49 @@ def test_no_signal_needs_its_fail_code():
     assert not bench.verdict(case("no signal"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
 
 
-def test_failure_must_be_reported_by_the_sequencer():
-    assert bench.verdict(case("failure"), result_of("failed", 3), EYE_MIN)[0]
-    assert not bench.verdict(case("failure"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
-    assert not bench.verdict(case("failure"), result_of("budget exhausted", 0, status=4), EYE_MIN)[0]
+def test_clock_pattern_needs_its_own_fail_code():
+    assert bench.verdict(case("clock pattern"), result_of("failed", 6), EYE_MIN)[0]
+    assert not bench.verdict(case("clock pattern"), result_of("failed", 3, eye=0), EYE_MIN)[0]
+    assert not bench.verdict(case("clock pattern"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
+    assert not bench.verdict(case("clock pattern"), result_of("budget exhausted", 0, status=4), EYE_MIN)[0]
+
+
+@pytest.mark.parametrize("eye, good", [(98, True), (84, True), (112, True), (83, False), (113, False)])
+def test_offset_training_needs_an_eye_near_the_reference(eye, good):
+    print(f"eye {eye} against 98 at 0 ppm")
+    result = result_of("trained", 0, eye, 0, 1033)
+    assert bench.verdict(case("done or lock timeout"), result, EYE_MIN, reference_eye=98)[0] == good
+
+
+def test_offset_training_may_time_out_but_not_fail_the_channel():
+    good = bench.verdict(case("done or lock timeout"), result_of("failed", 2, eye=0), EYE_MIN, 98)[0]
+    assert good
+    for fail_code in (1, 3, 4, 5, 6):
+        result = result_of("failed", fail_code, eye=0)
+        assert not bench.verdict(case("done or lock timeout"), result, EYE_MIN, 98)[0]
+    assert not bench.verdict(case("done or lock timeout"), result_of("trained", 0, 98, 2, 1033), EYE_MIN, 98)[0]
+    with pytest.raises(bench.BenchError):
+        bench.verdict(case("done or lock timeout"), result_of("trained", 0, 98, 0, 1033), EYE_MIN)
+
+
+FRESH_PATH = [(9, 3, 0x20 | (1 << 6))] + [(state, 4, 0) for state in range(1, 8)] + [(8, 2, 0x10)]
+
+
+def test_second_training_must_run_every_step():
+    fresh = result_of("trained", 0, 90, 0, 1033, trace=trace_of(FRESH_PATH))
+    assert bench.verdict(case("fresh done"), fresh, EYE_MIN)[0]
+    # a stale DONE read straight after the start, as a training code that does not wait for busy returns
+    stale = result_of("trained", 0, 0, 0, 1033, trace=trace_of([(8, 3, 0x10)]))
+    assert not bench.verdict(case("fresh done"), stale, EYE_MIN)[0]
+    skipped = result_of("trained", 0, 90, 0, 1033, trace=trace_of(FRESH_PATH[:3] + FRESH_PATH[4:]))
+    assert not bench.verdict(case("fresh done"), skipped, EYE_MIN)[0]
+    assert not bench.verdict(case("fresh done"), result_of("trained", 0, 90, 0, 1033), EYE_MIN)[0]
+
+
+def test_flag_time_is_the_last_unlocked_word():
+    assert bench.flag_time([LOCKED] * 5) == 0.0
+    assert bench.flag_time([0, 0, LOCKED, 0, LOCKED, LOCKED]) == pytest.approx(4 * 10e-9)
+    assert bench.flag_time([LOCKED, LOCKED, 0]) == pytest.approx(3 * 10e-9)
 
 
 def test_unknown_expectation_fails():
@@ -148,6 +187,17 @@ def test_unreachable_rejects_a_slewing_loop_with_its_lock_flag():
     # 12 acquisition words at 1 code a word span 11 codes, more than the 8 of the lock window
     assert bench.unreachable_reported(result_of(trace=slewing_trace(1)), EYE_MIN) == 0
     assert bench.code_span(np.arange(12) % 64) > bench.HELD_SPAN_CODES
+
+
+def test_unreachable_takes_the_drift_of_the_offset_out():
+    # +2000 ppm needs about 1 code a word down, 11 codes over the 12 acquisition words
+    trace = trace_of(UNREACHABLE_PATH)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    drift = -2000 * bench.CODES_PER_WORD_PPM * np.arange(acquire.size)
+    trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = np.round(drift).astype(int) % 64
+    assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN, ppm=2000) == 1
+    assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN, ppm=0) == 0
+    assert bench.held_span([10, 9, 8, 7], ppm=1 / bench.CODES_PER_WORD_PPM) == pytest.approx(0.0)
 
 
 def test_unreachable_accepts_a_held_code_that_wraps():

@@ -1,6 +1,7 @@
 """Icarus reset test: count parser and runs."""
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,9 +9,10 @@ import pytest
 import logic_reset
 
 ROOT = Path(__file__).resolve().parent.parent
+REGISTER_WITHOUT_RESET = ROOT / "tests" / "cases" / "registers_eye_min_reset.patch"
 
 LOG = """in reset with unknown inputs: 0 outputs unknown
-after reset with known inputs: 64 words, every register read
+after reset with known inputs: 64 words, every register read, unknown reads in 1 of 16 registers
 unknown_outputs = 3
 tests/logic/reset_unknown.sv:103: $finish called at 736000 (1ps)
 """
@@ -76,6 +78,22 @@ def test_output_without_reset_is_counted(tmp_path):
     assert reset_line in text
     top.write_text(text.replace(reset_line, "        end else if (manual) begin"))
     assert logic_reset.unknown_outputs(copy, tmp_path / "build") == 1
+
+
+def test_register_without_reset_is_counted(tmp_path):
+    # Apply the planted bug to a copy; the register's reads must count as unknown
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    (copy / "tests" / "logic").mkdir(parents=True)
+    shutil.copy(ROOT / logic_reset.TESTBENCH, copy / logic_reset.TESTBENCH)
+    assert REGISTER_WITHOUT_RESET.read_text().startswith("Deliberate test bug")
+    print(f"applying {REGISTER_WITHOUT_RESET.name} to a copy of rtl/")
+    with open(REGISTER_WITHOUT_RESET) as patch_file:
+        applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], stdin=patch_file, cwd=copy,
+                                 capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
+    assert logic_reset.unknown_outputs(copy, tmp_path / "build") > 0
 
 
 def test_broken_source_fails(tmp_path):

@@ -53,8 +53,10 @@ def test_module(testbench, sources, tmp_path):
     (["+ppm=-200", "+phase=0.7", "+latency=4"], "done"),
     (["+pattern=none", "+expect=NO_SIGNAL"], "NO_SIGNAL"),
     (["+pattern=one", "+expect=NO_SIGNAL"], "NO_SIGNAL"),
-    (["+pattern=alt", "+expect=TAP_UNREACHABLE"], "TAP_UNREACHABLE"),
+    (["+pattern=alt", "+expect=CLOCK_PATTERN"], "CLOCK_PATTERN"),
     (["+unreachable=1", "+expect=TAP_UNREACHABLE"], "TAP_UNREACHABLE"),
+    (["+pattern=none", "+expect=NO_SIGNAL", "+retrain=1"], "done"),
+    (["+pattern=alt", "+expect=CLOCK_PATTERN", "+retrain=1"], "done"),
 ])
 def test_training(plusargs, outcome, tmp_path):
     output = simulate("tb_training", RTL, tmp_path, plusargs)

@@ -28,6 +28,8 @@ module reset_unknown;
     logic        clock_running = 1'b0;
     logic [6:0]  prbs_state = 7'h7F;
     logic [11:0] unknown = '0;
+    logic [15:0] unknown_reads = '0;
+    logic [3:0]  read_address = '0;
 
     always #5 if (clock_running) clk = ~clk;
 
@@ -83,9 +85,15 @@ module reset_unknown;
         @(negedge clk);
         rst_n = 1'b1;
 
-        // Run words of PRBS7 and read every register
-        for (int word = 0; word < 64; word++) begin
+        // Run words of PRBS7 and read every register four times, checking each read
+        for (int word = 0; word < 65; word++) begin
             @(negedge clk);
+            if (word > 0 && $isunknown(reg_read_data)) begin
+                if (!unknown_reads[read_address])
+                    $display("  register 0x%h read %b", read_address, reg_read_data);
+                unknown_reads[read_address] = 1'b1;
+            end
+            read_address = 4'(word);
             data_word = prbs_word();
             edge_word = data_word;
             reg_address = 4'(word);
@@ -96,10 +104,11 @@ module reset_unknown;
         #1;
 
         mark_unknown(unknown);
-        $display("after reset with known inputs: 64 words, every register read");
+        $display("after reset with known inputs: 64 words, every register read, unknown reads in %0d of 16 registers",
+                 $countones(unknown_reads));
 
-        // Count an output unknown at either check once
-        $display("unknown_outputs = %0d", $countones(unknown));
+        // Count an output unknown at either check once, and each register with an unknown read once
+        $display("unknown_outputs = %0d", $countones(unknown) + $countones(unknown_reads));
         $finish;
     end
 

@@ -20,6 +20,7 @@ module tb_loop_filter;
     logic [5:0] edge_code_gray;
     logic       locked;
     logic       quiet;
+    logic       dense;
     int         errors = 0;
     int         wraps = 0;
     logic [5:0] last_data_gray;
@@ -230,6 +231,52 @@ module tb_loop_filter;
         if (quiet) begin
             $display("ERROR quiet kept after a clear");
             errors++;
+        end
+
+        // A slip of about a UI a window: early then late, balanced over each window but not its quarters
+        restart(4'd2, 4'd5);
+        run = 1'b1;
+        for (int window = 0; window < 4; window++) begin
+            words(32, 6, 1);
+            words(32, 1, 6);
+        end
+        if (locked || quiet) begin
+            $display("ERROR slipping votes: locked %b quiet %b", locked, quiet);
+            errors++;
+        end else begin
+            $display("  a window balanced only as a whole kept the lock off");
+        end
+
+        // One unbalanced quarter is enough to hold the lock off
+        restart(4'd2, 4'd5);
+        run = 1'b1;
+        for (int window = 0; window < 3; window++) begin
+            words(48, 4, 4);
+            words(16, 6, 1);
+        end
+        if (locked) begin
+            $display("ERROR locked with the last quarter of each window unbalanced");
+            errors++;
+        end else begin
+            $display("  an unbalanced last quarter kept the lock off");
+        end
+
+        // A clock pattern toggles on every bit: more than 3/4 of the window's bits
+        restart(4'd2, 4'd5);
+        run = 1'b1;
+        words(65, 8, 8);
+        if (!dense) begin
+            $display("ERROR 16 votes a word not flagged dense");
+            errors++;
+        end else begin
+            $display("  16 votes a word flagged dense");
+        end
+        words(64, 5, 5);
+        if (dense) begin
+            $display("ERROR 10 votes a word flagged dense");
+            errors++;
+        end else begin
+            $display("  10 votes a word not dense");
         end
 
         if (errors == 0) $display("PASS");

@@ -222,7 +222,31 @@ module tb_training;
     real         mean;
     real         peak;
     string       outcome;
-    string       names [6] = '{"done", "NO_SIGNAL", "LOCK_TIMEOUT", "TAP_UNREACHABLE", "PRBS_ERRORS", "STEP_TIMEOUT"};
+    string       names [7] = '{"done", "NO_SIGNAL", "LOCK_TIMEOUT", "TAP_UNREACHABLE", "PRBS_ERRORS", "STEP_TIMEOUT",
+                                  "CLOCK_PATTERN"};
+    int          retrain = 0;
+
+    // Start the sequencer and check that the first STATUS read shows the new run, not the last result
+    task automatic start_training();
+        write_register(4'h1, 16'h0001);
+        read_register(4'h2, status);
+        if (!status[10] || status[4] || status[5] || status[8:6] != 3'd0) begin
+            $display("ERROR STATUS %h on the first read after a start", status);
+            errors++;
+        end
+    endtask
+
+    // Poll STATUS every 64 words until the training ends
+    task automatic await_training(output string result);
+        status = '0;
+        while (!status[4] && !status[5] && word_count - started < 60000) begin
+            repeat (62) @(negedge clk);
+            read_register(4'h2, status);
+        end
+        if (status[4]) result = "done";
+        else if (status[5]) result = names[status[8:6]];
+        else result = "no end";
+    endtask
 
     initial begin
         logic [6:0] state;
@@ -239,6 +263,7 @@ module tb_training;
         void'($value$plusargs("expect=%s", expect_outcome));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("latency=%d", latency));
+        void'($value$plusargs("retrain=%d", retrain));
         $display("training: pattern %s, %0.0f ppm, start phase %0.3f UI, unreachable %0d, latency %0d, expect %s",
                  pattern, ppm, start_phase, unreachable, latency, expect_outcome);
 
@@ -253,17 +278,24 @@ module tb_training;
             errors++;
         end
         started = int'(word_count);
-        write_register(4'h1, 16'h0001);
+        start_training();
+        await_training(outcome);
 
-        // Poll STATUS every 64 words
-        status = '0;
-        while (!status[4] && !status[5] && word_count - started < 60000) begin
-            repeat (62) @(negedge clk);
-            read_register(4'h2, status);
+        // Train again on a healthy lane without a reset
+        if (retrain != 0) begin
+            $display("first training ended %s after %0d words; PRBS7 on a reachable channel from here on", outcome,
+                     word_count - started);
+            if (outcome != expect_outcome) begin
+                $display("ERROR first training expected %s", expect_outcome);
+                errors++;
+            end
+            pattern = "prbs";
+            unreachable = 0;
+            expect_outcome = "done";
+            started = int'(word_count);
+            start_training();
+            await_training(outcome);
         end
-        if (status[4]) outcome = "done";
-        else if (status[5]) outcome = names[status[8:6]];
-        else outcome = "no end";
         $display("training ended %s after %0d words, state %0d", outcome, word_count - started, status[3:0]);
 
         read_register(4'hF, value);

@@ -79,11 +79,14 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 ## Logic and training
 
-- **1010 ended in NO_SIGNAL with signal detect on the data slicers alone.** Before acquisition the data slicers can sit on the crossings of a 1010 pattern and see nothing beyond the thresholds. Signal detect uses all four slicers, and 1010 ends in TAP_UNREACHABLE with EYE 0.
+- **1010 ended in NO_SIGNAL with signal detect on the data slicers alone.** Before acquisition the data slicers can sit on the crossings of a 1010 pattern and see nothing beyond the thresholds. Signal detect uses all four slicers. 1010 then ended in TAP_UNREACHABLE with EYE 0, the unreachable channel's own result, and now ends in CLOCK_PATTERN at the first acquisition window.
 - **Icarus 13 miscounts `$countones(a ^ b)`.** The testbenches XOR into a variable first.
 - **Yosys's `read_verilog -sv` rejects `return` and `inside`.** The logic avoids both.
 - **numpy's maths library ran the model about five times slower on several threads.** The benches and tests hold it to one thread (`OPENBLAS_NUM_THREADS=1`).
-- **A lock flag from the vote balance alone can show a drifting loop as locked.** Under the loop_filter_sign fault, acquisitions at 200 ppm set the flag while the code moved about 14 codes in 64 words. The logic bench's unreachable case therefore also needs the data code held within 8 codes over the last 64 acquisition words. The lock detector itself is unchanged.
+- **A lock flag from the vote balance alone can show a drifting loop as locked.** Under the loop_filter_sign fault, acquisitions at 200 ppm set the flag while the code moved about 14 codes in 64 words. The logic bench's unreachable case therefore also needs the data code held within 8 codes over the last 64 acquisition words, less the drift of the case's offset.
+- **The lock flag passed a loop that slipped about 1 UI a window.** At +1000 ppm the window's votes balanced within a quarter while the integral path was still learning the offset, tap calibration ran on the slipping loop and kept a tap with a smaller eye than at 0 ppm, and +1100 ppm ended in TAP_UNREACHABLE on a healthy channel. Lock now also needs each 16-word quarter of the window within half of its votes.
+- **A second start without a reset returned the first training's result.** The training code wrote START and polled STATUS at once, and the first read still held the last DONE or FAILED. A start write now sets STATUS's busy bit and clears done and failed from the next read on, and the training code waits for busy before it polls.
+- **The reset test read every register and checked none of the reads.** A register without its reset went unseen. Every read is now checked, and a register with an unknown read counts in unknown_outputs.
 
 ## Lane
 

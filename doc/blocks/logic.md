@@ -41,7 +41,7 @@ Every register is 16 bits. A read returns the register addressed at the previous
 |---|---|---|---|
 | 0x0 | ID | constant | 0x7258 |
 | 0x1 | CONTROL | [0] start, [1] soft reset (both self-clearing, read as 0), [2] manual, [3] loop enable, [4] cal | 0x0000 |
-| 0x2 | STATUS | [3:0] step, [4] done, [5] failed, [8:6] fail code, [9] locked | 0x0000 |
+| 0x2 | STATUS | [3:0] step, [4] done, [5] failed, [8:6] fail code, [9] locked, [10] busy | 0x0000 |
 | 0x3 | EQUALIZER | [4:0] tap, [8:5] delay, [11:9] degen | 0x00F0 (tap 16, delay 7, degen 0) |
 | 0x4 to 0x7 | OFFSET_D0, OFFSET_D1, OFFSET_E0, OFFSET_E1 | [6:0] trim | 0x0000 |
 | 0x8 | PHASE | [5:0] data code, [7:6] band | 0x0080 (code 0, band 2) |
@@ -54,6 +54,8 @@ Every register is 16 bits. A read returns the register addressed at the previous
 | 0xF | EYE | [7:0] tallest eye in trim steps, [12:8] its tap code | 0x1000 (0 at tap 16) |
 
 The delay, degen and band fields drive the lane in every mode. They are static trims, so the training code writes them before it starts the sequencer. A PHASE write also moves the data code to its [5:0] field, one step a word the short way round, so write back the code that PHASE reads when you only mean to set the band. Soft reset returns the sequencer to its idle step, clears STATUS, the calibration results, the loop's frequency and the PRBS counts, and ramps the data code back to 0. It leaves every other register as written.
+
+A start write sets busy (STATUS[10]) from the next read on, and the read shows step 1 with done, failed and the fail code cleared, so no read after a start returns the last training's result. Busy stays set until the training ends in DONE or FAILED. A start in manual mode, or in the same write as a soft reset, starts nothing and sets no busy.
 
 The PRBS counts run from reset. A write of any value to PRBS_ERRORS or PRBS_WORDS clears both, and so does the PRBS check at the end of training, after which they keep counting. A word counts as errored if any bit differs from the checker's PRBS7 or if the checker is out of sync.
 
@@ -76,7 +78,9 @@ The reset gains are p = 2 and i = 5. On a word-level model with about 6 words of
 
 While the loop is held (cal asserted, or a word with errors while the eye search has moved the data thresholds) the proportional and integral paths stop and the frequency term keeps turning the phase, so a 200 ppm offset is tracked through every step. A PHASE write, a soft reset or a ramp suspends the loop until the code reaches its target.
 
-The lock detector sums the votes over windows of 64 words. A window with fewer than 64 votes sets the detector's quiet flag. A window with at least 64 votes whose imbalance |early - late| is within a quarter of the votes is balanced, and STATUS[9] (locked) is set after two balanced windows in a row and cleared by any window that is not balanced.
+The lock detector sums the votes over windows of 64 words and over each 16-word quarter of a window. A window is balanced when it has at least 64 votes, its imbalance |early - late| is within a quarter of its votes, and each quarter's imbalance is within half of that quarter's votes. STATUS[9] (locked) is set after two balanced windows in a row and cleared by any window that is not balanced. The quarter rule is what tells a held loop from a slipping one. A loop that slips about 1 UI a window, as it does at 1000 ppm before the integral path has learnt the offset, spends longer on one side of the crossing than on the other and can still balance the window to within a quarter, but nearly all of a quarter's votes then fall one way. A held loop dithers many times a quarter and keeps each quarter near balance.
+
+The detector also flags a window with fewer than 64 votes as quiet, and a window in which more than 3/4 of the bits toggle (more than 768 votes) as dense. PRBS7 and random data toggle about half the bits, and only a clock pattern such as 1010 comes near every bit.
 
 ## PRBS7 checker
 
@@ -84,13 +88,13 @@ The checker compares data_word with x^7 + x^6 + 1 in the bit order of the bench 
 
 ## Training
 
-You start training by writing 1 to CONTROL[0]. The sequencer then runs the steps below, each with its own time-out, and stops in DONE (STATUS[4]) or FAILED (STATUS[5]) with a fail code. STATUS[3:0] shows the step. A new start restarts from the first step.
+You start training by writing 1 to CONTROL[0]. The sequencer then runs the steps below, each with its own time-out, and stops in DONE (STATUS[4]) or FAILED (STATUS[5]) with a fail code. STATUS[3:0] shows the step. A new start restarts from the first step, with or without a reset in between, and you can tell the new run by the busy bit.
 
 | Step | STATUS[3:0] | What it does | Words | Time-out, fail code |
 |---|---|---|---|---|
 | Offset calibration | 1 | cal asserted, all four trims found by successive approximation | 154 | 1024, STEP_TIMEOUT |
 | Signal detect | 2 | all four thresholds at +SIGNAL_MIN, then -SIGNAL_MIN | 76 | 512, STEP_TIMEOUT |
-| Acquisition | 3 | loop runs at tap 16 until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
+| Acquisition | 3 | loop runs at tap 16 until locked | 128 and more, about 3000 at ±1000 ppm | ACQUIRE_LIMIT, LOCK_TIMEOUT |
 | Tap calibration | 4 | eye height at all 32 tap codes, tallest kept, data trims re-centred | about 9000 | TAP_LIMIT, STEP_TIMEOUT |
 | Second acquisition | 5 | loop runs at the chosen tap until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
 | Edge offset calibration | 6 | cal asserted, edge trims found again at the chosen tap | 154 | 1024, STEP_TIMEOUT |
@@ -104,7 +108,7 @@ Offset calibration runs 7 trials for each slicer. A trial sets the trim, waits 6
 
 Signal detect moves the thresholds of all four slicers to +SIGNAL_MIN above their calibrated centres for 32 words and then to -SIGNAL_MIN below them for 32 more, after 6 words of settling each. It needs at least 16 samples above the upper threshold and 16 below the lower one out of 1024 each, or training ends in NO_SIGNAL. The edge slicers take part because before acquisition the data slicers may sample on the crossings of a 1010 pattern, which would read as no signal. Trims are limited to the code range.
 
-Acquisition clears the lock detector and waits for lock. A quiet window ends it in NO_SIGNAL.
+Acquisition clears the lock detector and waits for lock. A quiet window ends it in NO_SIGNAL and a dense window in CLOCK_PATTERN. From a frequency of 0 the integral path needs about 1000 words of votes one way to learn 1000 ppm (0.512 code a word at 2^-11 a word), so acquisition there takes about 3000 of the 4000 words of ACQUIRE_LIMIT. Beyond about ±1000 ppm it can run out, and training then ends in LOCK_TIMEOUT.
 
 Tap calibration visits the tap codes in the order 16 to 31 and then 15 down to 0. At each code it waits 32 words with the trims at their centres while the loop re-settles, and then up to 32 words for the checker to sync. A code without sync gets an eye of 0. Otherwise the search moves both data trims up from their centres in points of 12 words, 6 to settle and 6 checked (48 bits a slicer). It steps 4 trim codes a point until a slicer sees errors, then returns to one step above that slicer's last clean point and steps by one. A slicer's edge is its last clean displacement, or the end of the trim range if no error comes first. A slicer that has found its edge returns to its centre while the other goes on. The search then waits for sync and does the same downward. The eye at a code is the smaller of the two slicers' heights, up edge plus down edge in trim steps. The tallest eye is kept in EYE, the first code wins a tie, and at the end the tap is set to that code and each data trim to the middle of its two edges there. A tallest eye under EYE_MIN ends training in TAP_UNREACHABLE.
 
@@ -118,8 +122,21 @@ The PRBS check fails with PRBS_ERRORS if any of the 1024 words is errored, inclu
 | 3 | TAP_UNREACHABLE | tallest eye under EYE_MIN |
 | 4 | PRBS_ERRORS | an errored word in the PRBS check |
 | 5 | STEP_TIMEOUT | tap calibration over TAP_LIMIT words, or a fixed step over its limit |
+| 6 | CLOCK_PATTERN | more than 3/4 of the bits toggling in a lock window, as with 1010 |
 
-No input and constant input end in NO_SIGNAL at signal detect. A 1010 pattern passes signal detect and acquisition but never syncs the checker, so every tap code has an eye of 0 and training ends in TAP_UNREACHABLE.
+No input and constant input end in NO_SIGNAL at signal detect. A 1010 pattern passes signal detect and ends in CLOCK_PATTERN at the first acquisition window. A channel that the tap cannot open passes acquisition and ends in TAP_UNREACHABLE, usually with a small eye from the few tap codes at which the checker synced.
+
+## Training code
+
+The training code (`firmware/training.c`) reads ID, writes the static trims and any limits or gains you set, and writes the start. It then reads STATUS each word until busy shows, for at most 16 words, and only then polls for DONE or FAILED within its budget. It returns one of these outcomes with the codes it read back.
+
+| Outcome | Value | Cause |
+|---|---|---|
+| RX_TRAINED | 0 | DONE |
+| RX_FAILED | 1 | FAILED, with the fail code |
+| RX_BUDGET_EXHAUSTED | 2 | no DONE or FAILED within the budget |
+| RX_NO_LOGIC | 3 | ID does not read 0x7258 |
+| RX_NOT_STARTED | 4 | busy not seen within 16 words of the start write |
 
 ## Verification
 
@@ -129,8 +146,29 @@ The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py
 |---|---|
 | `tb_phase_detector` | votes of hand-made words, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
 | `tb_prbs7_checker` | sync on PRBS7 within 9 words, no errors on 500 clean words, even and odd flags, sync kept with one side wrong, loss after 32 zero words, no sync on all-zero, all-one, 1010 and 0101, saturation of both counts |
-| `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector |
+| `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector (lock after two balanced windows, no lock on windows balanced only as a whole or with one unbalanced quarter, quiet and dense windows) |
 | `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after a word |
-| `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, TAP_UNREACHABLE for 1010 and for a channel the tap cannot open |
+| `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, CLOCK_PATTERN for 1010, TAP_UNREACHABLE for a channel the tap cannot open, busy with no old result on the first STATUS read after every start, and a second training without a reset after no input and after 1010 that ends done |
 
-The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It prints `unknown_outputs = N`, the number of outputs unknown at either check. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
+The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It checks every read for unknown bits and prints `unknown_outputs = N`, the number of outputs unknown at either check plus the number of registers that gave a read with an unknown bit. `tests/test_logic_reset.py` applies `tests/cases/registers_eye_min_reset.patch`, which removes the reset of EYE_MIN, to a copy and needs the count above 0. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
+
+## Logic bench
+
+The logic bench (`benches/logic_bench.py`, `make logic`) runs the Verilated logic and the training code around the analytic lane model, with the tt static codes and fixed seeds. It counts every case that does not end as expected in `failures`. The figures below are from the logic bench on the analytic lane model.
+
+| Case | Expected | Result |
+|---|---|---|
+| nominal, 0, +200 and -200 ppm | done, no PRBS7 error | done, EYE 98, 100 and 100 |
+| nominal, +1000 and -1000 ppm | done with EYE within 15 % of the 0 ppm one, or LOCK_TIMEOUT | done, EYE 100 and 98, acquisition 3010 and 3074 words |
+| unreachable channel, 0, +200 and -200 ppm | TAP_UNREACHABLE with EYE under EYE_MIN after offset calibration and a held acquisition | TAP_UNREACHABLE, EYE 2, 3 and 3 against 25 |
+| no input, constant 0, constant 1 | NO_SIGNAL | NO_SIGNAL |
+| 1010 | CLOCK_PATTERN | CLOCK_PATTERN after 66 words of acquisition |
+| equaliser offset 20 mV | done, no PRBS7 error | done, EYE 95 |
+| nominal without a reset after no input, constant 0, constant 1, 1010, the unreachable channel and a nominal training | the first as its own case, then every step run and done with no PRBS7 error | done, EYE 98 to 100 |
+| lock from 16 phases at +200 and -200 ppm, manual mode | lock time under 20 µs, STATUS locked under 20 µs | worst 1.68 µs, STATUS locked from 4.48 µs at worst |
+
+The bench printed `failures = 0`, `unknown_outputs = 0` and `unreachable_reported = 1` (1 only when all three unreachable cases report TAP_UNREACHABLE).
+
+The held acquisition of the unreachable cases needs STATUS locked by the end of acquisition and the data code within 8 codes over its last 64 words once the drift of the case's offset (0.512 code a word down per 1000 ppm) is taken out.
+
+With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the integral path reversed) the bench printed `failures = 44`. It is caught by the nominal 0, +200 and -200 ppm cases (LOCK_TIMEOUT), the unreachable channel at +200 ppm (LOCK_TIMEOUT) and -200 ppm (TAP_UNREACHABLE without a held acquisition), the 20 mV equaliser offset, all six second trainings, and all 32 lock runs (no run locks). The unreachable channel at 0 ppm still reports TAP_UNREACHABLE under the fault, and the ±1000 ppm cases end in LOCK_TIMEOUT, which they are allowed.
