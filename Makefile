@@ -9,13 +9,13 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit lane logic test unit signoff handoff crossed channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed channel clean
 
-all: setup headers tables harness
+all: setup headers tables harness layout
 
 # Install the Python packages where this interpreter lacks one
 setup:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, gdstk" 2>/dev/null || { \
 		echo "install the Python packages of requirements.txt"; \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
 
@@ -29,6 +29,12 @@ tables: headers
 
 tables-commit: tables
 	cp $(BUILD)/characterization/tables/*.csv characterization/tables/
+
+# Drawn equaliser: GDS and its extraction into build/, its picture into doc/plots/
+layout: setup
+	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
+	signoff extract layout/extract.toml equalizer
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
 
 channel: setup
 	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png
@@ -54,6 +60,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/equalizer.toml
 	signoff run signoff/rx.toml
 
 test: all channel unit signoff

@@ -1,8 +1,9 @@
 Equalizer boost, tap reach and tap delay
 
-* Supply and bias
+* Supply and bias, copy a's supply through an ammeter
 vsup vdd 0 {vdd}
-irefa vdd refa 50u
+vmeasa vdd vdda 0
+irefa vdda refa 50u
 rrefa vdd refa 1meg
 crefa vdd refa 1p
 irefb vdd refb 50u
@@ -38,7 +39,7 @@ vtb1 tb1 0 0
 vtb0 tb0 0 0
 
 * Two copies, so one AC run compares two tap codes
-xa inpa inna outpa outna cal ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refa vdd 0 equalizer
+xa inpa inna outpa outna cal ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refa vdda 0 equalizer
 xb inpb innb outpb outnb cal tb4 tb3 tb2 tb1 tb0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refb vdd 0 equalizer
 
 * Slicer clocks and trims
@@ -69,16 +70,24 @@ xe1b outpb outnb cklo e1pb e1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo
 .option noopiter klu
 
 .control
+* Supply current of one copy, iref included, at tap code 0
+op
+let supply = i(vmeasa)*1000
+echo "supply_ma = $&supply"
+
+* The sweep's own vectors go in the constant plot, which outlives every analysis
+setplot const
 let vhi = @vsup[dc]
 let ui = 625e-12
 echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
+
 
 * Tap delay and the least and greatest boost at the ss, tt and ff delay codes of lane/trims.py, and the boost at
 * every tap code at the tt delay code only, whose curve gives the largest step between neighbouring codes
 * Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and
 * also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz. Each run needs its
 * own operating point, about 3 CPU s at tt, so the whole curve at all three delay codes took 48 of them.
-foreach code 4 7 12
+foreach code 2 6 11
   let value = $code
   let bit3 = floor(value/8)*vhi
   let bit2 = (floor(value/4) - 2*floor(value/8))*vhi
@@ -88,7 +97,7 @@ foreach code 4 7 12
   alter vdl2 dc = $&bit2
   alter vdl1 dc = $&bit1
   alter vdl0 dc = $&bit0
-  if value = 7
+  if value = 6
     set taps = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
   else
     set taps = ( 0 )
@@ -140,5 +149,12 @@ foreach code 4 7 12
   end
 end
 echo "# end" >> equalizer_sweep.txt
+
+* Bandwidth of copy a, left at tap code 0 by the last run, with the peaking of the main path
+ac dec 40 1e7 2e10
+let hrel = mag(v(outpa)-v(outna))/mag(v(outpa)[0]-v(outna)[0])
+meas ac bandwidth when hrel=0.7071 fall=1
+let bandwidth_ghz = bandwidth/1e9
+echo "bandwidth_ghz = $&bandwidth_ghz"
 .endc
 .end

@@ -23,12 +23,6 @@ xc2 line2 node line2 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.28 as=1.28 pd=
 xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.55 as=2.55 pd=18.18 ps=18.18
 .ends eq_trim
 
-* Fixed chain load, 15 fF a side
-.subckt eq_fixed_load nodep noden vss
-xcp vss nodep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcn vss noden vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends eq_fixed_load
-
 * Delay cell, unity gain
 .subckt eq_delay_cell inp inn outp outn nbias line3 line2 line1 line0 vdd vss
 * 700 ohm load gives about 60 ps a cell at delay code 7
@@ -44,9 +38,6 @@ xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160
 xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
-* wire to the next cell
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
 .ends eq_delay_cell
 
 * First delay cell, gain 0.5 so the chain stays linear at 800 mVppd
@@ -61,30 +52,10 @@ xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160
 xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
 .ends eq_delay_first
 
-* Tap DAC bit, steered to the tap pair or to the dump pair
-.subckt eq_dac_bit tail dump nbias bit bitb vss units=1
-xsrc source nbias vss vss sky130_fd_pr__nfet_01v8 w={8*units} l=0.5 ad={2.32*units} as={2.32*units} pd={16*units+0.58} ps={16*units+0.58}
-xon tail bit source vss sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
-xoff dump bitb source vss sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
-.ends eq_dac_bit
-
-.subckt equalizer inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 iref vdd vss
-
-* Code inverters
-xical cal calb vdd vss eq_inverter
-xitap4 tap4 tapb4 vdd vss eq_inverter
-xitap3 tap3 tapb3 vdd vss eq_inverter
-xitap2 tap2 tapb2 vdd vss eq_inverter
-xitap1 tap1 tapb1 vdd vss eq_inverter
-xitap0 tap0 tapb0 vdd vss eq_inverter
-xidl3 delay3 line3 vdd vss eq_inverter
-xidl2 delay2 line2 vdd vss eq_inverter
-xidl1 delay1 line1 vdd vss eq_inverter
-xidl0 delay0 line0 vdd vss eq_inverter
+* Bias, gain lock and the locked tail line
+.subckt eq_bias iref nchain vdd vss
 
 * Constant-gm core, about 28 uA a branch at tt
 xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,9 +77,6 @@ xmsensen startx ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 * Core bias line for the lock amplifier and the step currents
 xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_nbias nbias vss 30f
-Cw_ngate ngate vss 5f
-Cw_pgate pgate vss 5f
 
 * Chain gain lock. A half-scale replica cell sees a DC step of Ix*Rx and the
 * amplifier moves the nchain line until the replica's output step equals Ix*Ry.
@@ -158,8 +126,18 @@ xmpc nchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 
 * small standing current so the lock never rests at zero
 xmpst nchain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* long line to 13 pairs of tails
-Cw_nchain nchain vss 40f
+
+.ends eq_bias
+
+* Input select and code lines
+.subckt eq_input inp inn cal delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 vdd vss
+
+* Code inverters
+xical cal calb vdd vss eq_inverter
+xidl3 delay3 line3 vdd vss eq_inverter
+xidl2 delay2 line2 vdd vss eq_inverter
+xidl1 delay1 line1 vdd vss eq_inverter
+xidl0 delay0 line0 vdd vss eq_inverter
 
 * Input select, cal routes the pads' common mode to both paths
 xrcmp inp cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
@@ -168,39 +146,11 @@ xswp inp sigp calb cal vdd vss eq_switch
 xswn inn sign calb cal vdd vss eq_switch
 xswcp cmsense sigp cal calb vdd vss eq_switch
 xswcn cmsense sign cal calb vdd vss eq_switch
-Cw_sigp sigp vss 5f
-Cw_sign sign vss 5f
 
-* Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
-xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8
-xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
-* route to the four slicers
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
+.ends eq_input
 
-* Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
-* (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.
-xrmref vdd nmain vss sky130_fd_pr__res_high_po_0p35 l=16
-xmmref nmain nmain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Cw_nmain nmain vss 10f
-
-* Main pair, 8.5 times the reference a side
-xmm1 outn sigp mainsp vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xmm2 outp sign mainsn vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
-* 726 ohm degeneration, main gain 0.75 at degen 000
-xrsm mainsp mainsn vss sky130_fd_pr__res_high_po_1p41 l=1.95
-xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
-xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
-* peaking zero offsets the output pole, so tap code 0 keeps a small positive boost
-xcsm mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-
-* Degeneration steps, each bit adds conductance across the main sources
-xrdg0 mainsp dgn0 vss sky130_fd_pr__res_high_po_0p35 l=4.36
-xsdg0 dgn0 degen0 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdg1 mainsp dgn1 vss sky130_fd_pr__res_high_po_0p35 l=1.7
-xsdg1 dgn1 degen1 mainsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdg2 mainsp dgn2 vss sky130_fd_pr__res_high_po_1p41 l=4.6
-xsdg2 dgn2 degen2 mainsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Delay chain
+.subckt eq_chain sigp sign c11p c11n nchain line3 line2 line1 line0 vdd vss
 
 * Delay chain, eleven cells keep the loss at 1.15 UI under 6.5 dB
 xd1 sigp sign c1p c1n nchain line3 line2 line1 line0 vdd vss eq_delay_first
@@ -215,17 +165,48 @@ xd9 c8p c8n c9p c9n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
 xd10 c9p c9n c10p c10n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
 xd11 c10p c10n c11p c11n nchain line3 line2 line1 line0 vdd vss eq_delay_cell
 
-* Fixed loads, none on c11 because the tap pair's gates load it
-xf1 c1p c1n vss eq_fixed_load
-xf2 c2p c2n vss eq_fixed_load
-xf3 c3p c3n vss eq_fixed_load
-xf4 c4p c4n vss eq_fixed_load
-xf5 c5p c5n vss eq_fixed_load
-xf6 c6p c6n vss eq_fixed_load
-xf7 c7p c7n vss eq_fixed_load
-xf8 c8p c8n vss eq_fixed_load
-xf9 c9p c9n vss eq_fixed_load
-xf10 c10p c10n vss eq_fixed_load
+* No fixed loads: the drawn wiring and each cell's own devices load every node alike, about 22 fF a node
+* extracted, in place of the 15 fF loads and 3 fF wire estimate that stood for them before layout
+
+.ends eq_chain
+
+* Main path, tap path and outputs
+.subckt eq_front sigp sign c11p c11n nchain outp outn tap4 tap3 tap2 tap1 tap0 degen2 degen1 degen0 vdd vss
+
+* Code inverters
+xitap4 tap4 tapb4 vdd vss eq_inverter
+xitap3 tap3 tapb3 vdd vss eq_inverter
+xitap2 tap2 tapb2 vdd vss eq_inverter
+xitap1 tap1 tapb1 vdd vss eq_inverter
+xitap0 tap0 tapb0 vdd vss eq_inverter
+
+* Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
+xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8
+xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
+
+* Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
+* (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.
+xrmref vdd nmain vss sky130_fd_pr__res_high_po_0p35 l=16
+xmmref nmain nmain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Main pair, 8.5 times the reference a side
+xmm1 outn sigp mainsp vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xmm2 outp sign mainsn vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* 726 ohm degeneration, main gain 0.75 at degen 000
+xrsm mainsp mainsn vss sky130_fd_pr__res_high_po_1p41 l=1.95
+xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
+xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
+* peaking zero offsets the output pole, so tap code 0 keeps a small positive boost; 7.5 x 10 um holds it
+* above 0.2 dB at ff_hot with the drawn output wiring, where 7.5 x 7.5 gave -0.12 dB
+xcsm mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=10
+
+* Degeneration steps, each bit adds conductance across the main sources
+xrdg0 mainsp dgn0 vss sky130_fd_pr__res_high_po_0p35 l=4.36
+xsdg0 dgn0 degen0 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdg1 mainsp dgn1 vss sky130_fd_pr__res_high_po_0p35 l=1.7
+xsdg1 dgn1 degen1 mainsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdg2 mainsp dgn2 vss sky130_fd_pr__res_high_po_1p41 l=4.6
+xsdg2 dgn2 degen2 mainsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Tap pair, outputs crossed so the tap subtracts
 * 31 units at code 31, same width per unit as the chain pairs
@@ -235,12 +216,23 @@ xmtn outn c11n tapsn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=
 xrtp tapsp taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
 xrtn tapsn taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
 
-* Tap DAC, binary from the locked unit
-xb0 taptail dump nchain tap0 tapb0 vss eq_dac_bit units=1
-xb1 taptail dump nchain tap1 tapb1 vss eq_dac_bit units=2
-xb2 taptail dump nchain tap2 tapb2 vss eq_dac_bit units=4
-xb3 taptail dump nchain tap3 tapb3 vss eq_dac_bit units=8
-xb4 taptail dump nchain tap4 tapb4 vss eq_dac_bit units=16
+* Tap DAC, binary from the locked unit, each bit steered to the tap pair or to the dump pair
+* 8 um at L 0.5 a unit as in the chain tails, switches 1 um a unit
+xdac0 dacsrc0 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdon0 taptail tap0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdoff0 dump tapb0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac1 dacsrc1 nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdon1 taptail tap1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdoff1 dump tapb1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2 dacsrc2 nchain vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdon2 taptail tap2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdoff2 dump tapb2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac3 dacsrc3 nchain vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xdon3 taptail tap3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdoff3 dump tapb3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdac4 dacsrc4 nchain vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xdon4 taptail tap4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdoff4 dump tapb4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Dump pair takes the unused DAC current into both loads, so the output common mode holds over the tap code
 xrdt vdd dumpgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1.7
@@ -250,4 +242,12 @@ xcdg vss dumpgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmdp outp dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmdn outn dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+.ends eq_front
+
+.subckt equalizer inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 iref vdd vss
+* Blocks in floorplan order, left to right along one row
+xbias iref nchain vdd vss eq_bias
+xinput inp inn cal delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 vdd vss eq_input
+xchain sigp sign c11p c11n nchain line3 line2 line1 line0 vdd vss eq_chain
+xfront sigp sign c11p c11n nchain outp outn tap4 tap3 tap2 tap1 tap0 degen2 degen1 degen0 vdd vss eq_front
 .ends equalizer

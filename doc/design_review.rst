@@ -310,3 +310,84 @@ Review of the logic, training and model
        there with the dither, with the offset printed.
      - ``model/lock.py``; the model bench prints each run's settled point and the worst
        run's offset from the eye centre (-0.057 UI at tt).
+
+Review of the built logic, model and lane
+-----------------------------------------
+
+The logic, training code, harness, model and lane benches as first landed were read by
+three reviewers, one on each, with runs of their own. Items IR3, IR4, IR5, IR8 and IR9 are
+carried by later work on the model, the loop latency and the delay trim, so they have no
+test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - IR1
+     - A second training without a reset returns the first one's result, because the
+       training code writes START and reads STATUS in the same word.
+     - Serious
+     - START sets a busy bit in STATUS from the next read on, with done, failed and the
+       fail code cleared, and the training code waits up to 16 words for busy before it
+       polls for the end (RX_NOT_STARTED if busy never shows).
+     - Logic bench: nominal training without a reset after no input, constant 0,
+       constant 1, 1010, the unreachable channel and a nominal training, each trained with
+       no PRBS7 error (eye 98 to 100). ``tests/logic/tb_training.sv`` checks the first
+       STATUS read after every start.
+   * - IR2
+     - The lock detector passes a loop that slips about 1 UI a window, so tap calibration
+       at +1000 ppm runs on a slipping loop and +1100 ppm ends in TAP_UNREACHABLE.
+     - Serious
+     - A window is balanced only if the whole window is within a quarter of its votes and
+       each 16-word quarter within half of its votes.
+     - Logic bench: nominal channel at +1000 and -1000 ppm, trained with no PRBS7 error,
+       eye 100 and 98 against 98 at 0 ppm. Lock from 16 phases at ±200 ppm, worst 1.68 µs.
+   * - IR3
+     - The model's pulse takes its DC term at 20 MHz and is cut 20 ns after launch, so its
+       peak-distortion eye reads 10 mV tall.
+     - Serious
+     - None yet.
+     - None yet.
+   * - IR4
+     - The model's zero crossings come 14 to 19 ps earlier than the transistors', so the
+       edge slicers vote early and no row sees it.
+     - Serious
+     - None yet.
+     - None yet (``phase_table_check`` in ``signoff/pending``).
+   * - IR5
+     - The tap delay misses at the crossed passive corners (0.757 and 1.372 UI), because
+       the delay code is chosen by transistor process.
+     - Serious
+     - None yet.
+     - None yet (``tap_delay_crossed`` in ``signoff/pending``).
+   * - IR6
+     - The reset test reads every register and checks none of the reads.
+     - Minor
+     - Every read is checked for unknown bits, and each register with one counts in
+       ``unknown_outputs``.
+     - ``tests/test_logic_reset.py`` applies ``tests/cases/registers_eye_min_reset.patch``
+       (EYE_MIN without its reset) to a copy and reads a count of 1.
+   * - IR7
+     - 1010 ends in TAP_UNREACHABLE, the unreachable channel's own signature, and the
+       unreachable case passes with a reversed loop.
+     - Minor
+     - A window where more than three quarters of the bits toggle ends acquisition in
+       CLOCK_PATTERN (fail code 6). The unreachable case also runs at ±200 ppm.
+     - Logic bench: 1010 ends in CLOCK_PATTERN; the unreachable channel reports
+       TAP_UNREACHABLE at 0, +200 and -200 ppm. Under the loop_filter_sign fault the ±200
+       ppm cases fail.
+   * - IR8
+     - A loop that slips every 15 µs can pass the lock row.
+     - Minor
+     - None yet.
+     - None yet.
+   * - IR9
+     - The model's loop latency is assumed and its phase table interpolated.
+     - Minor
+     - None yet.
+     - None yet.

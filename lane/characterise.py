@@ -311,11 +311,12 @@ def linearity_schedule():
     return starts, starts[-1] + length
 
 
-def linearity_deck(env, vdd, trims):
+def linearity_deck(env, vdd, trims, start_point):
     """Front end without its channel, the pads swept slowly through the lane's swing at a few tap codes.
 
     The ramps are slow beside the equaliser's bandwidth, so each path follows its static curve
-    with its own delay, which the measurement takes out."""
+    with its own delay, which the measurement takes out. The operating point starts from the
+    equaliser's nodes at zero input, without which the extracted equaliser needed source stepping."""
     starts, stop = linearity_schedule()
     code_times, code_values, pad_times, pad_values = [0.0], [LINEARITY_CODES[0]], [0.0], [-LINEARITY_SWING]
     for index, start in enumerate(starts):
@@ -327,6 +328,7 @@ def linearity_deck(env, vdd, trims):
         pad_values += [-LINEARITY_SWING, LINEARITY_SWING, -LINEARITY_SWING]
     lines = front_end(env, vdd, trims, channel=False, code_source=f"Vcode code 0 {pwl(code_times, code_values)}")
     lines += [f"Vpads pad_p pad_n {pwl(pad_times, pad_values)}"]
+    lines += start_nodesets(start_point)
     lines += [
         ".option klu",
         ".control",
@@ -852,7 +854,7 @@ def characterise(env, vdd, trims, folder, figures=None):
     # large-signal gains of the two paths on PRBS7
     print(f"characterise the equaliser's static curves at tap codes {', '.join(map(str, LINEARITY_CODES))}, "
           f"pads swept over +-{LINEARITY_SWING:.2f} V", flush=True)
-    spice.run(linearity_deck(env, vdd, trims), folder, "linearity")
+    spice.run(linearity_deck(env, vdd, trims, start_point), folder, "linearity")
     curves = static_curves(folder / "linearity.dat")
     main_gain, measured_gains = path_gains(pulses, curves)
     tap_gains = large_signal.interpolate_gains(measured_gains, TAP_CODES)

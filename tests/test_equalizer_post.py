@@ -41,9 +41,9 @@ def test_known_case_per_process():
     delays, ratios, boosts = post.parse_sweep(CASE.read_text())
     tt = post.figures(delays, ratios, boosts, post.DELAY_CODES["tt"])
     ff = post.figures(delays, ratios, boosts, post.DELAY_CODES["ff"])
-    assert tt["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 7)
-    assert ff["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 12)
-    assert tt["ba_ratio_max"] == pytest.approx(0.907)
+    assert tt["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 6)
+    assert ff["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 11)
+    assert tt["ba_ratio_max"] == pytest.approx(0.906)
     assert tt["boost_min_db"] == pytest.approx(0.5)
     assert tt["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 0.7 + 1.5)
     assert ff["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 1.2 + 1.5)
@@ -52,7 +52,7 @@ def test_known_case_per_process():
 
 def test_least_and_greatest_codes_not_swapped():
     print("checking that code 0 gives the least boost and code 31 the greatest")
-    result = post.figures(*post.parse_sweep(build_sweep()), 7)
+    result = post.figures(*post.parse_sweep(build_sweep()), 6)
     assert result["boost_min_db"] == pytest.approx(1.0)
     assert result["boost_max_db"] == pytest.approx(1.0 + 31 * 0.25)
 
@@ -64,7 +64,7 @@ def test_least_and_greatest_codes_not_swapped():
 ])
 def test_largest_step_in_either_order(steps, expected):
     print(f"checking the largest step with steps {steps}")
-    result = post.figures(*post.parse_sweep(build_sweep(steps)), 4)
+    result = post.figures(*post.parse_sweep(build_sweep(steps)), 2)
     assert result["boost_step_max_db"] == pytest.approx(expected)
 
 
@@ -76,7 +76,7 @@ def test_missing_end_marker_fails():
 
 def test_garbled_line_fails():
     print("checking that a value left blank by a failed measure fails")
-    text = build_sweep().replace("boost 7 3 1.7500", "boost 7 3")
+    text = build_sweep().replace("boost 6 3 1.7500", "boost 6 3")
     with pytest.raises(post.SweepError):
         post.parse_sweep(text)
 
@@ -91,12 +91,12 @@ def test_not_finite_fails():
 def test_missing_codes_fail():
     print("checking that missing delay and tap codes fail")
     text = build_sweep()
-    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 7 "))
+    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 6 "))
     with pytest.raises(post.SweepError):
-        post.figures(*post.parse_sweep(without_delay), 7)
-    without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 7 30 "))
+        post.figures(*post.parse_sweep(without_delay), 6)
+    without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 6 30 "))
     with pytest.raises(post.SweepError):
-        post.figures(*post.parse_sweep(without_tap), 7)
+        post.figures(*post.parse_sweep(without_tap), 6)
 
 
 def paired_sweep(delays):
@@ -114,30 +114,30 @@ def paired_sweep(delays):
 
 def test_paired_order_and_process_delay_codes_only():
     print("checking a sweep in the deck's order with the three process delay codes only")
-    text = paired_sweep({4: (1.02, 0.93), 7: (0.98, 0.91), 12: (1.06, 0.89)})
+    text = paired_sweep({2: (1.02, 0.93), 6: (0.98, 0.91), 11: (1.06, 0.89)})
     delays, ratios, boosts = post.parse_sweep(text)
-    result = post.figures(delays, ratios, boosts, 7)
+    result = post.figures(delays, ratios, boosts, 6)
     assert result["tap_delay_ui"] == pytest.approx(0.98)
     assert result["ba_ratio_max"] == pytest.approx(0.91)
     assert result["boost_min_db"] == pytest.approx(0.5)
     assert result["boost_max_db"] == pytest.approx(20.0)
     # codes 15 and 16 come from different copies, 17.0 - 2.0 apart
     assert result["boost_step_max_db"] == pytest.approx(17.0 - 2.0)
-    assert post.figures(delays, ratios, boosts, 12)["tap_delay_ui"] == pytest.approx(1.06)
+    assert post.figures(delays, ratios, boosts, 11)["tap_delay_ui"] == pytest.approx(1.06)
 
 
 def test_paired_sweep_without_its_delay_code_fails():
     print("checking that a sweep lacking the process's delay code fails")
-    delays, ratios, boosts = post.parse_sweep(paired_sweep({4: (1.02, 0.93), 12: (1.06, 0.89)}))
+    delays, ratios, boosts = post.parse_sweep(paired_sweep({2: (1.02, 0.93), 11: (1.06, 0.89)}))
     with pytest.raises(post.SweepError):
-        post.figures(delays, ratios, boosts, 7)
+        post.figures(delays, ratios, boosts, 6)
 
 
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     print("checking the printed figures")
     assert run_main(monkeypatch, tmp_path, build_sweep(), "ss") == 0
     output = capsys.readouterr().out
-    assert "tap_delay_ui = 0.7000" in output
+    assert "tap_delay_ui = 0.6000" in output
     assert "boost_max_db = 8.7500" in output
 
 
@@ -171,9 +171,9 @@ def deck_order_sweep(ends, curve=True):
 
 def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code():
     print("checking that the least and greatest boost and the delay come from each process's code")
-    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
+    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
     delays, ratios, boosts = post.parse_sweep(deck_order_sweep(ends))
-    for process, code in (("ss", 4), ("tt", 7), ("ff", 12)):
+    for process, code in (("ss", 2), ("tt", 6), ("ff", 11)):
         result = post.figures(delays, ratios, boosts, post.DELAY_CODES[process])
         low, high, delay = ends[code]
         assert result["boost_min_db"] == pytest.approx(low)
@@ -185,14 +185,14 @@ def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code
 
 def test_deck_order_without_the_typical_curve_fails():
     print("checking that a sweep without the whole curve at the typical delay code fails")
-    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
+    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(deck_order_sweep(ends, curve=False)), post.DELAY_CODES["ss"])
 
 
 def test_deck_order_without_the_greatest_code_fails():
     print("checking that a sweep lacking code 31 at the process's delay code fails")
-    ends = {4: (0.4, 16.0, 1.01), 7: (0.5, 18.0, 0.99), 12: (0.7, 21.0, 0.97)}
-    text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 4 31 16.0000")
+    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
+    text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 2 31 16.0000")
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(text), post.DELAY_CODES["ss"])

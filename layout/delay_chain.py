@@ -1,0 +1,245 @@
+"""Equaliser delay chain layout"""
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
+                     check_shorts, drop, generate, label, mos, place, record, resistor, route, to_bus, track,
+                     write)
+
+NAME = "delay_chain"
+CELL = "eq_chain"
+STAGES = 11
+WIDTH = 20.0
+NFET = "sky130_fd_pr__nfet_01v8"
+GAP = 0.5
+
+# Trim rows, left to right: device, left edge, gate column, column to its line or to vss.
+# Vias on one chain track sit on the same column or at least a pitch apart.
+TRIM_ROW = (
+    ("var0", 4.05, 5.925, 4.565),
+    ("var1", 6.9, 8.775, 7.415),
+    ("var2", 9.75, 11.625, 10.265),
+    ("var3", 12.6, 15.265, 13.115),
+)
+TRIM_LINES = {"var0": "line0", "var1": "line1", "var2": "line2", "var3": "line3"}
+
+# Pair columns: gates and sources share the first one at different heights, and the drains sit two pitches apart
+PAIR_X = 0.7
+GATE_X = 2.06
+OUTN_X = 3.42
+OUTP_X = 4.78
+
+# Columns of the tails and of the nets that rise past the lower trim row, each through a gap in it or beside it
+VSS_X = 1.38
+TAIL_P_X, TAIL_N_X = 0.7, 9.08
+NCHAIN_P_X, NCHAIN_N_X = 3.4, 13.2
+VSS_N_X = 14.0
+SRCP_X, SRCN_X, VDD_X = 6.65, 9.5, 16.6
+
+# Band between the chain tracks, right of the pair: degeneration, n load, p load
+DEGEN_X = 6.2
+DEGEN_TAP_X = 5.7
+LOAD_N_X = 11.38
+LOAD_P_X = 14.84
+LOAD_N_TAP_X, LOAD_P_TAP_X = 11.625, 15.265
+
+# Code line risers of the first cell, right of everything else
+LINE_RISER_X = {"line0": 17.25, "line1": 17.93, "line2": 18.61, "line3": 19.29}
+
+# Take-offs of the last cell to the chainp and chainn bus tracks, c11n through the gap left of var3 to keep them apart
+C11N_X, C11P_X = 12.35, 19.29
+
+# Chain input from the bus at the left end of the chain
+SIGP_X, SIGN_X = 0.7, GATE_X
+
+
+def parts():
+    """Every device of the chain, drawn once and placed in all three cell variants"""
+    # Finger counts chosen for the least extracted capacitance of the devices' own gate and drain metal
+    return {
+        "tail": mos("chain_tail", NFET, 10, 0.5, 8),
+        "pair": mos("chain_pair", NFET, 5, 0.15, 4),
+        "load": resistor("chain_load", "sky130_fd_pr__res_high_po_1p41", 1.83),
+        "degen": resistor("chain_degen", "sky130_fd_pr__res_high_po_1p41", 1.64),
+        "degen_first": resistor("chain_degen_first", "sky130_fd_pr__res_high_po_0p69", 2.66),
+        "var0": mos("chain_var0", NFET, 1.1, 0.5, 1),
+        "var1": mos("chain_var1", NFET, 2.2, 0.5, 1),
+        "var2": mos("chain_var2", NFET, 4.4, 0.5, 1),
+        "var3": mos("chain_var3", NFET, 4.4, 0.5, 2),
+    }
+
+
+def flipped(device):
+    """The device mirrored top to bottom, so its gate strap sits at its lower edge"""
+    mirror = Device(device.name + "_flip", device.model, **device.params)
+    mirror.cell = gdstk.Cell(mirror.name)
+    mirror.cell.add(gdstk.Reference(device.cell, x_reflection=True))
+    x0, y0, x1, y1 = device.box
+    mirror.box = (x0, -y1, x1, -y0)
+    mirror.pins = {name: Strap(pin.x0, pin.x1, -pin.y) for name, pin in device.pins.items()}
+    return mirror
+
+
+def box_height(device):
+    return device.box[3] - device.box[1]
+
+
+def box_width(device):
+    return device.box[2] - device.box[0]
+
+
+def floorplan(devices):
+    """Heights of the rows and tracks, from the bottom up"""
+    trim_height = max(box_height(devices[key]) for key, *_ in TRIM_ROW)
+    short = max(box_height(devices[key]) for key in ("var0", "var1"))
+    plan = {"tail": DEVICE_FLOOR}
+    plan["trim_n_top"] = DEVICE_FLOOR + box_height(devices["tail"]) + GAP + trim_height
+    plan["n"] = plan["trim_n_top"] + GAP / 2
+    plan["pair_n"] = plan["trim_n_top"] + GAP
+    plan["pair_p"] = plan["pair_n"] + box_height(devices["pair"]) + GAP
+    plan["pair_p_top"] = plan["pair_p"] + box_height(devices["pair"])
+    plan["p"] = plan["pair_p_top"] + GAP / 2
+    plan["trim_p"] = plan["pair_p_top"] + GAP
+    plan["middle"] = (plan["pair_n"] + plan["pair_p_top"]) / 2
+
+    # Code line tracks beside the short devices' far edge, over the tall ones' body
+    for k in range(4):
+        plan[f"line{k}_low"] = plan["trim_n_top"] - short - 0.45 - 0.68 * (3 - k)
+        plan[f"line{k}_top"] = plan["trim_p"] + short + 0.45 + 0.68 * k
+    plan["height"] = max(plan["trim_p"] + trim_height, plan["line3_top"] + M4_WIDTH / 2) + 0.5
+    return plan
+
+
+def chain_bus(cell, last):
+    """Full bus but for chainp and chainn, which only the last cell draws, from its c11 take-offs"""
+    bus(cell, WIDTH, skip=("chainp", "chainn"))
+    if not last:
+        return
+    half = M4_WIDTH / 2
+    for name, net, x in (("chainp", "outp", C11P_X), ("chainn", "outn", C11N_X)):
+        y = BUS[name][0]
+        track(cell, x - half, WIDTH, y)
+        record(cell, net, "m4", x - half, y - half, WIDTH, y + half)
+
+
+def delay_cell(name, devices, degeneration, first, last):
+    cell = gdstk.Cell(name)
+    plan = floorplan(devices)
+    chain_bus(cell, last)
+    line_from = 0.5 if first else 0.0
+    line_to = WIDTH - 0.5 if last else WIDTH
+
+    # Place the tails on the floor, sources to vss, drains up to the pair's sources
+    tail_p = place(cell, devices["tail"], TAIL_P_X, plan["tail"])
+    tail_n = place(cell, devices["tail"], TAIL_N_X, plan["tail"])
+    to_bus(cell, "vss", [(tail_p["s"], VSS_X), (tail_p["b"], VSS_X),
+                         (tail_n["s"], VSS_N_X), (tail_n["b"], VSS_N_X)])
+    to_bus(cell, "nchain", [(tail_p["g"], NCHAIN_P_X), (tail_n["g"], NCHAIN_N_X)])
+
+    # Stack the pair, xm2 flipped under xm1, both gates facing their input tracks
+    xm2 = place(cell, devices["pair_flip"], PAIR_X, plan["pair_n"])
+    xm1 = place(cell, devices["pair"], PAIR_X, plan["pair_p"])
+
+    # Join the sources, degeneration and tails on their own tracks inside the pair's band
+    degen = place(cell, degeneration, DEGEN_X - box_width(degeneration) / 2,
+                  plan["middle"] - box_height(degeneration) / 2)
+    route(cell, "srcp", xm1["s"].y, [(xm1["s"], GATE_X), (degen["p"], DEGEN_TAP_X), (tail_p["d"], SRCP_X)])
+    route(cell, "srcn", xm2["s"].y, [(xm2["s"], GATE_X), (degen["n"], DEGEN_TAP_X), (tail_n["d"], SRCN_X)])
+
+    # Place the loads with their chain heads toward the chain tracks, and feed vdd between them
+    load_n = place(cell, devices["load"], LOAD_N_X - box_width(devices["load"]) / 2, plan["pair_n"])
+    load_p = place(cell, devices["load"], LOAD_P_X - box_width(devices["load"]) / 2,
+                   plan["pair_p_top"] - box_height(devices["load"]))
+    vdd_y = plan["middle"]
+    route(cell, "vdd", vdd_y, [(load_n["p"], LOAD_N_X), (load_p["n"], LOAD_P_X)], x_to=VDD_X)
+    drop(cell, "vdd", Strap(LOAD_N_X, VDD_X, vdd_y, layer="m4"), VDD_X, BUS["vdd"][0])
+
+    # Place the trim rows, the lower one under the n track and the upper one flipped over the p track
+    trim_n, trim_p = {}, {}
+    for key, x, _, _ in TRIM_ROW:
+        trim_n[key] = place(cell, devices[key], x, plan["trim_n_top"] - box_height(devices[key]))
+        trim_p[key] = place(cell, devices[key + "_flip"], x, plan["trim_p"])
+
+    # Tie the varactors to their code lines, below the lower row and above the upper one
+    for key, _, _, x in TRIM_ROW:
+        line = TRIM_LINES[key]
+        for pin in ("s", "d"):
+            drop(cell, line, trim_n[key][pin], x, plan[f"{line}_low"])
+            drop(cell, line, trim_p[key][pin], x, plan[f"{line}_top"])
+    for k in range(4):
+        for level in ("low", "top"):
+            y = plan[f"line{k}_{level}"]
+            track(cell, line_from, line_to, y)
+            record(cell, f"line{k}", "m4", line_from, y - M4_WIDTH / 2, line_to, y + M4_WIDTH / 2)
+
+    # Bring the code lines up from the bus at the first cell's right edge
+    if first:
+        for line, x in LINE_RISER_X.items():
+            drop(cell, line, bus_strap(line, 0, WIDTH), x, plan[f"{line}_low"])
+            drop(cell, line, Strap(0, WIDTH, plan[f"{line}_low"], layer="m4"), x, plan[f"{line}_top"])
+
+    # Join each output on its chain track, from the drain and the trim gates to the cell edge
+    gates = [(key, x) for key, _, x, _ in TRIM_ROW if key in trim_n]
+    outp_end = {"x_to": WIDTH} if not last else {}
+    outn_end = {"x_to": WIDTH} if not last else {}
+    outp = [(xm2["d"], OUTP_X), (load_p["p"], LOAD_P_TAP_X)] + [(trim_p[key]["g"], x) for key, x in gates]
+    outn = [(xm1["d"], OUTN_X), (load_n["n"], LOAD_N_TAP_X)] + [(trim_n[key]["g"], x) for key, x in gates]
+    if last:
+        outp.append((bus_strap("chainp", C11P_X - 0.2, WIDTH), C11P_X))
+        outn.append((bus_strap("chainn", C11N_X - 0.2, WIDTH), C11N_X))
+    route(cell, "outp", plan["p"], outp, **outp_end)
+    route(cell, "outn", plan["n"], outn, **outn_end)
+
+    # Take the inputs from the left edge to the gates
+    route(cell, "inp", plan["p"], [(xm1["g"], GATE_X)], x_from=line_from)
+    route(cell, "inn", plan["n"], [(xm2["g"], GATE_X)], x_from=line_from)
+
+    boundary(cell, WIDTH, plan["height"])
+    check_shorts(cell)
+    return cell, plan
+
+
+def draw(folder):
+    devices = parts()
+    generate(list(devices.values()), folder)
+    for key in ("pair", "var0", "var1", "var2", "var3"):
+        devices[key + "_flip"] = flipped(devices[key])
+    first, plan = delay_cell("eq_dchain_first", devices, devices["degen_first"], True, False)
+    middle, _ = delay_cell("eq_dchain_cell", devices, devices["degen"], False, False)
+    last, _ = delay_cell("eq_dchain_last", devices, devices["degen"], False, True)
+
+    # Abut the stages, each output track meeting the next input track
+    cell = gdstk.Cell(CELL)
+    for stage in range(STAGES):
+        variant = first if stage == 0 else last if stage == STAGES - 1 else middle
+        cell.add(gdstk.Reference(variant, (stage * WIDTH, 0)))
+
+    # Join the first stage's inputs to sigp and sign
+    drop(cell, "sigp", bus_strap("sigp", 0, SIGP_X + 0.4), SIGP_X, plan["p"])
+    drop(cell, "sign", bus_strap("sign", 0, SIGN_X + 0.4), SIGN_X, plan["n"])
+
+    width = STAGES * WIDTH
+    boundary(cell, width, plan["height"])
+    check_shorts(cell)
+    return cell, width, plan["height"], {}
+
+
+if __name__ == "__main__":
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "layout", NAME)
+    print(f"drawing {CELL}")
+    cell, width, height, _ = draw(folder)
+
+    # Label the ports on their bus tracks
+    for port in ("sigp", "sign", "nchain", "line3", "line2", "line1", "line0", "vdd", "vss"):
+        label(cell, "m4", port, 0.3, BUS[port][0])
+    label(cell, "m4", "c11p", width - 0.3, BUS["chainp"][0])
+    label(cell, "m4", "c11n", width - 0.3, BUS["chainn"][0])
+
+    path = os.path.join(folder, f"{NAME}.gds")
+    write([cell], path)
+    print(f"wrote {path}: {width:.2f} x {height:.2f} um, cell pitch {WIDTH:.2f} um")

@@ -1,0 +1,130 @@
+"""Parallel fingers of an extracted netlist, merged"""
+
+import argparse
+import re
+import sys
+
+# Magic writes every finger of a drawn transistor as its own device, about three times the
+# schematic's count, and the lane's run time goes with the count of devices. Fingers that share
+# model, length, gate, body and the pair of source and drain nets are one transistor, so they are
+# written as one with their widths, areas and perimeters added. Capacitors, resistors and
+# every other line pass unchanged.
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+class FingerError(RuntimeError):
+    pass
+
+
+def number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise FingerError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIX[match.group(2).lower()]
+    return value
+
+
+def is_fet(model):
+    return re.search(r"sky130_fd_pr__[np]fet_", model) is not None
+
+
+def parse_device(line):
+    tokens = line.split()
+    models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
+    if len(models) != 1:
+        raise FingerError(f"no single model on: {line.strip()}")
+    index = models[0]
+    nodes = tokens[1:index]
+    params = {}
+    for token in tokens[index + 1:]:
+        if "=" not in token:
+            raise FingerError(f"unparsed parameter {token!r} on: {line.strip()}")
+        key, value = token.split("=", 1)
+        params[key.lower()] = value
+    return tokens[0], nodes, tokens[index], params
+
+
+def merge(lines):
+    """Merged netlist lines, and the count of devices before and after"""
+    out = []
+    groups = {}
+    order = []
+    before = 0
+    for raw in lines:
+        line = raw.rstrip("\n")
+        if line.startswith("+"):
+            raise FingerError("continuation lines are not expected in an extracted netlist")
+        if not line.upper().startswith("X"):
+            out.append(line)
+            continue
+        name, nodes, model, params = parse_device(line)
+        if not is_fet(model):
+            out.append(line)
+            continue
+        before += 1
+        if len(nodes) != 4:
+            raise FingerError(f"a transistor needs four nodes: {line.strip()}")
+        missing = [key for key in SUMMED + ("l",) if key not in params]
+        if missing:
+            raise FingerError(f"{name} lacks {', '.join(missing)}")
+        drain, gate, source, body = nodes
+        key = (model, number(params["l"]), gate, body, tuple(sorted((drain, source))))
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": nodes, "model": model, "params": params,
+                           "sums": {k: 0.0 for k in SUMMED}, "count": 0}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        values = {k: number(params[k]) for k in SUMMED}
+        # a finger drawn the other way round brings its source areas on the drain side
+        if (drain, source) != (group["nodes"][0], group["nodes"][2]):
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        for k in SUMMED:
+            group["sums"][k] += values[k]
+        group["count"] += 1
+
+    # Write each merged transistor where its first finger stood
+    written = []
+    for item in out:
+        if isinstance(item, tuple):
+            group = groups[item]
+            sums = group["sums"]
+            extra = [f"{k}={v}" for k, v in group["params"].items() if k not in SUMMED + ("l",)]
+            fields = [group["name"], *group["nodes"], group["model"]]
+            fields += [f"ad={sums['ad']:.6g}", f"pd={sums['pd']:.6g}", f"as={sums['as']:.6g}",
+                       f"ps={sums['ps']:.6g}", f"w={sums['w']:.6g}", f"l={group['params']['l']}"] + extra
+            written.append(" ".join(fields))
+        else:
+            written.append(item)
+    return written, before, len(groups)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", help="netlist written by signoff extract")
+    parser.add_argument("merged", help="netlist to write")
+    args = parser.parse_args()
+    with open(args.extracted) as handle:
+        lines = handle.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise FingerError(f"{args.extracted} holds no subcircuit")
+    written, before, after = merge(lines)
+    if written and written[0].startswith("*"):
+        written[0] = written[0] + ", fingers merged by layout/fingers.py"
+    with open(args.merged, "w") as handle:
+        handle.write("\n".join(written) + "\n")
+    print(f"fingers: {before} transistors written as {after}, {args.merged}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FingerError, OSError) as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        sys.exit(1)
