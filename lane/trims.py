@@ -3,9 +3,9 @@
 # One code a process, chosen at 27 C and kept at the hot and cold corners, as a
 # trim at test would be.
 STATIC_TRIMS = {
-    "tt": {"delay": 6, "band": 2, "degen": 0},
+    "tt": {"delay": 5, "band": 2, "degen": 0},
     "ss": {"delay": 2, "band": 0, "degen": 0},
-    "ff": {"delay": 11, "band": 3, "degen": 0},
+    "ff": {"delay": 10, "band": 3, "degen": 0},
 }
 
 

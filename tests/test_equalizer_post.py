@@ -41,9 +41,9 @@ def test_known_case_per_process():
     delays, ratios, boosts = post.parse_sweep(CASE.read_text())
     tt = post.figures(delays, ratios, boosts, post.DELAY_CODES["tt"])
     ff = post.figures(delays, ratios, boosts, post.DELAY_CODES["ff"])
-    assert tt["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 6)
-    assert ff["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 11)
-    assert tt["ba_ratio_max"] == pytest.approx(0.906)
+    assert tt["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 5)
+    assert ff["tap_delay_ui"] == pytest.approx(0.70 + 0.04 * 10)
+    assert tt["ba_ratio_max"] == pytest.approx(0.905)
     assert tt["boost_min_db"] == pytest.approx(0.5)
     assert tt["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 0.7 + 1.5)
     assert ff["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 1.2 + 1.5)
@@ -52,7 +52,7 @@ def test_known_case_per_process():
 
 def test_least_and_greatest_codes_not_swapped():
     print("checking that code 0 gives the least boost and code 31 the greatest")
-    result = post.figures(*post.parse_sweep(build_sweep()), 6)
+    result = post.figures(*post.parse_sweep(build_sweep()), 5)
     assert result["boost_min_db"] == pytest.approx(1.0)
     assert result["boost_max_db"] == pytest.approx(1.0 + 31 * 0.25)
 
@@ -76,7 +76,7 @@ def test_missing_end_marker_fails():
 
 def test_garbled_line_fails():
     print("checking that a value left blank by a failed measure fails")
-    text = build_sweep().replace("boost 6 3 1.7500", "boost 6 3")
+    text = build_sweep().replace("boost 5 3 1.7500", "boost 5 3")
     with pytest.raises(post.SweepError):
         post.parse_sweep(text)
 
@@ -91,12 +91,12 @@ def test_not_finite_fails():
 def test_missing_codes_fail():
     print("checking that missing delay and tap codes fail")
     text = build_sweep()
-    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 6 "))
+    without_delay = "\n".join(line for line in text.splitlines() if not line.startswith("delay 5 "))
     with pytest.raises(post.SweepError):
-        post.figures(*post.parse_sweep(without_delay), 6)
-    without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 6 30 "))
+        post.figures(*post.parse_sweep(without_delay), 5)
+    without_tap = "\n".join(line for line in text.splitlines() if not line.startswith("boost 5 30 "))
     with pytest.raises(post.SweepError):
-        post.figures(*post.parse_sweep(without_tap), 6)
+        post.figures(*post.parse_sweep(without_tap), 5)
 
 
 def paired_sweep(delays):
@@ -114,23 +114,23 @@ def paired_sweep(delays):
 
 def test_paired_order_and_process_delay_codes_only():
     print("checking a sweep in the deck's order with the three process delay codes only")
-    text = paired_sweep({2: (1.02, 0.93), 6: (0.98, 0.91), 11: (1.06, 0.89)})
+    text = paired_sweep({2: (1.02, 0.93), 5: (0.98, 0.91), 10: (1.06, 0.89)})
     delays, ratios, boosts = post.parse_sweep(text)
-    result = post.figures(delays, ratios, boosts, 6)
+    result = post.figures(delays, ratios, boosts, 5)
     assert result["tap_delay_ui"] == pytest.approx(0.98)
     assert result["ba_ratio_max"] == pytest.approx(0.91)
     assert result["boost_min_db"] == pytest.approx(0.5)
     assert result["boost_max_db"] == pytest.approx(20.0)
     # codes 15 and 16 come from different copies, 17.0 - 2.0 apart
     assert result["boost_step_max_db"] == pytest.approx(17.0 - 2.0)
-    assert post.figures(delays, ratios, boosts, 11)["tap_delay_ui"] == pytest.approx(1.06)
+    assert post.figures(delays, ratios, boosts, 10)["tap_delay_ui"] == pytest.approx(1.06)
 
 
 def test_paired_sweep_without_its_delay_code_fails():
     print("checking that a sweep lacking the process's delay code fails")
-    delays, ratios, boosts = post.parse_sweep(paired_sweep({2: (1.02, 0.93), 11: (1.06, 0.89)}))
+    delays, ratios, boosts = post.parse_sweep(paired_sweep({2: (1.02, 0.93), 10: (1.06, 0.89)}))
     with pytest.raises(post.SweepError):
-        post.figures(delays, ratios, boosts, 6)
+        post.figures(delays, ratios, boosts, 5)
 
 
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):
@@ -171,9 +171,9 @@ def deck_order_sweep(ends, curve=True):
 
 def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code():
     print("checking that the least and greatest boost and the delay come from each process's code")
-    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
+    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
     delays, ratios, boosts = post.parse_sweep(deck_order_sweep(ends))
-    for process, code in (("ss", 2), ("tt", 6), ("ff", 11)):
+    for process, code in (("ss", 2), ("tt", 5), ("ff", 10)):
         result = post.figures(delays, ratios, boosts, post.DELAY_CODES[process])
         low, high, delay = ends[code]
         assert result["boost_min_db"] == pytest.approx(low)
@@ -185,14 +185,14 @@ def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code
 
 def test_deck_order_without_the_typical_curve_fails():
     print("checking that a sweep without the whole curve at the typical delay code fails")
-    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
+    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(deck_order_sweep(ends, curve=False)), post.DELAY_CODES["ss"])
 
 
 def test_deck_order_without_the_greatest_code_fails():
     print("checking that a sweep lacking code 31 at the process's delay code fails")
-    ends = {2: (0.4, 16.0, 1.01), 6: (0.5, 18.0, 0.99), 11: (0.7, 21.0, 0.97)}
+    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
     text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 2 31 16.0000")
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(text), post.DELAY_CODES["ss"])

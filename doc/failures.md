@@ -35,6 +35,19 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Direct Newton failed at every operating point of the loaded equaliser bench.** With four slicers on the outputs, gmin stepping took about 170 iterations a point and the bench ran 7.3 minutes a corner. The bench solves with `.option noopiter klu`, which gives the same sweep at tt in 2.5 minutes.
 - **The delay trim missed the tap-delay row at the crossed passive corners** (0.757 UI with slow transistors and low resistors and capacitors, 1.372 UI with fast transistors and high ones). The code is chosen per transistor process, but the chain's delay follows its poly loads. Codes 11 and 4 give 0.996 and 0.995 UI there, so a trim chosen per part at test would meet the row. The static trim table is still keyed on the transistor process alone, and this case stands open.
 
+## Equaliser layout
+
+- **The first drawn chain gave a tap delay of 1.51 UI at tt** (0.997 UI on the schematic). Each chain node ran from the pair's drains down to the bus, along it beside its complement and up to the next gate, about 40 fF extracted against the 3 fF estimate, 6.8 fF of it to the complement. The cell was drawn again with its own node tracks at the pair's height, 15 µm apart, and the nodes fell to about 22 fF with 0.7 fF between p and n.
+- **The redrawn chain still gave 1.22 UI at delay code 7.** The schematic's 15 fF fixed loads on c1 to c10 stood for wiring that the layout now draws. They were taken out of the schematic and the layout, which left about 20 fF a node, and the delay codes were chosen again on the extracted netlist (5, 2 and 10 for tt, ss and ff).
+- **The boost at tap code 0 fell to -0.12 dB at ff_hot** once the outputs carried their drawn 36 fF. The peaking capacitor grew from 7.5 x 7.5 µm to 7.5 x 10 µm, which holds it at 0.25 dB or more (ff_hot).
+- **Magic's extraction has about three times the schematic's transistors**, one for each finger. `make layout` merges parallel fingers into one device with their widths, areas and perimeters added, and both configurations simulate that netlist.
+- **`signoff extract` on a configuration with an `extracted` key fails while that file does not exist yet.** The raw extraction runs from layout/extract.toml, which has no such key.
+- **The static-curve run of the characterisation needed source stepping on the extracted equaliser**, and the lane bench stops on the singular-matrix warning that source stepping printed. That run now starts from the equaliser's nodes at zero input, as the small-signal run does, and converges directly.
+- **Via cuts from the device generator wrappers came out 0.145 or 0.155 µm wide.** Via centres spread along a strap fell between grid points, and each edge was rounded on its own. Via centres are snapped to the 5 nm grid first.
+- **A resistor head narrower than a via's enclosure failed m1 and m2 enclosure**, and the tap resistors' 5.73 µm heads were not found as heads at all. Narrow heads get one via with its own pads, and heads are told from the body by the device's own width.
+- **Finger widths whose quarter is off the 5 nm grid (4.25 and 8.5 µm) broke via enclosure on the source and drain straps**, which sit at a quarter of the finger. The front block uses 3.4 µm main-pair fingers and 6.8 µm tail fingers.
+- **The equaliser bench lost its sweep vectors after the new operating-point run.** A `let` after `op` lands in the op's plot, which the next analysis replaces. The deck returns to the constant plot before its own vectors.
+
 ## Slicer
 
 - **A switched trim network gave a large offset.** Sign switches with floating sources hung junction capacitance on one integration node. The trim is a bank of varactors with symmetric loading.

@@ -23,53 +23,93 @@ All code inputs are static CMOS levels.
 
 The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.89 to 1.00 over the corners, and the boost at 800 MHz rises from under 1.3 dB at code 0 to more than 21 dB.
 
-Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
+Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C on the extracted equaliser, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
 
-| Process | Delay code | Tap delay at 27 °C |
+| Process | Delay code | Tap delay at 27 °C, extracted |
 |---|---|---|
-| tt (1.8 V) | 7 | 0.995 UI |
-| ss (1.71 V, poly and capacitors high) | 4 | 1.015 UI |
-| ff (1.89 V, poly and capacitors low) | 12 | 0.992 UI |
+| tt (1.8 V) | 5 | 0.992 UI |
+| ss (1.71 V, poly and capacitors high) | 2 | 1.010 UI |
+| ff (1.89 V, poly and capacitors low) | 10 | 0.984 UI |
 
-One delay step is about 0.04 UI at tt. Code 0 gives 0.60 UI (ff) to 0.84 UI (ss), and code 15 gives 1.09 UI (ff) to 1.52 UI (ss).
+One delay step is about 0.04 UI at tt. The figures come from the equaliser bench's deck with its delay-code list widened, run on the extracted netlist at each process at 27 °C (`signoff sim` of that deck at tt, and at ss_hot and ff_hot with `--at temp=27`, 2026-12-21).
 
 The degeneration code switches poly resistors across the main pair's degeneration resistor, each step raising the main gain. At tt the main DC gain a rises from 0.75 at degen 000 to 1.09 at degen 111. A higher degen code lowers b/a and the boost at every tap code, and it narrows the input range over which the main pair stays linear. It also weakens the peaking that offsets the output pole, so at degen 111 the response at tap code 0 falls by 0.3 dB at 800 MHz. The figures below are at degen 000.
 
 When cal is 1, transmission gates disconnect the internal input from inp and inn and tie it to the midpoint of two 22 kohm resistors across the pads. The main pair and the delay chain then see the same common mode, so offset calibration includes the offsets of the chain and of the tap pair. With cal at 1 the differential gain from the pads falls below 1e-5 up to 800 MHz.
 
-## Measured figures (schematic)
+## Measured figures
 
 The equalizer bench (benches/equalizer.sp) drives two copies of the block from a differential source through 50 ohm a side at 0.694·vdd. Each copy is loaded as in the lane: its output bus carries 30 fF a side, and four slicer instances hang on it at trim code 0. The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so the bench holds two slicer clocks high (evaluating) and two low (precharging), as at any instant in the lane. In the operating point the evaluating slicers have both integration nodes discharged, as after a decision, and their latches rest at the balance point.
 
-One copy takes tap code t and the other 31 - t, so one AC run compares two tap codes. For each delay code that lane/trims.py holds for a process (4, 7 and 12), the first run compares tap codes 0 and 31 on a sweep with 17 MHz steps and gives the tap delay, the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 307 MHz. At the tt delay code (7) 15 more runs give the boost at all 32 tap codes, whose largest step between neighbouring codes the bench prints. Boost is |H(800 MHz)|/|H(1 MHz)|. The post script (benches/equalizer_post.py) takes the boost at codes 0 and 31 and the tap delay at the delay code of the corner's process. If lane/trims.py changes a delay code, the deck's list must change with it, or the post script fails on the missing code.
+One copy takes tap code t and the other 31 - t, so one AC run compares two tap codes. For each delay code that lane/trims.py holds for a process (2, 5 and 10), the first run compares tap codes 0 and 31 on a sweep with 17 MHz steps and gives the tap delay, the group delay of H(tap 31) - H(tap 0) less that of H(tap 0), taken between 290 and 307 MHz. At the tt delay code (5) 15 more runs give the boost at all 32 tap codes, whose largest step between neighbouring codes the bench prints. Boost is |H(800 MHz)|/|H(1 MHz)|. The post script (benches/equalizer_post.py) takes the boost at codes 0 and 31 and the tap delay at the delay code of the corner's process. If lane/trims.py changes a delay code, the deck's list must change with it, or the post script fails on the missing code. The deck also prints the supply current of one copy at tap code 0 (iref included, through a 0 V source in its supply) and the -3 dB bandwidth of that copy at tap code 0, with the main path's peaking, from a sweep to 20 GHz.
 
-You run it with `signoff sim signoff/rx.toml equalizer --corner CORNER`, and the bench must list `slicer` beside `equalizer` among its cells. Each AC run needs its own operating point, where direct Newton fails and gmin stepping takes about 170 iterations, about 3 CPU s at tt. The whole curve at all three delay codes took 48 of them and 2.9 CPU minutes at tt; the 18 runs now take 0.8 to 1.2 CPU minutes a corner (1.1 at tt, with five lane runs beside it, 2026-12-21), with the same figures at tt. To run the deck on its own, put the corner's model header, blocks/equalizer.sp and blocks/slicer.sp ahead of it, because the deck carries none of them.
+You run it with `signoff sim signoff/equalizer.toml equalizer --corner CORNER`, on the extracted netlist, or with `--schematic` on blocks/equalizer.sp. The bench must list `slicer` beside `equalizer` among its cells. Each AC run needs its own operating point, where direct Newton fails and gmin stepping takes about 170 iterations, about 3 CPU s at tt, and the bench takes about 1 CPU minute a corner. To run the deck on its own, put the corner's model header, the equaliser's netlist and blocks/slicer.sp ahead of it, because the deck carries none of them.
 
-The figures below are from `signoff sim signoff/rx.toml equalizer --corner C -j 1` at each corner on the schematic (2026-12-21). The largest boost step is taken over the curve at delay code 7 at every corner; the earlier bench took it at the corner's own code (6.85 dB at ss_hot, 1.50 at ff_hot, 1.00 at ff_cold, 1.20 at ss_cold), and every other figure is the same in both.
+The figures below are from `signoff sim signoff/equalizer.toml equalizer --corner C -j 1` on the extracted equaliser and the same with `--schematic`, at each corner (run R7, 2026-12-21). The schematic carries no wiring, so it is no longer what the rows judge. Its tap delay is 0.19 to 0.28 UI shorter and its bandwidth about twice the extracted one, which shows how much of the chain's and the outputs' load is wiring. On the schematic alone the tap delay would miss 0.85 UI at every corner and the boost at tap code 0 would pass 2 dB at the ss corners.
 
-| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step, delay code 7 (dB) | CPU (min) |
-|---|---|---|---|---|---|---|---|
-| tt | 7 | 0.997 | 0.79 | 27.2 | 0.934 | 1.36 | 1.1 |
-| ss_cold | 4 | 1.011 | 1.25 | 26.9 | 0.927 | 1.19 | 0.8 |
-| ss_hot | 4 | 1.039 | 1.25 | 51.3 | 1.002 | 6.31 | 0.9 |
-| ff_hot | 12 | 1.002 | 0.39 | 22.0 | 0.891 | 1.57 | 0.8 |
-| ff_cold | 12 | 1.006 | 0.45 | 22.8 | 0.899 | 1.05 | 1.2 |
+| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) | Bandwidth, tap 0 (GHz) | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, extracted | 5 | 0.992 | 0.69 | 26.9 | 0.934 | 1.33 | 2.92 | 9.65 |
+| tt, schematic | 5 | 0.760 | 1.38 | 27.9 | 0.934 | 1.35 | 5.65 | 9.65 |
+| ss_hot, extracted | 2 | 1.034 | 0.79 | 46.9 | 1.005 | 7.76 | 2.29 | 8.64 |
+| ss_hot, schematic | 2 | 0.752 | 2.06 | 49.3 | 1.005 | 8.57 | 4.37 | 8.64 |
+| ss_cold, extracted | 2 | 1.004 | 1.01 | 26.8 | 0.931 | 1.24 | 2.66 | 6.72 |
+| ss_cold, schematic | 2 | 0.737 | 2.02 | 28.0 | 0.931 | 1.25 | 5.06 | 6.72 |
+| ff_hot, extracted | 10 | 0.992 | 0.25 | 21.5 | 0.889 | 1.53 | 2.95 | 15.17 |
+| ff_hot, schematic | 10 | 0.797 | 0.81 | 22.5 | 0.889 | 1.42 | 5.96 | 15.17 |
+| ff_cold, extracted | 10 | 0.998 | 0.54 | 22.5 | 0.896 | 1.02 | 4.01 | 8.41 |
+| ff_cold, schematic | 10 | 0.805 | 0.87 | 23.3 | 0.896 | 0.95 | 7.96 | 8.41 |
 
-With the slicers in place of the earlier 70 fF capacitors, the boost at tap code 0 rose by 0.08 to 0.16 dB and at tap code 31 by 0.1 to 0.23 dB, and the tap delay moved by at most 0.004 UI.
+b/a and the supply current are DC figures, so the extraction, which adds capacitance only, leaves them as they were. The largest boost step is taken over the curve at delay code 5 at every corner.
 
-Operating point and other figures, from earlier runs in ngspice with 70 fF on each output:
+Other figures from earlier schematic runs with 70 fF on each output and the fixed chain loads that the layout has since replaced:
 
 | Figure | tt | Corners |
 |---|---|---|
-| Supply current, iref included | 9.7 mA | 6.7 mA (ss_cold) to 15.2 mA (ff_hot) |
 | Output common mode, tap code 0 | 1.35 V | 1.26 V (ss_hot) to 1.49 V (ff_cold) |
 | Main DC gain a, degen 000 | 0.75 | 0.70 to 0.85 |
-| Output pole with 70 fF a side | 2.2 GHz | |
 | Chain loss at 800 MHz at 1.15 UI | 5.6 dB | 5.3 dB (ss_cold), 5.4 dB (ss_hot) |
+
+The chain loss was not measured again on the extracted chain. The boost at tap code 31, 21.4 dB or more at every corner on the extracted netlist, is the figure that the loss limit of the design review (DR3) was set to protect.
 
 The block starts by itself. With the supply ramped from 0 V in 200 ns, the core, the lock and the outputs settle to the operating point within 3 µs at all five corners.
 
+## Layout
+
+![Equaliser layout](../plots/equalizer_layout.png)
+
+The cell is 482.9 µm by 71.6 µm (34,596 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+
+| Block | Contents | Size (µm) |
+|---|---|---|
+| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain | 90.4 x 71.6 |
+| eq_input | the four input transmission gates, the common-mode resistors and the five code inverters of cal and the delay code | 79.7 x 27.7 |
+| eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
+| eq_front | main pair, its tails, degeneration and the 7.5 x 10 µm peaking capacitor, tap pair, tap DAC, dump pair, output loads and the tap inverters | 92.9 x 68.5 |
+
+The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
+
+Capacitance extracted by Magic (`signoff extract layout/extract.toml equalizer`, coupling to every other net added in):
+
+| Net | Total (fF) | Note |
+|---|---|---|
+| chain nodes c1p to c10p | 19.8 to 20.2 | 0.7 fF of it between the p and n nodes of one stage |
+| chain nodes c1n to c10n | 20.8 to 21.1 | |
+| c11p, c11n | 43.0, 44.6 | down to the bus and across to the tap pair's gates |
+| outp, outn | 35.6, 35.5 | 4.8 fF between the two |
+| sigp, sign | 101.6, 83.4 | along the whole row to the main pair, sigp beside line3 |
+| mainsp, mainsn | 63.1, 65.8 | |
+| nchain | 533 | tail bias line to the chain, the replica and the DAC |
+
+The chain's own wiring is about 5 fF a node. The rest of the 20 fF is what Magic extracts inside the generated devices on the node (the pair's drain stripes, the next gate and the varactor gates). The schematic once carried a 3 fF wire estimate and a 15 fF fixed load on c1 to c10. The fixed loads are gone, because the drawn chain carries that much by itself, and the delay codes were chosen again on the extracted netlist.
+
+Magic writes every finger of a transistor as its own device, 672 of them against the schematic's 220. The lane's run time follows the count of devices, so `make layout` merges the fingers that share model, length, gate, body and the pair of source and drain nets into one device with their widths, areas and perimeters added (layout/fingers.py), and both configurations simulate that netlist (`extracted` in signoff/equalizer.toml and signoff/rx.toml). Every capacitor of the extraction is kept.
+
+signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, and boost_max on the extracted netlist at the five corners. Its planted layout fault, layout_cal_switch_gates, draws the common-mode switch on sigp with its gates on calb and cal the wrong way round, which LVS reports.
+
 ## Crossed corners
+
+The crossed-corner figures below are from the schematic before layout, with its wire estimates and fixed chain loads and the delay codes of that time (4, 7 and 12). They were not run again on the extracted equaliser.
 
 The locked corners pair slow transistors with the low supply and high poly and capacitors, and fast transistors with the opposite. The specification's ranges also allow the crossings below, which benches/crossed/crossed.toml holds outside CI. The figures are from the schematic, `signoff sim benches/crossed/crossed.toml equalizer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high`, with the delay code of the corner's process from lane/trims.py.
 
@@ -84,7 +124,7 @@ The tap delay misses the 0.85 to 1.15 UI row at ss_rc_low and ff_rc_high. The ch
 
 ## Linearity
 
-A single 625 ps bit of ±400 mV (800 mVppd, 80 ps edges) on a long run of zeros was applied at tap codes 0 and 31, with delay code 7, and compared with 5 times the response to a ±80 mV bit. The main cursor is the peak of the pulse response and the first post-cursor is taken 625 ps later.
+The pulse figures below are from the schematic before layout. A single 625 ps bit of ±400 mV (800 mVppd, 80 ps edges) on a long run of zeros was applied at tap codes 0 and 31, with delay code 7, and compared with 5 times the response to a ±80 mV bit. The main cursor is the peak of the pulse response and the first post-cursor is taken 625 ps later.
 
 | Corner | Main cursor, tap 0 (V) | Compression, tap 0 | Main cursor, tap 31 (V) | Post-cursor, tap 31 (V) | Post-cursor, tap 31, small signal (V) |
 |---|---|---|---|---|---|
@@ -112,6 +152,6 @@ The tap path loses most at low codes and at the cold corners, where the tap pair
 
 The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
 
-b/a at tap code 31 reaches 1.00 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is very large and the last tap step is 6.9 dB. The lower codes are unaffected.
+b/a at tap code 31 reaches 1.00 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is very large and the last tap step is 7.6 dB on the extracted netlist. The lower codes are unaffected.
 
 The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
