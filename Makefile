@@ -39,7 +39,7 @@ layout: setup
 channel: setup
 	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png
 
-lane: setup
+lane: setup layout
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 	$(PYTHON) lane/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/$(CORNER) doc/plots/eye_$(CORNER).png
 
@@ -50,7 +50,7 @@ handoff: headers
 	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff
 
 # Crossed corners of the supply, temperature and passives, outside CI
-crossed: setup
+crossed: setup layout
 	$(PYTHON) characterization/headers.py --limits benches/crossed/crossed.toml --out $(BUILD)/crossed/headers
 	signoff sim benches/crossed/crossed.toml equalizer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high -j 2 --out $(BUILD)/crossed/equalizer
 	signoff sim benches/crossed/crossed.toml slicer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 4 -j 2 --out $(BUILD)/crossed/slicer

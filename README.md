@@ -1,6 +1,6 @@
 # hodretimer receive lane
 
-hodretimer is the receive lane of a retimer for a pluggable optical module, on SKY130 at 1.8 V ±5 % from -40 to 105 °C. It takes 1.6 GBd NRZ from the host through a 14 dB board route and connector, equalises it with a one-tap feed-forward analog equaliser, samples it at half rate with StrongARM data and edge slicers clocked by two CML phase interpolators, and hands 16 data bits and 16 edge bits a word to the logic at 100 MHz. Every block is a hand-written transistor subcircuit on the kit's devices.
+hodretimer is the receive lane of a retimer for a pluggable optical module, on SKY130 at 1.8 V ±5 % from -40 to 105 °C. It takes 1.6 GBd NRZ from the host through a 14 dB board route and connector, equalises it with a one-tap feed-forward analog equaliser, samples it at half rate with StrongARM data and edge slicers clocked by two CML phase interpolators, and hands 16 data bits and 16 edge bits a word to the logic at 100 MHz. Every block is a hand-written transistor subcircuit on the kit's devices. The equaliser is drawn, and every lane, model and equaliser figure is taken on its extracted netlist.
 
 ```
  bench TX         channel            rx_termination
@@ -81,7 +81,7 @@ The eye above is the equaliser's output around each slicer clock edge of the tt 
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Python 3.11, Verilator 5, Icarus Verilog, gcc and g++, and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Both commands below install the Python packages of `requirements.txt` where they are missing and build the logic harness from source, so nothing else needs setting up.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Magic, netgen, KLayout, Python 3.11 with gdstk, Verilator 5, Icarus Verilog, gcc and g++, and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Both commands below install the Python packages of `requirements.txt` where they are missing and build the logic harness from source, so nothing else needs setting up.
 
 You run the lane at the typical corner with
 
@@ -91,12 +91,13 @@ which characterises the blocks at the corner, builds the lane model from them, t
 
     make test
 
-which builds the device tables, the channel check and the logic harness, runs the unit tests and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs, calls `make test` and prints the CPU minutes of the whole run.
+which builds the device tables, the channel check, the logic harness and the drawn equaliser with its extraction, runs the unit tests, `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs, calls `make test` and prints the CPU minutes of the whole run.
 
 Longer runs are make targets outside CI:
 
 | Target | What it runs |
 |---|---|
+| `make layout` | the equaliser's GDS and its extraction with merged fingers into `build/`, and its picture `doc/plots/equalizer_layout.png` |
 | `make tables` | gm/ID, delay and passive tables of the kit at every corner, into `build/`; `make tables-commit` copies them over `characterization/tables/` |
 | `make channel` | channel loss and its pulse response against an FFT of SDD21 |
 | `make logic` | the logic bench alone: training cases and lock sweep around the analytic lane, and the Icarus reset run |
@@ -113,6 +114,7 @@ Longer runs are make targets outside CI:
 | Folder | Contents |
 |---|---|
 | `blocks/` | one subcircuit a block, with the reason beside each size |
+| `layout/` | the equaliser's layout: `equalizer.py` places its four blocks, each drawn by its own module on the device and wire functions of `devices.py`; `fingers.py` merges the extraction's fingers |
 | `lane/` | the lane top `rx_lane.sp`, the block characterisation for the model, training and loop runs on the model, and the lane and model bench |
 | `benches/` | channel, transmitter, package, the block benches and the logic bench |
 | `model/` | the lane model: analytic lane, pulse responses and peak-distortion analysis, statistical eye and bathtub, the sample source the logic sees, lock time |
