@@ -256,9 +256,9 @@ Review of the logic, training and model
      - Budgets from measured rates, each command bench prints its CPU time, CI under 200
        CPU minutes.
      - Every command bench prints ``cpu_seconds`` by stage, and ``.ci/run`` prints the CPU
-       minutes of the whole run. The lane bench still takes about 16 CPU minutes at tt
-       (15.8 to 19.2 over the corners) against its 15, so the budget is not met
-       (``lane_cpu`` in ``signoff/pending``).
+       minutes of the whole run. On the extracted equaliser the lane bench takes 10.4 to
+       12.0 CPU minutes a corner, the model bench 1.7 to 2.9 and the whole of CI 107.5
+       CPU minutes (clean-clone CI run of 5c2889c).
    * - RR5
      - Peak-distortion analysis over the whole tail takes in the coupling capacitors, and a
        fixed 12 post-cursors leaves out the skin-effect tail.

@@ -22,7 +22,7 @@ def main():
     axes.axvline(0, color="gray", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time from the slicer sampling instant (ps)")
     axes.set_ylabel("equaliser output (mV, differential)")
-    axes.set_title(f"transistor lane, schematic, {folder.name}: eye {float(saved['height']) * 1e3:.0f} mV, "
+    axes.set_title(f"transistor lane, extracted equaliser, {folder.name}: eye {float(saved['height']) * 1e3:.0f} mV, "
                    f"{float(saved['width']):.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

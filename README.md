@@ -15,44 +15,35 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-Figures are from the schematic, since no layout is drawn yet. The model figures come from the lane model built from the same corner's block runs, with each equaliser path scaled to its gain at the lane's swing, trained by the logic and training code. Each row names the run that made it. "Open" means the row stands in `signoff/pending`.
+The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path scaled to its gain at the lane's swing, trained by the logic and training code. Every figure below comes from one run, R8: `.ci/run` on a clean clone of commit 5c2889c with an empty HOME, 2026-12-21, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole. "Open" means the row stands in `signoff/pending`.
 
-| Row | Limit | Typical | Worst of five corners | Source and run | Status |
+| Row | Limit | Typical | Worst of five corners | Source | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | schematic, lane bench, R2 | met |
-| Bits compared | at least 254 | 256 | 256 at every corner | schematic, lane bench, R2 | met |
-| Eye height at the slicer input | at least 50 mVppd | 182 mV | 148 mV (ff_hot) | schematic, lane bench, R2 | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.88 UI | | schematic, lane bench, R2 | met |
-| Energy (tt) | at most 60 pJ/b | 22.0 pJ/b | | schematic, lane bench, R2 | met |
-| Model against transistors, eye height | at most 20 % | 2.3 % | 6.3 % (ff_cold) | model and schematic, lane bench, R2 | met |
-| Training on the nominal channel | passes | passed | passed at every corner | model, model bench, R1 | met |
-| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.72 µs (tt, ss_cold) | model, model bench, R1 | met |
-| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.50 UI (ff_hot, ff_cold) | model estimate, model bench, R1 | met |
-| Eye height, peak distortion (stretch) | at least 50 mVppd | 175 mV | 139 mV (ff_hot) | model, model bench, R1 | met |
-| Boost at 800 MHz, tap code 0 | under 2 dB | 0.79 dB | 1.25 dB (ss_hot) | schematic, equaliser bench, R3 | met |
-| Boost at 800 MHz, tap code 31 | at least 14 dB | 27.2 dB | 22.0 dB (ff_hot) | schematic, equaliser bench, R3 | met |
-| Tap delay after trim | 0.85 to 1.15 UI | 0.997 UI | 1.039 UI (ss_hot) | schematic, equaliser bench, R3 | met |
-| Slicer offset after trim, 20 samples | within 12 mV | -1.6 to 1.6 mV | 2.4 mV (ff_cold) | schematic, slicer bench, R3 | met |
-| Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench, R4 | met |
-| Smallest interpolator step | at least 8 ps | 15.3 ps | 11.9 ps (ff_cold) | schematic, interpolator bench, R4 | met |
-| Largest interpolator step | at most 32 ps | 23.6 ps | 29.1 ps (ff_cold) | schematic, interpolator bench, R4 | met |
-| Interpolator supply sensitivity | at most 0.5 ps/mV | 0.23 ps/mV | 0.32 ps/mV (ss_cold) | schematic, interpolator bench, R4 | met |
-| Logic bench failures | 0 | 0 | | logic bench, R5 | met |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench, R5 | met |
-| Unreachable channel reported | yes | yes | | logic bench, R5 | met |
+| PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | extracted equaliser, lane bench | met |
+| Bits compared | at least 254 | 256 | 256 at every corner | extracted equaliser, lane bench | met |
+| Eye height at the slicer input | at least 50 mVppd | 181 mV | 147 mV (ff_hot) | extracted equaliser, lane bench | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.87 UI | | extracted equaliser, lane bench | met |
+| Energy (tt) | at most 60 pJ/b | 22.0 pJ/b | | extracted equaliser, lane bench | met |
+| Model against transistors, eye height | at most 20 % | 1.6 % | 8.1 % (ff_cold) | model and extracted equaliser, lane bench | met |
+| Training on the nominal channel | passes | passed | passed at every corner | model, model bench | met |
+| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.72 µs (tt, ss_hot) | model, model bench | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.45 UI (ff_hot) | model estimate, model bench | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 171 mV | 143 mV (ff_hot) | model, model bench | met |
+| Boost at 800 MHz, tap code 0 | under 2 dB | 0.69 dB | 1.01 dB (ss_cold) | extracted, equaliser bench | met |
+| Boost at 800 MHz, tap code 31 | at least 14 dB | 26.9 dB | 21.5 dB (ff_hot) | extracted, equaliser bench, in both configurations | met |
+| Tap delay after trim | 0.85 to 1.15 UI | 0.992 UI | 1.034 UI (ss_hot) | extracted, equaliser bench | met |
+| Equaliser DRC and LVS | clean | clean | | extracted, `signoff run signoff/equalizer.toml` | met (SIGNOFF PASS) |
+| Slicer offset after trim, 20 samples | within 12 mV | -1.6 to 0.8 mV | 2.4 mV (ff_cold) | schematic, slicer bench | met |
+| Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench | met |
+| Smallest interpolator step | at least 8 ps | 15.3 ps | 11.9 ps (ff_cold) | schematic, interpolator bench | met |
+| Largest interpolator step | at most 32 ps | 23.6 ps | 29.1 ps (ff_cold) | schematic, interpolator bench | met |
+| Interpolator supply sensitivity | at most 0.5 ps/mV | 0.23 ps/mV | 0.32 ps/mV (ss_cold) | schematic, interpolator bench | met |
+| Logic bench failures | 0 | 0 | | logic bench | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench | met |
+| Unreachable channel reported | yes | yes | | logic bench | met |
 | Logic flow slack and routing | | | | not built | open |
 
-The runs are these. Each is `signoff sim signoff/rx.toml BENCH --corner CORNER` on the committed schematics, the same bench that CI's `signoff run signoff/rx.toml` uses.
-
-| Run | What ran |
-|---|---|
-| R1 | model bench at all five corners, 2026-12-21, `--out build/sim/final/model_CORNER` |
-| R2 | lane bench at all five corners, five runs at once, 2026-12-21, `--out build/sim/rel2/lane_CORNER` |
-| R3 | equaliser bench at all five corners (`--out build/sim/cpu/eq2_CORNER`, the 18-run sweep, same figures as the earlier 48-run one), slicer bench with 20 samples at all five corners, 2026-12-21 |
-| R4 | interpolator bench at all five corners, 2026-12-21, `--out build/sim/interpcpu/CORNER` |
-| R5 | logic bench (`make logic`), run once, 2026-12-21 |
-
-The lane runs 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither.
+Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R8: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
 
 Other figures measured on the way:
 
@@ -60,24 +51,31 @@ Other figures measured on the way:
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Trained tap code | 11 at tt, 8 (ff_hot) to 16 (ff_cold) over the corners | model, lane bench, R2 |
-| Loop dither about the settled point | 0.04 UI peak at tt, 0.054 UI worst (ff_hot) | model, model bench, R1 |
-| Settled point against the eye centre | -0.06 UI at tt | model, model bench, R1 |
-| Phase detector vote balance on the trained codes, transistor and model | +0.46 and +0.12 at tt; the transistor lane votes early at every corner (+0.21 to +0.71 over 16 words) where the model nearly balances (-0.07 to +0.15 over 256 words) | schematic and model, lane bench, R2 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.4 to 15.3 mVpp over the corners | schematic, lane bench, R2 |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.7 to 3.2 mV | schematic, lane bench, R2 |
+| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R8 |
+| Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
+| Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
+| Delay codes | 5 (tt), 2 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted, equaliser bench with its code list widened |
+| Trained tap code | 11 at tt, 10 (ss_hot) to 18 (ff_cold) over the corners | model, lane bench, R8 |
+| Phase detector vote balance on the trained codes, transistor and model | +0.22 and +0.00 at tt; -0.13 to +0.58 on the transistors (16 words) against -0.18 to +0.25 in the model (256 words) | extracted and model, lane bench, R8 |
+| Settled point against the eye centre | -0.045 UI at tt, -0.056 UI worst (ff_cold) | model, model bench, R8 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.3 to 15.6 mVpp over the corners | extracted equaliser, lane bench, R8 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.1 mV | extracted equaliser, lane bench, R8 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
-| Equaliser current | 9.7 mA (8 mA budget) | schematic, equaliser block run |
-| CPU time, lane bench a corner (budget 15 min) and the whole of CI (budget 200 min) | 16.5 to 20.5 min (18.1 at tt); 189.5 min | `.ci/run` on a clean clone of 0e228b3, 2026-12-21 |
-| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R4 |
-| Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, 0.59 to 0.84 at ss_cold | schematic, characterisation in the model bench, R1 |
-| Lane bench CPU time | 23.9 minutes at tt, 21.9 to 28.0 over the corners with eight runs at once on eight cores (budget 15) | lane bench, R2 |
-| Model bench CPU time | 4.9 to 5.6 minutes a corner with eight runs at once (budget 5) | model bench, R1 |
-| Interpolator bench CPU time | 2.7 to 3.6 minutes a corner (budget 4) | interpolator bench, R4 |
+| Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
+| CPU time, lane bench a corner (budget 15 min) | 10.4 to 12.0 min (10.7 at tt) | R8 |
+| CPU time, model bench a corner (budget 5 min) | 1.7 to 2.9 min | R8 |
+| CPU time, interpolator bench a corner (budget 4 min) | 1.3 to 2.1 min | R8 |
+| CPU time, the whole of CI (budget 200 min) | 107.5 min, 25 minutes of wall time on 8 cores | R8 |
+| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, earlier runs |
+| Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, main path 0.99 | extracted, characterisation in the lane bench, R8 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
 
-The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R2 (schematic); `make lane` redraws it.
+The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R8 (extracted equaliser); `make lane` redraws it.
+
+![Equaliser layout](doc/plots/equalizer_layout.png)
+
+The equaliser's layout above, left to right: bias and gain lock, input select and code inverters, the eleven delay cells, and the main path, tap pair, DAC and loads. `make layout` draws it, and the equaliser's page (doc/blocks/equalizer.md) has its floorplan and extracted figures.
 
 ## Set-up and use
 

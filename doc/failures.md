@@ -115,6 +115,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A `uic` start left the package inductors at zero current,** a 10 mV supply dip at the start, and was rejected. `bypass=1` saved 48 % of a short deck but moved the supply current by 1 to 3 %, and was rejected.
 - **The lane run still took about 20 CPU minutes at tt** (307 bits), against a 10-minute share of the lane bench's 15. Device loading is 76 % of an iteration, factoring 12 % and solving 3 %, and every rejected time point comes from the truncation-error check, none from Newton failures. A second pass over the solver settings gained 17 to 20 %: device bypass (a fifth of the tt transient, the same data words, the eye within 1.1 mV and the energy within 1.3 %), 24 start-up bits in place of 32 (the word clock falls 15.4 to 15.8 bits after each word boundary at every corner, so the first compared word keeps 8 bits of room), and no nodesets on the channel's 450 linear nodes (the KLU start from 62 s to 46 s at tt). The operating point and transient then take 953 s at tt and 1197 s at ff_cold. Two settings that would have halved it read false bit errors at ff_cold: with `chgtol=1e-13`, or `reltol=2e-3` with `trtol=10`, the step reached its 50 ps cap straight across a slicer clock edge, longer than the 33.5 ps aperture there, and the StrongARMs resolved on integration error against 70 to 105 mV at their inputs (30 and 44 of 256 bits wrong with an open eye and no sign error). A 75 or 100 ps cap moved edges by up to 29 ps, and looser abstol and vntol saved 2.5 %. The lane bench stays over its 15 minutes, and the row stands open in `signoff/pending`.
 - **A third pass on the lane run's solver still left it over 15 CPU minutes.** Short runs (25 ns at tt) traced the cost to device loading at every point, not to one block: without the static trim decoders of the four slicers the run took as long, and a deserializer whose word register was clocked once a word saved nothing either. With no data sent the run took more time points, not fewer, since the slicers then regenerate from balance. reltol=2e-3 alone took the short run from 5,956 to 4,176 iterations, and under a 30 ps step cap, shorter than the slicer's 33.5 ps aperture at ff_cold, to 4,786, with 19 rejected time points in place of 287. The whole lane bench then took 945 to 1,152 CPU s a corner (15.8 to 19.2 minutes, against 1,313 to 1,680 s), with no bit wrong at any corner, the eye 1.9 to 3.7 mV lower (tt 181.8 against 185.3 mV), the width within 0.01 UI, the energy within 1.7 % and the ripple 1 to 2 mV lower. A 50 ps cap with reltol=2e-3 gave 183.6 mV at tt in 12 % fewer iterations, not worth a step that can cross a slicer clock edge, and was not kept. The lane bench stays over 15 minutes, and `lane_cpu` stays in `signoff/pending`.
+- **The lane bench came within its 15 CPU minutes once the equaliser was drawn.** On the extracted equaliser, its fingers merged and its fixed chain loads gone, the whole lane bench took 621 to 720 CPU s a corner in the clean-clone CI run of 5c2889c (tt 644 s, the transient 432 to 526 s in the two tt runs on the way), against 988 to 1,231 s for the schematic lane in the CI run before. Which part of the change cut the time was not traced; the deck's solver settings are the same. `lane_cpu` left `signoff/pending`.
 - **The equaliser bench took 2.9 CPU minutes a corner against 2.** Every AC run needs its own operating point, and the bench took the whole tap curve at all three delay codes (48 runs), where only the curve's largest step needs every code. It now takes codes 0 and 31 and the tap delay at each delay code and the whole curve at the tt code, 18 runs in 0.8 to 1.2 CPU minutes, with the same figures at tt.
 - **Device bypass stalled the slicer clock of the phase-table run.** With `bypass=1` (and reltol 5e-4, chgtol 1e-13) the interpolator's output stopped between 1.8 and 28 ns at ss_cold, so the measurement found no edge for code 0. The phase-table run keeps the default settings. The lane and the interpolator bench use bypass, and there a stall would show as bit errors or a failed step measurement, not as a figure.
 

@@ -105,7 +105,7 @@ The chain's own wiring is about 5 fF a node. The rest of the 20 fF is what Magic
 
 Magic writes every finger of a transistor as its own device, 672 of them against the schematic's 220. The lane's run time follows the count of devices, so `make layout` merges the fingers that share model, length, gate, body and the pair of source and drain nets into one device with their widths, areas and perimeters added (layout/fingers.py), and both configurations simulate that netlist (`extracted` in signoff/equalizer.toml and signoff/rx.toml). Every capacitor of the extraction is kept.
 
-signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, and boost_max on the extracted netlist at the five corners. Its planted layout fault, layout_cal_switch_gates, draws the common-mode switch on sigp with its gates on calb and cal the wrong way round, which LVS reports.
+signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, and boost_max on the extracted netlist at the five corners. The bench's four slicers are the equaliser's load and are not drawn, so that configuration takes them from blocks/slicer.sp as an include. Its planted layout fault, layout_cal_switch_gates, draws the common-mode switch on sigp with its gates on calb and cal the wrong way round, which LVS reports.
 
 ## Crossed corners
 
@@ -136,17 +136,17 @@ The pulse figures below are from the schematic before layout. A single 625 ps bi
 
 At the full swing the main pair steers about 65% of its tail current at its peaks, so the main cursor is compressed by 3% to 12% over the corners. The tap path compresses more (8% to 38% on the post-cursor), because the lightly degenerated tap pair also steers most of its tail at code 31. The post-cursor at the ss and ff corners is taken with delay code 7, so it does not fall on their own delay, and it serves only for the comparison with the small-signal run.
 
-On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the lane model needs each path's gain at that swing. The model and lane benches sweep the pads slowly through ±0.5 V at tap codes 0, 2, 5, 10, 20 and 31 with the corner's delay code, take the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0, against the pads one tap delay earlier), and weigh each curve with the PRBS7 signal of that path from the small-signal pulses. The table gives that describing-function gain, as a fraction of the small-signal gain, from the model bench runs of 2026-12-21 (`signoff sim signoff/rx.toml model --corner CORNER -j 1 --out build/sim/final/model_CORNER`, schematic). The model scales each code's pulses by these gains, interpolated between the codes.
+On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the lane model needs each path's gain at that swing. The model and lane benches sweep the pads slowly through ±0.5 V at tap codes 0, 2, 5, 10, 20 and 31 with the corner's delay code, take the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0, against the pads one tap delay earlier), and weigh each curve with the PRBS7 signal of that path from the small-signal pulses. The table gives that describing-function gain, as a fraction of the small-signal gain, from the lane bench runs of run R8, the clean-clone CI run of commit 5c2889c, on the extracted equaliser. The model scales each code's pulses by these gains, interpolated between the codes.
 
 | Corner | Main path | Tap 2 | Tap 5 | Tap 10 | Tap 20 | Tap 31 |
 |---|---|---|---|---|---|---|
-| tt | 0.990 | 0.699 | 0.786 | 0.854 | 0.904 | 0.920 |
-| ss_hot | 0.986 | 0.672 | 0.754 | 0.828 | 0.885 | 0.904 |
-| ss_cold | 0.984 | 0.586 | 0.669 | 0.745 | 0.813 | 0.837 |
+| tt | 0.990 | 0.701 | 0.787 | 0.852 | 0.904 | 0.919 |
+| ss_hot | 0.985 | 0.676 | 0.757 | 0.831 | 0.887 | 0.904 |
+| ss_cold | 0.985 | 0.591 | 0.672 | 0.748 | 0.814 | 0.839 |
 | ff_hot | 0.993 | 0.833 | 0.902 | 0.944 | 0.968 | 0.974 |
-| ff_cold | 0.990 | 0.619 | 0.679 | 0.750 | 0.820 | 0.847 |
+| ff_cold | 0.990 | 0.623 | 0.680 | 0.750 | 0.820 | 0.846 |
 
-The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive and the delay chain's eleventh cell also flattens at the peaks. Training on the lane therefore settles on higher tap codes than the small-signal pulses suggest (11 at tt and 14 to 16 at the cold corners). At ss_cold these gains agree within 0.02 with a least-squares fit of the front end's own response to 300 bits of PRBS7 at the lane's swing (0.644, 0.733 and 0.797 at tap codes 4, 10 and 20).
+The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive and the delay chain's eleventh cell also flattens at the peaks. Training on the lane therefore settles on higher tap codes than the small-signal pulses suggest (11 at tt, 13 at ss_cold and 18 at ff_cold in R8). On the schematic before layout, at ss_cold, these gains agreed within 0.02 with a least-squares fit of the front end's own response to 300 bits of PRBS7 at the lane's swing (0.644, 0.733 and 0.797 at tap codes 4, 10 and 20).
 
 ## Limits
 
