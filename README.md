@@ -105,7 +105,7 @@ Longer runs are make targets outside CI:
 
 ### Crossed corners
 
-`make crossed` runs the equaliser, slicer (4 samples) and hand-off benches once at slow transistors and -40 °C at 1.89 V, fast transistors and 105 °C at 1.71 V, and slow and fast transistors against low and high resistors and capacitors at 27 °C and 1.8 V. The interpolator bench was run at the first two. Every block works at each crossing and no word is wrong. Two figures miss, and both stand in `signoff/pending`. The tap delay reads 0.757 UI and 1.372 UI at the crossed passive corners, because the static delay code is chosen per transistor process while the chain follows its poly loads (codes 11 and 4 give 0.996 and 0.995 UI there). The divider ring's hold slack reads 149.4 ps against 150 ps with fast transistors and high passives. The block pages hold the tables.
+The figures of this section come from the schematic before the equaliser was drawn, and were not run again on its extraction. `make crossed` runs the equaliser, slicer (4 samples) and hand-off benches once at slow transistors and -40 °C at 1.89 V, fast transistors and 105 °C at 1.71 V, and slow and fast transistors against low and high resistors and capacitors at 27 °C and 1.8 V. The interpolator bench was run at the first two. Every block works at each crossing and no word is wrong. Two figures miss, and both stand in `signoff/pending`. The tap delay reads 0.757 UI and 1.372 UI at the crossed passive corners, because the static delay code is chosen per transistor process while the chain follows its poly loads (codes 11 and 4 give 0.996 and 0.995 UI there). The divider ring's hold slack reads 149.4 ps against 150 ps with fast transistors and high passives. The block pages hold the tables.
 
 ## Layout of the project
 
