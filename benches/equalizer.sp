@@ -81,7 +81,6 @@ let vhi = @vsup[dc]
 let ui = 625e-12
 echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
 
-
 * Tap delay and the least and greatest boost at the ss, tt and ff delay codes of lane/trims.py, and the boost at
 * every tap code at the tt delay code only, whose curve gives the largest step between neighbouring codes
 * Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and

@@ -9,7 +9,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from devices import (BUS, DEVICE_FLOOR, M3_PITCH, M4_PITCH, M4_WIDTH, WIRES, Strap, boundary, bus, bus_strap,
-                     check_shorts, drop, generate, grid, label, mos, place, record, resistor, route, track, write)
+                     check_shorts, drop, generate, grid, label, mos, place, resistor, route, track, write)
 
 NAME = "bias"
 CELL = "eq_bias"
@@ -282,8 +282,7 @@ def draw(folder):
     for (net, _), y in track_y.items():
         if net not in spines:
             continue
-        track(cell, 0.5, width - 0.5, y)
-        record(cell, net, "m4", 0.5, y - M4_WIDTH / 2, width - 0.5, y + M4_WIDTH / 2)
+        track(cell, 0.5, width - 0.5, y, net=net)
         for x in spines[net]:
             drop(cell, net, Strap(0.5, width - 0.5, y, "m4"), x, BUS[net][0])
 

@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
-                     check_shorts, drop, generate, label, mos, place, record, resistor, route, to_bus, track,
+                     check_shorts, drop, generate, label, mos, place, resistor, route, to_bus, track,
                      write)
 
 NAME = "delay_chain"
@@ -122,8 +122,7 @@ def chain_bus(cell, last):
     half = M4_WIDTH / 2
     for name, net, x in (("chainp", "outp", C11P_X), ("chainn", "outn", C11N_X)):
         y = BUS[name][0]
-        track(cell, x - half, WIDTH, y)
-        record(cell, net, "m4", x - half, y - half, WIDTH, y + half)
+        track(cell, x - half, WIDTH, y, net=net)
 
 
 def delay_cell(name, devices, degeneration, first, last):
@@ -173,8 +172,7 @@ def delay_cell(name, devices, degeneration, first, last):
     for k in range(4):
         for level in ("low", "top"):
             y = plan[f"line{k}_{level}"]
-            track(cell, line_from, line_to, y)
-            record(cell, f"line{k}", "m4", line_from, y - M4_WIDTH / 2, line_to, y + M4_WIDTH / 2)
+            track(cell, line_from, line_to, y, net=f"line{k}")
 
     # Bring the code lines up from the bus at the first cell's right edge
     if first:

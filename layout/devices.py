@@ -81,16 +81,19 @@ def strap(cell, s):
     rect(cell, s.layer, s.x0, s.y - STRAP / 2, s.x1, s.y + STRAP / 2)
 
 
-def track(cell, x0, x1, y, width=M4_WIDTH):
-    rect(cell, "m4", x0, y - width / 2, x1, y + width / 2)
-
-
 # Wires drawn so far in each cell, by net, for the short check
 WIRES = {}
 
 
 def record(cell, net, layer, x0, y0, x1, y1):
     WIRES.setdefault(cell.name, []).append((net, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def track(cell, x0, x1, y, width=M4_WIDTH, net=None):
+    """An m4 track, recorded for the short check when its net is given"""
+    rect(cell, "m4", x0, y - width / 2, x1, y + width / 2)
+    if net is not None:
+        record(cell, net, "m4", x0, y - width / 2, x1, y + width / 2)
 
 
 def drop(cell, net, s, x, y_track):
@@ -124,8 +127,7 @@ def route(cell, net, y_track, landings, x_from=None, x_to=None, width=M4_WIDTH):
     hi = max(xs) + (0 if x_to is not None and x_to == max(xs) else M4_WIDTH / 2)
     if hi - lo < 0.75:
         lo, hi = (lo + hi) / 2 - 0.375, (lo + hi) / 2 + 0.375
-    track(cell, lo, hi, y_track, width)
-    record(cell, net, "m4", lo, y_track - width / 2, hi, y_track + width / 2)
+    track(cell, lo, hi, y_track, width, net)
 
 
 def check_shorts(cell):
@@ -170,8 +172,7 @@ def bus(cell, width, skip=(), pieces=None):
             continue
         spans = (pieces or {}).get(name, [(0.0, width)])
         for x0, x1 in spans:
-            track(cell, x0, x1, y, w)
-            record(cell, name, "m4", x0, y - w / 2, x1, y + w / 2)
+            track(cell, x0, x1, y, w, name)
 
 
 def bus_strap(name, x0, x1):
@@ -181,11 +182,6 @@ def bus_strap(name, x0, x1):
 
 def boundary(cell, width, height):
     rect(cell, "boundary", 0, 0, width, height)
-
-
-def m2_link(cell, s, x0, x1):
-    """Extend a strap along m2 from x0 to x1"""
-    rect(cell, "m2", x0, s.y - STRAP / 2, x1, s.y + STRAP / 2)
 
 
 class Device:
@@ -279,7 +275,6 @@ def finish_mos(device, raw, wrap):
     if len(stripes) != nf + 1 or not top and not bottom or len(ring) != 1:
         raise RuntimeError(f"{device.name}: unexpected generator output "
                            f"({len(stripes)} stripes, {len(top)} top and {len(bottom)} bottom pads, {len(ring)} ring bars)")
-    device.stripes = stripes
     stripe_x = [(b[0][0] + b[1][0]) / 2 for b in stripes]
     left, right = stripes[0][0][0], stripes[-1][1][0]
 
@@ -379,7 +374,6 @@ def finish_mim(device, raw, wrap):
 
 
 def frange(start, stop, step):
-    values = []
     if stop < start:
         return [grid((start + stop) / 2)]
     count = int((stop - start) / step) + 1
@@ -414,8 +408,6 @@ def place(cell, device, x, y):
     """Place with the device's lower left corner at (x, y)"""
     bx0, by0, _, _ = device.box
     return Placed(cell, device, x - bx0, y - by0)
-
-
 
 
 def to_bus(cell, name, landings):

@@ -101,8 +101,7 @@ def stub(cell, net, x, y):
 
 def lead(cell, net, x0, x1, y):
     """An m4 bar from a capacitor plate out to clear space"""
-    track(cell, x0, x1, y)
-    devices.record(cell, net, "m4", x0, y - 0.17, x1, y + 0.17)
+    track(cell, x0, x1, y, net=net)
     return Strap(x0, x1, y, layer="m4")
 
 
