@@ -43,7 +43,10 @@ First review
      - Serious
      - Tap ratio at least 0.85 at the greatest code at every corner, chain loss at most
        6.5 dB, output pole at least 1.6 GHz with the slicer load.
-     - Equaliser bench (``boost_max_db``, ``ba_ratio_max``).
+     - Equaliser bench (``boost_max_db``, ``ba_ratio_max``, and ``bandwidth_ghz`` at tap code
+       0 with the slicer load): on the extracted equaliser b/a 0.889 to 1.005, boost 21.5 dB or
+       more and bandwidth 2.29 to 4.01 GHz at the five corners (run R7 of the equaliser's
+       page). The chain loss was not measured again on the extracted chain.
    * - DR4
      - 2 nH of package with 200 pF of decoupling rings at 252 MHz with Q 16; ripple reaches
        73 to 96 mVpp.

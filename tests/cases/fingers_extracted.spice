@@ -1,4 +1,4 @@
-* pair, extracted by Magic
+* pair written for the finger tests, in the form of Magic's extraction with one line a finger
 .subckt pair outp outn inp inn tail vss
 X0 outn inp tail vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=1 ps=6 w=5 l=0.15
 X1 tail inp outn vss sky130_fd_pr__nfet_01v8 ad=0.25 pd=2 as=0.75 ps=4 w=5 l=0.15

@@ -66,7 +66,7 @@ Other figures measured on the way:
 | CPU time, model bench a corner (budget 5 min) | 1.7 to 2.9 min | R8 |
 | CPU time, interpolator bench a corner (budget 4 min) | 1.3 to 2.1 min | R8 |
 | CPU time, the whole of CI (budget 200 min) | 107.5 min, 25 minutes of wall time on 8 cores | R8 |
-| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, earlier runs |
+| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R8 |
 | Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, main path 0.99 | extracted, characterisation in the lane bench, R8 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)

@@ -46,6 +46,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Via cuts from the device generator wrappers came out 0.145 or 0.155 µm wide.** Via centres spread along a strap fell between grid points, and each edge was rounded on its own. Via centres are snapped to the 5 nm grid first.
 - **A resistor head narrower than a via's enclosure failed m1 and m2 enclosure**, and the tap resistors' 5.73 µm heads were not found as heads at all. Narrow heads get one via with its own pads, and heads are told from the body by the device's own width.
 - **Finger widths whose quarter is off the 5 nm grid (4.25 and 8.5 µm) broke via enclosure on the source and drain straps**, which sit at a quarter of the finger. The front block uses 3.4 µm main-pair fingers and 6.8 µm tail fingers.
+- **The equaliser's own sign-off left boost_max "met on the schematic".** Its bench listed the slicer as a cell, and a cell without layout keeps a row of kind analog on the schematic. Only the equaliser is drawn, so signoff/equalizer.toml takes the slicers, the bench's load, from blocks/slicer.sp as an include.
 - **The equaliser bench lost its sweep vectors after the new operating-point run.** A `let` after `op` lands in the op's plot, which the next analysis replaces. The deck returns to the constant plot before its own vectors.
 
 ## Slicer
