@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import transmitter  # noqa: E402
-from model.spectral import pulse_from_ac  # noqa: E402,F401
+from model.spectral import dc_term, pulse_from_ac  # noqa: E402,F401
 
 BENCH_DIR = os.path.dirname(os.path.abspath(__file__))
 REPO_DIR = os.path.dirname(BENCH_DIR)
@@ -50,6 +50,9 @@ let sdd21 = 2*(v(rxp)-v(rxn))
 set wr_vecnames
 set wr_singlescale
 wrdata {output} sdd21
+ac lin 1 1meg 1meg
+let sdd21 = 2*(v(rxp)-v(rxn))
+wrdata {low_output} sdd21
 .endc
 .end
 """
@@ -71,11 +74,11 @@ wrdata {output} vout
 """
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, rows=2):
     """Read an ngspice wrdata file with a header row and the given column names.
 
     Raises ValueError on a wrong header, a short or non-numeric row, a non-finite
-    value, fewer than two rows, or a scale that does not increase.
+    value, fewer rows than asked, or a scale that does not increase.
     """
     if not os.path.isfile(path):
         raise FileNotFoundError(f"no simulation output at {path}")
@@ -87,7 +90,7 @@ def read_wrdata(path, names):
         data = np.array([[float(field) for field in row] for row in lines[1:]])
     except ValueError as error:
         raise ValueError(f"{path}: non-numeric data ({error})") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+    if data.ndim != 2 or data.shape[0] < rows or data.shape[1] != len(names):
         raise ValueError(f"{path}: expected rows of {len(names)} numbers")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
@@ -96,9 +99,9 @@ def read_wrdata(path, names):
     return data
 
 
-def read_ac(path):
+def read_ac(path, rows=2):
     """Return (frequency, complex SDD21) from the AC sweep output."""
-    data = read_wrdata(path, ("frequency", "sdd21", "sdd21"))
+    data = read_wrdata(path, ("frequency", "sdd21", "sdd21"), rows)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
@@ -216,8 +219,13 @@ def main(argv=None):
     # sweep SDD21
     print("channel_check: AC sweep 10 MHz to 5 GHz", flush=True)
     began = time.time()
-    deck = AC_DECK.format(channel=CHANNEL_DECK, termination=TERMINATION, output="sdd21.txt")
+    deck = AC_DECK.format(channel=CHANNEL_DECK, termination=TERMINATION, output="sdd21.txt",
+                          low_output="sdd21_low.txt")
+    # clear the low point of an earlier run, which run_ngspice does not know of
+    if os.path.exists(os.path.join(run_dir, "sdd21_low.txt")):
+        os.remove(os.path.join(run_dir, "sdd21_low.txt"))
     frequency, sdd21 = read_ac(run_ngspice(deck, "channel_ac", run_dir, "sdd21.txt"))
+    low_frequency, low_sdd21 = read_ac(os.path.join(run_dir, "sdd21_low.txt"), rows=1)
     print(f"channel_check: AC done in {time.time() - began:.1f} s", flush=True)
     for at in REPORT_FREQUENCIES:
         print(f"sdd21_{at / 1e6:.0f}mhz_db = {sdd21_db(frequency, sdd21, at):.3f}")
@@ -236,7 +244,8 @@ def main(argv=None):
     print(f"channel_check: transient done in {time.time() - began:.1f} s", flush=True)
 
     # compare with the FFT of SDD21
-    fft_time, fft_pulse = pulse_from_ac(frequency, sdd21 / 2, source_times, source_values)
+    fft_time, fft_pulse = pulse_from_ac(frequency, sdd21 / 2, source_times, source_values,
+                                        dc_term(low_frequency, low_sdd21 / 2))
     result = compare_pulses(tran_time, tran_pulse, fft_time, fft_pulse, transmitter.UI)
     peak_time = tran_time[int(np.argmax(tran_pulse))]
     print(f"pulse_peak_tran_v = {result['reference_peak']:.4f}")

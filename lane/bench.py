@@ -56,7 +56,7 @@ LANE_OPTIONS = "klu bypass=1 reltol=2e-3"
 UNSET_NODES = re.compile(r"^xchannel\.")
 LANE_VECTORS = (
     ["v(txp)", "v(txn)", "v(pad_p)", "v(pad_n)", "v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.dclk)", "v(xlane.dclkb)",
-     "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
+     "v(xlane.eclk)", "v(xlane.eclkb)", "v(vdd_die)", "v(vss_die)", "i(vbench)", "v(word_clk)"]
     + [f"v({s}w{i})" for s in ("d0", "d1", "e0", "e1") for i in range(8)]
 )
 OP_RAW = "op.raw"
@@ -206,7 +206,7 @@ def lane_deck(env, vdd, codeset, bits, stop, start_point):
     return "\n".join(lines) + "\n"
 
 
-def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean, aperture=0.0):
+def lane_figures(data, bits, vdd, lane, tap, aggressor_mean, aperture=0.0):
     time = data["time"]
     stop = time[-1]
     # Compare only words whose bits were all sent after the start-up bits.
@@ -245,8 +245,30 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean, aperture=0.0):
     # model on the same bits at the same instants
     launches = START + UI * np.arange(len(bits))
     symbols = 2 * np.asarray(bits) - 1
-    model_values = pda.response(grid, pulse, launches, symbols, instants)
+    model_values = lane.response(tap, launches, symbols, instants)
     model_height = measure.eye_height(model_values, sampled_bits)
+
+    # zero crossings against the model's, by the run before each transition
+    grid = np.arange(window[0], window[1], 1e-12)
+    model_wave = lane.response(tap, launches, symbols, grid)
+    lane_wave = np.interp(grid, time, eq)
+    time_axis, main, tap_path = lane.path_pulses(tap)
+    centre, _ = pda.path_eye_centre(time_axis, main, tap_path, UI, lambda m, t: lane.output(tap, m, t))
+    medians, worst = measure.crossing_offsets(grid, lane_wave, model_wave, bits, launches, centre - UI / 2, UI)
+    print("  zero crossings, transistor less model, median by the run before: "
+          + ", ".join(f"{run}{'+' if run == measure.RUN_GROUPS else ''} bits {value * 1e12:+.1f} ps ({count})"
+                      for run, (value, count) in medians.items()))
+
+    # edge sampling instants against both outputs' crossings
+    edge_instants = sampling_instants(time, data["v(xlane.eclk)"], data["v(xlane.eclkb)"], vdd, window, aperture)
+    lane_crossings = np.concatenate([measure.crossings(grid, lane_wave, 0.0, True),
+                                     measure.crossings(grid, lane_wave, 0.0, False)])
+    model_crossings = np.concatenate([measure.crossings(grid, model_wave, 0.0, True),
+                                      measure.crossings(grid, model_wave, 0.0, False)])
+    edge_to_lane = measure.instants_from_crossings(edge_instants, lane_crossings, UI)
+    edge_to_model = measure.instants_from_crossings(edge_instants, model_crossings, UI)
+    print(f"  edge slicers sample a median {edge_to_lane * 1e12:+.1f} ps from the transistor output's crossings and "
+          f"{edge_to_model * 1e12:+.1f} ps from the model's", flush=True)
     offsets = np.arange(-UI, UI, 2e-12)
     traces = np.array([measure.sample(time, eq, np.clip(edge + offsets, time[0], time[-1])) for edge in instants])
     np.savez_compressed(Path(os.environ.get("SIGNOFF_DIR", ".")) / "eye.npz", offsets=offsets, traces=traces,
@@ -273,6 +295,9 @@ def lane_figures(data, bits, vdd, grid, pulse, aggressor_mean, aperture=0.0):
         "energy_pj_per_bit": power * UI * 1e12,
         "model_eye_height_mv": model_height * 1e3,
         "eye_height_error_pct": abs(model_height - height) / height * 100 if height > 0 else None,
+        "model_crossing_offset_ps": medians[worst][0] * 1e12,
+        "edge_to_crossing_ps": edge_to_lane * 1e12,
+        "model_edge_to_crossing_ps": edge_to_model * 1e12,
         "edge_order_errors": edge_errors,
         "eye_sign_errors": sign_errors,
         "pad_mean_mv": pad_mean * 1e3,
@@ -330,6 +355,7 @@ def model_figures(rx, lane, result, trims):
     print(f"lock sweep from {training.LOCK_PHASES} phases at {', '.join(f'{ppm:+.0f}' for ppm in training.LOCK_PPMS)} "
           f"ppm, {lock.RUN_TIME * 1e6:.0f} us a run, at {training.describe(codes_left)}", flush=True)
     runs = training.lock_sweep(rx, lane, codes_left)
+    training.baseline_wander(lane, codes_left)
     worst = max(runs, key=lambda run: run["lock_time_s"])
     print(f"worst lock {worst['lock_time_s'] * 1e6:.2f} us at {worst['ppm']:+.0f} ppm from {worst['start_ui']:.4f} UI "
           f"over {len(runs)} runs")
@@ -423,10 +449,9 @@ def main():
     if counts:
         print("  " + ", ".join(f"{value} {name.lower()}" for name, value in counts.items()), flush=True)
     data = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
-    grid, pulse = lane.pulse(codeset["tap"])
     print(f"eye read {found['aperture_s'] * 1e12:.1f} ps after each slicer clock edge, the slicer's aperture",
           flush=True)
-    figures = lane_figures(data, bits, vdd, grid, pulse, AGGRESSOR_MEAN, found["aperture_s"])
+    figures = lane_figures(data, bits, vdd, lane, codeset["tap"], AGGRESSOR_MEAN, found["aperture_s"])
     vote_balance(figures, lane, codeset)
     stages["measurement"] = spice.cpu_seconds()
     print_cpu(stages)

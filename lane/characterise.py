@@ -26,12 +26,15 @@ TAP_CODES = list(range(32))
 OFFSET_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 CHECK_TAP = 16
 PULSE_LAUNCH = 3e-9
-PULSE_SPAN = 20e-9
+# The channel's skin-effect tail runs past 20 ns; 40 ns holds it and stays inside the FFT's 50 ns period.
+PULSE_SPAN = 40e-9
 CHECK_LAUNCH = 1e-9
 CHECK_SPAN = 6e-9
 GRID_STEP = 1e-12
 AC_STEP = 20e6
 AC_POINTS = 160
+# DC term of the pulses, between the coupling capacitors' corner (near 15 kHz) and the skin corner (10 MHz)
+LOW_FREQUENCY = 1e6
 QUADRANT = 16
 PHASE_CODES = [quadrant + code for quadrant in range(0, 64, QUADRANT) for code in (0, 4, 8, 12, 15)]
 PHASE_PERIODS = 2.5
@@ -53,8 +56,10 @@ APERTURE_OFFSETS = np.arange(-20e-12, 100e-12 + 1e-15, 5e-12)
 APERTURE_SWING = 0.15
 APERTURE_RAMP = 250e-12
 START_RAW = "start.raw"
-# The static curves span the pads' largest swing on PRBS7 (about 0.36 V) with room to spare.
-LINEARITY_CODES = (0, 2, 5, 10, 20, 31)
+# The static curves span the pads' largest swing on PRBS7 with room to spare.
+PAD_PEAK = 0.36
+# The tap path's curve is measured every second code over the trained range and interpolated between.
+LINEARITY_CODES = (0, 2, 5, 8, 10, 12, 14, 16, 18, 20, 25, 31)
 LINEARITY_SWING = 0.5
 LINEARITY_SETTLE = 2e-9
 LINEARITY_RAMP = 6e-9
@@ -209,14 +214,16 @@ def small_signal_deck(env, vdd, trims, start_point):
                 "destroy all",
                 "alter vcal dc = 0",
             ]
-        lines += [
-            f"ac lin {AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}",
-            "let h = v(eqp) - v(eqn)",
-            "let h_re = real(h)",
-            "let h_im = imag(h)",
-            f"wrdata ac_{code}.dat h_re h_im",
-            "destroy all",
-        ]
+        for name, sweep in ((f"ac_{code}", f"{AC_POINTS} {AC_STEP:.4e} {AC_POINTS * AC_STEP:.4e}"),
+                            (f"low_{code}", f"1 {LOW_FREQUENCY:.4e} {LOW_FREQUENCY:.4e}")):
+            lines += [
+                f"ac lin {sweep}",
+                "let h = v(eqp) - v(eqn)",
+                "let h_re = real(h)",
+                "let h_im = imag(h)",
+                f"wrdata {name}.dat h_re h_im",
+                "destroy all",
+            ]
     lines += [
         f"alter vcode dc = {CHECK_TAP}",
         f"tran 10p {CHECK_LAUNCH + CHECK_SPAN:.4e} 0 {TMAX:.1e}",
@@ -250,7 +257,11 @@ def pulse_source(launch):
 
 
 def pulses_from_ac(folder):
-    """Pulse response at the slicer input at every tap code, from the small-signal transfer."""
+    """Pulse response at the slicer input at every tap code, from the small-signal transfer.
+
+    The DC term is the transfer at LOW_FREQUENCY, and each pulse runs PULSE_SPAN after its launch."""
+    if PULSE_LAUNCH + PULSE_SPAN >= 1 / AC_STEP:
+        raise CharacteriseError("the pulse window runs past the FFT's period")
     times, values = pulse_source(PULSE_LAUNCH)
     grid = np.arange(0, PULSE_SPAN, GRID_STEP)
     pulses = {}
@@ -258,7 +269,12 @@ def pulses_from_ac(folder):
         data = measure.read_wrdata(Path(folder) / f"ac_{code}.dat", ["h_re", "h_im"], scale="frequency")
         if len(data["frequency"]) != AC_POINTS:
             raise CharacteriseError(f"ac_{code}.dat holds {len(data['frequency'])} points, not {AC_POINTS}")
-        time_axis, pulse = spectral.pulse_from_ac(data["frequency"], data["h_re"] + 1j * data["h_im"], times, values)
+        low = measure.read_wrdata(Path(folder) / f"low_{code}.dat", ["h_re", "h_im"], scale="frequency")
+        if len(low["frequency"]) != 1 or abs(low["frequency"][0] - LOW_FREQUENCY) > 1e-6 * LOW_FREQUENCY:
+            raise CharacteriseError(f"low_{code}.dat does not hold the one point at {LOW_FREQUENCY / 1e6:g} MHz")
+        dc = spectral.dc_term(low["frequency"], low["h_re"] + 1j * low["h_im"])
+        time_axis, pulse = spectral.pulse_from_ac(data["frequency"], data["h_re"] + 1j * data["h_im"], times, values,
+                                                  dc)
         pulses[code] = (grid, np.interp(grid + PULSE_LAUNCH, time_axis, pulse))
     return pulses
 
@@ -393,18 +409,22 @@ def static_curves(path):
     return curves
 
 
-def path_gains(pulses, curves, ui=UI):
-    """Large-signal gain of the main path and of each measured code's tap path on PRBS7."""
-    bits = transmitter.prbs7(large_signal.PRBS7_PERIOD)
-    grid, main = pulses[LINEARITY_CODES[0]]
-    main_gain = large_signal.describing_gain(LINEARITY_LEVELS, curves[LINEARITY_CODES[0]][2],
-                                             large_signal.prbs_signal(grid, main, bits, ui))
-    tap_gains = {}
-    for code in LINEARITY_CODES[1:]:
-        tap = pulses[code][1] - main
-        tap_gains[code] = large_signal.describing_gain(LINEARITY_LEVELS, curves[code][2],
-                                                       large_signal.prbs_signal(grid, tap, bits, ui))
-    return main_gain, tap_gains
+def path_maps(curves):
+    """Large-signal maps of the main path and of every code's tap path, from the static curves.
+
+    The tap path's curve at a code between the measured ones is interpolated in code."""
+    main = large_signal.path_map(LINEARITY_LEVELS, curves[LINEARITY_CODES[0]][2])
+    measured = {code: curves[code][2] for code in LINEARITY_CODES[1:]}
+    tap_curves = large_signal.interpolate_curves(measured, TAP_CODES[1:])
+    return {"main": main, "tap": {code: large_signal.path_map(LINEARITY_LEVELS, curve)
+                                  for code, curve in tap_curves.items()}}
+
+
+def compression(curve, level=PAD_PEAK):
+    """Output of a static curve at a pad level over its small-signal line's."""
+    slope = large_signal.small_signal_slope(LINEARITY_LEVELS, curve)
+    return float((np.interp(level, LINEARITY_LEVELS, curve) - np.interp(0.0, LINEARITY_LEVELS, curve))
+                 / (slope * level))
 
 
 # interpolator
@@ -856,12 +876,10 @@ def characterise(env, vdd, trims, folder, figures=None):
           f"pads swept over +-{LINEARITY_SWING:.2f} V", flush=True)
     spice.run(linearity_deck(env, vdd, trims, start_point), folder, "linearity")
     curves = static_curves(folder / "linearity.dat")
-    main_gain, measured_gains = path_gains(pulses, curves)
-    tap_gains = large_signal.interpolate_gains(measured_gains, TAP_CODES)
-    small_signal_pulses = pulses
-    pulses = large_signal.large_signal_pulses(pulses, main_gain, tap_gains)
-    print(f"  main path {main_gain:.3f} of its small-signal gain on PRBS7, tap path "
-          + ", ".join(f"{measured_gains[code]:.3f} at code {code}" for code in LINEARITY_CODES[1:]), flush=True)
+    paths = path_maps(curves)
+    print(f"  at {PAD_PEAK:.2f} V on the pads the main path gives {compression(curves[0][2]):.3f} of its "
+          "small-signal output, the tap path "
+          + ", ".join(f"{compression(curves[code][2]):.3f} at code {code}" for code in LINEARITY_CODES[1:]), flush=True)
     print("  tap path delay " + ", ".join(f"{curves[code][0] * 1e12:.0f}" for code in LINEARITY_CODES[1:])
           + f" ps, main path {curves[LINEARITY_CODES[0]][0] * 1e12:.0f} ps; rising and falling ramps differ by "
           + f"{max(curve[1] for curve in curves.values()) * 1e3:.2f} mV rms at most", flush=True)
@@ -911,10 +929,7 @@ def characterise(env, vdd, trims, folder, figures=None):
             "check_pulse": (check_grid, check_pulse),
             "check_peak_difference_v": peak_difference,
             "check_largest_difference_v": largest_difference,
-            "small_signal_pulses": small_signal_pulses,
             "static_curves": curves,
-            "main_path_gain": main_gain,
-            "tap_path_gains": measured_gains,
             "measured_phase_codes": list(PHASE_CODES),
             "clock_phase_s": clock_phases,
             "clock_rise_s": rise,
@@ -928,6 +943,7 @@ def characterise(env, vdd, trims, folder, figures=None):
         })
     return {
         "pulses": pulses,
+        "paths": paths,
         "eq_offset_v": eq_offsets,
         "slicer_offset_v": {name: slicer["offset_v"] for name in ("d0", "d1", "e0", "e1")},
         "trim_step_v": fine["trim_step_v"],

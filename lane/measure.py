@@ -153,3 +153,68 @@ def settled_levels(values, bits, run):
         raise MeasureError(f"no run of {run} equal bits")
     keep = np.array(keep)
     return values[keep][bits[keep] == 1], values[keep][bits[keep] == 0]
+
+
+# crossing times against the model
+
+RUN_GROUPS = 5
+
+
+def run_before(bits, index):
+    """Length of the run of equal bits that ends just before bit index."""
+    length = 1
+    while index - 1 - length >= 0 and bits[index - 1 - length] == bits[index - 1]:
+        length += 1
+    return length
+
+
+def crossing_offsets(time, transistor, model, bits, launches, delay, ui, groups=RUN_GROUPS):
+    """Median zero-crossing time of the transistor output less the model's, by the run before each transition.
+
+    transistor and model are sampled on time. The transition into bit k is looked for in the
+    model within half a UI of launches[k] + delay (delay being the nominal crossing after a launch),
+    and in the transistor output within half a UI of the model's crossing. Runs of groups bits or
+    more are one group. Returns ({run: (median_s, count)}, worst run), the worst being the group
+    median farthest from zero. A transition either output misses, or a group with no transition,
+    fails."""
+    time = np.asarray(time, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    launches = np.asarray(launches, dtype=float)
+    rising = {True: crossings(time, np.asarray(transistor), 0.0, True),
+              False: crossings(time, np.asarray(transistor), 0.0, False)}
+    modelled = {True: crossings(time, np.asarray(model), 0.0, True),
+                False: crossings(time, np.asarray(model), 0.0, False)}
+    found = {run: [] for run in range(1, groups + 1)}
+    for index in range(1, len(bits)):
+        nominal = launches[index] + delay
+        if bits[index] == bits[index - 1] or nominal - ui / 2 < time[0] or nominal + ui > time[-1]:
+            continue
+        direction = bool(bits[index])
+        near = modelled[direction][np.abs(modelled[direction] - nominal) < ui / 2]
+        if near.size != 1:
+            raise MeasureError(f"the model crosses {near.size} times at the transition into bit {index}")
+        other = rising[direction][np.abs(rising[direction] - near[0]) < ui / 2]
+        if other.size != 1:
+            raise MeasureError(f"the transistor output crosses {other.size} times at the transition into bit {index}")
+        found[min(run_before(bits, index), groups)].append(other[0] - near[0])
+    empty = [run for run, offsets in found.items() if not offsets]
+    if empty:
+        raise MeasureError(f"no transition after a run of {', '.join(map(str, empty))} bits inside the waveform")
+    medians = {run: (float(np.median(offsets)), len(offsets)) for run, offsets in found.items()}
+    worst = max(medians, key=lambda run: abs(medians[run][0]))
+    return medians, worst
+
+
+def instants_from_crossings(instants, crossing_times, ui):
+    """Median of each sampling instant less the nearest crossing within half a UI."""
+    instants = np.asarray(instants, dtype=float)
+    crossing_times = np.sort(np.asarray(crossing_times, dtype=float))
+    if instants.size == 0 or crossing_times.size == 0:
+        raise MeasureError("no sampling instant or no crossing")
+    index = np.clip(np.searchsorted(crossing_times, instants), 1, crossing_times.size - 1)
+    nearest = np.where(np.abs(crossing_times[index - 1] - instants) < np.abs(crossing_times[index] - instants),
+                       crossing_times[index - 1], crossing_times[index])
+    near = np.abs(instants - nearest) < ui / 2
+    if not np.any(near):
+        raise MeasureError("no sampling instant lies within half a UI of a crossing")
+    return float(np.median(instants[near] - nearest[near]))

@@ -101,9 +101,17 @@ def lock_sweep(rx, lane, codes, log=print):
 
 def timing_margin(lane, codes, runs, log=print):
     """Timing margin at 1e-12 at each run's settled point with its dither; the worst run and its terms."""
-    time, pulse = lane.pulse(codes["tap"])
-    centre, eye = pda.eye_centre(time, pulse, lane.ui)
-    offsets, rate = stateye.bathtub(time, pulse, lane.ui, centre)
+    tap = codes["tap"]
+    time, main, tap_path = lane.path_pulses(tap)
+
+    def output(main_sum, tap_sum):
+        return lane.output(tap, main_sum, tap_sum)
+
+    def slopes(main_sum, tap_sum):
+        return lane.output_slopes(tap, main_sum, tap_sum)
+
+    centre, eye = pda.path_eye_centre(time, main, tap_path, lane.ui, output)
+    offsets, rate = stateye.path_bathtub(time, main, tap_path, lane.ui, centre, output, slopes)
     worst = None
     for run in runs:
         sampling = lock.centre_offset(run["settled_ui"], centre, lane.ui)
@@ -112,7 +120,8 @@ def timing_margin(lane, codes, runs, log=print):
             worst = (margin, sampling, run)
     margin, sampling, run = worst
 
-    # sum of terms for the log
+    # sum of terms for the log, from the small-signal pulse
+    pulse = main + tap_path
     table = np.asarray(lane.phase_table_s)
     steps = np.mod(np.diff(np.concatenate([table, table[:1]])), lane.clock)
     width = stateye.eye_width(offsets, rate)
@@ -125,10 +134,26 @@ def timing_margin(lane, codes, runs, log=print):
         f"launch; bathtub width at 1e-12 {width:.3f} UI (5 mV rms noise and 10 ps rms jitter)")
     log(f"timing margin {margin:.3f} UI at the settled point of the worst run ({run['ppm']:+.0f} ppm from "
         f"{run['start_ui']:.4f} UI), {sampling:+.3f} UI from the eye centre, dither {run['dither_peak_ui']:.3f} UI peak")
-    log("margin terms (UI): " + ", ".join(f"{name} {value:+.3f}" for name, value in terms.items())
+    log("margin terms (UI, small-signal pulse): " + ", ".join(f"{name} {value:+.3f}" for name, value in terms.items())
         + "; the supply term is not measured in this bench and is entered as 0")
     return {"timing_margin_ui": margin, "eye_height_mv": eye * 1e3, "centre_offset_ui": sampling,
             "bathtub_width_ui": width}
+
+
+def baseline_wander(lane, codes, log=print):
+    """Droop of the coupling capacitors over PRBS7's longest run at the trained tap code, printed.
+
+    Peak-distortion analysis leaves the coupling capacitors' high-pass out, so this bounds it apart."""
+    tap = codes["tap"]
+    time, main, tap_path = lane.path_pulses(tap)
+    centre, _ = pda.path_eye_centre(time, main, tap_path, lane.ui, lambda m, t: lane.output(tap, m, t))
+    level = float(lane.output(tap, pda.settled_level(time, main, centre, lane.ui),
+                              pda.settled_level(time, tap_path, centre, lane.ui)))
+    wander = pda.baseline_wander(level, lane.ui)
+    log(f"baseline wander of the coupling capacitors over PRBS7's run of {pda.PRBS7_LONGEST_RUN} equal bits: "
+        f"{wander * 1e3:.3f} mV from a settled level of {level * 1e3:.1f} mV ({pda.COUPLING_TIME_CONSTANT * 1e6:.0f} us), "
+        "left out of the peak-distortion eye")
+    return wander
 
 
 def word_value(bits):

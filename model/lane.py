@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import large_signal
+
 UI = 625e-12
 CLOCK = 2 * UI
 TAP_CODES = 32
@@ -40,13 +42,32 @@ def _finite_scalar(name, value):
     return number
 
 
+def _check_map(name, path):
+    try:
+        linear, actual = path
+    except (TypeError, ValueError):
+        raise LaneError(f"{name} is not a (linear, actual) pair") from None
+    linear = _finite_array(f"{name} linear output", linear)
+    actual = _finite_array(f"{name} large-signal output", actual, linear.size)
+    if linear.size < 2 or np.any(np.diff(linear) <= 0):
+        raise LaneError(f"{name} linear output does not rise")
+    if np.any(np.diff(actual) < 0):
+        raise LaneError(f"{name} large-signal output falls")
+    return linear, actual
+
+
 @dataclass
 class LaneModel:
     """The lane as the model sees it, at one corner.
 
-    pulses maps every tap code to (time_s, volts), the differential response at the slicer input
-    to one +1 bit launched at time 0. The phase table gives the data clock's rising edge after
-    the I clock's rising edge for each interpolator code, and need not rise with code.
+    pulses maps every tap code to (time_s, volts), the small-signal differential response at the
+    slicer input to one +1 bit launched at time 0. The pulse at code 0 is the main path's alone,
+    and the tap path of a code is its pulse less that one. paths, where given, holds each path's
+    static curve as a map from its linear output to its large-signal output ({"main": map,
+    "tap": {code: map}}, code 0 without one), and the lane's output is the sum of the two paths,
+    each through its map. Without paths the lane is linear. The phase table gives the data
+    clock's rising edge after the I clock's rising edge for each interpolator code, and need not
+    rise with code.
     """
 
     pulses: dict
@@ -57,6 +78,7 @@ class LaneModel:
     noise_rms_v: float = NOISE_RMS
     ui: float = UI
     description: str = ""
+    paths: dict = None
 
     def __post_init__(self):
         self.validate()
@@ -109,16 +131,78 @@ class LaneModel:
         if self.noise_rms_v < 0:
             raise LaneError("noise_rms_v must not be negative")
 
+        # check the paths' maps, every tap code but 0
+        grid = self.pulses[0][0]
+        for code in range(TAP_CODES):
+            if self.pulses[code][0].shape != grid.shape or np.any(self.pulses[code][0] != grid):
+                raise LaneError(f"pulse at tap code {code} lies on another time grid than code 0's")
+        if self.paths is not None:
+            if not isinstance(self.paths, dict) or "main" not in self.paths or "tap" not in self.paths:
+                raise LaneError("paths must be a dict with a main map and a dict of tap maps")
+            taps = self.paths["tap"]
+            missing = [code for code in range(1, TAP_CODES) if code not in taps]
+            if missing:
+                raise LaneError(f"paths miss tap maps at codes {missing}")
+            self.paths = {"main": _check_map("main path map", self.paths["main"]),
+                          "tap": {code: _check_map(f"tap path map at code {code}", taps[code])
+                                  for code in range(1, TAP_CODES)}}
+
+    @property
+    def linear(self):
+        return self.paths is None
+
     def pulse(self, tap):
         return self.pulses[int(tap)]
+
+    def path_pulses(self, tap):
+        """(time, main path pulse, tap path pulse) at a tap code."""
+        time, main = self.pulses[0]
+        return time, main, self.pulses[int(tap)][1] - main
+
+    def output(self, tap, main, tap_path):
+        """Lane output from the two paths' linear outputs at a tap code."""
+        if self.paths is None:
+            return np.add(main, tap_path)
+        total = large_signal.apply_map(self.paths["main"], main)
+        if int(tap) == 0:
+            return total + tap_path
+        return total + large_signal.apply_map(self.paths["tap"][int(tap)], tap_path)
+
+    def output_slopes(self, tap, main, tap_path):
+        """Slopes of the output against each path's linear output, 1 on a linear lane."""
+        main = np.asarray(main, dtype=float)
+        tap_path = np.asarray(tap_path, dtype=float)
+        if self.paths is None:
+            return np.ones_like(main), np.ones_like(tap_path)
+        main_slope = large_signal.map_slope(self.paths["main"], main)
+        if int(tap) == 0:
+            return main_slope, np.ones_like(tap_path)
+        return main_slope, large_signal.map_slope(self.paths["tap"][int(tap)], tap_path)
+
+    def response(self, tap, launches, symbols, instants):
+        """Lane output at the given instants for symbols launched at the given times."""
+        time, main, tap_path = self.path_pulses(tap)
+        return self.output(tap, _superpose(time, main, launches, symbols, instants),
+                           _superpose(time, tap_path, launches, symbols, instants))
 
     def threshold(self, slicer, trim_steps):
         """Slicer threshold: a positive trim raises it."""
         return self.slicer_offset_v[slicer] + trim_steps * self.trim_step_v
 
 
+def _superpose(time, pulse, launches, symbols, instants):
+    instants = np.asarray(instants, dtype=float)
+    total = np.zeros_like(instants)
+    for launch, symbol in zip(launches, symbols):
+        delay = instants - launch
+        inside = (delay >= time[0]) & (delay <= time[-1])
+        if np.any(inside):
+            total[inside] += symbol * np.interp(delay[inside], time, pulse)
+    return total
+
+
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
-                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised"):
+                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised", paths=None):
     """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
 
     pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
@@ -141,7 +225,7 @@ def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, pha
         eq_offset_v = [eq_offset_v[code] for code in range(TAP_CODES)]
     return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
                      trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
-                     ui=ui, description=description)
+                     ui=ui, description=description, paths=paths)
 
 
 def even_phase_table(delay_s=0.0, clock=CLOCK):

@@ -1,13 +1,10 @@
-"""Large-signal gain of the equaliser's paths"""
+"""Large-signal curves of the equaliser's paths"""
 import numpy as np
 
-from model import peak_distortion
-
-# PRBS7 period and the spacing of the instants at which the path signal is taken
-PRBS7_PERIOD = 127
-SIGNAL_STEP_UI = 1 / 32
 # The small-signal slope is fitted over the central tenth of the swept range.
 SLOPE_SHARE = 0.1
+# Ripple of a measured curve that is smoothed over rather than refused (volts)
+RIPPLE = 1e-3
 
 
 class LargeSignalError(ValueError):
@@ -41,69 +38,69 @@ def small_signal_slope(levels, outputs):
     return float(slope)
 
 
-def describing_gain(levels, outputs, signal):
-    """Gain of a static curve relative to its small-signal slope, for a signal passing through it.
+def path_map(levels, outputs):
+    """A path's static curve as a map from its linear output to its large-signal output.
 
-    signal holds the path's linear output at many instants. Each value maps back to the input
-    level that gives it on the slope, the curve answers at that level, and the gain is the least
-    squares ratio of those answers to the linear output. A linear curve gives 1."""
+    The linear output of an input level is the curve's small-signal slope times the level, so a
+    path's small-signal response, passed through the map, takes the curve's compression. The map
+    passes through zero. Returns (linear, actual), both rising with the level for a path of
+    positive gain and falling for one of negative gain, which is turned round so linear rises."""
     levels, outputs = _check_curve(levels, outputs)
-    signal = np.asarray(signal, dtype=float)
-    if signal.ndim != 1 or signal.size == 0 or not np.all(np.isfinite(signal)):
-        raise LargeSignalError("the signal must be a non-empty 1-D array of finite values")
     slope = small_signal_slope(levels, outputs)
-    inputs = signal / slope
-    if inputs.min() < levels[0] or inputs.max() > levels[-1]:
-        raise LargeSignalError(f"the signal reaches input levels {inputs.min():.3f} to {inputs.max():.3f} V, "
-                               f"beyond the curve's {levels[0]:.3f} to {levels[-1]:.3f} V")
-    zero = np.interp(0.0, levels, outputs)
-    answers = np.interp(inputs, levels, outputs) - zero
-    power = float(np.sum(signal * signal))
-    if power == 0:
-        raise LargeSignalError("the signal is zero everywhere")
-    return float(np.sum(signal * answers) / power)
+    linear = slope * levels
+    actual = outputs - np.interp(0.0, levels, outputs)
+    if slope < 0:
+        linear, actual = linear[::-1], actual[::-1]
+    # Take out the ramps' own ripple where a path has flattened, and refuse a curve that turns back.
+    if np.any(np.diff(actual) < -RIPPLE):
+        raise LargeSignalError("a static curve turns back, so its map is not monotonic")
+    return linear, np.maximum.accumulate(actual)
 
 
-def prbs_signal(time, pulse, bits, ui):
-    """Linear response of a pulse to a periodic bit pattern, at 32 instants a bit over one period."""
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < PRBS7_PERIOD:
-        raise LargeSignalError(f"the pattern needs a whole period of {PRBS7_PERIOD} bits")
-    symbols = 2.0 * bits[:PRBS7_PERIOD] - 1.0
-    span = time[-1] - time[0]
-    repeats = int(np.ceil(span / (PRBS7_PERIOD * ui))) + 1
-    symbols = np.tile(symbols, repeats + 1)
-    launches = ui * np.arange(symbols.size)
-    settled = repeats * PRBS7_PERIOD * ui
-    instants = settled + ui * SIGNAL_STEP_UI * np.arange(int(PRBS7_PERIOD / SIGNAL_STEP_UI))
-    return peak_distortion.response(time, pulse, launches, symbols, instants)
+def apply_map(path, values):
+    """Large-signal output of a path for its linear output; beyond the curve it holds the end values."""
+    linear, actual = path
+    return np.interp(values, linear, actual)
 
 
-def large_signal_pulses(pulses, main_gain, tap_gains):
-    """Pulses with the main path scaled by main_gain and each code's tap path by its own gain.
-
-    The tap path of a code is its pulse less the pulse at code 0, where the tap pair carries no
-    current."""
-    if 0 not in pulses:
-        raise LargeSignalError("the pulses hold no tap code 0")
-    missing = [code for code in pulses if code not in tap_gains]
-    if missing:
-        raise LargeSignalError(f"no tap path gain for codes {missing}")
-    grid, main = pulses[0]
-    corrected = {}
-    for code, (time, pulse) in pulses.items():
-        if time.shape != grid.shape or np.any(time != grid):
-            raise LargeSignalError(f"the pulse at tap code {code} is on another time grid")
-        corrected[code] = (grid, main_gain * main + tap_gains[code] * (pulse - main))
-    return corrected
+def map_slope(path, values):
+    """Slope of a path's map at its linear output, one-sided at the ends."""
+    linear, actual = path
+    slopes = np.diff(actual) / np.diff(linear)
+    index = np.clip(np.searchsorted(linear, values) - 1, 0, slopes.size - 1)
+    return slopes[index]
 
 
-def interpolate_gains(measured, codes):
-    """Tap path gain at every code from the measured codes, linear between them and held beyond."""
-    if not measured:
-        raise LargeSignalError("no measured tap path gain")
-    known = sorted(measured)
-    values = [measured[code] for code in known]
-    if not all(np.isfinite(values)):
-        raise LargeSignalError("a measured tap path gain is not finite")
-    return {code: float(np.interp(code, known, values)) for code in codes}
+def identity_map(span):
+    """The map of a linear path over +-span."""
+    return np.array([-span, span], dtype=float), np.array([-span, span], dtype=float)
+
+
+def interpolate_curves(measured, codes):
+    """Static curve of the tap path at every code, linear in code between the measured codes.
+
+    measured maps each measured code to its outputs on one grid of levels; code 0 carries no tap
+    current and its curve is zero. Codes above the highest measured one are refused."""
+    known = dict(measured)
+    if not known:
+        raise LargeSignalError("no measured tap path curve")
+    sizes = {np.asarray(outputs).shape for outputs in known.values()}
+    if len(sizes) != 1:
+        raise LargeSignalError("the measured curves lie on different grids")
+    known.setdefault(0, np.zeros(sizes.pop()))
+    order = sorted(known)
+    table = np.array([np.asarray(known[code], dtype=float) for code in order])
+    if not np.all(np.isfinite(table)):
+        raise LargeSignalError("a measured tap path curve is not finite")
+    curves = {}
+    for code in codes:
+        if not order[0] <= code <= order[-1]:
+            raise LargeSignalError(f"tap code {code} lies outside the measured codes {order[0]} to {order[-1]}")
+        upper = int(np.searchsorted(order, code))
+        if order[upper] == code:
+            curves[code] = table[upper].copy()
+            continue
+        low, high = order[upper - 1], order[upper]
+        weight = (code - low) / (high - low)
+        curves[code] = (1 - weight) * table[upper - 1] + weight * table[upper]
+    return curves

@@ -6,7 +6,9 @@ import numpy as np
 from model.samples import WORD_BITS, wrap
 
 WORD_TIME = 10e-9
-RUN_TIME = 30e-6
+# The run goes on 20 us past the lock row's 20 us limit, so a lock within the limit has held 20 us at least.
+LOCK_LIMIT = 20e-6
+RUN_TIME = LOCK_LIMIT + 20e-6
 SETTLE_TIME = 10e-6
 LOCK_WINDOW_UI = 0.125
 

@@ -3,7 +3,7 @@ import numpy as np
 
 # Every cursor over the pulse window is taken, and the window must reach this far past the
 # main cursor to hold the channel's skin-effect tail.
-MIN_POST_CURSORS = 20
+MIN_POST_CURSORS = 40
 # 100 nF coupling capacitors with 50 ohm at each end of a side
 COUPLING_TIME_CONSTANT = 100e-9 * 100.0
 PRBS7_LONGEST_RUN = 7
@@ -135,3 +135,65 @@ def pattern_eye(time, pulse, phase, ui, symbols):
     period = symbols.size
     levels = symbols[(np.arange(period)[:, None] - lags[None, :]) % period] @ values
     return float(levels[symbols > 0].min() - levels[symbols < 0].max())
+
+
+# two paths through their large-signal maps
+
+# Near cursors searched one flip at a time for the worst pattern; the rest take the linear worst sign.
+NEAR_CURSORS = 12
+
+
+def path_cursors(time, main, tap, phase, ui):
+    """Cursors of both paths at one phase over the whole window: (main, tap, index of the main cursor)."""
+    main_values, index = cursors(time, main, phase, ui)
+    tap_values, _ = cursors(time, tap, phase, ui, index, main_values.size - index - 1)
+    return main_values, tap_values, index
+
+
+def worst_level(main, tap, index, symbol, output, near=NEAR_CURSORS):
+    """Worst output for a bit of the given symbol (+1 lowest, -1 highest) over the other symbols.
+
+    output(main_sum, tap_sum) gives the lane's output from the two paths' linear sums. The other
+    symbols start at the linear worst case, and the near cursors are then flipped one at a time
+    while a flip makes the output worse, which finds the worst pattern where the paths' maps
+    bend it away from the linear one. On a linear output the start is already the worst."""
+    main = np.asarray(main, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    signs = -symbol * np.where(main + tap >= 0, 1.0, -1.0)
+    signs[index] = symbol
+    main_sum, tap_sum = float(signs @ main), float(signs @ tap)
+    value = float(output(main_sum, tap_sum))
+    weight = np.abs(main) + np.abs(tap)
+    weight[index] = -1.0
+    candidates = np.argsort(weight)[::-1][:min(near, main.size - 1)]
+    for _ in range(candidates.size):
+        trial_main = main_sum - 2 * signs[candidates] * main[candidates]
+        trial_tap = tap_sum - 2 * signs[candidates] * tap[candidates]
+        worse = symbol * (value - np.asarray(output(trial_main, trial_tap), dtype=float))
+        best = int(np.argmax(worse))
+        if worse[best] <= 1e-12:
+            break
+        flip = candidates[best]
+        signs[flip] = -signs[flip]
+        main_sum, tap_sum = float(trial_main[best]), float(trial_tap[best])
+        value = value - symbol * float(worse[best])
+    return value
+
+
+def path_eye(time, main, tap, phase, ui, output):
+    """Worst-case eye at one phase for two paths through their maps, peak to peak."""
+    main_values, tap_values, index = path_cursors(time, main, tap, phase, ui)
+    return worst_level(main_values, tap_values, index, 1, output) - worst_level(main_values, tap_values, index, -1,
+                                                                                output)
+
+
+def path_eye_centre(time, main, tap, ui, output, step=1e-12, min_post=MIN_POST_CURSORS):
+    """Sampling instant with the tallest worst-case eye of two paths through their maps, and that eye."""
+    time, main = _check_pulse(time, main, ui)
+    _, tap = _check_pulse(time, tap, ui)
+    peak = time[int(np.argmax(main + tap))]
+    phases = np.arange(peak - ui / 2, peak + ui / 2, step)
+    window_cursors(time, main + tap, phases[-1], ui, min_post)
+    eyes = np.array([path_eye(time, main, tap, phase, ui, output) for phase in phases])
+    best = int(np.argmax(eyes))
+    return float(phases[best]), float(eyes[best])

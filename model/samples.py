@@ -129,33 +129,32 @@ class SampleSource:
         self._trim_index = np.array([lanemodel.SLICERS.index(name) for name in slicers])
 
     def _build_tables(self):
-        """Cursors of every tap code on a grid of sampling phases.
+        """Cursors of the main path and of every code's tap path on a grid of sampling phases.
 
-        Row i of table[tap] holds p(f + j UI) at the phase f = i/PHASE_POINTS - PHASE_MARGIN (UI)
+        Row i of a table holds p(f + j UI) at the phase f = i/PHASE_POINTS - PHASE_MARGIN (UI)
         for j from the last cursor down to 0. Its dot product with the window of symbols ending
-        at bit k is the sample at phase f after bit k's launch.
+        at bit k is that path's linear output at phase f after bit k's launch.
         """
         ui = self.ui
-        spans = [time[-1] for time, _ in self.lane.pulses.values()]
-        self.cursor_count = int(np.ceil(max(spans) / ui)) + 1
+        time, main, _ = self.lane.path_pulses(0)
+        self.cursor_count = int(np.ceil(time[-1] / ui)) + 1
         margin_rows = int(np.ceil(PHASE_MARGIN * PHASE_POINTS))
         self._row_offset = margin_rows
         fractions = (np.arange(PHASE_POINTS + 2 * margin_rows + 2) - margin_rows) / PHASE_POINTS * ui
         lags = np.arange(self.cursor_count)[::-1] * ui
         instants = fractions[:, None] + lags[None, :]
-        # store each row's cursors and its step to the next row, for linear interpolation
-        self.tables = np.empty((lanemodel.TAP_CODES, len(fractions) - 1, self.cursor_count, 2))
+        self.main_table = np.interp(instants, time, main, left=0.0, right=0.0)
+        self.tap_tables = np.empty((lanemodel.TAP_CODES,) + instants.shape)
         for tap in range(lanemodel.TAP_CODES):
-            time, volts = self.lane.pulses[tap]
-            values = np.interp(instants, time, volts, left=0.0, right=0.0)
-            self.tables[tap, :, :, 0] = values[:-1]
-            self.tables[tap, :, :, 1] = np.diff(values, axis=0)
+            _, _, tap_path = self.lane.path_pulses(tap)
+            self.tap_tables[tap] = np.interp(instants, time, tap_path, left=0.0, right=0.0)
 
         # build the window of symbols ending at each bit of the period, and a word beyond it
         period = self.symbols.size
         ends = np.arange(period + WORD_BITS + 2)
         lags = np.arange(self.cursor_count)[::-1]
         self.windows = np.ascontiguousarray(self.symbols[(ends[:, None] - lags[None, :]) % period])
+        self._main_levels = None
 
     def _sampling_phase(self, data_code):
         table = self._phase_table
@@ -169,16 +168,17 @@ class SampleSource:
     def _levels(self, tap):
         """Every sample of the pattern at every table phase, for one tap code (built when first used).
 
-        Returns (level, step), each of shape (phase rows, window ends): the sample at the row's
-        phase after the window's last bit, and its change to the next row. A pattern longer than
-        LEVEL_TABLE_PERIOD gets None.
+        Returns (level, step), each of shape (phase rows, window ends): the lane's output at the
+        row's phase after the window's last bit, and its change to the next row. A pattern longer
+        than LEVEL_TABLE_PERIOD gets None.
         """
         if self.symbols.size > LEVEL_TABLE_PERIOD:
             return None
         if tap not in self._level_cache:
-            table = self.tables[tap]
-            self._level_cache[tap] = (np.ascontiguousarray(table[:, :, 0] @ self.windows.T),
-                                      np.ascontiguousarray(table[:, :, 1] @ self.windows.T))
+            if self._main_levels is None:
+                self._main_levels = self.main_table @ self.windows.T
+            output = self.lane.output(tap, self._main_levels, self.tap_tables[tap] @ self.windows.T)
+            self._level_cache[tap] = (np.ascontiguousarray(output[:-1]), np.ascontiguousarray(np.diff(output, axis=0)))
         return self._level_cache[tap]
 
     def _group(self, tap, position, out):
@@ -189,7 +189,10 @@ class SampleSource:
         ends = launched % self.symbols.size
         levels = self._levels(tap)
         if levels is None:
-            level, step = (self.windows[ends:ends + WORD_BITS] @ self.tables[tap, row]).T
+            window = self.windows[ends:ends + WORD_BITS]
+            output = self.lane.output(tap, window @ self.main_table[row:row + 2].T,
+                                      window @ self.tap_tables[tap, row:row + 2].T)
+            level, step = output[:, 0], output[:, 1] - output[:, 0]
         else:
             level, step = levels[0][row, ends:ends + WORD_BITS], levels[1][row, ends:ends + WORD_BITS]
         np.multiply(self._drift + (grid - row), step, out=out)

@@ -25,8 +25,13 @@ def isi_distribution(others, bin_v=VOLTAGE_BIN):
     reach = int(shifts.sum())
     probability = np.zeros(2 * reach + 1)
     probability[reach] = 1.0
+    # shift by slices, which never wrap because the array spans the whole reach
+    spread = np.empty_like(probability)
     for shift in shifts:
-        probability = 0.5 * (np.roll(probability, shift) + np.roll(probability, -shift))
+        spread[:shift] = 0.0
+        spread[shift:] = probability[:-shift]
+        spread[:-shift] += probability[shift:]
+        probability, spread = 0.5 * spread, probability
     return (np.arange(2 * reach + 1) - reach) * bin_v, probability
 
 
@@ -79,6 +84,83 @@ def bathtub(time, pulse, ui, centre, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
     cursor_offsets = ui * np.arange(-pre, post + 1)
     cursors = np.interp(centre + offsets[:, None] + cursor_offsets[None, :], time, pulse, left=0.0, right=0.0)
     raw = np.array([error_rate(row[pre], np.delete(row, pre), threshold, noise_rms, bin_v) for row in cursors])
+
+    # average over the random jitter
+    rate = np.convolve(raw, weights[::-1], mode="valid")
+    return offsets[half:len(offsets) - half] / ui, rate
+
+
+# Near cursors enumerated exactly in the two-path bathtub, and the grid of far-term slope ratios
+PATH_NEAR_CURSORS = 8
+RATIO_STEP = 0.125
+
+
+def path_error_rate(main, tap, index, output, slopes, threshold=0.0, noise_rms=NOISE_RMS, bin_v=VOLTAGE_BIN,
+                    near=PATH_NEAR_CURSORS):
+    """Bit error rate of one sampling instant for two paths through their large-signal maps.
+
+    The bit's own cursor and the near-1 largest others are enumerated over every pattern and pass
+    through output(main_sum, tap_sum). The far cursors are small, so each pattern takes them to
+    first order: slopes(main_sum, tap_sum) gives the output's slopes (a, b) against each path's
+    sum, and the far term a (M + (b/a) T) takes the distribution of M + r T, M and T the far
+    cursors' sums over independent symbols, with r the ratio b/a on a grid of RATIO_STEP."""
+    main = np.asarray(main, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    weight = np.abs(main) + np.abs(tap)
+    weight[index] = np.inf
+    order = np.argsort(weight)[::-1]
+    chosen, far = order[1:min(near, main.size)], order[min(near, main.size):]
+    patterns = 1.0 - 2.0 * ((np.arange(2 ** chosen.size)[:, None] >> np.arange(chosen.size)[None, :]) & 1)
+    total = 0.0
+    for symbol in (1.0, -1.0):
+        main_sum = symbol * main[index] + patterns @ main[chosen]
+        tap_sum = symbol * tap[index] + patterns @ tap[chosen]
+        level = np.asarray(output(main_sum, tap_sum), dtype=float)
+        main_slope, tap_slope = (np.asarray(value, dtype=float) for value in slopes(main_sum, tap_sum))
+        if np.any(main_slope <= 0):
+            raise ValueError("the main path's map does not rise at a pattern's level")
+        ratio = np.round(tap_slope / main_slope / RATIO_STEP) * RATIO_STEP
+        for value in np.unique(ratio):
+            levels, probability = isi_distribution(main[far] + value * tap[far], bin_v)
+            # leave out patterns whose nearest decision lies over 9 noise sigma from the threshold
+            clear = symbol * (level - threshold) - main_slope * levels[-1] > 9 * noise_rms
+            group = (ratio == value) & ~clear
+            if not np.any(group):
+                continue
+            decided = level[group, None] + main_slope[group, None] * levels[None, :] - threshold
+            wrong = _below(symbol * decided, noise_rms) @ probability
+            total += 0.5 * float(np.sum(wrong)) / patterns.shape[0]
+    return total
+
+
+def path_bathtub(time, main, tap, ui, centre, output, slopes, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
+                 threshold=0.0, span_ui=1.0, step=TIME_STEP, bin_v=VOLTAGE_BIN):
+    """Error rate against sampling instant for two paths through their maps, noise and jitter together.
+
+    As bathtub, with the main and tap path pulses on one time grid and the output and its slopes
+    from the paths' linear sums."""
+    time = np.asarray(time, dtype=float)
+    main = np.asarray(main, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    if time.shape != main.shape or time.shape != tap.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time and both pulses must be equal-length, with time increasing")
+    if not (np.all(np.isfinite(main)) and np.all(np.isfinite(tap)) and ui > 0 and step > 0 and noise_rms >= 0
+            and jitter_rms >= 0):
+        raise ValueError("bathtub inputs must be finite and positive")
+
+    # find the rate without jitter, over the span widened by the jitter kernel
+    weights = jitter_weights(jitter_rms, step)
+    half = len(weights) // 2
+    count = int(round(span_ui * ui / step))
+    offsets = np.arange(-count - half, count + half + 1) * step
+    pre = int(np.ceil((centre + offsets[-1] - time[0]) / ui))
+    post = int(np.ceil((time[-1] - centre - offsets[0]) / ui))
+    cursor_offsets = ui * np.arange(-pre, post + 1)
+    instants = centre + offsets[:, None] + cursor_offsets[None, :]
+    main_cursors = np.interp(instants, time, main, left=0.0, right=0.0)
+    tap_cursors = np.interp(instants, time, tap, left=0.0, right=0.0)
+    raw = np.array([path_error_rate(main_row, tap_row, pre, output, slopes, threshold, noise_rms, bin_v)
+                    for main_row, tap_row in zip(main_cursors, tap_cursors)])
 
     # average over the random jitter
     rate = np.convolve(raw, weights[::-1], mode="valid")

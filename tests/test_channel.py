@@ -35,7 +35,7 @@ def rc_case(cutoff=500e6, gain=1.0):
     transfer = gain / (1 + 1j * frequency / cutoff)
     start, rise = 1e-9, 100e-12
     times, values = trapezoid(start, rise, UI)
-    fft_time, fft_pulse = channel_check.pulse_from_ac(frequency, transfer, times, values)
+    fft_time, fft_pulse = channel_check.pulse_from_ac(frequency, transfer, times, values, gain)
     exact_time = np.arange(0, 10e-9, 1e-12)
     exact = rc_pulse(exact_time, 1 / (2 * np.pi * cutoff), start, rise, UI)
     return exact_time, exact, fft_time, fft_pulse
@@ -91,7 +91,7 @@ def test_compare_rejects_short_waveform():
 def test_pulse_from_ac_rejects_uneven_grid():
     frequency = np.array([10e6, 20e6, 35e6, 40e6])
     with pytest.raises(ValueError):
-        channel_check.pulse_from_ac(frequency, np.ones(4), *trapezoid(1e-9, 1e-10, UI))
+        channel_check.pulse_from_ac(frequency, np.ones(4), *trapezoid(1e-9, 1e-10, UI), 1.0)
 
 
 @pytest.mark.parametrize("delay", [0.4e-9, 1.3e-9])

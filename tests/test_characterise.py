@@ -295,6 +295,50 @@ def write_ac(folder, code, transfer, points=ch.AC_POINTS):
     frequency = ch.AC_STEP * np.arange(1, points + 1)
     values = transfer(frequency)
     write_wrdata(folder / f"ac_{code}.dat", {"frequency": frequency, "h_re": values.real, "h_im": values.imag})
+    low = transfer(np.array([ch.LOW_FREQUENCY]))
+    write_wrdata(folder / f"low_{code}.dat", {"frequency": np.array([ch.LOW_FREQUENCY]), "h_re": low.real,
+                                              "h_im": low.imag})
+
+
+def single_pole(gain, corner):
+    return lambda frequency: gain / (1 + 1j * frequency / corner)
+
+
+def test_pulse_area_takes_the_dc_gain_below_the_first_sweep_point(tmp_path):
+    print("gain 0.4 behind a 30 MHz pole: the pulse's area is 0.4 of the bit's, where |H(20 MHz)| is 0.333")
+    for code in ch.TAP_CODES:
+        write_ac(tmp_path, code, single_pole(0.4, 30e6))
+    grid, pulse = ch.pulses_from_ac(tmp_path)[5]
+    amplitude = ch.transmitter.SWING_OPEN_CIRCUIT / 2
+    area = pulse.sum() * ch.GRID_STEP
+    assert area == pytest.approx(0.4 * amplitude * ch.UI, rel=0.01)
+
+
+def test_pulse_window_holds_a_slow_tail(tmp_path):
+    print("gain 0.4 behind a 20 MHz pole (8 ns): the tail 35 ns after launch follows the pole's decay")
+    tau = 1 / (2 * np.pi * 20e6)
+    for code in ch.TAP_CODES:
+        write_ac(tmp_path, code, single_pole(0.4, 20e6))
+    grid, pulse = ch.pulses_from_ac(tmp_path)[0]
+    amplitude = ch.transmitter.SWING_OPEN_CIRCUIT / 2
+    assert grid[-1] >= 39.9e-9
+    # the bit's area, released at its centre, decays with the pole
+    centre = ch.transmitter.edge_duration() / 2 + ch.UI / 2
+    expected = 0.4 * amplitude * ch.UI / tau * np.exp(-(35e-9 - centre) / tau)
+    assert np.interp(35e-9, grid, pulse) == pytest.approx(expected, rel=0.02)
+    assert pulse.sum() * ch.GRID_STEP == pytest.approx(0.4 * amplitude * ch.UI, rel=0.01)
+
+
+def test_pulses_from_ac_fail_without_the_low_frequency_point(tmp_path):
+    for code in ch.TAP_CODES:
+        write_ac(tmp_path, code, single_pole(0.4, 30e6))
+    (tmp_path / "low_3.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        ch.pulses_from_ac(tmp_path)
+    write_wrdata(tmp_path / "low_3.dat", {"frequency": np.array([20e6]), "h_re": np.array([0.3]),
+                                          "h_im": np.array([0.0])})
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulses_from_ac(tmp_path)
 
 
 def test_pulses_from_ac_of_a_delayed_gaussian_transfer(tmp_path):
@@ -390,18 +434,17 @@ def test_static_curves_fail_on_a_short_or_missing_run(tmp_path):
         ch.static_curves(tmp_path / "missing.dat")
 
 
-def test_path_gains_of_linear_and_compressed_paths():
-    print("linear main path gives 1; a tap path clipped at 40 mV gives less than 1")
-    grid = np.arange(0, 20e-9, 1e-12)
-    main = 0.1 * np.exp(-((grid - 1e-9) / 0.3e-9) ** 2)
-    tap = -0.05 * np.exp(-((grid - 1.625e-9) / 0.3e-9) ** 2)
-    pulses = {code: (grid, main + code / 31 * tap) for code in ch.TAP_CODES}
+def test_path_maps_of_linear_and_clipped_paths():
+    print("a linear main path maps onto itself; a tap path clipped at 40 mV on the pads holds its clipped level")
     curves = {0: (0.0, 0.0, 0.8 * ch.LINEARITY_LEVELS)}
     for code in ch.LINEARITY_CODES[1:]:
         curves[code] = (625e-12, 0.0, -0.5 * code / 31 * np.clip(ch.LINEARITY_LEVELS, -0.04, 0.04))
-    main_gain, tap_gains = ch.path_gains(pulses, curves)
-    assert main_gain == pytest.approx(1.0)
-    assert all(0.3 < gain < 0.95 for gain in tap_gains.values())
-    assert max(tap_gains.values()) - min(tap_gains.values()) < 1e-9
-    curves[10] = (625e-12, 0.0, -0.5 * 10 / 31 * ch.LINEARITY_LEVELS)
-    assert ch.path_gains(pulses, curves)[1][10] == pytest.approx(1.0)
+    paths = ch.path_maps(curves)
+    assert ch.large_signal.apply_map(paths["main"], [0.2, -0.3]) == pytest.approx([0.2, -0.3])
+    assert sorted(paths["tap"]) == list(range(1, 32))
+    slope = 0.5 * 20 / 31
+    assert ch.large_signal.apply_map(paths["tap"][20], [slope * 0.02, slope * 0.2]) == pytest.approx(
+        [slope * 0.02, slope * 0.04])
+    assert ch.large_signal.apply_map(paths["tap"][20], [-slope * 0.2]) == pytest.approx([-slope * 0.04])
+    assert ch.compression(curves[0][2]) == pytest.approx(1.0)
+    assert ch.compression(curves[20][2]) == pytest.approx(0.04 / ch.PAD_PEAK)

@@ -153,3 +153,74 @@ def test_settled_levels_keeps_middle_of_runs():
     high, low = measure.settled_levels(values, bits, 5)
     assert high.tolist() == [0.4]
     assert low.tolist() == [-0.4]
+
+
+def edge_waveform(time, bits, launches, delays, rise=60e-12):
+    """Sum of tanh edges, each transition into bit k crossing zero delays[k] after its launch."""
+    value = np.full(time.shape, 2.0 * bits[0] - 1.0)
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            value += (2.0 * bits[index] - 1.0) * (1 + np.tanh((time - launches[index] - delays[index]) / rise))
+    return value
+
+
+def crossing_case(shift_per_run=3e-12, sign=1.0):
+    ui = 625e-12
+    bits = [int(b) for b in "0101100111000111100000111111001010011"]
+    launches = ui * np.arange(len(bits))
+    time = np.arange(0, launches[-1] + ui, 1e-12)
+    delays_model = np.full(len(bits), 1.5e-9)
+    delays_transistor = delays_model.copy()
+    for index in range(1, len(bits)):
+        delays_transistor[index] += sign * shift_per_run * min(measure.run_before(bits, index), 5)
+    return (time, edge_waveform(time, bits, launches, delays_transistor), edge_waveform(time, bits, launches, delays_model),
+            bits, launches, ui)
+
+
+def test_crossing_offsets_group_by_the_run_before():
+    print("each edge 3 ps later per bit of the run before it: medians 3, 6, 9, 12 and 15 ps, worst after five")
+    time, transistor, model, bits, launches, ui = crossing_case()
+    medians, worst = measure.crossing_offsets(time, transistor, model, bits, launches, 1.5e-9, ui)
+    assert [medians[run][0] for run in range(1, 6)] == pytest.approx([3e-12, 6e-12, 9e-12, 12e-12, 15e-12],
+                                                                      abs=0.2e-12)
+    assert worst == 5
+    print("an earlier transistor gives negative offsets, and swapping the two outputs turns the sign")
+    time, transistor, model, bits, launches, ui = crossing_case(sign=-1.0)
+    medians, _ = measure.crossing_offsets(time, transistor, model, bits, launches, 1.5e-9, ui)
+    assert medians[5][0] == pytest.approx(-15e-12, abs=0.2e-12)
+    swapped, _ = measure.crossing_offsets(time, model, transistor, bits, launches, 1.5e-9, ui)
+    assert swapped[5][0] == pytest.approx(15e-12, abs=0.2e-12)
+
+
+def test_crossing_offsets_worst_is_farthest_from_zero_in_either_order():
+    ui = 625e-12
+    bits = [0, 1, 1, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1, 1, 0]
+    launches = ui * np.arange(len(bits))
+    time = np.arange(0, launches[-1] + ui, 1e-12)
+    base = np.full(len(bits), 1.5e-9)
+    for first, last in ((4e-12, -12e-12), (-4e-12, 12e-12)):
+        shifted = base.copy()
+        for index in range(1, len(bits)):
+            shifted[index] += first if measure.run_before(bits, index) == 1 else last
+        medians, worst = measure.crossing_offsets(time, edge_waveform(time, bits, launches, shifted),
+                                                  edge_waveform(time, bits, launches, base), bits, launches, 1.5e-9,
+                                                  ui, groups=2)
+        assert worst == 2
+        assert medians[worst][0] == pytest.approx(last, abs=0.2e-12)
+
+
+def test_crossing_offsets_fail_on_a_missing_crossing_or_group():
+    time, transistor, model, bits, launches, ui = crossing_case()
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_offsets(time, np.full(time.shape, 0.5), model, bits, launches, 1.5e-9, ui)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_offsets(time, transistor, model, bits, launches, 1.5e-9, ui, groups=7)
+
+
+def test_instants_from_crossings_known_offset():
+    print("instants 20 ps after each crossing give +20 ps; 20 ps before gives -20 ps")
+    crossing_times = 625e-12 * np.array([1, 2, 4, 5, 7]) + 0.3e-9
+    assert measure.instants_from_crossings(crossing_times + 20e-12, crossing_times, 625e-12) == pytest.approx(20e-12)
+    assert measure.instants_from_crossings(crossing_times - 20e-12, crossing_times, 625e-12) == pytest.approx(-20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.instants_from_crossings([], crossing_times, 625e-12)

@@ -106,3 +106,43 @@ def test_refuses_garbled_pulses():
     data["slicer_offset_v"].pop("d1")
     with pytest.raises(lanemodel.LaneError, match="d1"):
         lanemodel.from_characterisation(**data)
+
+
+def halving_paths():
+    """Main path linear, every tap path's output held to half of its linear output."""
+    span = np.array([-1.0, 1.0])
+    return {"main": (span, span), "tap": {code: (span, 0.5 * span) for code in range(1, 32)}}
+
+
+def test_output_sums_the_paths_through_their_maps():
+    print("main 0.2 V and tap path -0.1 V: 0.1 V on a linear lane, 0.15 V with the tap path halved")
+    linear = lanemodel.from_characterisation(**characterisation())
+    assert linear.linear and float(linear.output(20, 0.2, -0.1)) == pytest.approx(0.1)
+    lane = lanemodel.from_characterisation(**characterisation(), paths=halving_paths())
+    assert not lane.linear
+    assert float(lane.output(20, 0.2, -0.1)) == pytest.approx(0.15)
+    assert float(lane.output(0, 0.2, -0.1)) == pytest.approx(0.1)
+    main_slope, tap_slope = lane.output_slopes(20, np.array([0.2]), np.array([-0.1]))
+    assert main_slope[0] == pytest.approx(1.0) and tap_slope[0] == pytest.approx(0.5)
+
+
+def test_response_takes_the_tap_path_as_the_pulse_less_code_zero():
+    print("one bit at code 31: main pulse of 1 V peak, tap path 1 V more, halved to 0.5 V: 1.5 V at the peak")
+    lane = lanemodel.from_characterisation(**characterisation(), paths=halving_paths())
+    peak = lane.response(31, [0.0], [1.0], [1e-9])
+    assert peak[0] == pytest.approx(1.5)
+    time, main, tap = lane.path_pulses(31)
+    assert tap.max() == pytest.approx(1.0)
+
+
+def test_paths_missing_a_code_or_falling_fail():
+    paths = halving_paths()
+    del paths["tap"][7]
+    with pytest.raises(lanemodel.LaneError):
+        lanemodel.from_characterisation(**characterisation(), paths=paths)
+    paths = halving_paths()
+    paths["tap"][3] = (np.array([-1.0, 1.0]), np.array([0.5, -0.5]))
+    with pytest.raises(lanemodel.LaneError):
+        lanemodel.from_characterisation(**characterisation(), paths=paths)
+    with pytest.raises(lanemodel.LaneError):
+        lanemodel.from_characterisation(**characterisation(), paths={"main": (np.array([-1.0, 1.0]),) * 2})

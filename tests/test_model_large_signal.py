@@ -1,82 +1,68 @@
-"""Large-signal path gain tests"""
+"""Large-signal path map tests"""
 import numpy as np
 import pytest
 
 from model import large_signal as ls
 
-UI = 625e-12
 LEVELS = np.linspace(-0.45, 0.45, 91)
 
 
-def test_a_linear_curve_has_unit_gain():
+def test_a_linear_curve_maps_onto_itself():
     print("linear curve of slope 0.8 and an offset")
-    outputs = 0.8 * LEVELS + 0.01
-    assert ls.small_signal_slope(LEVELS, outputs) == pytest.approx(0.8)
-    assert ls.describing_gain(LEVELS, outputs, np.array([0.1, -0.3, 0.25])) == pytest.approx(1.0)
+    path = ls.path_map(LEVELS, 0.8 * LEVELS + 0.05)
+    assert ls.apply_map(path, [0.1, -0.3, 0.25]) == pytest.approx([0.1, -0.3, 0.25])
+    assert ls.map_slope(path, [0.1, -0.3]) == pytest.approx([1.0, 1.0])
 
 
-def test_a_clipped_curve_has_its_known_gain():
-    print("clip at 0.2 V, signal at 0.1 and 0.3 V equally: gain 0.14 / 0.2 = 0.7")
-    outputs = np.clip(LEVELS, -0.2, 0.2)
-    assert ls.describing_gain(LEVELS, outputs, np.array([0.1, 0.3, -0.1, -0.3])) == pytest.approx(0.7)
+def test_a_compressing_curve_maps_its_linear_output_onto_the_curve():
+    print("tanh curve of slope 0.8: the linear output of level 0.25 maps to 0.16 tanh(1.25)")
+    outputs = 0.16 * np.tanh(LEVELS / 0.2)
+    path = ls.path_map(LEVELS, outputs)
+    slope = ls.small_signal_slope(LEVELS, outputs)
+    assert slope == pytest.approx(0.8, rel=0.02)
+    assert ls.apply_map(path, [slope * 0.25]) == pytest.approx([0.16 * np.tanh(1.25)], rel=1e-3)
+    assert ls.map_slope(path, [slope * 0.25])[0] == pytest.approx(0.8 * (1 - np.tanh(1.25) ** 2) / slope, rel=0.05)
 
 
-def test_a_subtracting_path_keeps_a_positive_gain():
-    print("tap path of slope -2 clipped the same way")
-    outputs = -2 * np.clip(LEVELS, -0.2, 0.2)
-    signal = -2 * np.array([0.1, 0.3, -0.1, -0.3])
-    assert ls.describing_gain(LEVELS, outputs, signal) == pytest.approx(0.7)
+def test_a_falling_curve_is_turned_round():
+    print("a subtracting path's curve falls with the level; its map still rises, and maps -x to -f")
+    outputs = -0.16 * np.tanh(LEVELS / 0.2)
+    linear, actual = ls.path_map(LEVELS, outputs)
+    assert np.all(np.diff(linear) > 0) and np.all(np.diff(actual) >= 0)
+    slope = ls.small_signal_slope(LEVELS, outputs)
+    assert ls.apply_map((linear, actual), [slope * 0.25]) == pytest.approx([-0.16 * np.tanh(1.25)], rel=1e-3)
 
 
-def test_a_signal_beyond_the_curve_or_a_garbled_curve_fails():
-    outputs = 0.8 * LEVELS
+def test_a_curve_that_turns_back_or_is_garbled_fails():
     with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS, outputs, np.array([0.5]))
+        ls.path_map(LEVELS, 0.8 * LEVELS - 4 * np.clip(LEVELS - 0.3, 0, None))
     with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS[::-1], outputs, np.array([0.1]))
+        ls.path_map(LEVELS[::-1], 0.8 * LEVELS)
     with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS, np.where(LEVELS > 0.3, np.nan, outputs), np.array([0.1]))
+        ls.path_map(LEVELS, np.where(LEVELS > 0.3, np.nan, LEVELS))
     with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS, np.zeros_like(LEVELS), np.array([0.1]))
+        ls.path_map(LEVELS, np.zeros_like(LEVELS))
     with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS + 0.5, outputs, np.array([0.6]))
-    with pytest.raises(ls.LargeSignalError):
-        ls.describing_gain(LEVELS, outputs, np.array([]))
+        ls.path_map(LEVELS + 0.5, LEVELS)
 
 
-def test_prbs_signal_of_a_one_bit_pulse_is_the_pattern():
-    print("a rectangular pulse one bit long gives the symbols themselves, 64 ones and 63 zeros")
-    time = np.arange(0, 10 * UI, UI / 100)
-    pulse = np.where(time < UI - 1e-15, 1.0, 0.0)
-    bits = [1] * 64 + [0] * 63
-    signal = ls.prbs_signal(time, pulse, bits, UI)
-    assert set(np.round(signal, 9)) == {-1.0, 1.0}
-    assert signal.mean() == pytest.approx(1 / 127)
+def test_curves_between_measured_codes_and_from_code_zero():
+    print("codes 10 and 20 measured: code 15 is their mean, code 5 half of code 10, code 25 refused")
+    curves = ls.interpolate_curves({10: np.full(5, 1.0), 20: np.full(5, 3.0)}, [5, 10, 15, 20])
+    assert curves[15] == pytest.approx(np.full(5, 2.0))
+    assert curves[5] == pytest.approx(np.full(5, 0.5))
+    assert curves[20] == pytest.approx(np.full(5, 3.0))
     with pytest.raises(ls.LargeSignalError):
-        ls.prbs_signal(time, pulse, bits[:100], UI)
+        ls.interpolate_curves({10: np.ones(5), 20: np.ones(5)}, [25])
+    with pytest.raises(ls.LargeSignalError):
+        ls.interpolate_curves({10: np.ones(5), 20: np.ones(4)}, [15])
+    with pytest.raises(ls.LargeSignalError):
+        ls.interpolate_curves({}, [1])
 
 
-def test_large_signal_pulses_scale_each_path():
-    grid = np.linspace(0, 1e-9, 11)
-    main, tap = np.sin(grid * 3e9), np.cos(grid * 3e9)
-    pulses = {0: (grid, main), 5: (grid, main - 0.4 * tap)}
-    corrected = ls.large_signal_pulses(pulses, 0.5, {0: 1.0, 5: 2.0})
-    assert corrected[0][1] == pytest.approx(0.5 * main)
-    assert corrected[5][1] == pytest.approx(0.5 * main - 0.8 * tap)
-    with pytest.raises(ls.LargeSignalError):
-        ls.large_signal_pulses(pulses, 0.5, {0: 1.0})
-    with pytest.raises(ls.LargeSignalError):
-        ls.large_signal_pulses({0: (grid, main), 5: (grid * 2, main)}, 0.5, {0: 1.0, 5: 2.0})
-    with pytest.raises(ls.LargeSignalError):
-        ls.large_signal_pulses({5: (grid, main)}, 0.5, {5: 2.0})
-
-
-def test_gains_between_and_beyond_the_measured_codes():
-    gains = ls.interpolate_gains({2: 0.6, 10: 0.8}, range(12))
-    assert gains[0] == pytest.approx(0.6)
-    assert gains[6] == pytest.approx(0.7)
-    assert gains[11] == pytest.approx(0.8)
-    with pytest.raises(ls.LargeSignalError):
-        ls.interpolate_gains({}, range(4))
-    with pytest.raises(ls.LargeSignalError):
-        ls.interpolate_gains({2: float("nan")}, range(4))
+def test_a_flat_end_with_ripple_is_smoothed_over():
+    print("a clipped curve with 0.3 mV of ripple on its flat end still maps, holding its highest level")
+    outputs = 0.8 * np.clip(LEVELS, -0.2, 0.2) + 0.3e-3 * np.sin(LEVELS * 400) * (np.abs(LEVELS) > 0.2)
+    linear, actual = ls.path_map(LEVELS, outputs)
+    assert np.all(np.diff(actual) >= 0)
+    assert actual[-1] == pytest.approx(0.16, abs=0.4e-3)

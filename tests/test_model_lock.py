@@ -5,7 +5,7 @@ import pytest
 from model import lock
 from model.lane import CLOCK, UI, even_phase_table
 
-WORDS = 3000
+WORDS = 4000
 
 
 def settling_trace(settle_word, settled=0.3, before=0.8, spread=0.05, seed=1):
@@ -40,11 +40,22 @@ def test_phase_is_taken_modulo_one_ui():
 
 def test_a_start_that_never_locks_returns_the_run_length():
     drifting = np.mod(0.01 * np.arange(WORDS), 1.0)
-    assert lock.lock_time(drifting) == pytest.approx(30e-6)
-    late = settling_trace(2500)
-    assert lock.lock_time(late) == pytest.approx(30e-6)
-    in_time = settling_trace(1999)
-    assert lock.lock_time(in_time) == pytest.approx(1999 * 10e-9)
+    assert lock.lock_time(drifting) == pytest.approx(40e-6)
+    late = settling_trace(3500)
+    assert lock.lock_time(late) == pytest.approx(40e-6)
+    in_time = settling_trace(2999)
+    assert lock.lock_time(in_time) == pytest.approx(2999 * 10e-9)
+
+
+def test_a_loop_that_slips_every_15_us_misses_the_limit():
+    print("slips at 4.5, 19.5 and 34.5 us: the last falls in the settling window, so the run length, 40 us; "
+          "a 30 us run read 19.8 us")
+    phases = np.full(WORDS, 0.4)
+    for slip in (450, 1950, 3450):
+        phases[slip:slip + 30] = 0.9
+    assert lock.RUN_TIME >= 2 * lock.LOCK_LIMIT
+    assert lock.lock_time(phases) == pytest.approx(40e-6)
+    assert lock.lock_time(phases[:3000], run_time=30e-6) == pytest.approx(1980 * 10e-9)
 
 
 def test_dither_peak_and_rms():
@@ -53,10 +64,10 @@ def test_dither_peak_and_rms():
     assert peak == pytest.approx(0.02)
     assert rms == pytest.approx(0.02)
     assert len(tail) == 1000
-    phases[2500] = 0.6 - 0.05
+    phases[3500] = 0.6 - 0.05
     peak, _, _ = lock.dither(phases)
     assert peak == pytest.approx(0.05, abs=1e-4)
-    phases[2500] = 0.6 + 0.07
+    phases[3500] = 0.6 + 0.07
     peak, _, _ = lock.dither(phases)
     assert peak == pytest.approx(0.07, abs=1e-4)
 

@@ -216,3 +216,23 @@ def test_a_long_pattern_gives_the_same_samples():
         # compare once the windows no longer reach back past the first bit
         if word >= 6:
             assert np.allclose(first, second, atol=1e-12), word
+
+
+def test_samples_take_each_path_through_its_map():
+    print("a tap path of half the main pulse, one UI later, held to half: samples are those of main - tap/4")
+    time = np.arange(0, 25 * UI, 0.5e-12)
+    main = np.interp(time, [0, 0.2 * UI, UI, 1.2 * UI], [0, AMPLITUDE, AMPLITUDE, 0])
+    tap = -0.5 * np.interp(time - UI, [0, 0.2 * UI, UI, 1.2 * UI], [0, AMPLITUDE, AMPLITUDE, 0])
+    span = np.array([-1.0, 1.0])
+    common = dict(eq_offset_v=np.zeros(32), slicer_offset_v={name: 0.0 for name in lanemodel.SLICERS},
+                  trim_step_v=2e-3, phase_table_s=lanemodel.even_phase_table(UI / 2), noise_rms_v=0.0)
+    mapped = lanemodel.LaneModel(pulses={code: (time, main + (tap if code else 0 * tap)) for code in range(32)},
+                                 paths={"main": (span, span), "tap": {code: (span, 0.5 * span) for code in range(1, 32)}},
+                                 **common)
+    reference = lanemodel.LaneModel(pulses={code: (time, main + (0.5 * tap if code else 0 * tap)) for code in range(32)},
+                                    **common)
+    for pattern in ("prbs7", list(transmitter.prbs7(3000))):
+        got = samples.SampleSource(mapped, pattern, 0.0, 0.0, seed=3)
+        want = samples.SampleSource(reference, pattern, 0.0, 0.0, seed=3)
+        for _ in range(4):
+            assert got.voltages(codes(tap=12)) == pytest.approx(want.voltages(codes(tap=12)), abs=1e-12)

@@ -138,3 +138,31 @@ def test_crossing_slope_of_a_ramped_pulse():
     assert se.crossing_slope(time, slower, UI, UI / 2) == pytest.approx(slope / 2, rel=0.01)
     with pytest.raises(ValueError):
         se.crossing_slope(time, -pulse, UI, UI / 2)
+
+
+def test_path_bathtub_of_a_linear_output_is_the_sum_pulse_bathtub():
+    print("two paths summed linearly give the one-pulse bathtub, and a halved tap path a wider one")
+    time = np.arange(0, 40e-9, 1e-12)
+    ui = 625e-12
+    main = 0.3 * np.exp(-((time - 1.5e-9) / 0.4e-9) ** 2) + 0.02 * np.exp(-time / 8e-9) * (time > 1e-9)
+    tap = -0.15 * np.exp(-((time - 1.5e-9 - ui) / 0.4e-9) ** 2)
+    centre = 1.3e-9
+    offsets, rate = se.bathtub(time, main + tap, ui, centre, span_ui=0.5, step=2e-12)
+
+    def ones(main_sum, tap_sum):
+        return np.ones_like(main_sum), np.ones_like(tap_sum)
+
+    path_offsets, path_rate = se.path_bathtub(time, main, tap, ui, centre, np.add, ones, span_ui=0.5, step=2e-12)
+    assert path_offsets == pytest.approx(offsets)
+    assert np.log10(np.maximum(path_rate, 1e-40)) == pytest.approx(np.log10(np.maximum(rate, 1e-40)), abs=0.1)
+
+    def halved(main_sum, tap_sum):
+        return np.add(main_sum, 0.5 * np.asarray(tap_sum))
+
+    def halved_slopes(main_sum, tap_sum):
+        return np.ones_like(main_sum), np.full_like(tap_sum, 0.5)
+
+    _, halved_rate = se.path_bathtub(time, main, tap, ui, centre, halved, halved_slopes, span_ui=0.5, step=2e-12)
+    _, reference = se.bathtub(time, main + 0.5 * tap, ui, centre, span_ui=0.5, step=2e-12)
+    assert np.log10(np.maximum(halved_rate, 1e-40)) == pytest.approx(np.log10(np.maximum(reference, 1e-40)), abs=0.1)
+    assert se.eye_width(offsets, halved_rate) != pytest.approx(se.eye_width(offsets, rate), abs=0.01)

@@ -49,7 +49,7 @@ def test_response_superposes_symbols():
     assert out == pytest.approx([0.5, 0.5, -0.5])
 
 
-def long_pulse(values, main_at=5e-9, span=30):
+def long_pulse(values, main_at=5e-9, span=50):
     """Piecewise-linear pulse through the given cursors from the main one, zero up to span UI."""
     padded = np.zeros(span + 6)
     padded[3:3 + len(values)] = values
@@ -75,8 +75,9 @@ def test_eye_height_takes_a_cursor_far_in_the_tail():
 
 
 def test_eye_height_refuses_a_short_window():
-    time, pulse = long_pulse([1.0, 0.3], span=10)
-    with pytest.raises(ValueError, match="20"):
+    print("a window 30 UI past the main cursor is refused, 40 being needed")
+    time, pulse = long_pulse([1.0, 0.3], span=30)
+    with pytest.raises(ValueError, match="40"):
         pda.eye_height(time, pulse, 5e-9, UI)
 
 
@@ -124,3 +125,32 @@ def test_settled_level_and_baseline_wander():
     assert pda.baseline_wander(-0.3, UI, run_bits=14) == pytest.approx(2 * wander, rel=1e-3)
     with pytest.raises(ValueError):
         pda.baseline_wander(0.3, UI, time_constant=0)
+
+
+def two_path_pulses():
+    time = np.arange(0, 40e-9, 1e-12)
+    main = 0.3 * np.exp(-((time - 1.5e-9) / 0.4e-9) ** 2) + 0.02 * np.exp(-time / 8e-9) * (time > 1e-9)
+    tap = -0.15 * np.exp(-((time - 1.5e-9 - UI) / 0.4e-9) ** 2)
+    return time, main, tap
+
+
+def test_path_eye_of_a_linear_output_is_the_sum_pulse_eye():
+    time, main, tap = two_path_pulses()
+    centre, eye = pda.eye_centre(time, main + tap, UI)
+    path_centre, path_eye = pda.path_eye_centre(time, main, tap, UI, np.add)
+    assert path_centre == pytest.approx(centre, abs=1e-12)
+    assert path_eye == pytest.approx(eye, abs=1e-5)
+
+
+def test_worst_level_follows_a_compressed_tap_path():
+    print("tap path clipped at 20 mV: the worst one turns the tap cursor round (0.21 V) from the linear worst (0.23 V)")
+    main = np.array([0.02, 0.25, 0.03, 0.01])
+    tap = np.array([0.0, 0.0, -0.12, -0.01])
+
+    def clipped(main_sum, tap_sum):
+        return np.add(main_sum, np.clip(tap_sum, -0.02, 0.02))
+
+    worst = pda.worst_level(main, tap, 1, 1, clipped)
+    assert worst == pytest.approx(0.25 - 0.02 - 0.03 - 0.01 + 0.02, abs=1e-9)
+    assert pda.worst_level(main, tap, 1, -1, clipped) == pytest.approx(-worst, abs=1e-9)
+    assert pda.worst_level(main, tap, 1, 1, np.add) == pytest.approx(0.25 - 0.02 - 0.09 - 0.0, abs=1e-9)
