@@ -392,5 +392,8 @@ test yet.
    * - IR9
      - The model's loop latency is assumed and its phase table interpolated.
      - Minor
-     - None yet.
-     - None yet.
+     - The interpolator run measures all 64 codes and the longest delay from a code change
+       to a moved output edge. That delay plus one word, in whole words, is the model's
+       latency (2 words at tt and ss_cold).
+     - ``tests/test_characterise.py`` (known delays, late codes, every code measured); the
+       model bench prints the latency.

@@ -387,6 +387,8 @@ def main():
     found = {}
     parameters = characterise.characterise(env, vdd, trims, folder, found)
     lane = lanemodel.LaneModel(**parameters)
+    print(f"model loop latency {lane.latency_words} words, from {found['loop_latency_s'] * 1e9:.2f} ns measured",
+          flush=True)
     stages["characterisation"] = spice.cpu_seconds()
 
     # train the logic on the model

@@ -1,4 +1,5 @@
 """Block characterisation for the lane model"""
+import math
 import re
 import sys
 from pathlib import Path
@@ -32,8 +33,7 @@ CHECK_SPAN = 6e-9
 GRID_STEP = 1e-12
 AC_STEP = 20e6
 AC_POINTS = 160
-QUADRANT = 16
-PHASE_CODES = [quadrant + code for quadrant in range(0, 64, QUADRANT) for code in (0, 4, 8, 12, 15)]
+PHASE_CODES = list(range(64))
 PHASE_PERIODS = 2.5
 # Periods after a code change within which no output edge can carry the new code, for a code path
 # of one or two synchroniser flops ahead of the weight register.
@@ -43,6 +43,8 @@ REACHES = (1.25, 2.25)
 LATENCY_SHARE = 0.1
 LATENCY_FLOOR = 2e-12
 LATENCY_JUMP = 5e-12
+# The deserialiser's word, which the loop waits for after a moved sampling edge
+WORD_TIME = 16 * UI
 SLICER_SOURCE = 500.0
 TRIM_CODE = 48
 THRESHOLD_SPAN = 0.16
@@ -476,7 +478,8 @@ def code_edges(edges, changes, reach):
     Each code's first moved edge is found on the run. One that comes within reach of its change
     fails, because the edge taken for the code before may then carry it. A code whose first moved
     edge is the one taken is returned as unsettled, not failed, because a faulty interpolator
-    settles slowly and must still reach the model."""
+    settles slowly and must still reach the model. The delay from each change to its first moved edge
+    is returned as well."""
     edges = np.sort(np.asarray(edges, dtype=float))
     ends = list(changes[1:]) + [changes[-1] + PHASE_PERIODS * CLOCK]
     chosen = []
@@ -490,7 +493,7 @@ def code_edges(edges, changes, reach):
 
     # the first edge to move after each code change
     phases = np.mod(edges - START, CLOCK)
-    unsettled = []
+    unsettled, delays = [], []
     for index in range(1, len(chosen)):
         before = phases[chosen[index - 1]]
         jump = abs(float(wrap(phases[chosen[index]] - before)))
@@ -505,7 +508,10 @@ def code_edges(edges, changes, reach):
                                     "so the previous code's edge may carry it")
         if moved == chosen[index]:
             unsettled.append(code)
-    return edges[chosen], unsettled
+        delays.append(edges[moved] - changes[index])
+    if not delays:
+        raise CharacteriseError("no phase code change moves the interpolator's output")
+    return edges[chosen], unsettled, np.array(delays)
 
 
 def wrap(value, period=CLOCK):
@@ -513,26 +519,33 @@ def wrap(value, period=CLOCK):
     return np.mod(np.asarray(value) + period / 2, period) - period / 2
 
 
-def interpolate_phases(measured_codes, phases):
-    """Phase of all 64 codes from the measured ones, interpolated inside each quadrant only.
+def phase_table(measured_codes, phases):
+    """Phase of all 64 codes in code order, from a run that measures every code once.
 
-    Each quadrant must hold its first and last code. Neighbouring measured codes are taken the
-    short way round the circle, and nothing is required to rise with code, because a faulty
-    interpolator must reach the model as it is."""
-    measured = dict(zip(measured_codes, phases))
-    if len(measured) != len(list(measured_codes)):
+    Nothing is required to rise with code, because a faulty interpolator must reach the model as it is."""
+    measured_codes = [int(code) for code in measured_codes]
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (len(measured_codes),):
+        raise CharacteriseError(f"{phases.size} phases for {len(measured_codes)} measured codes")
+    if len(set(measured_codes)) != len(measured_codes):
         raise CharacteriseError("a phase code is measured twice")
+    missing = sorted(set(range(64)) - set(measured_codes))
+    stray = sorted(set(measured_codes) - set(range(64)))
+    if missing or stray:
+        raise CharacteriseError(f"phase codes {missing} not measured, {stray} outside 0 to 63")
     table = np.zeros(64)
-    for quadrant in range(0, 64, QUADRANT):
-        inside = sorted(code for code in measured if quadrant <= code < quadrant + QUADRANT)
-        if not inside or inside[0] != quadrant or inside[-1] != quadrant + QUADRANT - 1:
-            raise CharacteriseError(f"quadrant {quadrant // QUADRANT} lacks a measured end code")
-        values = [measured[inside[0]]]
-        for code in inside[1:]:
-            values.append(values[-1] + float(wrap(measured[code] - values[-1])))
-        span = np.arange(quadrant, quadrant + QUADRANT)
-        table[span] = np.interp(span, inside, values)
+    table[measured_codes] = phases
     return np.mod(table, CLOCK)
+
+
+def loop_latency(delay):
+    """Loop latency from the code-to-edge delay: the delay plus the deserialiser's word, in seconds and in
+    whole words, at least one."""
+    if not (np.isfinite(delay) and delay >= 0):
+        raise CharacteriseError(f"code-to-edge delay {delay} is not a time")
+    latency = float(delay) + WORD_TIME
+    # A hair of tolerance keeps a latency of exactly n words from rounding up to n + 1.
+    return latency, max(1, math.ceil(latency / WORD_TIME - 1e-9))
 
 
 def phase_steps(table):
@@ -543,8 +556,9 @@ def phase_steps(table):
 
 def phase_measurements(path, vdd):
     """Slicer clock phase after the I clock at each measured code, the clock's 20-80 % rise, how late the
-    odd edge comes against half a period after the even one, the code reach that fits the run, and the
-    codes whose edge may not have settled."""
+    odd edge comes against half a period after the even one, the code reach that fits the run, the
+    codes whose edge may not have settled, and the longest delay from a code change to the first
+    edge that moved."""
     data = measure.read_wrdata(path, ["v(clk)", "v(clkb)"])
     time_axis, clock = data["time"], data["v(clk)"]
     changes, stop = phase_schedule()
@@ -560,8 +574,13 @@ def phase_measurements(path, vdd):
             failures.append(f"reach {reach}: {error}")
     if not fits:
         raise CharacteriseError("no code latency fits the interpolator run; " + "; ".join(failures))
+    # Drop a longer reach that some code beats at the shortest reach that fits. Its edges would carry
+    # part of the next code, which its own check can't see, because it measures each code from them.
+    earliest = fits[0][3].min()
+    fits = fits[:1] + [fit for fit in fits[1:] if fit[0] * CLOCK < earliest]
     settled = [fit for fit in fits if not fit[2]]
-    reach, chosen, unsettled = (settled or fits)[0]
+    reach, chosen, unsettled, delays = (settled or fits)[0]
+    delay = float(delays.max())
     phases = np.mod(chosen - START, CLOCK)
 
     # rise time and the odd sampling edge at the chosen edges
@@ -582,7 +601,7 @@ def phase_measurements(path, vdd):
         if earlier.size != 1:
             raise CharacteriseError(f"{earlier.size} odd clock edges in the period before a chosen even one")
         duty.append(CLOCK / 2 - (edge - earlier[0]))
-    return phases, float(np.mean(rises)), np.array(duty), reach, unsettled
+    return phases, float(np.mean(rises)), np.array(duty), reach, unsettled, delay
 
 
 # slicer
@@ -811,7 +830,8 @@ def characterise(env, vdd, trims, folder, figures=None):
 
     The four slicers take the offset of the one slicer measured, since the corner runs carry no
     mismatch. A dict passed as figures receives the by-products: the transient check, the clock's
-    rise and odd-edge error, the aperture, the measured codes and the CPU time of each stage."""
+    rise and odd-edge error, the aperture, the measured codes, the code-to-edge delay and loop latency, and the CPU
+    time of each stage."""
     folder = Path(folder)
     corner = env["corner"]
     stages = {}
@@ -869,13 +889,16 @@ def characterise(env, vdd, trims, folder, figures=None):
 
     print(f"characterise the interpolator at {len(PHASE_CODES)} codes", flush=True)
     spice.run(phase_deck(env, vdd, trims), folder, "phase")
-    clock_phases, rise, duty, reach, unsettled = phase_measurements(folder / "phase.dat", vdd)
+    clock_phases, rise, duty, reach, unsettled, code_delay = phase_measurements(folder / "phase.dat", vdd)
+    latency, latency_words = loop_latency(code_delay)
     print(f"  slicer clock 20-80 % rise {rise * 1e12:.1f} ps, odd edge {duty.min() * 1e12:+.1f} to "
           f"{duty.max() * 1e12:+.1f} ps from half a period, codes reach the output after {reach} periods or more",
           flush=True)
     if unsettled:
         print(f"  phase codes {unsettled} were taken at the first edge to carry them and may not have settled",
               flush=True)
+    print(f"  code change to moved edge {code_delay * 1e9:.2f} ns at most, so the loop latency with the "
+          f"deserialiser's word is {latency * 1e9:.2f} ns, {latency_words} words", flush=True)
     mark = stage_done("phase table", mark)
 
     print("characterise one slicer: offset, trim step, aperture", flush=True)
@@ -894,7 +917,7 @@ def characterise(env, vdd, trims, folder, figures=None):
     mark = stage_done("slicer", mark)
 
     # phase table with the aperture
-    table = interpolate_phases(PHASE_CODES, np.mod(clock_phases + slicer["aperture_s"], CLOCK))
+    table = phase_table(PHASE_CODES, clock_phases + slicer["aperture_s"])
     steps = phase_steps(table)
     falling = [code for code in range(64) if steps[code] <= 0]
     print(f"  phase table, slicer clock crossing plus the aperture: code 0 at {table[0] * 1e12:.1f} ps, "
@@ -921,6 +944,8 @@ def characterise(env, vdd, trims, folder, figures=None):
             "odd_edge_error_s": duty,
             "code_reach_periods": reach,
             "unsettled_phase_codes": unsettled,
+            "code_delay_s": code_delay,
+            "loop_latency_s": latency,
             "aperture_s": slicer["aperture_s"],
             "slicer_thresholds_v": thresholds,
             "phase_steps_s": steps,
@@ -932,6 +957,7 @@ def characterise(env, vdd, trims, folder, figures=None):
         "slicer_offset_v": {name: slicer["offset_v"] for name in ("d0", "d1", "e0", "e1")},
         "trim_step_v": fine["trim_step_v"],
         "phase_table_s": table,
+        "latency_words": latency_words,
         "ui": UI,
         "description": f"characterised at {corner}",
     }

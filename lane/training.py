@@ -27,11 +27,11 @@ def open_logic(log=print):
 def train(rx, lane, trims, log=print, seed=SEED):
     """Train the logic on the lane model at 0 ppm with PRBS7; the result carries the codes."""
     config = logic.TrainingConfig(delay=trims["delay"], degen=trims["degen"], band=trims["band"])
-    source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed)
+    source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed, latency_words=lane.latency_words)
     result = rx.train(source, config, trace=True)
     log(f"training: {result.outcome}, fail code {result.fail_code} ({result.fail_name}), {result.words} words, "
         f"PRBS errors {result.prbs_errors} of {result.prbs_words} words, eye {result.eye} steps at tap "
-        f"{result.eye_tap}")
+        f"{result.eye_tap}, loop latency {source.latency_words} words")
     return result
 
 
@@ -62,7 +62,7 @@ def lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=False):
     With trace, STATUS is read once after the loop starts and the logic's trace is recorded over the run,
     so rx.trace() then holds STATUS a word.
     """
-    source = samples.SampleSource(lane, "prbs7", ppm, start_phase_s, seed=seed)
+    source = samples.SampleSource(lane, "prbs7", ppm, start_phase_s, seed=seed, latency_words=lane.latency_words)
     rx.reset(source)
     rx.write(logic.REGISTERS["EQUALIZER"], codes["tap"] | (codes["delay"] << 5) | (codes["degen"] << 9))
     for name in SLICERS:
@@ -151,7 +151,7 @@ def transistor_words(received, edge_bits):
 
 def model_words(lane, codes, words=VOTE_WORDS, seed=SEED):
     """Data and edge words of the lane model held at fixed codes."""
-    source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed)
+    source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed, latency_words=lane.latency_words)
     vector = [0, codes["tap"], codes["delay"], codes["degen"]] + [codes["trim"][name] for name in SLICERS]
     vector += [codes["phase"], (codes["phase"] + 16) % 64, codes["band"]]
     pairs = [source.word(vector) for _ in range(words + source.latency_words)]

@@ -8,6 +8,7 @@ CLOCK = 2 * UI
 TAP_CODES = 32
 PHASE_CODES = 64
 SLICERS = ("d0", "d1", "e0", "e1")
+LATENCY_WORDS = 2
 TRIM_STEP = 2e-3
 NOISE_RMS = 5e-3
 
@@ -46,7 +47,8 @@ class LaneModel:
 
     pulses maps every tap code to (time_s, volts), the differential response at the slicer input
     to one +1 bit launched at time 0. The phase table gives the data clock's rising edge after
-    the I clock's rising edge for each interpolator code, and need not rise with code.
+    the I clock's rising edge for each interpolator code, and need not rise with code. A code
+    change reaches the samples latency_words words after it is made.
     """
 
     pulses: dict
@@ -55,6 +57,7 @@ class LaneModel:
     trim_step_v: float
     phase_table_s: np.ndarray
     noise_rms_v: float = NOISE_RMS
+    latency_words: int = LATENCY_WORDS
     ui: float = UI
     description: str = ""
 
@@ -108,6 +111,10 @@ class LaneModel:
         self.noise_rms_v = _finite_scalar("noise_rms_v", self.noise_rms_v)
         if self.noise_rms_v < 0:
             raise LaneError("noise_rms_v must not be negative")
+        latency = _finite_scalar("latency_words", self.latency_words)
+        if latency != int(latency) or latency < 1:
+            raise LaneError(f"latency_words must be a whole number of at least 1, not {self.latency_words}")
+        self.latency_words = int(latency)
 
     def pulse(self, tap):
         return self.pulses[int(tap)]
@@ -118,7 +125,7 @@ class LaneModel:
 
 
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
-                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised"):
+                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised", latency_words=LATENCY_WORDS):
     """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
 
     pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
@@ -141,7 +148,7 @@ def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, pha
         eq_offset_v = [eq_offset_v[code] for code in range(TAP_CODES)]
     return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
                      trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
-                     ui=ui, description=description)
+                     latency_words=latency_words, ui=ui, description=description)
 
 
 def even_phase_table(delay_s=0.0, clock=CLOCK):

@@ -90,9 +90,11 @@ class SampleSource:
     calls before that use the first call's codes.
     """
 
-    def __init__(self, lane, pattern="prbs7", ppm=0.0, start_phase_s=0.0, seed=1, latency_words=2):
+    def __init__(self, lane, pattern="prbs7", ppm=0.0, start_phase_s=0.0, seed=1, latency_words=None):
         if not isinstance(lane, lanemodel.LaneModel):
             raise TypeError("lane must be a LaneModel")
+        if latency_words is None:
+            latency_words = lane.latency_words
         if int(latency_words) != latency_words or latency_words < 1:
             raise ValueError("latency_words must be a whole number of at least 1")
         if not (np.isfinite(ppm) and np.isfinite(start_phase_s)):

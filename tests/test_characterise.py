@@ -37,30 +37,24 @@ def linear_table(delay):
     return np.mod(delay + np.arange(64) * CLOCK / 64, CLOCK)
 
 
-def test_interpolated_table_is_exact_for_an_even_interpolator_across_the_wrap():
-    print("even table, 900 ps at code 0 so that it wraps inside a quadrant")
+def test_phase_table_holds_every_measured_code_across_the_wrap():
+    print("even table, 900 ps at code 0 so that it wraps inside a quadrant, measured in a shuffled order")
     expected = linear_table(900e-12)
-    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    order = np.random.default_rng(3).permutation(64)
+    table = ch.phase_table(order, expected[order] + CLOCK)
     assert table == pytest.approx(expected, abs=1e-16)
-    steps = ch.phase_steps(table)
-    assert steps == pytest.approx(np.full(64, CLOCK / 64), abs=1e-16)
+    assert ch.phase_steps(table) == pytest.approx(np.full(64, CLOCK / 64), abs=1e-16)
 
 
-def test_interpolation_stays_inside_each_quadrant():
-    print("curved quadrants: codes 13 and 14 come from 12 and 15 alone")
-    expected = linear_table(100e-12)
-    expected[15] += 10e-12
-    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
-    assert table[13] == pytest.approx(expected[12] + (expected[15] - expected[12]) / 3, abs=1e-16)
-    assert table[16] == pytest.approx(expected[16], abs=1e-16)
+def test_the_run_measures_every_phase_code():
+    assert sorted(ch.PHASE_CODES) == list(range(64))
 
 
 def test_a_reversed_quadrant_reaches_the_table_without_an_error():
     print("quadrant 2 half a period off: two falling steps, no error")
     expected = linear_table(300e-12)
     expected[32:48] = np.mod(expected[32:48] + CLOCK / 2, CLOCK)
-    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
-    assert table == pytest.approx(expected, abs=1e-16)
+    table = ch.phase_table(ch.PHASE_CODES, expected[ch.PHASE_CODES])
     steps = ch.phase_steps(table)
     assert list(np.nonzero(steps <= 0)[0]) == [31, 47]
     assert steps[31] == pytest.approx(-CLOCK / 2 + CLOCK / 64, abs=1e-16)
@@ -69,32 +63,49 @@ def test_a_reversed_quadrant_reaches_the_table_without_an_error():
 def test_a_falling_table_keeps_its_falling_steps():
     print("phase falls with code, as with a Q select of the wrong sign: every step negative, no error")
     expected = np.mod(400e-12 - np.arange(64) * CLOCK / 64, CLOCK)
-    table = ch.interpolate_phases(ch.PHASE_CODES, expected[ch.PHASE_CODES])
+    table = ch.phase_table(ch.PHASE_CODES, expected[ch.PHASE_CODES])
     assert table == pytest.approx(expected, abs=1e-16)
     assert np.all(ch.phase_steps(table) < 0)
 
 
-def test_a_quadrant_without_its_end_code_fails():
-    codes = [code for code in ch.PHASE_CODES if code != 47]
+def test_a_missing_repeated_or_stray_phase_code_fails():
+    table = linear_table(0)
+    for codes in ([code for code in range(64) if code != 47], list(range(64)) + [5], list(range(63)) + [64]):
+        print(f"{len(codes)} codes, {len(set(codes))} distinct: refused")
+        with pytest.raises(ch.CharacteriseError):
+            ch.phase_table(codes, table[np.mod(codes, 64)])
     with pytest.raises(ch.CharacteriseError):
-        ch.interpolate_phases(codes, linear_table(0)[codes])
+        ch.phase_table(range(64), table[:63])
 
 
-def synthetic_phase_run(path, table, rise=50e-12, odd_error=3e-12, latency=2.5):
-    """Interpolator output that takes each code's phase a latency after the code changes."""
+def synthetic_phase_run(path, table, rise=50e-12, odd_error=3e-12, latency=2.5, partial=1.0, late=()):
+    """Interpolator output that takes each code's phase a latency after the code changes.
+
+    The first edge to carry a code moves by the given share of the step and the next edges by all of
+    it. Codes at the indices in late arrive a period later. Returns the longest delay from a code
+    change to the first edge that carries the new code."""
     changes, stop = ch.phase_schedule()
     time = np.arange(0, stop + 0.05e-9, 1e-12)
     phase = table[ch.PHASE_CODES[0]]
     rising = [ch.START + phase]
+    code_index, delays = 0, []
     while rising[-1] < stop:
-        active = [index for index, change in enumerate(changes) if change + latency * CLOCK < rising[-1] + CLOCK]
-        following = table[ch.PHASE_CODES[max(active, default=0)]]
-        rising.append(rising[-1] + CLOCK + float(ch.wrap(following - phase)))
+        active = [index for index, change in enumerate(changes)
+                  if change + (latency + (index in late)) * CLOCK < rising[-1] + CLOCK]
+        newest = max(active, default=0)
+        target = table[ch.PHASE_CODES[newest]]
+        fresh = newest > code_index
+        following = phase + (partial if fresh else 1.0) * float(ch.wrap(target - phase))
+        rising.append(rising[-1] + CLOCK + following - phase)
         phase = following
+        if fresh:
+            code_index = newest
+            delays.append(rising[-1] - changes[code_index])
     rising = np.array(rising)
     clock = clock_wave(time, rising, rise)
     odd = clock_wave(time, rising + CLOCK / 2 + odd_error, rise)
     write_wrdata(path, {"time": time, "v(clk)": clock, "v(clkb)": odd})
+    return max(delays)
 
 
 def test_phase_measurement_picks_settled_edges(tmp_path):
@@ -102,7 +113,7 @@ def test_phase_measurement_picks_settled_edges(tmp_path):
     for delay, latency in ((200e-12, 1.3), (1150e-12, 1.7), (200e-12, 2.3), (1150e-12, 2.7), (700e-12, 2.5)):
         expected = linear_table(delay)
         synthetic_phase_run(tmp_path / "phase.dat", expected, latency=latency)
-        phases, rise, duty, reach, unsettled = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+        phases, rise, duty, reach, unsettled, _ = ch.phase_measurements(tmp_path / "phase.dat", VDD)
         assert phases == pytest.approx(expected[ch.PHASE_CODES], abs=0.2e-12)
         assert rise == pytest.approx(50e-12, abs=1e-12)
         assert duty == pytest.approx(np.full(len(ch.PHASE_CODES), 3e-12), abs=0.3e-12)
@@ -110,23 +121,85 @@ def test_phase_measurement_picks_settled_edges(tmp_path):
         assert unsettled == []
 
 
+def test_code_to_edge_delay_and_loop_latency_from_a_known_run(tmp_path):
+    print("synthetic runs: each code moves the first edge 1.3 to 2.7 periods after it changes")
+
+    def meets(delay, expected):
+        return abs(delay - expected) < 0.5e-12
+
+    for latency in (1.3, 1.7, 2.3, 2.7):
+        expected = synthetic_phase_run(tmp_path / "phase.dat", linear_table(400e-12), latency=latency)
+        assert latency * CLOCK < expected < (latency + 1.1) * CLOCK
+        delay = ch.phase_measurements(tmp_path / "phase.dat", VDD)[5]
+        print(f"  latency {latency} periods: {delay * 1e9:.3f} ns measured, {expected * 1e9:.3f} ns built in")
+        assert meets(delay, expected)
+        assert not meets(2 * delay, expected)
+        latency_s, words = ch.loop_latency(delay)
+        assert latency_s == pytest.approx(expected + 10e-9, abs=0.5e-12)
+        assert words == 2
+
+    print("  the same run read on the odd clock misses the built-in delay")
+    data = measure.read_wrdata(tmp_path / "phase.dat", ["v(clk)", "v(clkb)"])
+    write_wrdata(tmp_path / "swapped.dat", {"time": data["time"], "v(clk)": data["v(clkb)"],
+                                            "v(clkb)": data["v(clk)"]})
+    try:
+        swapped = ch.phase_measurements(tmp_path / "swapped.dat", VDD)[5]
+    except ch.CharacteriseError:
+        swapped = None
+    assert swapped is None or not meets(swapped, expected)
+
+
+def test_late_codes_with_a_partial_first_edge_keep_the_shortest_reach(tmp_path):
+    print("first edge takes half the step, three codes arrive a period late: shortest reach kept, "
+          "late codes flagged, every other code read on its full step")
+    late = (58, 60, 62)
+    expected = linear_table(200e-12)
+    built_in = synthetic_phase_run(tmp_path / "phase.dat", expected, latency=1.7, partial=0.5, late=late)
+    phases, _, _, reach, unsettled, delay = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+    assert reach == ch.REACHES[0]
+    assert unsettled == list(late)
+    settled = [code for code in ch.PHASE_CODES if code not in late]
+    assert phases[settled] == pytest.approx(expected[settled], abs=0.2e-12)
+    assert delay == pytest.approx(built_in, abs=0.5e-12)
+    assert delay > 2.7 * CLOCK
+
+
+def test_loop_latency_in_whole_words():
+    assert ch.loop_latency(0.0) == (pytest.approx(10e-9), 1)
+    assert ch.loop_latency(2.5e-9) == (pytest.approx(12.5e-9), 2)
+    assert ch.loop_latency(10e-9) == (pytest.approx(20e-9), 2)
+    assert ch.loop_latency(10.1e-9)[1] == 3
+    for delay in (-1e-12, float("nan")):
+        with pytest.raises(ch.CharacteriseError):
+            ch.loop_latency(delay)
+
+
 def test_phase_measurement_of_a_faulty_quadrant_does_not_fail(tmp_path):
     print("synthetic interpolator with quadrant 2 moved 0.4 of a period: measured as it is, no error")
     expected = linear_table(600e-12)
     expected[32:48] = np.mod(expected[32:48] + 0.4 * CLOCK, CLOCK)
     synthetic_phase_run(tmp_path / "phase.dat", expected)
-    phases, _, _, _, _ = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+    phases = ch.phase_measurements(tmp_path / "phase.dat", VDD)[0]
     assert phases == pytest.approx(expected[ch.PHASE_CODES], abs=0.2e-12)
-    table = ch.interpolate_phases(ch.PHASE_CODES, phases)
+    table = ch.phase_table(ch.PHASE_CODES, phases)
     assert table == pytest.approx(expected, abs=0.2e-12)
     assert list(np.nonzero(ch.phase_steps(table) <= 0)[0]) == [47]
+
+
+def test_phase_measurement_of_a_reversed_interpolator_does_not_fail(tmp_path):
+    print("synthetic interpolator turning backwards as the code rises: measured as it is, with its latency")
+    expected = np.mod(900e-12 - np.arange(64) * CLOCK / 64, CLOCK)
+    built_in = synthetic_phase_run(tmp_path / "phase.dat", expected)
+    phases, _, _, _, _, delay = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+    assert phases == pytest.approx(expected[ch.PHASE_CODES], abs=0.2e-12)
+    assert delay == pytest.approx(built_in, abs=0.5e-12)
 
 
 def test_phase_measurement_flags_codes_taken_before_they_settle(tmp_path):
     print("a latency between one and two synchroniser flops leaves some codes unsettled: flagged, not failed")
     for latency in (2.0, 3.0):
         synthetic_phase_run(tmp_path / "phase.dat", linear_table(200e-12), latency=latency)
-        phases, _, _, _, unsettled = ch.phase_measurements(tmp_path / "phase.dat", VDD)
+        phases, _, _, _, unsettled, _ = ch.phase_measurements(tmp_path / "phase.dat", VDD)
         assert len(phases) == len(ch.PHASE_CODES)
         assert unsettled and set(unsettled) <= set(ch.PHASE_CODES[1:])
 

@@ -66,6 +66,17 @@ def test_refuses_a_missing_offset_code():
         lanemodel.from_characterisation(**data)
 
 
+def test_latency_defaults_to_two_words_and_takes_a_measured_one():
+    assert lanemodel.from_characterisation(**characterisation()).latency_words == 2
+    assert lanemodel.from_characterisation(**characterisation(), latency_words=3).latency_words == 3
+
+
+@pytest.mark.parametrize("latency", [0, -1, 1.5, np.nan, "two"])
+def test_refuses_a_latency_that_is_not_a_whole_word(latency):
+    with pytest.raises(lanemodel.LaneError, match="latency_words"):
+        lanemodel.from_characterisation(**characterisation(), latency_words=latency)
+
+
 @pytest.mark.parametrize("length", [63, 65])
 def test_refuses_a_phase_table_of_the_wrong_length(length):
     data = characterisation()

@@ -15,7 +15,7 @@ AMPLITUDE = 0.1
 BITS = transmitter.prbs7(127)
 
 
-def ideal_lane(noise=0.0, eq_offset=None, slicer_offset=None, table=None):
+def ideal_lane(noise=0.0, eq_offset=None, slicer_offset=None, table=None, latency=2):
     """Trapezoid pulse: flat over the bit, so mid-bit samples see no ISI and edge samples
     between equal bits see the full level."""
     time = np.arange(0, 25 * UI, 0.5e-12)
@@ -27,6 +27,7 @@ def ideal_lane(noise=0.0, eq_offset=None, slicer_offset=None, table=None):
         trim_step_v=2e-3,
         phase_table_s=lanemodel.even_phase_table(UI / 2) if table is None else table,
         noise_rms_v=noise,
+        latency_words=latency,
     )
 
 
@@ -73,6 +74,14 @@ def test_latency_is_a_parameter():
     source = samples.SampleSource(ideal_lane(), "ones", latency_words=3)
     results = [source.word(codes(cal=int(call >= 2)))[0] for call in range(8)]
     assert results == [0xFFFF] * 5 + [0x0000] * 3
+
+
+def test_latency_follows_the_lane_unless_given():
+    source = samples.SampleSource(ideal_lane(latency=3), "ones")
+    assert source.latency_words == 3
+    results = [source.word(codes(cal=int(call >= 2)))[0] for call in range(8)]
+    assert results == [0xFFFF] * 5 + [0x0000] * 3
+    assert samples.SampleSource(ideal_lane(latency=3), "ones", latency_words=1).latency_words == 1
 
 
 def test_positive_trim_raises_the_threshold():
@@ -142,12 +151,14 @@ def test_phase_code_moves_the_sampling_phase_through_the_wrap():
 def test_phase_readout_matches_the_lock_trace():
     rng = np.random.default_rng(4)
     trace = np.mod(np.cumsum(rng.integers(-1, 2, 500)) + 40, 64)
-    lane = ideal_lane()
-    source = samples.SampleSource(lane, BITS, ppm=-150.0, start_phase_s=0.3 * UI)
-    for code in trace:
-        source.word(codes(data=int(code)))
-    replayed = lock.sampling_phases(trace, lane.phase_table_s, UI, ppm=-150.0, start_phase_s=0.3 * UI)
-    assert np.allclose(replayed, source.phases_ui, atol=1e-9)
+    for latency in (1, 2, 4):
+        lane = ideal_lane(latency=latency)
+        source = samples.SampleSource(lane, BITS, ppm=-150.0, start_phase_s=0.3 * UI)
+        for code in trace:
+            source.word(codes(data=int(code)))
+        replayed = lock.sampling_phases(trace, lane.phase_table_s, UI, ppm=-150.0, start_phase_s=0.3 * UI,
+                                        latency_words=lane.latency_words)
+        assert np.allclose(replayed, source.phases_ui, atol=1e-9)
 
 
 def test_runs_on_a_phase_table_that_does_not_rise():

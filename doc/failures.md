@@ -123,6 +123,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 ## Characterisation for the model
 
 - **Fixed edge choices read the wrong interpolator edge** once the synchroniser went from two flops to one, so a new code reached the output a period sooner. The phase-table run now works out each code's latency from the run, fails if the next code arrives too soon, and warns where a code was read before it settled, so a faulty interpolator still yields a table.
+- **The phase-table run read half the table a period late at ss_cold** once it measured all 64 codes. Three codes reached the output a period late, so the shortest code reach left them unsettled, and the run fell back to the longer reach. Every even code was then read on the next code's first edge, which gave steps of 7.3 to 29.6 ps and a code-to-edge delay of 4.06 ns. The longer reach's own check measures each code from those edges, so it passed. A longer reach is now dropped when some code reaches the output sooner at the shortest reach that fits, and ss_cold reads 15.1 to 25.1 ps and 3.83 ns.
 - **The slicer aperture is not sharp at ss_cold.** Near the sampling instant the decisions are not monotonic over about 5 ps, so a fine aperture pass that raised on this was dropped. The flip is placed by counting decisions.
 - **One stray slicer decision at the end of a fine ramp stopped the model bench** at ff_cold under the interpolator_quadrant fault, whose clock rise differed from the clean run's by 0.2 ps. The ramp check rejected any ramp whose first or last decision was off, though the flip is placed by counting. It now rejects a ramp only where more than a tenth of the decisions (at least three) disagree with the counted flip, which still catches an inverted output.
 - **One pass read the trim step 3 % low** at ss_cold (1.667 against 1.722 mV). A second pass narrows both thresholds to 0.7 mV.

@@ -106,6 +106,26 @@ The crossed corners were run once each with the three-period bench that stood be
 
 They come from `signoff sim signoff/rx.toml interpolator --corner ss_cold --at vdd=1.89 -j 1 --out build/sim/interp/ss_cold_1v89` and `--corner ff_hot --at vdd=1.71 -j 1 --out build/sim/interp/ff_hot_1v71` on 2026-12-21, schematic, with the band code of the process (0 and 3).
 
+## Phase table and loop latency of the lane model
+
+The lane model takes its phase table from its own run of this block, made by the model and lane benches in `lane/characterise.py`, and not from the testbench above. That run loads the interpolator as the lane's edge clock and steps the Gray code through all 64 codes, 2.5 clock periods a code, in one transient. Each code is read on the last outp edge before the next code can reach the output, and the slicer's aperture is added. Every code is measured, so the table needs no interpolation. The table is not required to rise with code, so that a faulty interpolator still reaches the model, where it fails the lock row.
+
+The same run gives the loop latency that the model applies to every code the logic drives. For each code change the run finds the first outp edge that moved by a tenth of the step (or 2 ps), and the longest of these delays is taken. The deserializer's word (10 ns) is added, and the sum is rounded up to whole words. The bench prints the delay, the latency and the words.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Code change to first moved edge, longest | 3.07 ns (2.45 periods) | 3.83 ns (3.06 periods) |
+| Loop latency | 13.07 ns, 2 words | 13.83 ns, 2 words |
+| Phase steps | 14.5 to 24.3 ps | 15.1 to 25.1 ps |
+| CPU time of the phase run, 64 codes | 70.8 s | 68.3 s |
+| CPU time of the phase run, 20 codes | 21.2 s | 23.4 s |
+
+These figures are from the schematic interpolator (the equaliser is extracted), run with `signoff sim signoff/rx.toml model --corner CORNER -j 1 --out build/sim/ir9_model_CORNER`. The 20-code rows are from the same bench before the change, when the table was measured at codes 0, 4, 8, 12 and 15 of each quadrant and interpolated between them. At tt that interpolation was up to 3.1 ps (code 42) and 1.6 ps rms from the 64 measured codes, and its steps spanned 16.7 to 22.2 ps.
+
+The 64-code run costs about three times the 20-code one, and the periods a code and the 25 ps step cap are kept. At two periods a code, as in the testbench, the edge taken would come 2.25 to 3.25 periods after its change, so a code whose first edge moves 2.45 periods after it (tt) would be read on that edge, which carries only part of the step. A 50 ps step cap saves only 8 % of the run and moves edges by up to 2.5 ps.
+
+At ss_cold, codes 58, 60 and 62 reach the output a period later than their neighbours, and their first edge moves by under a tenth of the step. The run reads each of them on the next edge, which carries the rest of the step, and flags them as possibly unsettled. The steps at ss_cold agree with the testbench's 14.85 to 24.74 ps, so these readings are taken as settled.
+
 ## Limitations
 
 The testbench takes 2.7 to 3.6 CPU minutes a corner, within the 4-minute budget with little to spare on a loaded machine. The two slicers in the load are 242 of the 609 transistors in the deck, and each time point costs about the same for every device, so the load alone is about 40% of the time. The supply sensitivity is read at codes 8 and 40 only. The block draws 3.0 to 5.1 mA over the corners, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
