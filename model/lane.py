@@ -10,6 +10,7 @@ CLOCK = 2 * UI
 TAP_CODES = 32
 PHASE_CODES = 64
 SLICERS = ("d0", "d1", "e0", "e1")
+LATENCY_WORDS = 2
 TRIM_STEP = 2e-3
 NOISE_RMS = 5e-3
 
@@ -67,7 +68,7 @@ class LaneModel:
     "tap": {code: map}}, code 0 without one), and the lane's output is the sum of the two paths,
     each through its map. Without paths the lane is linear. The phase table gives the data
     clock's rising edge after the I clock's rising edge for each interpolator code, and need not
-    rise with code.
+    rise with code. A code change reaches the samples latency_words words after it is made.
     """
 
     pulses: dict
@@ -76,6 +77,7 @@ class LaneModel:
     trim_step_v: float
     phase_table_s: np.ndarray
     noise_rms_v: float = NOISE_RMS
+    latency_words: int = LATENCY_WORDS
     ui: float = UI
     description: str = ""
     paths: dict = None
@@ -130,6 +132,10 @@ class LaneModel:
         self.noise_rms_v = _finite_scalar("noise_rms_v", self.noise_rms_v)
         if self.noise_rms_v < 0:
             raise LaneError("noise_rms_v must not be negative")
+        latency = _finite_scalar("latency_words", self.latency_words)
+        if latency != int(latency) or latency < 1:
+            raise LaneError(f"latency_words must be a whole number of at least 1, not {self.latency_words}")
+        self.latency_words = int(latency)
 
         # check the paths' maps, every tap code but 0
         grid = self.pulses[0][0]
@@ -202,7 +208,8 @@ def _superpose(time, pulse, launches, symbols, instants):
 
 
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
-                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised", paths=None):
+                          noise_rms_v=NOISE_RMS, ui=UI, description="characterised", latency_words=LATENCY_WORDS,
+                          paths=None):
     """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
 
     pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
@@ -225,7 +232,7 @@ def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, pha
         eq_offset_v = [eq_offset_v[code] for code in range(TAP_CODES)]
     return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
                      trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
-                     ui=ui, description=description, paths=paths)
+                     latency_words=latency_words, ui=ui, description=description, paths=paths)
 
 
 def even_phase_table(delay_s=0.0, clock=CLOCK):
