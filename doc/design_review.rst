@@ -52,8 +52,11 @@ First review
        73 to 96 mVpp.
      - Serious
      - At least 300 pF of plain MOS capacitance and 800 pF behind about 2 ohm.
-     - Lane bench prints ``supply_ripple_mvpp`` against the 20 mVpp budget. The ±20 %
-       capacitor sweep is none yet.
+     - Lane bench prints ``supply_ripple_mvpp`` against the 20 mVpp budget. ``make
+       decoupling`` runs the lane at tt with both banks at 0.8 and 1.2 times their size
+       (transistor lane on the extracted equaliser, other blocks schematic, 256 bits a run):
+       15.8 and 13.1 mVpp with no bit error, against 14.0 mVpp at the nominal size from the
+       same bench without the scale (``doc/blocks/decoupling.md``).
    * - DR5
      - Whole-code loop steps with four words of latency dither outside the lock window.
      - Serious

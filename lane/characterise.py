@@ -65,6 +65,8 @@ LINEARITY_DELAYS = np.arange(0, LINEARITY_TAIL + 1e-15, 10e-12)
 LINEARITY_STEP = 10e-12
 # nodes that take a nodeset from the start point
 START_NODES = re.compile(r"^(xeq\.[^.]*|eqp|eqn|pad_p|pad_n)$")
+# decoupling scale of the DR4 sweep in a signoff header
+DECAP_SCALE = re.compile(r"^\.param\s+decap_scale\s*=", re.I | re.M)
 
 
 class CharacteriseError(RuntimeError):
@@ -120,7 +122,12 @@ def connect(ports, nets):
 
 def includes(env, extra_cells=("sky130_fd_sc_hd__conb_1",)):
     netlist = Path(env["netlist"]).read_text()
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    header = Path(env["header"])
+    lines = [f".include {header}", f".include {env['netlist']}"]
+    # Size the decoupling as drawn unless signoff sim --at decap_scale=... wrote the scale into the header.
+    # The default is left out then, because ngspice loses another parameter of a deck that defines one twice.
+    if not (header.is_file() and DECAP_SCALE.search(header.read_text())):
+        lines.append(".param decap_scale=1")
     for cell in extra_cells:
         if not spice.defines(netlist, cell):
             lines.append(spice.subckt_text(spice.STDCELLS, cell).rstrip())
@@ -143,7 +150,7 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     The tap bits follow the level of vcode, so one alter sets the whole tap code. Without the
     channel the bench drives the pads itself."""
     lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
-    lines += ["xdecap vdd_die vss_die decoupling"]
+    lines += ["xdecap vdd_die vss_die decoupling scale={decap_scale}"]
     lines += iref_source("iref_eq")
     if channel:
         lines += [
@@ -423,7 +430,7 @@ def phase_schedule():
 def phase_deck(env, vdd, trims):
     """Interpolator with the edge clock's load in the lane, stepping through the measured codes."""
     lines = [f"* interpolator phase table, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
-    lines += ["xdecap vdd_die vss_die decoupling"]
+    lines += ["xdecap vdd_die vss_die decoupling scale={decap_scale}"]
     lines += clock_sources(vdd)
     lines += iref_source("iref_pi")
 

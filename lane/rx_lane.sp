@@ -63,5 +63,5 @@ xse0 e0r dclk load e0w7 e0w6 e0w5 e0w4 e0w3 e0w2 e0w1 e0w0 vdd vss deserializer
 xse1 e1r dclk load e1w7 e1w6 e1w5 e1w4 e1w3 e1w2 e1w1 e1w0 vdd vss deserializer
 
 * supply
-xdecap vdd vss decoupling
+xdecap vdd vss decoupling scale={decap_scale}
 .ends rx_lane

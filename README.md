@@ -102,6 +102,7 @@ Longer runs are make targets outside CI:
 | `make harness` | the Verilator harness of the logic and the training code, into `build/harness/` |
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
 | `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
+| `make decoupling` | the lane bench at tt with the decoupling at 0.8 and 1.2 times its size, ripple at the die and bit errors of each run (DR4) |
 
 ### Crossed corners
 
