@@ -57,13 +57,11 @@ crossed: setup layout
 	$(PYTHON) benches/handoff.py --corners ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high --header-dir $(BUILD)/crossed/headers --out $(BUILD)/crossed/handoff
 
 # Lane with the decoupling 20 % smaller and larger (DR4), outside CI
-# signoff's exit status also counts rows outside their limits, so the report judges the runs themselves.
+# signoff's exit status also counts rows outside their limits, so the report judges each run's own log.
 DECAP_SCALES ?= 0.8,1.2
 decoupling: setup layout
-	@mkdir -p $(BUILD)
-	signoff sim signoff/rx.toml lane --corner $(CORNER) --at decap_scale=$(DECAP_SCALES) -j 2 \
-		--out $(BUILD)/decoupling | tee $(BUILD)/decoupling.log
-	$(PYTHON) benches/decoupling.py $(BUILD)/decoupling $(BUILD)/decoupling.log --corner $(CORNER) --scales $(DECAP_SCALES)
+	-signoff sim signoff/rx.toml lane --corner $(CORNER) --at decap_scale=$(DECAP_SCALES) -j 2 --out $(BUILD)/decoupling
+	$(PYTHON) benches/decoupling.py $(BUILD)/decoupling --corner $(CORNER) --scales $(DECAP_SCALES)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

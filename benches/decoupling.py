@@ -19,23 +19,17 @@ class SweepError(RuntimeError):
 
 
 def point_name(corner, scale):
-    """signoff's name for a run of the lane bench at one scale, as in its summary and its run folder."""
+    """signoff's name for a run of the lane bench at one scale, as in its run folder."""
     return f"{corner} decap_scale={float(scale)}"
 
 
-def run_summary(output, corner, scale):
-    """The summary that signoff sim printed for one run, which holds figures only when the run passed."""
-    label = f"lane {point_name(corner, scale)}: "
-    lines = [line[len(label):] for line in output.splitlines() if line.startswith(label)]
-    if not lines:
-        raise SweepError(f"signoff printed no summary of run {label.rstrip(': ')}")
-    if not re.match(r"\w+=\S", lines[-1]):
-        raise SweepError(f"run {label.rstrip(': ')} failed: {lines[-1]}")
-    return lines[-1]
-
-
 def run_figures(log):
-    """The bench's figures of one run, from the 'name = number' lines of its log."""
+    """The bench's figures of one run, from the 'name = number' lines of its log.
+
+    A run whose bench reported a failure of its own ('lane bench: ...') or stopped on an error fails."""
+    failures = re.findall(r"(?m)^(lane bench: .*|Traceback .*)$", log)
+    if failures:
+        raise SweepError(f"the run failed: {failures[0]}")
     found = {}
     for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", log):
         if name in FIGURES:
@@ -46,11 +40,10 @@ def run_figures(log):
     return found
 
 
-def report(out, output, corner, scales):
+def report(out, corner, scales):
     """One row of figures per scale, or SweepError for the first run that failed or lacks a figure."""
     rows = []
     for scale in scales:
-        run_summary(output, corner, scale)
         folder = Path(out) / "spec" / "lane" / re.sub(r"[^\w.+-]", "_", point_name(corner, scale))
         log = folder / "command.log"
         if not log.is_file():
@@ -77,16 +70,15 @@ def table(rows, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="the --out folder of signoff sim")
-    parser.add_argument("output", help="what signoff sim printed")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--scales", default="0.8,1.2")
     args = parser.parse_args()
 
-    # Read each run's summary and figures
+    # Read each run's figures
     scales = args.scales.split(",")
     print(f"read the lane runs at decap_scale {', '.join(scales)} from {args.out}", flush=True)
     try:
-        rows = report(args.out, Path(args.output).read_text(errors="replace"), args.corner, scales)
+        rows = report(args.out, args.corner, scales)
     except (SweepError, OSError) as error:
         print(f"decoupling sweep: {error}")
         return 1

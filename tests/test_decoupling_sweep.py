@@ -13,9 +13,6 @@ supply_ripple_mvpp = 16.25
 supply ripple at the die 16.2 mVpp, within the 20 mVpp budget (DR4)
 """
 
-OUTPUT = """lane tt decap_scale=0.8: bit_errors=0, bits_compared=256, supply_ripple_mvpp=16.25 and 20 more
-lane tt decap_scale=1.2: the command of bench lane exited with 1: lane bench: 3 edge bits differ; see build/x
-"""
 
 
 def write_run(out, scale, text):
@@ -27,7 +24,7 @@ def write_run(out, scale, text):
 def test_report_reads_known_figures(tmp_path):
     print("a passed run at 0.8 gives its ripple, bit errors, bits and CPU time")
     write_run(tmp_path, "0.8", LOG)
-    rows = decoupling.report(tmp_path, OUTPUT, "tt", ["0.8"])
+    rows = decoupling.report(tmp_path, "tt", ["0.8"])
     assert rows == [{"scale": 0.8, "supply_ripple_mvpp": 16.25, "bit_errors": 0.0, "bits_compared": 256.0,
                      "cpu_seconds": 612.4}]
     text = decoupling.table(rows, "tt")
@@ -35,17 +32,15 @@ def test_report_reads_known_figures(tmp_path):
 
 
 def test_report_fails_on_failed_run_missing_or_garbled_figures(tmp_path):
-    print("a failed run, a run signoff never summarised, a missing log and garbled figures all fail")
-    write_run(tmp_path, "1.2", LOG)
+    print("a run whose bench failed, a missing log and garbled figures all fail")
+    write_run(tmp_path, "1.2", LOG + "lane bench: 3 edge bits differ from the equal data bits around them\n")
     with pytest.raises(decoupling.SweepError, match="failed"):
-        decoupling.report(tmp_path, OUTPUT, "tt", ["1.2"])
-    with pytest.raises(decoupling.SweepError, match="no summary"):
-        decoupling.report(tmp_path, OUTPUT, "tt", ["1.0"])
+        decoupling.report(tmp_path, "tt", ["1.2"])
     with pytest.raises(decoupling.SweepError, match="no log"):
-        decoupling.report(tmp_path, OUTPUT, "tt", ["0.8"])
+        decoupling.report(tmp_path, "tt", ["0.8"])
     write_run(tmp_path, "0.8", LOG.replace("supply_ripple_mvpp = 16.25", "supply_ripple_mvpp = 16.2.5"))
     with pytest.raises(decoupling.SweepError, match="supply_ripple_mvpp"):
-        decoupling.report(tmp_path, OUTPUT, "tt", ["0.8"])
+        decoupling.report(tmp_path, "tt", ["0.8"])
     with pytest.raises(decoupling.SweepError, match="bit_errors"):
         decoupling.run_figures(LOG.replace("bit_errors = 0\n", ""))
 
