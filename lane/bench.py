@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import transmitter  # noqa: E402
 from harness import logic  # noqa: E402
 from lane import characterise, codes, measure, spice, training  # noqa: E402
+from lane.spice import pulse_points, time_pwl  # noqa: E402
 # The bench clocks and the transmitter share one time origin, so the timing constants come from one place.
 from lane.characterise import (CLOCK, IREF, START, UI, bench_supply, clock_sources, connect,  # noqa: E402
                                includes, iref_source, tie_nets)
@@ -106,34 +107,6 @@ LANE_PORTS = (
 
 
 # lane run
-
-def time_pwl(name, node, times, values, width=8):
-    """A B source that follows a PWL waveform of time and holds its last value."""
-    # pwl() extrapolates the last segment, so a flat point is added a microsecond on.
-    times, values = list(times) + [times[-1] + 1e-6], list(values) + [values[-1]]
-    pairs = [f"{t:.9g}, {v:.6g}" for t, v in zip(times, values)]
-    lines = [f"{name} {node} 0 V = pwl(time,"]
-    for index in range(0, len(pairs), width):
-        lines.append("+ " + ", ".join(pairs[index:index + width]) + ("," if index + width < len(pairs) else ")"))
-    return lines
-
-
-def pulse_points(line, stop):
-    """Corners of a PULSE source line up to stop, as (name, node, times, values)."""
-    words = line.replace("(", " ").replace(")", " ").split()
-    if len(words) != 11 or words[3].upper() != "PULSE":
-        raise ValueError(f"not a PULSE source: {line}")
-    first, second, delay, rise, fall, width, period = (float(word) for word in words[4:])
-    times, values = [0.0], [first]
-    edge = delay
-    while edge < stop:
-        times += [edge, edge + rise, edge + rise + width, edge + rise + width + fall]
-        values += [first, second, second, first]
-        edge += period
-    times.append(edge)
-    values.append(first)
-    return words[0], words[1], times, values
-
 
 def lane_sources(vdd, bits):
     """Transmitter and clocks of the lane run as B sources of time.

@@ -70,6 +70,10 @@ LINEARITY_TMAX = 100e-12
 LINEARITY_LEVELS = np.linspace(-0.9, 0.9, 91) * LINEARITY_SWING
 LINEARITY_DELAYS = np.arange(0, LINEARITY_TAIL + 1e-15, 10e-12)
 LINEARITY_STEP = 10e-12
+# timing run: one PRBS7 period, crossings compared once the channel's tail has built up
+TIMING_BITS = 127
+TIMING_SEED = 0x3C
+TIMING_SETTLE = 24
 # nodes that take a nodeset from the start point
 START_NODES = re.compile(r"^(xeq\.[^.]*|eqp|eqn|pad_p|pad_n)$")
 # decoupling scale of the DR4 sweep in a signoff header
@@ -151,7 +155,7 @@ def pwl(times, values):
 
 # front end
 
-def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}"):
+def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}", clocks=("vss_die",) * 4):
     """Channel, termination, equaliser and four idle slicers as in the lane, with the tap and cal pins on sources.
 
     The tap bits follow the level of vcode, so one alter sets the whole tap code. Without the
@@ -182,7 +186,7 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
     for slicer in range(4):
         trim = " ".join(["eq_lo"] * 7)
-        lines.append(f"xs{slicer} eqp eqn vss_die o{slicer} ob{slicer} {trim} vdd_die vss_die slicer")
+        lines.append(f"xs{slicer} eqp eqn {clocks[slicer]} o{slicer} ob{slicer} {trim} vdd_die vss_die slicer")
     return lines
 
 
@@ -850,6 +854,84 @@ def fine_windows(first_pass):
     return windows
 
 
+# timing of the front end with its slicers clocked
+
+def timing_schedule(centre, aperture):
+    """Bits of the timing run, their launches, the first data clock edge and the run's end.
+
+    The data slicers sample at the pulse's centre after each launch, as the trained lane does, and
+    the edge slicers half a UI later."""
+    bits = transmitter.prbs7(TIMING_BITS, TIMING_SEED)
+    launches = START + UI * np.arange(len(bits))
+    first_edge = START + centre - aperture
+    stop = launches[-1] + centre + 2 * UI
+    return bits, launches, first_edge, stop
+
+
+def timing_deck(env, vdd, trims, start_point, tap, centre, aperture, rise):
+    """Front end at one tap code on PRBS7, its four slicers clocked at 800 MHz as in the lane.
+
+    Each clock pair is complementary, rail to rail with the interpolator's measured rise, through
+    50 ohm. The static loads of the small-signal run leave out the clocked slicers' kickback and
+    their input capacitance while they evaluate, which this run holds."""
+    bits, launches, first_edge, stop = timing_schedule(centre, aperture)
+    names = ("dclk", "dclkb", "eclk", "eclkb")
+    lines = front_end(env, vdd, trims, code_source=f"Vcode code 0 {tap}", clocks=names)
+    # Sources are B sources of time, since the breakpoints of four clocks and the data stop the
+    # transient where they fall a rounding error apart.
+    times, values = transmitter.differential_waveform(bits, start=START)
+    lines += spice.time_pwl("Btxp", "txp_src", times, values / 2)
+    lines += spice.time_pwl("Btxn", "txn_src", times, -values / 2)
+
+    # clocks, data at the centre and edge half a UI later, odd slicers a UI after the even ones
+    ramp = rise / 0.6
+    for index, name in enumerate(names):
+        edge = first_edge + (index % 2) * UI + (index // 2) * UI / 2 - CLOCK
+        line = (f"V{name} {name}_src 0 PULSE(0 {vdd} {edge - ramp / 2:.4e} {ramp:.4e} {ramp:.4e} "
+                f"{CLOCK / 2 - ramp:.4e} {CLOCK:.4e})")
+        _, node, times, values = spice.pulse_points(line, stop)
+        lines += spice.time_pwl(f"B{name}", node, times, values)
+        lines.append(f"R{name} {name}_src {name} 50")
+    lines += start_nodesets(start_point)
+    lines += [
+        ".option klu",
+        ".control",
+        f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
+        "wrdata timing.dat v(eqp) v(eqn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_output(pulses, paths, tap, launches, symbols, instants):
+    """The model's output at a tap code from the small-signal pulses and the paths' maps."""
+    grid, main = pulses[0]
+    tap_path = pulses[tap][1] - main
+    main_sum = peak_distortion.response(grid, main, launches, symbols, instants)
+    tap_sum = peak_distortion.response(grid, tap_path, launches, symbols, instants)
+    return (large_signal.apply_map(paths["main"], main_sum)
+            + (large_signal.apply_map(paths["tap"][tap], tap_sum) if tap else tap_sum))
+
+
+def timing_offsets(path, pulses, paths, tap, centre, aperture):
+    """Crossing offsets of the timing run against the model, by the run before each transition."""
+    data = measure.read_wrdata(path, ["v(eqp)", "v(eqn)"])
+    bits, launches, _, stop = timing_schedule(centre, aperture)
+    if data["time"][-1] < stop - 1e-12:
+        raise CharacteriseError(f"{path} ends at {data['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    grid = np.arange(launches[TIMING_SETTLE], stop, GRID_STEP)
+    output = np.interp(grid, data["time"], data["v(eqp)"] - data["v(eqn)"])
+    model = model_output(pulses, paths, tap, launches, 2.0 * np.asarray(bits) - 1.0, grid)
+    return measure.crossing_offsets(grid, output, model, bits, launches, centre - UI / 2, UI)
+
+
+def shift_pulses(pulses, delay):
+    """Every pulse moved later by delay on its own grid."""
+    return {code: (grid, np.interp(grid - delay, grid, volts, left=0.0, right=volts[-1]))
+            for code, (grid, volts) in pulses.items()}
+
+
 # whole characterisation
 
 def characterise(env, vdd, trims, folder, figures=None):
@@ -941,6 +1023,26 @@ def characterise(env, vdd, trims, folder, figures=None):
           flush=True)
     mark = stage_done("slicer", mark)
 
+    # delay of the clocked slicers' load, taken by the pulses
+    time_grid, main = pulses[0]
+    tap_path = pulses[CHECK_TAP][1] - main
+
+    def check_output(main_sum, tap_sum):
+        return large_signal.apply_map(paths["main"], main_sum) + large_signal.apply_map(paths["tap"][CHECK_TAP], tap_sum)
+
+    centre, _ = peak_distortion.path_eye_centre(time_grid, main, tap_path, UI, check_output)
+    print(f"characterise the front end's timing at tap code {CHECK_TAP}: {TIMING_BITS} bits of PRBS7, slicers clocked "
+          "as in the lane", flush=True)
+    spice.run(timing_deck(env, vdd, trims, start_point, CHECK_TAP, centre, slicer["aperture_s"], rise), folder, "timing")
+    timing, _ = timing_offsets(folder / "timing.dat", pulses, paths, CHECK_TAP, centre, slicer["aperture_s"])
+    loading_delay = timing[1][0]
+    pulses = shift_pulses(pulses, loading_delay)
+    print("  zero crossings less the model's, median by the run before: "
+          + ", ".join(f"{run}{'+' if run == measure.RUN_GROUPS else ''} bits {value * 1e12:+.1f} ps ({count})"
+                      for run, (value, count) in timing.items())
+          + f"; the pulses take the {loading_delay * 1e12:+.1f} ps after single bits", flush=True)
+    mark = stage_done("front-end timing", mark)
+
     # phase table with the aperture
     table = phase_table(PHASE_CODES, clock_phases + slicer["aperture_s"])
     steps = phase_steps(table)
@@ -960,6 +1062,8 @@ def characterise(env, vdd, trims, folder, figures=None):
             "check_peak_difference_v": peak_difference,
             "check_largest_difference_v": largest_difference,
             "static_curves": curves,
+            "timing_offsets_s": timing,
+            "loading_delay_s": loading_delay,
             "measured_phase_codes": list(PHASE_CODES),
             "clock_phase_s": clock_phases,
             "clock_rise_s": rise,

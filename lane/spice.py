@@ -116,3 +116,33 @@ def read_operating_point(path):
 def nodesets(voltages):
     """.nodeset lines that start the operating-point search at the given node voltages."""
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]
+
+
+# sources without breakpoints
+
+def time_pwl(name, node, times, values, width=8):
+    """A B source that follows a PWL waveform of time and holds its last value."""
+    # pwl() extrapolates the last segment, so a flat point is added a microsecond on.
+    times, values = list(times) + [times[-1] + 1e-6], list(values) + [values[-1]]
+    pairs = [f"{t:.9g}, {v:.6g}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 V = pwl(time,"]
+    for index in range(0, len(pairs), width):
+        lines.append("+ " + ", ".join(pairs[index:index + width]) + ("," if index + width < len(pairs) else ")"))
+    return lines
+
+
+def pulse_points(line, stop):
+    """Corners of a PULSE source line up to stop, as (name, node, times, values)."""
+    words = line.replace("(", " ").replace(")", " ").split()
+    if len(words) != 11 or words[3].upper() != "PULSE":
+        raise ValueError(f"not a PULSE source: {line}")
+    first, second, delay, rise, fall, width, period = (float(word) for word in words[4:])
+    times, values = [0.0], [first]
+    edge = delay
+    while edge < stop:
+        times += [edge, edge + rise, edge + rise + width, edge + rise + width + fall]
+        values += [first, second, second, first]
+        edge += period
+    times.append(edge)
+    values.append(first)
+    return words[0], words[1], times, values
