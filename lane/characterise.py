@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import transmitter  # noqa: E402
 from lane import codes, measure, spice  # noqa: E402
-from model import large_signal, peak_distortion, spectral  # noqa: E402
+from model import large_signal, peak_distortion, spectral, transitions  # noqa: E402
 
 UI = 625e-12
 CLOCK = 2 * UI
@@ -926,12 +926,6 @@ def timing_offsets(path, pulses, paths, tap, centre, aperture):
     return measure.crossing_offsets(grid, output, model, bits, launches, centre - UI / 2, UI)
 
 
-def shift_pulses(pulses, delay):
-    """Every pulse moved later by delay on its own grid."""
-    return {code: (grid, np.interp(grid - delay, grid, volts, left=0.0, right=volts[-1]))
-            for code, (grid, volts) in pulses.items()}
-
-
 # whole characterisation
 
 def characterise(env, vdd, trims, folder, figures=None):
@@ -1023,7 +1017,7 @@ def characterise(env, vdd, trims, folder, figures=None):
           flush=True)
     mark = stage_done("slicer", mark)
 
-    # delay of the clocked slicers' load, taken by the pulses
+    # delays of the transitions after each run, with the clocked slicers' load
     time_grid, main = pulses[0]
     tap_path = pulses[CHECK_TAP][1] - main
 
@@ -1035,12 +1029,11 @@ def characterise(env, vdd, trims, folder, figures=None):
           "as in the lane", flush=True)
     spice.run(timing_deck(env, vdd, trims, start_point, CHECK_TAP, centre, slicer["aperture_s"], rise), folder, "timing")
     timing, _ = timing_offsets(folder / "timing.dat", pulses, paths, CHECK_TAP, centre, slicer["aperture_s"])
-    loading_delay = timing[1][0]
-    pulses = shift_pulses(pulses, loading_delay)
+    delays = np.array([timing[run][0] for run in range(1, transitions.RUN_GROUPS + 1)])
     print("  zero crossings less the model's, median by the run before: "
           + ", ".join(f"{run}{'+' if run == measure.RUN_GROUPS else ''} bits {value * 1e12:+.1f} ps ({count})"
                       for run, (value, count) in timing.items())
-          + f"; the pulses take the {loading_delay * 1e12:+.1f} ps after single bits", flush=True)
+          + "; the model delays its transitions by these", flush=True)
     mark = stage_done("front-end timing", mark)
 
     # phase table with the aperture
@@ -1063,7 +1056,6 @@ def characterise(env, vdd, trims, folder, figures=None):
             "check_largest_difference_v": largest_difference,
             "static_curves": curves,
             "timing_offsets_s": timing,
-            "loading_delay_s": loading_delay,
             "measured_phase_codes": list(PHASE_CODES),
             "clock_phase_s": clock_phases,
             "clock_rise_s": rise,
@@ -1080,6 +1072,7 @@ def characterise(env, vdd, trims, folder, figures=None):
     return {
         "pulses": pulses,
         "paths": paths,
+        "transition_delays_s": delays,
         "eq_offset_v": eq_offsets,
         "slicer_offset_v": {name: slicer["offset_v"] for name in ("d0", "d1", "e0", "e1")},
         "trim_step_v": fine["trim_step_v"],

@@ -1,6 +1,8 @@
 """Lane measurements"""
 import numpy as np
 
+from model.transitions import RUN_GROUPS
+
 
 class MeasureError(RuntimeError):
     pass
@@ -156,8 +158,6 @@ def settled_levels(values, bits, run):
 
 
 # crossing times against the model
-
-RUN_GROUPS = 5
 
 
 def run_before(bits, index):

@@ -111,7 +111,9 @@ def timing_margin(lane, codes, runs, log=print):
         return lane.output_slopes(tap, main_sum, tap_sum)
 
     centre, eye = pda.path_eye_centre(time, main, tap_path, lane.ui, output)
-    offsets, rate = stateye.path_bathtub(time, main, tap_path, lane.ui, centre, output, slopes)
+    delays = lane.transition_delays_s
+    offsets, rate = stateye.path_bathtub(time, main, tap_path, lane.ui, centre, output, slopes,
+                                         step_slope=None if delays is None else lane.step_slope(tap), delays=delays)
     worst = None
     for run in runs:
         sampling = lock.centre_offset(run["settled_ui"], centre, lane.ui)

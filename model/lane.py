@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import large_signal
+from model import large_signal, transitions
 
 UI = 625e-12
 CLOCK = 2 * UI
@@ -66,7 +66,9 @@ class LaneModel:
     and the tap path of a code is its pulse less that one. paths, where given, holds each path's
     static curve as a map from its linear output to its large-signal output ({"main": map,
     "tap": {code: map}}, code 0 without one), and the lane's output is the sum of the two paths,
-    each through its map. Without paths the lane is linear. The phase table gives the data
+    each through its map. Without paths the lane is linear. transition_delays_s, where given,
+    holds the delay of a transition after a run of 1, 2, 3, 4 and 5 or more equal bits, which
+    the output takes to first order through the slope of its step response. The phase table gives the data
     clock's rising edge after the I clock's rising edge for each interpolator code, and need not
     rise with code. A code change reaches the samples latency_words words after it is made.
     """
@@ -81,6 +83,7 @@ class LaneModel:
     ui: float = UI
     description: str = ""
     paths: dict = None
+    transition_delays_s: np.ndarray = None
 
     def __post_init__(self):
         self.validate()
@@ -153,9 +156,22 @@ class LaneModel:
                           "tap": {code: _check_map(f"tap path map at code {code}", taps[code])
                                   for code in range(1, TAP_CODES)}}
 
+        if self.transition_delays_s is not None:
+            self.transition_delays_s = _finite_array("transition_delays_s", self.transition_delays_s,
+                                                     transitions.RUN_GROUPS)
+        self._step_slopes = {}
+
     @property
     def linear(self):
         return self.paths is None
+
+    def step_slope(self, tap):
+        """Slope of the step response of the small-signal pulse at a tap code, on its grid."""
+        tap = int(tap)
+        if tap not in self._step_slopes:
+            time, volts = self.pulses[tap]
+            self._step_slopes[tap] = transitions.step_slope(time, volts, self.ui)
+        return self._step_slopes[tap]
 
     def pulse(self, tap):
         return self.pulses[int(tap)]
@@ -188,8 +204,12 @@ class LaneModel:
     def response(self, tap, launches, symbols, instants):
         """Lane output at the given instants for symbols launched at the given times."""
         time, main, tap_path = self.path_pulses(tap)
-        return self.output(tap, _superpose(time, main, launches, symbols, instants),
-                           _superpose(time, tap_path, launches, symbols, instants))
+        total = self.output(tap, _superpose(time, main, launches, symbols, instants),
+                            _superpose(time, tap_path, launches, symbols, instants))
+        if self.transition_delays_s is not None:
+            total = total + transitions.correction(time, self.step_slope(tap), launches, symbols,
+                                                   self.transition_delays_s, instants)
+        return total
 
     def threshold(self, slicer, trim_steps):
         """Slicer threshold: a positive trim raises it."""
@@ -209,7 +229,7 @@ def _superpose(time, pulse, launches, symbols, instants):
 
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
                           noise_rms_v=NOISE_RMS, ui=UI, description="characterised", latency_words=LATENCY_WORDS,
-                          paths=None):
+                          paths=None, transition_delays_s=None):
     """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
 
     pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
@@ -232,7 +252,8 @@ def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, pha
         eq_offset_v = [eq_offset_v[code] for code in range(TAP_CODES)]
     return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
                      trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
-                     latency_words=latency_words, ui=ui, description=description, paths=paths)
+                     latency_words=latency_words, ui=ui, description=description, paths=paths,
+                     transition_delays_s=transition_delays_s)
 
 
 def even_phase_table(delay_s=0.0, clock=CLOCK):

@@ -6,6 +6,7 @@ import numpy as np
 
 from benches import transmitter
 from model import lane as lanemodel
+from model import transitions
 
 WORD_BITS = 16
 PATTERNS = ("prbs7", "none", "zeros", "ones", "1010")
@@ -158,6 +159,15 @@ class SampleSource:
         self.windows = np.ascontiguousarray(self.symbols[(ends[:, None] - lags[None, :]) % period])
         self._main_levels = None
 
+        # step slopes and the transitions' weights, where the lane delays its transitions
+        self.slope_tables = None
+        if self.lane.transition_delays_s is not None:
+            self.slope_tables = np.empty_like(self.tap_tables)
+            for tap in range(lanemodel.TAP_CODES):
+                self.slope_tables[tap] = np.interp(instants, time, self.lane.step_slope(tap), left=0.0, right=0.0)
+            weights = transitions.transition_weights(self.symbols, self.lane.transition_delays_s, cyclic=True)
+            self.weight_windows = np.ascontiguousarray(weights[(ends[:, None] - lags[None, :]) % period])
+
     def _sampling_phase(self, data_code):
         table = self._phase_table
         if self._code is None:
@@ -180,6 +190,8 @@ class SampleSource:
             if self._main_levels is None:
                 self._main_levels = self.main_table @ self.windows.T
             output = self.lane.output(tap, self._main_levels, self.tap_tables[tap] @ self.windows.T)
+            if self.slope_tables is not None:
+                output = output - self.slope_tables[tap] @ self.weight_windows.T
             self._level_cache[tap] = (np.ascontiguousarray(output[:-1]), np.ascontiguousarray(np.diff(output, axis=0)))
         return self._level_cache[tap]
 
@@ -194,6 +206,8 @@ class SampleSource:
             window = self.windows[ends:ends + WORD_BITS]
             output = self.lane.output(tap, window @ self.main_table[row:row + 2].T,
                                       window @ self.tap_tables[tap, row:row + 2].T)
+            if self.slope_tables is not None:
+                output = output - self.weight_windows[ends:ends + WORD_BITS] @ self.slope_tables[tap, row:row + 2].T
             level, step = output[:, 0], output[:, 1] - output[:, 0]
         else:
             level, step = levels[0][row, ends:ends + WORD_BITS], levels[1][row, ends:ends + WORD_BITS]

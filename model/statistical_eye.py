@@ -95,27 +95,60 @@ PATH_NEAR_CURSORS = 8
 RATIO_STEP = 0.125
 
 
+def _delay_terms(signs, step_slopes, delays):
+    """First-order change of each pattern's output when its transitions take their runs' delays.
+
+    signs holds the patterns over contiguous bits, the later bit first; step_slopes the step
+    response's slope at each of those bits' cursors. The earliest bit has no transition of its own."""
+    terms = np.zeros(signs.shape[0])
+    columns = signs.shape[1]
+    for column in range(columns - 1):
+        change = signs[:, column] - signs[:, column + 1]
+        runs = np.ones(signs.shape[0], dtype=int)
+        holding = np.ones(signs.shape[0], dtype=bool)
+        for back in range(column + 2, min(columns, column + 1 + len(delays))):
+            holding &= signs[:, back] == signs[:, column + 1]
+            runs += holding
+        terms -= change * np.asarray(delays)[runs - 1] * step_slopes[column]
+    return terms
+
+
 def path_error_rate(main, tap, index, output, slopes, threshold=0.0, noise_rms=NOISE_RMS, bin_v=VOLTAGE_BIN,
-                    near=PATH_NEAR_CURSORS):
+                    near=PATH_NEAR_CURSORS, step_slopes=None, delays=None):
     """Bit error rate of one sampling instant for two paths through their large-signal maps.
 
     The bit's own cursor and the near-1 largest others are enumerated over every pattern and pass
     through output(main_sum, tap_sum). The far cursors are small, so each pattern takes them to
     first order: slopes(main_sum, tap_sum) gives the output's slopes (a, b) against each path's
     sum, and the far term a (M + (b/a) T) takes the distribution of M + r T, M and T the far
-    cursors' sums over independent symbols, with r the ratio b/a on a grid of RATIO_STEP."""
+    cursors' sums over independent symbols, with r the ratio b/a on a grid of RATIO_STEP.
+
+    With delays (a transition's delay after runs of 1 to 5 or more equal bits) and step_slopes
+    (the step response's slope at each cursor), the near cursors are instead the bits from two
+    after the decided one to those before it, and each pattern's transitions among them move its
+    output by their delays to first order."""
     main = np.asarray(main, dtype=float)
     tap = np.asarray(tap, dtype=float)
-    weight = np.abs(main) + np.abs(tap)
-    weight[index] = np.inf
-    order = np.argsort(weight)[::-1]
-    chosen, far = order[1:min(near, main.size)], order[min(near, main.size):]
+    if delays is None:
+        weight = np.abs(main) + np.abs(tap)
+        weight[index] = np.inf
+        order = np.argsort(weight)[::-1]
+        chosen, far = order[1:min(near, main.size)], order[min(near, main.size):]
+    else:
+        window = np.arange(max(index - 2, 0), min(index - 2 + near, main.size))
+        chosen = window[window != index]
+        far = np.setdiff1d(np.arange(main.size), window)
     patterns = 1.0 - 2.0 * ((np.arange(2 ** chosen.size)[:, None] >> np.arange(chosen.size)[None, :]) & 1)
     total = 0.0
     for symbol in (1.0, -1.0):
         main_sum = symbol * main[index] + patterns @ main[chosen]
         tap_sum = symbol * tap[index] + patterns @ tap[chosen]
         level = np.asarray(output(main_sum, tap_sum), dtype=float)
+        if delays is not None:
+            signs = np.empty((patterns.shape[0], window.size))
+            signs[:, window != index] = patterns
+            signs[:, window == index] = symbol
+            level = level + _delay_terms(signs, np.asarray(step_slopes)[window], delays)
         main_slope, tap_slope = (np.asarray(value, dtype=float) for value in slopes(main_sum, tap_sum))
         if np.any(main_slope <= 0):
             raise ValueError("the main path's map does not rise at a pattern's level")
@@ -134,11 +167,12 @@ def path_error_rate(main, tap, index, output, slopes, threshold=0.0, noise_rms=N
 
 
 def path_bathtub(time, main, tap, ui, centre, output, slopes, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
-                 threshold=0.0, span_ui=1.0, step=TIME_STEP, bin_v=VOLTAGE_BIN):
+                 threshold=0.0, span_ui=1.0, step=TIME_STEP, bin_v=VOLTAGE_BIN, step_slope=None, delays=None):
     """Error rate against sampling instant for two paths through their maps, noise and jitter together.
 
     As bathtub, with the main and tap path pulses on one time grid and the output and its slopes
-    from the paths' linear sums."""
+    from the paths' linear sums. delays and step_slope (on the same grid) delay each transition by
+    its run's delay, as in path_error_rate."""
     time = np.asarray(time, dtype=float)
     main = np.asarray(main, dtype=float)
     tap = np.asarray(tap, dtype=float)
@@ -159,8 +193,14 @@ def path_bathtub(time, main, tap, ui, centre, output, slopes, noise_rms=NOISE_RM
     instants = centre + offsets[:, None] + cursor_offsets[None, :]
     main_cursors = np.interp(instants, time, main, left=0.0, right=0.0)
     tap_cursors = np.interp(instants, time, tap, left=0.0, right=0.0)
-    raw = np.array([path_error_rate(main_row, tap_row, pre, output, slopes, threshold, noise_rms, bin_v)
-                    for main_row, tap_row in zip(main_cursors, tap_cursors)])
+    if delays is None:
+        raw = np.array([path_error_rate(main_row, tap_row, pre, output, slopes, threshold, noise_rms, bin_v)
+                        for main_row, tap_row in zip(main_cursors, tap_cursors)])
+    else:
+        slope_cursors = np.interp(instants, time, step_slope, left=0.0, right=0.0)
+        raw = np.array([path_error_rate(main_row, tap_row, pre, output, slopes, threshold, noise_rms, bin_v,
+                                        step_slopes=slope_row, delays=delays)
+                        for main_row, tap_row, slope_row in zip(main_cursors, tap_cursors, slope_cursors)])
 
     # average over the random jitter
     rate = np.convolve(raw, weights[::-1], mode="valid")

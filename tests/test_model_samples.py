@@ -247,3 +247,28 @@ def test_samples_take_each_path_through_its_map():
         want = samples.SampleSource(reference, pattern, 0.0, 0.0, seed=3)
         for _ in range(4):
             assert got.voltages(codes(tap=12)) == pytest.approx(want.voltages(codes(tap=12)), abs=1e-12)
+
+
+def test_samples_with_delayed_transitions_follow_the_lane_response():
+    print("a lane that delays its transitions by 5 to 25 ps by run: samples equal its response on repeated PRBS7")
+    base = ideal_lane()
+    time, pulse = base.pulses[0]
+    smooth = np.interp(time, [0, 0.4 * UI, UI, 1.4 * UI], [0, AMPLITUDE, AMPLITUDE, 0])
+    lane = lanemodel.LaneModel(pulses={code: (time, smooth) for code in range(32)}, eq_offset_v=np.zeros(32),
+                               slicer_offset_v={name: 0.0 for name in lanemodel.SLICERS}, trim_step_v=2e-3,
+                               phase_table_s=lanemodel.even_phase_table(UI / 2), noise_rms_v=0.0,
+                               transition_delays_s=np.array([5e-12, 10e-12, 15e-12, 20e-12, 25e-12]))
+    source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=3)
+    symbols = np.tile(2.0 * np.array(BITS) - 1.0, 6)
+    launches = UI * np.arange(symbols.size)
+    for word in range(40):
+        values = source.voltages(codes(tap=5, data=8))
+        if word < 30:
+            continue
+        first = word * 16 * UI + lane.phase_table_s[8]
+        data = first + UI * np.arange(16)
+        edge = data + (lane.phase_table_s[24] - lane.phase_table_s[8])
+        want = lane.response(5, launches, symbols, np.concatenate([data, edge]))
+        assert values == pytest.approx(want, abs=2e-4)
+    undelayed = samples.SampleSource(ideal_lane(), "prbs7", 0.0, 0.0, seed=3)
+    assert source.slope_tables is not None and undelayed.slope_tables is None

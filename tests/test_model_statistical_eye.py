@@ -166,3 +166,26 @@ def test_path_bathtub_of_a_linear_output_is_the_sum_pulse_bathtub():
     _, reference = se.bathtub(time, main + 0.5 * tap, ui, centre, span_ui=0.5, step=2e-12)
     assert np.log10(np.maximum(halved_rate, 1e-40)) == pytest.approx(np.log10(np.maximum(reference, 1e-40)), abs=0.1)
     assert se.eye_width(offsets, halved_rate) != pytest.approx(se.eye_width(offsets, rate), abs=0.01)
+
+
+def test_path_bathtub_moves_with_a_uniform_transition_delay():
+    print("every transition 20 ps late: the bathtub's edges at 1e-12 move 20 ps later, within 2 ps")
+    from model import transitions
+    time = np.arange(0, 40e-9, 1e-12)
+    ui = 625e-12
+    main = 0.3 * np.exp(-((time - 1.5e-9) / 0.4e-9) ** 2)
+    tap = -0.1 * np.exp(-((time - 1.5e-9 - ui) / 0.4e-9) ** 2)
+    centre = 1.35e-9
+
+    def ones(main_sum, tap_sum):
+        return np.ones_like(main_sum), np.ones_like(tap_sum)
+
+    slope = transitions.step_slope(time, main + tap, ui)
+    edges = []
+    for delay in (0.0, 20e-12):
+        offsets, rate = se.path_bathtub(time, main, tap, ui, centre, np.add, ones, span_ui=0.7, step=2e-12,
+                                        step_slope=slope, delays=np.full(5, delay))
+        open_points = offsets[rate < 1e-12]
+        edges.append((open_points.min(), open_points.max()))
+    assert (edges[1][0] - edges[0][0]) * ui == pytest.approx(20e-12, abs=2e-12)
+    assert (edges[1][1] - edges[0][1]) * ui == pytest.approx(20e-12, abs=2e-12)
