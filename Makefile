@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling channel clean
 
 all: setup headers tables harness layout
 
@@ -55,6 +55,10 @@ crossed: setup layout
 	signoff sim benches/crossed/crossed.toml equalizer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high -j 2 --out $(BUILD)/crossed/equalizer
 	signoff sim benches/crossed/crossed.toml slicer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 4 -j 2 --out $(BUILD)/crossed/slicer
 	$(PYTHON) benches/handoff.py --corners ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high --header-dir $(BUILD)/crossed/headers --out $(BUILD)/crossed/handoff
+
+# Equaliser crossings at full and a quarter of the swing, each path alone (IR4), outside CI
+crossings: setup layout
+	signoff sim benches/crossing/crossing.toml crossings --corner ss_cold -j 1 --out $(BUILD)/crossings
 
 # Lane with the decoupling 20 % smaller and larger (DR4), outside CI
 # signoff's exit status also counts rows outside their limits, so the report judges each run's own log.

@@ -168,7 +168,7 @@ def run_before(bits, index):
     return length
 
 
-def crossing_offsets(time, transistor, model, bits, launches, delay, ui, groups=RUN_GROUPS):
+def crossing_offsets(time, transistor, model, bits, launches, delay, ui, groups=RUN_GROUPS, nearest=False):
     """Median zero-crossing time of the transistor output less the model's, by the run before each transition.
 
     transistor and model are sampled on time. The transition into bit k is looked for in the
@@ -176,7 +176,8 @@ def crossing_offsets(time, transistor, model, bits, launches, delay, ui, groups=
     and in the transistor output within half a UI of the model's crossing. Runs of groups bits or
     more are one group. Returns ({run: (median_s, count)}, worst run), the worst being the group
     median farthest from zero. A transition either output misses, or a group with no transition,
-    fails."""
+    fails, and so does a transistor output that crosses twice near one transition, unless nearest
+    asks for the crossing nearest the model's (for a path whose output is small between bits)."""
     time = np.asarray(time, dtype=float)
     bits = np.asarray(bits, dtype=int)
     launches = np.asarray(launches, dtype=float)
@@ -194,6 +195,8 @@ def crossing_offsets(time, transistor, model, bits, launches, delay, ui, groups=
         if near.size != 1:
             raise MeasureError(f"the model crosses {near.size} times at the transition into bit {index}")
         other = rising[direction][np.abs(rising[direction] - near[0]) < ui / 2]
+        if nearest and other.size > 1:
+            other = other[[int(np.argmin(np.abs(other - near[0])))]]
         if other.size != 1:
             raise MeasureError(f"the transistor output crosses {other.size} times at the transition into bit {index}")
         found[min(run_before(bits, index), groups)].append(other[0] - near[0])

@@ -224,3 +224,14 @@ def test_instants_from_crossings_known_offset():
     assert measure.instants_from_crossings(crossing_times - 20e-12, crossing_times, 625e-12) == pytest.approx(-20e-12)
     with pytest.raises(measure.MeasureError):
         measure.instants_from_crossings([], crossing_times, 625e-12)
+
+
+def test_crossing_offsets_take_the_nearest_of_two_crossings_only_when_asked():
+    print("a glitch 100 ps after each rising transistor crossing: refused, or the first crossing with nearest")
+    time, transistor, model, bits, launches, ui = crossing_case()
+    glitched = transistor - 4.0 * np.exp(-((time[:, None] - (measure.crossings(time, transistor, 0.0, True)
+                                                              + 100e-12)[None, :]) / 15e-12) ** 2).sum(axis=1)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_offsets(time, glitched, model, bits, launches, 1.5e-9, ui)
+    medians, _ = measure.crossing_offsets(time, glitched, model, bits, launches, 1.5e-9, ui, nearest=True)
+    assert medians[3][0] == pytest.approx(9e-12, abs=0.5e-12)
