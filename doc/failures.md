@@ -132,5 +132,12 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **One slicer on the package model doubled its run's time points.** The slicer run takes the bench supply directly.
 - **Every front-end operating point at ff_cold fell back to gmin stepping under KLU** (65 of them a run), so the small-signal stage took 274 CPU s there against 64 s at tt. Direct Newton fails there from the start point's nodesets and from nothing, with 400 iterations, with abstol at 1e-10 A, with vntol at 1e-5 V and with a 1 Gohm shunt on every node, so the cause is not a floating node or a tolerance. Each search now starts with gmin stepping (`noopiter`), which takes about 2 s a point at ff_cold against 4.5 s before and about 0.7 s more than direct Newton at the other corners. The offset with cal asserted is taken at every fourth tap code and interpolated, which halves the count of operating points. The stage now takes 98 CPU s at ff_cold and 111 s at ss_cold.
 - **The lane read its eye one aperture early.** On trained codes the slicer clock crosses mid-supply about 54 ps (tt) to 74 ps (ss_hot) before the slicer decides, because the phase table the training uses includes the aperture. Read at the crossing, the eye fell to 139 to 148 mV and the model agreement to 37 % at ss_cold. The lane reads the eye, and the model's, at the clock edge plus the aperture measured at the corner, which gives 143 to 189 mV.
-- **The model's eye missed the transistors' by 25 % at ss_cold and 31 % at ff_cold.** The difference was about 19 mV rms at every offset from the clock edge. A least-squares fit of cursors to the lane's own samples found the main cursor right and the first two post-cursors 12 to 14 mV above the model's, so the tap subtracted less in the lane than in the small-signal pulses. The front end alone on the same PRBS7 at a quarter, half and the whole of the lane's swing (ss_cold, tap 10) gave a first post-cursor of 7.2, 10.4 and 18.6 mV against 5.8 mV small-signal. The equaliser's tap path compresses at the lane's swing: the pads reach about ±0.36 V on the longest runs, the eleventh delay cell's slope at the peak falls to 0.34 of 0.48, and the tap pair, running at a few units of current, is near full switching. On PRBS7 the tap path gives 0.59 (code 2) to 0.84 (code 31) of its small-signal weight at ss_cold and the main path 0.98. The characterisation now sweeps the pads slowly through ±0.5 V at six tap codes, takes each path's static curve, and scales each code's tap path and the main path by their describing-function gains on the PRBS7 signal that the small-signal pulses give. That predicted 0.64 at tap 4, 0.75 at tap 10 and 0.81 at tap 20 at ss_cold against 0.64, 0.73 and 0.80 fitted on the front end's own PRBS7 run. Training on the corrected model picks higher tap codes (14 at ss_cold and 16 at ff_cold, where it picked 10), the transistor lane's eye there grew from 173 and 143 mV to 213 and 180 mV, and the model's eye now agrees with the transistors' within 0.2 to 4.9 % at the five corners (lane bench, 2026-12-21). The equaliser itself is unchanged, and its compression stands as the linearity figure of DR2.
-- **The transistor lane's detector votes early at the trained codes** (balance +0.75 to +0.94 on the small-signal model's codes, +0.19 to +0.78 on the large-signal model's) where the model's nearly balances. At ss_cold the equaliser output's zero crossings fall a median 22.3 ps after the midpoint of the data sampling instants, where the model's fall 3.0 ps after it (20.8 and 6.7 ps at tt), while the whole waveform matches the model's best 6 ps later, within 8.2 mV rms. The crossings move more than the levels, as slewing of the equaliser's output after long runs would make them, but that is not shown. Loading the front end with two evaluating and two precharging slicers, as in the lane, instead of four precharging ones, delays the small-signal response by only 2.5 ps. The cause is not yet found.
+- **The model's eye missed the transistors' by 25 % at ss_cold and 31 % at ff_cold.** The difference was about 19 mV rms at every offset from the clock edge. A least-squares fit of cursors to the lane's own samples found the main cursor right and the first two post-cursors 12 to 14 mV above the model's, so the tap subtracted less in the lane than in the small-signal pulses. The front end alone on the same PRBS7 at a quarter, half and the whole of the lane's swing (ss_cold, tap 10) gave a first post-cursor of 7.2, 10.4 and 18.6 mV against 5.8 mV small-signal. The equaliser's tap path compresses at the lane's swing: the pads reach about ±0.36 V on the longest runs, the eleventh delay cell's slope at the peak falls to 0.34 of 0.48, and the tap pair, running at a few units of current, is near full switching. On PRBS7 the tap path gives 0.59 (code 2) to 0.84 (code 31) of its small-signal weight at ss_cold and the main path 0.98. The characterisation then swept the pads slowly through ±0.5 V at six tap codes, took each path's static curve, and scaled each code's tap path and the main path by their describing-function gains on the PRBS7 signal that the small-signal pulses give (since replaced, see IR4 below). That predicted 0.64 at tap 4, 0.75 at tap 10 and 0.81 at tap 20 at ss_cold against 0.64, 0.73 and 0.80 fitted on the front end's own PRBS7 run. Training on the corrected model picks higher tap codes (14 at ss_cold and 16 at ff_cold, where it picked 10), the transistor lane's eye there grew from 173 and 143 mV to 213 and 180 mV, and the model's eye now agrees with the transistors' within 0.2 to 4.9 % at the five corners (lane bench, 2026-12-21). The equaliser itself is unchanged, and its compression stands as the linearity figure of DR2.
+- **The model's zero crossings led the transistors' by up to 115 ps after long runs (IR4).** Against the small-signal pulse at the trained tap code, the transistor output in the clean-clone CI run R8 crossed zero 4 to 5 ps late after a single bit and 29 to 115 ps late after five or more equal bits (most at ss_cold, least at ff_hot), so the edge slicers voted early (+0.13 to +0.58) where the model balanced. The describing-function gains scaled each path's pulse and kept its linear crossing times. `make crossings` runs the front end alone at ss_cold on 150 bits of PRBS7 at tap code 13, at the transmitter's full swing and at a quarter of it, and at tap code 0, and it separates the causes:
+  - The offset follows the swing. After five or more equal bits it is 108 ps at full swing and 11 ps at a quarter.
+  - The main path alone (tap code 0) crosses within 3.4 ps of its small-signal response at full swing, so the tap path moves the crossings.
+  - Stage by stage, the full-swing waveform over four times the quarter-swing one, at the top half of each node's range, is 1.000 at the pads, 0.997 at the chain input, 0.833 at the chain output and 0.747 for the tap path at the output. The delay cells compress the long-run level, because each cell's linear range (its tail current times its 656 ohm degeneration, about 0.2 V) is near the chain's 0.19 V peak, and the tap pair at 13 units compresses it further. After a long run the tap then subtracts less than its small-signal weight, the output starts its transition from a higher level, and it crosses later.
+  - Two smaller terms are dynamic, so no static curve holds them. The input switches and the main pair delay large swings: at tap code 0 the chain input passes 0.2 V 5.5 ps later, and the output 0.1 V 8.3 ps later, at full swing than four times the quarter-swing run after runs of four or more. The lane's clocked slicers also delay the output by about 4 ps against the precharged slicers of the small-signal run.
+
+  Three attempts were made on `model_crossing_offset` (±10 ps), each with the lane bench at ss_cold. With each path's static curve applied after its linear response (`signoff sim` on 9df3ebc), the worst group median was +24.3 ps. Adding the single-bit delay of a front-end run with its slicers clocked as in the lane (8d21fbb) gave +19.2 ps. The model now also delays each transition by the median offset measured in that run for the length of the run before it (1, 2, 3, 4, 5 or more bits, tt 6.1 to 11.2 ps, ss_cold 3.6 to 22.1 ps, ff_hot 3.1 to 5.1 ps), and the lane bench on 96e3323 gave -2.7 ps (tt), -2.6 ps (ss_hot), +1.9 ps (ss_cold), +6.0 ps (ff_hot) and +2.3 ps (ff_cold). The transition delays are measured figures at tap code 16, not a model of the switches and the main pair. The equaliser is unchanged: a smaller first-cell gain or longer degeneration in the chain would give the delay cells room, at a cost in boost and a new layout, and that trade-off has not been studied.
+- **The model's pulse was 10 mV tall in peak distortion (IR3).** It took its DC term from the magnitude at the first AC point, 20 MHz, where the channel's skin branches (corner 10 MHz) have already added loss, and it was cut 20 ns after launch while the skin tail went on. The small-signal run now adds a point at 1 MHz for the DC term, and the pulses run 40 ns inside the FFT's 50 ns period. Peak-distortion analysis refuses a window that ends under 40 UI after the main cursor.
