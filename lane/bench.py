@@ -242,6 +242,8 @@ def lane_figures(data, bits, vdd, lane, tap, aggressor_mean, aperture=0.0):
     edge_to_model = measure.instants_from_crossings(edge_instants, model_crossings, UI)
     print(f"  edge slicers sample a median {edge_to_lane * 1e12:+.1f} ps from the transistor output's crossings and "
           f"{edge_to_model * 1e12:+.1f} ps from the model's", flush=True)
+
+    # eye traces for the plot
     offsets = np.arange(-UI, UI, 2e-12)
     traces = np.array([measure.sample(time, eq, np.clip(edge + offsets, time[0], time[-1])) for edge in instants])
     np.savez_compressed(Path(os.environ.get("SIGNOFF_DIR", ".")) / "eye.npz", offsets=offsets, traces=traces,

@@ -136,17 +136,19 @@ The pulse figures below are from the schematic before layout. A single 625 ps bi
 
 At the full swing the main pair steers about 65% of its tail current at its peaks, so the main cursor is compressed by 3% to 12% over the corners. The tap path compresses more (8% to 38% on the post-cursor), because the lightly degenerated tap pair also steers most of its tail at code 31. The post-cursor at the ss and ff corners is taken with delay code 7, so it does not fall on their own delay, and it serves only for the comparison with the small-signal run.
 
-On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the lane model needs each path's gain at that swing. The model and lane benches sweep the pads slowly through ±0.5 V at tap codes 0, 2, 5, 10, 20 and 31 with the corner's delay code, take the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0, against the pads one tap delay earlier), and weigh each curve with the PRBS7 signal of that path from the small-signal pulses. The table gives that describing-function gain, as a fraction of the small-signal gain, from the lane bench runs of run R8, the clean-clone CI run of commit 5c2889c, on the extracted equaliser. The model scales each code's pulses by these gains, interpolated between the codes.
+On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the delay chain and the tap pair compress there. Each delay cell's linear range, its tail current times its 656 ohm degeneration, is about 0.2 V, near the chain's 0.19 V peak, so the chain output at the long-run level is 0.83 of its small-signal value at ss_cold, and the tap pair takes the tap path to 0.75 (tap code 13, `make crossings`). After a long run the tap then subtracts less than its small-signal weight, and the output crosses zero later. The main path stays within 3 % of linear.
 
-| Corner | Main path | Tap 2 | Tap 5 | Tap 10 | Tap 20 | Tap 31 |
-|---|---|---|---|---|---|---|
-| tt | 0.990 | 0.701 | 0.787 | 0.852 | 0.904 | 0.919 |
-| ss_hot | 0.985 | 0.676 | 0.757 | 0.831 | 0.887 | 0.904 |
-| ss_cold | 0.985 | 0.591 | 0.672 | 0.748 | 0.814 | 0.839 |
-| ff_hot | 0.993 | 0.833 | 0.902 | 0.944 | 0.968 | 0.974 |
-| ff_cold | 0.990 | 0.623 | 0.680 | 0.750 | 0.820 | 0.846 |
+The lane model takes this from the model and lane benches' characterisation. It sweeps the pads slowly through ±0.5 V at tap codes 0, 2, 5, 8, 10, 12, 14, 16, 18, 20, 25 and 31 with the corner's delay code, takes the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0), and passes each path's small-signal response through its curve. The table gives each curve's output at 0.36 V on the pads over its small-signal line, from the model bench of run R9 (README) on the extracted equaliser.
 
-The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive and the delay chain's eleventh cell also flattens at the peaks. Training on the lane therefore settles on higher tap codes than the small-signal pulses suggest (11 at tt, 13 at ss_cold and 18 at ff_cold in R8). On the schematic before layout, at ss_cold, these gains agreed within 0.02 with a least-squares fit of the front end's own response to 300 bits of PRBS7 at the lane's swing (0.644, 0.733 and 0.797 at tap codes 4, 10 and 20).
+| Corner | Main path | Tap 2 | Tap 8 | Tap 12 | Tap 16 | Tap 20 | Tap 31 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.977 | 0.511 | 0.677 | 0.742 | 0.778 | 0.803 | 0.834 |
+| ss_hot | 0.973 | 0.521 | 0.678 | 0.737 | 0.775 | 0.799 | 0.828 |
+| ss_cold | 0.970 | 0.430 | 0.565 | 0.621 | 0.656 | 0.686 | 0.721 |
+| ff_hot | 0.984 | 0.646 | 0.832 | 0.879 | 0.901 | 0.918 | 0.935 |
+| ff_cold | 0.974 | 0.415 | 0.502 | 0.565 | 0.605 | 0.638 | 0.681 |
+
+The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive. The input switches and the main pair also delay large swings a few picoseconds, which no static curve holds, so the characterisation runs the front end on one PRBS7 period at tap code 16 with its slicers clocked as in the lane, and the model delays each transition by the median crossing offset measured there for the run of equal bits before it (3.1 to 22.1 ps over the corners and run lengths, R9).
 
 ## Limits
 
