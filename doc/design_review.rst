@@ -270,17 +270,18 @@ Review of the logic, training and model
      - Peak-distortion analysis over the whole tail takes in the coupling capacitors, and a
        fixed 12 post-cursors leaves out the skin-effect tail.
      - Serious
-     - Every cursor over the pulse window (at least 20 UI after the main cursor), coupling
+     - Every cursor over the pulse window (at least 40 UI after the main cursor), coupling
        high-pass left out, baseline wander bounded apart.
-     - ``model/peak_distortion.py`` refuses a window under 20 UI past the main cursor;
-       ``baseline_wander`` gives 0.04 mV over PRBS7's longest run on the analytic lane;
-       ``tests/test_peak_distortion.py``.
+     - ``model/peak_distortion.py`` refuses a window under 40 UI past the main cursor;
+       the model bench prints the baseline wander over PRBS7's longest run (0.06 to 0.08
+       mV, R9); ``tests/test_peak_distortion.py``.
    * - RR6
      - A model that answers in the same word under-states the loop's dither.
      - Minor
      - The model answers with the lane's own latency.
-     - ``model/samples.py`` answers two words late (``tests/test_model_samples.py``), so
-       the lock runs carry six words of loop latency in all.
+     - ``model/samples.py`` answers with the latency measured in the interpolator run, two
+       words at every corner (R9), so the lock runs carry six words of loop latency in all
+       (``tests/test_model_samples.py``).
    * - RR7
      - The margin sum leaves out the voltage noise at the crossing slope.
      - Minor

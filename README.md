@@ -15,20 +15,21 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path scaled to its gain at the lane's swing, trained by the logic and training code. Every figure below comes from one run, R8: `.ci/run` on a clean clone of commit 5c2889c with an empty HOME, 2026-12-21, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole. "Open" means the row stands in `signoff/pending`.
+The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R9: `.ci/run` on a clean clone of commit d87a7c3 with an empty HOME, 2026-12-21, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole. "Open" means the row stands in `signoff/pending`.
 
 | Row | Limit | Typical | Worst of five corners | Source | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | extracted equaliser, lane bench | met |
 | Bits compared | at least 254 | 256 | 256 at every corner | extracted equaliser, lane bench | met |
-| Eye height at the slicer input | at least 50 mVppd | 181 mV | 147 mV (ff_hot) | extracted equaliser, lane bench | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.87 UI | | extracted equaliser, lane bench | met |
-| Energy (tt) | at most 60 pJ/b | 22.0 pJ/b | | extracted equaliser, lane bench | met |
-| Model against transistors, eye height | at most 20 % | 1.6 % | 8.1 % (ff_cold) | model and extracted equaliser, lane bench | met |
+| Eye height at the slicer input | at least 50 mVppd | 183 mV | 148 mV (ff_hot) | extracted equaliser, lane bench | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.88 UI | | extracted equaliser, lane bench | met |
+| Energy (tt) | at most 60 pJ/b | 21.9 pJ/b | | extracted equaliser, lane bench | met |
+| Model against transistors, eye height | at most 20 % | 3.0 % | 3.4 % (ss_cold) | model and extracted equaliser, lane bench | met |
+| Model against transistors, zero-crossing time (the project's own row), worst median over the runs before a transition | within ±10 ps | -2.7 ps | +6.0 ps (ff_hot) | model and extracted equaliser, lane bench | met |
 | Training on the nominal channel | passes | passed | passed at every corner | model, model bench | met |
-| CDR lock from 16 phases at ±200 ppm | under 20 µs | 1.72 µs | 1.72 µs (tt, ss_hot) | model, model bench | met |
-| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.53 UI | 0.45 UI (ff_hot) | model estimate, model bench | met |
-| Eye height, peak distortion (stretch) | at least 50 mVppd | 171 mV | 143 mV (ff_hot) | model, model bench | met |
+| CDR lock from 16 phases at ±200 ppm, 40 µs runs | under 20 µs | 1.62 µs | 1.93 µs (ff_hot) | model, model bench | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.51 UI | 0.49 UI (ff_cold) | model estimate, model bench | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 164 mV | 130 mV (ff_hot) | model, model bench | met |
 | Boost at 800 MHz, tap code 0 | under 2 dB | 0.69 dB | 1.01 dB (ss_cold) | extracted, equaliser bench | met |
 | Boost at 800 MHz, tap code 31 | at least 14 dB | 26.9 dB | 21.5 dB (ff_hot) | extracted, equaliser bench, in both configurations | met |
 | Tap delay after trim | 0.85 to 1.15 UI | 0.992 UI | 1.034 UI (ss_hot) | extracted, equaliser bench | met |
@@ -43,7 +44,7 @@ The equaliser is drawn, and every figure that involves it is taken on its extrac
 | Unreachable channel reported | yes | yes | | logic bench | met |
 | Logic flow slack and routing | | | | not built | open |
 
-Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R8: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
+Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R9: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
 
 Other figures measured on the way:
 
@@ -51,27 +52,31 @@ Other figures measured on the way:
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R8 |
+| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R9 |
 | Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
 | Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
 | Delay codes | 5 (tt), 2 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted, equaliser bench with its code list widened |
-| Trained tap code | 11 at tt, 10 (ss_hot) to 18 (ff_cold) over the corners | model, lane bench, R8 |
-| Phase detector vote balance on the trained codes, transistor and model | +0.22 and +0.00 at tt; -0.13 to +0.58 on the transistors (16 words) against -0.18 to +0.25 in the model (256 words) | extracted and model, lane bench, R8 |
-| Settled point against the eye centre | -0.045 UI at tt, -0.056 UI worst (ff_cold) | model, model bench, R8 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.0 mVpp at tt, 13.3 to 15.6 mVpp over the corners | extracted equaliser, lane bench, R8 |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.1 mV | extracted equaliser, lane bench, R8 |
+| Trained tap code | 10 at tt, 8 (ff_hot) to 15 (ff_cold) over the corners | model, lane bench, R9 |
+| Phase detector vote balance on the trained codes, transistor and model | -0.29 and -0.16 at tt; -0.29 to +0.35 on the transistors (16 words) against -0.16 to +0.16 in the model (256 words) | extracted and model, lane bench, R9 |
+| Edge slicers' sampling instant from the median zero crossing, transistor and model | +5.1 and +4.3 ps at tt; the two within 2.8 ps at every corner | extracted and model, lane bench, R9 |
+| Transition delays the model takes, by the run of equal bits before (1 to 5 or more) | 6.1 to 11.2 ps at tt, 3.1 (ff_hot) to 22.1 ps (ss_cold, five or more) | front-end timing run in the characterisation, R9 |
+| Loop latency, code change to moved clock edge plus the deserializer's word | 13.07 ns at tt, 13.07 to 14.35 ns, 2 words at every corner | schematic interpolator, characterisation, R9 |
+| Baseline wander of the coupling capacitors over PRBS7's longest run | 0.06 to 0.08 mV | model bench, R9 |
+| Settled point against the eye centre | -0.060 UI at tt, -0.060 to +0.020 UI over the corners | model, model bench, R9 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.2 mVpp at tt, 13.3 to 15.8 mVpp over the corners | extracted equaliser, lane bench, R9 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R9 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
-| CPU time, lane bench a corner (budget 15 min) | 10.4 to 12.0 min (10.7 at tt) | R8 |
-| CPU time, model bench a corner (budget 5 min) | 1.7 to 2.9 min | R8 |
-| CPU time, interpolator bench a corner (budget 4 min) | 1.3 to 2.1 min | R8 |
-| CPU time, the whole of CI (budget 200 min) | 107.5 min, 25 minutes of wall time on 8 cores | R8 |
-| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R8 |
-| Equaliser tap path on PRBS7, share of its small-signal gain | 0.70 (tap 2) to 0.92 (tap 31) at tt, main path 0.99 | extracted, characterisation in the lane bench, R8 |
+| CPU time, lane bench a corner (budget 15 min) | 6.4 to 8.5 min (7.7 at tt) | R9 |
+| CPU time, model bench a corner (budget 5 min) | 2.7 to 3.1 min | R9 |
+| CPU time, interpolator bench a corner (budget 4 min) | 0.9 min | R9 |
+| CPU time, the whole of CI (budget 200 min) | 88.4 min, 23 minutes of wall time on 8 cores | R9 |
+| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R9 |
+| Equaliser paths at 0.36 V on the pads, output over the small-signal line | tap path 0.51 (tap 2) to 0.83 (tap 31) at tt, 0.42 to 0.94 over the corners; main path 0.97 to 0.98 | extracted, characterisation in the model bench, R9 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
 
-The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R8 (extracted equaliser); `make lane` redraws it.
+The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R9 (extracted equaliser); `make lane` redraws it.
 
 ![Equaliser layout](doc/plots/equalizer_layout.png)
 

@@ -139,5 +139,5 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
   - Stage by stage, the full-swing waveform over four times the quarter-swing one, at the top half of each node's range, is 1.000 at the pads, 0.997 at the chain input, 0.833 at the chain output and 0.747 for the tap path at the output. The delay cells compress the long-run level, because each cell's linear range (its tail current times its 656 ohm degeneration, about 0.2 V) is near the chain's 0.19 V peak, and the tap pair at 13 units compresses it further. After a long run the tap then subtracts less than its small-signal weight, the output starts its transition from a higher level, and it crosses later.
   - Two smaller terms are dynamic, so no static curve holds them. The input switches and the main pair delay large swings: at tap code 0 the chain input passes 0.2 V 5.5 ps later, and the output 0.1 V 8.3 ps later, at full swing than four times the quarter-swing run after runs of four or more. The lane's clocked slicers also delay the output by about 4 ps against the precharged slicers of the small-signal run.
 
-  Three attempts were made on `model_crossing_offset` (±10 ps), each with the lane bench at ss_cold. With each path's static curve applied after its linear response (`signoff sim` on 9df3ebc), the worst group median was +24.3 ps. Adding the single-bit delay of a front-end run with its slicers clocked as in the lane (8d21fbb) gave +19.2 ps. The model now also delays each transition by the median offset measured in that run for the length of the run before it (1, 2, 3, 4, 5 or more bits, tt 6.1 to 11.2 ps, ss_cold 3.6 to 22.1 ps, ff_hot 3.1 to 5.1 ps), and the lane bench on 96e3323 gave -2.7 ps (tt), -2.6 ps (ss_hot), +1.9 ps (ss_cold), +6.0 ps (ff_hot) and +2.3 ps (ff_cold). The transition delays are measured figures at tap code 16, not a model of the switches and the main pair. The equaliser is unchanged: a smaller first-cell gain or longer degeneration in the chain would give the delay cells room, at a cost in boost and a new layout, and that trade-off has not been studied.
+  Three attempts were made on `model_crossing_offset` (±10 ps), each with the lane bench at ss_cold. With each path's static curve applied after its linear response (`signoff sim` on 9df3ebc), the worst group median was +24.3 ps. Adding the single-bit delay of a front-end run with its slicers clocked as in the lane (8d21fbb) gave +19.2 ps. The model now also delays each transition by the median offset measured in that run for the length of the run before it (1, 2, 3, 4, 5 or more bits, tt 6.1 to 11.2 ps, ss_cold 3.6 to 22.1 ps, ff_hot 3.1 to 5.1 ps), and the lane bench on 96e3323 gave -2.7 ps (tt), -2.6 ps (ss_hot), +1.9 ps (ss_cold), +6.0 ps (ff_hot) and +2.3 ps (ff_cold), the same as in the clean-clone CI run R9 of d87a7c3. The transition delays are measured figures at tap code 16, not a model of the switches and the main pair. The equaliser is unchanged: a smaller first-cell gain or longer degeneration in the chain would give the delay cells room, at a cost in boost and a new layout, and that trade-off has not been studied.
 - **The model's pulse was 10 mV tall in peak distortion (IR3).** It took its DC term from the magnitude at the first AC point, 20 MHz, where the channel's skin branches (corner 10 MHz) have already added loss, and it was cut 20 ns after launch while the skin tail went on. The small-signal run now adds a point at 1 MHz for the DC term, and the pulses run 40 ns inside the FFT's 50 ns period. Peak-distortion analysis refuses a window that ends under 40 UI after the main cursor.

@@ -40,4 +40,4 @@ The damping resistor stays at 2 Ω in the sweep, and both banks move together.
 | 1.0 | 1158 pF | 14.0 mVpp | 0 of 256 | 360.4 s |
 | 1.2 | 1389 pF | 13.1 mVpp | 0 of 256 | 378.5 s |
 
-The rows at 0.8 and 1.2 come from one `make decoupling` at tt, and the row at 1.0 from `signoff sim signoff/rx.toml lane --corner tt` on the same tree without `--at`. Each is a transistor lane run on the extracted equaliser, with the other blocks from their schematics, on the codes that training found on the model at the same scale, and compares 256 bits of PRBS7. The nominal ripple equals that of run R8 at tt (README), and the eye at the slicer input stays between 180.5 and 180.9 mV at the three sizes. The capacitance column is the small-signal figure at 1 MHz, simulated separately.
+The rows at 0.8 and 1.2 come from one `make decoupling` at tt, and the row at 1.0 from `signoff sim signoff/rx.toml lane --corner tt` on the same tree without `--at`, both on commit ebedc17, whose lane model still scaled each equaliser path by one gain (before the static curves and transition delays of design-review item IR4). The model sets only the trained codes here, and the ripple comes from the transistor lane. Each is a transistor lane run on the extracted equaliser, with the other blocks from their schematics, on the codes that training found on the model at the same scale, and compares 256 bits of PRBS7. The nominal ripple equals that of run R8 at tt (README), and the eye at the slicer input stays between 180.5 and 180.9 mV at the three sizes. The capacitance column is the small-signal figure at 1 MHz, simulated separately.
