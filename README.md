@@ -108,6 +108,7 @@ Longer runs are make targets outside CI:
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
 | `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
 | `make decoupling` | the lane bench at tt with the decoupling at 0.8 and 1.2 times its size, ripple at the die and bit errors of each run (DR4) |
+| `make crossings` | the front end at ss_cold on PRBS7 at full and a quarter of the swing, at the tap code and at code 0: each path's crossings and each stage's compression (IR4) |
 
 ### Crossed corners
 
