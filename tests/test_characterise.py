@@ -521,3 +521,44 @@ def test_path_maps_of_linear_and_clipped_paths():
     assert ch.large_signal.apply_map(paths["tap"][20], [-slope * 0.2]) == pytest.approx([-slope * 0.04])
     assert ch.compression(curves[0][2]) == pytest.approx(1.0)
     assert ch.compression(curves[20][2]) == pytest.approx(0.04 / ch.PAD_PEAK)
+
+
+def test_timing_offsets_read_each_run_groups_delay(tmp_path):
+    print("a front end whose transitions come 3, 6, 9, 12 and 15 ps late by the run before: the timing run reads them")
+    # Sharp edges and no tap keep each crossing on its own transition's step alone.
+    grid = np.arange(0, 40e-9, 1e-12)
+    main = np.interp(grid, [0, 0.5e-9, 0.65e-9, 0.5e-9 + ch.UI, 0.65e-9 + ch.UI], [0, 0, 0.2, 0.2, 0])
+    tap = np.zeros_like(main)
+    pulses = {code: (grid, main) for code in ch.TAP_CODES}
+    span = np.array([-1.0, 1.0])
+    paths = {"main": (span, span), "tap": {code: (span, span) for code in ch.TAP_CODES[1:]}}
+    centre, _ = ch.peak_distortion.path_eye_centre(grid, main, tap, ch.UI, np.add)
+    bits, launches, _, stop = ch.timing_schedule(centre, 0.0)
+    symbols = 2.0 * np.asarray(bits) - 1.0
+
+    # every transition's whole step moves by its run's delay
+    step = np.zeros_like(grid)
+    for start in range(0, grid.size, int(round(ch.UI / 1e-12))):
+        step[start:] += (main + tap)[:grid.size - start]
+    time = np.arange(0, stop + 0.2e-9, 1e-12)
+    runs = ch.transitions.runs_before(symbols)
+    output = symbols[0] * np.interp(time - launches[0], grid, step, left=0.0, right=step[-1])
+    for index in range(1, len(bits)):
+        change = symbols[index] - symbols[index - 1]
+        if change:
+            delay = 3e-12 * min(runs[index], 5)
+            output += change * np.interp(time - launches[index] - delay, grid, step, left=0.0, right=step[-1])
+    write_wrdata(tmp_path / "timing.dat", {"time": time, "v(eqp)": 1.3 + output / 2, "v(eqn)": 1.3 - output / 2})
+    medians, worst = ch.timing_offsets(tmp_path / "timing.dat", pulses, paths, 16, centre, 0.0)
+    assert [medians[run][0] for run in range(1, 6)] == pytest.approx([3e-12, 6e-12, 9e-12, 12e-12, 15e-12],
+                                                                      abs=0.3e-12)
+    assert worst == 5
+
+    print("a run that stops early, or no run at all, fails")
+    short = time < stop - 1e-9
+    write_wrdata(tmp_path / "short.dat", {"time": time[short], "v(eqp)": 1.3 + output[short] / 2,
+                                          "v(eqn)": 1.3 - output[short] / 2})
+    with pytest.raises(ch.CharacteriseError):
+        ch.timing_offsets(tmp_path / "short.dat", pulses, paths, 16, centre, 0.0)
+    with pytest.raises(measure.MeasureError):
+        ch.timing_offsets(tmp_path / "missing.dat", pulses, paths, 16, centre, 0.0)
