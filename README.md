@@ -59,7 +59,7 @@ Other figures measured on the way:
 | Trained tap code | 10 at tt, 8 (ff_hot) to 15 (ff_cold) over the corners | model, lane bench, R9 |
 | Phase detector vote balance on the trained codes, transistor and model | -0.29 and -0.16 at tt; -0.29 to +0.35 on the transistors (16 words) against -0.16 to +0.16 in the model (256 words) | extracted and model, lane bench, R9 |
 | Edge slicers' sampling instant from the median zero crossing, transistor and model | +5.1 and +4.3 ps at tt; the two within 2.8 ps at every corner | extracted and model, lane bench, R9 |
-| Transition delays the model takes, by the run of equal bits before (1 to 5 or more) | 6.1 to 11.2 ps at tt, 3.1 (ff_hot) to 22.1 ps (ss_cold, five or more) | front-end timing run in the characterisation, R9 |
+| Transition delays the model takes, by the run of equal bits before (1 to 5 or more) | 6.1 to 11.2 ps at tt, 1.2 (ff_cold, single bits) to 22.1 ps (ss_cold, five or more) over the corners | front-end timing run in the characterisation, R9 |
 | Loop latency, code change to moved clock edge plus the deserializer's word | 13.07 ns at tt, 13.07 to 14.35 ns, 2 words at every corner | schematic interpolator, characterisation, R9 |
 | Baseline wander of the coupling capacitors over PRBS7's longest run | 0.06 to 0.08 mV | model bench, R9 |
 | Settled point against the eye centre | -0.060 UI at tt, -0.060 to +0.020 UI over the corners | model, model bench, R9 |

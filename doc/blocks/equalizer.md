@@ -148,7 +148,7 @@ The lane model takes this from the model and lane benches' characterisation. It 
 | ff_hot | 0.984 | 0.646 | 0.832 | 0.879 | 0.901 | 0.918 | 0.935 |
 | ff_cold | 0.974 | 0.415 | 0.502 | 0.565 | 0.605 | 0.638 | 0.681 |
 
-The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive. The input switches and the main pair also delay large swings a few picoseconds, which no static curve holds, so the characterisation runs the front end on one PRBS7 period at tap code 16 with its slicers clocked as in the lane, and the model delays each transition by the median crossing offset measured there for the run of equal bits before it (3.1 to 22.1 ps over the corners and run lengths, R9).
+The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive. The input switches and the main pair also delay large swings a few picoseconds, which no static curve holds, so the characterisation runs the front end on one PRBS7 period at tap code 16 with its slicers clocked as in the lane, and the model delays each transition by the median crossing offset measured there for the run of equal bits before it (1.2 to 22.1 ps over the corners and run lengths, R9).
 
 ## Limits
 
