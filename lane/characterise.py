@@ -910,8 +910,7 @@ def model_output(pulses, paths, tap, launches, symbols, instants):
     tap_path = pulses[tap][1] - main
     main_sum = peak_distortion.response(grid, main, launches, symbols, instants)
     tap_sum = peak_distortion.response(grid, tap_path, launches, symbols, instants)
-    return (large_signal.apply_map(paths["main"], main_sum)
-            + (large_signal.apply_map(paths["tap"][tap], tap_sum) if tap else tap_sum))
+    return large_signal.path_output(paths, tap, main_sum, tap_sum)
 
 
 def timing_offsets(path, pulses, paths, tap, centre, aperture):
@@ -1022,7 +1021,7 @@ def characterise(env, vdd, trims, folder, figures=None):
     tap_path = pulses[CHECK_TAP][1] - main
 
     def check_output(main_sum, tap_sum):
-        return large_signal.apply_map(paths["main"], main_sum) + large_signal.apply_map(paths["tap"][CHECK_TAP], tap_sum)
+        return large_signal.path_output(paths, CHECK_TAP, main_sum, tap_sum)
 
     centre, _ = peak_distortion.path_eye_centre(time_grid, main, tap_path, UI, check_output)
     print(f"characterise the front end's timing at tap code {CHECK_TAP}: {TIMING_BITS} bits of PRBS7, slicers clocked "

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import large_signal, transitions
+from model import large_signal, peak_distortion, transitions
 
 UI = 625e-12
 CLOCK = 2 * UI
@@ -185,10 +185,7 @@ class LaneModel:
         """Lane output from the two paths' linear outputs at a tap code."""
         if self.paths is None:
             return np.add(main, tap_path)
-        total = large_signal.apply_map(self.paths["main"], main)
-        if int(tap) == 0:
-            return total + tap_path
-        return total + large_signal.apply_map(self.paths["tap"][int(tap)], tap_path)
+        return large_signal.path_output(self.paths, tap, main, tap_path)
 
     def output_slopes(self, tap, main, tap_path):
         """Slopes of the output against each path's linear output, 1 on a linear lane."""
@@ -204,8 +201,8 @@ class LaneModel:
     def response(self, tap, launches, symbols, instants):
         """Lane output at the given instants for symbols launched at the given times."""
         time, main, tap_path = self.path_pulses(tap)
-        total = self.output(tap, _superpose(time, main, launches, symbols, instants),
-                            _superpose(time, tap_path, launches, symbols, instants))
+        total = self.output(tap, peak_distortion.response(time, main, launches, symbols, instants),
+                            peak_distortion.response(time, tap_path, launches, symbols, instants))
         if self.transition_delays_s is not None:
             total = total + transitions.correction(time, self.step_slope(tap), launches, symbols,
                                                    self.transition_delays_s, instants)
@@ -214,17 +211,6 @@ class LaneModel:
     def threshold(self, slicer, trim_steps):
         """Slicer threshold: a positive trim raises it."""
         return self.slicer_offset_v[slicer] + trim_steps * self.trim_step_v
-
-
-def _superpose(time, pulse, launches, symbols, instants):
-    instants = np.asarray(instants, dtype=float)
-    total = np.zeros_like(instants)
-    for launch, symbol in zip(launches, symbols):
-        delay = instants - launch
-        inside = (delay >= time[0]) & (delay <= time[-1])
-        if np.any(inside):
-            total[inside] += symbol * np.interp(delay[inside], time, pulse)
-    return total
 
 
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,

@@ -63,6 +63,16 @@ def apply_map(path, values):
     return np.interp(values, linear, actual)
 
 
+def path_output(paths, tap, main, tap_path):
+    """Sum of the main path and a code's tap path, each linear output through its map.
+
+    paths holds {"main": map, "tap": {code: map}}; code 0 has no tap current and no map."""
+    total = apply_map(paths["main"], main)
+    if int(tap) == 0:
+        return total + tap_path
+    return total + apply_map(paths["tap"][int(tap)], tap_path)
+
+
 def map_slope(path, values):
     """Slope of a path's map at its linear output, one-sided at the ends."""
     linear, actual = path

@@ -75,6 +75,15 @@ def bathtub(time, pulse, ui, centre, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
         raise ValueError("bathtub inputs must be finite and positive")
 
     # find the rate without jitter, over the span widened by the jitter kernel
+    weights, offsets, pre, instants = _bathtub_instants(time, ui, centre, span_ui, step, jitter_rms)
+    cursors = np.interp(instants, time, pulse, left=0.0, right=0.0)
+    raw = np.array([error_rate(row[pre], np.delete(row, pre), threshold, noise_rms, bin_v) for row in cursors])
+    return _jittered(raw, weights, offsets, ui)
+
+
+def _bathtub_instants(time, ui, centre, span_ui, step, jitter_rms):
+    """Jitter weights, the offsets from centre widened by their kernel, the main cursor's column, and
+    the instant of every cursor at every offset."""
     weights = jitter_weights(jitter_rms, step)
     half = len(weights) // 2
     count = int(round(span_ui * ui / step))
@@ -82,10 +91,12 @@ def bathtub(time, pulse, ui, centre, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
     pre = int(np.ceil((centre + offsets[-1] - time[0]) / ui))
     post = int(np.ceil((time[-1] - centre - offsets[0]) / ui))
     cursor_offsets = ui * np.arange(-pre, post + 1)
-    cursors = np.interp(centre + offsets[:, None] + cursor_offsets[None, :], time, pulse, left=0.0, right=0.0)
-    raw = np.array([error_rate(row[pre], np.delete(row, pre), threshold, noise_rms, bin_v) for row in cursors])
+    return weights, offsets, pre, centre + offsets[:, None] + cursor_offsets[None, :]
 
-    # average over the random jitter
+
+def _jittered(raw, weights, offsets, ui):
+    """Rate averaged over the random jitter, on the offsets (UI) the kernel leaves whole."""
+    half = len(weights) // 2
     rate = np.convolve(raw, weights[::-1], mode="valid")
     return offsets[half:len(offsets) - half] / ui, rate
 
@@ -183,14 +194,7 @@ def path_bathtub(time, main, tap, ui, centre, output, slopes, noise_rms=NOISE_RM
         raise ValueError("bathtub inputs must be finite and positive")
 
     # find the rate without jitter, over the span widened by the jitter kernel
-    weights = jitter_weights(jitter_rms, step)
-    half = len(weights) // 2
-    count = int(round(span_ui * ui / step))
-    offsets = np.arange(-count - half, count + half + 1) * step
-    pre = int(np.ceil((centre + offsets[-1] - time[0]) / ui))
-    post = int(np.ceil((time[-1] - centre - offsets[0]) / ui))
-    cursor_offsets = ui * np.arange(-pre, post + 1)
-    instants = centre + offsets[:, None] + cursor_offsets[None, :]
+    weights, offsets, pre, instants = _bathtub_instants(time, ui, centre, span_ui, step, jitter_rms)
     main_cursors = np.interp(instants, time, main, left=0.0, right=0.0)
     tap_cursors = np.interp(instants, time, tap, left=0.0, right=0.0)
     if delays is None:
@@ -202,9 +206,7 @@ def path_bathtub(time, main, tap, ui, centre, output, slopes, noise_rms=NOISE_RM
                                         step_slopes=slope_row, delays=delays)
                         for main_row, tap_row, slope_row in zip(main_cursors, tap_cursors, slope_cursors)])
 
-    # average over the random jitter
-    rate = np.convolve(raw, weights[::-1], mode="valid")
-    return offsets[half:len(offsets) - half] / ui, rate
+    return _jittered(raw, weights, offsets, ui)
 
 
 def dithered(offsets_ui, rate, dither_ui):

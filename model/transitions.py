@@ -1,6 +1,8 @@
 """Delays of transitions after runs of equal bits"""
 import numpy as np
 
+from model import peak_distortion
+
 # Runs of this many equal bits or more share one delay.
 RUN_GROUPS = 5
 
@@ -53,13 +55,4 @@ def step_slope(time, pulse, ui):
 
 def correction(time, slope, launches, symbols, delays, instants):
     """Change of the output when each transition is delayed by its run's delay, to first order."""
-    weights = transition_weights(symbols, delays)
-    instants = np.asarray(instants, dtype=float)
-    total = np.zeros_like(instants)
-    for launch, weight in zip(launches, weights):
-        if weight == 0:
-            continue
-        delay = instants - launch
-        inside = (delay >= time[0]) & (delay <= time[-1])
-        total[inside] -= weight * np.interp(delay[inside], time, slope)
-    return total
+    return -peak_distortion.response(time, slope, launches, transition_weights(symbols, delays), instants)
