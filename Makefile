@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff crossed crossings decoupling channel clean
 
 all: setup headers tables harness layout
 
@@ -45,6 +45,10 @@ lane: setup layout
 
 logic: setup
 	$(PYTHON) benches/logic_bench.py
+
+# Lane logic through the OpenROAD flow, with its picture in doc/plots
+flow: setup
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow --png doc/plots/logic_layout.png
 
 handoff: headers
 	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff

@@ -280,7 +280,8 @@ Review of the logic, training and model
      - Minor
      - The model answers with the lane's own latency.
      - ``model/samples.py`` answers with the latency measured in the interpolator run, two
-       words at every corner (R9), so the lock runs carry six words of loop latency in all
+       words at every corner (R9), so the lock runs carried six words of loop latency in
+       all, and seven since the logic registers the deserializer words at its pins
        (``tests/test_model_samples.py``).
    * - RR7
      - The margin sum leaves out the voltage noise at the crossing slope.

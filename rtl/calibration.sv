@@ -46,7 +46,8 @@ module calibration #(
         TAP_SETTLE,
         TAP_SYNC,
         EYE,
-        EYE_RESYNC
+        EYE_RESYNC,
+        TAP_RESULT
     } mode_t;
 
     mode_t            mode;
@@ -60,6 +61,7 @@ module calibration #(
     logic [3:0][6:0]  signal_centre;
     logic             signal_high;
     logic [1:0][6:0]  centre;
+    logic [1:0][6:0]  limit;
     logic [4:0]       tap_index;
     logic             downward;
     logic [1:0][6:0]  step;
@@ -77,6 +79,8 @@ module calibration #(
     logic [3:0][7:0] samples;
     logic [3:0][3:0] sample_ones;
     logic [5:0]      word_ones;
+    logic [3:0][3:0] sample_ones_last;
+    logic [5:0]      word_ones_last;
 
     function automatic logic [3:0] count8(input logic [7:0] bits);
         logic [3:0] total;
@@ -122,6 +126,18 @@ module calibration #(
         word_ones = {2'b0, sample_ones[0]} + {2'b0, sample_ones[1]} + {2'b0, sample_ones[2]} + {2'b0, sample_ones[3]};
     end
 
+    // Register the counts
+    // The counts lag the word by one more word, which the settling words before each measurement cover.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_ones_last <= '0;
+            word_ones_last <= '0;
+        end else begin
+            sample_ones_last <= sample_ones;
+            word_ones_last <= word_ones;
+        end
+    end
+
     // Offset search: successive approximation on the trim, one bit a count
     logic [3:0][7:0] ones_total;
     logic [3:0][6:0] sar_next;
@@ -131,7 +147,7 @@ module calibration #(
 
     always_comb begin
         for (int s = 0; s < 4; s++) begin
-            ones_total[s] = ones[s] + {4'b0, sample_ones[s]};
+            ones_total[s] = ones[s] + {4'b0, sample_ones_last[s]};
             sar_next[s] = sar_code[s];
             if (ones_total[s] > 8'(OFFSET_WORDS * 4)) sar_next[s] = sar_code[s] | (7'd1 << sar_bit);
         end
@@ -140,11 +156,10 @@ module calibration #(
     // Signal detect counts all four slicers, because one pair may sample on the crossings
     logic [10:0] signal_total;
 
-    assign signal_total = signal_count + (mode == SIGNAL_HIGH ? {5'b0, word_ones} : 11'd32 - {5'b0, word_ones});
+    assign signal_total = signal_count + (mode == SIGNAL_HIGH ? {5'b0, word_ones_last} : 11'd32 - {5'b0, word_ones_last});
 
     // Eye search decisions at the end of a point
     logic [1:0]      point_error;
-    logic [1:0][6:0] limit;
     logic [1:0][6:0] next_step;
     logic [1:0][6:0] next_clean;
     logic [1:0][6:0] next_edge;
@@ -159,7 +174,6 @@ module calibration #(
 
     always_comb begin
         for (int x = 0; x < 2; x++) begin
-            limit[x] = room(centre[x], downward);
             point_error[x] = seen[x] || (x == 0 ? even_error : odd_error);
             next_step[x] = step[x];
             next_clean[x] = clean[x];
@@ -196,8 +210,8 @@ module calibration #(
             start_limit[x] = room(centre[x], mode == EYE_RESYNC);
             start_step[x] = start_limit[x] > 7'(COARSE_STEP) ? 7'(COARSE_STEP) : start_limit[x];
 
-            height[x] = {1'b0, up_edge[x]} + {1'b0, next_edge[x]};
-            skew[x] = $signed({3'b0, up_edge[x]}) - $signed({3'b0, next_edge[x]});
+            height[x] = {1'b0, up_edge[x]} + {1'b0, down_edge[x]};
+            skew[x] = $signed({3'b0, up_edge[x]}) - $signed({3'b0, down_edge[x]});
             middle[x] = clamp_trim(widen(centre[x]) + ($signed(skew[x]) >>> 1));
         end
         tap_eye = height[0] < height[1] ? height[0] : height[1];
@@ -225,6 +239,7 @@ module calibration #(
             signal_high <= 1'b0;
             signal_present <= 1'b0;
             centre <= '0;
+            limit <= '0;
             tap <= MIDDLE_TAP;
             tap_index <= '0;
             downward <= 1'b0;
@@ -251,6 +266,10 @@ module calibration #(
         end else begin
             done <= 1'b0;
             words <= words + 7'd1;
+
+            // Room to the end of the trim range in the search direction
+            // Centre and direction hold through a search point, so this copy is a word behind them.
+            for (int x = 0; x < 2; x++) limit[x] <= room(centre[x], downward);
 
             case (mode)
                 IDLE: begin
@@ -385,31 +404,31 @@ module calibration #(
                         end
 
                         if (next_active == '0) begin
-                            if (!downward) begin
-                                mode <= EYE_RESYNC;
-                            end else begin
-                                // Keep the tallest eye and the middle of its error edges
-                                if (tap_eye > best_eye) begin
-                                    best_eye <= tap_eye;
-                                    best_tap <= tap;
-                                    best_centre <= middle;
-                                end
-
-                                if (tap_index == 5'd31) begin
-                                    mode <= IDLE;
-                                    done <= 1'b1;
-                                    tap <= tap_eye > best_eye ? tap : best_tap;
-                                    trim[0] <= tap_eye > best_eye ? middle[0] : best_centre[0];
-                                    trim[1] <= tap_eye > best_eye ? middle[1] : best_centre[1];
-                                end else begin
-                                    mode <= TAP_SETTLE;
-                                    tap_index <= tap_index + 5'd1;
-                                    tap <= tap_order(tap_index + 5'd1);
-                                    trim[0] <= centre[0];
-                                    trim[1] <= centre[1];
-                                end
-                            end
+                            if (downward) mode <= TAP_RESULT;
+                            else mode <= EYE_RESYNC;
                         end
+                    end
+                end
+
+                // Keep the tallest eye and the middle of its error edges
+                TAP_RESULT: begin
+                    words <= '0;
+                    if (tap_eye > best_eye) begin
+                        best_eye <= tap_eye;
+                        best_tap <= tap;
+                        best_centre <= middle;
+                    end
+
+                    if (tap_index == 5'd31) begin
+                        mode <= IDLE;
+                        done <= 1'b1;
+                        tap <= tap_eye > best_eye ? tap : best_tap;
+                        trim[0] <= tap_eye > best_eye ? middle[0] : best_centre[0];
+                        trim[1] <= tap_eye > best_eye ? middle[1] : best_centre[1];
+                    end else begin
+                        mode <= TAP_SETTLE;
+                        tap_index <= tap_index + 5'd1;
+                        tap <= tap_order(tap_index + 5'd1);
                     end
                 end
 

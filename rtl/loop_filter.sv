@@ -10,6 +10,8 @@ module loop_filter #(
     input  logic       rst_n,
     input  logic [4:0] early,
     input  logic [4:0] late,
+    input  logic       vote_up,
+    input  logic       vote_down,
     input  logic       run,
     input  logic       hold,
     input  logic [3:0] proportional_gain,
@@ -36,13 +38,9 @@ module loop_filter #(
     logic signed [FREQUENCY_BITS-1:0] frequency_next;
     logic signed [FREQUENCY_BITS-1:0] proportional_step;
     logic signed [FREQUENCY_BITS-1:0] integral_step;
-    logic signed [FREQUENCY_BITS-1:0] increment;
-    logic signed [FREQUENCY_BITS:0]   frequency_sum;
     logic [5:0]                       target;
     logic [5:0]                       code_next;
     logic [5:0]                       distance;
-    logic                             vote_up;
-    logic                             vote_down;
     logic                             tracking;
     logic                             ramping;
 
@@ -50,8 +48,6 @@ module loop_filter #(
         gray = value ^ (value >> 1);
     endfunction
 
-    assign vote_up = early > late;
-    assign vote_down = late > early;
     assign tracking = run && !ramping && !ramp;
     assign distance = target - code;
 
@@ -66,28 +62,42 @@ module loop_filter #(
     end
 
     // Frequency register, clamped so that one word never moves the code more than one step
-    always_comb begin
-        frequency_sum = $signed({frequency[FREQUENCY_BITS-1], frequency});
-        if (tracking && !hold) begin
-            if (vote_up) frequency_sum = frequency_sum + $signed({integral_step[FREQUENCY_BITS-1], integral_step});
-            if (vote_down) frequency_sum = frequency_sum - $signed({integral_step[FREQUENCY_BITS-1], integral_step});
-        end
+    // The register is always within the clamp, so a step up can only pass the upper limit and a
+    // step down the lower one.
+    logic signed [FREQUENCY_BITS:0]   frequency_up_sum;
+    logic signed [FREQUENCY_BITS:0]   frequency_down_sum;
+    logic signed [FREQUENCY_BITS-1:0] frequency_up;
+    logic signed [FREQUENCY_BITS-1:0] frequency_down;
 
-        if (frequency_sum > FREQUENCY_LIMIT)
-            frequency_next = FREQUENCY_LIMIT[FREQUENCY_BITS-1:0];
-        else if (frequency_sum < -FREQUENCY_LIMIT)
-            frequency_next = -FREQUENCY_LIMIT[FREQUENCY_BITS-1:0];
-        else
-            frequency_next = frequency_sum[FREQUENCY_BITS-1:0];
+    always_comb begin
+        frequency_up_sum = $signed({frequency[FREQUENCY_BITS-1], frequency})
+                           + $signed({integral_step[FREQUENCY_BITS-1], integral_step});
+        frequency_down_sum = $signed({frequency[FREQUENCY_BITS-1], frequency})
+                             - $signed({integral_step[FREQUENCY_BITS-1], integral_step});
+        frequency_up = frequency_up_sum > FREQUENCY_LIMIT ? FREQUENCY_LIMIT[FREQUENCY_BITS-1:0]
+                                                          : frequency_up_sum[FREQUENCY_BITS-1:0];
+        frequency_down = frequency_down_sum < -FREQUENCY_LIMIT ? -FREQUENCY_LIMIT[FREQUENCY_BITS-1:0]
+                                                               : frequency_down_sum[FREQUENCY_BITS-1:0];
+
+        frequency_next = frequency;
+        if (tracking && !hold && vote_up) frequency_next = frequency_up;
+        else if (tracking && !hold && vote_down) frequency_next = frequency_down;
     end
 
     // Phase accumulator
+    // The three sums are formed before the vote selects one, so the vote's path is a multiplexer.
+    logic [PHASE_BITS-1:0] phase_drift;
+    logic [PHASE_BITS-1:0] phase_up;
+    logic [PHASE_BITS-1:0] phase_down;
+
+    function automatic logic [PHASE_BITS-1:0] extend(input logic signed [FREQUENCY_BITS-1:0] value);
+        extend = {{(PHASE_BITS - FREQUENCY_BITS){value[FREQUENCY_BITS-1]}}, value};
+    endfunction
+
     always_comb begin
-        increment = frequency;
-        if (!hold) begin
-            if (vote_up) increment = increment + proportional_step;
-            if (vote_down) increment = increment - proportional_step;
-        end
+        phase_drift = phase + extend(frequency);
+        phase_up = phase + extend(frequency) + extend(proportional_step);
+        phase_down = phase + extend(frequency) - extend(proportional_step);
 
         phase_next = phase;
         if (ramping && !ramp) begin
@@ -95,7 +105,9 @@ module loop_filter #(
             if (distance != 6'd0)
                 phase_next[PHASE_BITS-1:FRACTION] = distance[5] ? code - 6'd1 : code + 6'd1;
         end else if (tracking) begin
-            phase_next = phase + {{(PHASE_BITS - FREQUENCY_BITS){increment[FREQUENCY_BITS-1]}}, increment};
+            if (!hold && vote_up) phase_next = phase_up;
+            else if (!hold && vote_down) phase_next = phase_down;
+            else phase_next = phase_drift;
         end
         code_next = phase_next[PHASE_BITS-1:FRACTION];
     end
@@ -137,33 +149,28 @@ module loop_filter #(
     logic [WINDOW_BITS-1:0]  window_words;
     logic [10:0]             early_total;
     logic [10:0]             late_total;
-    logic [10:0]             early_sum;
-    logic [10:0]             late_sum;
     logic [11:0]             vote_total;
     logic [11:0]             imbalance;
     logic [8:0]              quarter_early;
     logic [8:0]              quarter_late;
-    logic [8:0]              quarter_early_sum;
-    logic [8:0]              quarter_late_sum;
     logic [9:0]              quarter_total;
     logic [9:0]              quarter_imbalance;
     logic                    quarter_end;
     logic                    quarter_balanced;
     logic                    quarters_balanced;
     logic                    window_balanced;
+    logic                    window_judge;
+    logic                    quarter_judge;
     logic [1:0]              balanced_windows;
 
-    assign early_sum = early_total + 11'(early);
-    assign late_sum = late_total + 11'(late);
-    assign vote_total = {1'b0, early_sum} + {1'b0, late_sum};
-    assign imbalance = early_sum > late_sum ? {1'b0, early_sum - late_sum} : {1'b0, late_sum - early_sum};
+    // Judge a window or quarter on the word after its last, from the stored totals
+    assign vote_total = {1'b0, early_total} + {1'b0, late_total};
+    assign imbalance = early_total > late_total ? {1'b0, early_total - late_total} : {1'b0, late_total - early_total};
     assign window_balanced = {imbalance, 2'b00} <= {2'b00, vote_total};
 
-    assign quarter_early_sum = quarter_early + 9'(early);
-    assign quarter_late_sum = quarter_late + 9'(late);
-    assign quarter_total = {1'b0, quarter_early_sum} + {1'b0, quarter_late_sum};
-    assign quarter_imbalance = quarter_early_sum > quarter_late_sum ? {1'b0, quarter_early_sum - quarter_late_sum}
-                                                                    : {1'b0, quarter_late_sum - quarter_early_sum};
+    assign quarter_total = {1'b0, quarter_early} + {1'b0, quarter_late};
+    assign quarter_imbalance = quarter_early > quarter_late ? {1'b0, quarter_early - quarter_late}
+                                                            : {1'b0, quarter_late - quarter_early};
     assign quarter_end = window_words[QUARTER_BITS-1:0] == QUARTER_BITS'(QUARTER_WORDS - 1);
     assign quarter_balanced = {quarter_imbalance, 1'b0} <= {1'b0, quarter_total};
 
@@ -175,6 +182,8 @@ module loop_filter #(
             quarter_early <= '0;
             quarter_late <= '0;
             quarters_balanced <= 1'b1;
+            window_judge <= 1'b0;
+            quarter_judge <= 1'b0;
             balanced_windows <= '0;
             locked <= 1'b0;
             quiet <= 1'b0;
@@ -186,27 +195,39 @@ module loop_filter #(
             quarter_early <= '0;
             quarter_late <= '0;
             quarters_balanced <= 1'b1;
+            window_judge <= 1'b0;
+            quarter_judge <= 1'b0;
             balanced_windows <= '0;
             locked <= 1'b0;
             quiet <= 1'b0;
             dense <= 1'b0;
         end else if (tracking && !hold) begin
-            // Judge each quarter: imbalance within half of its votes
-            if (quarter_end) begin
-                quarter_early <= '0;
-                quarter_late <= '0;
+            window_words <= window_words + 1'b1;
+            window_judge <= window_words == WINDOW_BITS'(LOCK_WINDOW - 1);
+            quarter_judge <= quarter_end;
+
+            // Count this word's votes, into fresh totals after a judged window or quarter
+            if (window_judge) begin
+                early_total <= 11'(early);
+                late_total <= 11'(late);
             end else begin
-                quarter_early <= quarter_early_sum;
-                quarter_late <= quarter_late_sum;
+                early_total <= early_total + 11'(early);
+                late_total <= late_total + 11'(late);
+            end
+            if (quarter_judge) begin
+                quarter_early <= 9'(early);
+                quarter_late <= 9'(late);
+            end else begin
+                quarter_early <= quarter_early + 9'(early);
+                quarter_late <= quarter_late + 9'(late);
             end
 
-            if (window_words == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
-                window_words <= '0;
-                early_total <= '0;
-                late_total <= '0;
-                quarters_balanced <= 1'b1;
+            // Each quarter: imbalance within half of its votes
+            if (quarter_judge && !window_judge && !quarter_balanced) quarters_balanced <= 1'b0;
 
-                // Judge the window: toggle density, vote count, balance of the whole and of each quarter
+            // Each window: toggle density, vote count, balance of the whole and of each quarter
+            if (window_judge) begin
+                quarters_balanced <= 1'b1;
                 dense <= {vote_total, 2'b00} > 14'(LOCK_WINDOW * 16 * 3);
                 if (vote_total < 12'(LOCK_VOTES)) begin
                     quiet <= 1'b1;
@@ -221,11 +242,6 @@ module loop_filter #(
                     balanced_windows <= '0;
                     locked <= 1'b0;
                 end
-            end else begin
-                window_words <= window_words + 1'b1;
-                early_total <= early_sum;
-                late_total <= late_sum;
-                if (quarter_end && !quarter_balanced) quarters_balanced <= 1'b0;
             end
         end
     end

@@ -6,7 +6,9 @@ module phase_detector (
     input  logic [15:0] data_word,
     input  logic [15:0] edge_word,
     output logic [4:0]  early,
-    output logic [4:0]  late
+    output logic [4:0]  late,
+    output logic        vote_up,
+    output logic        vote_down
 );
 
     logic       last_data;
@@ -38,12 +40,16 @@ module phase_detector (
         if (!rst_n) begin
             early <= '0;
             late <= '0;
+            vote_up <= 1'b0;
+            vote_down <= 1'b0;
             last_data <= 1'b0;
             last_edge <= 1'b0;
             last_valid <= 1'b0;
         end else begin
             early <= early_sum;
             late <= late_sum;
+            vote_up <= early_sum > late_sum;
+            vote_down <= late_sum > early_sum;
             last_data <= data_word[15];
             last_edge <= edge_word[15];
             last_valid <= 1'b1;

@@ -43,6 +43,10 @@ module rx_logic (
     logic [7:0]  signal_min;
     logic        register_clear_counts;
 
+    // Deserializer words, registered
+    logic [15:0] data_sample;
+    logic [15:0] edge_sample;
+
     // Status
     logic [3:0]  state;
     logic        busy;
@@ -58,6 +62,8 @@ module rx_logic (
     logic [15:0] checked_words;
     logic [4:0]  early;
     logic [4:0]  late;
+    logic        vote_up;
+    logic        vote_down;
     logic [5:0]  code;
     logic        locked;
     logic        quiet;
@@ -88,6 +94,19 @@ module rx_logic (
         sign_magnitude = {value[6], value[6] ? ~value[5:0] + 6'd1 : value[5:0]};
     endfunction
 
+    // Register the deserializer words
+    // The words are launched half a word before the logic samples them, so every use reads them
+    // from these flops and the only path from the pins is a wire to a flop.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data_sample <= '0;
+            edge_sample <= '0;
+        end else begin
+            data_sample <= data_word;
+            edge_sample <= edge_word;
+        end
+    end
+
     registers registers (
         .clk, .rst_n,
         .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read_data(reg_read_data),
@@ -102,18 +121,18 @@ module rx_logic (
     );
 
     phase_detector phase_detector (
-        .clk, .rst_n, .data_word, .edge_word, .early, .late
+        .clk, .rst_n, .data_word(data_sample), .edge_word(edge_sample), .early, .late, .vote_up, .vote_down
     );
 
     prbs7_checker prbs7_checker (
-        .clk, .rst_n, .data_word,
+        .clk, .rst_n, .data_word(data_sample),
         .clear(register_clear_counts || sequencer_clear_counts || soft_reset),
         .in_sync, .even_error, .odd_error, .error_words, .checked_words
     );
 
     // Soft reset ramps the phase back to code 0
     loop_filter loop_filter (
-        .clk, .rst_n, .early, .late,
+        .clk, .rst_n, .early, .late, .vote_up, .vote_down,
         .run(loop_run), .hold(loop_hold),
         .proportional_gain, .integral_gain,
         .clear_frequency, .clear_lock,
@@ -122,7 +141,7 @@ module rx_logic (
     );
 
     calibration calibration (
-        .clk, .rst_n, .restart, .command, .signal_min, .data_word, .edge_word,
+        .clk, .rst_n, .restart, .command, .signal_min, .data_word(data_sample), .edge_word(edge_sample),
         .in_sync, .even_error, .odd_error,
         .done(calibration_done), .signal_present, .searching,
         .tap(calibration_tap),

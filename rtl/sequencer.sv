@@ -96,7 +96,16 @@ module sequencer #(
         endcase
     end
 
-    assign timed_out = step_words >= step_limit && step != IDLE && step != DONE && step != FAILED;
+    // Compare a word ahead, so a step times out on the word its count reaches the limit. A count of 0
+    // is the first word of a step, where the registered comparison still belongs to the last step.
+    logic expired;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) expired <= 1'b0;
+        else expired <= {1'b0, step_words} + 17'd1 >= {1'b0, step_limit};
+    end
+
+    assign timed_out = expired && step_words != 16'd0 && step != IDLE && step != DONE && step != FAILED;
 
     // Calibration commands, one word after a step begins so that a restart has passed
     always_comb begin

@@ -70,9 +70,9 @@ def test_testbench_catches_a_wrong_loop_sign(tmp_path):
     # Reverse the integral path in a copy; the loop filter testbench must fail
     copy = tmp_path / "loop_filter.sv"
     text = (ROOT / "rtl" / "loop_filter.sv").read_text()
-    original = "if (vote_up) frequency_sum = frequency_sum + "
+    original = "if (tracking && !hold && vote_up) frequency_next = frequency_up;"
     assert original in text
-    copy.write_text(text.replace(original, "if (vote_up) frequency_sum = frequency_sum - "))
+    copy.write_text(text.replace(original, "if (tracking && !hold && vote_up) frequency_next = frequency_down;"))
     with pytest.raises(AssertionError):
         simulate("tb_loop_filter", [copy], tmp_path)
 

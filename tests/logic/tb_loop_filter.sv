@@ -7,6 +7,12 @@ module tb_loop_filter;
     logic       rst_n = 1'b0;
     logic [4:0] early = '0;
     logic [4:0] late = '0;
+    logic       vote_up;
+    logic       vote_down;
+
+    // Vote directions as the phase detector registers them beside its counts
+    assign vote_up = early > late;
+    assign vote_down = late > early;
     logic       run = 1'b0;
     logic       hold = 1'b0;
     logic [3:0] proportional_gain = 4'd2;

@@ -9,6 +9,8 @@ module tb_phase_detector;
     logic [15:0] edge_word = '0;
     logic [4:0]  early;
     logic [4:0]  late;
+    logic        vote_up;
+    logic        vote_down;
     int          errors = 0;
 
     phase_detector dut (.*);
@@ -25,6 +27,9 @@ module tb_phase_detector;
         #1;
         if (early != 5'(want_early) || late != 5'(want_late)) begin
             $display("ERROR %s: early %0d late %0d, expected %0d and %0d", name, early, late, want_early, want_late);
+            errors++;
+        end else if (vote_up != (want_early > want_late) || vote_down != (want_late > want_early)) begin
+            $display("ERROR %s: vote up %0d down %0d for early %0d late %0d", name, vote_up, vote_down, early, late);
             errors++;
         end else begin
             $display("  %s: early %0d late %0d", name, early, late);

@@ -155,12 +155,12 @@ module tb_registers;
             #1;
             edges++;
         end
-        // The fourth word is captured at edge 4, so a change at edge 5 is one word after capture
-        if (edges != 5) begin
+        // The fourth word is captured at edge 4, voted at edge 5 and moves the code at edge 6
+        if (edges != 6) begin
             $display("ERROR code changed %0d edges after the first early word", edges);
             errors++;
         end else begin
-            $display("  code changed at edge %0d: the last vote's word is captured at edge 4 and moves the code at the next edge",
+            $display("  code changed at edge %0d: the last vote's word is captured at edge 4, voted at edge 5 and moves the code at edge 6",
                      edges);
         end
 

@@ -101,6 +101,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The lock flag passed a loop that slipped about 1 UI a window.** At +1000 ppm the window's votes balanced within a quarter while the integral path was still learning the offset, tap calibration ran on the slipping loop and kept a tap with a smaller eye than at 0 ppm, and +1100 ppm ended in TAP_UNREACHABLE on a healthy channel. Lock now also needs each 16-word quarter of the window within half of its votes.
 - **A second start without a reset returned the first training's result.** The training code wrote START and polled STATUS at once, and the first read still held the last DONE or FAILED. A start write now sets STATUS's busy bit and clears done and failed from the next read on, and the training code waits for busy before it polls.
 - **The reset test read every register and checked none of the reads.** A register without its reset went unseen. Every read is now checked, and a register with an unknown read counts in unknown_outputs.
+- **The logic missed 100 MHz at the flow's slow corner by 10.9 ns.** The first flow run (ss_100C_1v60, 5 % derate) found the signal-detect count, computed from the deserializer words at the pins, arriving 20.6 ns after a word that the falling edge launches, and register-to-register paths of up to 16.7 ns in the eye search's end-of-tap decision. The kit's full-adder cells, which the flow maps adders to, cost about 1 ns a bit at that corner. The words are now registered at the pins, the adders are left to ABC, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate sums before the vote selects one, the lock detector judges a window on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after its downward search. The logic then met both corners (`make flow`).
 
 ## Lane
 

@@ -65,7 +65,7 @@ In manual mode the tap, trims and cal come from EQUALIZER, the OFFSET registers 
 
 The phase detector votes on each transition between data bits i and i+1. The clock is late when edge bit i equals data bit i+1 and early when it equals data bit i. Edge bit 15 pairs with the next word's bit 0, so its vote is counted with the next word. The detector registers its two counts, and the loop filter compares them. More early than late votes move the code up (later sampling), and more late votes move it down. A tie moves nothing but the frequency term.
 
-The loop filter is a second-order bang-bang loop. Its phase accumulator holds the 6-bit code above 21 fraction bits. Each word it adds the frequency register and, unless held, a proportional step in the direction of the vote. The frequency register is clamped to ±0.75 code a word, so the code never moves more than one step a word. It covers ±1460 ppm, well beyond the ±1000 ppm (0.51 code a word) required. Both codes are Gray coded from the next accumulator value and registered, so a step changes one bit of each, 63 to 0 included. A word presented at one rising edge moves the code at the next edge, two word clocks of logic latency. The lane adds about two words more.
+The loop filter is a second-order bang-bang loop. Its phase accumulator holds the 6-bit code above 21 fraction bits. Each word it adds the frequency register and, unless held, a proportional step in the direction of the vote. The frequency register is clamped to ±0.75 code a word, so the code never moves more than one step a word. It covers ±1460 ppm, well beyond the ±1000 ppm (0.51 code a word) required. Both codes are Gray coded from the next accumulator value and registered, so a step changes one bit of each, 63 to 0 included. The deserializer words are registered at the block's pins, and the phase detector registers its counts and the vote's direction, so a word presented at one rising edge moves the code two edges later, three word clocks of logic latency. The lane adds two words more.
 
 | LOOP field | Value | Step |
 |---|---|---|
@@ -78,7 +78,7 @@ The reset gains are p = 2 and i = 5. On a word-level model with about 6 words of
 
 While the loop is held (cal asserted, or a word with errors while the eye search has moved the data thresholds) the proportional and integral paths stop and the frequency term keeps turning the phase, so a 200 ppm offset is tracked through every step. A PHASE write, a soft reset or a ramp suspends the loop until the code reaches its target.
 
-The lock detector sums the votes over windows of 64 words and over each 16-word quarter of a window. A window is balanced when it has at least 64 votes, its imbalance |early - late| is within a quarter of its votes, and each quarter's imbalance is within half of that quarter's votes. STATUS[9] (locked) is set after two balanced windows in a row and cleared by any window that is not balanced. The quarter rule is what tells a held loop from a slipping one. A loop that slips about 1 UI a window, as it does at 1000 ppm before the integral path has learnt the offset, spends longer on one side of the crossing than on the other and can still balance the window to within a quarter, but nearly all of a quarter's votes then fall one way. A held loop dithers many times a quarter and keeps each quarter near balance.
+The lock detector sums the votes over windows of 64 words and over each 16-word quarter of a window. A window is balanced when it has at least 64 votes, its imbalance |early - late| is within a quarter of its votes, and each quarter's imbalance is within half of that quarter's votes. Each window and each quarter is judged on the word after its last, from the stored totals. STATUS[9] (locked) is set after two balanced windows in a row and cleared by any window that is not balanced. The quarter rule is what tells a held loop from a slipping one. A loop that slips about 1 UI a window, as it does at 1000 ppm before the integral path has learnt the offset, spends longer on one side of the crossing than on the other and can still balance the window to within a quarter, but nearly all of a quarter's votes then fall one way. A held loop dithers many times a quarter and keeps each quarter near balance.
 
 The detector also flags a window with fewer than 64 votes as quiet, and a window in which more than 3/4 of the bits toggle (more than 768 votes) as dense. PRBS7 and random data toggle about half the bits, and only a clock pattern such as 1010 comes near every bit.
 
@@ -104,13 +104,13 @@ You start training by writing 1 to CONTROL[0]. The sequencer then runs the steps
 
 A training on a healthy word-level lane (88-step eye, 5 mV rms noise, ±200 ppm) took about 11,000 words, 9,000 of them in tap calibration. The training code should poll within a budget longer than the sum of the limits, 2 × ACQUIRE_LIMIT + TAP_LIMIT + 4608 words.
 
-Offset calibration runs 7 trials for each slicer. A trial sets the trim, waits 6 words for the lane's latency and counts the slicer's ones in 16 words (128 samples). More than 64 ones mean the threshold is below the slicer's input, so the trial's bit is kept. The search ends between the last code found low and the next one up.
+Offset calibration runs 7 trials for each slicer. A trial sets the trim, waits 6 words for the lane's latency and counts the slicer's ones in 16 words (128 samples). The counts are registered once more before they are added up, so the first word counted left the slicers about three words after the trim changed. More than 64 ones mean the threshold is below the slicer's input, so the trial's bit is kept. The search ends between the last code found low and the next one up.
 
 Signal detect moves the thresholds of all four slicers to +SIGNAL_MIN above their calibrated centres for 32 words and then to -SIGNAL_MIN below them for 32 more, after 6 words of settling each. It needs at least 16 samples above the upper threshold and 16 below the lower one out of 1024 each, or training ends in NO_SIGNAL. The edge slicers take part because before acquisition the data slicers may sample on the crossings of a 1010 pattern, which would read as no signal. Trims are limited to the code range.
 
 Acquisition clears the lock detector and waits for lock. A quiet window ends it in NO_SIGNAL and a dense window in CLOCK_PATTERN. From a frequency of 0 the integral path needs about 1000 words of votes one way to learn 1000 ppm (0.512 code a word at 2^-11 a word), so acquisition there takes about 3000 of the 4000 words of ACQUIRE_LIMIT. Beyond about ±1000 ppm it can run out, and training then ends in LOCK_TIMEOUT.
 
-Tap calibration visits the tap codes in the order 16 to 31 and then 15 down to 0. At each code it waits 32 words with the trims at their centres while the loop re-settles, and then up to 32 words for the checker to sync. A code without sync gets an eye of 0. Otherwise the search moves both data trims up from their centres in points of 12 words, 6 to settle and 6 checked (48 bits a slicer). It steps 4 trim codes a point until a slicer sees errors, then returns to one step above that slicer's last clean point and steps by one. A slicer's edge is its last clean displacement, or the end of the trim range if no error comes first. A slicer that has found its edge returns to its centre while the other goes on. The search then waits for sync and does the same downward. The eye at a code is the smaller of the two slicers' heights, up edge plus down edge in trim steps. The tallest eye is kept in EYE, the first code wins a tie, and at the end the tap is set to that code and each data trim to the middle of its two edges there. A tallest eye under EYE_MIN ends training in TAP_UNREACHABLE.
+Tap calibration visits the tap codes in the order 16 to 31 and then 15 down to 0. At each code it waits 32 words with the trims at their centres while the loop re-settles, and then up to 32 words for the checker to sync. A code without sync gets an eye of 0. Otherwise the search moves both data trims up from their centres in points of 12 words, 6 to settle and 6 checked (48 bits a slicer). It steps 4 trim codes a point until a slicer sees errors, then returns to one step above that slicer's last clean point and steps by one. A slicer's edge is its last clean displacement, or the end of the trim range if no error comes first. A slicer that has found its edge returns to its centre while the other goes on. The search then waits for sync and does the same downward. The eye at a code is the smaller of the two slicers' heights, up edge plus down edge in trim steps. On the word after the downward search, the code's eye is compared with the tallest so far. The tallest eye is kept in EYE, the first code wins a tie, and at the end the tap is set to that code and each data trim to the middle of its two edges there. A tallest eye under EYE_MIN ends training in TAP_UNREACHABLE.
 
 The PRBS check fails with PRBS_ERRORS if any of the 1024 words is errored, including a word out of sync.
 
@@ -147,28 +147,28 @@ The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py
 | `tb_phase_detector` | votes of hand-made words, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
 | `tb_prbs7_checker` | sync on PRBS7 within 9 words, no errors on 500 clean words, even and odd flags, sync kept with one side wrong, loss after 32 zero words, no sync on all-zero, all-one, 1010 and 0101, saturation of both counts |
 | `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector (lock after two balanced windows, no lock on windows balanced only as a whole or with one unbalanced quarter, quiet and dense windows) |
-| `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after a word |
+| `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after the pins' register takes a word |
 | `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, CLOCK_PATTERN for 1010, TAP_UNREACHABLE for a channel the tap cannot open, busy with no old result on the first STATUS read after every start, and a second training without a reset after no input and after 1010 that ends done |
 
 The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It checks every read for unknown bits and prints `unknown_outputs = N`, the number of outputs unknown at either check plus the number of registers that gave a read with an unknown bit. `tests/test_logic_reset.py` applies `tests/cases/registers_eye_min_reset.patch`, which removes the reset of EYE_MIN, to a copy and needs the count above 0. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
 
 ## Logic bench
 
-The logic bench (`benches/logic_bench.py`, `make logic`) runs the Verilated logic and the training code around the analytic lane model, with the tt static codes and fixed seeds. It counts every case that does not end as expected in `failures`. The figures below are from the logic bench on the analytic lane model.
+The logic bench (`benches/logic_bench.py`, `make logic`) runs the Verilated logic and the training code around the analytic lane model, with the tt static codes and fixed seeds. It counts every case that does not end as expected in `failures`. The figures below are from the logic bench on the analytic lane model (`python3 benches/logic_bench.py`, 2026-12-22, on the logic that goes through the flow).
 
 | Case | Expected | Result |
 |---|---|---|
-| nominal, 0, +200 and -200 ppm | done, no PRBS7 error | done, EYE 98, 100 and 100 |
-| nominal, +1000 and -1000 ppm | done with EYE within 15 % of the 0 ppm one, or LOCK_TIMEOUT | done, EYE 100 and 98, acquisition 3010 and 3074 words |
-| unreachable channel, 0, +200 and -200 ppm | TAP_UNREACHABLE with EYE under EYE_MIN after offset calibration and a held acquisition | TAP_UNREACHABLE, EYE 2, 3 and 3 against 25 |
+| nominal, 0, +200 and -200 ppm | done, no PRBS7 error | done, EYE 98, 100 and 97 |
+| nominal, +1000 and -1000 ppm | done with EYE within 15 % of the 0 ppm one, or LOCK_TIMEOUT | done, EYE 99 and 99, acquisition 3075 and 3139 words |
+| unreachable channel, 0, +200 and -200 ppm | TAP_UNREACHABLE with EYE under EYE_MIN after offset calibration and a held acquisition | TAP_UNREACHABLE, EYE 4, 4 and 6 against 25 |
 | no input, constant 0, constant 1 | NO_SIGNAL | NO_SIGNAL |
-| 1010 | CLOCK_PATTERN | CLOCK_PATTERN after 66 words of acquisition |
-| equaliser offset 20 mV | done, no PRBS7 error | done, EYE 95 |
-| nominal without a reset after no input, constant 0, constant 1, 1010, the unreachable channel and a nominal training | the first as its own case, then every step run and done with no PRBS7 error | done, EYE 98 to 100 |
-| lock from 16 phases at +200 and -200 ppm, manual mode | lock time under 20 µs, STATUS locked under 20 µs | worst 1.68 µs, STATUS locked from 4.48 µs at worst |
+| 1010 | CLOCK_PATTERN | CLOCK_PATTERN after 67 words of acquisition |
+| equaliser offset 20 mV | done, no PRBS7 error | done, EYE 99 |
+| nominal without a reset after no input, constant 0, constant 1, 1010, the unreachable channel and a nominal training | the first as its own case, then every step run and done with no PRBS7 error | done, EYE 97 to 100 |
+| lock from 16 phases at +200 and -200 ppm, manual mode | lock time under 20 µs, STATUS locked under 20 µs | worst 1.68 µs, STATUS locked from 4.49 µs at worst |
 
 The bench printed `failures = 0`, `unknown_outputs = 0` and `unreachable_reported = 1` (1 only when all three unreachable cases report TAP_UNREACHABLE).
 
 The held acquisition of the unreachable cases needs STATUS locked by the end of acquisition and the data code within 8 codes over its last 64 words once the drift of the case's offset (0.512 code a word down per 1000 ppm) is taken out.
 
-With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the integral path reversed) the bench printed `failures = 44`. It is caught by the nominal 0, +200 and -200 ppm cases (LOCK_TIMEOUT), the unreachable channel at +200 ppm (LOCK_TIMEOUT) and -200 ppm (TAP_UNREACHABLE without a held acquisition), the 20 mV equaliser offset, all six second trainings, and all 32 lock runs (no run locks). The unreachable channel at 0 ppm still reports TAP_UNREACHABLE under the fault, and the ±1000 ppm cases end in LOCK_TIMEOUT, which they are allowed.
+With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the integral path taking the step of the other direction) the bench printed `failures = 45`. It is caught by the nominal 0, +200 and -200 ppm cases (LOCK_TIMEOUT), all three unreachable-channel cases (TAP_UNREACHABLE without a held acquisition), the 20 mV equaliser offset, all six second trainings, and all 32 lock runs (no run locks). The ±1000 ppm cases end in LOCK_TIMEOUT, which they are allowed.
