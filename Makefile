@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff handoff-fast crossed crossings decoupling channel clean
 
 all: setup headers tables harness layout
 
@@ -46,8 +46,13 @@ lane: setup layout
 logic: setup
 	$(PYTHON) benches/logic_bench.py
 
+# Hand-offs at the slow corners and tt, and at the fast corners where hold is tightest (DR12), outside CI
+CORNERS ?= ss_hot ss_cold tt
 handoff: headers
-	$(PYTHON) benches/handoff.py --header-dir $(BUILD)/headers --out $(BUILD)/handoff
+	$(PYTHON) benches/handoff.py --corners $(CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/handoff
+
+handoff-fast: headers
+	$(PYTHON) benches/handoff.py --corners ff_hot ff_cold --header-dir $(BUILD)/headers --out $(BUILD)/handoff_fast
 
 # Crossed corners of the supply, temperature and passives, outside CI
 crossed: setup layout

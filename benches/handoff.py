@@ -133,6 +133,24 @@ def wave(waves, net):
     return waves[net]
 
 
+def worst_by_handoff(slacks):
+    """{hand-off: (worst setup, worst hold)} from (hand-off, setup, hold) of each flop.
+
+    A flop whose D never changed on one side of its clock edges gives None
+    there. Every hand-off must end with both a setup and a hold figure.
+    """
+    worst = {}
+    for label, setup_slack, hold_slack in slacks:
+        merged = []
+        for old, new in zip(worst.get(label, (None, None)), (setup_slack, hold_slack)):
+            merged.append(new if old is None else (old if new is None else min(old, new)))
+        worst[label] = tuple(merged)
+    for label, (setup_slack, hold_slack) in worst.items():
+        if setup_slack is None or hold_slack is None:
+            raise RuntimeError(f"{label}: no data edge to check")
+    return worst
+
+
 def read_words(waves, vdd, start):
     """Words at each word_clk rise after start, {stream: [[dout0..dout7], ...]}, and edge times."""
     time = waves["time"]
@@ -228,20 +246,14 @@ def run_case(name, header, vdd, delay, windows, run_dir, bit_count, reuse=False)
               f"{measured.max() * 1e12:.0f} ps after its slicer clock edge")
 
     # hand-off slack
-    worst = {}
+    slacks = []
     for label, clock_net, data_net, cell in flop_list():
         setup, hold = windows[cell]
         capture = crossings(time, wave(waves, clock_net), vdd / 2, +1)
         changes = crossings(time, wave(waves, data_net), vdd / 2)
         setup_slack, hold_slack, _ = handoff_slack(capture, changes, setup, hold, start)
-        previous = worst.get(label, (None, None))
-        merged = []
-        for old, new in zip(previous, (setup_slack, hold_slack)):
-            merged.append(new if old is None else (old if new is None else min(old, new)))
-        worst[label] = tuple(merged)
-    for label, (setup_slack, hold_slack) in worst.items():
-        if setup_slack is None or hold_slack is None:
-            raise RuntimeError(f"{label}: no data edge to check")
+        slacks.append((label, setup_slack, hold_slack))
+    worst = worst_by_handoff(slacks)
 
     # words at word_clk
     edges, words, unclean = read_words(waves, vdd, FIRST_EDGE + 16 * PERIOD)

@@ -1,13 +1,16 @@
 * Deserializer, 1 to 8
 
 * True single-phase clock flop, rising edge
-* Same devices as the retimer flop, renamed so that both files can be loaded together.
+* The retimer flop's devices except xn3, renamed so that both files can be loaded together.
 .subckt deserializer_flop clk d q vdd vss
 * input stage, follows d while clk is low
 * 2 um pull-up takes the falling-d setup at ss_cold from 171 ps (1 um) to 148 ps
 xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* L=1 moves the rising-d hold at ff_cold from 16 ps to -57 ps for the shift register's same-edge hand-offs.
+* Setup grows to 172 ps at ss_cold and 145 ps at ss_hot, and even the half-period retimer hand-off
+* keeps 234 ps of setup slack at ss_hot.
+xn3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * evaluate stage, precharged while clk is low
 xp4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn5 y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,7 +7,9 @@
 * 2 um pull-up takes the falling-d setup at ss_cold from 171 ps (1 um) to 148 ps
 xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* L=0.7 slows the pull-down of x, which moves the rising-d hold at ff_cold from 16 ps to -28 ps for
+* 14 ps more falling-d setup at ss_cold, so d0's outn to outn hand-off keeps 150 ps of hold at ff.
+xn3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * evaluate stage, precharged while clk is low
 * 1 um discharges y ahead of the 0.5 um output stack, to keep the dip of qb small when a 0 is taken
 xp4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

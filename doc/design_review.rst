@@ -115,12 +115,16 @@ First review
        not met at 800 MHz.
      - Serious
      - Every stream retimed onto the rising data edge, mux and plain flop, word_clk half a
-       word after the load.
-     - ``make handoff``: a transistor run of the retimers, deserializers and divider at
-       ss_hot, ss_cold and tt with 100 and 300 ps of slicer clock-to-Q, failing below
-       150 ps or on any wrong word. Its last runs (48 samples a stream) left 174 ps at tt,
-       at least 216 ps at ss and 180 ps at ss_cold with 400 ps of clock-to-Q. The fast
-       corners are not run.
+       word after the load. The same-edge holds missed 150 ps at ff_cold (124.4 ps), so
+       every flop's input pull-down is longer, which moves its hold window below zero.
+     - ``make handoff`` (ss_hot, ss_cold, tt) and ``make handoff-fast`` (ff_hot, ff_cold):
+       a transistor run of the retimers, deserializers and divider with 100 and 300 ps of
+       slicer clock-to-Q, judging setup and hold at every flop and failing below 150 ps
+       or on any wrong word. Run on the schematic on 2026-12-22 with 64 samples a stream,
+       and again at the four crossed corners of ``make crossed``: every case passed, the
+       worst being 185.1 ps (ss_cold), 200.1 ps (ss_hot), 251.8 ps (tt), 209.4 ps
+       (ff_hot), 189.6 ps (ff_cold), 224.9 ps (crossed, ss_cold_hv), and 166.4 ps at
+       ss_cold with 400 ps of clock-to-Q. The extracted layout and mismatch are not run.
    * - DR13
      - 354 bits give only 14 whole words.
      - Minor

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import handoff  # noqa: E402
-from handoff_timing import crossings  # noqa: E402
+from handoff_timing import crossings, handoff_slack  # noqa: E402
 import handoff_window  # noqa: E402
 from handoff_window import classify  # noqa: E402
 
@@ -254,3 +254,60 @@ def test_window_deck_per_flop():
         assert times[1] + 30e-12 == pytest.approx(test_edge + 100e-12 - 60e-12)
     load = handoff_window.single_deck("* header", [], "clock_divider_load_flop", False, 0.0)
     assert "Xdriver_p out qb" in load and "pwl(0 {vdd}" in load
+
+
+def square_wave(time, period, first, width, delay=0.0):
+    """0 to VDD pulses of width from first + delay, one a period, with 20 ps ramps."""
+    phase = np.mod(time - first - delay, period)
+    rise = np.clip(phase / 20e-12, 0.0, 1.0)
+    fall = np.clip((phase - width) / 20e-12, 0.0, 1.0)
+    return VDD * (rise - fall)
+
+
+def test_same_edge_slack_from_waves():
+    print("slack: a same-edge hand-off read from waveforms gives its known setup and hold")
+    period = 1.25e-9
+    time = np.arange(0.0, 12e-9, 1e-12)
+    clock = square_wave(time, period, 1e-9, period / 2)
+    # D toggles 170 ps after each rising clock edge, as from a flop on the same clock
+    data = square_wave(time, 2 * period, 1e-9, period, delay=170e-12)
+    capture = crossings(time, clock, VDD / 2, +1)
+    changes = crossings(time, data, VDD / 2)
+    setup, hold, checked = handoff_slack(capture, changes, 71e-12, 16e-12, 2e-9)
+    assert checked >= 7
+    assert hold == pytest.approx(170e-12 - 16e-12, abs=1.5e-12)
+    assert setup == pytest.approx(period - 170e-12 - 71e-12, abs=1.5e-12)
+
+    # the falling clock edge would read 779 ps of hold, so a swapped edge is caught
+    falling = crossings(time, clock, VDD / 2, -1)
+    wrong = handoff_slack(falling, changes, 71e-12, 16e-12, 2e-9)[1]
+    assert abs(wrong - hold) > 200e-12
+
+
+def test_worst_by_handoff_either_order():
+    print("slack: each hand-off keeps its worst setup and its worst hold, in either order")
+    first = ("d0 shift register", 900e-12, 160e-12)
+    second = ("d0 shift register", 700e-12, 210e-12)
+    other = ("divider ring", 800e-12, 150e-12)
+    for slacks in ([first, second, other], [other, second, first]):
+        worst = handoff.worst_by_handoff(slacks)
+        assert worst["d0 shift register"] == (700e-12, 160e-12)
+        assert worst["divider ring"] == (800e-12, 150e-12)
+
+    # a flop with no data edge on one side leaves the other flops' figure
+    worst = handoff.worst_by_handoff([("ring", None, 170e-12), ("ring", 500e-12, None)])
+    assert worst["ring"] == (500e-12, 170e-12)
+
+
+def test_worst_by_handoff_missing_side_fails():
+    print("slack: a hand-off with no hold or no setup figure fails")
+    with pytest.raises(RuntimeError):
+        handoff.worst_by_handoff([("ring", 500e-12, None)])
+    with pytest.raises(RuntimeError):
+        handoff.worst_by_handoff([("ring", None, 170e-12), ("ring", None, 160e-12)])
+
+
+def test_missing_net_fails():
+    print("slack: a clock or D net missing from the transient fails by name")
+    with pytest.raises(RuntimeError, match="xdivider.stage0"):
+        handoff.wave({"time": np.zeros(3)}, "xdivider.stage0")

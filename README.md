@@ -65,7 +65,7 @@ Other figures measured on the way:
 | Settled point against the eye centre | -0.060 UI at tt, -0.060 to +0.020 UI over the corners | model, model bench, R9 |
 | Supply ripple at the die (DR4 budget 20 mVpp) | 14.2 mVpp at tt, 13.3 to 15.8 mVpp over the corners | extracted equaliser, lane bench, R9 |
 | Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R9 |
-| Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
+| Worst hand-off slack, retimers to word (DR12) | 185 ps (ss_cold), 190 ps (ff_cold), 166 ps (ss_cold, 400 ps clock-to-Q), 225 ps or more at the crossed corners | schematic, `make handoff`, `make handoff-fast` and the crossed corners, 64 samples a stream, 2026-12-22 |
 | Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
 | CPU time, lane bench a corner (budget 15 min) | 6.4 to 8.5 min (7.7 at tt) | R9 |
 | CPU time, model bench a corner (budget 5 min) | 2.7 to 3.1 min | R9 |
@@ -106,13 +106,14 @@ Longer runs are make targets outside CI:
 | `make logic` | the logic bench alone: training cases and lock sweep around the analytic lane, and the Icarus reset run |
 | `make harness` | the Verilator harness of the logic and the training code, into `build/harness/` |
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
+| `make handoff-fast` | the same hand-offs at ff_hot and ff_cold, where the same-edge holds are tightest |
 | `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
 | `make decoupling` | the lane bench at tt with the decoupling at 0.8 and 1.2 times its size, ripple at the die and bit errors of each run (DR4) |
 | `make crossings` | the front end at ss_cold on PRBS7 at full and a quarter of the swing, at the tap code and at code 0: each path's crossings and each stage's compression (IR4) |
 
 ### Crossed corners
 
-The figures of this section come from the schematic before the equaliser was drawn, and were not run again on its extraction. `make crossed` runs the equaliser, slicer (4 samples) and hand-off benches once at slow transistors and -40 °C at 1.89 V, fast transistors and 105 °C at 1.71 V, and slow and fast transistors against low and high resistors and capacitors at 27 °C and 1.8 V. The interpolator bench was run at the first two. Every block works at each crossing and no word is wrong. Two figures miss, and both stand in `signoff/pending`. The tap delay reads 0.757 UI and 1.372 UI at the crossed passive corners, because the static delay code is chosen per transistor process while the chain follows its poly loads (codes 11 and 4 give 0.996 and 0.995 UI there). The divider ring's hold slack reads 149.4 ps against 150 ps with fast transistors and high passives. The block pages hold the tables.
+The figures of this section come from the schematic before the equaliser was drawn, and were not run again on its extraction. `make crossed` runs the equaliser, slicer (4 samples) and hand-off benches once at slow transistors and -40 °C at 1.89 V, fast transistors and 105 °C at 1.71 V, and slow and fast transistors against low and high resistors and capacitors at 27 °C and 1.8 V. The interpolator bench was run at the first two. Every block works at each crossing and no word is wrong. The tap delay misses and stands in `signoff/pending`. It reads 0.757 UI and 1.372 UI at the crossed passive corners, because the static delay code is chosen per transistor process while the chain follows its poly loads (codes 11 and 4 give 0.996 and 0.995 UI there). The divider ring's hold slack read 149.4 ps against 150 ps with fast transistors and high passives, and reads 245 ps since the flops' input pull-downs were lengthened (schematic, 2026-12-22). The block pages hold the tables.
 
 ## Layout of the project
 

@@ -90,6 +90,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Late data disturbed the divider's load flop at ss_cold** through a 1.5 µm output pull-down. It is 0.75 µm.
 - **The hand-off bench broke when the blocks changed under it** (a net it read had moved). It now checks that every net it reads is saved, names a missing one, and prints a hash of each block file.
 - **Two retimer flops a stream gave unequal word slots.** With two flops on every stream, the four streams arrive on one edge but from different periods, so edge_word straddles two words. One flop a cell, chained one or two deep a stream, brings all four samples of a period to the same deserializer edge.
+- **Same-edge holds were 124 to 142 ps at ff_cold** (the divider ring 124 ps, the shift register 130 ps, d0's outn-to-outn retimer hand-off 134 ps, the load register 142 ps), 153.7 ps at ff_hot and 149.4 ps on the ring with fast transistors and high passives. The bench pairs each flop's largest hold, 16 ps for rising D at ff_cold, with its fastest clock-to-Q, 153 ps for falling Q. A longer output inverter was tried first, in single-flop runs. L = 0.5 µm on both devices gave 23 ps more clock-to-Q at ff_cold for 57 ps at ss_cold, and L = 0.6 µm on the nfet alone 24 ps for 55 ps at ss_hot, which would have taken the retimer's half-period setup near 150 ps. The input pull-down xn3 was lengthened instead, which slows x only when D rises and moves the rising-D hold below zero (L = 0.7 µm in the retimer, 1 µm in the deserializer and the ring, 0.5 µm in the load flop's stack). The same-edge holds are now at least 190 ps at ff_cold, and the cost is setup on the half-period hand-offs (216 to 185 ps at ss_cold) and about 3 % more supply current.
 
 ## Logic and training
 
