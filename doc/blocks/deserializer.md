@@ -177,7 +177,7 @@ The flop windows found at each corner (setup / hold, ps) were:
 
 Before the change the same bench gave 124.4 ps at ff_cold (divider ring hold) and 153.7 ps at ff_hot, on retimer.sp 5e0ab3e57a, deserializer.sp d7cea19957 and clock_divider.sp 20e0b78715. The change costs about 30 ps of setup on the half-period hand-offs at ss (216 to 185 ps at ss_cold), 14 ps on the slicer hand-off at 400 ps of clock-to-Q (180 to 166 ps) and about 3 % of supply current. In the 100 ps cases at ss_cold, ss_hot, ff_hot and ff_cold, load stays within 6 mV of vss while it is low.
 
-These runs cover the schematic only. The extracted layout, mismatch and the lane with these blocks at corners other than tt have not been run.
+With these blocks the lane at tt (`signoff sim signoff/rx.toml lane --corner tt -j 1 --out build/sim/lane_tt`, after `make layout`) compared 256 bits with no error, no edge-order error and an eye of 183 mV by 0.88 UI. These blocks are still schematics, and mismatch, the lane at the other corners and the slicer bench, whose load is the retimer, have not been run again with them.
 
 ## Schematic
 
