@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling quadrants channel clean
 
 all: setup headers tables harness layout
 
@@ -66,6 +66,11 @@ DECAP_SCALES ?= 0.8,1.2
 decoupling: setup layout
 	-signoff sim signoff/rx.toml lane --corner $(CORNER) --at decap_scale=$(DECAP_SCALES) -j 2 --out $(BUILD)/decoupling
 	$(PYTHON) benches/decoupling.py $(BUILD)/decoupling --corner $(CORNER) --scales $(DECAP_SCALES)
+
+# Interpolator code stepped across its quadrant boundaries with the divider and deserializers attached (DR10), outside CI
+CORNERS ?= ss_cold ff_cold
+quadrants: headers
+	$(PYTHON) benches/quadrants.py --corners $(CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/quadrants
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
