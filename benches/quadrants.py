@@ -25,8 +25,8 @@ LOGIC_RELEASE = RESET_RELEASE + CLOCK
 # Start codes, each two steps below a quadrant boundary (15 to 16, 31 to 32, 47 to 48, 63 to 0)
 BOUNDARY_STARTS = (14, 30, 46, 62)
 STEPS = 4
-# The word at the second word clock edge still holds bits from before the interpolator settled after the
-# operating point, so the words are compared from the third edge on. That word's bits all precede the first step.
+# The word at the second word clock edge holds bits sampled during start-up, before the divider's reset ended,
+# and once failed to match, so words are compared from the third edge on. That word's bits all precede the first step.
 FIRST_WORD = 2
 # The alignment run stops once the first word clock edge has passed.
 ALIGN_STOP = RESET_RELEASE + 8 * CLOCK

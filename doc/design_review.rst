@@ -103,7 +103,14 @@ First review
        The code also arrives Gray-coded (second review, item SR1).
      - Interpolator bench steps the code through all 64 codes in one transient. The logic's
        Gray outputs come from flops and move one bit a step (``tests/logic/tb_loop_filter.sv``).
-       The quadrant-boundary run with divider and deserializer attached is none yet.
+       ``make quadrants`` (``benches/quadrants.py --corners ss_cold ff_cold``, schematic,
+       2026-12-22): the data interpolator with the lane's slicers, retimers, divider and four
+       deserializers on its outputs, and its Gray code from kit flops on the word clock, climbs
+       once round all 64 codes and back, one step a word, with PRBS7 through the slicers. Every
+       word holds 8 clock edges, the divider's latency moves by at most 2.8 ps and the word
+       period by at most 29.7 ps (one step), all 129 words keep their boundary, and no runt is
+       seen. Shortest pulses 595.5 ps (ss_cold) and 540.6 ps (ff_cold, the divider's local
+       clock). Not run at tt, the hot corners or with mismatch, nor for resets and PHASE writes.
    * - DR11
      - Interpolator steps reach 46 ps at ff_cold.
      - Serious

@@ -66,6 +66,7 @@ Other figures measured on the way:
 | Supply ripple at the die (DR4 budget 20 mVpp) | 14.2 mVpp at tt, 13.3 to 15.8 mVpp over the corners | extracted equaliser, lane bench, R9 |
 | Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R9 |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
+| Interpolator code round all 64 codes and back, one step a word, divider and deserializers attached (DR10) | 8 clock edges in every word, 129 words on their boundary, shortest clock pulse 540.6 ps (ff_cold), at ss_cold and ff_cold | schematic, `make quadrants`, 2026-12-22 |
 | Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
 | CPU time, lane bench a corner (budget 15 min) | 6.4 to 8.5 min (7.7 at tt) | R9 |
 | CPU time, model bench a corner (budget 5 min) | 2.7 to 3.1 min | R9 |
@@ -108,6 +109,7 @@ Longer runs are make targets outside CI:
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
 | `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
 | `make decoupling` | the lane bench at tt with the decoupling at 0.8 and 1.2 times its size, ripple at the die and bit errors of each run (DR4) |
+| `make quadrants` | the data interpolator's code once round all 64 codes and back at ss_cold and ff_cold with the divider and deserializers attached: clock edges a word, word boundary and shortest clock pulses (DR10) |
 | `make crossings` | the front end at ss_cold on PRBS7 at full and a quarter of the swing, at the tap code and at code 0: each path's crossings and each stage's compression (IR4) |
 
 ### Crossed corners

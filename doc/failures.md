@@ -77,6 +77,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The converter's first inverter gave most of the 0.64 ps/mV at ss_cold.** A larger gain-stage swing gave 0.55 ps/mV and a low-threshold nfet 0.54. A low-threshold pfet gives 0.20 to 0.32 ps/mV and is kept.
 - **The duty cycle drifted to 56.6 % at tt** with a 16 µm low-threshold pfet, because the self-bias holds the duty near the trip point over the supply. A replica bias gave 46 % but 0.88 ps/mV. A 12/8 µm pair gives 48.5 to 52.9 %.
 - **A 40 ps time step gave step errors up to 2.7 ps.** The bench uses 15 ps, within 0.65 ps of a 10 ps run.
+- **The quadrant run's first word matched no place in the pattern.** In a first run at ss_cold (codes 14 to 18 and back), the word at the second word clock edge failed while every later word matched at 16-bit spacing. Its bits were sampled in the first 15 ns, before the divider's reset ended and while the interpolator's output was starting, and the exact cause was not traced. The run compares words from the third edge on, whose bits come after the reset and before the first code step.
 
 ## Retimer, deserializer and divider
 

@@ -126,6 +126,56 @@ The 64-code run costs about three times the 20-code one, and the periods a code 
 
 At ss_cold, codes 58, 60 and 62 reach the output a period later than their neighbours, and their first edge moves by under a tenth of the step. The run reads each of them on the next edge, which carries the rest of the step, and flags them as possibly unsettled. The steps at ss_cold agree with the testbench's 14.85 to 24.74 ps, so these readings are taken as settled.
 
+## Quadrant crossings with the divider and deserializers
+
+The code changes on the clock that the interpolator makes, so a badly timed change at a quadrant boundary could cut or add a clock edge, and the divider would then move the word boundary (design-review item DR10). `benches/quadrants.py` checks this on transistors with the interpolator loaded and clocking its blocks as in the lane. You run it with
+
+```
+make quadrants
+```
+
+which runs ss_cold and ff_cold (set `CORNERS` for others) from the model headers in `build/headers` and writes each run into `build/quadrants/CORNER`. The script exits non-zero if any check fails or any figure is missing. `--schedule boundaries` runs four steps up and back at each boundary in four short transients in place of the full climb, and `--reuse` measures runs already on disk.
+
+The deck holds the data interpolator with every block that its two outputs drive in `lane/rx_lane.sp`: the wire loads, the two data slicers, the seven retimers, the divider and all four deserializers. The Gray code comes from kit flops (`dfrtp_1` or `dfstp_1`, reset to the first code) clocked by the divider's word clock through a `clkbuf_4`, and reaches the code pins through 150 Ω and 10 to 35 fF, a different load on each bit. The flops' D inputs change half a word away from the word clock edge that takes them. The quadrature clocks and the bias are the lane's bench sources. The slicers see PRBS7 at ±50 mV a side around 1.35 V, whose bit edges are placed halfway between the expected sampling instants and follow the code, as data from a transmitter with a frequency offset would. The edge streams' retimers take a tied-low input. A short run at the first code measures the clock phases and the first word clock edge that place the data, and the code register then climbs once round all 64 codes and back down, one step a word (130 words, 1.31 µs), which crosses every quadrant boundary in both directions.
+
+| Check | Pass condition |
+|---|---|
+| Rising edges of dclk, dclkb and the divider's local clock in each word | exactly 8 |
+| Change of the divider's latency (word period less the span of the 8 clock periods it counted) | at most 10 ps |
+| Word period less 10 ns, and dclk period less 1.25 ns | at most one step (32 ps) either way |
+| Phase change of each word whose code changed, in the code's direction | 8 to 32 ps |
+| Phase at the end against the start, after the round trip | within 3 ps |
+| Runt pulses (a crossing of 30 % or 70 % of the supply that turns back before the other) | none |
+| Code bit changes that reach the interpolator's pins | as many as the schedule makes |
+| Words of the even and odd deserializers, from the third word clock edge, each 16 bits after the last | all on their place in the pattern |
+| Code changes at the flops' D inputs from a word clock edge | at least 2 ns |
+
+The word at the second word clock edge holds bits sampled during start-up, before the divider's reset ends, so words are compared from the third edge, whose bits all come before the first code step. The shortest high and low pulses are taken at half the supply between the first and last word clock edges. The run also prints the time from each code bit's arrival at the interpolator to the nearest rising edge of the register clock (clk_reg), where the synchroniser samples it.
+
+The figures below are from the schematic with estimated wire loads, from `make quadrants` on 2026-12-22 (run folders build/quadrants/ss_cold/climb and build/quadrants/ff_cold/climb).
+
+| Figure | ss_cold | ff_cold |
+|---|---|---|
+| Clock edges in every word | 8 | 8 |
+| Divider latency change, largest | 2.8 ps | 2.2 ps |
+| Word period less 10 ns, largest | -25.2 ps | -29.7 ps |
+| dclk period less 1.25 ns, largest | -23.9 ps | +20.2 ps |
+| Phase steps, both directions | 14.9 to 24.4 ps | 11.8 to 29.4 ps |
+| Phase after the round trip | -0.26 ps | +0.10 ps |
+| Runt pulses | 0 | 0 |
+| Words compared, off their place | 129, 0 | 129, 0 |
+| Shortest high and low pulse, dclk | 608.6 and 595.5 ps | 635.6 and 553.5 ps |
+| Shortest high and low pulse, dclkb | 616.6 and 590.4 ps | 634.4 and 560.2 ps |
+| Shortest high and low pulse, divider's local clock | 609.0 and 597.5 ps | 648.9 and 540.6 ps |
+| Code bit arrival to the nearest clk_reg rising edge, least | 365 ps | 0.04 ps |
+| CPU time of the corner, alignment run included | 1149 s | 1251 s |
+
+No clock edge was cut or added and no word moved at either corner. The steps agree with the interpolator testbench's at the same corners, and every pulse stays within 85 ps of the half period.
+
+At ff_cold the code bits reach the interpolator between 15 ps before and 201 ps after a rising edge of clk_reg, so the synchroniser samples every change inside its own setup and hold window. The relation is fixed by the word clock's path through the divider and the logic's clock tree, so it holds for every code of the climb. Because only one bit changes a step, the flop resolves to the old or the new code, and either way the new code reached the current switches within its word (every step measured 11.8 to 29.4 ps). Note that a transient run resolves such a flop without noise, so the run shows that either outcome is harmless and says nothing of metastable settling time. At ss_cold the changes keep at least 365 ps from the edge.
+
+The run was not made at tt or at the hot corners, with mismatch, or on a drawn interpolator. The edge interpolator and the logic's own clock tree and placement are not in the deck (a `clkbuf_4` and fixed routes stand for the tree), and resets and PHASE writes, which ramp one step a word in the logic, were not run on transistors.
+
 ## Limitations
 
 The testbench takes 2.7 to 3.6 CPU minutes a corner, within the 4-minute budget with little to spare on a loaded machine. The two slicers in the load are 242 of the 609 transistors in the deck, and each time point costs about the same for every device, so the load alone is about 40% of the time. The supply sensitivity is read at codes 8 and 40 only. The block draws 3.0 to 5.1 mA over the corners, over the 3 mA planned, mostly in the CML gain stage and the self-biased first inverters.
