@@ -138,7 +138,7 @@ def deck(header, vdd, band, sequence, changes, instants, bits, stop, corner):
     lines += [f".include {ROOT / 'blocks' / name}.sp" for name in
               ("phase_interpolator", "clock_divider", "deserializer", "retimer", "slicer")]
 
-    # supply, bias and clocks
+    # feed supply, bias and clocks
     lines += [f"Vbench vdd 0 {vdd}",
               f"Iref vdd iref {IREF}", "Rref vdd iref 1meg", "Cref vdd iref 1p"]
     for line in clock_sources(vdd):
@@ -148,18 +148,18 @@ def deck(header, vdd, band, sequence, changes, instants, bits, stop, corner):
         else:
             lines.append(line)
 
-    # resets
+    # release the resets
     lines += [f"Vrst rst_src 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 60e-12:.4e} 0)",
               "Rrst rst_src rst 50",
               f"Vlogic_rst logic_rst_src 0 PWL(0 0 {LOGIC_RELEASE:.4e} 0 {LOGIC_RELEASE + 60e-12:.4e} {vdd})",
               "Rlogic_rst logic_rst_src logic_rst_n 50"]
 
-    # tie cells
+    # tie the static pins
     lines.append("xtie 0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1")
     band_pins = " ".join("tie_hi" if bit else "tie_lo" for bit in codes.bits(band, 2))
     trim = " ".join(["tie_lo"] * 7)
 
-    # code register of the logic on word_clk
+    # register the code on word_clk
     lines += ["Cw_word_clk word_clk 0 30f",
               "xword_tree word_clk 0 0 vdd vdd logic_clk sky130_fd_sc_hd__clkbuf_4",
               "Cw_logic_clk logic_clk 0 15f"]
@@ -172,18 +172,18 @@ def deck(header, vdd, band, sequence, changes, instants, bits, stop, corner):
             lines.append(f"xcode{bit} logic_clk next{bit} logic_rst_n 0 0 vdd vdd code{bit}_q sky130_fd_sc_hd__dfrtp_1")
         lines += [f"Rroute{bit} code{bit}_q code{bit} 150", f"Cw_code{bit} code{bit} 0 {route * 1e15:.0f}f"]
 
-    # data interpolator and its lane load
+    # load the data interpolator
     lines.append("xpi cki_p cki_n ckq_p ckq_n code5 code4 code3 code2 code1 code0 "
                  f"{band_pins} dclk dclkb iref vdd 0 phase_interpolator")
     lines += ["Cw_dclk dclk 0 40f", "Cw_dclkb dclkb 0 20f"]
 
-    # serial data at the slicer inputs
+    # send serial data to the slicers
     times, levels = data_waveform(bits, instants)
     lines += time_pwl("Beqp", "eqp_src", times, [DATA_COMMON + level / 2 for level in levels])
     lines += time_pwl("Beqn", "eqn_src", times, [DATA_COMMON - level / 2 for level in levels])
     lines += ["Reqp eqp_src eqp 300", "Reqn eqn_src eqn 300", "Cw_eqp eqp 0 30f", "Cw_eqn eqn 0 30f"]
 
-    # slicers, retimers, divider and deserializers as in the lane
+    # attach the lane's clocked blocks
     lines += [f"xd0 eqp eqn dclk d0 d0b {trim} vdd 0 slicer",
               f"xd1 eqp eqn dclkb d1 d1b {trim} vdd 0 slicer",
               "xrd0a d0 dclkb d0f vdd 0 retimer",
@@ -256,7 +256,7 @@ def boundary_figures(data, vdd, sequence, changes, bits):
     figures["change_margin_ns"] = check.change_margin(changes, word_edges) * 1e9
     start, stop = word_edges[0], word_edges[-1]
 
-    # clock edges a word
+    # count clock edges a word
     counts = []
     for net in ("dclk", "dclkb", "divider_clk"):
         edges = check.crossings(time, data[CLOCK_NETS[net]], vdd / 2)
@@ -264,7 +264,7 @@ def boundary_figures(data, vdd, sequence, changes, bits):
     figures["edges_per_word_min"] = min(counts)
     figures["edges_per_word_max"] = max(counts)
 
-    # divider latency and word period
+    # measure divider latency and periods
     dclk_edges = check.crossings(time, data["v(dclk)"], vdd / 2)
     latency = check.divider_latency_error(word_edges, dclk_edges)
     periods = np.diff(word_edges) - WORD
@@ -273,19 +273,20 @@ def boundary_figures(data, vdd, sequence, changes, bits):
     clock_periods = np.diff(check.window(dclk_edges, start, stop)) - CLOCK
     figures["clock_period_shift_ps"] = float(clock_periods[np.argmax(np.abs(clock_periods))]) * 1e12
 
-    # phase steps
+    # read the phase steps
     phases = check.word_phases(word_edges, dclk_edges, START, CLOCK)
     steps = check.phase_steps(phases, sequence)
     figures["step_min_ps"] = float(np.min(steps)) * 1e12
     figures["step_max_ps"] = float(np.max(steps)) * 1e12
     figures["phase_return_ps"] = float(phases[-1] - phases[0]) * 1e12
 
-    # code arrival at the synchroniser
+    # time code arrival at the synchroniser
     register_edges = check.crossings(time, data["v(xpi.clk_reg)"], vdd / 2)
     arrivals = []
     for bit in range(6):
         trace = data[f"v(code{bit})"]
-        arrivals += list(check.crossings(time, trace, vdd / 2, True)) + list(check.crossings(time, trace, vdd / 2, False))
+        for rising in (True, False):
+            arrivals += list(check.crossings(time, trace, vdd / 2, rising))
     arrivals = [arrival for arrival in arrivals if arrival > LOGIC_RELEASE + CLOCK]
     expected = sum(bin(codes.gray(a) ^ codes.gray(b)).count("1") for a, b in zip(sequence[:-1], sequence[1:]))
     figures["code_changes"] = len(arrivals)
@@ -293,14 +294,14 @@ def boundary_figures(data, vdd, sequence, changes, bits):
     if arrivals:
         figures["code_to_register_clock_ps"] = check.change_margin(arrivals, register_edges) * 1e12
 
-    # pulses and runts
+    # find short pulses and runts
     for net, vector in CLOCK_NETS.items():
         high, low = check.shortest_pulses(time, data[vector], vdd, start, stop)
         figures[f"{net}_high_min_ps"] = high * 1e12
         figures[f"{net}_low_min_ps"] = low * 1e12
     figures["runts"] = sum(check.runts(time, data[vector], vdd, start, stop) for vector in CLOCK_NETS.values())
 
-    # words
+    # place the words
     buses = [[data[f"v({stream}w{bit})"] for bit in range(8)] for stream in ("d0", "d1")]
     _, words = measure.words_at(time, data["v(word_clk)"], buses, vdd / 2, word_edges[FIRST_WORD] - 1e-12,
                                 word_edges[-1] + 1e-12)
@@ -405,6 +406,9 @@ def summary(name, results):
         "word_slips": sum(row["word_slips"] for row in rows),
         "words": sum(row["words"] for row in rows),
     }
+    margins = [row["code_to_register_clock_ps"] for row in rows if "code_to_register_clock_ps" in row]
+    if margins:
+        worst["code_to_register_clock_ps"] = min(margins)
     for net in CLOCK_NETS:
         for side in ("high", "low"):
             key = f"{net}_{side}_min_ps"
