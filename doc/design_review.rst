@@ -110,7 +110,8 @@ First review
        word holds 8 clock edges, the divider's latency moves by at most 2.8 ps and the word
        period by at most 29.7 ps (one step), all 129 words keep their boundary, and no runt is
        seen. Shortest pulses 595.5 ps (ss_cold) and 540.6 ps (ff_cold, the divider's local
-       clock). Not run at tt, the hot corners or with mismatch, nor for resets and PHASE writes.
+       clock). Four steps each way at each boundary (``--schedule boundaries``) passed alike. Not run
+       at tt, the hot corners or with mismatch, nor for resets and PHASE writes.
    * - DR11
      - Interpolator steps reach 46 ps at ff_cold.
      - Serious

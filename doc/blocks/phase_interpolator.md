@@ -170,7 +170,7 @@ The figures below are from the schematic with estimated wire loads, from `make q
 | Code bit arrival to the nearest clk_reg rising edge, least | 365 ps | 0.04 ps |
 | CPU time of the corner, alignment run included | 1149 s | 1251 s |
 
-No clock edge was cut or added and no word moved at either corner. The steps agree with the interpolator testbench's at the same corners, and every pulse stays within 85 ps of the half period.
+No clock edge was cut or added and no word moved at either corner. The shorter schedule, run the same day with `python3 benches/quadrants.py --corners ss_cold ff_cold --schedule boundaries --out build/quadrants_boundaries`, passed at both corners as well: 8 clock edges in every word, 36 words on their place, steps of 14.1 to 20.7 ps (ss_cold) and 11.9 to 15.8 ps (ff_cold) next to the boundaries, a shortest pulse of 579.4 ps (ff_cold, the divider's local clock low), in 427 and 462 CPU seconds. The steps agree with the interpolator testbench's at the same corners, and every pulse stays within 85 ps of the half period.
 
 At ff_cold the code bits reach the interpolator between 15 ps before and 201 ps after a rising edge of clk_reg, so the synchroniser samples every change inside its own setup and hold window. The relation is fixed by the word clock's path through the divider and the logic's clock tree, so it holds for every code of the climb. Because only one bit changes a step, the flop resolves to the old or the new code, and either way the new code reached the current switches within its word (every step measured 11.8 to 29.4 ps). Note that a transient run resolves such a flop without noise, so the run shows that either outcome is harmless and says nothing of metastable settling time. At ss_cold the changes keep at least 365 ps from the edge.
 
