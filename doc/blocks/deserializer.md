@@ -130,6 +130,8 @@ where DELAYS is 400 300 100 at ss_cold and 300 100 at ss_hot and tt. The 400 ps 
 
 Each figure is the worst over the streams that have that hand-off. The tightest setup is the slicer to the first retimer of d0 and d1 at ss_cold with 400 ps, and the tightest holds are the same-edge hand-offs (d0's second retimer, the shift register and the divider ring) at tt. The word to logic row assumes the logic captures with a dfxtp_1 at word_clk as it leaves the divider, so the skew of the logic's clock tree must be subtracted from it.
 
+The divider and the four deserializers were also run behind the data interpolator itself, with the lane's slicers and retimers, while its code climbed once round all 64 codes and back at ss_cold and ff_cold (`make quadrants`, design-review item DR10, schematic, 2026-12-22). The divider counted 8 clock edges in every word and all 129 words kept their place in the pattern at both corners. The interpolator's page has the figures.
+
 The flop windows found at each corner (setup / hold, ps) were:
 
 | Corner | retimer_flop | deserializer_flop | clock_divider_flop | clock_divider_load_flop | dfxtp_1 |
