@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants channel clean
 
 all: setup headers tables harness layout
 
@@ -51,9 +51,9 @@ flow: setup
 	$(PYTHON) flow/flow.py --out $(BUILD)/flow --png doc/plots/logic_layout.png
 
 # Hand-offs at the slow corners and tt, and at the fast corners where hold is tightest (DR12), outside CI
-CORNERS ?= ss_hot ss_cold tt
+HANDOFF_CORNERS ?= ss_hot ss_cold tt
 handoff: headers
-	$(PYTHON) benches/handoff.py --corners $(CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/handoff
+	$(PYTHON) benches/handoff.py --corners $(HANDOFF_CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/handoff
 
 handoff-fast: headers
 	$(PYTHON) benches/handoff.py --corners ff_hot ff_cold --header-dir $(BUILD)/headers --out $(BUILD)/handoff_fast
@@ -75,6 +75,11 @@ DECAP_SCALES ?= 0.8,1.2
 decoupling: setup layout
 	-signoff sim signoff/rx.toml lane --corner $(CORNER) --at decap_scale=$(DECAP_SCALES) -j 2 --out $(BUILD)/decoupling
 	$(PYTHON) benches/decoupling.py $(BUILD)/decoupling --corner $(CORNER) --scales $(DECAP_SCALES)
+
+# Interpolator code stepped across its quadrant boundaries with the divider and deserializers attached (DR10), outside CI
+QUADRANT_CORNERS ?= ss_cold ff_cold
+quadrants: headers
+	$(PYTHON) benches/quadrants.py --corners $(QUADRANT_CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/quadrants
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

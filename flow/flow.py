@@ -99,7 +99,7 @@ def main():
     if not flow_home or not pdk_root:
         print("flow: FLOW_HOME and PDK_ROOT must be set", flush=True)
         return 1
-    work = Path(arguments.out)
+    work = Path(arguments.out).resolve()
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / kind, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)

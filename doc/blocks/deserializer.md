@@ -102,7 +102,7 @@ The deserializer and the retimers have no reset. They are filled with valid data
 
 ## Hand-off bench
 
-You run the hand-off bench with `make handoff`, which writes the corner headers and then calls `python3 benches/handoff.py --corners ss_hot ss_cold tt --header-dir build/headers --out build/handoff`. It runs each corner with a slicer clock-to-Q of 100 and 300 ps and 64 samples a stream. `make handoff-fast` runs ff_hot and ff_cold into build/handoff_fast, where the same-edge holds are tightest, and `make handoff CORNERS="..."` runs any corners you list. Neither is part of CI. The bench reads each corner's model header from `--header-dir`, as written by `python3 characterization/headers.py --out DIR`. It fails if a header is missing.
+You run the hand-off bench with `make handoff`, which writes the corner headers and then calls `python3 benches/handoff.py --corners ss_hot ss_cold tt --header-dir build/headers --out build/handoff`. It runs each corner with a slicer clock-to-Q of 100 and 300 ps and 64 samples a stream. `make handoff-fast` runs ff_hot and ff_cold into build/handoff_fast, where the same-edge holds are tightest, and `make handoff HANDOFF_CORNERS="..."` runs any corners you list. Neither is part of CI. The bench reads each corner's model header from `--header-dir`, as written by `python3 characterization/headers.py --out DIR`. It fails if a header is missing.
 
 The deck (benches/handoff.sp) contains the seven retimers chained as in the lane, the four deserializers and the divider, on transistors. The data clocks are complementary 800 MHz CMOS clocks through 50 Ω with 60 ps edges and about 150 fF on each side. The data streams are one PRBS7 split into d0 (even bits) and d1 (odd bits), and the edge streams another PRBS7 split into e0 and e1. Each stream leaves a 50 Ω source with 60 ps edges at the set clock-to-Q after its own sampling edge.
 
@@ -160,6 +160,8 @@ The crossed corners (fast or slow transistors with the other end of supply, temp
 | supply current, all twelve blocks (mA) | 1.706 | 1.705 | 1.727 | 1.731 | 1.681 | 1.682 | 1.681 | 1.685 |
 | wrong data words / words read | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 |
 | wrong edge words / words read | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 | 0/6 |
+
+The divider and the four deserializers were also run behind the data interpolator itself, with the lane's slicers and retimers, while its code climbed once round all 64 codes and back at ss_cold and ff_cold (`make quadrants`, design-review item DR10, schematic, 2026-12-22). The divider counted 8 clock edges in every word and all 129 words kept their place in the pattern at both corners. The interpolator's page has the figures.
 
 The flop windows found at each corner (setup / hold, ps) were:
 
