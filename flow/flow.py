@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,25 @@ CORNERS = ("slow", "fast")
 LIBRARIES = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 # The flow's own threads, fixed so that a run repeats on any machine
 CORES = 2
+
+
+# Routing layers shown in the picture, met1 to met5 (layer/datatype 68/20 to 72/20), with the cells' li1
+PICTURE_LAYERS = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
+PICTURE = """
+import klayout.lay as lay
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(GDS, True)
+view.load_layer_props(LYP)
+shown = LAYERS
+for layer in view.each_layer():
+    layer.visible = (layer.source_layer, layer.source_datatype) in shown
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, WIDTH, WIDTH)
+"""
 
 
 class FlowError(RuntimeError):
@@ -88,6 +108,19 @@ def count_route_violations(report):
     return len(re.findall(r"^\s*violation type:", path.read_text(), flags=re.MULTILINE))
 
 
+def draw_picture(gds, png, pdk_root, width=600):
+    """Routing of the final layout through KLayout's renderer."""
+    script = PICTURE.replace("GDS", repr(str(Path(gds).resolve()))).replace("PNG", repr(str(Path(png).resolve())))
+    script = script.replace("LYP", repr(f"{pdk_root}/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    script = script.replace("LAYERS", repr(PICTURE_LAYERS)).replace("WIDTH", str(width))
+    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as handle:
+        handle.write(script)
+    try:
+        subprocess.run(["klayout", "-zz", "-r", handle.name], check=True)
+    finally:
+        os.unlink(handle.name)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
@@ -120,8 +153,7 @@ def main():
     print(f"flow: {drc} routing violations, {found['antenna_nets']} antenna nets", flush=True)
 
     if arguments.png:
-        from layout.equalizer import render
-        render(str(stage_folder(work, "results") / "6_final.gds"), arguments.png)
+        draw_picture(stage_folder(work, "results") / "6_final.gds", arguments.png, pdk_root)
         print(f"flow: picture {arguments.png}", flush=True)
 
     print(f"setup_slack_ns = {worst_slack(found, 'setup_slack'):.3f}")

@@ -172,3 +172,32 @@ The bench printed `failures = 0`, `unknown_outputs = 0` and `unreachable_reporte
 The held acquisition of the unreachable cases needs STATUS locked by the end of acquisition and the data code within 8 codes over its last 64 words once the drift of the case's offset (0.512 code a word down per 1000 ppm) is taken out.
 
 With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the integral path taking the step of the other direction) the bench printed `failures = 45`. It is caught by the nominal 0, +200 and -200 ppm cases (LOCK_TIMEOUT), all three unreachable-channel cases (TAP_UNREACHABLE without a held acquisition), the 20 mV equaliser offset, all six second trainings, and all 32 lock runs (no run locks). The ±1000 ppm cases end in LOCK_TIMEOUT, which they are allowed.
+
+## Physical design
+
+`make flow` takes `rx_logic` through the kit's stock OpenROAD flow scripts on sky130hd at 100 MHz and draws `doc/plots/logic_layout.png`. The same script (`flow/flow.py`) is the `flow` bench of `signoff/rx.toml`, which prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` for the rows flow_setup, flow_hold and flow_drc. It runs the flow in its own folder (`build/flow` from make), then opens the final database in OpenROAD with `flow/report.tcl`, which reads both library corners, the router's SPEF (OpenRCX with the platform's rules) and the constraint file, and prints the worst setup and hold slack of each corner and the nets that fail the antenna check. Routing violations are counted from the detailed router's final report. The flow's own `make lvs` fails as installed and is not called, so the logic has no LVS here.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow (ss_100C_1v60), fast (ff_n40C_1v95) | timed and repaired together |
+| Derate | 5 %, early and late, cells and nets | in the constraint file |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repaired with room at both corners |
+| ADDER_MAP_FILE | empty | the kit's full-adder cells make ripple adders of about 1 ns a bit at the slow corner, and ABC's adders are faster |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the constraints are read again once the tree is built, so the host ports count from the tree's mean arrival, then timing is repaired |
+| conb_1 padding | one site either side, before every legalisation (`flow/padding.tcl`) | a tie cell that abuts some cells breaks the kit's npc.2 rule |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.50 | |
+| OR_SEED, NUM_CORES | 1, 2 | the same result on any machine |
+
+### Constraints
+
+`flow/rx_logic.sdc` times every port against word_clk, which the divider drives into `clk` at 100 MHz. A clock uncertainty of 0.1 ns covers the word clock's movement of up to one interpolator step a word.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| data_word, edge_word | input delay from the falling edge of word_clk at the pin, -1.0 to +1.0 ns | the deserializers' parallel register loads on the data clock edge at which word_clk falls and holds the word for a whole word. The hand-off bench sees the words change about 0.2 ns before that edge, and 1 ns either side leaves room for the wiring. The words go straight to flops, so the logic samples them in the middle of their eight data periods |
+| reg_address, reg_write_data, reg_write, rst_n | input delay 0 to 5.0 ns from the mean clock arrival at the registers | the module's logic drives them from its own flops on word_clk, whose tree arrives with this block's. They settle within half a word and may change right at the edge. The reset's removal and recovery checks are timed the same way |
+| every output | output delay 0 to 5.0 ns at the pin | every output leaves a flop. The interpolators take their Gray code through their own synchronisers, and 5 ns of settling on top of the longest code-to-edge delay with the word (14.35 ns) keeps the lane model's two words of analog latency. The equaliser and slicer codes change at most once a word and are judged several words later |
+
+### Timing closure
+
+The logic as first written missed the slow corner by 10.9 ns (doc/failures.md, Logic and training). The deserializer words are now registered at the pins, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate phase sums and both clamped frequency steps before the vote selects one, the lock detector judges a window and each quarter on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after the downward search. The pins' register adds one word to the loop, which the logic bench and the model's lock runs include.
