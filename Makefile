@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic test unit signoff handoff crossed crossings decoupling mismatch channel clean
 
 all: setup headers tables harness layout
 
@@ -66,6 +66,13 @@ DECAP_SCALES ?= 0.8,1.2
 decoupling: setup layout
 	-signoff sim signoff/rx.toml lane --corner $(CORNER) --at decap_scale=$(DECAP_SCALES) -j 2 --out $(BUILD)/decoupling
 	$(PYTHON) benches/decoupling.py $(BUILD)/decoupling --corner $(CORNER) --scales $(DECAP_SCALES)
+
+# Equaliser and data slicer mismatch run trimmed by the logic (DR9), outside CI
+# signoff's exit status also counts the runs that failed, so the report judges each sample's own log.
+MISMATCH_SAMPLES ?= 10
+mismatch: setup
+	-signoff sim benches/mismatch/mismatch.toml mismatch --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch_report.py $(BUILD)/mismatch --corners tt,ss_cold --samples $(MISMATCH_SAMPLES)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
