@@ -25,7 +25,6 @@ CLOCK = characterise.CLOCK
 START = characterise.START
 TAP_CODES = tuple(range(32))
 CAL_TAP = 16
-LIMIT_MV = 12.0
 
 # Schedule of every transient: SEGMENTS ramps of CYCLES data clocks, after SETTLE_CYCLES
 SEGMENTS = 3
@@ -314,14 +313,6 @@ def trim_step(raised, lowered, code=TRIM_CODE):
 def residual(offset, trim, step):
     """Offset left after a trim code, in the offset's unit."""
     return offset - trim * step
-
-
-def worst(values):
-    """The value farthest from zero, the first of equals."""
-    values = list(values)
-    if not values:
-        raise MismatchError("no values to take the worst of")
-    return max(values, key=abs)
 
 
 # plans

@@ -94,8 +94,15 @@ First review
      - cal switches the equaliser input ahead of both paths; data trims re-centred at the
        chosen tap.
      - The cal switch is in the equaliser schematic. Logic bench: a 20 mV equaliser offset
-       that grows with tap code trains to done with no PRBS7 error. The mismatch run is none
-       yet.
+       that grows with tap code trains to done with no PRBS7 error. Mismatch run, outside CI:
+       ``make mismatch`` (``signoff sim benches/mismatch/mismatch.toml mismatch --corner
+       tt,ss_cold --samples 10 -j 2``, seeds 1 to 10 at each corner, 2026-12-22), the
+       equaliser schematic with its cal switch driving d0 as in the lane. Transistor offsets
+       at every tap code and d0's trim step a sample feed the logic's own search on the
+       model, and d0's threshold is read again on the transistors at the trims it left.
+       The run fails: ss_cold sample 10 is left -12.37 mV after trim by the model's search
+       (worst on the transistors +9.87 mV), tt within 5.4 mV. The edge slicers and the
+       extracted equaliser were not run.
    * - DR10
      - Interpolator codes change as binary words on the clock they make.
      - Serious

@@ -134,13 +134,15 @@ def test_trim_step_and_residual_known_answers():
 
 
 def test_worst_in_both_orders():
-    print("the worst is the value farthest from zero, whatever the order")
-    assert mismatch.worst([1.5, -4.0, 3.0]) == -4.0
-    assert mismatch.worst([3.0, -4.0, 1.5][::-1]) == -4.0
-    assert mismatch.worst([4.5, -4.0]) == 4.5
-    assert mismatch.worst([-4.0, 4.5]) == 4.5
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.worst([])
+    print("the worst sample is the one farthest from zero, whatever the order")
+    rows = [{"sample": 1, "residual_mv": 1.5}, {"sample": 2, "residual_mv": -4.0}, {"sample": 3, "residual_mv": 3.0}]
+    assert mismatch_report.worst(rows, "residual_mv")["sample"] == 2
+    assert mismatch_report.worst(rows[::-1], "residual_mv")["sample"] == 2
+    rows = [{"sample": 1, "residual_mv": 4.5}, {"sample": 2, "residual_mv": -4.0}]
+    assert mismatch_report.worst(rows, "residual_mv")["sample"] == 1
+    assert mismatch_report.worst(rows[::-1], "residual_mv")["sample"] == 1
+    with pytest.raises(mismatch_report.ReportError):
+        mismatch_report.worst([], "residual_mv")
 
 
 def test_cal_trim_from_trace():

@@ -65,6 +65,7 @@ Other figures measured on the way:
 | Settled point against the eye centre | -0.060 UI at tt, -0.060 to +0.020 UI over the corners | model, model bench, R9 |
 | Supply ripple at the die (DR4 budget 20 mVpp) | 14.2 mVpp at tt, 13.3 to 15.8 mVpp over the corners | extracted equaliser, lane bench, R9 |
 | Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R9 |
+| Slicer d0 offset after the logic's trim, equaliser and slicer with mismatch (DR9) | -2.5 to +5.4 mV at tt, -12.4 to +11.0 mV at ss_cold (misses 12 mV in one sample); -8.6 to +9.9 mV on the transistors at the trained trims | schematic offsets and model search, `make mismatch`, 10 samples at tt and ss_cold |
 | Worst hand-off slack, retimers to word (DR12) | 174 ps (tt), 180 ps (ss_cold, 400 ps clock-to-Q) | schematic, `make handoff`, 48 samples a stream |
 | Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
 | CPU time, lane bench a corner (budget 15 min) | 6.4 to 8.5 min (7.7 at tt) | R9 |
@@ -108,6 +109,7 @@ Longer runs are make targets outside CI:
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
 | `make crossed` | equaliser, slicer and hand-off benches at the crossed corners of supply, temperature and passives |
 | `make decoupling` | the lane bench at tt with the decoupling at 0.8 and 1.2 times its size, ripple at the die and bit errors of each run (DR4) |
+| `make mismatch` | the equaliser schematic and data slicer d0 with mismatch, 10 samples at tt and ss_cold, trimmed by the logic's search on the model, residual offset against 12 mV (DR9) |
 | `make crossings` | the front end at ss_cold on PRBS7 at full and a quarter of the swing, at the tap code and at code 0: each path's crossings and each stage's compression (IR4) |
 
 ### Crossed corners

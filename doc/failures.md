@@ -35,6 +35,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Direct Newton failed at every operating point of the loaded equaliser bench.** With four slicers on the outputs, gmin stepping took about 170 iterations a point and the bench ran 7.3 minutes a corner. The bench solves with `.option noopiter klu`, which gives the same sweep at tt in 2.5 minutes.
 - **The delay trim missed the tap-delay row at the crossed passive corners** (0.757 UI with slow transistors and low resistors and capacitors, 1.372 UI with fast transistors and high ones). The code is chosen per transistor process, but the chain's delay follows its poly loads. Codes 11 and 4 give 0.996 and 0.995 UI there, so a trim chosen per part at test would meet the row. The static trim table is still keyed on the transistor process alone, and this case stands open.
 
+- **The delay chain's DC gain is not held under mismatch.** In the mismatch run of DR9 (`make mismatch`, schematic) the equaliser's DC gain at tap code 31 read -1.29 to +0.36 over the 20 samples against +0.05 without mismatch, so b/a there ran from 0.54 to 2.65. One replica cell sets the tail line of all eleven chain cells, so its mismatch gives every cell the same gain error (about 7 % a cell in one tt sample), and the ten unity cells multiply it. No fix has been made. The offset search and the re-centred trims met 12 mV in every sample, and the effect on the lane's equalisation with mismatch has not been run.
+
 ## Equaliser layout
 
 - **The first drawn chain gave a tap delay of 1.51 UI at tt** (0.997 UI on the schematic). Each chain node ran from the pair's drains down to the bus, along it beside its complement and up to the next gate, about 40 fF extracted against the 3 fF estimate, 6.8 fF of it to the complement. The cell was drawn again with its own node tracks at the pair's height, 15 µm apart, and the nodes fell to about 22 fF with 0.7 fF between p and n.
@@ -60,6 +62,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Control-language values were lost after `reset`.** A new analysis starts a new plot, so values are carried in shell variables.
 - **Kit FETs instanced with `M` found no model.** They are subcircuits in the kit and are instanced with `X`.
 - **The slicer bench could not see a flip between +0 and -0.** A slicer without mismatch found no flip and printed no offset. The search now ramps the neighbouring code on the other side of zero as well.
+
+- **The trim is not linear in its code.** In the mismatch run of DR9 one tt sample's threshold at trim -17 lay 3.3 mV below the line through trim 0 and ±48, and at -13 it lay 2.8 mV below. The run therefore reads the residual offset on the transistors at the trained trim as well as from the step.
+- **The data slicer missed 12 mV after trim in the mismatch run (DR9).** In `make mismatch`, ss_cold sample 10 was left -12.37 mV from centre by the logic's search on the model, with an offset of -40.9 mV at the trained tap code and the trim re-centred at -16 where about -23 steps were needed. The eye search moves each data trim out from its cal centre until errors or the end of the trim range. With a tall eye of small steps (1.58 to 1.80 mV a step at ss_cold, against about 2.1 mV at tt) and a large offset, the search toward the far end stops at code 63 first, and the middle of the two edges falls short toward zero. The same cut left up to 11 mV at ss_cold and 5.4 mV at tt. On the transistors, at the same trims, the worst sample was left 9.87 mV from centre, because the trim's nonlinearity happens to help there. The design was not changed, and the miss stands. A search that takes the middle from the edge it did find and the eye height, or a wider trim range, would remove the cut, and either is a change to the logic or the slicer that is reviewed before it is built.
 
 ## Phase interpolator
 
@@ -119,6 +124,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The lane bench came within its 15 CPU minutes once the equaliser was drawn.** On the extracted equaliser, its fingers merged and its fixed chain loads gone, the whole lane bench took 621 to 720 CPU s a corner in the clean-clone CI run of 5c2889c (tt 644 s, the transient 432 to 526 s in the two tt runs on the way), against 988 to 1,231 s for the schematic lane in the CI run before. Which part of the change cut the time was not traced; the deck's solver settings are the same. `lane_cpu` left `signoff/pending`.
 - **The equaliser bench took 2.9 CPU minutes a corner against 2.** Every AC run needs its own operating point, and the bench took the whole tap curve at all three delay codes (48 runs), where only the curve's largest step needs every code. It now takes codes 0 and 31 and the tap delay at each delay code and the whole curve at the tt code, 18 runs in 0.8 to 1.2 CPU minutes, with the same figures at tt.
 - **Device bypass stalled the slicer clock of the phase-table run.** With `bypass=1` (and reltol 5e-4, chgtol 1e-13) the interpolator's output stopped between 1.8 and 28 ns at ss_cold, so the measurement found no edge for code 0. The phase-table run keeps the default settings. The lane and the interpolator bench use bypass, and there a stall would show as bit errors or a failed step measurement, not as a figure.
+
+- **A breakpoint stopped the mismatch run's transient.** With the pads' ramps and d0's trims as PWL sources, one tt sample stopped on a time step too small at a source corner between the slicer clock edges, and moving the corner moved the stop with it. The ramps and trims are B sources of time, which set no breakpoint.
+- **The trapezoidal rule rang at the equaliser's output in one mismatch sample.** With no step at the input, the output of a tt sample swung about 400 mV for 2 to 3 ns every few clocks, and the main pair's sources with it. Gear integration on the same deck gave the clean ramp, so the mismatch run's transients use `method=gear`.
 
 ## Characterisation for the model
 

@@ -150,6 +150,19 @@ The lane model takes this from the model and lane benches' characterisation. It 
 
 The tap path loses most at low codes and at the cold corners, where the tap pair runs on a few units of current with a small overdrive. The input switches and the main pair also delay large swings a few picoseconds, which no static curve holds, so the characterisation runs the front end on one PRBS7 period at tap code 16 with its slicers clocked as in the lane, and the model delays each transition by the median crossing offset measured there for the run of equal bits before it (1.2 to 22.1 ps over the corners and run lengths, R9).
 
+## Offset and DC gain under mismatch
+
+`make mismatch` (slicer page, "Mismatch with the equaliser") measures the schematic equaliser with mismatch, ten fixed-seed samples each at tt and ss_cold, through an operating point with cal asserted and a ±10 mV DC sweep of the pads with cal released at every tap code. The figures below are from the schematic, run 2026-12-22.
+
+| Corner | Offset with cal, tap 0 | Tap 16 | Tap 31 | DC gain, tap 0 | DC gain, tap 31 | b/a, tap 31 |
+|---|---|---|---|---|---|---|
+| tt | -38.8 to +9.6 mV | -32.6 to +27.1 mV | -40.1 to +32.6 mV | 0.718 to 0.768 | -1.22 to +0.35 | 0.54 to 2.63 |
+| ss_cold | -32.5 to +9.1 mV | -28.6 to +17.9 mV | -35.4 to +20.8 mV | 0.746 to 0.800 | -1.29 to +0.36 | 0.54 to 2.65 |
+
+The offset with cal and the data-mode offset at zero input agree within 85 µV at every code, so the cal switch adds no offset of its own. The output common mode moves by at most 6.2 mV over the tap codes.
+
+The gain lock does not hold the delay chain's DC gain under mismatch. The lock sets one tail line for every chain cell from one replica, so the replica's own mismatch gives every cell the same gain error, and the ten unity cells raise it to the tenth power. In one tt sample each cell had a DC gain near 1.07 against 1.003 without mismatch, and the chain's output carried 1.06 times the input against 0.56. The tap path's DC gain then exceeds the main path's from the middle codes up, so the equaliser's DC gain changes sign and b/a at tap code 31 reaches 2.65. In other samples the error goes the other way and b/a at tap code 31 falls to 0.54, which would leave far less than the 14 dB boost at that code. Only the DC gain was measured, so the boost with mismatch is not known. The offset search does not depend on the sign, but the equaliser's low-frequency response and the trained tap code do, and no lane run with mismatch has been made.
+
 ## Limits
 
 The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.

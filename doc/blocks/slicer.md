@@ -85,6 +85,37 @@ The figures below are from the 20-sample mismatch run at each corner (schematic,
 
 The offset after trim falls on multiples of the 0.8 mV ramp step. The two mean steps above 3.3 mV (ff_hot) come from samples that kept code 0 or 1, where a single step is read at the ramps' resolution.
 
+## Mismatch with the equaliser
+
+`make mismatch` runs one data slicer behind the equaliser on transistors and trims it with the logic's own offset search, for design-review item DR9. It runs `signoff sim benches/mismatch/mismatch.toml mismatch --corner tt,ss_cold --samples 10 -j 2` and then `benches/mismatch_report.py`, which prints every sample and the worst and exits non-zero if a sample misses 12 mV or gave no figures. The seeds are signoff's fixed seeds 1 to 10 at each corner. The equaliser is its schematic (blocks/equalizer.sp) with the real cal switch, behind the termination, package and decoupling of the lane's front end. Its output bus carries 30 fF a side and the four slicers, clocked as in the lane, and d0 drives its retimer on the opposite clock.
+
+Each sample (benches/mismatch.py) runs three ngspice passes on one netlist. The mismatch drawn for a seed follows the order of the instances, so the passes differ only in their sources, and each pass repeats the equaliser's offset with cal at tap code 0, which must agree within 0.1 µV.
+
+1. With cal asserted an operating point at every tap code gives the equaliser's output offset, and with cal released a DC sweep of ±10 mV on the pads gives its data-mode offset and DC gain. A transient then ramps the pads at tap code 0 in three segments of 40 clocks, at trims 0, +48 and -48. The threshold is read at the slicer's pins as the pin voltage at which d0 turns from 0 to 1, placed by the count of zeros on the ramp, from a line fitted to the pins against the pads just ahead of each clock edge.
+2. A second transient ramps the same three trims over windows of two coarse steps either side of the first thresholds (about 0.55 mV a clock at the pins). The trim step is the difference between the thresholds at +48 and -48 over 96.
+3. The measured offsets at all 32 tap codes, d0's threshold at trim 0 (taken by all four slicers) and the trim step go into the logic bench's analytic lane, and the Verilated logic and training code train on it at 0 ppm. A third transient reads d0's threshold at the trim that the cal search left and at the trim that training re-centred, on the transistors.
+
+The offset is the equaliser's output offset less d0's threshold at trim 0, in volts at the slicer's pins, so a positive offset wants a positive trim. Two residual offsets are judged against 12 mV:
+
+| Figure | Meaning |
+|---|---|
+| residual_mv | offset at the trained tap code less the trained trim times the trim step (model search on measured offsets) |
+| residual_transistor_mv | the equaliser's data-mode output offset at the trained tap code less d0's threshold measured at the trained trim |
+| residual_cal_mv, residual_cal_transistor_mv | the same at tap code 16 with cal, after the cal search |
+
+The figures below come from the schematic (transistor offsets, thresholds and trim step) and from the model (the search and the trained codes), run 2026-12-22.
+
+| Corner | Samples | Offset at tap 16, cal | Offset at the trained code | Trim step | Trained tap | Trained trim | Left, model | Left, transistors | Left at tap 16, transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | -40.9 to +31.4 mV | -43.3 to +27.6 mV | 1.85 to 2.20 mV | 10 to 12 | -19 to +12 | -2.5 to +5.4 mV | -1.4 to +4.2 mV | -3.3 to +3.2 mV |
+| ss_cold | 10 | -39.3 to +22.9 mV | -40.9 to +20.5 mV | 1.58 to 1.80 mV | 10 to 12 | -16 to +6 | -12.4 to +11.0 mV | -8.6 to +9.9 mV | -3.1 to +4.9 mV |
+
+The run fails. ss_cold sample 10 is left -12.37 mV from centre by the model's search, beyond the 12 mV limit, and the worst on the transistors is +9.87 mV (ss_cold sample 2). At tt every sample is within 5.4 mV. The cause is in the eye search, not in the offsets (doc/failures.md, Slicer). The trim-0 threshold read again in the third pass moved by -0.89 to +0.71 mV from the second, which is the reading's repeatability. A sample took 214 to 257 CPU s, 77.5 CPU minutes for the 20, about 40 minutes of wall time on two cores, which is over the hour the run was meant to stay under.
+
+Near the large codes of the step measurement the decisions scatter over a few millivolts, because the other three slicers kick the pins back while d0 decides. The count of zeros takes the middle of that band. The step taken from ±48 is not the step at the trims the search uses. At -17 one tt sample's threshold lay 3.3 mV below the line through trim 0 and ±48, so the residual on the transistors and the model's residual differ by up to 3.8 mV (ss_cold sample 10).
+
+The run does not exercise the edge slicers, the lane's signal at the corner or the equaliser's extracted netlist. The model lane is the logic bench's analytic lane at tt for both corners, with the sample's offsets, so the trained tap code is that lane's and not the corner's. Offsets are DC quantities and the extraction adds capacitance only.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with the low supply and fast ones with the high supply, and poly and capacitors with the transistors. The specification's ranges also allow the crossings below, which benches/crossed/crossed.toml holds outside CI. The figures are from the schematic, `signoff sim benches/crossed/crossed.toml slicer --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 4`, four mismatch samples a corner.
