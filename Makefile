@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel clean
 
 all: setup headers tables harness layout
 
@@ -80,6 +80,12 @@ decoupling: setup layout
 QUADRANT_CORNERS ?= ss_cold ff_cold
 quadrants: headers
 	$(PYTHON) benches/quadrants.py --corners $(QUADRANT_CORNERS) --header-dir $(BUILD)/headers --out $(BUILD)/quadrants
+# Equaliser and data slicer mismatch run trimmed by the logic (DR9), outside CI
+# signoff's exit status also counts the runs that failed, so the report judges each sample's own log.
+MISMATCH_SAMPLES ?= 10
+mismatch: setup
+	-signoff sim benches/mismatch/mismatch.toml mismatch --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch_report.py $(BUILD)/mismatch --corners tt,ss_cold --samples $(MISMATCH_SAMPLES)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
