@@ -101,8 +101,10 @@ First review
        at every tap code and d0's trim step a sample feed the logic's own search on the
        model, and d0's threshold is read again on the transistors at the trims it left.
        The run fails: ss_cold sample 10 is left -12.37 mV after trim by the model's search
-       (worst on the transistors +9.87 mV), tt within 5.4 mV. The edge slicers and the
-       extracted equaliser were not run.
+       (worst on the transistors +9.87 mV), tt within 5.4 mV, and stands in
+       ``signoff/pending`` (slicer_offset_dr9). The edge slicers and the extracted equaliser
+       were not run, and the run used the logic before the flow's timing repairs, whose
+       offset search differs only in counting each word one word later.
    * - DR10
      - Interpolator codes change as binary words on the clock they make.
      - Serious
