@@ -29,6 +29,9 @@ export TNS_END_PERCENT = 100
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 1
 
+# Global routing with met1 mostly left to pin access
+export FASTROUTE_TCL = $(RX_ROOT)/flow/fastroute.tcl
+
 # Padding for tie cells before each legalisation
 export PRE_DETAIL_PLACE_TCL = $(RX_ROOT)/flow/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(RX_ROOT)/flow/padding.tcl

@@ -186,6 +186,7 @@ With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the inte
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the constraints are read again once the tree is built, so the host ports count from the tree's mean arrival, then timing is repaired |
 | conb_1 padding | one site either side, before every legalisation (`flow/padding.tcl`) | a tie cell that abuts some cells breaks the kit's npc.2 rule |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.50 | |
+| FASTROUTE_TCL | `flow/fastroute.tcl`, met1 capacity reduced by 0.8 for the global router, met2 to met5 by 0.2 | with the platform's 0.2 on every layer, the detailed router's first pass left 4,101 violations, mostly met1 shorts where the pins are reached, and routing took 18 CPU minutes; with 0.8 on met1 it left 1,915 and took 9 |
 | OR_SEED, NUM_CORES | 1, 2 | the same result on any machine |
 
 ### Constraints
@@ -201,3 +202,21 @@ With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the inte
 ### Timing closure
 
 The logic as first written missed the slow corner by 10.9 ns (doc/failures.md, Logic and training). The deserializer words are now registered at the pins, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate phase sums and both clamped frequency steps before the vote selects one, the lock detector judges a window and each quarter on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after the downward search. The pins' register adds one word to the loop, which the logic bench and the model's lock runs include.
+
+### Results
+
+| Figure | Value |
+|---|---|
+| Standard cells, without fill, tap and decap cells | 7,420 |
+| Core | 186,026 µm² (431 µm square), 36 % used |
+| Setup slack, slow / fast corner | 0.237 / 3.284 ns |
+| Hold slack, slow / fast corner | 0.720 / 0.142 ns |
+| Clock skew, setup, slow corner | 0.28 ns |
+| Routing violations, antenna nets | 0, 0 |
+| CPU time of the flow and its report | 15.0 minutes |
+
+These come from the flow with the settings above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=2` in `build/flow5`, read with `flow/report.tcl`, 2026-12-22), on the routed layout with the router's own extraction. The worst setup path runs from the register port (reg_address, 5 ns in) to the registered read data, and the worst hold path from reg_write_data into the registers at the fast corner. The flow takes about 15 CPU minutes, over the 10 planned, because the global and detailed routers each run their own pin-access pass (about 2.5 CPU minutes each) and the detailed router needs four passes to clear its first 1,915 violations.
+
+![Routed logic, met1 to met5 and li1](../plots/logic_layout.png)
+
+`make flow` draws the picture above from the final GDS, with only li1 and the five metal layers shown.
