@@ -215,7 +215,7 @@ The logic as first written missed the slow corner by 10.9 ns (doc/failures.md, L
 | Routing violations, antenna nets | 0, 0 |
 | CPU time of the flow and its report | 15.0 minutes |
 
-These come from the flow with the settings above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=2` in `build/flow5`, read with `flow/report.tcl`, 2026-12-22), on the routed layout with the router's own extraction. The worst setup path runs from the register port (reg_address, 5 ns in) to the registered read data, and the worst hold path from reg_write_data into the registers at the fast corner. The flow takes about 15 CPU minutes, over the 10 planned, because the global and detailed routers each run their own pin-access pass (about 2.5 CPU minutes each) and the detailed router needs four passes to clear its first 1,915 violations.
+These come from the flow with the settings above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=2` in `build/flow5`, read with `flow/report.tcl`, 2026-12-22), on the routed layout with the router's own extraction. The worst setup path runs from the register port (reg_address, 5 ns in) to the registered read data, and the worst hold path from reg_write_data into the registers at the fast corner. The flow takes about 15 CPU minutes, over the 10 planned, because the global and detailed routers each run their own pin-access pass (about 2.5 CPU minutes each) and the detailed router needs five passes to clear its first 1,915 violations.
 
 ![Routed logic, met1 to met5 and li1](../plots/logic_layout.png)
 
