@@ -34,11 +34,18 @@ First review
      - Replica bias so gm·R follows the kit's poly resistor, degenerated delay cells, few
        cells.
      - Equaliser bench prints the tap ratio at the top code and the largest boost step.
-       The model and lane benches' characterisation sweeps the pads through ±0.5 V at
-       twelve tap codes at every corner and prints each path's output at 0.36 V on the pads
-       over its small-signal line (tap path 0.42 to 0.94, main path 0.97 to 0.98, R9), and
-       the model takes each path's whole static curve (``lane/characterise.py``,
-       ``model/large_signal.py``).
+       The linearity check at the lane's amplitude is the characterisation's large-signal
+       runs, which the model and lane benches make at every corner in CI, so DR2 needs no
+       run of its own. The static run sweeps the pads through ±0.5 V at twelve tap codes
+       and prints each path's output at 0.36 V on the pads over its small-signal line: main
+       path 0.970 to 0.984, tap path 0.511 (code 2) to 0.834 (code 31) at tt and 0.415
+       (ff_cold, code 2) to 0.935 (ff_hot, code 31) over the corners (R10, extracted
+       equaliser). The timing run sends PRBS7 at the lane's swing through the front end at
+       tap 16 with clocked slicers and prints the crossing delay by run length, 6.1 to
+       11.2 ps at tt and 1.2 to 22.1 ps over the corners (R10). The model takes each path's
+       whole static curve and these delays (``lane/characterise.py``,
+       ``model/large_signal.py``, ``model/transitions.py``), and the lane's
+       model_crossing_offset row holds the result to the transistors.
    * - DR3
      - A tap ratio of 0.75 with 8 cells and a 1.6 GHz output pole gives 13.85 dB of boost.
      - Serious
@@ -303,7 +310,9 @@ Review of the logic, training and model
      - ``model/samples.py`` answers with the latency measured in the interpolator run, two
        words at every corner (R9), so the lock runs carried six words of loop latency in
        all, and seven since the logic registers the deserializer words at its pins
-       (``tests/test_model_samples.py``).
+       (``tests/test_model_samples.py``). With the seventh word the worst run's peak dither
+       grew to 0.074 UI at ff_cold and the model's timing margin there fell from 0.49 to
+       0.39 UI (R9 to R10); 0.49 UI at tt.
    * - RR7
      - The margin sum leaves out the voltage noise at the crossing slope.
      - Minor

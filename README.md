@@ -15,21 +15,21 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R9: `.ci/run` on a clean clone of commit d87a7c3 with an empty HOME, 2026-12-21, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole. "Open" means the row stands in `signoff/pending`.
+The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R10: `.ci/run` on a clean clone of commit 739f467 with an empty HOME, 2026-12-22, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole; both ended in SIGNOFF PASS. The block pages and the design review also name R9, the same command on a clean clone of commit d87a7c3 on 2026-12-21, before the logic's timing repairs and the hand-off flops' change. "Open" would mean a row standing in `signoff/pending`; none of the rows above does. `signoff/pending` holds three findings outside this table: tap_delay_crossed (see Crossed corners below), and slicer_offset_dr9 and chain_gain_mismatch from the mismatch run of design-review item DR9.
 
 | Row | Limit | Typical | Worst of five corners | Source | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | extracted equaliser, lane bench | met |
 | Bits compared | at least 254 | 256 | 256 at every corner | extracted equaliser, lane bench | met |
-| Eye height at the slicer input | at least 50 mVppd | 183 mV | 148 mV (ff_hot) | extracted equaliser, lane bench | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.88 UI | | extracted equaliser, lane bench | met |
-| Energy (tt) | at most 60 pJ/b | 21.9 pJ/b | | extracted equaliser, lane bench | met |
-| Model against transistors, eye height | at most 20 % | 3.0 % | 3.4 % (ss_cold) | model and extracted equaliser, lane bench | met |
-| Model against transistors, zero-crossing time (the project's own row), worst median over the runs before a transition | within ±10 ps | -2.7 ps | +6.0 ps (ff_hot) | model and extracted equaliser, lane bench | met |
+| Eye height at the slicer input | at least 50 mVppd | 179 mV | 148 mV (ff_hot) | extracted equaliser, lane bench | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.85 UI | | extracted equaliser, lane bench | met |
+| Energy (tt) | at most 60 pJ/b | 22.1 pJ/b | | extracted equaliser, lane bench | met |
+| Model against transistors, eye height | at most 20 % | 3.2 % | 4.4 % (ff_cold) | model and extracted equaliser, lane bench | met |
+| Model against transistors, zero-crossing time (the project's own row), worst median over the runs before a transition | within ±10 ps | -3.3 ps | +6.1 ps (ff_hot) | model and extracted equaliser, lane bench | met |
 | Training on the nominal channel | passes | passed | passed at every corner | model, model bench | met |
-| CDR lock from 16 phases at ±200 ppm, 40 µs runs | under 20 µs | 1.62 µs | 1.93 µs (ff_hot) | model, model bench | met |
-| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.51 UI | 0.49 UI (ff_cold) | model estimate, model bench | met |
-| Eye height, peak distortion (stretch) | at least 50 mVppd | 164 mV | 130 mV (ff_hot) | model, model bench | met |
+| CDR lock from 16 phases at ±200 ppm, 40 µs runs | under 20 µs | 1.58 µs | 1.92 µs (ff_hot) | model, model bench | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.49 UI | 0.39 UI (ff_cold) | model estimate, model bench | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 172 mV | 130 mV (ff_hot) | model, model bench | met |
 | Boost at 800 MHz, tap code 0 | under 2 dB | 0.69 dB | 1.01 dB (ss_cold) | extracted, equaliser bench | met |
 | Boost at 800 MHz, tap code 31 | at least 14 dB | 26.9 dB | 21.5 dB (ff_hot) | extracted, equaliser bench, in both configurations | met |
 | Tap delay after trim | 0.85 to 1.15 UI | 0.992 UI | 1.034 UI (ss_hot) | extracted, equaliser bench | met |
@@ -42,9 +42,11 @@ The equaliser is drawn, and every figure that involves it is taken on its extrac
 | Logic bench failures | 0 | 0 | | logic bench | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench | met |
 | Unreachable channel reported | yes | yes | | logic bench | met |
-| Logic flow slack and routing | | | | not built | open |
+| Logic setup slack, slow and fast corners, 5 % derate | at least 0 | | 0.237 ns (slow) | routed logic, flow bench | met |
+| Logic hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.142 ns (fast) | routed logic, flow bench | met |
+| Logic routing and antenna violations | 0 | | 0 | routed logic, flow bench | met |
 
-Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R9: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
+Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R10: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
 
 Other figures measured on the way:
 
@@ -52,41 +54,47 @@ Other figures measured on the way:
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R9 |
+| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R10 |
+| Routed logic | 7,420 cells in a 431 µm square core, 36 % used | OpenROAD flow, flow bench, R10 |
 | Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
 | Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
 | Delay codes | 5 (tt), 2 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted, equaliser bench with its code list widened |
-| Trained tap code | 10 at tt, 8 (ff_hot) to 15 (ff_cold) over the corners | model, lane bench, R9 |
-| Phase detector vote balance on the trained codes, transistor and model | -0.29 and -0.16 at tt; -0.29 to +0.35 on the transistors (16 words) against -0.16 to +0.16 in the model (256 words) | extracted and model, lane bench, R9 |
-| Edge slicers' sampling instant from the median zero crossing, transistor and model | +5.1 and +4.3 ps at tt; the two within 2.8 ps at every corner | extracted and model, lane bench, R9 |
-| Transition delays the model takes, by the run of equal bits before (1 to 5 or more) | 6.1 to 11.2 ps at tt, 1.2 (ff_cold, single bits) to 22.1 ps (ss_cold, five or more) over the corners | front-end timing run in the characterisation, R9 |
-| Loop latency, code change to moved clock edge plus the deserializer's word | 13.07 ns at tt, 13.07 to 14.35 ns, 2 words at every corner | schematic interpolator, characterisation, R9 |
-| Baseline wander of the coupling capacitors over PRBS7's longest run | 0.06 to 0.08 mV | model bench, R9 |
-| Settled point against the eye centre | -0.060 UI at tt, -0.060 to +0.020 UI over the corners | model, model bench, R9 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.2 mVpp at tt, 13.3 to 15.8 mVpp over the corners | extracted equaliser, lane bench, R9 |
-| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R9 |
+| Trained tap code | 12 at tt, 8 (ff_hot) to 14 (ss_cold) over the corners | model, lane bench, R10 |
+| Phase detector vote balance on the trained codes, transistor and model | +0.07 and +0.13 at tt; +0.05 to +0.32 on the transistors (16 words) against -0.11 to +0.18 in the model (256 words) | extracted and model, lane bench, R10 |
+| Edge slicers' sampling instant from the median zero crossing, transistor and model | -10.8 and -12.1 ps at tt; the two within 3.3 ps at every corner | extracted and model, lane bench, R10 |
+| Transition delays the model takes, by the run of equal bits before (1 to 5 or more) | 6.1 to 11.2 ps at tt, 1.2 (ff_cold, single bits) to 22.1 ps (ss_cold, five or more) over the corners | front-end timing run in the characterisation, R10 |
+| Loop latency, code change to moved clock edge plus the deserializer's word | 13.07 ns at tt, 13.07 to 14.35 ns, 2 words at every corner | schematic interpolator, characterisation, R10 |
+| Baseline wander of the coupling capacitors over PRBS7's longest run | 0.06 to 0.08 mV | model bench, R10 |
+| Settled point against the eye centre | -0.003 UI at tt, -0.038 to +0.025 UI over the corners | model, model bench, R10 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.1 mVpp at tt, 13.0 to 15.9 mVpp over the corners | extracted equaliser, lane bench, R10 |
+| Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R10 |
 | Worst hand-off slack, retimers to word (DR12) | 185 ps (ss_cold), 190 ps (ff_cold), 166 ps (ss_cold, 400 ps clock-to-Q), 225 ps or more at the crossed corners | schematic, `make handoff`, `make handoff-fast` and the crossed corners, 64 samples a stream, 2026-12-22 |
 | Interpolator code round all 64 codes and back, one step a word, divider and deserializers attached (DR10) | 8 clock edges in every word, 129 words on their boundary, shortest clock pulse 540.6 ps (ff_cold), at ss_cold and ff_cold | schematic, `make quadrants`, 2026-12-22 |
 | Slicer d0 offset after the logic's trim, equaliser and slicer with mismatch (DR9) | -2.5 to +5.4 mV at tt, -12.4 to +11.0 mV at ss_cold (misses 12 mV in one sample); -8.6 to +9.9 mV on the transistors at the trained trims | schematic offsets and model search, `make mismatch`, 10 samples at tt and ss_cold |
 | Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
-| CPU time, lane bench a corner (budget 15 min) | 6.4 to 8.5 min (7.7 at tt) | R9 |
-| CPU time, model bench a corner (budget 5 min) | 2.7 to 3.1 min | R9 |
-| CPU time, interpolator bench a corner (budget 4 min) | 0.9 min | R9 |
-| CPU time, the whole of CI (budget 200 min) | 88.4 min, 23 minutes of wall time on 8 cores | R9 |
-| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R9 |
-| Equaliser paths at 0.36 V on the pads, output over the small-signal line | tap path 0.51 (tap 2) to 0.83 (tap 31) at tt, 0.42 to 0.94 over the corners; main path 0.97 to 0.98 | extracted, characterisation in the model bench, R9 |
+| CPU time, lane bench a corner (budget 15 min) | 6.8 to 8.2 min (7.2 at tt) | R10 |
+| CPU time, model bench a corner (budget 5 min) | 2.8 to 3.2 min | R10 |
+| CPU time, flow bench (about 10 min planned) | 15.5 min | R10 |
+| CPU time, interpolator bench a corner (budget 4 min) | 0.9 min | R10 |
+| CPU time, the whole of CI (budget 200 min) | 102.6 min, 28 minutes of wall time on 8 cores | R10 |
+| Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R10 |
+| Equaliser paths at 0.36 V on the pads, output over the small-signal line | tap path 0.51 (tap 2) to 0.83 (tap 31) at tt, 0.42 to 0.94 over the corners; main path 0.97 to 0.98 | extracted, characterisation in the model bench, R10 |
 
 ![Eye at the slicer input, transistor lane at tt](doc/plots/eye_tt.png)
 
-The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R9 (extracted equaliser); `make lane` redraws it.
+The eye above is the equaliser's output around each slicer clock edge of the tt lane run of R10 (extracted equaliser); `make lane` redraws it.
 
 ![Equaliser layout](doc/plots/equalizer_layout.png)
 
 The equaliser's layout above, left to right: bias and gain lock, input select and code inverters, the eleven delay cells, and the main path, tap pair, DAC and loads. `make layout` draws it, and the equaliser's page (doc/blocks/equalizer.md) has its floorplan and extracted figures.
 
+![Routed logic](doc/plots/logic_layout.png)
+
+The lane logic above, routed by OpenROAD-flow-scripts on sky130hd with li1 and the five metals shown, comes from a flow run with the settings of R10's flow bench, which gave the same slack and cell count; `make flow` redraws it. The lane logic's page has its constraints and figures.
+
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Magic, netgen, KLayout, Python 3.11 with gdstk, Verilator 5, Icarus Verilog, gcc and g++, and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Both commands below install the Python packages of `requirements.txt` where they are missing and build the logic harness from source, so nothing else needs setting up.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A with its standard cells), Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11 with gdstk, Verilator 5, Icarus Verilog, gcc and g++, and the project's sign-off tool, `signoff`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Both commands below install the Python packages of `requirements.txt` where they are missing and build the logic harness from source, so nothing else needs setting up.
 
 You run the lane at the typical corner with
 
@@ -96,7 +104,7 @@ which characterises the blocks at the corner, builds the lane model from them, t
 
     make test
 
-which builds the device tables, the channel check, the logic harness and the drawn equaliser with its extraction, runs the unit tests, `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs, calls `make test` and prints the CPU minutes of the whole run.
+which builds the device tables, the channel check, the logic harness and the drawn equaliser with its extraction, runs the unit tests, `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` (whose flow bench also takes the logic through the OpenROAD flow), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the run needs, calls `make test` and prints the CPU minutes of the whole run.
 
 Longer runs are make targets outside CI:
 
@@ -106,6 +114,7 @@ Longer runs are make targets outside CI:
 | `make tables` | gm/ID, delay and passive tables of the kit at every corner, into `build/`; `make tables-commit` copies them over `characterization/tables/` |
 | `make channel` | channel loss and its pulse response against an FFT of SDD21 |
 | `make logic` | the logic bench alone: training cases and lock sweep around the analytic lane, and the Icarus reset run |
+| `make flow` | the logic through OpenROAD-flow-scripts on sky130hd at the slow and fast corners, its slack and routing violations, and the picture `doc/plots/logic_layout.png` (the same script is the flow bench of CI) |
 | `make harness` | the Verilator harness of the logic and the training code, into `build/harness/` |
 | `make handoff` | retiming and deserializer hand-offs with the divider at ss_hot, ss_cold and tt (design-review item DR12) |
 | `make handoff-fast` | the same hand-offs at ff_hot and ff_cold, where the same-edge holds are tightest |

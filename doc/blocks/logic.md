@@ -201,7 +201,7 @@ With the loop_filter_sign fault (`tests/faults/loop_filter_sign.patch`, the inte
 
 ### Timing closure
 
-The logic as first written missed the slow corner by 10.9 ns (doc/failures.md, Logic and training). The deserializer words are now registered at the pins, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate phase sums and both clamped frequency steps before the vote selects one, the lock detector judges a window and each quarter on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after the downward search. The pins' register adds one word to the loop, which the logic bench and the model's lock runs include.
+The logic as first written missed the slow corner by 10.9 ns (Design failures, Logic and training). The deserializer words are now registered at the pins, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate phase sums and both clamped frequency steps before the vote selects one, the lock detector judges a window and each quarter on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after the downward search. The pins' register adds one word to the loop, which the logic bench and the model's lock runs include. With it the worst lock run's peak dither grew to 0.074 UI at ff_cold, and the model's timing margin there fell from 0.49 to 0.39 UI (R9 to R10), still above the 0.2 UI stretch row.
 
 ### Results
 
@@ -213,9 +213,9 @@ The logic as first written missed the slow corner by 10.9 ns (doc/failures.md, L
 | Hold slack, slow / fast corner | 0.720 / 0.142 ns |
 | Clock skew, setup, slow corner | 0.28 ns |
 | Routing violations, antenna nets | 0, 0 |
-| CPU time of the flow and its report | 15.0 minutes |
+| CPU time of the flow and its report | 15.5 minutes |
 
-These come from the flow with the settings above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=2` in `build/flow5`, read with `flow/report.tcl`, 2026-12-22), on the routed layout with the router's own extraction. The worst setup path runs from the register port (reg_address, 5 ns in) to the registered read data, and the worst hold path from reg_write_data into the registers at the fast corner. The flow takes about 15 CPU minutes, over the 10 planned, because the global and detailed routers each run their own pin-access pass (about 2.5 CPU minutes each) and the detailed router needs five passes to clear its first 1,915 violations.
+These come from the flow bench of R10 (`.ci/run` on a clean clone of commit 739f467, 2026-12-22), on the routed layout with the router's own extraction, and a run of the same settings by hand the same day gave the same figures and the picture below. The worst setup path runs from the register port (reg_address, 5 ns in) to the registered read data, and the worst hold path from reg_write_data into the registers at the fast corner. The flow takes about 15 CPU minutes (15.5 in R10), over the 10 planned, because the global and detailed routers each run their own pin-access pass (about 2.5 CPU minutes each) and the detailed router needs five passes to clear its first 1,915 violations.
 
 ![Routed logic, met1 to met5 and li1](../plots/logic_layout.png)
 
