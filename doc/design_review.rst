@@ -147,7 +147,7 @@ First review
        or on any wrong word. Run on the schematic on 2026-12-22 with 64 samples a stream,
        and again at the four crossed corners of ``make crossed``: every case passed, the
        worst being 185.1 ps (ss_cold), 200.1 ps (ss_hot), 251.8 ps (tt), 209.4 ps
-       (ff_hot), 189.6 ps (ff_cold), 224.9 ps (crossed, ss_cold_hv), and 166.4 ps at
+       (ff_hot), 189.6 ps (ff_cold), 224.9 ps (crossed, ff_rc_high), and 166.4 ps at
        ss_cold with 400 ps of clock-to-Q. The extracted layout and mismatch are not run.
    * - DR13
      - 354 bits give only 14 whole words.
