@@ -1,5 +1,11 @@
 """Clock count, pulse and word checks of the quadrant run"""
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lane.measure import crossings  # noqa: E402
 
 WORD_PERIODS = 8
 WORD_BITS = 16
@@ -7,18 +13,6 @@ WORD_BITS = 16
 
 class CheckError(RuntimeError):
     pass
-
-
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, interpolated."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def window(edges, start, stop):

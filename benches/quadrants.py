@@ -15,8 +15,8 @@ import quadrant_check as check  # noqa: E402
 from handoff import read_header  # noqa: E402
 from handoff_timing import prbs7  # noqa: E402
 from lane import codes, measure, spice  # noqa: E402
-from lane.characterise import CLOCK, IREF, START, clock_sources  # noqa: E402
-from lane.spice import pulse_points, time_pwl  # noqa: E402
+from lane.characterise import CLOCK, IREF, START, timed_clock_sources  # noqa: E402
+from lane.spice import time_pwl  # noqa: E402
 from lane.trims import static_trims  # noqa: E402
 
 WORD = check.WORD_PERIODS * CLOCK
@@ -141,12 +141,7 @@ def deck(header, vdd, band, sequence, changes, instants, bits, stop, corner):
     # feed supply, bias and clocks
     lines += [f"Vbench vdd 0 {vdd}",
               f"Iref vdd iref {IREF}", "Rref vdd iref 1meg", "Cref vdd iref 1p"]
-    for line in clock_sources(vdd):
-        if line.startswith("V"):
-            name, node, times, values = pulse_points(line, stop)
-            lines += time_pwl("B" + name[1:], node, times, values)
-        else:
-            lines.append(line)
+    lines += timed_clock_sources(vdd, stop)
 
     # release the resets
     lines += [f"Vrst rst_src 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 60e-12:.4e} 0)",

@@ -18,10 +18,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import transmitter  # noqa: E402
 from harness import logic  # noqa: E402
 from lane import characterise, codes, measure, spice, training  # noqa: E402
-from lane.spice import pulse_points, time_pwl  # noqa: E402
+from lane.spice import time_pwl  # noqa: E402
 # The bench clocks and the transmitter share one time origin, so the timing constants come from one place.
-from lane.characterise import (CLOCK, IREF, START, UI, bench_supply, clock_sources, connect,  # noqa: E402
-                               includes, iref_source, tie_nets)
+from lane.characterise import (CLOCK, IREF, START, UI, bench_supply, connect, includes, iref_source,  # noqa: E402
+                               tie_nets, timed_clock_sources)
 from lane.trims import static_trims  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
 from model import lock  # noqa: E402
@@ -119,12 +119,7 @@ def lane_sources(vdd, bits):
     lines = time_pwl("Btxp", "txp_src", times, differential / 2)
     lines += time_pwl("Btxn", "txn_src", times, -differential / 2)
     lines += ["Rtxp txp_src txp 50", "Rtxn txn_src txn 50", "xchannel txp txn pad_p pad_n channel"]
-    for line in clock_sources(vdd):
-        if line.startswith("V"):
-            name, node, times, values = pulse_points(line, stop)
-            lines += time_pwl("B" + name[1:], node, times, values)
-        else:
-            lines.append(line)
+    lines += timed_clock_sources(vdd, stop)
     return lines
 
 

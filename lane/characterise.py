@@ -117,6 +117,18 @@ def clock_sources(vdd):
     return lines
 
 
+def timed_clock_sources(vdd, stop):
+    """The bench clocks as sources of time up to stop, each behind its 50 ohm."""
+    lines = []
+    for line in clock_sources(vdd):
+        if line.startswith("V"):
+            name, node, times, values = spice.pulse_points(line, stop)
+            lines += spice.time_pwl("B" + name[1:], node, times, values)
+        else:
+            lines.append(line)
+    return lines
+
+
 def tie_nets(groups):
     """Kit tie cells, one a code group, and the tie net that each static pin takes."""
     lines, nets = [], {}

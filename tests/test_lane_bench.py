@@ -42,7 +42,7 @@ def test_best_shift_finds_latency():
 
 def test_pulse_points_reproduce_pulse_corners():
     line = "Vck ck_src 0 PULSE(1.1 1.5 1.0000e-09 1.0000e-10 2.0000e-10 5.0000e-10 2.0000e-09)"
-    name, node, times, values = bench.pulse_points(line, 4.5e-9)
+    name, node, times, values = spice.pulse_points(line, 4.5e-9)
     assert (name, node) == ("Vck", "ck_src")
     expected = [0.0, 1e-9, 1.1e-9, 1.6e-9, 1.8e-9, 3e-9, 3.1e-9, 3.6e-9, 3.8e-9, 5e-9]
     assert times == pytest.approx(expected, abs=1e-18)
@@ -51,9 +51,9 @@ def test_pulse_points_reproduce_pulse_corners():
 
 def test_pulse_points_refuse_other_sources():
     with pytest.raises(ValueError):
-        bench.pulse_points("Vck ck_src 0 PWL(0 0 1n 1)", 4e-9)
+        spice.pulse_points("Vck ck_src 0 PWL(0 0 1n 1)", 4e-9)
     with pytest.raises(ValueError):
-        bench.pulse_points("Vck ck_src 0 PULSE(1.1 1.5 1n)", 4e-9)
+        spice.pulse_points("Vck ck_src 0 PULSE(1.1 1.5 1n)", 4e-9)
 
 
 def pwl_numbers(lines):
