@@ -138,6 +138,7 @@ The figures of this section come from the schematic before the equaliser was dra
 | `benches/` | channel, transmitter, package, the block benches and the logic bench |
 | `model/` | the lane model: analytic lane, pulse responses and peak-distortion analysis, statistical eye and bathtub, the sample source the logic sees, lock time |
 | `rtl/` | the logic in SystemVerilog, one module a file |
+| `flow/` | the logic's OpenROAD flow: the script `flow.py`, its `config.mk`, the constraint file `rx_logic.sdc`, the flow's hooks and the report session |
 | `firmware/` | the training code in C |
 | `harness/` | the Verilator harness that joins the logic, the training code and the Python model |
 | `characterization/` | the table generator and its tables |

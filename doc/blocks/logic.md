@@ -144,7 +144,7 @@ The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py
 
 | Testbench | Checks |
 |---|---|
-| `tb_phase_detector` | votes of hand-made words, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
+| `tb_phase_detector` | votes of hand-made words and the registered vote direction beside them, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
 | `tb_prbs7_checker` | sync on PRBS7 within 9 words, no errors on 500 clean words, even and odd flags, sync kept with one side wrong, loss after 32 zero words, no sync on all-zero, all-one, 1010 and 0101, saturation of both counts |
 | `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector (lock after two balanced windows, no lock on windows balanced only as a whole or with one unbalanced quarter, quiet and dense windows) |
 | `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after the pins' register takes a word |
