@@ -23,14 +23,14 @@ from model import analytic  # noqa: E402
 UI = characterise.UI
 CLOCK = characterise.CLOCK
 START = characterise.START
-TAP_CODES = tuple(range(32))
+TAP_CODES = characterise.TAP_CODES
 CAL_TAP = 16
 
 # Schedule of every transient: SEGMENTS ramps of CYCLES data clocks, after SETTLE_CYCLES
 SEGMENTS = 3
 CYCLES = 40
 SETTLE_CYCLES = 2
-TRIM_CODE = 48
+TRIM_CODE = characterise.TRIM_CODE
 # Coarse windows are in volts at the slicer pins and span about five times the offset of equaliser
 # and slicer together. A fine window is two coarse ramp steps either side of the coarse threshold.
 COARSE_SPAN = 0.11
@@ -49,7 +49,7 @@ TRIM_LEAD = 530e-12
 GUARD_TOLERANCE = 1e-7
 DC_STEP = 0.01
 MODEL_SEED = 0xD9
-SLICERS = ("d0", "d1", "e0", "e1")
+SLICERS = training.SLICERS
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
