@@ -447,3 +447,119 @@ on the delay trim, so it has no test yet.
        latency (2 words at tt and ss_cold).
      - ``tests/test_characterise.py`` (known delays, late codes, every code measured); the
        model bench prints the latency.
+
+Review of the gain-calibration plan
+-----------------------------------
+
+Item ER4 (the chain's gain set per die by one replica) changes the equaliser's architecture,
+so the plan for it was read first by a reviewer who had no part in it. The plan chose a
+per-die calibration of b/a over a larger lock (16 times the area leaves about 1.2 % a cell
+common and 1.6 % a cell random, ±34 % in b/a over 50 dies against a ±12 % window) and over
+nulling the lock's offsets (the replica loads and the Rx to Ry ratio still leave about 6 % a
+cell). The calibration reads b/a through data slicer d0's own offset search, with a
+differential DC step switched onto both paths through the cal path (pins calstep and
+calneg), and trims the replica's input step current with a 6-bit code (pins gain5 to
+gain0). A successive approximation on the gain code compares m31 = t31p - t31n at tap code
+31 with m0 = t0p - t0n at tap code 0 against a target ratio, in a new first training step
+GAIN_CAL with the fail code GAIN_RANGE. The reviewer ran the schematic at the five corners
+with a linear trim of the step current, a voltage in series with the replica's gate for the
+common error (-16 mV gives b/a 0.19 and +18 mV gives 4.2 at the middle code, the extremes of
+ER4's 60 dies), and transients of the lock after a code change, with d0's search modelled
+on the saved waveforms. The findings below are fixes to the plan. None of it is built yet,
+and ``chain_gain_mismatch`` stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - GR1
+     - The plan starts d0's search on the word a gain code changes, while the lock needs
+       about 150 ns a code to settle. At ss_cold, tap 31, an 80 mV step, a move of 16 codes
+       leaves 65 mV of error after 200 ns and 11 mV after 1 µs, so the first reading is
+       wrong by up to 45 trim steps (9 steps after a move of 8 codes, about 2 gain codes or
+       17 % in b/a).
+     - Serious
+     - Wait after every gain-code change before the search: 300 words after the 16-code
+       move, 150 after the 8-code move and 100 after smaller ones (about 750 words in all).
+       GAIN_CAL's time-out of 4,096 words. The logic bench's model gets a first-order lock
+       of about 200 ns a code.
+     - None yet. One transistor transient of the whole search at ss_cold is planned.
+   * - GR2
+     - "Keep the bit when r is over target" stops at the highest code still below target,
+       so the result lies anywhere from 0.795 to 0.867 in b/a before any reading error, not
+       ±4.5 % about 0.867. The slicer's trim step shrinks from 3.1 mV near code 0 toward its
+       range's ends (about V = 3.1 c / (1 + |c|/160) mV), so r reads 0.76 to 1.31 times its
+       value when the offsets at the two tap codes differ. Worst case 0.867 × 0.916 ×
+       0.952 × 0.975 = 0.737, about 13.1 to 14.0 dB at ff_hot.
+     - Serious
+     - One more trial pair at the next code, keeping whichever is nearer the target. Trim
+       codes converted to millivolts through the slicer's threshold curve before the ratio.
+       The budget rewritten with these terms, and the 50-die run quantised through that
+       curve with the slicer's offset and the lock's settling.
+     - None yet.
+   * - GR3
+     - At ss_cold the trim's ±63 codes reach about ±93 to 105 mV, not ±139 mV. With a·Vs
+       near 64 mV a tap-0 reading saturates for 14 to 24 % of dies (b/a then settles 3 %
+       high). At tap 31 an offset over about 92 mV saturates both polarities at one end, m31
+       reads 0 and the search drives the code toward 0.
+     - Minor
+     - A search that ends at ±63 is an invalid reading, with its own cause under GAIN_RANGE
+       or a retry, and the ss_cold range is carried in the budget.
+     - None yet.
+   * - GR4
+     - A step current linear in the code gives steps of 0.63 % at code 0 and 1.06 % at
+       code 63, and code 32 sits at a cell gain of 0.979, where b/a at tap 31 is 0.731 to
+       0.818 over the corners, under the target in manual mode at both ff corners. The
+       least unit is 0.19 µA at tt, under what a minimum unit at L = 2 µm carries (1.11 µA).
+     - Minor
+     - Unity at the reset code (re-centred array), units of about 0.42/12 µm (2.3 % mismatch
+       a unit, 0.18 LSB of DNL at the largest step, monotonic), and every bench without
+       mismatch states its gain code, found by the same search on operating points.
+     - None yet.
+   * - GR5
+     - Code 0 is never measured, so a die whose answer lies between codes 0 and 1 fails.
+       m31 is negative when b is over a, and the plan's compare and register field are
+       unsigned.
+     - Minor
+     - The end conditions read the measured end codes, m31 is signed in the compare and in
+       GAIN_STEPS, which keeps the m31 of the last kept trial.
+     - None yet.
+   * - GR6
+     - The worst setup path of the routed logic (0.237 ns at the slow corner) is the
+       register address to the registered read data. A fifth address bit adds a read-mux
+       level of 0.16 to 0.25 ns at ss_100C_1v60 before the derate.
+     - Minor
+     - Register the address before decoding, or fit the new fields without deepening the
+       read mux, and take the flow bench again.
+     - None yet.
+   * - GR7
+     - GAIN_CAL's time-out, the training code's polling budget, the renumbered steps and the
+       gain code on FAILED, soft reset and restart are not defined. Returning the code to its
+       reset value on a live lane moves b/a at tap 31 by about 20 % and needs GR1's settling.
+     - Minor
+     - The trained gain code is kept until the next GAIN_CAL; the budget adds GAIN_CAL's
+       time-out; the step numbers and the benches that match on them change together.
+     - None yet.
+   * - GR8
+     - A 20-sample row needs about 16 operating points a sample at about 3 CPU s each, about
+       1 CPU minute a sample, so 100 CPU minutes at five corners against the 200-minute
+       budget of the whole CI run.
+     - Minor
+     - The row runs at tt and ss_cold, about 40 CPU minutes, and is timed before it joins CI.
+     - None yet.
+
+The reviewer found sound: the trim's range recovers both extreme dies (codes 54 to 55 and 7
+to 8), with the lock's error within 1.4 mV at code 63 on the low-gain die; b/a rises
+monotonically with the code at 8 to 9 % a code near the answer; an 80 mV step keeps the tap
+path within 2 % of its small-signal b/a; the replica's own step runs 79 to 92 mV over the
+corners; m31 is 6 to 9 steps, so one step of reading is about 2.5 % in b/a; the boost at tap
+code 0 does not depend on the gain code. Not checked: the step source and its transmission
+gates, the extracted netlist with the supply drop against the trim's range, the boost by an AC
+run (the figures above use a formula with the chain's loss), the crossed corners, drift with
+temperature after training, and the lane model's interpolation between characterised gain
+codes. All figures are from the schematic.
