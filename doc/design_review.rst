@@ -563,3 +563,14 @@ gates, the extracted netlist with the supply drop against the trim's range, the 
 run (the figures above use a formula with the chain's loss), the crossed corners, drift with
 temperature after training, and the lane model's interpolation between characterised gain
 codes. All figures are from the schematic.
+
+Sizing runs on the schematic (one thread, scratch decks, the five corners) then tested the plan's two circuits. A trim of
+binary units at L = 2 µm on their own gate line (a copy of the output step current into a diode at an eighth of its
+density, 1/128 of it a unit, switched at the sources) gave a cell gain of 0.800 to 0.810 at code 0 and 0.971 to 0.984 at
+code 32 over the corners, in steps of 0.42 to 0.78 % a code up to code 48. At code 63 the lock's steering pair runs out at
+every corner (cell gain 1.10 at ff_hot to 1.19 at ff_cold, lock error -4.7 to -11 mV). So the reachable range is narrower
+than the plan's 0.78 to 1.30, which itself leaves no margin over ±3 sigma of the common error. b/a at tap 31 rose with
+the code at every sampled code. The step source (a matched pfet and nfet pair mirrored from the core, through two 10.8
+kohm poly resistors either side of cmsense, with small sign-select gates ahead of the cal switches, so nothing is added on
+sigp and sign) gave 70.6 (ss_cold) to 113.9 mV (ff_hot) at sigp and sign and 55 to 83 mV at the output at tap 0. With
+calstep low it leaves the boost unchanged within 0.0001 dB. These runs fold into GR2 to GR4 and are not yet built.
