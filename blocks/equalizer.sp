@@ -2,25 +2,25 @@
 
 * Code line inverter
 .subckt eq_inverter in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends eq_inverter
 
 * Input transmission gate, on when en is high
 .subckt eq_switch a b en enb vdd vss
 * low-threshold devices, because at ss_cold a standard pair barely conducts at the 1.19 V input common mode
-xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=2 mult=2 ad=0.495 as=0.93 pd=3.33 ps=6.62
 .ends eq_switch
 
 * Delay trim bank on one chain node
 .subckt eq_trim node line3 line2 line1 line0 vss
 * nfet varactors, inverted when their line is low and depleted when it is high
 * 1.1 um x 0.5 um unit moves the node by about 3 fF, 16 codes span 0.72 to 1.33 UI at tt
-xc0 line0 node line0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xc1 line1 node line1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xc2 line2 node line2 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
-xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xc0 line0 node line0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xc1 line1 node line1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 m=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xc2 line2 node line2 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 m=1 mult=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 m=2 mult=2 ad=0.638 as=1.276 pd=4.69 ps=9.38
 .ends eq_trim
 
 * Delay cell, unity gain
@@ -29,13 +29,13 @@ xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.55 as=2.55 pd=
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
 * same width per unit of tail current as the replica, so the lock holds their gm equal
-xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
+xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 656 ohm degeneration, unity gain with 1/gm near 290 ohm and the body effect
 xrs srcp srcn vss sky130_fd_pr__res_high_po_1p41 l=1.64
 * split tails, 10 units a side
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_cell
@@ -44,12 +44,12 @@ xtrn outn line3 line2 line1 line0 vss eq_trim
 .subckt eq_delay_first inp inn outp outn nbias line3 line2 line1 line0 vdd vss
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
+xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 1.78 kohm degeneration for gain 0.5
 xrs srcp srcn vss sky130_fd_pr__res_high_po_0p69 l=2.66
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_first
@@ -58,25 +58,25 @@ xtrn outn line3 line2 line1 line0 vss eq_trim
 .subckt eq_bias iref nchain vdd vss
 
 * Constant-gm core, about 28 uA a branch at tt
-xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K = 4
-xmn2 pgate ngate coresrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 pgate ngate coresrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.33 as=0.475 pd=2.33 ps=3.475
 xrb coresrc vss vss sky130_fd_pr__res_high_po_0p35 l=2.2
 * long pfets keep the mirror in saturation at ss_cold
-xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 
 * Start-up, iref kicks the core while ngate is low
-xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkick kick iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstart pgate startx kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xmkick kick iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstart pgate startx kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak pull-up, a few uA, so a running core holds startx low
-xmsensep startx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsensen startx ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsensep startx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensen startx ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Core bias line for the lock amplifier and the step currents
-xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=0.58 as=0.725 pd=4.29 ps=5.3625
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * Chain gain lock. A half-scale replica cell sees a DC step of Ix*Rx and the
 * amplifier moves the nchain line until the replica's output step equals Ix*Ry.
@@ -84,48 +84,48 @@ xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=1
 * The replica input common mode, cmref, copies a chain node.
 xrcm1 vdd cmmid vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrcm2 cmmid cmref vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xmcm cmref nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcm cmref nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
 * Rx = Ry, a step near 85 mV
 xrx cmref stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
 * long step sinks so their currents match at unequal drain voltages
-xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 * replica loads are two cell loads in series at half current
 xrrp1 vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrrp2 repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrrn1 vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrrn2 repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xmr1 repoutn cmref repsp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr2 repoutp stepin repsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr1 repoutn cmref repsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
+xmr2 repoutp stepin repsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
 xrrs1 repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
 xrrs2 repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
-xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
+xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
 xry repoutp target vss sky130_fd_pr__res_high_po_0p35 l=2.65
-xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 * matching sink on the other replica output
-xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * Lock amplifier
 * low-threshold mirror, because a standard pfet leaves the pair no drain headroom with inputs near 1.5 V
-xma1 lockout target ampsrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xma2 lockref repoutn ampsrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmal lockout lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmar lockref lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma1 lockout target ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xma2 lockref repoutn ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xmal lockout lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=1.16 as=1.74 pd=8.29 ps=12.43
+xmar lockref lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=1.16 as=1.74 pd=8.29 ps=12.43
+xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * dominant pole of the lock loop
-xccout vss lockout vss vss sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xccout vss lockout vss vss sky130_fd_pr__nfet_01v8 w=10 l=15 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.435
 
 * Steering pair, tail sized so it sits near balance at the needed chain current
-xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=8 mult=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625
 
 * Locked tail line, 8 um at L 0.5 is one unit
-xmpd pchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpc nchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpd pchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xmpc nchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58
 * small standing current so the lock never rests at zero
-xmpst nchain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpst nchain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 .ends eq_bias
 
@@ -187,60 +187,60 @@ xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
 * Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
 * (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.
 xrmref vdd nmain vss sky130_fd_pr__res_high_po_0p35 l=16
-xmmref nmain nmain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmmref nmain nmain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 * Main pair, 8.5 times the reference a side
-xmm1 outn sigp mainsp vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xmm2 outp sign mainsn vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xmm1 outn sigp mainsp vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 m=10 mult=10 ad=0.6596 as=0.6596 pd=4.468 ps=4.468
+xmm2 outp sign mainsn vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 m=10 mult=10 ad=0.6596 as=0.6596 pd=4.468 ps=4.468
 * 726 ohm degeneration, main gain 0.75 at degen 000
 xrsm mainsp mainsn vss sky130_fd_pr__res_high_po_1p41 l=1.95
-xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
-xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
+xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=20 mult=20 ad=0.986 as=1.1832 pd=7.09 ps=8.508
+xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 m=20 mult=20 ad=0.986 as=1.1832 pd=7.09 ps=8.508
 * peaking zero offsets the output pole, so tap code 0 keeps a small positive boost; 7.5 x 10 um holds it
 * above 0.2 dB at ff_hot with the drawn output wiring, where 7.5 x 7.5 gave -0.12 dB
 xcsm mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=10
 
 * Degeneration steps, each bit adds conductance across the main sources
 xrdg0 mainsp dgn0 vss sky130_fd_pr__res_high_po_0p35 l=4.36
-xsdg0 dgn0 degen0 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdg0 dgn0 degen0 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdg1 mainsp dgn1 vss sky130_fd_pr__res_high_po_0p35 l=1.7
-xsdg1 dgn1 degen1 mainsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdg1 dgn1 degen1 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xrdg2 mainsp dgn2 vss sky130_fd_pr__res_high_po_1p41 l=4.6
-xsdg2 dgn2 degen2 mainsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdg2 dgn2 degen2 mainsn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.33 as=0.475 pd=2.33 ps=3.475
 
 * Tap pair, outputs crossed so the tap subtracts
 * 31 units at code 31, same width per unit as the chain pairs
-xmtp outp c11p tapsp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmtn outn c11n tapsn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmtp outp c11p tapsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=0.66 as=0.95 pd=4.33 ps=6.475
+xmtn outn c11n tapsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=0.66 as=0.95 pd=4.33 ps=6.475
 * light degeneration, 141 ohm a side, sets b/a near 0.93 at code 31
 xrtp tapsp taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
 xrtn tapsn taptail vss sky130_fd_pr__res_high_po_5p73 l=1.2
 
 * Tap DAC, binary from the locked unit, each bit steered to the tap pair or to the dump pair
 * 8 um at L 0.5 a unit as in the chain tails, switches 1 um a unit
-xdac0 dacsrc0 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdon0 taptail tap0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdoff0 dump tapb0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac1 dacsrc1 nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdon1 taptail tap1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdoff1 dump tapb1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2 dacsrc2 nchain vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xdon2 taptail tap2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdoff2 dump tapb2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac3 dacsrc3 nchain vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xdon3 taptail tap3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdoff3 dump tapb3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdac4 dacsrc4 nchain vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xdon4 taptail tap4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdoff4 dump tapb4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdac0 dacsrc0 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdon0 taptail tap0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdoff0 dump tapb0 dacsrc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac1 dacsrc1 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xdon1 taptail tap1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdoff1 dump tapb1 dacsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2 dacsrc2 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=4 mult=4 ad=1.16 as=1.74 pd=8.29 ps=12.43
+xdon2 taptail tap2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.33 as=0.62 pd=2.33 ps=4.62
+xdoff2 dump tapb2 dacsrc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.33 as=0.62 pd=2.33 ps=4.62
+xdac3 dacsrc3 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 mult=8 ad=1.16 as=1.45 pd=8.29 ps=10.362
+xdon3 taptail tap3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.33 as=0.475 pd=2.33 ps=3.475
+xdoff3 dump tapb3 dacsrc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.33 as=0.475 pd=2.33 ps=3.475
+xdac4 dacsrc4 nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=16 mult=16 ad=1.16 as=1.305 pd=8.29 ps=9.3262
+xdon4 taptail tap4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.33 as=0.4025 pd=2.33 ps=2.9025
+xdoff4 dump tapb4 dacsrc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.33 as=0.4025 pd=2.33 ps=2.9025
 
 * Dump pair takes the unused DAC current into both loads, so the output common mode holds over the tap code
 xrdt vdd dumpgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1.7
 xrdb dumpgate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8
-xcdg vss dumpgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdg vss dumpgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * L 0.5 so the dump pair hardly loads the outputs at low tap codes
-xmdp outp dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmdn outn dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdp outp dumpgate dump vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=4 mult=4 ad=0.87 as=1.74 pd=6.29 ps=12.58
+xmdn outn dumpgate dump vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=4 mult=4 ad=0.87 as=1.74 pd=6.29 ps=12.58
 
 .ends eq_front
 

@@ -6,13 +6,16 @@ import sys
 
 # Magic writes every finger of a drawn transistor as its own device, about three times the
 # schematic's count, and the lane's run time goes with the count of devices. Fingers that share
-# model, length, gate, body and the pair of source and drain nets are one transistor, so they are
-# written as one with their widths, areas and perimeters added. Capacitors, resistors and
-# every other line pass unchanged.
+# model, width, length, gate, body and the pair of source and drain nets are one transistor. It is
+# written once at the finger width with m and mult set to the finger count, and its junction areas
+# and perimeters are the fingers' average, so m times them gives the drawn total. One finger of the
+# summed width would carry about 15 % more current than the drawn fingers, and the kit's mismatch
+# reads mult, not m. Capacitors, resistors and every other line pass unchanged.
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AREAS = ("ad", "as", "pd", "ps")
+REQUIRED = AREAS + ("w", "l")
 
 
 class FingerError(RuntimeError):
@@ -69,23 +72,25 @@ def merge(lines):
         before += 1
         if len(nodes) != 4:
             raise FingerError(f"a transistor needs four nodes: {line.strip()}")
-        missing = [key for key in SUMMED + ("l",) if key not in params]
+        missing = [key for key in REQUIRED if key not in params]
         if missing:
             raise FingerError(f"{name} lacks {', '.join(missing)}")
+        if "m" in params or "mult" in params:
+            raise FingerError(f"{name} already has a multiplier, so it is not one finger")
         drain, gate, source, body = nodes
-        key = (model, number(params["l"]), gate, body, tuple(sorted((drain, source))))
+        key = (model, number(params["w"]), number(params["l"]), gate, body, tuple(sorted((drain, source))))
         if key not in groups:
             groups[key] = {"name": name, "nodes": nodes, "model": model, "params": params,
-                           "sums": {k: 0.0 for k in SUMMED}, "count": 0}
+                           "sums": {k: 0.0 for k in AREAS}, "count": 0}
             order.append(key)
             out.append(key)
         group = groups[key]
-        values = {k: number(params[k]) for k in SUMMED}
+        values = {k: number(params[k]) for k in AREAS}
         # a finger drawn the other way round brings its source areas on the drain side
         if (drain, source) != (group["nodes"][0], group["nodes"][2]):
             values["ad"], values["as"] = values["as"], values["ad"]
             values["pd"], values["ps"] = values["ps"], values["pd"]
-        for k in SUMMED:
+        for k in AREAS:
             group["sums"][k] += values[k]
         group["count"] += 1
 
@@ -94,11 +99,13 @@ def merge(lines):
     for item in out:
         if isinstance(item, tuple):
             group = groups[item]
-            sums = group["sums"]
-            extra = [f"{k}={v}" for k, v in group["params"].items() if k not in SUMMED + ("l",)]
+            count = group["count"]
+            per = {k: group["sums"][k] / count for k in AREAS}
+            extra = [f"{k}={v}" for k, v in group["params"].items() if k not in REQUIRED]
             fields = [group["name"], *group["nodes"], group["model"]]
-            fields += [f"ad={sums['ad']:.6g}", f"pd={sums['pd']:.6g}", f"as={sums['as']:.6g}",
-                       f"ps={sums['ps']:.6g}", f"w={sums['w']:.6g}", f"l={group['params']['l']}"] + extra
+            fields += [f"ad={per['ad']:.6g}", f"pd={per['pd']:.6g}", f"as={per['as']:.6g}",
+                       f"ps={per['ps']:.6g}", f"w={group['params']['w']}", f"l={group['params']['l']}",
+                       f"m={count}", f"mult={count}"] + extra
             written.append(" ".join(fields))
         else:
             written.append(item)

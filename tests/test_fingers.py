@@ -37,30 +37,36 @@ def test_fingers_of_one_transistor_become_one():
     with open(CASE) as handle:
         written, before, after = merge(handle.readlines())
     merged = devices(written)
-    assert (before, after) == (6, 4)
-    assert set(merged) == {"X0", "X2", "X3", "X4", "X6"}
+    assert (before, after) == (7, 5)
+    assert set(merged) == {"X0", "X2", "X3", "X4", "X6", "X7"}
     x0 = merged["X0"]
     assert x0.split()[1:5] == ["outn", "inp", "tail", "vss"]
-    assert field(x0, "w") == pytest.approx(10)
-    # X1 is drawn the other way round, so its source side adds to X0's drain side
-    assert field(x0, "ad") == pytest.approx(0.5 + 0.75)
-    assert field(x0, "as") == pytest.approx(1 + 0.25)
-    assert field(x0, "pd") == pytest.approx(3 + 4)
-    assert field(x0, "ps") == pytest.approx(6 + 2)
+    assert field(x0, "w") == pytest.approx(5)
+    assert field(x0, "m") == 2
+    assert field(x0, "mult") == 2
+    # X1 is drawn the other way round, so its source side adds to X0's drain side, then halves per finger
+    assert field(x0, "ad") == pytest.approx((0.5 + 0.75) / 2)
+    assert field(x0, "as") == pytest.approx((1 + 0.25) / 2)
+    assert field(x0, "pd") == pytest.approx((3 + 4) / 2)
+    assert field(x0, "ps") == pytest.approx((6 + 2) / 2)
 
 
-def test_other_gate_or_length_stays_apart():
+def test_other_gate_length_or_width_stays_apart():
     with open(CASE) as handle:
         merged = devices(merge(handle.readlines())[0])
-    assert field(merged["X2"], "w") == pytest.approx(5)
-    assert field(merged["X3"], "w") == pytest.approx(5)
+    for name, width in (("X2", 5), ("X3", 5), ("X7", 3)):
+        assert field(merged[name], "w") == pytest.approx(width)
+        assert field(merged[name], "m") == 1
+    assert field(merged["X7"], "ad") == pytest.approx(0.3)
 
 
-def test_varactor_fingers_add_their_lumped_areas():
+def test_varactor_fingers_share_their_lumped_areas():
     with open(CASE) as handle:
         merged = devices(merge(handle.readlines())[0])
-    assert field(merged["X4"], "w") == pytest.approx(4.4)
-    assert field(merged["X4"], "as") == pytest.approx(2447)
+    assert field(merged["X4"], "w") == pytest.approx(2.2)
+    assert field(merged["X4"], "m") == 2
+    assert field(merged["X4"], "as") == pytest.approx(2447 / 2)
+    assert field(merged["X4"], "ad") == pytest.approx(0.3)
 
 
 def test_capacitors_and_resistors_pass_unchanged():
@@ -79,6 +85,8 @@ def test_garbled_transistor_fails():
         merge(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"])
     with pytest.raises(FingerError):
         merge(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1 junk\n"])
+    with pytest.raises(FingerError):
+        merge(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1 m=2\n"])
 
 
 def test_missing_or_empty_input_fails(tmp_path):
