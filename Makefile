@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel clean
+.PHONY: all setup headers tables tables-commit layout fingers-check lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel clean
 
 all: setup headers tables harness layout
 
@@ -35,6 +35,10 @@ layout: setup
 	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
 	signoff extract layout/extract.toml equalizer
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
+
+# Merged fingers against Magic's raw netlist, operating points at tt and ff_hot (about 18 CPU s)
+fingers-check: headers layout
+	$(PYTHON) benches/fingers_check.py --corners tt,ff_hot --header-dir $(BUILD)/headers --out $(BUILD)/fingers_check
 
 channel: setup
 	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png
@@ -94,7 +98,7 @@ signoff:
 	signoff run signoff/equalizer.toml
 	signoff run signoff/rx.toml
 
-test: all channel unit signoff
+test: all channel fingers-check unit signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
