@@ -86,7 +86,7 @@ echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
 * Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and
 * also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz. Each run needs its
 * own operating point, about 3 CPU s at tt, so the whole curve at all three delay codes took 48 of them.
-foreach code 2 5 10
+foreach code 1 5 10
   let value = $code
   let bit3 = floor(value/8)*vhi
   let bit2 = (floor(value/4) - 2*floor(value/8))*vhi

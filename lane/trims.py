@@ -4,7 +4,7 @@
 # trim at test would be.
 STATIC_TRIMS = {
     "tt": {"delay": 5, "band": 2, "degen": 0},
-    "ss": {"delay": 2, "band": 0, "degen": 0},
+    "ss": {"delay": 1, "band": 0, "degen": 0},
     "ff": {"delay": 10, "band": 3, "degen": 0},
 }
 

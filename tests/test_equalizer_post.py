@@ -64,7 +64,7 @@ def test_least_and_greatest_codes_not_swapped():
 ])
 def test_largest_step_in_either_order(steps, expected):
     print(f"checking the largest step with steps {steps}")
-    result = post.figures(*post.parse_sweep(build_sweep(steps)), 2)
+    result = post.figures(*post.parse_sweep(build_sweep(steps)), post.DELAY_CODES["ss"])
     assert result["boost_step_max_db"] == pytest.approx(expected)
 
 
@@ -137,7 +137,7 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     print("checking the printed figures")
     assert run_main(monkeypatch, tmp_path, build_sweep(), "ss") == 0
     output = capsys.readouterr().out
-    assert "tap_delay_ui = 0.6000" in output
+    assert "tap_delay_ui = 0.5500" in output
     assert "boost_max_db = 8.7500" in output
 
 
@@ -171,9 +171,9 @@ def deck_order_sweep(ends, curve=True):
 
 def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code():
     print("checking that the least and greatest boost and the delay come from each process's code")
-    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
+    ends = {1: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
     delays, ratios, boosts = post.parse_sweep(deck_order_sweep(ends))
-    for process, code in (("ss", 2), ("tt", 5), ("ff", 10)):
+    for process, code in (("ss", 1), ("tt", 5), ("ff", 10)):
         result = post.figures(delays, ratios, boosts, post.DELAY_CODES[process])
         low, high, delay = ends[code]
         assert result["boost_min_db"] == pytest.approx(low)
@@ -185,14 +185,14 @@ def test_deck_order_takes_ends_at_the_process_code_and_steps_at_the_typical_code
 
 def test_deck_order_without_the_typical_curve_fails():
     print("checking that a sweep without the whole curve at the typical delay code fails")
-    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
+    ends = {1: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(deck_order_sweep(ends, curve=False)), post.DELAY_CODES["ss"])
 
 
 def test_deck_order_without_the_greatest_code_fails():
     print("checking that a sweep lacking code 31 at the process's delay code fails")
-    ends = {2: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
-    text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 2 31 16.0000")
+    ends = {1: (0.4, 16.0, 1.01), 5: (0.5, 18.0, 0.99), 10: (0.7, 21.0, 0.97)}
+    text = "\n".join(line for line in deck_order_sweep(ends).splitlines() if line != "boost 1 31 16.0000")
     with pytest.raises(post.SweepError):
         post.figures(*post.parse_sweep(text), post.DELAY_CODES["ss"])

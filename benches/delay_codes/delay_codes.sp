@@ -1,0 +1,117 @@
+Equalizer tap delay at every delay code
+
+* Supply and bias, copy a's supply through an ammeter
+vsup vdd 0 {vdd}
+vmeasa vdd vdda 0
+irefa vdda refa 50u
+rrefa vdd refa 1meg
+crefa vdd refa 1p
+irefb vdd refb 50u
+rrefb vdd refb 1meg
+crefb vdd refb 1p
+
+* Differential source, 50 ohm a side at the termination's common mode
+vinp srcp 0 dc {0.694*vdd} ac 0.5
+vinn srcn 0 dc {0.694*vdd} ac 0.5 180
+rap srcp inpa 50
+ran srcn inna 50
+rbp srcp inpb 50
+rbn srcn innb 50
+
+* Code inputs, shared by both copies except the tap code
+vcal cal 0 0
+vdl3 dl3 0 0
+vdl2 dl2 0 0
+vdl1 dl1 0 0
+vdl0 dl0 0 0
+vdg2 dg2 0 0
+vdg1 dg1 0 0
+vdg0 dg0 0 0
+vta4 ta4 0 0
+vta3 ta3 0 0
+vta2 ta2 0 0
+vta1 ta1 0 0
+vta0 ta0 0 0
+vtb4 tb4 0 0
+vtb3 tb3 0 0
+vtb2 tb2 0 0
+vtb1 tb1 0 0
+vtb0 tb0 0 0
+
+* Two copies, so one AC run compares two tap codes
+xa inpa inna outpa outna cal ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refa vdda 0 equalizer
+xb inpb innb outpb outnb cal tb4 tb3 tb2 tb1 tb0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refb vdd 0 equalizer
+
+* Slicer clocks and trims
+* The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so at any instant two slicers evaluate and two
+* precharge. The evaluating pair is held high here and the other low, all at trim code 0.
+vckhi ckhi 0 {vdd}
+vcklo cklo 0 0
+vtrim trimlo 0 0
+
+* Each copy drives its output bus and the lane's four slicers
+cwpa outpa 0 30f
+cwna outna 0 30f
+xd0a outpa outna ckhi d0pa d0na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xd1a outpa outna cklo d1pa d1na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe0a outpa outna ckhi e0pa e0na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe1a outpa outna cklo e1pa e1na trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+cwpb outpb 0 30f
+cwnb outnb 0 30f
+xd0b outpb outnb ckhi d0pb d0nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xd1b outpb outnb cklo d1pb d1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe0b outpb outnb ckhi e0pb e0nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+xe1b outpb outnb cklo e1pb e1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
+
+* Operating point
+* Direct Newton fails on this bench at every code and falls back to gmin stepping, so skip straight to it. KLU gave
+* the same sweep at tt as the default solver in 20% less time. The evaluating slicers' latches rest at their balance
+* point, with both integration nodes discharged as after a decision.
+.option noopiter klu
+
+.control
+* Supply current of one copy, iref included, at tap code 0
+op
+let supply = i(vmeasa)*1000
+echo "supply_ma = $&supply"
+
+* Copy a at tap code 0 and copy b at tap code 31, as in the equaliser bench's first run of each delay code
+setplot const
+let vhi = @vsup[dc]
+let ui = 625e-12
+alter vta4 dc = 0
+alter vta3 dc = 0
+alter vta2 dc = 0
+alter vta1 dc = 0
+alter vta0 dc = 0
+alter vtb4 dc = $&vhi
+alter vtb3 dc = $&vhi
+alter vtb2 dc = $&vhi
+alter vtb1 dc = $&vhi
+alter vtb0 dc = $&vhi
+
+* Tap delay, b/a and the boost at tap code 31 for each delay code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = $code
+  let bit3 = floor(value/8)*vhi
+  let bit2 = (floor(value/4) - 2*floor(value/8))*vhi
+  let bit1 = (floor(value/2) - 2*floor(value/4))*vhi
+  let bit0 = (value - 2*floor(value/2))*vhi
+  alter vdl3 dc = $&bit3
+  alter vdl2 dc = $&bit2
+  alter vdl1 dc = $&bit1
+  alter vdl0 dc = $&bit0
+  ac lin 48 1e6 800e6
+  let ha = v(outpa)-v(outna)
+  let hb = v(outpb)-v(outnb)
+  let boost = db(mag(hb[47])/mag(hb[0]))
+  let htap = hb - ha
+  let dphase = (cph(htap)[18]-cph(htap)[17]) - (cph(ha)[18]-cph(ha)[17])
+  let delay = -dphase/(2*pi*17e6)/ui
+  let ratio = 1 - real(hb[0]/ha[0])
+  echo "tap_delay_ui_code$code = $&delay"
+  echo "ba_ratio_code$code = $&ratio"
+  echo "boost_max_db_code$code = $&boost"
+end
+.endc
+.end
