@@ -15,7 +15,7 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R10: `.ci/run` on a clean clone of commit 739f467 with an empty HOME, 2026-12-22, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole; both ended in SIGNOFF PASS. The block pages and the design review also name R9, the same command on a clean clone of commit d87a7c3 on 2026-12-21, before the logic's timing repairs and the hand-off flops' change. "Open" would mean a row standing in `signoff/pending`; none of the rows above does. `signoff/pending` holds three findings outside this table: tap_delay_crossed (see Crossed corners below), and slicer_offset_dr9 and chain_gain_mismatch from the mismatch run of design-review item DR9.
+The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R10: `.ci/run` on a clean clone of commit 739f467 with an empty HOME, 2026-12-22, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole; both ended in SIGNOFF PASS. The block pages and the design review also name R9, the same command on a clean clone of commit d87a7c3 on 2026-12-21, before the logic's timing repairs and the hand-off flops' change. "Open" would mean a row standing in `signoff/pending`; none of the rows above does. `signoff/pending` holds three findings outside this table: tap_delay_crossed (see Crossed corners below), and slicer_offset_dr9 and chain_gain_mismatch from the mismatch run of design-review item DR9. R10 simulated the equaliser's transistors each as one finger of its summed width. They are now simulated as drawn (design-review item ER3), and the equaliser's page has the equaliser bench's figures since that change.
 
 | Row | Limit | Typical | Worst of five corners | Source | Status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Other figures measured on the way:
 | Routed logic | 7,420 cells in a 431 µm square core, 36 % used | OpenROAD flow, flow bench, R10 |
 | Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
 | Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
-| Delay codes | 5 (tt), 2 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted, equaliser bench with its code list widened |
+| Delay codes | 5 (tt), 1 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted with the transistors as drawn, delay-code sweep (benches/delay_codes) |
 | Trained tap code | 12 at tt, 8 (ff_hot) to 14 (ss_cold) over the corners | model, lane bench, R10 |
 | Phase detector vote balance on the trained codes, transistor and model | +0.07 and +0.13 at tt; +0.05 to +0.32 on the transistors (16 words) against -0.11 to +0.18 in the model (256 words) | extracted and model, lane bench, R10 |
 | Edge slicers' sampling instant from the median zero crossing, transistor and model | -10.8 and -12.1 ps at tt; the two within 3.3 ps at every corner | extracted and model, lane bench, R10 |
@@ -71,7 +71,7 @@ Other figures measured on the way:
 | Worst hand-off slack, retimers to word (DR12) | 185 ps (ss_cold), 190 ps (ff_cold), 166 ps (ss_cold, 400 ps clock-to-Q), 225 ps or more at the crossed corners | schematic, `make handoff`, `make handoff-fast` and the crossed corners, 64 samples a stream, 2026-12-22 |
 | Interpolator code round all 64 codes and back, one step a word, divider and deserializers attached (DR10) | 8 clock edges in every word, 129 words on their boundary, shortest clock pulse 540.6 ps (ff_cold), at ss_cold and ff_cold | schematic, `make quadrants`, 2026-12-22 |
 | Slicer d0 offset after the logic's trim, equaliser and slicer with mismatch (DR9) | -2.5 to +5.4 mV at tt, -12.4 to +11.0 mV at ss_cold (misses 12 mV in one sample); -8.6 to +9.9 mV on the transistors at the trained trims | schematic offsets and model search, `make mismatch`, 10 samples at tt and ss_cold |
-| Equaliser current | 9.65 mA at tt, 6.72 (ss_cold) to 15.17 mA (ff_hot) (8 mA budget) | equaliser bench, R7 in the equaliser's page |
+| Equaliser current | 8.19 mA at tt, 5.83 (ss_cold) to 13.21 mA (ff_hot) (8 mA budget) | equaliser bench with the transistors as drawn, in the equaliser's page |
 | CPU time, lane bench a corner (budget 15 min) | 6.8 to 8.2 min (7.2 at tt) | R10 |
 | CPU time, model bench a corner (budget 5 min) | 2.8 to 3.2 min | R10 |
 | CPU time, flow bench (about 10 min planned) | 15.5 min | R10 |

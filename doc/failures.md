@@ -43,6 +43,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The redrawn chain still gave 1.22 UI at delay code 7.** The schematic's 15 fF fixed loads on c1 to c10 stood for wiring that the layout now draws. They were taken out of the schematic and the layout, which left about 20 fF a node, and the delay codes were chosen again on the extracted netlist (5, 2 and 10 for tt, ss and ff).
 - **The boost at tap code 0 fell to -0.12 dB at ff_hot** once the outputs carried their drawn 36 fF. The peaking capacitor grew from 7.5 x 7.5 µm to 7.5 x 10 µm, which holds it at 0.25 dB or more (ff_hot).
 - **Magic's extraction has about three times the schematic's transistors**, one for each finger. `make layout` merges parallel fingers into one device with their widths, areas and perimeters added, and both configurations simulate that netlist.
+- **The equaliser was simulated with every transistor as one finger of its summed width (ER3).** The merge added the fingers' widths, and the schematic wrote each device at its total width with no finger count, so the 8 x 10 µm chain tails ran as one 80 µm finger. A kit FET drawn as one wide finger carries more current than the same width in fingers, so the supply read 9.65 mA at tt against 8.19 mA as drawn, and the boost at tap code 31 read 26.9 against 21.7 dB. The merge now keeps the finger width with `m` and `mult` set to the finger count and the areas per finger, the schematic writes each device the same way, `make fingers-check` compares the merged netlist with Magic's own at tt and ff_hot, and the delay codes were chosen again (ss from 2 to 1).
 - **`signoff extract` on a configuration with an `extracted` key fails while that file does not exist yet.** The raw extraction runs from layout/extract.toml, which has no such key.
 - **The static-curve run of the characterisation needed source stepping on the extracted equaliser**, and the lane bench stops on the singular-matrix warning that source stepping printed. That run now starts from the equaliser's nodes at zero input, as the small-signal run does, and converges directly.
 - **Via cuts from the device generator wrappers came out 0.145 or 0.155 µm wide.** Via centres spread along a strap fell between grid points, and each edge was rounded on its own. Via centres are snapped to the 5 nm grid first.

@@ -21,17 +21,17 @@ All code inputs are static CMOS levels.
 
 ## Codes
 
-The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.89 to 1.00 over the corners, and the boost at 800 MHz rises from under 1.3 dB at code 0 to more than 21 dB.
+The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.82 to 0.97 over the corners, and the boost at 800 MHz rises from under 0.9 dB at code 0 to more than 17.5 dB (extracted).
 
 Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C on the extracted equaliser, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
 
-| Process | Delay code | Tap delay at 27 °C, extracted |
-|---|---|---|
-| tt (1.8 V) | 5 | 0.992 UI |
-| ss (1.71 V, poly and capacitors high) | 2 | 1.010 UI |
-| ff (1.89 V, poly and capacitors low) | 10 | 0.984 UI |
+| Process | Delay code | Tap delay at 27 °C, extracted | Neighbouring codes |
+|---|---|---|---|
+| tt (1.8 V) | 5 | 1.016 UI | 0.976 (4), 1.056 (6) |
+| ss (1.71 V, poly and capacitors high) | 1 | 0.983 UI | 0.938 (0), 1.029 (2) |
+| ff (1.89 V, poly and capacitors low) | 10 | 1.000 UI | 0.967 (9), 1.034 (11) |
 
-One delay step is about 0.04 UI at tt. The figures come from the equaliser bench's deck with its delay-code list widened, run on the extracted netlist at each process at 27 °C (`signoff sim` of that deck at tt, and at ss_hot and ff_hot with `--at temp=27`, 2026-12-21).
+One delay step is about 0.04 UI. The figures come from the delay-code sweep (benches/delay_codes/delay_codes.sp), which is the equaliser bench's circuit with tap codes 0 and 31 compared at all sixteen delay codes. It was run on the extracted netlist with the transistors as drawn, `signoff sim benches/delay_codes/delay_codes.toml delay_codes --corner tt,ss_27,ff_27 -j 2` on commit 01e1555 (25 CPU s a corner). Its configuration also holds the five locked corners, and you can run it outside CI whenever the chain or its wiring changes.
 
 The degeneration code switches poly resistors across the main pair's degeneration resistor, each step raising the main gain. At tt the main DC gain a rises from 0.75 at degen 000 to 1.09 at degen 111. A higher degen code lowers b/a and the boost at every tap code, and it narrows the input range over which the main pair stays linear. It also weakens the peaking that offsets the output pole, so at degen 111 the response at tap code 0 falls by 0.3 dB at 800 MHz. The figures below are at degen 000.
 
@@ -45,22 +45,24 @@ One copy takes tap code t and the other 31 - t, so one AC run compares two tap c
 
 You run it with `signoff sim signoff/equalizer.toml equalizer --corner CORNER`, on the extracted netlist, or with `--schematic` on blocks/equalizer.sp. The bench must list `slicer` beside `equalizer` among its cells. Each AC run needs its own operating point, where direct Newton fails and gmin stepping takes about 170 iterations, about 3 CPU s at tt, and the bench takes about 1 CPU minute a corner. To run the deck on its own, put the corner's model header, the equaliser's netlist and blocks/slicer.sp ahead of it, because the deck carries none of them.
 
-The figures below are from `signoff sim signoff/equalizer.toml equalizer --corner C -j 1` on the extracted equaliser and the same with `--schematic`, at each corner (run R7, 2026-12-21). The schematic carries no wiring, so it is no longer what the rows judge. Its tap delay is 0.19 to 0.28 UI shorter and its bandwidth about twice the extracted one, which shows how much of the chain's and the outputs' load is wiring. On the schematic alone the tap delay would miss 0.85 UI at every corner and the boost at tap code 0 would pass 2 dB at the ss corners.
+The figures below are from `signoff sim signoff/equalizer.toml equalizer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on the extracted equaliser and the same with `--schematic`, on commit b38c967, with every transistor simulated as drawn (finger width and count). The two runs took 128 and 131 CPU s for the five corners. The schematic carries no wiring, so it is no longer what the rows judge. Its tap delay is 0.22 to 0.25 UI shorter and its bandwidth about twice the extracted one, which shows how much of the chain's and the outputs' load is wiring. On the schematic alone the tap delay would miss 0.85 UI at every corner, and the boost at tap code 0 would come within 0.2 dB of 2 dB at the ss corners.
 
 | Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) | Bandwidth, tap 0 (GHz) | Supply (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt, extracted | 5 | 0.992 | 0.69 | 26.9 | 0.934 | 1.33 | 2.92 | 9.65 |
-| tt, schematic | 5 | 0.760 | 1.38 | 27.9 | 0.934 | 1.35 | 5.65 | 9.65 |
-| ss_hot, extracted | 2 | 1.034 | 0.79 | 46.9 | 1.005 | 7.76 | 2.29 | 8.64 |
-| ss_hot, schematic | 2 | 0.752 | 2.06 | 49.3 | 1.005 | 8.57 | 4.37 | 8.64 |
-| ss_cold, extracted | 2 | 1.004 | 1.01 | 26.8 | 0.931 | 1.24 | 2.66 | 6.72 |
-| ss_cold, schematic | 2 | 0.737 | 2.02 | 28.0 | 0.931 | 1.25 | 5.06 | 6.72 |
-| ff_hot, extracted | 10 | 0.992 | 0.25 | 21.5 | 0.889 | 1.53 | 2.95 | 15.17 |
-| ff_hot, schematic | 10 | 0.797 | 0.81 | 22.5 | 0.889 | 1.42 | 5.96 | 15.17 |
-| ff_cold, extracted | 10 | 0.998 | 0.54 | 22.5 | 0.896 | 1.02 | 4.01 | 8.41 |
-| ff_cold, schematic | 10 | 0.805 | 0.87 | 23.3 | 0.896 | 0.95 | 7.96 | 8.41 |
+| tt, extracted | 5 | 1.016 | 0.63 | 21.7 | 0.882 | 1.16 | 2.85 | 8.19 |
+| tt, schematic | 5 | 0.799 | 1.23 | 22.7 | 0.882 | 1.21 | 5.97 | 8.19 |
+| ss_hot, extracted | 1 | 1.006 | 0.63 | 35.3 | 0.975 | 3.22 | 2.17 | 7.62 |
+| ss_hot, schematic | 1 | 0.753 | 1.83 | 36.8 | 0.975 | 3.26 | 4.52 | 7.62 |
+| ss_cold, extracted | 1 | 0.972 | 0.88 | 18.1 | 0.819 | 0.96 | 2.53 | 5.83 |
+| ss_cold, schematic | 1 | 0.730 | 1.80 | 19.1 | 0.819 | 1.08 | 5.26 | 5.83 |
+| ff_hot, extracted | 10 | 1.003 | 0.23 | 18.0 | 0.837 | 1.29 | 2.93 | 13.21 |
+| ff_hot, schematic | 10 | 0.822 | 0.72 | 19.0 | 0.837 | 1.23 | 6.30 | 13.21 |
+| ff_cold, extracted | 10 | 1.002 | 0.48 | 17.6 | 0.821 | 1.14 | 3.77 | 7.96 |
+| ff_cold, schematic | 10 | 0.820 | 0.74 | 18.3 | 0.821 | 1.08 | 7.97 | 7.96 |
 
 b/a and the supply current are DC figures, so the extraction, which adds capacitance only, leaves them as they were. The largest boost step is taken over the curve at delay code 5 at every corner.
+
+Before the transistors were written as drawn, both netlists simulated each transistor as one finger of its summed width (design-review item ER3). A kit FET drawn as one wide finger carries more current than the same width in fingers, so the supply read 9.65 mA at tt and 15.17 mA at ff_hot, b/a at tap code 31 read 0.934 at tt, and the boost at tap code 31 read 26.9 dB at tt and 21.5 dB at ff_hot. With the devices as drawn the boost at tap code 31 is 3.5 (ff_hot) to 8.7 dB (ss_cold) lower, and at ss_hot, where b/a moved away from 1.00, it fell from 46.9 to 35.3 dB. The row's 14 dB still holds with 3.6 dB to spare (ff_cold).
 
 Other figures from earlier schematic runs with 70 fF on each output and the fixed chain loads that the layout has since replaced:
 
@@ -103,7 +105,11 @@ Capacitance extracted by Magic (`signoff extract layout/extract.toml equalizer`,
 
 The chain's own wiring is about 5 fF a node. The rest of the 20 fF is what Magic extracts inside the generated devices on the node (the pair's drain stripes, the next gate and the varactor gates). The schematic once carried a 3 fF wire estimate and a 15 fF fixed load on c1 to c10. The fixed loads are gone, because the drawn chain carries that much by itself, and the delay codes were chosen again on the extracted netlist.
 
-Magic writes every finger of a transistor as its own device, 672 of them against the schematic's 220. The lane's run time follows the count of devices, so `make layout` merges the fingers that share model, length, gate, body and the pair of source and drain nets into one device with their widths, areas and perimeters added (layout/fingers.py), and both configurations simulate that netlist (`extracted` in signoff/equalizer.toml and signoff/rx.toml). Every capacitor of the extraction is kept.
+Magic writes every finger of a transistor as its own device, 672 of them against the schematic's 220. The lane's run time follows the count of devices, so `make layout` merges the fingers that share model, width, length, gate, body and the pair of source and drain nets into one device (layout/fingers.py), and both configurations simulate that netlist (`extracted` in signoff/equalizer.toml and signoff/rx.toml). The merged device keeps the finger width, its `m` and `mult` are the finger count, and its junction areas and perimeters are the fingers' average, so `m` times them is the drawn total. The kit's mismatch model reads `mult`, and the simulator and netgen read `m`. Every capacitor of the extraction is kept.
+
+blocks/equalizer.sp writes each transistor the same way: its finger width, `m=N mult=N` with N the drawn finger count, and the junction areas and perimeters of one finger as Magic extracts them. The schematic and the extraction therefore have the same devices, and their supply currents agree to the microamp. Where a device's source and drain are one net (the varactors and the MOS capacitors), the schematic takes the drawn stripes, because Magic then gives the whole net's junction to one finger.
+
+`make fingers-check` (benches/fingers_check.py, part of `make test`) compares the merged netlist with Magic's own. It pairs every finger with its merged device, compares the gate width and the junction area and perimeter on every net, and solves both netlists' operating points at tt and ff_hot in two code states (tap code 31 with degen 111, and cal asserted at tap code 0), so every switch conducts in one of them. Each merged device's current must be within 0.1 % of its fingers' sum, and the supply current too. On commit 01e1555 the worst device differed by 0.0004 % (ff_hot), the totals agreed exactly, and the supply read 8.206 and 8.188 mA at tt and 13.247 and 13.218 mA at ff_hot in the two states, the same in both netlists. The check takes about 18 CPU s. The merge that summed the widths fails it, with one device 52 % off and the supply at 9.67 against 8.21 mA at tt.
 
 signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, and boost_max on the extracted netlist at the five corners. The bench's four slicers are the equaliser's load and are not drawn, so that configuration takes them from blocks/slicer.sp as an include. Its planted layout fault, layout_cal_switch_gates, draws the common-mode switch on sigp with its gates on calb and cal the wrong way round, which LVS reports.
 
@@ -138,7 +144,7 @@ At the full swing the main pair steers about 65% of its tail current at its peak
 
 On PRBS7 through the channel the pads reach about ±0.36 V on the longest runs, and the delay chain and the tap pair compress there. Each delay cell's linear range, its tail current times its 656 ohm degeneration, is about 0.2 V, near the chain's 0.19 V peak, so the chain output at the long-run level is 0.83 of its small-signal value at ss_cold, and the tap pair takes the tap path to 0.75 (tap code 13, `make crossings`). After a long run the tap then subtracts less than its small-signal weight, and the output crosses zero later. The main path stays within 3 % of linear.
 
-The lane model takes this from the model and lane benches' characterisation. It sweeps the pads slowly through ±0.5 V at tap codes 0, 2, 5, 8, 10, 12, 14, 16, 18, 20, 25 and 31 with the corner's delay code, takes the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0), and passes each path's small-signal response through its curve. The table gives each curve's output at 0.36 V on the pads over its small-signal line, from the model bench of run R9 (README) on the extracted equaliser.
+The lane model takes this from the model and lane benches' characterisation. It sweeps the pads slowly through ±0.5 V at tap codes 0, 2, 5, 8, 10, 12, 14, 16, 18, 20, 25 and 31 with the corner's delay code, takes the static curve of the main path (tap code 0) and of each code's tap path (the output less that at code 0), and passes each path's small-signal response through its curve. The table gives each curve's output at 0.36 V on the pads over its small-signal line, from the model bench of run R9 (README) on the extracted equaliser, before its transistors were written as drawn.
 
 | Corner | Main path | Tap 2 | Tap 8 | Tap 12 | Tap 16 | Tap 20 | Tap 31 |
 |---|---|---|---|---|---|---|---|
@@ -152,7 +158,7 @@ The tap path loses most at low codes and at the cold corners, where the tap pair
 
 ## Offset and DC gain under mismatch
 
-`make mismatch` (slicer page, "Mismatch with the equaliser") measures the schematic equaliser with mismatch, ten fixed-seed samples each at tt and ss_cold, through an operating point with cal asserted and a ±10 mV DC sweep of the pads with cal released at every tap code. The figures below are from the schematic, run 2026-12-22.
+`make mismatch` (slicer page, "Mismatch with the equaliser") measures the schematic equaliser with mismatch, ten fixed-seed samples each at tt and ss_cold, through an operating point with cal asserted and a ±10 mV DC sweep of the pads with cal released at every tap code. The figures below are from the schematic, run 2026-12-22, before the transistors were written as drawn. The kit's mismatch goes with the square root of the gate area times `mult`, which the finger count leaves unchanged, so the spread should be much the same, but the run was not made again.
 
 | Corner | Offset with cal, tap 0 | Tap 16 | Tap 31 | DC gain, tap 0 | DC gain, tap 31 | b/a, tap 31 |
 |---|---|---|---|---|---|---|
@@ -165,8 +171,8 @@ The gain lock does not hold the delay chain's DC gain under mismatch. The lock s
 
 ## Limits
 
-The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
+The supply current is 8.19 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
 
-b/a at tap code 31 reaches 1.00 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is very large and the last tap step is 7.6 dB on the extracted netlist. The lower codes are unaffected.
+b/a at tap code 31 reaches 0.975 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is large (35.3 dB) and the last tap step is 3.2 dB on the extracted netlist. The lower codes are unaffected.
 
-The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
+The gain lock holds each delay cell to within a few percent of the replica's gain, and the ten unity cells multiply that error, so b/a at tap code 31 spreads from 0.819 to 0.975 over the corners.
