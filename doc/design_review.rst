@@ -605,5 +605,7 @@ and the others stand in ``signoff/pending``.
        fingers' sum at tt and ff_hot, and the supply the same in both netlists (part of
        ``make test``). ``tests/test_fingers.py`` and ``tests/test_fingers_check.py``.
        Equaliser bench at the five corners, extracted: boost at tap code 31 17.6 to
-       35.3 dB, tap delay 0.972 to 1.016 UI. Lane bench at tt and ss_cold: no error, eye
-       185.6 and 203.3 mV.
+       35.3 dB, tap delay 0.972 to 1.016 UI. Lane bench: no error, eye 185.6 (tt), 189.0
+       (ss_hot), 203.3 (ss_cold) and 155.7 mV (ff_hot), model within 3.4 %. At ff_cold the
+       model and lane benches stop in the static-curve run, so the item stays in
+       ``signoff/pending``.
