@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from devices import (BUS, DEVICE_FLOOR, M3_PITCH, M4_PITCH, M4_WIDTH, WIRES, Strap, boundary, bus, bus_strap,
                      check_shorts, drop, generate, grid, label, mos, place, resistor, route, track, write)
+import supply  # noqa: E402
 
 NAME = "bias"
 CELL = "eq_bias"
@@ -309,6 +310,10 @@ def draw(folder):
     # Mark the iref port on its own track
     iref = [x for _, x in landings["iref"]]
     ports = {"iref": (grid(sum(iref) / len(iref)), grid(track_y[("iref", channel_of["iref"])]))}
+
+    # Lift the replica, tail line and step sink sources straight to the vss plane
+    for key in ("mrt1", "mrt2", "mcm", "mnc", "mxin", "mxout", "mxdum", "mnb"):
+        supply.lift(cell, placed[key])
 
     bus(cell, width, skip=[name for name in BUS if name not in ("vss", "vdd", "nchain")])
     boundary(cell, width, height)

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
                      check_shorts, drop, generate, label, mos, place, resistor, route, to_bus, track,
                      write)
+import supply  # noqa: E402
 
 NAME = "delay_chain"
 CELL = "eq_chain"
@@ -49,6 +50,10 @@ LOAD_N_TAP_X, LOAD_P_TAP_X = 11.625, 15.265
 
 # Code line risers of the first cell, right of everything else
 LINE_RISER_X = {"line0": 17.25, "line1": 17.93, "line2": 18.61, "line3": 19.29}
+
+# Via stacks from each tail's source strap up to the vss plane, on the vss risers or on source stripes clear of other risers
+TOWER_P_X = (VSS_X, 4.64, 6.22, 7.8)
+TOWER_N_X = (9.86, 11.44, VSS_N_X)
 
 # Take-offs of the last cell to the chainp and chainn bus tracks, c11n through the gap left of var3 to keep them apart
 C11N_X, C11P_X = 12.35, 19.29
@@ -138,6 +143,8 @@ def delay_cell(name, devices, degeneration, first, last):
     to_bus(cell, "vss", [(tail_p["s"], VSS_X), (tail_p["b"], VSS_X),
                          (tail_n["s"], VSS_N_X), (tail_n["b"], VSS_N_X)])
     to_bus(cell, "nchain", [(tail_p["g"], NCHAIN_P_X), (tail_n["g"], NCHAIN_N_X)])
+    supply.tower(cell, "vss", tail_p["s"].y, TOWER_P_X)
+    supply.tower(cell, "vss", tail_n["s"].y, TOWER_N_X)
 
     # Stack the pair, xm2 flipped under xm1, both gates facing their input tracks
     xm2 = place(cell, devices["pair_flip"], PAIR_X, plan["pair_n"])

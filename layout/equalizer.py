@@ -13,6 +13,7 @@ import bias  # noqa: E402
 import delay_chain  # noqa: E402
 import front  # noqa: E402
 import input as input_select  # noqa: E402
+import supply  # noqa: E402
 from devices import BUS, M4_WIDTH, boundary, label, rect, write  # noqa: E402
 
 # Blocks left to right along the row; their buses join by abutment
@@ -57,6 +58,11 @@ def draw(folder):
         px, py = ports[name]
         rect(top, "m4", px - M4_WIDTH / 2, py - M4_WIDTH / 2, px + M4_WIDTH / 2, py + M4_WIDTH / 2)
         label(top, "m4", name, px, py)
+
+    # Supply pins at the far end too, and the vss plane over everything
+    for name in ("vdd", "vss"):
+        label(top, "m4", name, x - supply.EDGE, BUS[name][0])
+    supply.draw(top, x, height)
     boundary(top, x, height)
     return top, x, height
 

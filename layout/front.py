@@ -7,6 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+import supply  # noqa: E402
 from devices import (BUS, Strap, boundary, bus, check_shorts, generate, grid, label, mim, mos, place,  # noqa: E402
                      rect, resistor, route, track, write)
 
@@ -330,6 +331,10 @@ def draw(folder):
         landings += [(pin(f"invp{bit}", "s"), x(f"invp{bit}", 0.35)), (pin(f"invp{bit}", "b"), x(f"invp{bit}", 0.35))]
     landings += [(pin("loadp", "p"), x("loadp", 2.0)), (pin("loadn", "p"), x("loadn", 0.96)), (vdd_bus, supply_x[1])]
     route(cell, "vdd", channel5[1], landings)
+
+    # Lift the DAC, main tail and mirror sources straight to the vss plane, clear of the capacitor
+    for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:
+        supply.lift(cell, at[name], avoid=[at["csm"].box])
 
     pieces = {"sigp": [(0, sig_x["sigp"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4)],
               "chainp": [(0, chain_x["chainp"] + 0.4)], "chainn": [(0, chain_x["chainn"] + 0.4)]}

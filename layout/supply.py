@@ -1,0 +1,118 @@
+"""Equaliser supply straps and via stacks"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import BUS, LAYER, WIRES, grid, label, rect, record, via2, via3  # noqa: E402
+
+# Kit rules for the top cut and metal
+VIA4 = 0.8
+VIA4_PITCH = 1.6
+M4_AROUND_VIA4 = 0.19
+M5_AROUND_VIA4 = 0.31
+BAR = 1.2            # m4 under a row of via4, 0.8 plus 0.19 a side rounded up
+PAD = 0.8            # m3 pad height of a via2 and via3 stack, for the 0.24 um2 area rule
+EDGE = 1.0           # pin patches and the first via4 stand this far in from the block's ends
+
+
+def via4(cell, x, y):
+    x, y = grid(x), grid(y)
+    rect(cell, "via4", x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
+
+
+def via4_row(cell, x0, x1, y):
+    """As many via4 as fit between x0 and x1 at the kit's pitch, centred; returns their x"""
+    span = x1 - x0 - VIA4
+    count = int(span / VIA4_PITCH + 1e-6) + 1
+    if span < 0:
+        raise ValueError(f"no room for a via4 between {x0:.2f} and {x1:.2f}")
+    start = (x0 + x1) / 2 - (count - 1) * VIA4_PITCH / 2
+    xs = [grid(start + k * VIA4_PITCH) for k in range(count)]
+    for x in xs:
+        via4(cell, x, y)
+    return xs
+
+
+def bar_span(xs):
+    """Ends of the m4 bar over a row of stacks, widened to hold one via4"""
+    x0 = min(xs) - 0.17
+    x1 = max(xs) + 0.17
+    least = VIA4 + 2 * M4_AROUND_VIA4
+    if x1 - x0 < least:
+        x0, x1 = (x0 + x1) / 2 - least / 2, (x0 + x1) / 2 + least / 2
+    return x0, x1
+
+
+def tower(cell, net, y, xs):
+    """Stacked via2 and via3 at each x on an m2 strap, an m4 bar across them and via4 up to the m5 plane"""
+    for x in xs:
+        via2(cell, x, y)
+        via3(cell, x, y)
+        rect(cell, "m3", x - 0.17, y - PAD / 2, x + 0.17, y + PAD / 2)
+        record(cell, net, "m3", x - 0.17, y - PAD / 2, x + 0.17, y + PAD / 2)
+
+    x0, x1 = bar_span(xs)
+    rect(cell, "m4", x0, y - BAR / 2, x1, y + BAR / 2)
+    record(cell, net, "m4", x0, y - BAR / 2, x1, y + BAR / 2)
+    return via4_row(cell, x0 + M4_AROUND_VIA4, x1 - M4_AROUND_VIA4, y)
+
+
+def stripes(placed, pin):
+    """x of the via1 that join a placed device's stripes to one of its straps"""
+    strap = placed[pin]
+    key = LAYER["via1"]
+    xs = []
+    for polygon in placed.device.cell.polygons:
+        if (polygon.layer, polygon.datatype) != key:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if abs(placed.y + (y0 + y1) / 2 - strap.y) < 0.01:
+            xs.append(grid(placed.x + (x0 + x1) / 2))
+    return sorted(xs)
+
+
+def clear(cell, net, layer, box, avoid=()):
+    """True when box keeps 0.3 um from every other shape, or meets a wire of its own net that it may join
+
+    An m3 pad joins only a riser on its own column, because vias a fraction of a pitch apart break the cut rules."""
+    x0, y0, x1, y1 = box
+    for other, other_layer, u0, v0, u1, v1 in WIRES.get(cell.name, []):
+        if other_layer != layer:
+            continue
+        touching = x0 <= u1 and u0 <= x1 and y0 <= v1 and v0 <= y1
+        near = x0 < u1 + 0.3 and u0 < x1 + 0.3 and y0 < v1 + 0.3 and v0 < y1 + 0.3
+        joins = touching and other == net and (layer == "m4" or abs((x0 + x1) - (u0 + u1)) < 0.01)
+        if near and not joins:
+            return False
+    for u0, v0, u1, v1 in avoid:
+        if x0 < u1 + 0.3 and u0 < x1 + 0.3 and y0 < v1 + 0.3 and v0 < y1 + 0.3:
+            return False
+    return True
+
+
+def lift(cell, placed, pin="s", net="vss", avoid=()):
+    """Towers from a placed device's strap to the m5 plane, on every stripe whose stack and bar fit"""
+    y = placed[pin].y
+    xs = [x for x in stripes(placed, pin)
+          if clear(cell, net, "m3", (x - 0.17, y - PAD / 2, x + 0.17, y + PAD / 2), avoid)]
+    while xs:
+        x0, x1 = bar_span(xs)
+        if clear(cell, net, "m4", (x0, y - BAR / 2, x1, y + BAR / 2), avoid):
+            return tower(cell, net, y, xs)
+        xs = xs[:-1] if len(xs) % 2 else xs[1:]
+    return []
+
+
+def draw(top, width, height):
+    """m5 vss plane over the whole cell, tied to the vss bus all along, and pins at both ends"""
+    rect(top, "m5", 0, 0, width, height)
+
+    # Tie the plane to the vss bus along its whole length
+    y_vss = BUS["vss"][0]
+    count = len(via4_row(top, EDGE, width - EDGE, y_vss))
+
+    # Label vss on the plane and both rails on the bus at each end
+    for x in (EDGE, width - EDGE):
+        label(top, "m5", "vss", x, height / 2)
+    return count
