@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
-                     check_shorts, drop, generate, label, mos, place, resistor, route, to_bus, track,
+                     check_shorts, drop, frange, generate, label, mos, place, resistor, route, to_bus, track,
                      write)
 import supply  # noqa: E402
 
@@ -40,6 +40,10 @@ TAIL_P_X, TAIL_N_X = 0.7, 9.08
 NCHAIN_P_X, NCHAIN_N_X = 3.4, 13.2
 VSS_N_X = 14.0
 SRCP_X, SRCN_X, VDD_X = 6.65, 9.5, 16.6
+
+# Cell vdd track between the loads and its two risers down to the bus, sized for 1 mA at ff_hot
+VDD_WIDTH = 1.2
+VDD_DOWN_X = (15.92, VDD_X)
 
 # Band between the chain tracks, right of the pair: degeneration, n load, p load
 DEGEN_X = 6.2
@@ -160,9 +164,18 @@ def delay_cell(name, devices, degeneration, first, last):
     load_n = place(cell, devices["load"], LOAD_N_X - box_width(devices["load"]) / 2, plan["pair_n"])
     load_p = place(cell, devices["load"], LOAD_P_X - box_width(devices["load"]) / 2,
                    plan["pair_p_top"] - box_height(devices["load"]))
+    # vdd on a wide track between the loads' heads, each head on two via2 risers, and down two risers to the bus
     vdd_y = plan["middle"]
-    route(cell, "vdd", vdd_y, [(load_n["p"], LOAD_N_X), (load_p["n"], LOAD_P_X)], x_to=VDD_X)
-    drop(cell, "vdd", Strap(LOAD_N_X, VDD_X, vdd_y, layer="m4"), VDD_X, BUS["vdd"][0])
+    stack = [vdd_y - 0.4, vdd_y, vdd_y + 0.4]
+    track(cell, LOAD_N_X - 0.75, VDD_X + 0.17, vdd_y, VDD_WIDTH, net="vdd")
+    for load, pin, centre in ((load_n, "p", LOAD_N_X), (load_p, "n", LOAD_P_X)):
+        (_, y0, _, y1), _ = supply.head(cell, load, pin)
+        rows = frange(y0 + 0.185, y1 - 0.185, 0.4)
+        for x in (centre - 0.34, centre + 0.34):
+            supply.column(cell, "vdd", x, via2_ys=rows, via3_ys=stack)
+    bus_rows = [BUS["vdd"][0] + 0.4 * k for k in range(-2, 3)]
+    for x in VDD_DOWN_X:
+        supply.column(cell, "vdd", x, via3_ys=bus_rows + stack)
 
     # Place the trim rows, the lower one under the n track and the upper one flipped over the p track
     trim_n, trim_p = {}, {}

@@ -8,7 +8,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
 import supply  # noqa: E402
-from devices import (BUS, Strap, boundary, bus, check_shorts, generate, grid, label, mim, mos, place,  # noqa: E402
+from devices import (BUS, M4_WIDTH, Strap, boundary, bus, check_shorts, generate, grid, label, mim, mos, place,  # noqa: E402
                      rect, resistor, route, track, write)
 
 NAME = "front"
@@ -21,6 +21,9 @@ HIGH_5P73 = "sky130_fd_pr__res_high_po_5p73"
 XHIGH_0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 GAP = 0.6
 PITCH = 0.68
+# Top vdd track and its risers to the bus, sized for both output loads at ff_hot (2.8 mA)
+VDD_WIDTH = 1.2
+VDD_RISERS = 4
 BITS = range(5)
 
 
@@ -176,8 +179,9 @@ def draw(folder):
         at.update(placed)
     top5 = max(at[f"invp{bit}"].box[3] for bit in BITS)
     channel5 = [grid(top5 + 0.5 + PITCH * i) for i in range(2)]
-    port_y = grid(channel5[-1] + 1.0)
-    supply_x = [grid(right + 0.7), grid(right + 0.7 + PITCH)]
+    vdd_y = grid(channel5[1] + (VDD_WIDTH - M4_WIDTH) / 2)
+    port_y = grid(vdd_y + VDD_WIDTH / 2 + 0.7)
+    supply_x = [grid(right + 0.7 + PITCH * k) for k in range(1 + VDD_RISERS)]
     width = grid(supply_x[-1] + 0.9)
     height = grid(port_y + 0.9)
     vss_bus = devices.bus_strap("vss", 0, width)
@@ -329,8 +333,20 @@ def draw(folder):
     landings = []
     for bit in BITS:
         landings += [(pin(f"invp{bit}", "s"), x(f"invp{bit}", 0.35)), (pin(f"invp{bit}", "b"), x(f"invp{bit}", 0.35))]
-    landings += [(pin("loadp", "p"), x("loadp", 2.0)), (pin("loadn", "p"), x("loadn", 0.96)), (vdd_bus, supply_x[1])]
-    route(cell, "vdd", channel5[1], landings)
+    route(cell, "vdd", vdd_y, landings, x_from=x("loadp", 1.32) - 0.4, x_to=supply_x[-1] + 0.17, width=VDD_WIDTH)
+
+    # Output loads: each head's whole pad on via1, two risers of via2 up to three via3 on the wide track
+    stack = [vdd_y - 0.4, vdd_y, vdd_y + 0.4]
+    for load, offsets in (("loadp", (1.32, 2.0)), ("loadn", (0.96, 1.64))):
+        (_, y0, _, y1), _ = supply.head(cell, at[load], "p")
+        rows = devices.frange(y0 + 0.185, y1 - 0.185, 0.4)
+        for offset in offsets:
+            supply.column(cell, "vdd", x(load, offset), via2_ys=rows, via3_ys=stack)
+
+    # Down the right edge on four risers, each with five via3 on the bus
+    bus_rows = [grid(BUS["vdd"][0] + 0.4 * k) for k in range(-2, 3)]
+    for column_x in supply_x[1:]:
+        supply.column(cell, "vdd", column_x, via3_ys=bus_rows + stack)
 
     # Lift the DAC, main tail and mirror sources straight to the vss plane, clear of the capacitor
     for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:

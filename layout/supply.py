@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import BUS, LAYER, WIRES, grid, label, rect, record, via2, via3  # noqa: E402
+from devices import BUS, LAYER, WIRES, frange, grid, label, rect, record, shapes, via2, via3  # noqa: E402
 
 # Kit rules for the top cut and metal
 VIA4 = 0.8
@@ -116,3 +116,39 @@ def draw(top, width, height):
     for x in (EDGE, width - EDGE):
         label(top, "m5", "vss", x, height / 2)
     return count
+
+
+def column(cell, net, x, via2_ys=(), via3_ys=()):
+    """An m3 riser at x with a via2 or via3 at each listed height, for currents that one via can't carry"""
+    ys = list(via2_ys) + list(via3_ys)
+    y0, y1 = min(ys) - 0.19, max(ys) + 0.19
+    rect(cell, "m3", x - 0.17, y0, x + 0.17, y1)
+    record(cell, net, "m3", x - 0.17, y0, x + 0.17, y1)
+    for y in via2_ys:
+        via2(cell, x, y)
+    for y in via3_ys:
+        via3(cell, x, y)
+
+
+def head(cell, placed, pin):
+    """m2 over a resistor head's whole m1 pad, joined by a via1 array clear of the generator's own via1"""
+    strap = placed[pin]
+    pads = [box for box in shapes(placed.device.raw, "m1")
+            if box[0][1] + placed.y - 0.01 <= strap.y <= box[1][1] + placed.y + 0.01]
+    if len(pads) != 1:
+        raise RuntimeError(f"{placed.device.name}: no single m1 head under its {pin} strap")
+    (x0, y0), (x1, y1) = pads[0]
+    x0, x1, y0, y1 = x0 + placed.x, x1 + placed.x, y0 + placed.y, y1 + placed.y
+    # m2 a little wider than the pad, so via2 landings at its edges leave no notch
+    rect(cell, "m2", x0 - 0.06, y0, x1 + 0.06, y1)
+    taken = [(u0 + placed.x, v0 + placed.y, u1 + placed.x, v1 + placed.y)
+             for (u0, v0), (u1, v1) in shapes(placed.device.cell, "via1")]
+    count = 0
+    for x in frange(x0 + 0.175, x1 - 0.175, 0.32):
+        for y in frange(y0 + 0.16, y1 - 0.16, 0.32):
+            if any(x - 0.075 < u1 + 0.17 and u0 < x + 0.075 + 0.17 and y - 0.075 < v1 + 0.17 and v0 < y + 0.075 + 0.17
+                   for u0, v0, u1, v1 in taken):
+                continue
+            rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            count += 1
+    return (x0, y0, x1, y1), count
