@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel clean
+.PHONY: all setup headers tables tables-commit layout lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel wiring clean
 
 all: setup headers tables harness layout
 
@@ -86,6 +86,14 @@ MISMATCH_SAMPLES ?= 10
 mismatch: setup
 	-signoff sim benches/mismatch/mismatch.toml mismatch --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out $(BUILD)/mismatch
 	$(PYTHON) benches/mismatch_report.py $(BUILD)/mismatch --corners tt,ss_cold --samples $(MISMATCH_SAMPLES)
+
+# Equaliser with its wiring's resistance against capacitance only, fingers as drawn, outside CI (ER1)
+# signoff's exit status also counts the boost row, so the report judges each run's own log.
+WIRING_CORNERS ?= tt,ff_hot
+wiring: setup layout
+	-signoff sim signoff/equalizer_rc.toml equalizer supply --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/rc
+	-signoff sim signoff/equalizer_c.toml equalizer --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/c
+	$(PYTHON) benches/wiring_report.py $(BUILD)/wiring --corners $(WIRING_CORNERS)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
