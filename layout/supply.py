@@ -14,6 +14,11 @@ M5_AROUND_VIA4 = 0.31
 BAR = 1.2            # m4 under a row of via4, 0.8 plus 0.19 a side rounded up
 PAD = 0.8            # m3 pad height of a via2 and via3 stack, for the 0.24 um2 area rule
 EDGE = 1.0           # pin patches and the first via4 stand this far in from the block's ends
+M5_SPACE = 1.6
+# vss plane above the bus tracks, clear of the lowest device, and its fingers down through the vdd strip
+PLANE_FLOOR = 13.6
+FINGER = 4.0
+FINGER_PITCH = 40.0
 
 
 def via4(cell, x, y):
@@ -105,18 +110,35 @@ def lift(cell, placed, pin="s", net="vss", avoid=()):
 
 
 def draw(top, width, height):
-    """m5 vss plane over the whole cell, tied to the vss bus all along, and pins at both ends"""
-    rect(top, "m5", 0, 0, width, height)
+    """m5 vss plane above the bus, an m5 vdd strip over the vdd bus, and vss fingers through the strip to the vss bus
 
-    # Tie the plane to the vss bus along its whole length
-    y_vss = BUS["vss"][0]
-    count = len(via4_row(top, EDGE, width - EDGE, y_vss))
+    Returns the count of via4 that tie each rail to its bus."""
+    y_vss, y_vdd = BUS["vss"][0], BUS["vdd"][0]
+    vss_top = y_vss + VIA4 / 2 + M5_AROUND_VIA4
+    strip = (vss_top + M5_SPACE, PLANE_FLOOR - M5_SPACE)
 
-    # Label vss on the plane and both rails on the bus at each end
-    for x in (EDGE, width - EDGE):
-        label(top, "m5", "vss", x, height / 2)
-    return count
+    # Fingers at the ends and evenly between, each a gap in the vdd strip
+    count = max(2, int(round(width / FINGER_PITCH)) + 1)
+    centres = [EDGE + FINGER / 2 + k * (width - 2 * EDGE - FINGER) / (count - 1) for k in range(count)]
+    rect(top, "m5", 0, 0, width, vss_top)
+    rect(top, "m5", 0, PLANE_FLOOR, width, height)
+    for x in centres:
+        rect(top, "m5", x - FINGER / 2, 0, x + FINGER / 2, height)
+    gaps = [(x - FINGER / 2 - M5_SPACE, x + FINGER / 2 + M5_SPACE) for x in centres]
+    pieces = [(gaps[k][1], gaps[k + 1][0]) for k in range(len(gaps) - 1)]
+    for x0, x1 in pieces:
+        rect(top, "m5", x0, strip[0], x1, strip[1])
 
+    # Tie each rail to its own bus along its whole length
+    vss_count = len(via4_row(top, EDGE, width - EDGE, y_vss))
+    vdd_count = sum(len(via4_row(top, x0 + M5_AROUND_VIA4, x1 - M5_AROUND_VIA4, y_vdd)) for x0, x1 in pieces)
+
+    # Label both rails on m5 at each end
+    for x in (centres[0], centres[-1]):
+        label(top, "m5", "vss", x, PLANE_FLOOR / 2)
+    label(top, "m5", "vdd", pieces[0][0] + 1.0, sum(strip) / 2)
+    label(top, "m5", "vdd", pieces[-1][1] - 1.0, sum(strip) / 2)
+    return vss_count, vdd_count
 
 def column(cell, net, x, via2_ys=(), via3_ys=()):
     """An m3 riser at x with a via2 or via3 at each listed height, for currents that one via can't carry"""
