@@ -448,6 +448,45 @@ on the delay trim, so it has no test yet.
      - ``tests/test_characterise.py`` (known delays, late codes, every code measured); the
        model bench prints the latency.
 
+Review of the drawn equaliser and the routed logic
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ER1
+     - vdd and vss were each one 3 µm m4 track (7.5 Ω end to end) with their pins at one
+       end, and nchain biases every tail against the replica's ground, so 1 mV between the
+       chain and the replica costs about 3.9 % of the chain's gain. On Magic's RC extraction
+       the chain tails sat 17.9 mV and the DAC 22.9 mV above the replica's ground at tt, and
+       the boost at tap code 31 fell to 7.3 dB.
+     - Serious
+     - An m5 vss plane over the cell with via stacks from every source biased by nchain, the
+       step sinks and the main tails; vss fingers through an m5 vdd strip over the vdd bus;
+       pins at both ends. The bias still rides on the ground: the chain tails sit +1.08 mV
+       (tt) and +1.88 mV (ff_hot) from the replica's. A bias sent as currents to local
+       diodes, or the replica's ground taken at the chain, is not built.
+     - ``make wiring`` (RC against capacitance only, tt and ff_hot, run W2): b/a +1.3 % and
+       boost +0.28 dB at tt, -1.9 % and -1.52 dB at ff_hot, so the 1 dB bound is missed at
+       ff_hot. Tests ``tests/test_supply_drop.py``.
+   * - ER2
+     - Single vias carried 4 to 6 times the kit's rating: the output loads (2.78 mA at
+       ff_hot) through one via3 and a 0.34 µm m3 riser, each load head through two via1
+       and one via2, each chain cell's vdd (0.99 mA) through one via3.
+     - Serious
+     - Via1 arrays over the load heads, two via2 risers a head, 1.2 µm m4 vdd tracks with
+       three via3 a riser, four risers from the output loads and two from each chain cell
+       to the bus, via stacks on the tail sources.
+     - Current table in the equaliser's page (section Supply wiring): every path within half
+       of the kit's 90 °C rating at ff_hot, except the vdd bus at a finger gap when fed from
+       one end (0.76), so the lane connects both vdd pins.
+
 Review of the gain-calibration plan
 -----------------------------------
 

@@ -49,6 +49,11 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A resistor head narrower than a via's enclosure failed m1 and m2 enclosure**, and the tap resistors' 5.73 µm heads were not found as heads at all. Narrow heads get one via with its own pads, and heads are told from the body by the device's own width.
 - **Finger widths whose quarter is off the 5 nm grid (4.25 and 8.5 µm) broke via enclosure on the source and drain straps**, which sit at a quarter of the finger. The front block uses 3.4 µm main-pair fingers and 6.8 µm tail fingers.
 - **The equaliser's own sign-off left boost_max "met on the schematic".** Its bench listed the slicer as a cell, and a cell without layout keeps a row of kind analog on the schematic. Only the equaliser is drawn, so signoff/equalizer.toml takes the slicers, the bench's load, from blocks/slicer.sp as an include.
+- **The supply wiring broke the chain's gain lock (review item ER1).** vdd and vss were each one 3 µm m4 track with their pins at one end, and every tail biased from nchain lost current to the ground rise between it and the replica. On Magic's RC extraction the chain tails sat 17.9 mV above the replica's ground at tt. An m5 vss plane with via stacks from the biased sources brought them to +1.5 mV, and an m5 vdd strip over the vdd bus, with vss fingers through it, to +1.1 mV (tt) and +1.9 mV (ff_hot). The boost at tap code 31 is then within 0.3 dB of the capacitance-only figure at tt and 1.5 dB low at ff_hot, which is still open.
+- **Single vias on the supply paths carried 4 to 6 times the kit's rating (ER2).** The load heads, the vdd tracks and the risers to the bus were drawn with via arrays and wider metal, and every path is within half of the kit's 90 °C rating at ff_hot except the vdd bus at a finger gap when the cell is fed from one end.
+- **The first via stacks broke the via2 cut rules.** A stack on a source stripe 0.07 µm from an existing riser's via2 merged the two cuts into one 0.27 µm cut, and another left 0.2 µm spacing. A stack now joins only a riser on its own column, and keeps 0.3 µm from every other m3.
+- **With the vss plane alone, b/a was 10 % high with resistance.** On the RC netlist, before the vdd via arrays, b/a at tap code 31 read 0.974 against 0.882 with capacitance only (tt). The via arrays on the load paths brought it to 0.875 and the vdd strip to 0.894, so the vdd wiring moves b/a as much as the ground does, and a wiring run has to carry both rails.
+- **The m5 plane lengthened the tap delay by 0.04 UI** on the judged netlist (1.032 UI at tt, 1.026 UI at ff_hot), because it adds capacitance to every m4 track under it. The delay codes were not taken again.
 - **The equaliser bench lost its sweep vectors after the new operating-point run.** A `let` after `op` lands in the op's plot, which the next analysis replaces. The deck returns to the constant plot before its own vectors.
 
 ## Slicer

@@ -78,14 +78,14 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 
 ![Equaliser layout](../plots/equalizer_layout.png)
 
-The cell is 482.9 µm by 71.6 µm (34,596 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
 | eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain | 90.4 x 71.6 |
 | eq_input | the four input transmission gates, the common-mode resistors and the five code inverters of cal and the delay code | 79.7 x 27.7 |
 | eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
-| eq_front | main pair, its tails, degeneration and the 7.5 x 10 µm peaking capacitor, tap pair, tap DAC, dump pair, output loads and the tap inverters | 92.9 x 68.5 |
+| eq_front | main pair, its tails, degeneration and the 7.5 x 10 µm peaking capacitor, tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
 
 The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
 
@@ -106,6 +106,48 @@ The chain's own wiring is about 5 fF a node. The rest of the 20 fF is what Magic
 Magic writes every finger of a transistor as its own device, 672 of them against the schematic's 220. The lane's run time follows the count of devices, so `make layout` merges the fingers that share model, length, gate, body and the pair of source and drain nets into one device with their widths, areas and perimeters added (layout/fingers.py), and both configurations simulate that netlist (`extracted` in signoff/equalizer.toml and signoff/rx.toml). Every capacitor of the extraction is kept.
 
 signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, and boost_max on the extracted netlist at the five corners. The bench's four slicers are the equaliser's load and are not drawn, so that configuration takes them from blocks/slicer.sp as an include. Its planted layout fault, layout_cal_switch_gates, draws the common-mode switch on sigp with its gates on calb and cal the wrong way round, which LVS reports.
+
+### Supply wiring
+
+The chain tails, the replica's tails and the tap DAC all take their bias as the gate voltage nchain, which the lock sets against the replica's own ground. A tail whose source sits 1 mV above the replica's loses current, and 1 mV between the whole chain and the replica costs about 3.9 % of the chain's gain, so b/a and the boost at tap code 31 follow the ground difference directly. The supply is drawn to keep that difference small and every via within its rating.
+
+vss is an m5 plane over the whole cell above the bus tracks (from 13.6 µm up), and the vss bus below it is tied to an m5 strip along the cell's bottom edge by a row of via4 over its whole length. m5 fingers 4 µm wide, one every 40 µm and one at each end, join the strip to the plane. Between the fingers an m5 strip 8.2 µm wide lies over the vdd bus and is tied to it by its own via4 row, so the vdd bus carries current on m4 alone only across the 7.2 µm gaps at the fingers. The source of every transistor biased from nchain (chain tails, replica tails, mcm, mnc, the DAC's two largest bits), of the step sinks and of the main tails is lifted straight to the vss plane by stacks of via2 and via3 on its source stripes, an m4 bar and via4 (layout/supply.py). The vdd side of the chain loads and of the output loads has via1 arrays over each resistor head, two via2 risers a head, a 1.2 µm m4 track with three via3 a riser, and two risers a chain cell (four for the output loads) down to the bus with five via3 each on the bus. Both rails have pins at both ends of the cell.
+
+The highest-current paths at ff_hot are listed below against the kit's DC ratings, which the technology LEF of the sky130_fd_sc_hd library gives as average current at a junction temperature of 90 °C (via1 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA a cut; m3 and m4 6.8 mA/µm, m5 10.17 mA/µm). ff_hot runs at 105 °C, so a path is taken as sized with margin when it carries at most half of the 90 °C rating. The currents are those of the review's operating point at ff_hot (output loads 2.78 mA, 1.39 mA a load, 0.99 mA a chain cell) and, for a single tail and the DAC, the share that its unit count gives (0.0495 mA a unit). The supply total is that of the wiring run below at ff_hot.
+
+| Path | Current (mA) | Vias or width | Rating (mA) | Ratio |
+|---|---|---|---|---|
+| Output loads, top vdd track to the bus, m3 risers | 2.78 | 4 x 0.34 µm | 9.2 | 0.30 |
+| Output loads, via3 on the top vdd track | 2.78 | 12 via3 | 5.8 | 0.48 |
+| Output loads, via3 on the vdd bus | 2.78 | 20 via3 | 9.6 | 0.29 |
+| Output loads, top vdd track (m4) | 2.78 | 1.2 µm | 8.2 | 0.34 |
+| One output load head, via1 | 1.39 | 18 via1 | 5.2 | 0.27 |
+| One output load head, via2 | 1.39 | 10 via2 | 4.8 | 0.29 |
+| One output load head, via3 on the track | 1.39 | 6 via3 | 2.9 | 0.48 |
+| One chain cell's vdd, via3 on its track | 0.99 | 6 via3 | 2.9 | 0.34 |
+| One chain cell's vdd, via3 on the bus | 0.99 | 10 via3 | 4.8 | 0.21 |
+| One chain load head, via1 and via2 | 0.50 | 16 via1, 10 via2 | 4.6, 4.8 | 0.11, 0.10 |
+| One chain tail's source, n side, via2 and via3 | 0.50 | 3 stacks | 1.44 | 0.35 |
+| One chain tail's source, p side, via2 and via3 | 0.50 | 4 stacks | 1.92 | 0.26 |
+| Tap DAC bit 4 at tap code 31, via2 and via3 | 0.79 | 4 drops and 3 stacks | 3.4 | 0.24 |
+| vss bus to the m5 strip | 15.5 | 302 via4 | 752 | 0.02 |
+| vdd bus at a finger gap, pin at one end | 15.5 | 3 µm m4 | 20.4 | 0.76 |
+| vdd bus at a finger gap, pins at both ends, half the current | 7.7 | 3 µm m4 | 20.4 | 0.38 |
+
+Every path is within half of its rating except the vdd bus at the fingers when the cell is fed from one end only. The lane must connect the vdd pins at both ends.
+
+The capacitance-only extraction that the rows judge carries no wire resistance, so `make wiring` checks it outside CI. It runs the equaliser bench and a supply bench (benches/supply_drop.py) on Magic's RC extraction (signoff/equalizer_rc.toml) and the equaliser bench on Magic's capacitance-only extraction with the fingers as drawn (signoff/equalizer_c.toml), at tt and ff_hot, and benches/wiring_report.py compares them against a bound of 5 % in b/a and 1 dB in the boost at tap code 31. The supply bench solves the operating point at tap code 31 and reads the source node of every transistor gated by nchain, weighted by width, against the replica tails' own. Magic's RC extraction places each port at one of its labels, so the run feeds vdd and vss from the left end alone, a worse case than pins at both ends.
+
+The figures below are from run W2, `make wiring` on the extracted layout of commit a2cd64e (6.8 minutes of wall time, 12.6 CPU minutes).
+
+| Corner | b/a, tap 31, RC | b/a, tap 31, C | Boost, tap 31, RC (dB) | Boost, tap 31, C (dB) | Tap delay, RC (UI) | Tap delay, C (UI) | Chain ground from the replica's (mV) | Tap DAC ground (mV) | Worst tail above the pin (mV) | Worst vdd drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.894 | 0.882 | 21.66 | 21.38 | 1.172 | 1.056 | +1.08 mean, +1.34 worst | +1.24 | 4.35 | 45.5 |
+| ff_hot | 0.821 | 0.837 | 16.25 | 17.77 | 1.161 | 1.037 | +1.88 mean, +2.31 worst | +2.08 | 7.61 | 73.1 |
+
+The bound is met at tt (+1.3 % and +0.28 dB) and missed at ff_hot (-1.9 % and -1.52 dB). Before the straps the supply bench read the chain tails +17.9 mV from the replica's ground on average at tt and the DAC +22.9 mV (the same bench on the layout that the review read), and the review's own RC run gave 7.3 dB at tap code 31. At tt the chain's ground offset alone would lower b/a by about 4 %, so part of the agreement there comes from resistance elsewhere in the replica's and the chain's signal paths that moves b/a the other way. With resistance the tap delay is 0.12 UI longer at both corners and lies outside the 0.85 to 1.15 UI row. These misses stand in `signoff/pending` (equalizer_supply_er1_er2).
+
+The m5 plane also adds capacitance to the m4 tracks under it. On the judged netlist (`signoff sim signoff/equalizer.toml equalizer --corner tt,ff_hot -j 2`, extracted, commit a2cd64e) the tap delay rose from 0.992 to 1.032 UI at tt and from 0.992 to 1.026 UI at ff_hot, the boost at tap code 31 went from 26.9 to 26.6 dB (tt) and from 21.5 to 21.3 dB (ff_hot), the boost at tap code 0 from 0.69 to 0.56 dB (tt) and from 0.25 to 0.15 dB (ff_hot), and the bandwidth at tap code 0 from 2.92 to 2.69 GHz (tt). b/a and the supply current are unchanged. The delay codes were not taken again.
 
 ## Crossed corners
 
