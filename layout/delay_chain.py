@@ -7,8 +7,9 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
-                     check_shorts, drop, generate, label, mos, place, resistor, route, to_bus, track,
+                     check_shorts, drop, frange, generate, label, mos, place, resistor, route, to_bus, track,
                      write)
+import supply  # noqa: E402
 
 NAME = "delay_chain"
 CELL = "eq_chain"
@@ -40,6 +41,10 @@ NCHAIN_P_X, NCHAIN_N_X = 3.4, 13.2
 VSS_N_X = 14.0
 SRCP_X, SRCN_X, VDD_X = 6.65, 9.5, 16.6
 
+# Cell vdd track between the loads and its two risers down to the bus, sized for 1 mA at ff_hot
+VDD_WIDTH = 1.2
+VDD_DOWN_X = (15.92, VDD_X)
+
 # Band between the chain tracks, right of the pair: degeneration, n load, p load
 DEGEN_X = 6.2
 DEGEN_TAP_X = 5.7
@@ -49,6 +54,10 @@ LOAD_N_TAP_X, LOAD_P_TAP_X = 11.625, 15.265
 
 # Code line risers of the first cell, right of everything else
 LINE_RISER_X = {"line0": 17.25, "line1": 17.93, "line2": 18.61, "line3": 19.29}
+
+# Via stacks from each tail's source strap up to the vss plane, on the vss risers or on source stripes clear of other risers
+TOWER_P_X = (VSS_X, 4.64, 6.22, 7.8)
+TOWER_N_X = (9.86, 11.44, VSS_N_X)
 
 # Take-offs of the last cell to the chainp and chainn bus tracks, c11n through the gap left of var3 to keep them apart
 C11N_X, C11P_X = 12.35, 19.29
@@ -138,6 +147,8 @@ def delay_cell(name, devices, degeneration, first, last):
     to_bus(cell, "vss", [(tail_p["s"], VSS_X), (tail_p["b"], VSS_X),
                          (tail_n["s"], VSS_N_X), (tail_n["b"], VSS_N_X)])
     to_bus(cell, "nchain", [(tail_p["g"], NCHAIN_P_X), (tail_n["g"], NCHAIN_N_X)])
+    supply.tower(cell, "vss", tail_p["s"].y, TOWER_P_X)
+    supply.tower(cell, "vss", tail_n["s"].y, TOWER_N_X)
 
     # Stack the pair, xm2 flipped under xm1, both gates facing their input tracks
     xm2 = place(cell, devices["pair_flip"], PAIR_X, plan["pair_n"])
@@ -153,9 +164,18 @@ def delay_cell(name, devices, degeneration, first, last):
     load_n = place(cell, devices["load"], LOAD_N_X - box_width(devices["load"]) / 2, plan["pair_n"])
     load_p = place(cell, devices["load"], LOAD_P_X - box_width(devices["load"]) / 2,
                    plan["pair_p_top"] - box_height(devices["load"]))
+    # vdd on a wide track between the loads' heads, each head on two via2 risers, and down two risers to the bus
     vdd_y = plan["middle"]
-    route(cell, "vdd", vdd_y, [(load_n["p"], LOAD_N_X), (load_p["n"], LOAD_P_X)], x_to=VDD_X)
-    drop(cell, "vdd", Strap(LOAD_N_X, VDD_X, vdd_y, layer="m4"), VDD_X, BUS["vdd"][0])
+    stack = [vdd_y - 0.4, vdd_y, vdd_y + 0.4]
+    track(cell, LOAD_N_X - 0.75, VDD_X + 0.17, vdd_y, VDD_WIDTH, net="vdd")
+    for load, pin, centre in ((load_n, "p", LOAD_N_X), (load_p, "n", LOAD_P_X)):
+        (_, y0, _, y1), _ = supply.head(cell, load, pin)
+        rows = frange(y0 + 0.185, y1 - 0.185, 0.4)
+        for x in (centre - 0.34, centre + 0.34):
+            supply.column(cell, "vdd", x, via2_ys=rows, via3_ys=stack)
+    bus_rows = [BUS["vdd"][0] + 0.4 * k for k in range(-2, 3)]
+    for x in VDD_DOWN_X:
+        supply.column(cell, "vdd", x, via3_ys=bus_rows + stack)
 
     # Place the trim rows, the lower one under the n track and the upper one flipped over the p track
     trim_n, trim_p = {}, {}
