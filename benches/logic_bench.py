@@ -2,6 +2,7 @@
 """Logic bench"""
 import argparse
 import csv
+import dataclasses
 import os
 import sys
 import traceback
@@ -36,12 +37,13 @@ LOCK_LIMIT_S = 20e-6
 LOCK_WORDS = int(round(lock.RUN_TIME / lock.WORD_TIME))
 
 # sequencer states in STATUS[3:0]
-STATE_OFFSET = 1
-STATE_SIGNAL = 2
-STATE_ACQUIRE = 3
-STATE_TAP = 4
-STATE_DONE = 8
-TRAINING_PATH = list(range(STATE_OFFSET, STATE_DONE + 1))
+STATE_GAIN_CAL = logic.STEPS["GAIN_CAL"]
+STATE_OFFSET = logic.STEPS["OFFSET"]
+STATE_SIGNAL = logic.STEPS["SIGNAL"]
+STATE_ACQUIRE = logic.STEPS["ACQUIRE"]
+STATE_TAP = logic.STEPS["TAPS"]
+STATE_DONE = logic.STEPS["DONE"]
+TRAINING_PATH = list(range(STATE_GAIN_CAL, STATE_DONE + 1))
 
 # A loop that has locked keeps its data code inside the lock window (0.125 UI either side) over the
 # last words of acquisition, once the drift of the frequency offset is taken out. The logic's own lock
@@ -59,7 +61,17 @@ FAIL_NO_SIGNAL = 1
 FAIL_LOCK_TIMEOUT = 2
 FAIL_TAP_UNREACHABLE = 3
 FAIL_CLOCK_PATTERN = 6
+FAIL_GAIN_RANGE = 7
 STATUS_LOCKED = 1 << 9
+
+# Gain calibration: b/a at tap code 31 aimed at 1 - 34/256, the die's common chain gain error of each
+# case, and the trim's curve that the logic reads the slicer through
+GAIN_TARGET = 1 - 34 / 256
+TRIM_KNEE = 160.0
+CHAIN_ERRORS = {"die low": -0.06, "die high": 0.12, "die far low": -0.20, "die far high": 0.25}
+SATURATING_OFFSET_V = 40e-3
+SOFT_RESET_WORDS = 1500
+HELD_GAIN = 40
 
 
 class BenchError(RuntimeError):
@@ -90,7 +102,13 @@ CASES = (
     Case("constant 1", "nominal", "ones", 0.0, "no signal"),
     Case("1010", "nominal", "1010", 0.0, "clock pattern"),
     Case("equaliser offset 20 mV", "offset", "prbs7", 0.0, "done"),
+    Case("gain calibration, die low", "die low", "prbs7", 0.0, "gain nearest"),
+    Case("gain calibration, die high, first trial saturated", "die high", "prbs7", 0.0, "gain nearest"),
+    Case("gain calibration, under target at code 63", "die far low", "prbs7", 0.0, "gain range"),
+    Case("gain calibration, over target at code 0", "die far high", "prbs7", 0.0, "gain range"),
+    Case("gain calibration, saturated tap code 0 reading", "saturating", "prbs7", 0.0, "gain invalid"),
 )
+GAIN_LANES = ("die low", "die high", "die far low", "die far high", "saturating")
 
 # Second trainings without a reset, on the nominal channel after each of these cases
 RETRAIN_AFTER = ("no input", "constant 0", "constant 1", "1010", "unreachable channel", "nominal, 0 ppm")
@@ -173,8 +191,48 @@ def trained_clean(result):
     return result.done and result.prbs_errors == 0 and result.prbs_words > 0
 
 
-def verdict(case, result, eye_min, reference_eye=None):
-    """(ended as expected, what was seen) for one training case; reference_eye is the 0 ppm eye."""
+def reading_step(lane):
+    """b/a of one trim step of the tap code 31 reading near trim code 0, against m0 at the reset code."""
+    return lane.trim_step_v / (2 * lane.cal_step(0, logic.GAIN_RESET))
+
+
+def nearest_gain(lane):
+    """Gain code whose b/a at tap code 31 lies nearest the target, and every code's distance from it."""
+    distance = np.abs(lane.dc_ratio(np.arange(64)) - GAIN_TARGET)
+    return int(np.argmin(distance)), distance
+
+
+def gain_near(lane, code):
+    """True for the nearest gain code, or its neighbour when their readings differ by two reading steps
+    or less, as a reading holds one trim step of error in each of t31p and t31n."""
+    nearest, distance = nearest_gain(lane)
+    return code == nearest or (abs(code - nearest) == 1 and distance[code] - distance[nearest] <= 2 * reading_step(lane))
+
+
+def gain_verdict(case, result, lane):
+    """(ended as expected, what was seen) for a gain calibration case."""
+    nearest, _ = nearest_gain(lane)
+    ratio = float(lane.dc_ratio(result.gain))
+    seen = (f"{result.outcome}, fail code {result.fail_code} ({result.fail_name}), gain code {result.gain} "
+            f"(b/a {ratio:.3f} at tap 31, nearest code {nearest} at {float(lane.dc_ratio(nearest)):.3f}), "
+            f"GAIN_INVALID {int(result.gain_invalid)}")
+    if case.expect == "gain nearest":
+        good = trained_clean(result) and gain_near(lane, result.gain)
+    elif case.expect in ("gain range", "gain invalid"):
+        good = (result.outcome == "failed" and result.fail_code == FAIL_GAIN_RANGE
+                and result.gain == logic.GAIN_RESET and result.gain_invalid == (case.expect == "gain invalid"))
+    else:
+        raise BenchError(f"case {case.name} expects {case.expect!r}, which the bench does not know")
+    return good, seen
+
+
+def verdict(case, result, eye_min, reference_eye=None, lane=None):
+    """(ended as expected, what was seen) for one training case; reference_eye is the 0 ppm eye, and lane
+    the model that a gain case ran on."""
+    if case.expect.startswith("gain"):
+        if lane is None:
+            raise BenchError(f"case {case.name} needs its lane")
+        return gain_verdict(case, result, lane)
     seen = (f"{result.outcome}, fail code {result.fail_code} ({result.fail_name}), "
             f"PRBS errors {result.prbs_errors} of {result.prbs_words} words, eye {result.eye}")
     if case.expect == "done":
@@ -215,11 +273,17 @@ def write_trace(path, trace):
 
 def build_lanes(log):
     log("lanes: analytic lane, nominal route, longer route and 20 mV equaliser offset")
-    return {
+    lanes = {
         "nominal": analytic.analytic_lane(),
         "long": analytic.analytic_lane(sections=analytic.LONG_ROUTE_SECTIONS),
         "offset": analytic.analytic_lane(eq_offset_v=EQ_OFFSET_V),
     }
+    log(f"lanes: chain gain errors {', '.join(f'{name} {error:+.0%}' for name, error in CHAIN_ERRORS.items())}, "
+        f"and a {SATURATING_OFFSET_V * 1e3:.0f} mV equaliser offset, each with the trim's curve")
+    for name, error in CHAIN_ERRORS.items():
+        lanes[name] = analytic.analytic_lane(chain_error=error, trim_knee=TRIM_KNEE)
+    lanes["saturating"] = analytic.analytic_lane(eq_offset_v=SATURATING_OFFSET_V, trim_knee=TRIM_KNEE)
+    return lanes
 
 
 def training_config():
@@ -254,7 +318,7 @@ def run_training(rx, lanes, config, log):
             eye_min = rx.read(logic.REGISTERS["THRESHOLDS"]) & 0xFF
         if case.name == REFERENCE_CASE:
             reference_eye = result.eye
-        good, seen = verdict(case, result, eye_min, reference_eye)
+        good, seen = verdict(case, result, eye_min, reference_eye, lanes[case.lane])
         results[case.name] = result
         acquired = acquisition_words(result.trace)
         acquisition = "" if acquired is None else f", acquisition {acquired} words"
@@ -286,6 +350,78 @@ def run_retraining(rx, lanes, config, eye_min, log):
             f"{case.after} as before, then {case.expect}: {'as expected' if good else 'NOT AS EXPECTED'}")
         if not good:
             failures.append(case.name)
+    return failures
+
+
+def gain_column(trace):
+    return trace[:, logic.TRACE_COLUMNS.index("gain")]
+
+
+def run_gain_sequences(rx, lanes, config, log):
+    """Gain code across a second start, a failed calibration, a soft reset in GAIN_CAL and a held code."""
+    failures = []
+
+    def report(name, good, seen, begin):
+        log(f"case {name}: {seen}, {cpu_seconds() - begin:.1f} s; {'as expected' if good else 'NOT AS EXPECTED'}")
+        if not good:
+            failures.append(name)
+
+    low = lanes["die low"]
+
+    # second start without a reset: GAIN_CAL runs again from the kept code
+    begin = cpu_seconds()
+    first = rx.train(samples.SampleSource(low, "prbs7", 0.0, 0.0, seed=SEED + 300), config)
+    second = rx.train(samples.SampleSource(low, "prbs7", 0.0, 0.0, seed=SEED + 301), config, trace=True, reset=False)
+    codes = gain_column(second.trace)
+    good = (trained_clean(first) and trained_clean(second) and fresh_training(second.trace)
+            and int(codes[0]) == first.gain and gain_near(low, second.gain))
+    report("gain code kept into a second start, die low", good,
+           f"first {first.outcome} at gain code {first.gain}, second starts at {int(codes[0])} and ends "
+           f"{second.outcome} at {second.gain}", begin)
+
+    # a failed calibration keeps the trained code
+    begin = cpu_seconds()
+    failed = rx.train(samples.SampleSource(lanes["die far low"], "prbs7", 0.0, 0.0, seed=SEED + 302), config,
+                      trace=True, reset=False)
+    codes = gain_column(failed.trace)
+    good = (failed.outcome == "failed" and failed.fail_code == FAIL_GAIN_RANGE and failed.gain == second.gain
+            and int(codes[-1]) == second.gain)
+    report("gain code kept across GAIN_RANGE", good,
+           f"{failed.outcome} ({failed.fail_name}) with gain code {failed.gain} after {second.gain}", begin)
+
+    # soft reset in GAIN_CAL: the search stops and the code it started from comes back
+    begin = cpu_seconds()
+    high = lanes["die high"]
+    rx.reset(samples.SampleSource(high, "prbs7", 0.0, 0.0, seed=SEED + 303))
+    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_START)
+    rx.tick(SOFT_RESET_WORDS)
+    during = rx.read(logic.REGISTERS["STATUS"])
+    searched = rx.codes()["gain"]
+    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_SOFT_RESET)
+    rx.tick(2)
+    after = rx.read(logic.REGISTERS["STATUS"])
+    stopped = rx.codes()["gain"]
+    resumed = rx.train(samples.SampleSource(high, "prbs7", 0.0, 0.0, seed=SEED + 304), config, reset=False)
+    good = ((during & 0xF) == STATE_GAIN_CAL and (after & 0x7FF) == 0 and stopped == logic.GAIN_RESET
+            and trained_clean(resumed) and gain_near(high, resumed.gain))
+    report("soft reset in GAIN_CAL, die high", good,
+           f"STATUS 0x{during:03x} at gain code {searched} after {SOFT_RESET_WORDS} words, 0x{after:03x} at gain "
+           f"code {stopped} after the soft reset; the next start ends {resumed.outcome} at {resumed.gain}", begin)
+
+    # a held code: loaded in manual mode, GAIN_CAL skipped
+    begin = cpu_seconds()
+    held_config = dataclasses.replace(config, gain_code=HELD_GAIN)
+    held = rx.train(samples.SampleSource(lanes["nominal"], "prbs7", 0.0, 0.0, seed=SEED + 305), held_config,
+                    trace=True)
+    runs = state_runs(held.trace)
+    states = {run[0] for run in runs}
+    started = next((first for state, first, _ in runs if state != logic.STEPS["IDLE"]), len(held.trace))
+    codes = gain_column(held.trace)[started:]
+    good = (trained_clean(held) and STATE_GAIN_CAL not in states and held.gain == HELD_GAIN and codes.size > 0
+            and bool(np.all(codes == HELD_GAIN)))
+    report("held gain code, GAIN_CAL skipped", good,
+           f"{held.outcome} at gain code {held.gain}, gain codes {sorted(set(codes.tolist()))} from the start on, "
+           f"GAIN_CAL {'run' if STATE_GAIN_CAL in states else 'skipped'}", begin)
     return failures
 
 
@@ -356,6 +492,7 @@ def main(argv=None):
         log(f"training: static codes delay {config.delay}, degen {config.degen}, band {config.band} ({PROCESS})")
         results, failures, eye_min = run_training(rx, lanes, config, log)
         failures += run_retraining(rx, lanes, config, eye_min, log)
+        failures += run_gain_sequences(rx, lanes, config, log)
         nominal = results[CASES[0].name]
         write_trace(args.out / TRACE_CSV, nominal.trace)
         log(f"trace: {len(nominal.trace)} words of the nominal 0 ppm training in {args.out / TRACE_CSV}")

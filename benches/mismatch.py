@@ -359,9 +359,9 @@ def sample_lane(offsets, slicer_zero, step):
 
 
 def cal_trim(trace):
-    """d0's trim when the sequencer leaves offset calibration (step 1)."""
+    """d0's trim when the sequencer leaves offset calibration."""
     state = trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF
-    inside = np.nonzero(state == 1)[0]
+    inside = np.nonzero(state == logic.STEPS["OFFSET"])[0]
     if inside.size == 0 or inside[-1] + 1 >= len(state):
         raise MismatchError("the training trace holds no whole offset calibration")
     return int(trace[inside[-1] + 1, logic.TRACE_COLUMNS.index("trim_d0")])

@@ -36,6 +36,12 @@ enum {
 #define CONTROL_MANUAL (1u << 2)
 #define CONTROL_LOOP_ENABLE (1u << 3)
 #define CONTROL_CAL (1u << 4)
+#define CONTROL_CALSTEP (1u << 5)
+#define CONTROL_CALNEG (1u << 6)
+#define CONTROL_GAIN_KEEP (1u << 7)
+#define CONTROL_GAIN(code) (((code) & 0x3Fu) << 8)
+#define CONTROL_GAIN_CODE(c) (((c) >> 8) & 0x3Fu)
+#define CONTROL_GAIN_LOAD (1u << 14)
 
 /* STATUS fields */
 #define STATUS_STATE(s) ((s) & 0xFu)
@@ -44,6 +50,22 @@ enum {
 #define STATUS_FAIL_CODE(s) (((s) >> 6) & 0x7u)
 #define STATUS_LOCKED (1u << 9)
 #define STATUS_BUSY (1u << 10)
+#define STATUS_GAIN_INVALID (1u << 11)
+
+/* sequencer steps */
+enum {
+    STEP_IDLE = 0,
+    STEP_GAIN_CAL = 1,
+    STEP_OFFSET = 2,
+    STEP_SIGNAL = 3,
+    STEP_ACQUIRE = 4,
+    STEP_TAPS = 5,
+    STEP_REACQUIRE = 6,
+    STEP_EDGE_OFFSET = 7,
+    STEP_CHECK = 8,
+    STEP_DONE = 9,
+    STEP_FAILED = 10
+};
 
 /* fail codes */
 enum {
@@ -53,7 +75,8 @@ enum {
     FAIL_TAP_UNREACHABLE = 3,
     FAIL_PRBS_ERRORS = 4,
     FAIL_STEP_TIMEOUT = 5,
-    FAIL_CLOCK_PATTERN = 6
+    FAIL_CLOCK_PATTERN = 6,
+    FAIL_GAIN_RANGE = 7
 };
 
 /* Each call takes exactly one word clock, and wait_words(n) takes n. */

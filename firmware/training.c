@@ -6,6 +6,9 @@
    sequencer (1024, 512, 1024 and 2048 words). The allowance covers their sum with room to spare. */
 #define RX_FIXED_STEP_WORDS 8192u
 
+/* GAIN_CAL's own time-out in the sequencer */
+#define RX_GAIN_CAL_WORDS 4096u
+
 /* STATUS shows busy from the first read after the start write, so a few words are plenty. */
 #define RX_START_WORDS 16u
 
@@ -77,7 +80,7 @@ static uint32_t polling_budget(const struct rx_training_config *config)
         return config->poll_budget;
     acquire = read_register(REG_ACQUIRE_LIMIT);
     tap = read_register(REG_TAP_LIMIT);
-    return 2u * acquire + tap + RX_FIXED_STEP_WORDS;
+    return 2u * acquire + tap + RX_FIXED_STEP_WORDS + (config->gain_hold ? 0u : RX_GAIN_CAL_WORDS);
 }
 
 static void read_codes(struct rx_training_result *result)
@@ -94,11 +97,12 @@ static void read_codes(struct rx_training_result *result)
     result->eye_tap = (eye >> 8) & 0x1Fu;
     result->prbs_errors = read_register(REG_PRBS_ERRORS);
     result->prbs_words = read_register(REG_PRBS_WORDS);
+    result->gain = CONTROL_GAIN_CODE(read_register(REG_CONTROL));
 }
 
 int rx_training_run(const struct rx_training_config *config, struct rx_training_result *result)
 {
-    uint32_t status = 0, start, interval;
+    uint32_t status = 0, start, interval, control = CONTROL_START;
     int started = 0, finished = 0;
 
     *result = (struct rx_training_result){0};
@@ -114,8 +118,15 @@ int rx_training_run(const struct rx_training_config *config, struct rx_training_
     configure(config);
     result->budget = polling_budget(config);
 
+    /* load a held gain code in manual mode, leave manual mode and start without GAIN_CAL */
+    if (config->gain_hold) {
+        write_register(REG_CONTROL, CONTROL_MANUAL | CONTROL_GAIN_LOAD | CONTROL_GAIN(config->gain_code));
+        write_register(REG_CONTROL, 0u);
+        control |= CONTROL_GAIN_KEEP;
+    }
+
     /* start the sequencer and wait for STATUS to show the new run */
-    write_register(REG_CONTROL, CONTROL_START);
+    write_register(REG_CONTROL, control);
     start = words_taken;
     while (words_taken - start < RX_START_WORDS) {
         status = read_register(REG_STATUS);

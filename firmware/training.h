@@ -20,6 +20,8 @@ struct rx_training_config {
     int32_t loop_gains;
     uint32_t poll_interval;
     uint32_t poll_budget;      /* words; 0 takes the step limits, two acquisitions and the tap step, plus the fixed steps */
+    uint32_t gain_hold;        /* nonzero: load gain_code in manual mode and train without GAIN_CAL */
+    uint32_t gain_code;
 };
 
 enum rx_training_outcome {
@@ -43,6 +45,7 @@ struct rx_training_result {
     uint32_t prbs_words;
     uint32_t words;            /* from the first register access to the last */
     uint32_t budget;
+    uint32_t gain;             /* gain code at the end */
 };
 
 int rx_training_run(const struct rx_training_config *config, struct rx_training_result *result);

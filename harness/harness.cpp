@@ -51,6 +51,9 @@ void read_codes(int32_t *codes)
     codes[8] = static_cast<int32_t>(gray_to_binary(logic->data_code_gray));
     codes[9] = static_cast<int32_t>(gray_to_binary(logic->edge_code_gray));
     codes[10] = logic->band;
+    codes[11] = logic->calstep;
+    codes[12] = logic->calneg;
+    codes[13] = logic->gain;
 }
 
 void build()

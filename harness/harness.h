@@ -10,8 +10,9 @@
 extern "C" {
 #endif
 
-/* codes[]: cal, tap, delay, degen, trim_d0, trim_d1, trim_e0, trim_e1, data_code, edge_code, band */
-#define RX_CODE_COUNT 11
+/* codes[]: cal, tap, delay, degen, trim_d0, trim_d1, trim_e0, trim_e1, data_code, edge_code, band, calstep, calneg,
+   gain */
+#define RX_CODE_COUNT 14
 /* trace row: the codes above, then STATUS as last read through the register port */
 #define RX_TRACE_COLUMNS (RX_CODE_COUNT + 1)
 #define RX_ABORTED (-1)

@@ -14,7 +14,7 @@ LOGIC_LIBRARY = "librxlogic.so"
 DETECTOR_LIBRARY = "libphase_detector.so"
 
 CODE_NAMES = ("cal", "tap", "delay", "degen", "trim_d0", "trim_d1", "trim_e0", "trim_e1",
-              "data_code", "edge_code", "band")
+              "data_code", "edge_code", "band", "calstep", "calneg", "gain")
 TRACE_COLUMNS = CODE_NAMES + ("status",)
 REGISTERS = {
     "ID": 0x0, "CONTROL": 0x1, "STATUS": 0x2, "EQUALIZER": 0x3,
@@ -23,8 +23,14 @@ REGISTERS = {
     "PRBS_ERRORS": 0xD, "PRBS_WORDS": 0xE, "EYE": 0xF,
 }
 CONTROL_START, CONTROL_SOFT_RESET, CONTROL_MANUAL, CONTROL_LOOP_ENABLE, CONTROL_CAL = 1, 2, 4, 8, 16
+CONTROL_CALSTEP, CONTROL_CALNEG, CONTROL_GAIN_KEEP, CONTROL_GAIN_LOAD = 1 << 5, 1 << 6, 1 << 7, 1 << 14
+CONTROL_GAIN_SHIFT = 8
+STATUS_GAIN_INVALID = 1 << 11
+GAIN_RESET = 32
 FAIL_NAMES = {0: "NONE", 1: "NO_SIGNAL", 2: "LOCK_TIMEOUT", 3: "TAP_UNREACHABLE", 4: "PRBS_ERRORS",
-              5: "STEP_TIMEOUT", 6: "CLOCK_PATTERN"}
+              5: "STEP_TIMEOUT", 6: "CLOCK_PATTERN", 7: "GAIN_RANGE"}
+STEPS = {"IDLE": 0, "GAIN_CAL": 1, "OFFSET": 2, "SIGNAL": 3, "ACQUIRE": 4, "TAPS": 5, "REACQUIRE": 6,
+         "EDGE_OFFSET": 7, "CHECK": 8, "DONE": 9, "FAILED": 10}
 OUTCOMES = {0: "trained", 1: "failed", 2: "budget exhausted", 3: "no logic", 4: "not started", -1: "aborted"}
 TRACE_WORDS = 262144
 
@@ -40,19 +46,22 @@ class _Config(ctypes.Structure):
     _fields_ = [("delay", ctypes.c_uint32), ("degen", ctypes.c_uint32), ("band", ctypes.c_uint32),
                 ("acquire_limit", ctypes.c_int32), ("tap_limit", ctypes.c_int32),
                 ("eye_min", ctypes.c_int32), ("signal_min", ctypes.c_int32), ("loop_gains", ctypes.c_int32),
-                ("poll_interval", ctypes.c_uint32), ("poll_budget", ctypes.c_uint32)]
+                ("poll_interval", ctypes.c_uint32), ("poll_budget", ctypes.c_uint32),
+                ("gain_hold", ctypes.c_uint32), ("gain_code", ctypes.c_uint32)]
 
 
 class _Result(ctypes.Structure):
     _fields_ = [("outcome", ctypes.c_int32), ("status", ctypes.c_uint32), ("fail_code", ctypes.c_uint32),
                 ("tap", ctypes.c_uint32), ("trim", ctypes.c_int32 * 4), ("data_code", ctypes.c_uint32),
                 ("eye", ctypes.c_uint32), ("eye_tap", ctypes.c_uint32), ("prbs_errors", ctypes.c_uint32),
-                ("prbs_words", ctypes.c_uint32), ("words", ctypes.c_uint32), ("budget", ctypes.c_uint32)]
+                ("prbs_words", ctypes.c_uint32), ("words", ctypes.c_uint32), ("budget", ctypes.c_uint32),
+                ("gain", ctypes.c_uint32)]
 
 
 @dataclass
 class TrainingConfig:
-    """Static codes and register settings; None keeps the register's reset value."""
+    """Static codes and register settings; None keeps the register's reset value, and a gain_code
+    trains at that code without GAIN_CAL."""
     delay: int
     degen: int
     band: int
@@ -63,13 +72,18 @@ class TrainingConfig:
     loop_gains: int = None
     poll_interval: int = 0
     poll_budget: int = 0
+    gain_code: int = None
 
     def structure(self):
+        if self.gain_code is not None and not 0 <= int(self.gain_code) <= 63:
+            raise HarnessError(f"gain code {self.gain_code} outside 0..63")
+
         def kept(value):
             return -1 if value is None else int(value)
         return _Config(int(self.delay), int(self.degen), int(self.band), kept(self.acquire_limit),
                        kept(self.tap_limit), kept(self.eye_min), kept(self.signal_min), kept(self.loop_gains),
-                       int(self.poll_interval), int(self.poll_budget))
+                       int(self.poll_interval), int(self.poll_budget), int(self.gain_code is not None),
+                       0 if self.gain_code is None else int(self.gain_code))
 
 
 @dataclass
@@ -86,6 +100,7 @@ class TrainingResult:
     prbs_words: int
     words: int
     budget: int
+    gain: int = GAIN_RESET
     trace: np.ndarray = field(default=None, repr=False)
 
     @property
@@ -99,6 +114,10 @@ class TrainingResult:
     @property
     def state(self):
         return self.status & 0xF
+
+    @property
+    def gain_invalid(self):
+        return bool(self.status & STATUS_GAIN_INVALID)
 
 
 def build(build_dir=BUILD_DIR, rtl_dir=None, log=print):
@@ -255,7 +274,7 @@ class RxLogic:
             status=result.status, fail_code=result.fail_code, tap=result.tap,
             trims=dict(zip(("d0", "d1", "e0", "e1"), result.trim)), data_code=result.data_code,
             eye=result.eye, eye_tap=result.eye_tap, prbs_errors=result.prbs_errors,
-            prbs_words=result.prbs_words, words=result.words, budget=result.budget,
+            prbs_words=result.prbs_words, words=result.words, budget=result.budget, gain=result.gain,
             trace=self.trace() if trace else None)
 
 

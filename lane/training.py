@@ -180,7 +180,7 @@ def model_words(lane, codes, words=VOTE_WORDS, seed=SEED):
     """Data and edge words of the lane model held at fixed codes."""
     source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed, latency_words=lane.latency_words)
     vector = [0, codes["tap"], codes["delay"], codes["degen"]] + [codes["trim"][name] for name in SLICERS]
-    vector += [codes["phase"], (codes["phase"] + 16) % 64, codes["band"]]
+    vector += [codes["phase"], (codes["phase"] + 16) % 64, codes["band"], 0, 0, codes.get("gain", logic.GAIN_RESET)]
     pairs = [source.word(vector) for _ in range(words + source.latency_words)]
     pairs = pairs[source.latency_words:]
     return [pair[0] for pair in pairs], [pair[1] for pair in pairs]

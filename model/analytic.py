@@ -46,6 +46,14 @@ TAP_RATIO = np.array([
     0.8065, 0.8226, 0.8385, 0.8534, 0.8684, 0.8822, 0.8959, 0.9088,
 ])
 
+# Chain cell gain against the gain code over its gain at code 32, from the sizing runs of the gain
+# calibration (0.81 at code 0, 1.19 at code 63, 0.42 to 0.78 % a code). The tap path's gain goes as its
+# eleventh power.
+CHAIN_GAIN = 1 + 0.006 * (np.arange(lanemodel.GAIN_CODES) - lanemodel.GAIN_RESET)
+CHAIN_CELLS = 11
+# Output step at tap code 0 of the cal path's step at tt (55 to 83 mV over the corners)
+CAL_STEP = 65e-3
+
 # The fixed delay stands for the interpolator's insertion delay, which the loop sees only as a start phase.
 PHASE_DELAY = 200e-12
 
@@ -171,23 +179,36 @@ def slicer_pulse(tap, sections=SECTIONS, tap_ratio=TAP_RATIO):
     return pulse(lambda frequency: channel_transfer(frequency, sections) * equaliser_transfer(frequency, ratio))
 
 
+def cal_steps(tap_ratio, cal_step_v=CAL_STEP, chain_error=0.0):
+    """Output step of the cal path at every tap code and gain code, a Vs (1 - b/a), where b/a at gain code g
+    is tap_ratio ((1 + chain_error) CHAIN_GAIN[g]) ** 11."""
+    chain = ((1 + chain_error) * CHAIN_GAIN) ** CHAIN_CELLS
+    return {tap: cal_step_v * (1 - float(tap_ratio[tap]) * chain) for tap in range(lanemodel.TAP_CODES)}
+
+
 def analytic_lane(sections=SECTIONS, eq_offset_v=0.0, slicer_offset_v=None, phase_delay_s=PHASE_DELAY,
-                  noise_rms_v=lanemodel.NOISE_RMS, trim_step_v=lanemodel.TRIM_STEP, tap_ratio=TAP_RATIO):
+                  noise_rms_v=lanemodel.NOISE_RMS, trim_step_v=lanemodel.TRIM_STEP, tap_ratio=TAP_RATIO,
+                  chain_error=0.0, cal_step_v=CAL_STEP, trim_knee=None):
     """LaneModel of the analytic lane.
 
     eq_offset_v is the equaliser's output offset at tap code 0. The delay chain's output is
     given the opposite offset, which the crossed tap pair adds, so the offset grows as
-    (1 + b/a) with tap code and moves between calibration codes.
+    (1 + b/a) with tap code and moves between calibration codes. chain_error is the die's common
+    error in chain cell gain, which scales b/a by (1 + chain_error) ** 11 at every gain code. The
+    pulses hold at gain code 32.
     """
     tap_ratio = np.asarray(tap_ratio, dtype=float)
     if tap_ratio.shape != (lanemodel.TAP_CODES,):
         raise ValueError("tap_ratio needs one entry a tap code")
     if sections < 1:
         raise ValueError("the route needs at least one section")
-    pulses = {tap: slicer_pulse(tap, sections, tap_ratio) for tap in range(lanemodel.TAP_CODES)}
+    die_ratio = tap_ratio * (1 + chain_error) ** CHAIN_CELLS
+    pulses = {tap: slicer_pulse(tap, sections, die_ratio) for tap in range(lanemodel.TAP_CODES)}
     offsets = {name: 0.0 for name in lanemodel.SLICERS}
     offsets.update(slicer_offset_v or {})
     name = "analytic lane" + ("" if sections == SECTIONS else f", route of {sections} sections")
+    if chain_error:
+        name += f", chain gain {chain_error:+.1%}"
     return lanemodel.LaneModel(
         pulses=pulses,
         eq_offset_v=eq_offset_v * (1 + tap_ratio),
@@ -197,4 +218,7 @@ def analytic_lane(sections=SECTIONS, eq_offset_v=0.0, slicer_offset_v=None, phas
         noise_rms_v=noise_rms_v,
         ui=UI,
         description=name,
+        cal_step_v=None if cal_step_v is None else cal_steps(tap_ratio, cal_step_v, chain_error),
+        gain_reference=lanemodel.GAIN_RESET,
+        trim_knee=trim_knee,
     )

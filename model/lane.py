@@ -13,6 +13,12 @@ SLICERS = ("d0", "d1", "e0", "e1")
 LATENCY_WORDS = 2
 TRIM_STEP = 2e-3
 NOISE_RMS = 5e-3
+GAIN_CODES = 64
+GAIN_RESET = 32
+# Time constant of the chain's lock after a gain-code move (design review GR1)
+LOCK_TIME = 200e-9
+# Codes where the slicer's trim curve has fallen to half its slope near code 0 (design review GR2)
+TRIM_KNEE = 160.0
 
 
 class LaneError(ValueError):
@@ -71,6 +77,13 @@ class LaneModel:
     the output takes to first order through the slope of its step response. The phase table gives the data
     clock's rising edge after the I clock's rising edge for each interpolator code, and need not
     rise with code. A code change reaches the samples latency_words words after it is made.
+
+    cal_step_v, where given, maps tap codes (0 and 31 at least) to 64 output steps, one a gain code,
+    which the cal path's positive step adds to the output offset with cal asserted; calneg flips it.
+    The pulses hold at gain_reference, and another gain code scales the tap path by b/a at tap
+    code 31 there over b/a at gain_reference, both from these steps. The chain's gain follows its
+    code through a first-order lag of lock_time_s. trim_knee, where given, bends the trim's
+    threshold to trim_step_v c / (1 + |c| / trim_knee).
     """
 
     pulses: dict
@@ -84,6 +97,10 @@ class LaneModel:
     description: str = ""
     paths: dict = None
     transition_delays_s: np.ndarray = None
+    cal_step_v: dict = None
+    gain_reference: int = GAIN_RESET
+    lock_time_s: float = LOCK_TIME
+    trim_knee: float = None
 
     def __post_init__(self):
         self.validate()
@@ -159,6 +176,41 @@ class LaneModel:
         if self.transition_delays_s is not None:
             self.transition_delays_s = _finite_array("transition_delays_s", self.transition_delays_s,
                                                      transitions.RUN_GROUPS)
+
+        # check the cal path's steps and the gain code's terms
+        reference = _finite_scalar("gain_reference", self.gain_reference)
+        if reference != int(reference) or not 0 <= reference < GAIN_CODES:
+            raise LaneError(f"gain_reference must be a gain code, 0 to {GAIN_CODES - 1}, not {self.gain_reference}")
+        self.gain_reference = int(reference)
+        self.lock_time_s = _finite_scalar("lock_time_s", self.lock_time_s)
+        if self.lock_time_s <= 0:
+            raise LaneError("lock_time_s must be positive")
+        if self.trim_knee is not None:
+            self.trim_knee = _finite_scalar("trim_knee", self.trim_knee)
+            if self.trim_knee <= 0:
+                raise LaneError("trim_knee must be positive")
+        self._tap_gains = None
+        if self.cal_step_v is not None:
+            if not isinstance(self.cal_step_v, dict):
+                raise LaneError("cal_step_v must be a dict of tap code to 64 steps")
+            try:
+                steps = {int(code): values for code, values in self.cal_step_v.items()}
+            except (TypeError, ValueError):
+                raise LaneError("cal_step_v must be keyed by tap code") from None
+            missing = [code for code in (0, TAP_CODES - 1) if code not in steps]
+            if missing:
+                raise LaneError(f"cal_step_v misses tap codes {missing}")
+            stray = sorted(set(steps) - set(range(TAP_CODES)))
+            if stray:
+                raise LaneError(f"cal_step_v holds unknown tap codes {stray}")
+            self.cal_step_v = {code: _finite_array(f"cal step at tap code {code}", values, GAIN_CODES)
+                               for code, values in steps.items()}
+            if np.any(self.cal_step_v[0] <= 0):
+                raise LaneError("the cal step at tap code 0 must be positive at every gain code")
+            ratio = self.dc_ratio(np.arange(GAIN_CODES))
+            if ratio[self.gain_reference] == 0:
+                raise LaneError("b/a at tap code 31 is 0 at the reference gain code, so no code can scale it")
+            self._tap_gains = ratio / ratio[self.gain_reference]
         self._step_slopes = {}
 
     @property
@@ -208,14 +260,48 @@ class LaneModel:
                                                    self.transition_delays_s, instants)
         return total
 
+    def trim_volts(self, trim_steps):
+        """Threshold shift of a trim code, on the trim's curve where the lane has one."""
+        steps = np.asarray(trim_steps, dtype=float)
+        if self.trim_knee is None:
+            return steps * self.trim_step_v
+        return steps * self.trim_step_v / (1 + np.abs(steps) / self.trim_knee)
+
     def threshold(self, slicer, trim_steps):
         """Slicer threshold: a positive trim raises it."""
-        return self.slicer_offset_v[slicer] + trim_steps * self.trim_step_v
+        return self.slicer_offset_v[slicer] + self.trim_volts(trim_steps)
+
+    def cal_step(self, tap, gain):
+        """Output step of the cal path's positive step at a tap code and a gain code, which may lie
+        between codes while the lock settles."""
+        if self.cal_step_v is None:
+            raise LaneError("the lane has no cal step, so calstep can't be modelled")
+        tap = int(tap)
+        if tap not in self.cal_step_v:
+            raise LaneError(f"the lane's cal step was not taken at tap code {tap}")
+        return float(np.interp(gain, np.arange(GAIN_CODES), self.cal_step_v[tap]))
+
+    def dc_ratio(self, gain):
+        """b/a at tap code 31 from the cal steps, 1 - m31 / m0, at a gain code."""
+        if self.cal_step_v is None:
+            raise LaneError("the lane has no cal step, so b/a can't be read from it")
+        codes = np.arange(GAIN_CODES)
+        return 1 - (np.interp(gain, codes, self.cal_step_v[TAP_CODES - 1]) / np.interp(gain, codes, self.cal_step_v[0]))
+
+    def tap_gain(self, gain):
+        """Tap path's gain at a gain code over its gain at gain_reference, 1 without cal steps."""
+        gain = int(gain)
+        if not 0 <= gain < GAIN_CODES:
+            raise LaneError(f"gain code {gain} outside 0..{GAIN_CODES - 1}")
+        if self._tap_gains is None:
+            return 1.0
+        return float(self._tap_gains[gain])
 
 
 def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, phase_table_s,
                           noise_rms_v=NOISE_RMS, ui=UI, description="characterised", latency_words=LATENCY_WORDS,
-                          paths=None, transition_delays_s=None):
+                          paths=None, transition_delays_s=None, cal_step_v=None, gain_reference=GAIN_RESET,
+                          trim_knee=None):
     """LaneModel from the lane bench's block runs (dicts and arrays as the runs give them).
 
     pulses may be a dict of tap code to (time, volts) or to {"time": ..., "volts": ...}, and
@@ -239,7 +325,8 @@ def from_characterisation(pulses, eq_offset_v, slicer_offset_v, trim_step_v, pha
     return LaneModel(pulses=converted, eq_offset_v=eq_offset_v, slicer_offset_v=dict(slicer_offset_v),
                      trim_step_v=trim_step_v, phase_table_s=phase_table_s, noise_rms_v=noise_rms_v,
                      latency_words=latency_words, ui=ui, description=description, paths=paths,
-                     transition_delays_s=transition_delays_s)
+                     transition_delays_s=transition_delays_s, cal_step_v=cal_step_v, gain_reference=gain_reference,
+                     trim_knee=trim_knee)
 
 
 def even_phase_table(delay_s=0.0, clock=CLOCK):

@@ -12,11 +12,12 @@ WORD_BITS = 16
 PATTERNS = ("prbs7", "none", "zeros", "ones", "1010")
 # codes of the harness callback, in order
 CODE_NAMES = ("cal", "tap", "delay", "degen", "trim_d0", "trim_d1", "trim_e0", "trim_e1",
-              "data_code", "edge_code", "band")
+              "data_code", "edge_code", "band", "calstep", "calneg", "gain")
 CODE_RANGES = {
     "cal": (0, 1), "tap": (0, 31), "delay": (0, 15), "degen": (0, 7),
     "trim_d0": (-63, 63), "trim_d1": (-63, 63), "trim_e0": (-63, 63), "trim_e1": (-63, 63),
-    "data_code": (0, 63), "edge_code": (0, 63), "band": (0, 3),
+    "data_code": (0, 63), "edge_code": (0, 63), "band": (0, 3), "calstep": (0, 1), "calneg": (0, 1),
+    "gain": (0, 63),
 }
 PHASE_POINTS = 256
 # The cursor tables reach this far (UI) either side of one UI, for the drift within a word.
@@ -88,7 +89,9 @@ class SampleSource:
     holds data samples 16n to 16n+15.
 
     Codes passed at call n take effect on the word returned at call n + latency_words; the
-    calls before that use the first call's codes.
+    calls before that use the first call's codes. The chain's gain follows the gain code through
+    the lane's first-order lock, which the cal path's step sees; the data path takes the code as
+    driven.
     """
 
     def __init__(self, lane, pattern="prbs7", ppm=0.0, start_phase_s=0.0, seed=1, latency_words=None):
@@ -119,6 +122,8 @@ class SampleSource:
         self._noise_index = 0
         self._last_codes = None
         self._level_cache = {}
+        self._gain = None
+        self._lock_share = 1.0 - math.exp(-WORD_BITS * self.ui / lane.lock_time_s)
         self._eq_offsets = [float(value) for value in lane.eq_offset_v]
         self._phase_table = [float(value) for value in lane.phase_table_s]
         self._build_tables()
@@ -177,8 +182,8 @@ class SampleSource:
         self._code = data_code
         return self._phase
 
-    def _levels(self, tap):
-        """Every sample of the pattern at every table phase, for one tap code (built when first used).
+    def _levels(self, tap, gain):
+        """Every sample of the pattern at every table phase, for one tap and gain code (built when first used).
 
         Returns (level, step), each of shape (phase rows, window ends): the lane's output at the
         row's phase after the window's last bit, and its change to the next row. A pattern longer
@@ -186,26 +191,28 @@ class SampleSource:
         """
         if self.symbols.size > LEVEL_TABLE_PERIOD:
             return None
-        if tap not in self._level_cache:
+        if (tap, gain) not in self._level_cache:
             if self._main_levels is None:
                 self._main_levels = self.main_table @ self.windows.T
-            output = self.lane.output(tap, self._main_levels, self.tap_tables[tap] @ self.windows.T)
+            scale = self.lane.tap_gain(gain)
+            output = self.lane.output(tap, self._main_levels, scale * (self.tap_tables[tap] @ self.windows.T))
             if self.slope_tables is not None:
                 output = output - self.slope_tables[tap] @ self.weight_windows.T
-            self._level_cache[tap] = (np.ascontiguousarray(output[:-1]), np.ascontiguousarray(np.diff(output, axis=0)))
-        return self._level_cache[tap]
+            self._level_cache[(tap, gain)] = (np.ascontiguousarray(output[:-1]),
+                                              np.ascontiguousarray(np.diff(output, axis=0)))
+        return self._level_cache[(tap, gain)]
 
-    def _group(self, tap, position, out):
+    def _group(self, tap, gain, position, out):
         """Sixteen samples one UI apart (receiver time) from a position in the bit stream, in bits."""
         launched = math.floor(position)
         grid = (position - launched) * PHASE_POINTS + self._row_offset
         row = int(grid)
         ends = launched % self.symbols.size
-        levels = self._levels(tap)
+        levels = self._levels(tap, gain)
         if levels is None:
             window = self.windows[ends:ends + WORD_BITS]
             output = self.lane.output(tap, window @ self.main_table[row:row + 2].T,
-                                      window @ self.tap_tables[tap, row:row + 2].T)
+                                      self.lane.tap_gain(gain) * (window @ self.tap_tables[tap, row:row + 2].T))
             if self.slope_tables is not None:
                 output = output - self.weight_windows[ends:ends + WORD_BITS] @ self.slope_tables[tap, row:row + 2].T
             level, step = output[:, 0], output[:, 1] - output[:, 0]
@@ -225,24 +232,34 @@ class SampleSource:
         """Slicer input voltages of the next word's 16 data and 16 edge samples, noise included."""
         cal, tap = codes[0], codes[1]
         data_code, edge_code = codes[8], codes[9]
+        calstep, calneg, gain = codes[11], codes[12], codes[13]
         self._word += 1
+
+        # move the chain's gain a word toward its code
+        if self._gain is None:
+            self._gain = float(gain)
+        self._gain += (gain - self._gain) * self._lock_share
+
         phase = self._sampling_phase(data_code)
         delay = edge_delay(self._phase_table, data_code, edge_code, self.ui)
         first = (self.start_phase_s + self._word * WORD_BITS * self.ui + phase) * self._scale / self.ui
         self.phases_ui.append(first - math.floor(first))
         noise = self._next_noise()
         if cal:
-            return noise + self._eq_offsets[tap]
+            level = self._eq_offsets[tap]
+            if calstep:
+                level += (-1.0 if calneg else 1.0) * self.lane.cal_step(tap, self._gain)
+            return noise + level
         signal = np.empty(2 * WORD_BITS)
-        self._group(tap, first, signal[:WORD_BITS])
-        self._group(tap, first + delay * self._scale / self.ui, signal[WORD_BITS:])
+        self._group(tap, gain, first, signal[:WORD_BITS])
+        self._group(tap, gain, first + delay * self._scale / self.ui, signal[WORD_BITS:])
         signal += noise
         signal += self._eq_offsets[tap]
         return signal
 
     def _thresholds(self, codes):
         trims = np.array(codes[4:8], dtype=float)[self._trim_index]
-        return self._offsets + trims * self.lane.trim_step_v
+        return self._offsets + self.lane.trim_volts(trims)
 
     def word(self, codes):
         """(data_word, edge_word) for this word clock, given the codes the logic drives now."""

@@ -9,7 +9,12 @@ module calibration #(
     parameter int SYNC_WAIT = 32,
     parameter int EYE_WORDS = 6,
     parameter int COARSE_STEP = 4,
-    parameter logic [4:0] MIDDLE_TAP = 5'd16
+    parameter logic [4:0] MIDDLE_TAP = 5'd16,
+    parameter int GAIN_WAIT_LONG = 300,
+    parameter int GAIN_WAIT_MEDIUM = 150,
+    parameter int GAIN_WAIT_SHORT = 100,
+    parameter int GAIN_STEP_MIN = 80,
+    parameter int GAIN_RATIO = 34
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,6 +26,7 @@ module calibration #(
     input  logic        in_sync,
     input  logic        even_error,
     input  logic        odd_error,
+    input  logic [5:0]  gain_code,
     output logic        done,
     output logic        signal_present,
     output logic        searching,
@@ -30,13 +36,18 @@ module calibration #(
     output logic [6:0]  trim_e0,
     output logic [6:0]  trim_e1,
     output logic [7:0]  eye_height,
-    output logic [4:0]  eye_tap
+    output logic [4:0]  eye_tap,
+    output logic [5:0]  gain,
+    output logic        calneg,
+    output logic        gain_failed,
+    output logic        gain_invalid
 );
 
     localparam logic [2:0] COMMAND_OFFSETS = 3'd1;
     localparam logic [2:0] COMMAND_EDGE_OFFSETS = 3'd2;
     localparam logic [2:0] COMMAND_SIGNAL = 3'd3;
     localparam logic [2:0] COMMAND_TAPS = 3'd4;
+    localparam logic [2:0] COMMAND_GAIN = 3'd5;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -47,8 +58,18 @@ module calibration #(
         TAP_SYNC,
         EYE,
         EYE_RESYNC,
-        TAP_RESULT
+        TAP_RESULT,
+        GAIN_SETTLE,
+        GAIN_READ,
+        GAIN_DECIDE
     } mode_t;
+
+    typedef enum logic [1:0] {
+        READ_STEP,
+        TRIAL,
+        TRIAL_ZERO,
+        FINAL
+    } gain_phase_t;
 
     mode_t            mode;
     logic [6:0]       words;
@@ -74,6 +95,25 @@ module calibration #(
     logic [7:0]       best_eye;
     logic [4:0]       best_tap;
     logic [1:0][6:0]  best_centre;
+
+    // Gain search: one code a trial, each read as d0's balanced trims with the step positive and negative
+    logic               gain_search;
+    gain_phase_t        gain_phase;
+    logic [2:0]         gain_bit;
+    logic [8:0]         gain_wait;
+    logic signed [10:0] positive_mv;
+    logic               positive_high;
+    logic               positive_low;
+    logic signed [17:0] step_scaled;
+    logic signed [11:0] tap_step;
+    logic               tap_step_upper;
+    logic               tap_step_lower;
+    logic               have_kept;
+    logic               have_rejected;
+    logic [5:0]         kept_code;
+    logic [5:0]         rejected_code;
+    logic [20:0]        kept_error;
+    logic [20:0]        rejected_error;
 
     // Sample counts of each slicer in the word: d0 even data bits, d1 odd, e0 even edge bits, e1 odd
     logic [3:0][7:0] samples;
@@ -217,6 +257,99 @@ module calibration #(
         tap_eye = height[0] < height[1] ? height[0] : height[1];
     end
 
+    // Slicer threshold of a trim magnitude in quarter millivolts, round(12.4 n / (1 + n / 160))
+    function automatic logic [9:0] trim_mv(input logic [5:0] magnitude);
+        case (magnitude)
+            6'd0: trim_mv = 10'd0; 6'd1: trim_mv = 10'd12; 6'd2: trim_mv = 10'd24; 6'd3: trim_mv = 10'd37;
+            6'd4: trim_mv = 10'd48; 6'd5: trim_mv = 10'd60; 6'd6: trim_mv = 10'd72; 6'd7: trim_mv = 10'd83;
+            6'd8: trim_mv = 10'd94; 6'd9: trim_mv = 10'd106; 6'd10: trim_mv = 10'd117; 6'd11: trim_mv = 10'd128;
+            6'd12: trim_mv = 10'd138; 6'd13: trim_mv = 10'd149; 6'd14: trim_mv = 10'd160; 6'd15: trim_mv = 10'd170;
+            6'd16: trim_mv = 10'd180; 6'd17: trim_mv = 10'd191; 6'd18: trim_mv = 10'd201; 6'd19: trim_mv = 10'd211;
+            6'd20: trim_mv = 10'd220; 6'd21: trim_mv = 10'd230; 6'd22: trim_mv = 10'd240; 6'd23: trim_mv = 10'd249;
+            6'd24: trim_mv = 10'd259; 6'd25: trim_mv = 10'd268; 6'd26: trim_mv = 10'd277; 6'd27: trim_mv = 10'd286;
+            6'd28: trim_mv = 10'd295; 6'd29: trim_mv = 10'd304; 6'd30: trim_mv = 10'd313; 6'd31: trim_mv = 10'd322;
+            6'd32: trim_mv = 10'd331; 6'd33: trim_mv = 10'd339; 6'd34: trim_mv = 10'd348; 6'd35: trim_mv = 10'd356;
+            6'd36: trim_mv = 10'd364; 6'd37: trim_mv = 10'd373; 6'd38: trim_mv = 10'd381; 6'd39: trim_mv = 10'd389;
+            6'd40: trim_mv = 10'd397; 6'd41: trim_mv = 10'd405; 6'd42: trim_mv = 10'd413; 6'd43: trim_mv = 10'd420;
+            6'd44: trim_mv = 10'd428; 6'd45: trim_mv = 10'd436; 6'd46: trim_mv = 10'd443; 6'd47: trim_mv = 10'd450;
+            6'd48: trim_mv = 10'd458; 6'd49: trim_mv = 10'd465; 6'd50: trim_mv = 10'd472; 6'd51: trim_mv = 10'd480;
+            6'd52: trim_mv = 10'd487; 6'd53: trim_mv = 10'd494; 6'd54: trim_mv = 10'd501; 6'd55: trim_mv = 10'd508;
+            6'd56: trim_mv = 10'd514; 6'd57: trim_mv = 10'd521; 6'd58: trim_mv = 10'd528; 6'd59: trim_mv = 10'd535;
+            6'd60: trim_mv = 10'd541; 6'd61: trim_mv = 10'd548; 6'd62: trim_mv = 10'd554; 6'd63: trim_mv = 10'd561;
+            default: trim_mv = 10'd0;
+        endcase
+    endfunction
+
+    function automatic logic signed [10:0] signed_mv(input logic [6:0] value);
+        signed_mv = value[6] ? -$signed({1'b0, trim_mv(-value[5:0])}) : $signed({1'b0, trim_mv(value[5:0])});
+    endfunction
+
+    // Wait after a gain-code move, longer for larger moves, before the chain's lock is read
+    function automatic logic [8:0] gain_settle(input logic [5:0] next_code, input logic [5:0] last_code);
+        logic [5:0] move;
+        move = next_code > last_code ? next_code - last_code : last_code - next_code;
+        if (move >= 6'd16) gain_settle = 9'(GAIN_WAIT_LONG);
+        else if (move >= 6'd8) gain_settle = 9'(GAIN_WAIT_MEDIUM);
+        else gain_settle = 9'(GAIN_WAIT_SHORT);
+    endfunction
+
+    // Step readings: the pair's difference, and whether a trim at the end of its range bounds it
+    logic signed [10:0] reading_mv;
+    logic               reading_high;
+    logic               reading_low;
+    logic signed [11:0] pair_step;
+    logic               pair_upper;
+    logic               pair_lower;
+
+    assign reading_mv = signed_mv(trim[0]);
+    assign reading_high = trim[0] == 7'sd63;
+    assign reading_low = trim[0] == -7'sd63;
+    assign pair_step = 12'(positive_mv) - 12'(reading_mv);
+    assign pair_upper = positive_low || reading_high;
+    assign pair_lower = positive_high || reading_low;
+
+    // Trial decision: b/a at tap code 31 over the target when GAIN_RATIO m0 / 256 exceeds m31
+    logic signed [20:0] trial_error;
+    logic [20:0]        trial_magnitude;
+    logic               trial_valid;
+    logic               trial_under;
+    logic               trial_certain;
+    logic               trial_bounded;
+    logic [5:0]         trial_base;
+    logic               kept_now;
+    logic               rejected_now;
+    logic [5:0]         kept_code_now;
+    logic [5:0]         rejected_code_now;
+    logic [20:0]        kept_error_now;
+    logic [20:0]        rejected_error_now;
+    logic [5:0]         nearest_code;
+
+    always_comb begin
+        trial_error = 21'(step_scaled) - (21'(tap_step) <<< 8);
+        trial_valid = !tap_step_upper && !tap_step_lower;
+        trial_bounded = tap_step_upper != tap_step_lower;
+
+        // A bounded reading still orders the code when its bound lies on one side of the target
+        if (trial_valid) begin
+            trial_under = trial_error < 0;
+            trial_certain = 1'b1;
+        end else begin
+            trial_under = tap_step_lower;
+            trial_certain = trial_bounded && (tap_step_upper ? trial_error > 0 : trial_error < 0);
+        end
+        if (!trial_valid) trial_magnitude = '1;
+        else trial_magnitude = trial_error < 0 ? 21'(-trial_error) : 21'(trial_error);
+
+        trial_base = trial_under ? gain : gain & ~(6'd1 << gain_bit);
+        kept_now = have_kept || trial_under;
+        rejected_now = have_rejected || !trial_under;
+        kept_code_now = trial_under ? gain : kept_code;
+        kept_error_now = trial_under ? trial_magnitude : kept_error;
+        rejected_code_now = trial_under ? rejected_code : gain;
+        rejected_error_now = trial_under ? rejected_error : trial_magnitude;
+        nearest_code = kept_error_now <= rejected_error_now ? kept_code_now : rejected_code_now;
+    end
+
     assign searching = mode == EYE;
     assign trim_d0 = trim[0];
     assign trim_d1 = trim[1];
@@ -254,6 +387,27 @@ module calibration #(
             best_tap <= MIDDLE_TAP;
             best_centre <= '0;
             done <= 1'b0;
+            gain_search <= 1'b0;
+            gain_phase <= READ_STEP;
+            gain_bit <= '0;
+            gain_wait <= '0;
+            gain <= 6'd32;
+            calneg <= 1'b0;
+            gain_failed <= 1'b0;
+            gain_invalid <= 1'b0;
+            positive_mv <= '0;
+            positive_high <= 1'b0;
+            positive_low <= 1'b0;
+            step_scaled <= '0;
+            tap_step <= '0;
+            tap_step_upper <= 1'b0;
+            tap_step_lower <= 1'b0;
+            have_kept <= 1'b0;
+            have_rejected <= 1'b0;
+            kept_code <= '0;
+            rejected_code <= '0;
+            kept_error <= '0;
+            rejected_error <= '0;
         end else if (restart) begin
             mode <= IDLE;
             words <= '0;
@@ -263,6 +417,9 @@ module calibration #(
             best_eye <= '0;
             best_tap <= MIDDLE_TAP;
             done <= 1'b0;
+            gain_search <= 1'b0;
+            gain <= gain_code;
+            calneg <= 1'b0;
         end else begin
             done <= 1'b0;
             words <= words + 7'd1;
@@ -278,7 +435,22 @@ module calibration #(
                     signal_count <= '0;
                     seen <= '0;
 
-                    if (command == COMMAND_OFFSETS || command == COMMAND_EDGE_OFFSETS) begin
+                    if (command == COMMAND_GAIN) begin
+                        // Read the step at tap code 0 first, at the middle gain code
+                        mode <= GAIN_SETTLE;
+                        gain_search <= 1'b1;
+                        gain_phase <= READ_STEP;
+                        gain_bit <= 3'd5;
+                        gain <= 6'd32;
+                        gain_wait <= gain_settle(6'd32, gain_code);
+                        gain_failed <= 1'b0;
+                        gain_invalid <= 1'b0;
+                        have_kept <= 1'b0;
+                        have_rejected <= 1'b0;
+                        tap <= 5'd0;
+                        calneg <= 1'b0;
+                        trim[0] <= '0;
+                    end else if (command == COMMAND_OFFSETS || command == COMMAND_EDGE_OFFSETS) begin
                         // Start every selected slicer at trial code 64, trim 0
                         mode <= OFFSET;
                         sar_mask <= command == COMMAND_OFFSETS ? 4'b1111 : 4'b1100;
@@ -317,8 +489,12 @@ module calibration #(
                             end
                         end
                         if (sar_bit == 3'd0) begin
-                            mode <= IDLE;
-                            done <= 1'b1;
+                            if (gain_search) begin
+                                mode <= GAIN_READ;
+                            end else begin
+                                mode <= IDLE;
+                                done <= 1'b1;
+                            end
                         end else begin
                             sar_bit <= sar_bit - 3'd1;
                         end
@@ -429,6 +605,128 @@ module calibration #(
                         mode <= TAP_SETTLE;
                         tap_index <= tap_index + 5'd1;
                         tap <= tap_order(tap_index + 5'd1);
+                    end
+                end
+
+                // Wait for the chain's lock, then search d0 with the step positive
+                GAIN_SETTLE: begin
+                    words <= '0;
+                    if (gain_wait != '0) begin
+                        gain_wait <= gain_wait - 9'd1;
+                    end else if (gain_phase == FINAL) begin
+                        mode <= IDLE;
+                        done <= 1'b1;
+                        gain_search <= 1'b0;
+                        tap <= MIDDLE_TAP;
+                        calneg <= 1'b0;
+                        trim[0] <= '0;
+                    end else begin
+                        mode <= OFFSET;
+                        ones <= '0;
+                        sar_mask <= 4'b0001;
+                        sar_code <= '0;
+                        sar_bit <= 3'd6;
+                        trim[0] <= '0;
+                    end
+                end
+
+                // Keep the positive reading and search again with the step negative, or take the pair
+                GAIN_READ: begin
+                    words <= '0;
+                    ones <= '0;
+                    if (!calneg) begin
+                        positive_mv <= reading_mv;
+                        positive_high <= reading_high;
+                        positive_low <= reading_low;
+                        calneg <= 1'b1;
+                        mode <= OFFSET;
+                        sar_code <= '0;
+                        sar_bit <= 3'd6;
+                        trim[0] <= '0;
+                    end else if (gain_phase == READ_STEP) begin
+                        if (pair_upper || pair_lower || pair_step < $signed(12'(GAIN_STEP_MIN))) begin
+                            // The ratio needs m0 as a number
+                            mode <= IDLE;
+                            done <= 1'b1;
+                            gain_failed <= 1'b1;
+                            gain_invalid <= 1'b1;
+                            gain_search <= 1'b0;
+                            tap <= MIDDLE_TAP;
+                            calneg <= 1'b0;
+                            trim[0] <= '0;
+                        end else begin
+                            // First trial at the same gain code, so no wait beyond the search's own
+                            step_scaled <= 18'(pair_step) * 18'(GAIN_RATIO);
+                            gain_phase <= TRIAL;
+                            tap <= 5'd31;
+                            calneg <= 1'b0;
+                            mode <= OFFSET;
+                            sar_code <= '0;
+                            sar_bit <= 3'd6;
+                            trim[0] <= '0;
+                        end
+                    end else begin
+                        tap_step <= pair_step;
+                        tap_step_upper <= pair_upper;
+                        tap_step_lower <= pair_lower;
+                        calneg <= 1'b0;
+                        trim[0] <= '0;
+                        mode <= GAIN_DECIDE;
+                    end
+                end
+
+                // Successive approximation from the MSB, then the nearer of the two codes either side
+                GAIN_DECIDE: begin
+                    words <= '0;
+                    if (!trial_certain) begin
+                        mode <= IDLE;
+                        done <= 1'b1;
+                        gain_failed <= 1'b1;
+                        gain_invalid <= 1'b1;
+                        gain_search <= 1'b0;
+                        tap <= MIDDLE_TAP;
+                    end else if (gain_phase == TRIAL_ZERO) begin
+                        if (trial_under || (trial_valid && trial_error == 21'sd0)) begin
+                            gain_phase <= FINAL;
+                            gain <= trial_magnitude <= rejected_error ? 6'd0 : rejected_code;
+                            gain_wait <= 9'(GAIN_WAIT_SHORT);
+                            mode <= GAIN_SETTLE;
+                        end else begin
+                            mode <= IDLE;
+                            done <= 1'b1;
+                            gain_failed <= 1'b1;
+                            gain_search <= 1'b0;
+                            tap <= MIDDLE_TAP;
+                        end
+                    end else begin
+                        have_kept <= kept_now;
+                        have_rejected <= rejected_now;
+                        kept_code <= kept_code_now;
+                        kept_error <= kept_error_now;
+                        rejected_code <= rejected_code_now;
+                        rejected_error <= rejected_error_now;
+                        mode <= GAIN_SETTLE;
+                        if (gain_bit != 3'd0) begin
+                            gain_bit <= gain_bit - 3'd1;
+                            gain <= trial_base | (6'd1 << (gain_bit - 3'd1));
+                            gain_wait <= gain_settle(trial_base | (6'd1 << (gain_bit - 3'd1)), gain);
+                        end else if (!rejected_now) begin
+                            // Under the target at code 63
+                            mode <= IDLE;
+                            done <= 1'b1;
+                            gain_failed <= 1'b1;
+                            gain_search <= 1'b0;
+                            tap <= MIDDLE_TAP;
+                        end else if (!kept_now) begin
+                            // Over the target down to code 1, so code 0 is read as well
+                            gain_phase <= TRIAL_ZERO;
+                            gain <= 6'd0;
+                            gain_wait <= gain_settle(6'd0, gain);
+                        end else begin
+                            gain_phase <= FINAL;
+                            gain <= nearest_code;
+                            gain_wait <= gain_settle(nearest_code, gain);
+                        end
                     end
                 end
 

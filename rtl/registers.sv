@@ -25,6 +25,7 @@ module registers #(
     input  logic        done,
     input  logic        failed,
     input  logic [2:0]  fail_code,
+    input  logic        reading_invalid,
     input  logic        locked,
     input  logic [4:0]  live_tap,
     input  logic [6:0]  live_trim_d0,
@@ -36,12 +37,18 @@ module registers #(
     input  logic [15:0] checked_words,
     input  logic [7:0]  eye_height,
     input  logic [4:0]  eye_tap,
+    input  logic [5:0]  live_gain,
 
     output logic        start,
     output logic        soft_reset,
     output logic        manual,
     output logic        loop_enable,
     output logic        manual_cal,
+    output logic        manual_calstep,
+    output logic        manual_calneg,
+    output logic        gain_keep,
+    output logic        gain_load,
+    output logic [5:0]  gain_load_code,
     output logic [4:0]  manual_tap,
     output logic [3:0]  delay,
     output logic [2:0]  degen,
@@ -86,6 +93,11 @@ module registers #(
             manual <= 1'b0;
             loop_enable <= 1'b0;
             manual_cal <= 1'b0;
+            manual_calstep <= 1'b0;
+            manual_calneg <= 1'b0;
+            gain_keep <= 1'b0;
+            gain_load <= 1'b0;
+            gain_load_code <= '0;
             manual_tap <= TAP_RESET;
             delay <= DELAY_RESET;
             degen <= DEGEN_RESET;
@@ -108,6 +120,7 @@ module registers #(
             soft_reset <= 1'b0;
             phase_write <= 1'b0;
             clear_counts <= 1'b0;
+            gain_load <= 1'b0;
 
             if (write) begin
                 case (address)
@@ -117,6 +130,13 @@ module registers #(
                         manual <= write_data[2];
                         loop_enable <= write_data[3];
                         manual_cal <= write_data[4];
+                        manual_calstep <= write_data[5];
+                        manual_calneg <= write_data[6];
+                        gain_keep <= write_data[7];
+
+                        // A gain code is loaded only with GAIN_LOAD and MANUAL set in the same write
+                        gain_load <= write_data[14] && write_data[2];
+                        gain_load_code <= write_data[13:8];
                     end
                     ADDRESS_EQUALIZER: begin
                         manual_tap <= write_data[4:0];
@@ -156,8 +176,9 @@ module registers #(
         end else begin
             case (address)
                 ADDRESS_ID: read_data <= ID;
-                ADDRESS_CONTROL: read_data <= {11'b0, manual_cal, loop_enable, manual, 2'b00};
-                ADDRESS_STATUS: read_data <= {5'b0, busy, locked, fail_code, failed, done, state};
+                ADDRESS_CONTROL: read_data <= {2'b0, live_gain, gain_keep, manual_calneg, manual_calstep, manual_cal,
+                                               loop_enable, manual, 2'b00};
+                ADDRESS_STATUS: read_data <= {4'b0, reading_invalid, busy, locked, fail_code, failed, done, state};
                 ADDRESS_EQUALIZER: read_data <= {4'b0, degen, delay, live_tap};
                 ADDRESS_OFFSET_D0: read_data <= {9'b0, live_trim_d0};
                 ADDRESS_OFFSET_D1: read_data <= {9'b0, live_trim_d1};

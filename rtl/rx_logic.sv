@@ -1,6 +1,8 @@
 // Receive lane logic
 
-module rx_logic (
+module rx_logic #(
+    parameter logic [5:0] GAIN_RESET = 6'd32
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  reg_address,
@@ -10,9 +12,12 @@ module rx_logic (
     input  logic [15:0] data_word,
     input  logic [15:0] edge_word,
     output logic        cal,
+    output logic        calstep,
+    output logic        calneg,
     output logic [4:0]  tap,
     output logic [3:0]  delay,
     output logic [2:0]  degen,
+    output logic [5:0]  gain,
     output logic [6:0]  trim_d0,
     output logic [6:0]  trim_d1,
     output logic [6:0]  trim_e0,
@@ -28,6 +33,11 @@ module rx_logic (
     logic        manual;
     logic        loop_enable;
     logic        manual_cal;
+    logic        manual_calstep;
+    logic        manual_calneg;
+    logic        gain_keep;
+    logic        gain_load;
+    logic [5:0]  gain_load_code;
     logic [4:0]  manual_tap;
     logic [6:0]  manual_trim_d0;
     logic [6:0]  manual_trim_d1;
@@ -53,6 +63,7 @@ module rx_logic (
     logic        done;
     logic        failed;
     logic [2:0]  fail_code;
+    logic        reading_invalid;
 
     // Checker, detector and loop
     logic        in_sync;
@@ -73,6 +84,14 @@ module rx_logic (
     logic [2:0]  command;
     logic        restart;
     logic        sequencer_cal;
+    logic        sequencer_calstep;
+    logic        sequencer_calneg;
+    logic        gain_search;
+    logic        gain_trained;
+    logic        gain_failed;
+    logic        gain_invalid;
+    logic [5:0]  calibration_gain;
+    logic        calibration_calneg;
     logic        loop_run;
     logic        loop_hold;
     logic        clear_frequency;
@@ -88,6 +107,9 @@ module rx_logic (
     logic [6:0]  calibration_trim_e1;
     logic [7:0]  eye_height;
     logic [4:0]  eye_tap;
+
+    // Gain code kept from the last calibration or manual load, which only a hard reset returns to GAIN_RESET
+    logic [5:0]  gain_code;
 
     // Convert a two's complement trim (-63 to 63) to sign and magnitude
     function automatic logic [6:0] sign_magnitude(input logic [6:0] value);
@@ -110,11 +132,12 @@ module rx_logic (
     registers registers (
         .clk, .rst_n,
         .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read_data(reg_read_data),
-        .state, .busy, .done, .failed, .fail_code, .locked,
+        .state, .busy, .done, .failed, .fail_code, .reading_invalid, .locked,
         .live_tap(tap), .live_trim_d0(trim_d0), .live_trim_d1(trim_d1), .live_trim_e0(trim_e0),
         .live_trim_e1(trim_e1), .live_code(code),
-        .error_words, .checked_words, .eye_height, .eye_tap,
-        .start, .soft_reset, .manual, .loop_enable, .manual_cal, .manual_tap, .delay, .degen,
+        .error_words, .checked_words, .eye_height, .eye_tap, .live_gain(gain),
+        .start, .soft_reset, .manual, .loop_enable, .manual_cal, .manual_calstep, .manual_calneg,
+        .gain_keep, .gain_load, .gain_load_code, .manual_tap, .delay, .degen,
         .manual_trim_d0, .manual_trim_d1, .manual_trim_e0, .manual_trim_e1,
         .phase_write, .phase_target, .band, .proportional_gain, .integral_gain,
         .acquire_limit, .tap_limit, .eye_min, .signal_min, .clear_counts(register_clear_counts)
@@ -142,28 +165,40 @@ module rx_logic (
 
     calibration calibration (
         .clk, .rst_n, .restart, .command, .signal_min, .data_word(data_sample), .edge_word(edge_sample),
-        .in_sync, .even_error, .odd_error,
+        .in_sync, .even_error, .odd_error, .gain_code,
         .done(calibration_done), .signal_present, .searching,
         .tap(calibration_tap),
         .trim_d0(calibration_trim_d0), .trim_d1(calibration_trim_d1),
         .trim_e0(calibration_trim_e0), .trim_e1(calibration_trim_e1),
-        .eye_height, .eye_tap
+        .eye_height, .eye_tap,
+        .gain(calibration_gain), .calneg(calibration_calneg), .gain_failed, .gain_invalid
     );
 
     sequencer sequencer (
         .clk, .rst_n, .start, .soft_reset, .manual, .manual_loop(loop_enable), .manual_cal,
+        .manual_calstep, .manual_calneg, .gain_keep,
         .acquire_limit, .tap_limit, .eye_min, .locked, .quiet, .dense,
-        .calibration_done, .signal_present, .searching, .eye_height,
+        .calibration_done, .gain_failed, .gain_invalid, .search_calneg(calibration_calneg), .signal_present, .searching, .eye_height,
         .word_error(even_error || odd_error), .error_words,
-        .command, .restart, .cal(sequencer_cal), .loop_run, .loop_hold,
+        .command, .restart, .cal(sequencer_cal), .calstep(sequencer_calstep), .calneg(sequencer_calneg),
+        .gain_search, .gain_trained, .loop_run, .loop_hold,
         .clear_frequency, .clear_lock, .clear_counts(sequencer_clear_counts),
-        .state, .busy, .done, .failed, .fail_code
+        .state, .busy, .done, .failed, .fail_code, .reading_invalid
     );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) gain_code <= GAIN_RESET;
+        else if (gain_load) gain_code <= gain_load_code;
+        else if (gain_trained) gain_code <= calibration_gain;
+    end
 
     // Lane codes from flops: the registers in manual mode, else the sequencer's
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal <= 1'b0;
+            calstep <= 1'b0;
+            calneg <= 1'b0;
+            gain <= GAIN_RESET;
             tap <= 5'd16;
             trim_d0 <= '0;
             trim_d1 <= '0;
@@ -171,6 +206,9 @@ module rx_logic (
             trim_e1 <= '0;
         end else if (manual) begin
             cal <= manual_cal;
+            calstep <= manual_calstep;
+            calneg <= manual_calneg;
+            gain <= gain_code;
             tap <= manual_tap;
             trim_d0 <= manual_trim_d0;
             trim_d1 <= manual_trim_d1;
@@ -178,6 +216,9 @@ module rx_logic (
             trim_e1 <= manual_trim_e1;
         end else begin
             cal <= sequencer_cal;
+            calstep <= sequencer_calstep;
+            calneg <= sequencer_calneg;
+            gain <= gain_search ? calibration_gain : gain_code;
             tap <= calibration_tap;
             trim_d0 <= sign_magnitude(calibration_trim_d0);
             trim_d1 <= sign_magnitude(calibration_trim_d1);

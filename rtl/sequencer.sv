@@ -6,7 +6,8 @@ module sequencer #(
     parameter int EDGE_LIMIT = 1024,
     parameter int CHECK_SETTLE = 128,
     parameter int CHECK_WORDS = 1024,
-    parameter int CHECK_LIMIT = 2048
+    parameter int CHECK_LIMIT = 2048,
+    parameter int GAIN_LIMIT = 4096
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,6 +16,9 @@ module sequencer #(
     input  logic        manual,
     input  logic        manual_loop,
     input  logic        manual_cal,
+    input  logic        manual_calstep,
+    input  logic        manual_calneg,
+    input  logic        gain_keep,
     input  logic [15:0] acquire_limit,
     input  logic [15:0] tap_limit,
     input  logic [7:0]  eye_min,
@@ -22,6 +26,9 @@ module sequencer #(
     input  logic        quiet,
     input  logic        dense,
     input  logic        calibration_done,
+    input  logic        gain_failed,
+    input  logic        gain_invalid,
+    input  logic        search_calneg,
     input  logic        signal_present,
     input  logic        searching,
     input  logic [7:0]  eye_height,
@@ -30,6 +37,10 @@ module sequencer #(
     output logic [2:0]  command,
     output logic        restart,
     output logic        cal,
+    output logic        calstep,
+    output logic        calneg,
+    output logic        gain_search,
+    output logic        gain_trained,
     output logic        loop_run,
     output logic        loop_hold,
     output logic        clear_frequency,
@@ -39,20 +50,22 @@ module sequencer #(
     output logic        busy,
     output logic        done,
     output logic        failed,
-    output logic [2:0]  fail_code
+    output logic [2:0]  fail_code,
+    output logic        reading_invalid
 );
 
     typedef enum logic [3:0] {
         IDLE = 4'd0,
-        OFFSET = 4'd1,
-        SIGNAL = 4'd2,
-        ACQUIRE = 4'd3,
-        TAPS = 4'd4,
-        REACQUIRE = 4'd5,
-        EDGE_OFFSET = 4'd6,
-        CHECK = 4'd7,
-        DONE = 4'd8,
-        FAILED = 4'd9
+        GAIN_CAL = 4'd1,
+        OFFSET = 4'd2,
+        SIGNAL = 4'd3,
+        ACQUIRE = 4'd4,
+        TAPS = 4'd5,
+        REACQUIRE = 4'd6,
+        EDGE_OFFSET = 4'd7,
+        CHECK = 4'd8,
+        DONE = 4'd9,
+        FAILED = 4'd10
     } step_t;
 
     localparam logic [2:0] NO_SIGNAL = 3'd1;
@@ -61,12 +74,15 @@ module sequencer #(
     localparam logic [2:0] PRBS_ERRORS = 3'd4;
     localparam logic [2:0] STEP_TIMEOUT = 3'd5;
     localparam logic [2:0] CLOCK_PATTERN = 3'd6;
+    localparam logic [2:0] GAIN_RANGE = 3'd7;
 
     step_t       step;
     logic        starting;
     logic        done_flag;
     logic        failed_flag;
     logic [2:0]  fail_flag_code;
+    logic        invalid_flag;
+    step_t       first_step;
     logic [15:0] step_words;
     logic [15:0] step_limit;
     logic        timed_out;
@@ -77,15 +93,22 @@ module sequencer #(
 
     // Status: busy from the word after a start write, so that no read after it shows the last result
     assign starting = start && !manual && !soft_reset;
-    assign state = starting ? OFFSET : step;
+    always_comb begin
+        if (gain_keep) first_step = OFFSET;
+        else first_step = GAIN_CAL;
+    end
+
+    assign state = starting ? first_step : step;
     assign busy = starting || (step != IDLE && step != DONE && step != FAILED);
     assign done = done_flag && !starting;
     assign failed = failed_flag && !starting;
     assign fail_code = starting ? 3'd0 : fail_flag_code;
+    assign reading_invalid = invalid_flag && !starting;
 
     // Step time-outs
     always_comb begin
         case (step)
+            GAIN_CAL: step_limit = 16'(GAIN_LIMIT);
             OFFSET: step_limit = 16'(OFFSET_LIMIT);
             SIGNAL: step_limit = 16'(SIGNAL_LIMIT);
             ACQUIRE, REACQUIRE: step_limit = acquire_limit;
@@ -116,6 +139,7 @@ module sequencer #(
                 EDGE_OFFSET: command = 3'd2;
                 SIGNAL: command = 3'd3;
                 TAPS: command = 3'd4;
+                GAIN_CAL: command = 3'd5;
                 default: command = 3'd0;
             endcase
         end
@@ -126,14 +150,22 @@ module sequencer #(
     assign clear_lock = restart || ((step == ACQUIRE || step == REACQUIRE) && step_words == 16'd0);
     assign clear_counts = step == CHECK && step_words == 16'(CHECK_SETTLE);
 
+    // The search drives the gain code only within its own step, and its result is taken from there
+    assign gain_search = step == GAIN_CAL && !manual;
+    assign gain_trained = gain_search && calibration_done && !gain_failed;
+
     // Loop and cal controls
     always_comb begin
         if (manual) begin
             cal = manual_cal;
+            calstep = manual_calstep;
+            calneg = manual_calneg;
             loop_run = manual_loop;
             loop_hold = manual_cal;
         end else begin
-            cal = step == OFFSET || step == EDGE_OFFSET;
+            cal = step == GAIN_CAL || step == OFFSET || step == EDGE_OFFSET;
+            calstep = step == GAIN_CAL;
+            calneg = step == GAIN_CAL && search_calneg;
             loop_run = step == ACQUIRE || step == TAPS || step == REACQUIRE || step == EDGE_OFFSET
                        || step == CHECK || step == DONE;
 
@@ -151,6 +183,17 @@ module sequencer #(
         fail_reason = 3'd0;
 
         case (step)
+            GAIN_CAL: begin
+                if (calibration_done) begin
+                    if (gain_failed) begin
+                        fail = 1'b1;
+                        fail_reason = GAIN_RANGE;
+                    end else begin
+                        next_step = OFFSET;
+                    end
+                end
+            end
+
             OFFSET: if (calibration_done) next_step = SIGNAL;
 
             SIGNAL: begin
@@ -215,6 +258,7 @@ module sequencer #(
             done_flag <= 1'b0;
             failed_flag <= 1'b0;
             fail_flag_code <= '0;
+            invalid_flag <= 1'b0;
         end else if (soft_reset || manual) begin
             step <= IDLE;
             step_words <= '0;
@@ -222,18 +266,21 @@ module sequencer #(
                 done_flag <= 1'b0;
                 failed_flag <= 1'b0;
                 fail_flag_code <= '0;
+                invalid_flag <= 1'b0;
             end
         end else if (start) begin
-            step <= OFFSET;
+            step <= first_step;
             step_words <= '0;
             done_flag <= 1'b0;
             failed_flag <= 1'b0;
             fail_flag_code <= '0;
+            invalid_flag <= 1'b0;
         end else if (fail) begin
             step <= FAILED;
             step_words <= '0;
             failed_flag <= 1'b1;
             fail_flag_code <= fail_reason;
+            invalid_flag <= fail_reason == GAIN_RANGE && gain_invalid;
         end else if (finish) begin
             step <= DONE;
             step_words <= '0;

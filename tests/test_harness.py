@@ -150,7 +150,8 @@ def test_no_input_ends_in_no_signal(rx, lane):
     source = samples.SampleSource(lane, "none", 0.0, 0.0, seed=7)
     result = rx.train(source, logic.TrainingConfig(delay=7, degen=0, band=2), trace=True)
     assert result.outcome == "failed" and result.fail_name == "NO_SIGNAL"
-    assert result.words < 2000
+    # GAIN_CAL takes about 3,100 words ahead of offset calibration and signal detect
+    assert result.words < 4096 + 2000
     assert len(result.trace) == result.words
     assert result.trace[-1, logic.TRACE_COLUMNS.index("status")] == result.status
 

@@ -47,12 +47,16 @@ void wait_words(uint32_t count) { advance(count); }
 
 int main(int argc, char **argv)
 {
-    struct rx_training_config config = {7, 0, 2, -1, -1, -1, -1, -1, 0, 0};
+    struct rx_training_config config = {7, 0, 2, -1, -1, -1, -1, -1, 0, 0, 0, 0};
     struct rx_training_result result;
     int outcome;
 
-    if (argc != 8)
+    if (argc != 8 && argc != 9)
         return 2;
+    if (argc == 9) {
+        config.gain_hold = 1;
+        config.gain_code = (uint32_t)strtoul(argv[8], 0, 0);
+    }
     registers[REG_ID] = (uint32_t)strtoul(argv[1], 0, 0);
     finish_after = strtoul(argv[2], 0, 0);
     final_status = (uint32_t)strtoul(argv[3], 0, 0);
@@ -67,10 +71,12 @@ int main(int argc, char **argv)
     registers[REG_OFFSET_D0] = 0x45;
     registers[REG_OFFSET_E1] = 0x05;
     registers[REG_EYE] = (17u << 8) | 42u;
+    registers[REG_CONTROL] = CONTROL_GAIN(37u);
     outcome = rx_training_run(&config, &result);
     printf("outcome %d status %u fail %u tap %u d0 %d e1 %d code %u eye %u eye_tap %u words %u budget %u "
-           "mock_words %lu\n", outcome, result.status, result.fail_code, result.tap, result.trim[0],
-           result.trim[3], result.data_code, result.eye, result.eye_tap, result.words, result.budget, words);
+           "gain %u mock_words %lu\n", outcome, result.status, result.fail_code, result.tap, result.trim[0],
+           result.trim[3], result.data_code, result.eye, result.eye_tap, result.words, result.budget, result.gain,
+           words);
     return 0;
 }
 """
@@ -87,9 +93,10 @@ def firmware(tmp_path_factory):
     return program
 
 
-def run(firmware, finish_after, status, budget=0, interval=0, identity=0x7258, stale=0, busy_delay=0):
+def run(firmware, finish_after, status, budget=0, interval=0, identity=0x7258, stale=0, busy_delay=0, hold=None):
+    held = [] if hold is None else [str(hold)]
     output = subprocess.run([str(firmware), str(identity), str(finish_after), str(status), str(budget),
-                             str(interval), str(stale), str(busy_delay)],
+                             str(interval), str(stale), str(busy_delay)] + held,
                             check=True, capture_output=True, text=True).stdout
     writes = [tuple(int(value) for value in line.split()[1:]) for line in output.splitlines()
               if line.startswith("write")]
@@ -104,6 +111,7 @@ def test_done_returns_codes(firmware):
     assert result["tap"] == 16 and result["code"] == 5
     assert result["d0"] == -5 and result["e1"] == 5
     assert result["eye"] == 42 and result["eye_tap"] == 17
+    assert result["gain"] == 37
     # every call is one word and the training code counts them all
     assert result["words"] == result["mock_words"]
     assert 500 <= result["words"] < 520
@@ -116,6 +124,19 @@ def test_static_codes_and_start_written(firmware):
     assert equalizer == [16 | (7 << 5)]
     assert phase == [5 | (2 << 6)]
     assert writes[-1] == (1, 1)
+
+
+def test_held_gain_code_is_loaded_before_a_start_without_gain_cal(firmware):
+    writes, held = run(firmware, 500, 0x10, hold=21)
+    control = [value for address, value in writes if address == 1]
+    assert control == [(1 << 14) | (21 << 8) | 4, 0, 1 | (1 << 7)]
+    _, calibrated = run(firmware, 500, 0x10)
+    assert calibrated["budget"] - held["budget"] == 4096
+
+
+def test_gain_range_reports_fail_code_7(firmware):
+    _, result = run(firmware, 900, 0x20 | (7 << 6) | (1 << 11) | 10)
+    assert result["outcome"] == 1 and result["fail"] == 7
 
 
 def test_failure_reports_fail_code(firmware):
@@ -137,7 +158,7 @@ def test_budget_exhausted(firmware):
 
 def test_budget_longer_than_step_limits(firmware):
     _, result = run(firmware, 0, 0, interval=100)
-    assert result["budget"] > 2 * 4000 + 20000 + 1024 + 512 + 1024 + 2048
+    assert result["budget"] > 2 * 4000 + 20000 + 4096 + 1024 + 512 + 1024 + 2048
     assert result["outcome"] == 2 and result["words"] >= result["budget"]
 
 

@@ -9,6 +9,8 @@ from harness import logic
 
 LOCKED = 1 << 9
 EYE_MIN = 25
+IDLE, GAIN_CAL, OFFSET, SIGNAL = (logic.STEPS[name] for name in ("IDLE", "GAIN_CAL", "OFFSET", "SIGNAL"))
+ACQUIRE, TAPS, DONE, FAILED = (logic.STEPS[name] for name in ("ACQUIRE", "TAPS", "DONE", "FAILED"))
 
 
 def trace_of(steps):
@@ -22,13 +24,13 @@ def trace_of(steps):
     return np.array(rows, dtype=np.int32)
 
 
-UNREACHABLE_PATH = [(0, 5, 0), (1, 40, 0), (2, 20, 0), (3, 10, 0), (3, 2, LOCKED), (4, 30, LOCKED),
-                    (9, 3, 0x20 | (3 << 6))]
+UNREACHABLE_PATH = [(IDLE, 5, 0), (GAIN_CAL, 30, 0), (OFFSET, 40, 0), (SIGNAL, 20, 0), (ACQUIRE, 10, 0),
+                    (ACQUIRE, 2, LOCKED), (TAPS, 30, LOCKED), (FAILED, 3, 0x20 | (3 << 6))]
 
 
 def result_of(outcome="failed", fail_code=3, eye=3, prbs_errors=0, prbs_words=0, status=None, trace=None):
     if status is None:
-        status = (0x20 | (fail_code << 6)) if outcome == "failed" else 0x10 | 8
+        status = (0x20 | (fail_code << 6)) if outcome == "failed" else 0x10 | DONE
     return logic.TrainingResult(outcome=outcome, status=status, fail_code=fail_code, tap=20,
                                 trims={"d0": 0, "d1": 0, "e0": 0, "e1": 0}, data_code=0, eye=eye, eye_tap=20,
                                 prbs_errors=prbs_errors, prbs_words=prbs_words, words=110, budget=1000,
@@ -54,17 +56,19 @@ def test_unreachable_needs_its_fail_code(fail_code):
 
 
 def test_unreachable_rejects_acquisition_without_lock():
-    steps = [(0, 5, 0), (1, 40, 0), (2, 20, 0), (3, 12, 0), (4, 30, 0), (9, 3, 0x20 | (3 << 6))]
+    steps = [(IDLE, 5, 0), (OFFSET, 40, 0), (SIGNAL, 20, 0), (ACQUIRE, 12, 0), (TAPS, 30, 0),
+             (FAILED, 3, 0x20 | (3 << 6))]
     assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
 
 
 def test_unreachable_rejects_a_skipped_signal_detect():
-    steps = [(0, 5, 0), (1, 40, 0), (3, 12, LOCKED), (4, 30, LOCKED), (9, 3, 0x20 | (3 << 6))]
+    steps = [(IDLE, 5, 0), (OFFSET, 40, 0), (ACQUIRE, 12, LOCKED), (TAPS, 30, LOCKED), (FAILED, 3, 0x20 | (3 << 6))]
     assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
 
 
 def test_unreachable_rejects_steps_out_of_order():
-    steps = [(0, 5, 0), (2, 20, 0), (1, 40, 0), (3, 12, LOCKED), (4, 30, LOCKED), (9, 3, 0x20 | (3 << 6))]
+    steps = [(IDLE, 5, 0), (SIGNAL, 20, 0), (OFFSET, 40, 0), (ACQUIRE, 12, LOCKED), (TAPS, 30, LOCKED),
+             (FAILED, 3, 0x20 | (3 << 6))]
     assert bench.unreachable_reported(result_of(trace=trace_of(steps)), EYE_MIN) == 0
 
 
@@ -122,14 +126,14 @@ def test_offset_training_may_time_out_but_not_fail_the_channel():
         bench.verdict(case("done or lock timeout"), result_of("trained", 0, 98, 0, 1033), EYE_MIN)
 
 
-FRESH_PATH = [(9, 3, 0x20 | (1 << 6))] + [(state, 4, 0) for state in range(1, 8)] + [(8, 2, 0x10)]
+FRESH_PATH = [(FAILED, 3, 0x20 | (1 << 6))] + [(state, 4, 0) for state in range(GAIN_CAL, DONE)] + [(DONE, 2, 0x10)]
 
 
 def test_second_training_must_run_every_step():
     fresh = result_of("trained", 0, 90, 0, 1033, trace=trace_of(FRESH_PATH))
     assert bench.verdict(case("fresh done"), fresh, EYE_MIN)[0]
     # a stale DONE read straight after the start, as a training code that does not wait for busy returns
-    stale = result_of("trained", 0, 0, 0, 1033, trace=trace_of([(8, 3, 0x10)]))
+    stale = result_of("trained", 0, 0, 0, 1033, trace=trace_of([(DONE, 3, 0x10)]))
     assert not bench.verdict(case("fresh done"), stale, EYE_MIN)[0]
     skipped = result_of("trained", 0, 90, 0, 1033, trace=trace_of(FRESH_PATH[:3] + FRESH_PATH[4:]))
     assert not bench.verdict(case("fresh done"), skipped, EYE_MIN)[0]
@@ -178,7 +182,7 @@ def test_code_span_unwraps_the_circle():
 
 def slewing_trace(step):
     trace = trace_of(UNREACHABLE_PATH)
-    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == ACQUIRE)
     trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = (np.arange(acquire.size) * step) % 64
     return trace
 
@@ -192,7 +196,7 @@ def test_unreachable_rejects_a_slewing_loop_with_its_lock_flag():
 def test_unreachable_takes_the_drift_of_the_offset_out():
     # +2000 ppm needs about 1 code a word down, 11 codes over the 12 acquisition words
     trace = trace_of(UNREACHABLE_PATH)
-    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == ACQUIRE)
     drift = -2000 * bench.CODES_PER_WORD_PPM * np.arange(acquire.size)
     trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = np.round(drift).astype(int) % 64
     assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN, ppm=2000) == 1
@@ -202,6 +206,6 @@ def test_unreachable_takes_the_drift_of_the_offset_out():
 
 def test_unreachable_accepts_a_held_code_that_wraps():
     trace = trace_of(UNREACHABLE_PATH)
-    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == 3)
+    acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == ACQUIRE)
     trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = [62, 63, 0, 1, 0, 63, 62, 63, 0, 1, 2, 1]
     assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN) == 1

@@ -57,6 +57,13 @@ def test_module(testbench, sources, tmp_path):
     (["+unreachable=1", "+expect=TAP_UNREACHABLE"], "TAP_UNREACHABLE"),
     (["+pattern=none", "+expect=NO_SIGNAL", "+retrain=1"], "done"),
     (["+pattern=alt", "+expect=CLOCK_PATTERN", "+retrain=1"], "done"),
+    (["+die=0.94"], "done"),
+    (["+die=1.12"], "done"),
+    (["+die=0.8", "+expect=GAIN_RANGE", "+load=20"], "GAIN_RANGE"),
+    (["+die=1.25", "+expect=GAIN_RANGE"], "GAIN_RANGE"),
+    (["+offset=40", "+expect=GAIN_RANGE", "+invalid=1"], "GAIN_RANGE"),
+    (["+die=0.94", "+retrain=1", "+keep=1"], "done"),
+    (["+die=1.05", "+load=50", "+softreset=1500"], "done"),
 ])
 def test_training(plusargs, outcome, tmp_path):
     output = simulate("tb_training", RTL, tmp_path, plusargs)
@@ -64,6 +71,31 @@ def test_training(plusargs, outcome, tmp_path):
     assert match, output
     assert match.group(1) == outcome
     assert int(match.group(2)) < 40000
+
+
+def test_gain_search_ends_at_code_0_from_above(tmp_path):
+    # The high die is over the target down to code 1, so the search reads code 0 before GAIN_RANGE
+    output = simulate("tb_training", RTL, tmp_path, ["+die=1.25", "+expect=GAIN_RANGE"])
+    trials = [int(code) for code in re.findall(r"gain trial at code (\d+)", output)]
+    assert trials[:6] == [32, 16, 8, 4, 2, 1], output
+    assert trials[-1] == 0, output
+    assert "(bounded)" in output
+
+
+def test_testbench_catches_a_swapped_gain_decision(tmp_path):
+    # Apply the planted bug to a copy of rtl/; the gain check of a normal training must fail
+    patch = ROOT / "tests" / "cases" / "calibration_gain_sign.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    print(f"applying {patch.name} to a copy of rtl/")
+    with open(patch) as patch_file:
+        applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], stdin=patch_file, cwd=copy,
+                                 capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
+    with pytest.raises(AssertionError):
+        simulate("tb_training", sorted((copy / "rtl").glob("*.sv")), tmp_path, ["+die=0.94"])
 
 
 def test_testbench_catches_a_wrong_loop_sign(tmp_path):

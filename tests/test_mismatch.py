@@ -150,10 +150,11 @@ def test_cal_trim_from_trace():
     columns = len(logic.TRACE_COLUMNS)
     trace = np.zeros((6, columns), dtype=int)
     status, trim = logic.TRACE_COLUMNS.index("status"), logic.TRACE_COLUMNS.index("trim_d0")
-    trace[:, status] = [1, 1, 1, 2, 2, 2]
+    offset, signal = logic.STEPS["OFFSET"], logic.STEPS["SIGNAL"]
+    trace[:, status] = [offset] * 3 + [signal] * 3
     trace[:, trim] = [0, -32, -40, -37, -22, -22]
     assert mismatch.cal_trim(trace) == -37
-    trace[:, status] = 2
+    trace[:, status] = signal
     with pytest.raises(mismatch.MismatchError, match="no whole offset"):
         mismatch.cal_trim(trace)
 

@@ -31,8 +31,8 @@ def ideal_lane(noise=0.0, eq_offset=None, slicer_offset=None, table=None, latenc
     )
 
 
-def codes(cal=0, tap=16, trims=(0, 0, 0, 0), data=0, edge=None):
-    return [cal, tap, 7, 0, *trims, data, (data + 16) % 64 if edge is None else edge, 2]
+def codes(cal=0, tap=16, trims=(0, 0, 0, 0), data=0, edge=None, calstep=0, calneg=0, gain=32):
+    return [cal, tap, 7, 0, *trims, data, (data + 16) % 64 if edge is None else edge, 2, calstep, calneg, gain]
 
 
 def bits_of(word):

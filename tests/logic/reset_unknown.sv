@@ -12,9 +12,12 @@ module reset_unknown;
     logic [15:0] data_word;
     logic [15:0] edge_word;
     logic        cal;
+    logic        calstep;
+    logic        calneg;
     logic [4:0]  tap;
     logic [3:0]  delay;
     logic [2:0]  degen;
+    logic [5:0]  gain;
     logic [6:0]  trim_d0;
     logic [6:0]  trim_d1;
     logic [6:0]  trim_e0;
@@ -27,21 +30,22 @@ module reset_unknown;
 
     logic        clock_running = 1'b0;
     logic [6:0]  prbs_state = 7'h7F;
-    logic [11:0] unknown = '0;
+    logic [14:0] unknown = '0;
     logic [15:0] unknown_reads = '0;
     logic [3:0]  read_address = '0;
 
     always #5 if (clock_running) clk = ~clk;
 
     // Mark each output that holds an unknown bit
-    task automatic mark_unknown(inout logic [11:0] mask);
-        logic [11:0] now;
-        now = {$isunknown(reg_read_data), $isunknown(cal), $isunknown(tap), $isunknown(delay),
-               $isunknown(degen), $isunknown(trim_d0), $isunknown(trim_d1), $isunknown(trim_e0),
-               $isunknown(trim_e1), $isunknown(data_code_gray), $isunknown(edge_code_gray),
+    task automatic mark_unknown(inout logic [14:0] mask);
+        logic [14:0] now;
+        now = {$isunknown(reg_read_data), $isunknown(cal), $isunknown(calstep), $isunknown(calneg), $isunknown(tap),
+               $isunknown(delay), $isunknown(degen), $isunknown(gain), $isunknown(trim_d0), $isunknown(trim_d1),
+               $isunknown(trim_e0), $isunknown(trim_e1), $isunknown(data_code_gray), $isunknown(edge_code_gray),
                $isunknown(band)};
         if (now != '0)
-            $display("  unknown (reg_read_data, cal, tap, delay, degen, trims d0 to e1, codes, band): %b", now);
+            $display("  unknown (reg_read_data, cal, calstep, calneg, tap, delay, degen, gain, trims d0 to e1, codes, band): %b",
+                     now);
         mask = mask | now;
     endtask
 

@@ -12,9 +12,12 @@ module tb_registers;
     logic [15:0] data_word = '0;
     logic [15:0] edge_word = '0;
     logic        cal;
+    logic        calstep;
+    logic        calneg;
     logic [4:0]  tap;
     logic [3:0]  delay;
     logic [2:0]  degen;
+    logic [5:0]  gain;
     logic [6:0]  trim_d0;
     logic [6:0]  trim_d1;
     logic [6:0]  trim_e0;
@@ -71,7 +74,7 @@ module tb_registers;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         expect_register(4'h0, 16'hFFFF, 16'h7258, "ID");
-        expect_register(4'h1, 16'hFFFF, 16'h0000, "CONTROL");
+        expect_register(4'h1, 16'hFFFF, 16'h2000, "CONTROL (gain code 32)");
         expect_register(4'h2, 16'hFFFF, 16'h0000, "STATUS");
         expect_register(4'h3, 16'hFFFF, 16'h00F0, "EQUALIZER");
         expect_register(4'h4, 16'hFFFF, 16'h0000, "OFFSET_D0");
@@ -84,8 +87,8 @@ module tb_registers;
         expect_register(4'hB, 16'hFFFF, 16'd20000, "TAP_LIMIT");
         expect_register(4'hC, 16'hFFFF, 16'h0F19, "EYE_MIN and SIGNAL_MIN");
         expect_register(4'hF, 16'hFFFF, 16'h1000, "EYE");
-        if (tap != 5'd16 || delay != 4'd7 || degen != 3'd0 || band != 2'd2 || cal || data_code_gray != 6'd0
-            || edge_code_gray != 6'b011000) begin
+        if (tap != 5'd16 || delay != 4'd7 || degen != 3'd0 || band != 2'd2 || cal || calstep || calneg
+            || gain != 6'd32 || data_code_gray != 6'd0 || edge_code_gray != 6'b011000) begin
             $display("ERROR reset outputs");
             errors++;
         end
@@ -127,7 +130,7 @@ module tb_registers;
         end else begin
             $display("  manual codes drive the outputs");
         end
-        expect_register(4'h1, 16'hFFFF, 16'h0014, "CONTROL manual with cal");
+        expect_register(4'h1, 16'hFFFF, 16'h2014, "CONTROL manual with cal");
         expect_register(4'h3, 16'h001F, 16'h0003, "EQUALIZER reads the live tap");
         expect_register(4'h4, 16'hFFFF, 16'h0045, "OFFSET_D0 reads the live trim");
 
@@ -164,10 +167,48 @@ module tb_registers;
                      edges);
         end
 
+        // Gain code: loaded only by a manual write with GAIN_LOAD, and kept through soft reset
+        $display("registers: gain code and step controls");
+        write_register(4'h1, 16'h4000 | (16'd45 << 8));
+        @(negedge clk);
+        expect_register(4'h1, 16'h3F00, 16'd32 << 8, "gain code after a load without MANUAL");
+        write_register(4'h1, 16'h4000 | (16'd45 << 8) | 16'h0004 | 16'h0010 | 16'h0020 | 16'h0040);
+        repeat (2) @(negedge clk);
+        if (gain != 6'd45 || !cal || !calstep || !calneg) begin
+            $display("ERROR manual gain %0d, cal %b, calstep %b, calneg %b", gain, cal, calstep, calneg);
+            errors++;
+        end else begin
+            $display("  manual load drives gain code 45 with cal, calstep and calneg");
+        end
+        expect_register(4'h1, 16'hFFFF, (16'd45 << 8) | 16'h0074,
+                        "CONTROL with the loaded code, GAIN_LOAD reading 0");
+        write_register(4'h1, 16'h0004 | 16'h0080 | (16'd7 << 8));
+        repeat (2) @(negedge clk);
+        expect_register(4'h1, 16'hFFFF, (16'd45 << 8) | 16'h0084, "CONTROL with GAIN_KEEP, code kept without GAIN_LOAD");
+        if (calstep || calneg) begin
+            $display("ERROR calstep %b calneg %b after a write that clears them", calstep, calneg);
+            errors++;
+        end
+
         // Soft reset ramps the code back to 0
         write_register(4'h1, 16'h0002);
         repeat (40) @(negedge clk);
         expect_register(4'h8, 16'h003F, 16'h0000, "PHASE code after soft reset");
+        expect_register(4'h1, 16'h3F00, 16'd45 << 8, "gain code after soft reset");
+        if (gain != 6'd45) begin
+            $display("ERROR gain pins %0d after soft reset", gain);
+            errors++;
+        end
+
+        // Hard reset returns the gain code to 32
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        expect_register(4'h1, 16'hFFFF, 16'h2000, "CONTROL after hard reset");
+        if (gain != 6'd32) begin
+            $display("ERROR gain pins %0d after hard reset", gain);
+            errors++;
+        end
 
         if (errors == 0) $display("PASS");
         else $display("FAIL %0d errors", errors);
