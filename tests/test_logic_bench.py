@@ -209,3 +209,75 @@ def test_unreachable_accepts_a_held_code_that_wraps():
     acquire = np.flatnonzero((trace[:, logic.TRACE_COLUMNS.index("status")] & 0xF) == ACQUIRE)
     trace[acquire, logic.TRACE_COLUMNS.index("data_code")] = [62, 63, 0, 1, 0, 63, 62, 63, 0, 1, 2, 1]
     assert bench.unreachable_reported(result_of(trace=trace), EYE_MIN) == 1
+
+
+class RatioLane:
+    """b/a at tap code 31 against the gain code, a 65 mV step and 2 mV trim steps: a reading step of 0.0154."""
+
+    trim_step_v = 2e-3
+
+    def __init__(self, ratios):
+        self.ratios = np.asarray(ratios, dtype=float)
+
+    def dc_ratio(self, gain):
+        return self.ratios[np.asarray(gain)]
+
+    def cal_step(self, tap, gain):
+        return 0.065
+
+
+def ramp(start, step):
+    return RatioLane(start + step * np.arange(64))
+
+
+def gain_case(expect):
+    return bench.Case("gain", "die low", "prbs7", 0.0, expect)
+
+
+def gain_result(outcome="trained", fail_code=0, gain=32, invalid=False, prbs_errors=0):
+    status = 0x10 | DONE if outcome == "trained" else 0x20 | (fail_code << 6) | FAILED
+    status |= logic.STATUS_GAIN_INVALID if invalid else 0
+    result = result_of(outcome, fail_code, 90, prbs_errors, 1033, status=status)
+    result.gain = gain
+    return result
+
+
+@pytest.mark.parametrize("beyond, nearest", [(0.003, 31), (-0.003, 31), (0.007, 32), (-0.007, 30)])
+def test_nearest_gain_either_side_of_the_target(beyond, nearest):
+    # b/a 0.01 a code, with the target this far above code 31's b/a
+    lane = ramp(bench.GAIN_TARGET - 0.31 - beyond, 0.01)
+    assert bench.nearest_gain(lane)[0] == nearest
+
+
+def test_gain_near_takes_a_neighbour_within_two_reading_steps():
+    lane = ramp(bench.GAIN_TARGET - 31 * 0.05 - 0.02, 0.05)
+    print(f"b/a 0.05 a code, code 31 at 0.02 under the target, code 32 0.03 over, reading step "
+          f"{bench.reading_step(lane):.4f}")
+    assert bench.reading_step(lane) == pytest.approx(2e-3 / 0.130)
+    assert bench.gain_near(lane, 31) and bench.gain_near(lane, 32)
+    assert not bench.gain_near(lane, 30) and not bench.gain_near(lane, 33)
+    wide = ramp(bench.GAIN_TARGET - 31 * 0.09 - 0.02, 0.09)
+    assert bench.gain_near(wide, 31) and not bench.gain_near(wide, 32)
+
+
+def test_gain_nearest_verdict():
+    lane = ramp(bench.GAIN_TARGET - 42 * 0.07, 0.07)
+    assert bench.verdict(gain_case("gain nearest"), gain_result(gain=42), EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain nearest"), gain_result(gain=44), EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain nearest"), gain_result(gain=42, prbs_errors=3), EYE_MIN, lane=lane)[0]
+    with pytest.raises(bench.BenchError):
+        bench.verdict(gain_case("gain nearest"), gain_result(gain=42), EYE_MIN)
+
+
+def test_gain_range_and_invalid_verdicts():
+    lane = ramp(0.1, 0.001)
+    range_fail = gain_result("failed", 7)
+    invalid_fail = gain_result("failed", 7, invalid=True)
+    assert bench.verdict(gain_case("gain range"), range_fail, EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain range"), invalid_fail, EYE_MIN, lane=lane)[0]
+    assert bench.verdict(gain_case("gain invalid"), invalid_fail, EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain invalid"), range_fail, EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain range"), gain_result("failed", 5), EYE_MIN, lane=lane)[0]
+    assert not bench.verdict(gain_case("gain range"), gain_result("failed", 7, gain=40), EYE_MIN, lane=lane)[0]
+    with pytest.raises(bench.BenchError):
+        bench.verdict(gain_case("gain maybe"), range_fail, EYE_MIN, lane=lane)

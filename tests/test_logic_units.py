@@ -42,6 +42,7 @@ def simulate(testbench, sources, build, plusargs=()):
     ("tb_prbs7_checker", ["prbs7_checker.sv"]),
     ("tb_loop_filter", ["loop_filter.sv"]),
     ("tb_registers", None),
+    ("tb_trim_mv", ["calibration.sv"]),
 ])
 def test_module(testbench, sources, tmp_path):
     files = RTL if sources is None else [ROOT / "rtl" / name for name in sources]
@@ -71,6 +72,15 @@ def test_training(plusargs, outcome, tmp_path):
     assert match, output
     assert match.group(1) == outcome
     assert int(match.group(2)) < 40000
+
+
+def test_trim_table_follows_the_slicer_curve():
+    # The gain search's table holds round(12.4 n / (1 + n / 160)) quarter millivolts a trim magnitude
+    text = (ROOT / "rtl" / "calibration.sv").read_text()
+    table = {int(code): int(value) for code, value in re.findall(r"6'd(\d+): trim_mv = 10'd(\d+);", text)}
+    assert sorted(table) == list(range(64))
+    assert table[1] == 12 and table[20] == 220 and table[63] == 561
+    assert all(table[n] == round(12.4 * n / (1 + n / 160)) for n in range(64))
 
 
 def test_gain_search_ends_at_code_0_from_above(tmp_path):

@@ -1,4 +1,6 @@
 """Lane description tests"""
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -157,3 +159,70 @@ def test_paths_missing_a_code_or_falling_fail():
         lanemodel.from_characterisation(**characterisation(), paths=paths)
     with pytest.raises(lanemodel.LaneError):
         lanemodel.from_characterisation(**characterisation(), paths={"main": (np.array([-1.0, 1.0]),) * 2})
+
+
+def stepped(**extra):
+    """Cal steps of 60 mV at tap code 0 and 60 (1 - 0.01 g) mV at tap code 31, so b/a = 0.01 g."""
+    codes = np.arange(64)
+    return lanemodel.from_characterisation(**characterisation(),
+                                           cal_step_v={0: np.full(64, 0.060), 31: 0.060 * (1 - 0.01 * codes)}, **extra)
+
+
+def test_trim_curve_known_answers_in_both_signs():
+    lane = lanemodel.from_characterisation(**dict(characterisation(), trim_step_v=3.1e-3), trim_knee=160.0)
+    assert lane.trim_volts(63) == pytest.approx(3.1e-3 * 63 / (1 + 63 / 160))
+    assert lane.trim_volts(63) == pytest.approx(140.13e-3, abs=0.01e-3)
+    assert lane.trim_volts(-20) == pytest.approx(-55.11e-3, abs=0.01e-3)
+    assert lane.trim_volts(0) == 0.0
+    assert lane.threshold("d0", -63) == pytest.approx(3e-3 - 140.13e-3, abs=0.01e-3)
+    linear = lanemodel.from_characterisation(**characterisation())
+    assert linear.trim_volts(-63) == pytest.approx(-126e-3)
+
+
+def test_cal_step_and_ratio_from_the_steps():
+    lane = stepped()
+    assert lane.cal_step(0, 10) == pytest.approx(0.060)
+    assert lane.cal_step(31, 40) == pytest.approx(0.060 * 0.6)
+    # halfway between codes 40 and 41 while the lock settles
+    assert lane.cal_step(31, 40.5) == pytest.approx(0.060 * (1 - 0.405))
+    assert lane.dc_ratio(20) == pytest.approx(0.20)
+    assert lane.dc_ratio(60) == pytest.approx(0.60)
+
+
+def test_tap_gain_is_the_ratio_over_the_reference_code():
+    lane = stepped()
+    assert lane.tap_gain(32) == pytest.approx(1.0)
+    assert lane.tap_gain(16) == pytest.approx(0.5)
+    assert lane.tap_gain(48) == pytest.approx(1.5)
+    assert stepped(gain_reference=16).tap_gain(32) == pytest.approx(2.0)
+    assert lanemodel.from_characterisation(**characterisation()).tap_gain(5) == 1.0
+    with pytest.raises(lanemodel.LaneError):
+        lane.tap_gain(64)
+
+
+def test_cal_step_needs_its_tap_codes():
+    lane = lanemodel.from_characterisation(**characterisation())
+    with pytest.raises(lanemodel.LaneError, match="no cal step"):
+        lane.cal_step(0, 32)
+    with pytest.raises(lanemodel.LaneError, match="tap code 5"):
+        stepped().cal_step(5, 32)
+
+
+@pytest.mark.parametrize("steps, message", [
+    ({0: np.full(64, 0.06)}, "misses tap codes"),
+    ({0: np.full(64, 0.06), 31: np.full(63, 0.01)}, "63 entries"),
+    ({0: np.full(64, 0.06), 31: np.full(64, np.nan)}, "not finite"),
+    ({0: np.full(64, -0.06), 31: np.full(64, 0.01)}, "positive"),
+    ({0: np.full(64, 0.06), 31: np.full(64, 0.01), 40: np.full(64, 0.01)}, "unknown tap codes"),
+    ({"zero": np.full(64, 0.06)}, "keyed by tap code"),
+])
+def test_refuses_garbled_cal_steps(steps, message):
+    with pytest.raises(lanemodel.LaneError, match=message):
+        lanemodel.from_characterisation(**characterisation(), cal_step_v=steps)
+
+
+def test_refuses_a_bad_gain_reference_or_lock_time():
+    with pytest.raises(lanemodel.LaneError):
+        stepped(gain_reference=64)
+    with pytest.raises(lanemodel.LaneError):
+        dataclasses.replace(stepped(), lock_time_s=0.0)

@@ -1,4 +1,5 @@
 """Sample source tests"""
+import dataclasses
 import time as clock
 
 import numpy as np
@@ -272,3 +273,68 @@ def test_samples_with_delayed_transitions_follow_the_lane_response():
         assert values == pytest.approx(want, abs=2e-4)
     undelayed = samples.SampleSource(ideal_lane(), "prbs7", 0.0, 0.0, seed=3)
     assert source.slope_tables is not None and undelayed.slope_tables is None
+
+
+def stepped_lane(step_v=0.010, noise=0.0, pulses=None):
+    """The ideal lane with a cal step of step_v at tap code 0 and step_v (1 - 0.01 g) at tap code 31."""
+    lane = ideal_lane(noise=noise)
+    codes = np.arange(64)
+    return dataclasses.replace(lane, pulses=pulses or lane.pulses,
+                               cal_step_v={0: np.full(64, step_v), 31: step_v * (1 - 0.01 * codes)})
+
+
+def test_cal_step_adds_the_step_with_its_sign():
+    source = samples.SampleSource(stepped_lane(), "ones")
+    assert source.word(codes(cal=1, tap=0, calstep=1)) == (0xFFFF, 0xFFFF)
+    source = samples.SampleSource(stepped_lane(), "ones")
+    assert source.word(codes(cal=1, tap=0, calstep=1, calneg=1)) == (0x0000, 0x0000)
+    # 10 mV against trims of 4 and 6 steps of 2 mV
+    source = samples.SampleSource(stepped_lane(), "ones")
+    assert source.word(codes(cal=1, tap=0, calstep=1, trims=(4, 6, 4, 6))) == (0x5555, 0x5555)
+    source = samples.SampleSource(stepped_lane(), "ones")
+    assert source.word(codes(cal=1, tap=0, calstep=1, calneg=1, trims=(-4, -6, -4, -6))) == (0xAAAA, 0xAAAA)
+
+
+def test_cal_step_levels_at_tap_31():
+    source = samples.SampleSource(stepped_lane(), "none")
+    levels = source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, gain=40)))
+    assert levels == pytest.approx(np.full(32, 0.010 * 0.6))
+    levels = source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, calneg=1, gain=40)))
+    assert levels == pytest.approx(np.full(32, -0.010 * 0.6))
+    levels = source.voltages(samples.check_codes(codes(cal=1, tap=31, gain=40)))
+    assert levels == pytest.approx(np.zeros(32))
+
+
+def test_gain_follows_its_code_through_the_lock():
+    print("gain code 0 to 50: after 20 words (200 ns, one time constant) the chain is at 50 (1 - 1/e)")
+    source = samples.SampleSource(stepped_lane(), "none")
+    source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, gain=0)))
+    for _ in range(19):
+        source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, gain=50)))
+    level = source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, gain=50)))[0]
+    settled = 50 * (1 - np.exp(-1))
+    assert level == pytest.approx(0.010 * (1 - 0.01 * settled), rel=1e-9)
+    for _ in range(400):
+        level = source.voltages(samples.check_codes(codes(cal=1, tap=31, calstep=1, gain=50)))[0]
+    assert level == pytest.approx(0.010 * 0.5, rel=1e-6)
+
+
+def test_gain_code_scales_the_tap_path():
+    time = np.arange(0, 25 * UI, 0.5e-12)
+    main = np.interp(time, [0, 0.2 * UI, UI, 1.2 * UI], [0, AMPLITUDE, AMPLITUDE, 0])
+    tap = -0.3 * np.interp(time - UI, [0, 0.2 * UI, UI, 1.2 * UI], [0, AMPLITUDE, AMPLITUDE, 0])
+    lane = stepped_lane(pulses={code: (time, main + (tap if code else 0 * tap)) for code in range(32)})
+    levels = {}
+    for gain in (16, 32, 48):
+        source = samples.SampleSource(lane, BITS)
+        levels[gain] = source.voltages(samples.check_codes(codes(tap=20, gain=gain)))
+    # the tap path's gain is b/a over b/a at code 32: 0.5, 1 and 1.5
+    assert np.any(np.abs(levels[48] - levels[32]) > 0.01)
+    assert levels[48] - levels[32] == pytest.approx(levels[32] - levels[16], abs=1e-12)
+
+
+def test_codes_refuse_a_gain_code_out_of_range():
+    with pytest.raises(ValueError, match="gain"):
+        samples.check_codes(codes(gain=64))
+    with pytest.raises(ValueError, match="14"):
+        samples.check_codes(codes()[:11])
