@@ -378,18 +378,22 @@ def main():
     trims = static_trims(env["process"])
     print(f"{args.stage} bench at {env['corner']} ({env['process']}, {vdd} V), static trims {trims}", flush=True)
 
-    # characterise the blocks for the model
+    # find the gain code on the cal path's steps, then characterise the blocks at it
     stages = {}
     found = {}
+    rx = training.open_logic()
+    sweep = characterise.gain_sweep(env, vdd, trims, folder)
+    trims = dict(trims, gain=training.pick_gain(rx, training.gain_lane(sweep, f"gain sweep at {env['corner']}")))
+    stages["gain sweep"] = spice.cpu_seconds()
     parameters = characterise.characterise(env, vdd, trims, folder, found)
-    lane = lanemodel.LaneModel(**parameters)
+    lane = lanemodel.LaneModel(**parameters, cal_step_v=sweep["steps"], gain_reference=trims["gain"])
+    print(f"model characterised at gain code {trims['gain']}, which the training holds", flush=True)
     print(f"model loop latency {lane.latency_words} words, from {found['loop_latency_s'] * 1e9:.2f} ns measured",
           flush=True)
     stages["characterisation"] = spice.cpu_seconds()
 
     # train the logic on the model
-    print("build the logic harness and train on the model (PRBS7, 0 ppm)", flush=True)
-    rx = training.open_logic()
+    print("train the logic on the model (PRBS7, 0 ppm)", flush=True)
     result = training.train(rx, lane, trims)
     stages["training"] = spice.cpu_seconds()
 

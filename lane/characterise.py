@@ -25,6 +25,10 @@ SLICER_TMAX = 50e-12
 TAP_CODES = list(range(32))
 # The offset follows the tap current, so it is taken at every fourth code and interpolated.
 OFFSET_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# The cal path's step is read at tap codes 0 and 31, as the gain search reads it, at every fourth gain code
+# and code 63. b/a rises about 7 % a code, so a straight line over four codes errs by about 1 % at its middle.
+GAIN_SWEEP_CODES = tuple(range(0, 64, 4)) + (63,)
+GAIN_SWEEP_TAPS = (0, 31)
 CHECK_TAP = 16
 PULSE_LAUNCH = 3e-9
 # The channel's skin-effect tail runs past 20 ns; 40 ns holds it and stays inside the FFT's 50 ns period.
@@ -167,11 +171,14 @@ def pwl(times, values):
 
 # front end
 
-def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}", clocks=("vss_die",) * 4):
+def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}", clocks=("vss_die",) * 4,
+              gain_sources=False):
     """Channel, termination, equaliser and four idle slicers as in the lane, with the tap and cal pins on sources.
 
     The tap bits follow the level of vcode, so one alter sets the whole tap code. Without the
-    channel the bench drives the pads itself."""
+    channel the bench drives the pads itself. With gain_sources the gain bits follow vgain as the
+    tap bits follow vcode, and calstep and calneg are sources too; else they are tied to the
+    trims' gain code (the reset code without one) with the step off."""
     lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
     lines += ["xdecap vdd_die vss_die decoupling scale={decap_scale}"]
     lines += iref_source("iref_eq")
@@ -184,6 +191,9 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     lines.append("xterm pad_p pad_n vdd_die vss_die rx_termination")
     pins = [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
     pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
+    if not gain_sources:
+        pins += [(f"gain{5 - i}", b) for i, b in enumerate(codes.bits(trims.get("gain", codes.GAIN_RESET), 6))]
+        pins += [("calstep", 0), ("calneg", 0)]
     ties, nets = tie_nets({"eq": pins})
     lines += ties
 
@@ -192,8 +202,14 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     for bit in range(5):
         level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
         lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
+    if gain_sources:
+        lines += [f"Vgain gain 0 {codes.GAIN_RESET}", "Vcalstep calstep 0 0", "Vcalneg calneg 0 0"]
+        for bit in range(6):
+            level = f"floor(floor(v(gain) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(gain) + 0.5) / {2 ** (bit + 1)})"
+            lines.append(f"Bgain{bit} gain{bit} 0 V = {vdd} * ({level})")
 
-    static = connect("cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0", nets)
+    static = connect("cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
+                     "gain5 gain4 gain3 gain2 gain1 gain0", nets)
     lines.append(f"xeq pad_p pad_n eqp eqn {static} iref_eq vdd_die vss_die equalizer")
     lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
     for slicer in range(4):
@@ -257,6 +273,88 @@ def small_signal_deck(env, vdd, trims, start_point):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def gain_sweep_deck(env, vdd, trims, start_point):
+    """Equaliser output with cal and calstep asserted, the step positive and negative, at tap codes 0 and 31
+    and every gain code of GAIN_SWEEP_CODES, with the pads at rest."""
+    lines = front_end(env, vdd, trims, gain_sources=True)
+    lines += ["Vtxp txp_src 0 0", "Vtxn txn_src 0 0"]
+    lines += start_nodesets(start_point)
+    lines += [".option klu noopiter", ".control", f"alter vcal dc = {vdd}", f"alter vcalstep dc = {vdd}"]
+    for gain in GAIN_SWEEP_CODES:
+        lines.append(f"alter vgain dc = {gain}")
+        for tap in GAIN_SWEEP_TAPS:
+            lines.append(f"alter vcode dc = {tap}")
+            for negative in (0, 1):
+                lines += [
+                    f"alter vcalneg dc = {vdd * negative}",
+                    "op",
+                    "let output = v(eqp) - v(eqn)",
+                    f'echo "gain_step {gain} {tap} {negative} $&output"',
+                    "destroy all",
+                ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gain_steps(log):
+    """Cal step and output offset at tap codes 0 and 31 for every gain code, from the gain sweep's log.
+
+    The step is half the difference of the outputs with the step positive and negative, and the
+    offset their mean; both are interpolated between the codes of GAIN_SWEEP_CODES."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("gain_step"):
+            continue
+        words = line.split()
+        try:
+            gain, tap, negative, output = int(words[1]), int(words[2]), int(words[3]), float(words[4])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"unreadable gain step line '{line}'") from None
+        key = (gain, tap, negative)
+        if len(words) != 5 or key in found or negative not in (0, 1) or not np.isfinite(output):
+            raise CharacteriseError(f"unreadable gain step line '{line}'")
+        found[key] = output
+    missing = [key for key in ((gain, tap, negative) for gain in GAIN_SWEEP_CODES for tap in GAIN_SWEEP_TAPS
+                               for negative in (0, 1)) if key not in found]
+    if missing:
+        raise CharacteriseError(f"no gain step at (gain, tap, calneg) {missing[:4]}"
+                                + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    stray = [key for key in found if key[0] not in GAIN_SWEEP_CODES or key[1] not in GAIN_SWEEP_TAPS]
+    if stray:
+        raise CharacteriseError(f"gain steps at (gain, tap, calneg) {stray[:4]} outside the sweep")
+    every = np.arange(64)
+    steps, offsets = {}, {}
+    for tap in GAIN_SWEEP_TAPS:
+        positive = np.array([found[(gain, tap, 0)] for gain in GAIN_SWEEP_CODES])
+        negative = np.array([found[(gain, tap, 1)] for gain in GAIN_SWEEP_CODES])
+        steps[tap] = np.interp(every, GAIN_SWEEP_CODES, (positive - negative) / 2)
+        offsets[tap] = np.interp(every, GAIN_SWEEP_CODES, (positive + negative) / 2)
+    if np.any(steps[0] <= 0):
+        raise CharacteriseError("the cal step at tap code 0 is not positive at every gain code, so calneg "
+                                "or the step source is the wrong way round")
+    return {"steps": steps, "offsets": offsets}
+
+
+def gain_sweep(env, vdd, trims, folder):
+    """Stage one of the characterisation: the cal path's step over the gain codes at tap codes 0 and 31."""
+    folder = Path(folder)
+    begin = spice.cpu_seconds()
+    print(f"characterise the gain calibration at {env['corner']}: operating point at tap code {CHECK_TAP}", flush=True)
+    spice.run(start_point_deck(env, vdd, trims), folder, "start")
+    start_point = spice.read_operating_point(folder / START_RAW)
+    print(f"  cal step at tap codes {GAIN_SWEEP_TAPS} and {len(GAIN_SWEEP_CODES)} gain codes, "
+          f"{4 * len(GAIN_SWEEP_CODES)} operating points", flush=True)
+    log = spice.run(gain_sweep_deck(env, vdd, trims, start_point), folder, "gain_sweep")
+    found = gain_steps(log)
+    ratio = 1 - found["steps"][31] / found["steps"][0]
+    print(f"  step at tap code 0 {found['steps'][0].min() * 1e3:.1f} to {found['steps'][0].max() * 1e3:.1f} mV, "
+          f"b/a at tap code 31 {ratio[0]:.3f} at gain code 0, {ratio[codes.GAIN_RESET]:.3f} at "
+          f"{codes.GAIN_RESET} and {ratio[63]:.3f} at 63", flush=True)
+    found["cpu_s"] = spice.cpu_seconds() - begin
+    print(f"  gain sweep: {found['cpu_s']:.1f} CPU s", flush=True)
+    return found
 
 
 def start_nodesets(start_point):

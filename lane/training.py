@@ -2,6 +2,7 @@
 import numpy as np
 
 from harness import logic
+from model import lane as lanemodel
 from model import lock, samples
 from model import peak_distortion as pda
 from model import statistical_eye as stateye
@@ -12,6 +13,12 @@ LOCK_PHASES = 16
 LOCK_WORDS = int(round(lock.RUN_TIME / lock.WORD_TIME))
 VOTE_WORDS = 256
 SLICERS = ("d0", "d1", "e0", "e1")
+# Words between STATUS reads while the gain search runs, and the most it may take: GAIN_CAL's own time-out
+GAIN_POLL_WORDS = 64
+GAIN_CAL_WORDS = 4096
+# The slicer's trim curve of the gain calibration plan, as the logic reads it (design review GR2)
+TRIM_STEP = 3.1e-3
+TRIM_KNEE = 160.0
 
 
 class TrainingError(RuntimeError):
@@ -25,20 +32,66 @@ def open_logic(log=print):
 
 
 def train(rx, lane, trims, log=print, seed=SEED):
-    """Train the logic on the lane model at 0 ppm with PRBS7; the result carries the codes."""
-    config = logic.TrainingConfig(delay=trims["delay"], degen=trims["degen"], band=trims["band"])
+    """Train the logic on the lane model at 0 ppm with PRBS7; the result carries the codes.
+
+    A gain code in the trims is held and GAIN_CAL skipped, so that the training runs at the code its
+    model was characterised at."""
+    config = logic.TrainingConfig(delay=trims["delay"], degen=trims["degen"], band=trims["band"],
+                                  gain_code=trims.get("gain"))
     source = samples.SampleSource(lane, "prbs7", 0.0, 0.0, seed=seed, latency_words=lane.latency_words)
     result = rx.train(source, config, trace=True)
     log(f"training: {result.outcome}, fail code {result.fail_code} ({result.fail_name}), {result.words} words, "
         f"PRBS errors {result.prbs_errors} of {result.prbs_words} words, eye {result.eye} steps at tap "
-        f"{result.eye_tap}, loop latency {source.latency_words} words")
+        f"{result.eye_tap}, loop latency {source.latency_words} words, gain code {result.gain}"
+        + (" (held)" if config.gain_code is not None else ""))
     return result
+
+
+def gain_lane(found, description="gain sweep"):
+    """Lane model of the cal path alone, from the gain sweep's steps and offsets at tap codes 0 and 31.
+
+    Its pulses are flat, so it serves GAIN_CAL and nothing after it. The other tap codes take the
+    offsets on a line between codes 0 and 31, and the slicers the trim curve of the plan, with no offset."""
+    steps, offsets = found["steps"], found["offsets"]
+    grid = np.arange(0.0, 4 * lanemodel.UI, 1e-12)
+    offset = np.interp(np.arange(lanemodel.TAP_CODES), [0, lanemodel.TAP_CODES - 1],
+                       [float(np.mean(offsets[0])), float(np.mean(offsets[lanemodel.TAP_CODES - 1]))])
+    return lanemodel.LaneModel(
+        pulses={code: (grid, np.zeros_like(grid)) for code in range(lanemodel.TAP_CODES)},
+        eq_offset_v=offset, slicer_offset_v={name: 0.0 for name in SLICERS}, trim_step_v=TRIM_STEP,
+        phase_table_s=lanemodel.even_phase_table(), description=description, cal_step_v=dict(steps),
+        trim_knee=TRIM_KNEE)
+
+
+def pick_gain(rx, lane, log=print, seed=SEED):
+    """Gain code that the logic's GAIN_CAL finds on a lane model from reset; GAIN_RANGE or a search that does
+    not end raises."""
+    source = samples.SampleSource(lane, "none", 0.0, 0.0, seed=seed, latency_words=lane.latency_words)
+    rx.reset(source)
+    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_START)
+    words, status = 0, rx.read(logic.REGISTERS["STATUS"])
+    while status & 0xF == logic.STEPS["GAIN_CAL"] and words < GAIN_CAL_WORDS:
+        rx.tick(GAIN_POLL_WORDS)
+        words += GAIN_POLL_WORDS + 1
+        status = rx.read(logic.REGISTERS["STATUS"])
+    gain = (rx.read(logic.REGISTERS["CONTROL"]) >> logic.CONTROL_GAIN_SHIFT) & 0x3F
+    if status & 0xF == logic.STEPS["GAIN_CAL"]:
+        raise TrainingError(f"GAIN_CAL still ran after {words} words")
+    if status & 0x20:
+        fail = logic.FAIL_NAMES.get((status >> 6) & 7, "unknown")
+        invalid = ", a reading at the end of the trim range" if status & logic.STATUS_GAIN_INVALID else ""
+        raise TrainingError(f"GAIN_CAL ended in {fail}{invalid}, at gain code {gain}")
+    ratio = float(lane.dc_ratio(gain))
+    log(f"gain calibration on the {lane.description}: gain code {gain} after about {words} words, b/a at tap "
+        f"code 31 {ratio:.3f} there")
+    return gain
 
 
 def result_codes(result, trims):
     """The codes a training left in the logic, with the static trims, whatever its outcome."""
     return {
         "tap": int(result.tap), "delay": trims["delay"], "degen": trims["degen"], "band": trims["band"],
+        "gain": int(result.gain),
         "phase": int(result.data_code), "trim": {name: int(result.trims[name]) for name in SLICERS},
     }
 
@@ -53,7 +106,8 @@ def trained_codes(result, trims):
 def describe(codes):
     trims = ", ".join(f"{name} {codes['trim'][name]:+d}" for name in SLICERS)
     return (f"tap {codes['tap']}, phase {codes['phase']} (edge {(codes['phase'] + 16) % 64}), trims {trims} "
-            f"steps, delay {codes['delay']}, degen {codes['degen']}, band {codes['band']}")
+            f"steps, delay {codes['delay']}, degen {codes['degen']}, band {codes['band']}, "
+            f"gain {codes.get('gain', logic.GAIN_RESET)}")
 
 
 def lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=False):
@@ -69,7 +123,9 @@ def lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=False):
         steps = codes["trim"][name]
         rx.write(logic.REGISTERS[f"OFFSET_{name.upper()}"], abs(steps) | (0x40 if steps < 0 else 0))
     rx.write(logic.REGISTERS["PHASE"], (codes["band"] << 6) | rx.codes()["data_code"])
-    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_MANUAL | logic.CONTROL_LOOP_ENABLE)
+    gain = codes.get("gain", logic.GAIN_RESET)
+    rx.write(logic.REGISTERS["CONTROL"], logic.CONTROL_MANUAL | logic.CONTROL_LOOP_ENABLE | logic.CONTROL_GAIN_LOAD
+             | gain << logic.CONTROL_GAIN_SHIFT)
     if trace:
         rx.read(logic.REGISTERS["STATUS"])
         rx.start_trace(LOCK_WORDS)

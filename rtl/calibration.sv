@@ -39,6 +39,7 @@ module calibration #(
     output logic [4:0]  eye_tap,
     output logic [5:0]  gain,
     output logic        calneg,
+    output logic        stepping,
     output logic        gain_failed,
     output logic        gain_invalid
 );
@@ -351,6 +352,7 @@ module calibration #(
     end
 
     assign searching = mode == EYE;
+    assign stepping = gain_search;
     assign trim_d0 = trim[0];
     assign trim_d1 = trim[1];
     assign trim_e0 = trim[2];

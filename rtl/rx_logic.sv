@@ -92,6 +92,7 @@ module rx_logic #(
     logic        gain_invalid;
     logic [5:0]  calibration_gain;
     logic        calibration_calneg;
+    logic        calibration_stepping;
     logic        loop_run;
     logic        loop_hold;
     logic        clear_frequency;
@@ -171,14 +172,16 @@ module rx_logic #(
         .trim_d0(calibration_trim_d0), .trim_d1(calibration_trim_d1),
         .trim_e0(calibration_trim_e0), .trim_e1(calibration_trim_e1),
         .eye_height, .eye_tap,
-        .gain(calibration_gain), .calneg(calibration_calneg), .gain_failed, .gain_invalid
+        .gain(calibration_gain), .calneg(calibration_calneg), .stepping(calibration_stepping), .gain_failed,
+        .gain_invalid
     );
 
     sequencer sequencer (
         .clk, .rst_n, .start, .soft_reset, .manual, .manual_loop(loop_enable), .manual_cal,
         .manual_calstep, .manual_calneg, .gain_keep,
         .acquire_limit, .tap_limit, .eye_min, .locked, .quiet, .dense,
-        .calibration_done, .gain_failed, .gain_invalid, .search_calneg(calibration_calneg), .signal_present, .searching, .eye_height,
+        .calibration_done, .gain_failed, .gain_invalid, .search_calneg(calibration_calneg),
+        .search_stepping(calibration_stepping), .signal_present, .searching, .eye_height,
         .word_error(even_error || odd_error), .error_words,
         .command, .restart, .cal(sequencer_cal), .calstep(sequencer_calstep), .calneg(sequencer_calneg),
         .gain_search, .gain_trained, .loop_run, .loop_hold,

@@ -29,6 +29,7 @@ module sequencer #(
     input  logic        gain_failed,
     input  logic        gain_invalid,
     input  logic        search_calneg,
+    input  logic        search_stepping,
     input  logic        signal_present,
     input  logic        searching,
     input  logic [7:0]  eye_height,
@@ -164,7 +165,8 @@ module sequencer #(
             loop_hold = manual_cal;
         end else begin
             cal = step == GAIN_CAL || step == OFFSET || step == EDGE_OFFSET;
-            calstep = step == GAIN_CAL;
+            // The step goes on and off with the search's own tap codes, never at the middle tap code
+            calstep = step == GAIN_CAL && search_stepping;
             calneg = step == GAIN_CAL && search_calneg;
             loop_run = step == ACQUIRE || step == TAPS || step == REACQUIRE || step == EDGE_OFFSET
                        || step == CHECK || step == DONE;

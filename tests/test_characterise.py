@@ -562,3 +562,109 @@ def test_timing_offsets_read_each_run_groups_delay(tmp_path):
         ch.timing_offsets(tmp_path / "short.dat", pulses, paths, 16, centre, 0.0)
     with pytest.raises(measure.MeasureError):
         ch.timing_offsets(tmp_path / "missing.dat", pulses, paths, 16, centre, 0.0)
+
+
+# gain sweep
+
+def gain_log():
+    """Text of tests/cases/characterise_gain_steps.log: a 60 mV step at tap code 0 on a 2 mV offset, and at
+    tap code 31 a step of 60 (1 - 0.0125 g) mV on a 5 mV offset, among solver notes."""
+    lines = ["* made by gain_log() in tests/test_characterise.py, which a test compares with this file"]
+    for gain in ch.GAIN_SWEEP_CODES:
+        lines.append(f"Note: operating point at gain code {gain}")
+        for tap, offset, step in ((0, 2e-3, 60e-3), (31, 5e-3, 60e-3 * (1 - 0.0125 * gain))):
+            for negative in (0, 1):
+                lines.append(f"gain_step {gain} {tap} {negative} {offset + (-step if negative else step):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+GAIN_LOG = CASES / "characterise_gain_steps.log"
+
+
+def test_gain_steps_case_matches_its_generator():
+    assert GAIN_LOG.read_text() == gain_log()
+
+
+def test_gain_steps_from_the_log():
+    found = ch.gain_steps(GAIN_LOG.read_text())
+    assert found["steps"][0] == pytest.approx(np.full(64, 60e-3))
+    assert found["offsets"][0] == pytest.approx(np.full(64, 2e-3))
+    assert found["offsets"][31] == pytest.approx(np.full(64, 5e-3))
+    # code 10 lies between the measured codes 8 and 12, on a straight line; code 63 is measured
+    assert found["steps"][31][10] == pytest.approx(60e-3 * (1 - 0.125))
+    assert found["steps"][31][63] == pytest.approx(60e-3 * (1 - 0.0125 * 63))
+    ratio = 1 - found["steps"][31] / found["steps"][0]
+    assert ratio[40] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("change", [
+    ("gain_step 20 31 1 ", "gain_stop 20 31 1 "),
+    ("gain_step 20 31 1 -", "gain_step 20 31 1 x"),
+    ("gain_step 63 0 0 ", "gain_step 63 0 2 "),
+])
+def test_gain_steps_fail_on_a_missing_or_garbled_line(change):
+    text = GAIN_LOG.read_text()
+    assert change[0] in text
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_steps(text.replace(change[0], change[1], 1))
+
+
+def test_gain_steps_fail_on_a_repeated_or_stray_line():
+    text = GAIN_LOG.read_text()
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_steps(text + "gain_step 20 0 0 6.2e-02\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_steps(text + "gain_step 5 0 0 6.2e-02\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_steps(text + "gain_step 20 16 0 6.2e-02\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_steps("")
+
+
+def test_gain_steps_fail_on_a_reversed_step():
+    print("calneg the wrong way round: the tap code 0 step reads negative")
+    text = GAIN_LOG.read_text()
+    for gain in ch.GAIN_SWEEP_CODES:
+        text = text.replace(f"gain_step {gain} 0 0 ", f"gain_step {gain} 0 X ").replace(
+            f"gain_step {gain} 0 1 ", f"gain_step {gain} 0 0 ").replace(f"gain_step {gain} 0 X ", f"gain_step {gain} 0 1 ")
+    with pytest.raises(ch.CharacteriseError, match="not positive"):
+        ch.gain_steps(text)
+
+
+def fake_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__conb_1 vgnd vnb vpb vpwr hi lo\n.ends\n")
+    return {"corner": "tt", "header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+
+
+def test_gain_sources_drive_each_bit_with_its_weight(tmp_path):
+    print("the six gain sources decode vgain into gain5..gain0, most significant first")
+    lines = ch.front_end(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0}, gain_sources=True)
+    sources = {line.split()[1]: line.split("V = ", 1)[1] for line in lines if line.startswith("Bgain")}
+    assert sorted(sources) == [f"gain{bit}" for bit in range(6)]
+    for code in range(64):
+        values = {node: eval(text.replace("v(gain)", repr(code + 1e-9)), {"floor": np.floor})
+                  for node, text in sources.items()}
+        assert [values[f"gain{bit}"] / VDD for bit in range(5, -1, -1)] == ch.codes.bits(code, 6)
+    equaliser = next(line for line in lines if line.startswith("xeq"))
+    assert " cal calstep calneg tap4 " in equaliser and " gain5 gain4 gain3 gain2 gain1 gain0 " in equaliser
+
+
+def test_front_end_ties_the_trims_gain_code(tmp_path):
+    lines = ch.front_end(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0, "gain": 45})
+    pins = next(line for line in lines if line.startswith("xeq")).split()[5:]
+    assert pins[:3] == ["cal", "eq_lo", "eq_lo"]
+    gain = pins[15:21]
+    assert [1 if net == "eq_hi" else 0 for net in gain] == ch.codes.bits(45, 6)
+    reset = next(line for line in ch.front_end(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0})
+                 if line.startswith("xeq")).split()[5:]
+    assert [1 if net == "eq_hi" else 0 for net in reset[15:21]] == ch.codes.bits(32, 6)
+
+
+def test_gain_sweep_deck_reads_both_signs_at_both_taps(tmp_path):
+    start = {"xeq.tail": 0.4, "eqp": 1.3}
+    deck = ch.gain_sweep_deck(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0}, start)
+    assert deck.count("\nop\n") == 4 * len(ch.GAIN_SWEEP_CODES)
+    assert f"alter vcal dc = {VDD}" in deck and f"alter vcalstep dc = {VDD}" in deck
+    assert "alter vgain dc = 63" in deck and "alter vcode dc = 31" in deck and f"alter vcalneg dc = {VDD}" in deck
+    assert 'echo "gain_step 63 31 1 $&output"' in deck

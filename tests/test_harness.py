@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from harness import logic
+from lane import training
 from model import analytic, samples
 
 ALTERNATE = 0x5555
@@ -212,3 +213,23 @@ def test_votes_refuses_garbled_input(libraries):
         detector_votes(libraries, [1, 2, 3], [1, 2])
     with pytest.raises(logic.HarnessError):
         detector_votes(libraries, [0x10000], [0])
+
+
+def sweep_of(chain_error):
+    """Gain sweep readings of an analytic die, 2 mV and 6 mV of offset at tap codes 0 and 31."""
+    steps = analytic.cal_steps(analytic.TAP_RATIO, chain_error=chain_error)
+    return {"steps": {0: steps[0], 31: steps[31]}, "offsets": {0: np.full(64, 2e-3), 31: np.full(64, 6e-3)}}
+
+
+@pytest.mark.parametrize("chain_error, nearest", [(-0.06, 42), (0.05, 23)])
+def test_gain_picked_on_the_sweep_lane(rx, chain_error, nearest):
+    print(f"chain gain {chain_error:+.0%}: b/a at tap code 31 nearest 1 - 34/256 at gain code {nearest}")
+    lane = training.gain_lane(sweep_of(chain_error))
+    ratio = lane.dc_ratio(np.arange(64))
+    assert int(np.argmin(np.abs(ratio - (1 - 34 / 256)))) == nearest
+    assert abs(training.pick_gain(rx, lane) - nearest) <= 1
+
+
+def test_gain_pick_fails_out_of_range(rx):
+    with pytest.raises(training.TrainingError, match="GAIN_RANGE"):
+        training.pick_gain(rx, training.gain_lane(sweep_of(-0.20)))

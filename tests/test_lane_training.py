@@ -40,11 +40,11 @@ def test_balance_sign_and_size():
 
 def test_trained_codes_from_a_done_training():
     result = SimpleNamespace(done=True, outcome="trained", fail_name="NONE", tap=12, data_code=40,
-                             trims={"d0": -3, "d1": 2, "e0": 0, "e1": 5})
+                             trims={"d0": -3, "d1": 2, "e0": 0, "e1": 5}, gain=37)
     codes = training.trained_codes(result, {"delay": 7, "degen": 0, "band": 2})
     assert codes["tap"] == 12 and codes["phase"] == 40 and codes["trim"]["d0"] == -3
-    assert codes["delay"] == 7 and codes["band"] == 2
-    assert "edge 56" in training.describe(codes)
+    assert codes["delay"] == 7 and codes["band"] == 2 and codes["gain"] == 37
+    assert "edge 56" in training.describe(codes) and "gain 37" in training.describe(codes)
 
 
 def test_trained_codes_refuses_a_failed_training():

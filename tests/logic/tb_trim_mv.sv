@@ -18,6 +18,7 @@ module tb_trim_mv;
     logic [4:0]  eye_tap;
     logic [5:0]  gain;
     logic        calneg;
+    logic        stepping;
     logic        gain_failed;
     logic        gain_invalid;
     int          errors = 0;
@@ -26,7 +27,7 @@ module tb_trim_mv;
         .clk, .rst_n, .restart(1'b0), .command(3'd0), .signal_min(8'd15), .data_word(zero_word),
         .edge_word(zero_word), .in_sync(1'b0), .even_error(1'b0), .odd_error(1'b0), .gain_code(6'd32),
         .done, .signal_present, .searching, .tap, .trim_d0, .trim_d1, .trim_e0, .trim_e1, .eye_height, .eye_tap,
-        .gain, .calneg, .gain_failed, .gain_invalid
+        .gain, .calneg, .stepping, .gain_failed, .gain_invalid
     );
 
     // Known answers in quarter millivolts: round(12.4 c / (1 + |c| / 160)), negative codes in two's complement
