@@ -425,12 +425,12 @@ def run_gain_sequences(rx, lanes, config, log):
     return failures
 
 
-def lock_run(rx, lane, tap, trims, ppm, start_phase_s, seed):
+def lock_run(rx, lane, tap, trims, ppm, start_phase_s, seed, gain=logic.GAIN_RESET):
     """Sampling phases of a 30 us loop-only run in manual mode from one starting phase, and the
     logic's STATUS a word over it."""
     static = static_trims(PROCESS)
     codes = {"tap": tap, "delay": static["delay"], "degen": static["degen"], "band": static["band"],
-             "phase": 0, "trim": dict(trims)}
+             "phase": 0, "trim": dict(trims), "gain": gain}
     phases = training.lock_run(rx, lane, codes, ppm, start_phase_s, seed, trace=True)
     return phases, rx.trace()[:, logic.TRACE_COLUMNS.index("status")]
 
@@ -443,7 +443,7 @@ def flag_time(status):
     return float((int(unlocked[-1]) + 1) * lock.WORD_TIME)
 
 
-def run_lock(rx, lane, tap, trims, log):
+def run_lock(rx, lane, tap, trims, log, gain=logic.GAIN_RESET):
     failures = []
     worst = 0.0
     worst_flag = 0.0
@@ -451,7 +451,7 @@ def run_lock(rx, lane, tap, trims, log):
         for phase in range(LOCK_PHASES):
             name = f"lock, {ppm:+.0f} ppm, start phase {phase}/{LOCK_PHASES} UI"
             start = phase * lane.ui / LOCK_PHASES
-            phases, status = lock_run(rx, lane, tap, trims, ppm, start, SEED + 100 + phase)
+            phases, status = lock_run(rx, lane, tap, trims, ppm, start, SEED + 100 + phase, gain)
             time = lock.lock_time(phases)
             flagged = flag_time(status)
             peak, _, _ = lock.dither(phases)
@@ -500,11 +500,12 @@ def main(argv=None):
         # the loop is still judged.
         if nominal.done:
             tap, trims = nominal.tap, nominal.trims
-            log(f"lock: tap {tap} and trims of the nominal 0 ppm training, manual mode with the loop enabled")
+            log(f"lock: tap {tap}, trims and gain code {nominal.gain} of the nominal 0 ppm training, manual mode "
+                "with the loop enabled")
         else:
             tap, trims = nominal.eye_tap, {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
             log(f"lock: nominal training did not end done, so tap {tap} (its tallest eye) and zero trims")
-        failures += run_lock(rx, lanes["nominal"], tap, trims, log)
+        failures += run_lock(rx, lanes["nominal"], tap, trims, log, nominal.gain)
         unknowns = reset_unknowns(args.out, log)
         reported = 1
         for case in CASES:

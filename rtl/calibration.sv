@@ -60,8 +60,11 @@ module calibration #(
         EYE,
         EYE_RESYNC,
         TAP_RESULT,
+        GAIN_MOVE,
         GAIN_SETTLE,
         GAIN_READ,
+        GAIN_PAIR,
+        GAIN_ERROR,
         GAIN_DECIDE
     } mode_t;
 
@@ -101,6 +104,7 @@ module calibration #(
     logic               gain_search;
     gain_phase_t        gain_phase;
     logic [2:0]         gain_bit;
+    logic [5:0]         gain_last;
     logic [8:0]         gain_wait;
     logic signed [10:0] positive_mv;
     logic               positive_high;
@@ -115,6 +119,8 @@ module calibration #(
     logic [5:0]         rejected_code;
     logic [20:0]        kept_error;
     logic [20:0]        rejected_error;
+    logic signed [20:0] trial_error;
+    logic [20:0]        trial_magnitude;
 
     // Sample counts of each slicer in the word: d0 even data bits, d1 odd, e0 even edge bits, e1 odd
     logic [3:0][7:0] samples;
@@ -309,9 +315,8 @@ module calibration #(
     assign pair_upper = positive_low || reading_high;
     assign pair_lower = positive_high || reading_low;
 
-    // Trial decision: b/a at tap code 31 over the target when GAIN_RATIO m0 / 256 exceeds m31
-    logic signed [20:0] trial_error;
-    logic [20:0]        trial_magnitude;
+    // Trial decision: b/a at tap code 31 over the target when GAIN_RATIO m0 / 256 exceeds m31.
+    // The error and its magnitude are registered a word apart, which keeps each word's adders to one.
     logic               trial_valid;
     logic               trial_under;
     logic               trial_certain;
@@ -326,7 +331,6 @@ module calibration #(
     logic [5:0]         nearest_code;
 
     always_comb begin
-        trial_error = 21'(step_scaled) - (21'(tap_step) <<< 8);
         trial_valid = !tap_step_upper && !tap_step_lower;
         trial_bounded = tap_step_upper != tap_step_lower;
 
@@ -338,8 +342,6 @@ module calibration #(
             trial_under = tap_step_lower;
             trial_certain = trial_bounded && (tap_step_upper ? trial_error > 0 : trial_error < 0);
         end
-        if (!trial_valid) trial_magnitude = '1;
-        else trial_magnitude = trial_error < 0 ? 21'(-trial_error) : 21'(trial_error);
 
         trial_base = trial_under ? gain : gain & ~(6'd1 << gain_bit);
         kept_now = have_kept || trial_under;
@@ -392,6 +394,7 @@ module calibration #(
             gain_search <= 1'b0;
             gain_phase <= READ_STEP;
             gain_bit <= '0;
+            gain_last <= '0;
             gain_wait <= '0;
             gain <= 6'd32;
             calneg <= 1'b0;
@@ -410,6 +413,8 @@ module calibration #(
             rejected_code <= '0;
             kept_error <= '0;
             rejected_error <= '0;
+            trial_error <= '0;
+            trial_magnitude <= '0;
         end else if (restart) begin
             mode <= IDLE;
             words <= '0;
@@ -645,36 +650,55 @@ module calibration #(
                         sar_code <= '0;
                         sar_bit <= 3'd6;
                         trim[0] <= '0;
-                    end else if (gain_phase == READ_STEP) begin
-                        if (pair_upper || pair_lower || pair_step < $signed(12'(GAIN_STEP_MIN))) begin
-                            // The ratio needs m0 as a number
-                            mode <= IDLE;
-                            done <= 1'b1;
-                            gain_failed <= 1'b1;
-                            gain_invalid <= 1'b1;
-                            gain_search <= 1'b0;
-                            tap <= MIDDLE_TAP;
-                            calneg <= 1'b0;
-                            trim[0] <= '0;
-                        end else begin
-                            // First trial at the same gain code, so no wait beyond the search's own
-                            step_scaled <= 18'(pair_step) * 18'(GAIN_RATIO);
-                            gain_phase <= TRIAL;
-                            tap <= 5'd31;
-                            calneg <= 1'b0;
-                            mode <= OFFSET;
-                            sar_code <= '0;
-                            sar_bit <= 3'd6;
-                            trim[0] <= '0;
-                        end
                     end else begin
                         tap_step <= pair_step;
                         tap_step_upper <= pair_upper;
                         tap_step_lower <= pair_lower;
                         calneg <= 1'b0;
                         trim[0] <= '0;
-                        mode <= GAIN_DECIDE;
+                        mode <= GAIN_PAIR;
                     end
+                end
+
+                // Keep m0 and start the first trial, or form the trial's error
+                GAIN_PAIR: begin
+                    words <= '0;
+                    if (gain_phase != READ_STEP) begin
+                        trial_error <= 21'(step_scaled) - (21'(tap_step) <<< 8);
+                        mode <= GAIN_ERROR;
+                    end else if (tap_step_upper || tap_step_lower || tap_step < $signed(12'(GAIN_STEP_MIN))) begin
+                        // The ratio needs m0 as a number
+                        mode <= IDLE;
+                        done <= 1'b1;
+                        gain_failed <= 1'b1;
+                        gain_invalid <= 1'b1;
+                        gain_search <= 1'b0;
+                        tap <= MIDDLE_TAP;
+                    end else begin
+                        // First trial at the same gain code, so no wait beyond the search's own
+                        step_scaled <= 18'(tap_step) * 18'(GAIN_RATIO);
+                        gain_phase <= TRIAL;
+                        tap <= 5'd31;
+                        mode <= OFFSET;
+                        ones <= '0;
+                        sar_code <= '0;
+                        sar_bit <= 3'd6;
+                        trim[0] <= '0;
+                    end
+                end
+
+                GAIN_ERROR: begin
+                    words <= '0;
+                    if (!trial_valid) trial_magnitude <= '1;
+                    else trial_magnitude <= trial_error < 0 ? 21'(-trial_error) : 21'(trial_error);
+                    mode <= GAIN_DECIDE;
+                end
+
+                // Wait by the size of the last move
+                GAIN_MOVE: begin
+                    words <= '0;
+                    gain_wait <= gain_settle(gain, gain_last);
+                    mode <= GAIN_SETTLE;
                 end
 
                 // Successive approximation from the MSB, then the nearer of the two codes either side
@@ -691,8 +715,8 @@ module calibration #(
                         if (trial_under || (trial_valid && trial_error == 21'sd0)) begin
                             gain_phase <= FINAL;
                             gain <= trial_magnitude <= rejected_error ? 6'd0 : rejected_code;
-                            gain_wait <= 9'(GAIN_WAIT_SHORT);
-                            mode <= GAIN_SETTLE;
+                            gain_last <= gain;
+                            mode <= GAIN_MOVE;
                         end else begin
                             mode <= IDLE;
                             done <= 1'b1;
@@ -707,11 +731,11 @@ module calibration #(
                         kept_error <= kept_error_now;
                         rejected_code <= rejected_code_now;
                         rejected_error <= rejected_error_now;
-                        mode <= GAIN_SETTLE;
+                        gain_last <= gain;
+                        mode <= GAIN_MOVE;
                         if (gain_bit != 3'd0) begin
                             gain_bit <= gain_bit - 3'd1;
                             gain <= trial_base | (6'd1 << (gain_bit - 3'd1));
-                            gain_wait <= gain_settle(trial_base | (6'd1 << (gain_bit - 3'd1)), gain);
                         end else if (!rejected_now) begin
                             // Under the target at code 63
                             mode <= IDLE;
@@ -723,11 +747,9 @@ module calibration #(
                             // Over the target down to code 1, so code 0 is read as well
                             gain_phase <= TRIAL_ZERO;
                             gain <= 6'd0;
-                            gain_wait <= gain_settle(6'd0, gain);
                         end else begin
                             gain_phase <= FINAL;
                             gain <= nearest_code;
-                            gain_wait <= gain_settle(nearest_code, gain);
                         end
                     end
                 end

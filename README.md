@@ -100,7 +100,7 @@ You run the lane at the typical corner with
 
     make lane
 
-which characterises the blocks at the corner, builds the lane model from them, trains the logic and training code on the model, runs the transistor lane on the trained codes and prints its figures, and writes the eye plot `doc/plots/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. You pass the tests with
+which reads the equaliser's calibration step over the gain codes, lets the logic pick the gain code on a model of those readings, characterises the blocks at that code, builds the lane model from them, trains the logic and training code on the model, runs the transistor lane on the trained codes and prints its figures, and writes the eye plot `doc/plots/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. You pass the tests with
 
     make test
 

@@ -1,15 +1,15 @@
 # Lane logic
 
-The lane logic (`rtl/`, top module `rx_logic`) recovers the clock from the slicer words, calibrates the slicer offsets and the equaliser tap, and checks PRBS7. It runs on word_clk (100 MHz, connected to `clk`) with an asynchronous active-low reset `rst_n`. Every output leaves a flop, so the lane sees no combinational glitch, and every flop is reset, so no output is unknown after reset with unknown inputs. You reach it through a synchronous register port and can either let the sequencer train the lane after a single start write or drive every code yourself in manual mode.
+The lane logic (`rtl/`, top module `rx_logic`) recovers the clock from the slicer words, calibrates the equaliser's tap-path gain, the slicer offsets and the equaliser tap, and checks PRBS7. It runs on word_clk (100 MHz, connected to `clk`) with an asynchronous active-low reset `rst_n`. Every output leaves a flop, so the lane sees no combinational glitch, and every flop is reset, so no output is unknown after reset with unknown inputs. You reach it through a synchronous register port and can either let the sequencer train the lane after a single start write or drive every code yourself in manual mode.
 
 | Module | Function |
 |---|---|
-| `rx_logic` | top: register port, output flops for cal, tap and trims, the modules below |
+| `rx_logic` | top: register port, output flops for cal, calstep, calneg, tap, gain and trims, the gain code, the modules below |
 | `registers` | register map, write strobe and registered read data |
 | `phase_detector` | early and late votes of a word, summed into two 5-bit counts |
 | `prbs7_checker` | sync, even and odd error flags a word, saturating word counts |
 | `loop_filter` | second-order loop, Gray-coded data and edge codes, lock detector |
-| `calibration` | offset search, signal detect, eye search over the tap codes |
+| `calibration` | gain search, offset search, signal detect, eye search over the tap codes |
 | `sequencer` | training steps, their time-outs and the fail code |
 
 ## Ports
@@ -25,9 +25,12 @@ The lane logic (`rtl/`, top module `rx_logic`) recovers the clock from the slice
 | data_word | in | 16 | data samples, bit 0 earliest, even bits from d0 and odd bits from d1 |
 | edge_word | in | 16 | edge samples, bit i between data bits i and i+1, even bits from e0 |
 | cal | out | 1 | equaliser input switched to the common mode |
+| calstep | out | 1 | with cal, a DC differential step onto the equaliser's input |
+| calneg | out | 1 | step reversed |
 | tap | out | 5 | equaliser tap code |
 | delay | out | 4 | static delay-chain trim, from EQUALIZER |
 | degen | out | 3 | static degeneration code, from EQUALIZER |
+| gain | out | 6 | gain code of the equaliser's delay chain, reset 32; a higher code raises b/a |
 | trim_d0, trim_d1, trim_e0, trim_e1 | out | 7 | slicer trims, sign and magnitude (bit 6 set for negative) |
 | data_code_gray | out | 6 | data interpolator code, Gray coded |
 | edge_code_gray | out | 6 | edge interpolator code (data code + 16), Gray coded |
@@ -40,8 +43,8 @@ Every register is 16 bits. A read returns the register addressed at the previous
 | Address | Name | Fields | Reset value |
 |---|---|---|---|
 | 0x0 | ID | constant | 0x7258 |
-| 0x1 | CONTROL | [0] start, [1] soft reset (both self-clearing, read as 0), [2] manual, [3] loop enable, [4] cal | 0x0000 |
-| 0x2 | STATUS | [3:0] step, [4] done, [5] failed, [8:6] fail code, [9] locked, [10] busy | 0x0000 |
+| 0x1 | CONTROL | [0] start, [1] soft reset (both self-clearing, read as 0), [2] manual, [3] loop enable, [4] cal, [5] calstep, [6] calneg, [7] GAIN_KEEP, [13:8] gain code, [14] GAIN_LOAD (write only, reads 0) | 0x2000 (gain code 32) |
+| 0x2 | STATUS | [3:0] step, [4] done, [5] failed, [8:6] fail code, [9] locked, [10] busy, [11] GAIN_INVALID | 0x0000 |
 | 0x3 | EQUALIZER | [4:0] tap, [8:5] delay, [11:9] degen | 0x00F0 (tap 16, delay 7, degen 0) |
 | 0x4 to 0x7 | OFFSET_D0, OFFSET_D1, OFFSET_E0, OFFSET_E1 | [6:0] trim | 0x0000 |
 | 0x8 | PHASE | [5:0] data code, [7:6] band | 0x0080 (code 0, band 2) |
@@ -55,11 +58,15 @@ Every register is 16 bits. A read returns the register addressed at the previous
 
 The delay, degen and band fields drive the lane in every mode. They are static trims, so the training code writes them before it starts the sequencer. A PHASE write also moves the data code to its [5:0] field, one step a word the short way round, so write back the code that PHASE reads when you only mean to set the band. Soft reset returns the sequencer to its idle step, clears STATUS, the calibration results, the loop's frequency and the PRBS counts, and ramps the data code back to 0. It leaves every other register as written.
 
-A start write sets busy (STATUS[10]) from the next read on, and the read shows step 1 with done, failed and the fail code cleared, so no read after a start returns the last training's result. Busy stays set until the training ends in DONE or FAILED. A start in manual mode, or in the same write as a soft reset, starts nothing and sets no busy.
+A start write sets busy (STATUS[10]) from the next read on, and the read shows step 1 (step 2 with GAIN_KEEP) with done, failed, the fail code and GAIN_INVALID cleared, so no read after a start returns the last training's result. Busy stays set until the training ends in DONE or FAILED. A start in manual mode, or in the same write as a soft reset, starts nothing and sets no busy.
 
 The PRBS counts run from reset. A write of any value to PRBS_ERRORS or PRBS_WORDS clears both, and so does the PRBS check at the end of training, after which they keep counting. A word counts as errored if any bit differs from the checker's PRBS7 or if the checker is out of sync.
 
-In manual mode the tap, trims and cal come from EQUALIZER, the OFFSET registers and CONTROL[4], the sequencer stays idle, and the loop runs only while CONTROL[3] is set. The trained codes are not copied into these registers, so write them there before you set manual if you want to keep them.
+In manual mode the tap, trims, cal, calstep and calneg come from EQUALIZER, the OFFSET registers and CONTROL[6:4], the sequencer stays idle, and the loop runs only while CONTROL[3] is set. The trained codes are not copied into these registers, so write them there before you set manual if you want to keep them.
+
+The gain code is one register, which drives the gain pins in every mode except while GAIN_CAL searches. CONTROL[13:8] reads the code on the pins. A CONTROL write with both GAIN_LOAD and manual set loads [13:8] into it, and a write without GAIN_LOAD leaves it as it is, so writes of the other CONTROL bits need not carry the code. GAIN_CAL replaces it only when it ends without a fail. A failed training, a soft reset and a new start keep it, and only rst_n returns it to 32, because a jump of the code on a live lane moves b/a at tap code 31 by about 20 % and the chain's lock then needs time to settle (design review GR7). A start with GAIN_KEEP set skips GAIN_CAL and trains at the code as it stands, for example one you loaded in manual mode.
+
+The new fields sit in spare bits of CONTROL and STATUS, so the 4-bit address and its 16-way read multiplexer are unchanged (design review GR6). The read data bits 8 to 13 that take the gain code had 8 variable sources before, against 14 for bits 0 to 6, so the worst path from reg_address to the read data does not grow.
 
 ## Clock recovery
 
@@ -92,17 +99,20 @@ You start training by writing 1 to CONTROL[0]. The sequencer then runs the steps
 
 | Step | STATUS[3:0] | What it does | Words | Time-out, fail code |
 |---|---|---|---|---|
-| Offset calibration | 1 | cal asserted, all four trims found by successive approximation | 154 | 1024, STEP_TIMEOUT |
-| Signal detect | 2 | all four thresholds at +SIGNAL_MIN, then -SIGNAL_MIN | 76 | 512, STEP_TIMEOUT |
-| Acquisition | 3 | loop runs at tap 16 until locked | 128 and more, about 3000 at ±1000 ppm | ACQUIRE_LIMIT, LOCK_TIMEOUT |
-| Tap calibration | 4 | eye height at all 32 tap codes, tallest kept, data trims re-centred | about 9000 | TAP_LIMIT, STEP_TIMEOUT |
-| Second acquisition | 5 | loop runs at the chosen tap until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
-| Edge offset calibration | 6 | cal asserted, edge trims found again at the chosen tap | 154 | 1024, STEP_TIMEOUT |
-| PRBS check | 7 | 128 words to settle, counts cleared, 1024 words checked | 1152 | 2048, STEP_TIMEOUT |
-| Done | 8 | loop keeps tracking, counts keep running | | |
-| Failed | 9 | loop stopped | | |
+| Gain calibration (GAIN_CAL) | 1 | cal and calstep asserted, the gain code found from d0's readings of the step | 3,000 to 3,500 | 4096, STEP_TIMEOUT; GAIN_RANGE |
+| Offset calibration | 2 | cal asserted, all four trims found by successive approximation | 154 | 1024, STEP_TIMEOUT |
+| Signal detect | 3 | all four thresholds at +SIGNAL_MIN, then -SIGNAL_MIN | 76 | 512, STEP_TIMEOUT |
+| Acquisition | 4 | loop runs at tap 16 until locked | 128 and more, about 3000 at ±1000 ppm | ACQUIRE_LIMIT, LOCK_TIMEOUT |
+| Tap calibration | 5 | eye height at all 32 tap codes, tallest kept, data trims re-centred | about 9000 | TAP_LIMIT, STEP_TIMEOUT |
+| Second acquisition | 6 | loop runs at the chosen tap until locked | 128 and more | ACQUIRE_LIMIT, LOCK_TIMEOUT |
+| Edge offset calibration | 7 | cal asserted, edge trims found again at the chosen tap | 154 | 1024, STEP_TIMEOUT |
+| PRBS check | 8 | 128 words to settle, counts cleared, 1024 words checked | 1152 | 2048, STEP_TIMEOUT |
+| Done | 9 | loop keeps tracking, counts keep running | | |
+| Failed | 10 | loop stopped | | |
 
-A training on a healthy word-level lane (88-step eye, 5 mV rms noise, ±200 ppm) took about 11,000 words, 9,000 of them in tap calibration. The training code should poll within a budget longer than the sum of the limits, 2 × ACQUIRE_LIMIT + TAP_LIMIT + 4608 words.
+A training on a healthy word-level lane (88-step eye, 5 mV rms noise, ±200 ppm) took about 14,000 words, 9,000 of them in tap calibration and 3,100 in gain calibration. The training code should poll within a budget longer than the sum of the limits, 2 × ACQUIRE_LIMIT + TAP_LIMIT + 4608 + 4096 words.
+
+GAIN_CAL is described in its own section below. Every later step runs as before it was added, at the gain code that GAIN_CAL leaves.
 
 Offset calibration runs 7 trials for each slicer. A trial sets the trim, waits 6 words for the lane's latency and counts the slicer's ones in 16 words (128 samples). The counts are registered once more before they are added up, so the first word counted left the slicers about three words after the trim changed. More than 64 ones mean the threshold is below the slicer's input, so the trial's bit is kept. The search ends between the last code found low and the next one up.
 
@@ -123,8 +133,32 @@ The PRBS check fails with PRBS_ERRORS if any of the 1024 words is errored, inclu
 | 4 | PRBS_ERRORS | an errored word in the PRBS check |
 | 5 | STEP_TIMEOUT | tap calibration over TAP_LIMIT words, or a fixed step over its limit |
 | 6 | CLOCK_PATTERN | more than 3/4 of the bits toggling in a lock window, as with 1010 |
+| 7 | GAIN_RANGE | b/a at tap code 31 under the target at gain code 63 or over it at gain code 0, or a step reading that is not a number (GAIN_INVALID set) |
 
 No input and constant input end in NO_SIGNAL at signal detect. A 1010 pattern passes signal detect and ends in CLOCK_PATTERN at the first acquisition window. A channel that the tap cannot open passes acquisition and ends in TAP_UNREACHABLE, usually with a small eye from the few tap codes at which the checker synced.
+
+## Gain calibration
+
+One replica sets the gain of every cell of the equaliser's delay chain, so its mismatch moves b/a at every tap code together, by about the eleventh power of the cell gain error. GAIN_CAL sets the chain's gain code on each die so that b/a at tap code 31 lies nearest 1 - 34/256 = 0.867 (review item ER4 and the design review's "Review of the gain-calibration plan").
+
+A reading uses d0's own offset search, the 7-trial search of offset calibration (154 words). With cal and calstep asserted the equaliser's input carries a DC step, which calneg reverses, and the search balances d0 against the equaliser's output. Each balanced trim c is converted to a threshold through the slicer trim's curve V = 3.1 c / (1 + |c| / 160) mV, held in the logic as a table of quarter millivolts. The step then reads m = V(tp) - V(tn), the trims with the step positive and negative, in which d0's offset and the equaliser's cancel. m0 is read at tap code 0 and m31 at tap code 31, and b/a = 1 - m31 / m0. m31 is signed, and it is negative when b exceeds a.
+
+| Quantity | Value |
+|---|---|
+| Target, b/a at tap code 31 | 1 - 34/256 = 0.8672 (under it when 256 m31 > 34 m0) |
+| Trim table | round(12.4 n / (1 + n / 160)) quarter millivolts for n = 0 to 63, 561 at 63 |
+| Least m0 | 20 mV |
+| Wait after a gain-code move | 300 words for 16 codes or more, 150 for 8 or more, 100 for less and for the final move |
+| Time-out | 4096 words, STEP_TIMEOUT |
+| Duration | about 3,100 to 3,500 words in the logic bench |
+
+m0 is read once, at gain code 32, because the tap path adds nothing at tap code 0. A successive approximation then tries the six bits from the MSB, starting at code 32. A trial under the target keeps its bit, since a higher code raises b/a. After the sixth trial the highest code under the target is the last kept trial and the code above it is the last rejected one, both read, and the one whose reading lies nearer the target is chosen, the lower on a tie. If every trial was over the target, code 0 is read as well and is chosen or compared with code 1 in the same way, or GAIN_CAL ends in GAIN_RANGE when code 0 is still over. If every trial was under, code 63 is under the target and GAIN_CAL ends in GAIN_RANGE. The code then moves to the chosen one, and after 100 words for the lock GAIN_CAL ends and offset calibration begins.
+
+The chain's lock needs time after every move of the gain code, so each trial waits by the size of the move before its search starts. The tap code and the step's sign change inside the search's own 6 settling words. While GAIN_CAL runs the gain pins follow the trial code, calstep is asserted only between the search's first and last reading, and the tap code is 0 or 31. A fail, a time-out or a soft reset returns the pins to the gain code as it was before the search.
+
+A search that ends at trim +63 or -63 is not a number. At tap code 0 it ends GAIN_CAL in GAIN_RANGE with GAIN_INVALID (STATUS[11]) set, and so does an m0 under 20 mV, which a missing or reversed step gives. At tap code 31 an end of the range only bounds m31. A trim at -63 with the step positive, or at +63 with it negative, bounds m31 from above, and the other two ends bound it from below. A bounded reading still orders the trial when its bound lies on one side of the target, as on a die far over the target, whose output at tap code 31 runs beyond the trim range at both signs at code 32. It is never chosen as the nearer code. A reading bounded both ways, as an offset beyond the trim range gives, or one whose bound does not decide, ends in GAIN_RANGE with GAIN_INVALID.
+
+Each reading holds about one trim step of error in each of t31p and t31n, about 2.5 % in b/a at 3.1 mV a step against an m0 of about 130 mV, while b/a moves 6 to 9 % a gain code. Where two codes lie nearly as far from the target, either can be chosen.
 
 ## Training code
 
@@ -138,6 +172,8 @@ The training code (`firmware/training.c`) reads ID, writes the static trims and 
 | RX_NO_LOGIC | 3 | ID does not read 0x7258 |
 | RX_NOT_STARTED | 4 | busy not seen within 16 words of the start write |
 
+With `gain_hold` set in its configuration the training code first loads `gain_code` in manual mode, leaves manual mode and starts with GAIN_KEEP, so GAIN_CAL is skipped. Its polling budget is 2 × ACQUIRE_LIMIT + TAP_LIMIT + 8192 words, and 4096 more for GAIN_CAL's time-out unless the code is held. The result carries the gain code read from CONTROL at the end.
+
 ## Verification
 
 The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py` with Icarus Verilog (`python3 -m pytest tests/test_logic_units.py`).
@@ -147,10 +183,11 @@ The testbenches are under `tests/logic/` and run from `tests/test_logic_units.py
 | `tb_phase_detector` | votes of hand-made words and the registered vote direction beside them, the pairing of edge bit 15 with the next word, 200 random words against a bit-by-bit reference |
 | `tb_prbs7_checker` | sync on PRBS7 within 9 words, no errors on 500 clean words, even and odd flags, sync kept with one side wrong, loss after 32 zero words, no sync on all-zero, all-one, 1010 and 0101, saturation of both counts |
 | `tb_loop_filter` | proportional and integral steps by known answers (8 codes in 64 words at p = 2, code 4 after 129 words at i = 5), the frequency term while held, one step and one Gray bit a word at the largest gains across 63 to 0 both ways, ramps, the lock detector (lock after two balanced windows, no lock on windows balanced only as a whole or with one unbalanced quarter, quiet and dense windows) |
-| `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after the pins' register takes a word |
-| `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, CLOCK_PATTERN for 1010, TAP_UNREACHABLE for a channel the tap cannot open, busy with no old result on the first STATUS read after every start, and a second training without a reset after no input and after 1010 that ends done |
+| `tb_registers` | reset values, writes, manual codes, PHASE ramp, soft reset, the code moving at the second edge after the pins' register takes a word, the gain code loaded only with GAIN_LOAD and manual, calstep and calneg in manual mode, GAIN_KEEP read back, the gain code kept through a soft reset and returned to 32 by rst_n |
+| `tb_trim_mv` | the gain search's trim-to-threshold conversion at trims 0, ±1, ±20, 40 and ±63 (0, ±12, ±220, 397 and ±561 quarter millivolts) |
+| `tb_training` | training on a word-level lane with slicer and equaliser offsets and 5 mV rms noise: done at +200 ppm with a lane latency of 2 words and at -200 ppm with 4 words, each with the phase within 0.15 UI of the eye centre and a peak dither under 0.1 UI, NO_SIGNAL with no input and with constant ones, CLOCK_PATTERN for 1010, TAP_UNREACHABLE for a channel the tap cannot open, busy with no old result on the first STATUS read after every start, a second training without a reset after no input and after 1010 that ends done, and the gain calibration: a lane whose chain gain is 0.94 and 1.12 times nominal (nearest codes 42 and 14, the second's first trial beyond the trim range), GAIN_RANGE at 0.80 (under the target at code 63, with a loaded code kept) and at 1.25 times (over it down to code 0, which is read), GAIN_RANGE with GAIN_INVALID for a 40 mV offset that saturates the tap code 0 reading, a second start with GAIN_KEEP, and a soft reset 1500 words into GAIN_CAL that returns the loaded code. The lane's chain follows its code through a 200 ns first-order lag, and the trim follows the slicer's curve |
 
-The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It checks every read for unknown bits and prints `unknown_outputs = N`, the number of outputs unknown at either check plus the number of registers that gave a read with an unknown bit. `tests/test_logic_reset.py` applies `tests/cases/registers_eye_min_reset.patch`, which removes the reset of EYE_MIN, to a copy and needs the count above 0. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
+The reset test (`benches/logic_reset.py`) builds `tests/logic/reset_unknown.sv` with Icarus into `build/logic_reset/`. It asserts reset while every other input is unknown, then makes the inputs known, releases reset, sends 64 PRBS7 words and reads every register. It checks every read for unknown bits and prints `unknown_outputs = N`, the number of outputs unknown at either check plus the number of registers that gave a read with an unknown bit. `tests/test_logic_units.py` applies `tests/cases/calibration_gain_sign.patch`, which swaps the sign of the gain search's decision, to a copy and needs `tb_training` to fail, and checks the trim table against the curve. `tests/test_logic_reset.py` applies `tests/cases/registers_eye_min_reset.patch`, which removes the reset of EYE_MIN, to a copy and needs the count above 0. `verilator --lint-only -Wall` is clean on `rx_logic` and on `phase_detector` alone with no waiver, and Yosys reads the sources with `read_slang` or `read_verilog -sv` and synthesises `rx_logic` with no latch.
 
 ## Logic bench
 
