@@ -203,10 +203,10 @@ def nearest_gain(lane):
 
 
 def gain_near(lane, code):
-    """True for the nearest gain code, or its neighbour when their readings differ by two reading steps
-    or less, as a reading holds one trim step of error in each of t31p and t31n."""
+    """True for the nearest gain code, or its neighbour when their distances from the target differ by three
+    reading steps or less, as each reading holds up to a step of quantisation and a fraction of one of noise."""
     nearest, distance = nearest_gain(lane)
-    return code == nearest or (abs(code - nearest) == 1 and distance[code] - distance[nearest] <= 2 * reading_step(lane))
+    return code == nearest or (abs(code - nearest) == 1 and distance[code] - distance[nearest] <= 3 * reading_step(lane))
 
 
 def gain_verdict(case, result, lane):

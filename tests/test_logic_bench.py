@@ -249,7 +249,7 @@ def test_nearest_gain_either_side_of_the_target(beyond, nearest):
     assert bench.nearest_gain(lane)[0] == nearest
 
 
-def test_gain_near_takes_a_neighbour_within_two_reading_steps():
+def test_gain_near_takes_a_neighbour_within_three_reading_steps():
     lane = ramp(bench.GAIN_TARGET - 31 * 0.05 - 0.02, 0.05)
     print(f"b/a 0.05 a code, code 31 at 0.02 under the target, code 32 0.03 over, reading step "
           f"{bench.reading_step(lane):.4f}")

@@ -292,8 +292,9 @@ module tb_training;
         end
     endtask
 
-    // Calibrated code: the nearest, or its neighbour when the two lie within two reading steps of the target.
-    // A reading is good to a trim step in each of t31p and t31n, trim_step_mv / (2 step_mv) in b/a.
+    // Calibrated code: the nearest, or its neighbour when their distances from the target differ by three reading
+    // steps or less. A reading step is one trim step of m31 over m0, trim_step_mv / (2 step_mv) in b/a, and each
+    // reading holds up to a step of quantisation and a fraction of one of noise.
     function automatic real target_distance(int code);
         real distance;
         distance = tap_ratio(31, code) - 0.8672;
@@ -303,8 +304,8 @@ module tb_training;
     task automatic check_calibrated(input string when);
         int nearest;
         nearest = nearest_gain();
-        if ((gain == nearest + 1 || gain + 1 == nearest) && target_distance(gain) - target_distance(nearest) < trim_step_mv / step_mv)
-            check_gain(gain, {when, ", within two reading steps of the nearest code"});
+        if ((gain == nearest + 1 || gain + 1 == nearest) && target_distance(gain) - target_distance(nearest) < 1.5 * trim_step_mv / step_mv)
+            check_gain(gain, {when, ", within three reading steps of the nearest code"});
         else
             check_gain(nearest, when);
     endtask

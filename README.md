@@ -42,8 +42,8 @@ The equaliser is drawn, and every figure that involves it is taken on its extrac
 | Logic bench failures | 0 | 0 | | logic bench | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench | met |
 | Unreachable channel reported | yes | yes | | logic bench | met |
-| Logic setup slack, slow and fast corners, 5 % derate | at least 0 | | 0.237 ns (slow) | routed logic, flow bench | met |
-| Logic hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.142 ns (fast) | routed logic, flow bench | met |
+| Logic setup slack, slow and fast corners, 5 % derate | at least 0 | | 0.156 ns (slow) | routed logic, `make flow` on b145e8e | met |
+| Logic hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.125 ns (fast) | routed logic, `make flow` on b145e8e | met |
 | Logic routing and antenna violations | 0 | | 0 | routed logic, flow bench | met |
 
 Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R10: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
@@ -55,7 +55,7 @@ Other figures measured on the way:
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
 | Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R10 |
-| Routed logic | 7,420 cells in a 431 µm square core, 36 % used | OpenROAD flow, flow bench, R10 |
+| Routed logic | 9,301 cells in a 227,718 µm² core (7,420 in 186,026 µm² before the gain calibration, R10) | OpenROAD flow, `make flow` on b145e8e |
 | Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
 | Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
 | Delay codes | 5 (tt), 2 (ss), 10 (ff), nearest 1.0 UI at 27 °C | extracted, equaliser bench with its code list widened |
@@ -90,7 +90,7 @@ The equaliser's layout above, left to right: bias and gain lock, input select an
 
 ![Routed logic](doc/plots/logic_layout.png)
 
-The lane logic above, routed by OpenROAD-flow-scripts on sky130hd with li1 and the five metals shown, comes from a flow run with the settings of R10's flow bench, which gave the same slack and cell count; `make flow` redraws it. The lane logic's page has its constraints and figures.
+The lane logic above, routed by OpenROAD-flow-scripts on sky130hd with li1 and the five metals shown, comes from `make flow` on b145e8e, with the gain calibration; `make flow` redraws it. The lane logic's page has its constraints and figures.
 
 ## Set-up and use
 

@@ -109,6 +109,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A second start without a reset returned the first training's result.** The training code wrote START and polled STATUS at once, and the first read still held the last DONE or FAILED. A start write now sets STATUS's busy bit and clears done and failed from the next read on, and the training code waits for busy before it polls.
 - **The reset test read every register and checked none of the reads.** A register without its reset went unseen. Every read is now checked, and a register with an unknown read counts in unknown_outputs.
 - **The logic missed 100 MHz at the flow's slow corner by 10.9 ns.** The first flow run (ss_100C_1v60, 5 % derate) found the signal-detect count, computed from the deserializer words at the pins, arriving 20.6 ns after a word that the falling edge launches, and register-to-register paths of up to 16.7 ns in the eye search's end-of-tap decision. The kit's full-adder cells, which the flow maps adders to, cost about 1 ns a bit at that corner. The words are now registered at the pins, the adders are left to ABC, the phase detector registers the vote's direction beside its counts, the loop filter forms its three candidate sums before the vote selects one, the lock detector judges a window on the word after it, the sequencer compares its time-out a word ahead, and the calibration registers its sample counts and compares a tap's eye on the word after its downward search. The logic then met both corners (`make flow`).
+- **The gain search missed 100 MHz at the flow's slow corner by 1.596 ns.** Its decision formed the trial's error (a 21-bit subtraction), took its magnitude, compared it with the kept and rejected trials', chose the next code and sized the wait from that code's move, all in one word (12.8 ns from the clock edge). The error, its magnitude and the wait are now registered a word apart, three words more a trial, and the flow met both corners with 0.156 ns of setup slack (`make flow`).
 - **The cal step was on at the middle tap code for a word at each end of GAIN_CAL.** The sequencer asserted calstep for the whole step, while the calibration set the tap to 0 one word after the step began and back to 16 on the word it ended. A model lane built from the gain sweep, which holds the step at tap codes 0 and 31 only, stopped on tap code 16. calstep now follows the search's own flag, which changes on the same word as its tap code.
 - **Treating every trim at the end of its range as a failed reading would fail the dies that need the calibration most.** On a die far over the target the output at tap code 31 and gain code 32 runs beyond the trim range at both signs (b/a about 2.5 times nominal at ss_cold, from the review's reach of about ±93 mV and a step of about 64 mV), which ER4's spread of 0.18 to 5.1 times nominal reaches. A trim at -63 with the step positive or +63 with it negative now bounds m31 from above and the opposite ends from below, and a bound that lies on one side of the target orders the trial (logic bench, die 1.12 times nominal, first trial bounded, nearest code 14 found).
 
