@@ -536,10 +536,10 @@ def path_maps(curves):
     """Large-signal maps of the main path and of every code's tap path, from the static curves.
 
     The tap path's curve at a code between the measured ones is interpolated in code."""
-    main = large_signal.path_map(LINEARITY_LEVELS, curves[LINEARITY_CODES[0]][2])
+    main = large_signal.path_map(LINEARITY_LEVELS, curves[LINEARITY_CODES[0]][2], PAD_PEAK)
     measured = {code: curves[code][2] for code in LINEARITY_CODES[1:]}
     tap_curves = large_signal.interpolate_curves(measured, TAP_CODES[1:])
-    return {"main": main, "tap": {code: large_signal.path_map(LINEARITY_LEVELS, curve)
+    return {"main": main, "tap": {code: large_signal.path_map(LINEARITY_LEVELS, curve, PAD_PEAK)
                                   for code, curve in tap_curves.items()}}
 
 

@@ -38,23 +38,36 @@ def small_signal_slope(levels, outputs):
     return float(slope)
 
 
-def path_map(levels, outputs):
+def path_map(levels, outputs, reach=None):
     """A path's static curve as a map from its linear output to its large-signal output.
 
     The linear output of an input level is the curve's small-signal slope times the level, so a
     path's small-signal response, passed through the map, takes the curve's compression. The map
     passes through zero. Returns (linear, actual), both rising with the level for a path of
-    positive gain and falling for one of negative gain, which is turned round so linear rises."""
+    positive gain and falling for one of negative gain, which is turned round so linear rises.
+
+    With reach, a curve that turns back is refused only between -reach and +reach, the levels
+    the input takes in use; beyond them the map is held flat where the curve falls."""
     levels, outputs = _check_curve(levels, outputs)
+    if reach is not None and not 0 < reach <= min(-levels[0], levels[-1]):
+        raise LargeSignalError(f"the reach {reach} V is not inside the static curve's levels")
     slope = small_signal_slope(levels, outputs)
     linear = slope * levels
     actual = outputs - np.interp(0.0, levels, outputs)
+    inside = np.ones(levels.size, dtype=bool) if reach is None else np.abs(levels) <= reach
     if slope < 0:
-        linear, actual = linear[::-1], actual[::-1]
+        linear, actual, inside = linear[::-1], actual[::-1], inside[::-1]
+
     # Take out the ramps' own ripple where a path has flattened, and refuse a curve that turns back.
-    if np.any(np.diff(actual) < -RIPPLE):
+    steps = np.diff(actual)
+    if np.any((steps < -RIPPLE) & inside[1:] & inside[:-1]):
         raise LargeSignalError("a static curve turns back, so its map is not monotonic")
-    return linear, np.maximum.accumulate(actual)
+
+    # Hold the curve flat outward from zero, so a fall beyond the reach never reaches inside it.
+    centre = int(np.argmin(np.abs(linear)))
+    upper = np.maximum.accumulate(actual[centre:])
+    lower = np.minimum.accumulate(actual[:centre + 1][::-1])[::-1]
+    return linear, np.concatenate([lower[:-1], upper])
 
 
 def apply_map(path, values):

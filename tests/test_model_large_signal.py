@@ -46,6 +46,29 @@ def test_a_curve_that_turns_back_or_is_garbled_fails():
         ls.path_map(LEVELS + 0.5, LEVELS)
 
 
+def test_a_turn_back_counts_only_inside_the_reach():
+    print("a curve that falls by 5 mV a step beyond 0.40 V: refused over the whole range and within 0.42 V, "
+          "held flat within 0.36 V, on either side and for a falling path")
+    outputs = 0.8 * LEVELS - 4 * np.clip(np.abs(LEVELS) - 0.4, 0, None) * np.sign(LEVELS)
+    with pytest.raises(ls.LargeSignalError):
+        ls.path_map(LEVELS, outputs)
+    with pytest.raises(ls.LargeSignalError):
+        ls.path_map(LEVELS, outputs, reach=0.42)
+    linear, actual = ls.path_map(LEVELS, outputs, reach=0.36)
+    assert np.all(np.diff(actual) >= 0)
+    assert ls.apply_map((linear, actual), [0.8 * 0.3]) == pytest.approx([0.8 * 0.3])
+    assert ls.apply_map((linear, actual), [0.8 * 0.45]) == pytest.approx([0.8 * 0.40], abs=1e-3)
+    linear, actual = ls.path_map(LEVELS, -outputs, reach=0.36)
+    assert ls.apply_map((linear, actual), [-0.8 * 0.3]) == pytest.approx([-0.8 * 0.3])
+    assert ls.apply_map((linear, actual), [-0.8 * 0.45]) == pytest.approx([-0.8 * 0.40], abs=1e-3)
+    with pytest.raises(ls.LargeSignalError):
+        ls.path_map(LEVELS, -outputs, reach=0.42)
+    print("a reach outside the curve's levels, or not positive, fails")
+    for reach in (0.5, 0.0, -0.2):
+        with pytest.raises(ls.LargeSignalError):
+            ls.path_map(LEVELS, outputs, reach=reach)
+
+
 def test_curves_between_measured_codes_and_from_code_zero():
     print("codes 10 and 20 measured: code 15 is their mean, code 5 half of code 10, code 25 refused")
     curves = ls.interpolate_curves({10: np.full(5, 1.0), 20: np.full(5, 3.0)}, [5, 10, 15, 20])
