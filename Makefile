@@ -35,6 +35,7 @@ layout: setup
 	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
 	signoff extract layout/extract.toml equalizer
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
+	$(PYTHON) layout/net_capacitance.py $(BUILD)/extracted/equalizer_merged.spice
 
 channel: setup
 	$(PYTHON) benches/channel_check.py $(BUILD)/channel --plot $(BUILD)/channel/channel_loss.png

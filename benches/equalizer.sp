@@ -84,8 +84,8 @@ echo "# delay_code tap_delay_ui ba_ratio" > equalizer_sweep.txt
 * Tap delay and the least and greatest boost at the ss, tt and ff delay codes of lane/trims.py, and the boost at
 * every tap code at the tt delay code only, whose curve gives the largest step between neighbouring codes
 * Copy a takes tap code t and copy b takes 31 - t, so the first run of each delay code compares codes 0 and 31 and
-* also gives the tap delay. Its sweep has 17 MHz steps, which land on 1, 290, 307 and 800 MHz. Each run needs its
-* own operating point, about 3 CPU s at tt, so the whole curve at all three delay codes took 48 of them.
+* also gives the tap delay, the common-mode conversion and the output offset at both ends. Its sweep has 17 MHz
+* steps, which land on 1, 290, 307 and 800 MHz. Each run needs its own operating point, about 3 CPU s at tt.
 foreach code 2 5 10
   let value = $code
   let bit3 = floor(value/8)*vhi
@@ -144,6 +144,25 @@ foreach code 2 5 10
       let ratio = 1 - real(hb[0]/ha[0])
       echo "delay_code $code: tap delay $&delay UI, b/a $&ratio"
       echo "delay $code $&delay $&ratio" >> equalizer_sweep.txt
+
+      * Common mode in, differential out at 800 MHz, at sigp and sign and at both copies' outputs
+      alter @vinn[acphase] = 0
+      ac lin 1 800e6 800e6
+      let common = mag((v(inpa)+v(inna))/2)
+      let inner = mag(v(xa.sigp)-v(xa.sign))/common
+      let outera = mag(v(outpa)-v(outna))/common
+      let outerb = mag(v(outpb)-v(outnb))/common
+      echo "common $code $&inner $&outera $&outerb" >> equalizer_sweep.txt
+      alter @vinn[acphase] = 180
+
+      * Output offset in mV with cal asserted, copy a at tap code 0 and copy b at 31
+      alter vcal dc = $&vhi
+      op
+      let offseta = (v(outpa)-v(outna))*1000
+      let offsetb = (v(outpb)-v(outnb))*1000
+      echo "delay_code $code: offset $&offseta mV at tap 0, $&offsetb mV at tap 31"
+      echo "offset $code $&offseta $&offsetb" >> equalizer_sweep.txt
+      alter vcal dc = 0
     end
   end
 end

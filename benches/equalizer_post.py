@@ -15,16 +15,21 @@ DELAY_CODES = {process: trims["delay"] for process, trims in STATIC_TRIMS.items(
 CURVE_CODE = DELAY_CODES["tt"]
 TAP_CODE_COUNT = 32
 SWEEP_FILE = "equalizer_sweep.txt"
+# A conversion the simulator returns as exactly zero is reported at this floor, in dB
+CONVERSION_FLOOR_DB = -240.0
 
 
 class SweepError(Exception):
     pass
 
 
-def parse_sweep(text):
+def parse_sweep(text, matching=None):
+    """Tap delays, b/a and boosts by code; the common-mode and offset lines go into matching when it is given"""
     delays = {}
     ratios = {}
     boosts = {}
+    commons = {}
+    offsets = {}
     finished = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -40,16 +45,51 @@ def parse_sweep(text):
                 ratios[code] = float(fields[3])
             elif fields[0] == "boost" and len(fields) == 4:
                 boosts[(int(fields[1]), int(fields[2]))] = float(fields[3])
+            elif fields[0] == "common" and len(fields) == 5:
+                commons[int(fields[1])] = tuple(float(value) for value in fields[2:])
+            elif fields[0] == "offset" and len(fields) == 4:
+                offsets[int(fields[1])] = (float(fields[2]), float(fields[3]))
             else:
                 raise ValueError
         except ValueError:
             raise SweepError(f"line {number} is garbled: {line!r}") from None
     if not finished:
         raise SweepError("the sweep has no end marker, so the deck stopped early")
-    for value in list(delays.values()) + list(ratios.values()) + list(boosts.values()):
+    values = list(delays.values()) + list(ratios.values()) + list(boosts.values())
+    values += [value for group in list(commons.values()) + list(offsets.values()) for value in group]
+    for value in values:
         if not math.isfinite(value):
             raise SweepError("the sweep holds a value that is not finite")
+    for group in commons.values():
+        if min(group) < 0:
+            raise SweepError("a common-mode conversion is negative, so the deck wrote no magnitude")
+    if matching is not None:
+        matching["common"] = commons
+        matching["offset"] = offsets
     return delays, ratios, boosts
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else CONVERSION_FLOOR_DB
+
+
+def matching_figures(matching, delay_code):
+    """Common-mode conversion at 800 MHz, worst of sigp and sign and both copies' outputs, and the output
+    offset's move from tap code 0 to 31, at the process's delay code"""
+    if delay_code not in matching.get("common", {}):
+        raise SweepError(f"the common-mode conversion at delay code {delay_code} is missing")
+    if delay_code not in matching.get("offset", {}):
+        raise SweepError(f"the output offset at delay code {delay_code} is missing")
+    inner, outer_low, outer_high = matching["common"][delay_code]
+    offset_low, offset_high = matching["offset"][delay_code]
+    return {
+        "cm_to_diff_db": decibels(max(inner, outer_low, outer_high)),
+        "cm_to_diff_input_db": decibels(inner),
+        "cm_to_diff_output_db": decibels(max(outer_low, outer_high)),
+        "offset_tap0_mv": offset_low,
+        "offset_tap31_mv": offset_high,
+        "offset_move_mv": abs(offset_high - offset_low),
+    }
 
 
 def figures(delays, ratios, boosts, delay_code):
@@ -88,8 +128,10 @@ def main():
     delay_code = DELAY_CODES[process]
     print(f"equalizer_post: process {process}, delay code {delay_code}")
     try:
-        delays, ratios, boosts = parse_sweep(path.read_text())
+        matching = {}
+        delays, ratios, boosts = parse_sweep(path.read_text(), matching)
         results = figures(delays, ratios, boosts, delay_code)
+        results.update(matching_figures(matching, delay_code))
     except SweepError as error:
         print(f"equalizer_post: {error}", file=sys.stderr)
         return 1

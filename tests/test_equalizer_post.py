@@ -23,6 +23,8 @@ def build_sweep(steps=None, end=True):
             if tap:
                 boost += (steps or {}).get(tap, 0.25)
             lines.append(f"boost {delay_code} {tap} {boost:.4f}")
+    for delay_code in post.DELAY_CODES.values():
+        lines += [f"common {delay_code} 0.0100 0.0020 0.0030", f"offset {delay_code} 0.4000 1.1000"]
     if end:
         lines.append("# end")
     return "\n".join(lines) + "\n"
@@ -48,6 +50,68 @@ def test_known_case_per_process():
     assert tt["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 0.7 + 1.5)
     assert ff["boost_max_db"] == pytest.approx(0.5 + 0.4 * 31 + 1.2 + 1.5)
     assert tt["boost_step_max_db"] == pytest.approx(1.9)
+
+
+def test_known_case_matching():
+    print("checking the stored sweep's common-mode conversion and offset move for each process")
+    matching = {}
+    post.parse_sweep(CASE.read_text(), matching)
+    ss = post.matching_figures(matching, post.DELAY_CODES["ss"])
+    tt = post.matching_figures(matching, post.DELAY_CODES["tt"])
+    ff = post.matching_figures(matching, post.DELAY_CODES["ff"])
+    # worst of the three places: an output at ss, the tap 31 output at tt, sigp and sign at ff
+    assert ss["cm_to_diff_db"] == pytest.approx(-30.0, abs=0.01)
+    assert ss["cm_to_diff_input_db"] == pytest.approx(-40.0, abs=0.01)
+    assert tt["cm_to_diff_db"] == pytest.approx(-47.96, abs=0.01)
+    assert tt["cm_to_diff_output_db"] == pytest.approx(-47.96, abs=0.01)
+    assert ff["cm_to_diff_db"] == pytest.approx(-26.02, abs=0.01)
+    assert ss["offset_move_mv"] == pytest.approx(2.0)
+    assert tt["offset_move_mv"] == pytest.approx(1.5)
+    assert tt["offset_tap0_mv"] == pytest.approx(-0.6)
+    assert tt["offset_tap31_mv"] == pytest.approx(0.9)
+    assert ff["offset_move_mv"] == 0.0
+
+
+@pytest.mark.parametrize("values, worst", [
+    ((0.001, 0.01, 0.002), -40.0),
+    ((0.01, 0.002, 0.001), -40.0),
+    ((0.002, 0.001, 0.01), -40.0),
+])
+def test_worst_conversion_in_any_order(values, worst):
+    print(f"checking the worst conversion of {values}")
+    result = post.matching_figures({"common": {5: values}, "offset": {5: (0.0, 0.0)}}, 5)
+    assert result["cm_to_diff_db"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 2.3), (2.3, 0.3), (-1.0, 1.0)])
+def test_offset_move_in_either_direction(low, high):
+    print(f"checking the offset move from {low} to {high} mV")
+    result = post.matching_figures({"common": {5: (0.01, 0.01, 0.01)}, "offset": {5: (low, high)}}, 5)
+    assert result["offset_move_mv"] == pytest.approx(2.0)
+
+
+def test_zero_conversion_reported_at_the_floor():
+    print("checking that an exactly symmetric conversion is reported at the floor")
+    result = post.matching_figures({"common": {5: (0.0, 0.0, 0.0)}, "offset": {5: (0.0, 0.0)}}, 5)
+    assert result["cm_to_diff_db"] == post.CONVERSION_FLOOR_DB
+
+
+def test_matching_lines_missing_or_garbled_fail():
+    print("checking that missing, short and negative matching lines fail")
+    text = build_sweep()
+    for prefix in ("common 5 ", "offset 5 "):
+        matching = {}
+        without = "\n".join(line for line in text.splitlines() if not line.startswith(prefix))
+        post.parse_sweep(without, matching)
+        with pytest.raises(post.SweepError):
+            post.matching_figures(matching, 5)
+    for good, broken in (("common 5 0.0100 0.0020 0.0030", "common 5 0.0100 0.0020"),
+                         ("offset 5 0.4000 1.1000", "offset 5 0.4000"),
+                         ("common 5 0.0100 0.0020 0.0030", "common 5 -0.0100 0.0020 0.0030")):
+        garbled = text.replace(good, broken)
+        assert garbled != text
+        with pytest.raises(post.SweepError):
+            post.parse_sweep(garbled, {})
 
 
 def test_least_and_greatest_codes_not_swapped():
@@ -139,6 +203,8 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     output = capsys.readouterr().out
     assert "tap_delay_ui = 0.6000" in output
     assert "boost_max_db = 8.7500" in output
+    assert "cm_to_diff_db = -40.0000" in output
+    assert "offset_move_mv = 0.7000" in output
 
 
 def test_main_fails_without_sweep(monkeypatch, tmp_path):
