@@ -8,7 +8,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (BUS, DEVICE_FLOOR, M4_WIDTH, Device, Strap, boundary, bus, bus_strap,  # noqa: E402
                      check_shorts, drop, frange, generate, label, mos, place, resistor, route, to_bus, track,
-                     write)
+                     via3, write)
 import supply  # noqa: E402
 
 NAME = "delay_chain"
@@ -123,9 +123,17 @@ def floorplan(devices):
     return plan
 
 
-def chain_bus(cell, last):
-    """Full bus but for chainp and chainn, which only the last cell draws, from its c11 take-offs"""
-    bus(cell, WIDTH, skip=("chainp", "chainn"))
+def chain_bus(cell, first, last):
+    """Bus without the code lines, which only the first cell draws up to its risers, and without chainp and
+    chainn, which only the last cell draws from its c11 take-offs"""
+    lines = ("line0", "line1", "line2", "line3")
+    pieces = {line: [(0.0, LINE_RISER_X[line] + M4_WIDTH / 2)] for line in lines}
+    bus(cell, WIDTH, skip=("chainp", "chainn") + (() if first else lines), pieces=pieces)
+
+    # Tie both guards to the vss drops that cross them
+    for x in (VSS_X, VSS_N_X):
+        for guard in ("guard_low", "guard_high"):
+            via3(cell, x, BUS[guard][0])
     if not last:
         return
     half = M4_WIDTH / 2
@@ -137,7 +145,7 @@ def chain_bus(cell, last):
 def delay_cell(name, devices, degeneration, first, last):
     cell = gdstk.Cell(name)
     plan = floorplan(devices)
-    chain_bus(cell, last)
+    chain_bus(cell, first, last)
     line_from = 0.5 if first else 0.0
     line_to = WIDTH - 0.5 if last else WIDTH
 

@@ -147,19 +147,26 @@ def check_shorts(cell):
 
 # Bus along the bottom of every block, so blocks placed side by side join by abutment:
 # name -> (centre y, width) in um from the block's bottom edge
+# sigp and sign run between two vss guards, so each has the same neighbours over its whole length, and nchain
+# lies between the vdd bus and the lower guard, away from the code lines. The code lines end in the first
+# chain cell and the chain's output pair starts in the last, so they share tracks.
 BUS = {
     "vss": (1.5, 3.0),
     "vdd": (5.1, 3.0),
     "nchain": (7.40, M4_WIDTH),
-    "line0": (8.08, M4_WIDTH),
-    "line1": (8.76, M4_WIDTH),
-    "line2": (9.44, M4_WIDTH),
-    "line3": (10.12, M4_WIDTH),
-    "sigp": (10.80, M4_WIDTH),
-    "sign": (11.48, M4_WIDTH),
-    "chainp": (12.16, M4_WIDTH),
-    "chainn": (12.84, M4_WIDTH),
+    "guard_low": (8.08, M4_WIDTH),
+    "sigp": (8.76, M4_WIDTH),
+    "sign": (9.44, M4_WIDTH),
+    "guard_high": (10.12, M4_WIDTH),
+    "line0": (10.80, M4_WIDTH),
+    "line1": (11.48, M4_WIDTH),
+    "line2": (12.16, M4_WIDTH),
+    "line3": (12.84, M4_WIDTH),
+    "chainp": (11.48, M4_WIDTH),
+    "chainn": (12.16, M4_WIDTH),
 }
+# nets of the tracks not named after their own net
+BUS_NET = {"guard_low": "vss", "guard_high": "vss", "chainp": "c11p", "chainn": "c11n"}
 # lowest centre of a block's own m4 track, and lowest edge of its devices
 BUS_TOP = 13.52
 DEVICE_FLOOR = 13.6
@@ -172,7 +179,7 @@ def bus(cell, width, skip=(), pieces=None):
             continue
         spans = (pieces or {}).get(name, [(0.0, width)])
         for x0, x1 in spans:
-            track(cell, x0, x1, y, w, name)
+            track(cell, x0, x1, y, w, BUS_NET.get(name, name))
 
 
 def bus_strap(name, x0, x1):

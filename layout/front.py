@@ -25,6 +25,9 @@ PITCH = 0.68
 VDD_WIDTH = 1.2
 VDD_RISERS = 4
 BITS = range(5)
+# sign runs on past its take-off by this much, because sigp's take-off in the first chain cell climbs one pair
+# higher than sign's and carries that much more load
+SIGN_BALANCE = 11.3
 
 
 def switch_size(bit):
@@ -352,7 +355,7 @@ def draw(folder):
     for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:
         supply.lift(cell, at[name], avoid=[at["csm"].box])
 
-    pieces = {"sigp": [(0, sig_x["sigp"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4)],
+    pieces = {"sigp": [(0, sig_x["sign"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4 + SIGN_BALANCE)],
               "chainp": [(0, chain_x["chainp"] + 0.4)], "chainn": [(0, chain_x["chainn"] + 0.4)]}
     bus(cell, width, skip=("line0", "line1", "line2", "line3"), pieces=pieces)
     boundary(cell, width, height)
