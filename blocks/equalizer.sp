@@ -198,7 +198,9 @@ xmt1 mainsp nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 
 xmt2 mainsn nmain vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.5 ad=39.44 as=39.44 pd=272.58 ps=272.58
 * peaking zero offsets the output pole, so tap code 0 keeps a small positive boost; 7.5 x 10 um holds it
 * above 0.2 dB at ff_hot with the drawn output wiring, where 7.5 x 7.5 gave -0.12 dB
-xcsm mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=10
+* two anti-parallel halves, so each main source carries one bottom plate
+xcsma mainsn mainsp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=5
+xcsmb mainsp mainsn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=5
 
 * Degeneration steps, each bit adds conductance across the main sources
 xrdg0 mainsp dgn0 vss sky130_fd_pr__res_high_po_0p35 l=4.36

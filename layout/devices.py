@@ -162,8 +162,8 @@ BUS = {
     "line1": (11.48, M4_WIDTH),
     "line2": (12.16, M4_WIDTH),
     "line3": (12.84, M4_WIDTH),
-    "chainp": (11.48, M4_WIDTH),
-    "chainn": (12.16, M4_WIDTH),
+    "chainp": (12.16, M4_WIDTH),
+    "chainn": (12.84, M4_WIDTH),
 }
 # nets of the tracks not named after their own net
 BUS_NET = {"guard_low": "vss", "guard_high": "vss", "chainp": "c11p", "chainn": "c11n"}

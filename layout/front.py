@@ -24,6 +24,8 @@ PITCH = 0.68
 # Top vdd track and its risers to the bus, sized for both output loads at ff_hot (2.8 mA)
 VDD_WIDTH = 1.2
 VDD_RISERS = 4
+# between the peaking capacitor's halves, room for the lower half's m4 lead
+MIM_GAP = 1.3
 BITS = range(5)
 # sign runs on past its take-off by this much, because sigp's take-off in the first chain cell climbs one pair
 # higher than sign's and carries that much more load
@@ -49,7 +51,7 @@ def make_devices():
     add(mos("front_mref", NFET, 8, 0.5, 2))
     add(resistor("front_rmref", HIGH_0P35, 16))
     add(resistor("front_rsm", HIGH_1P41, 1.95))
-    add(mim("front_csm", 7.5, 10.0))
+    add(mim("front_csm", 7.5, 5.0))
 
     # Degeneration steps
     add(resistor("front_rdg0", HIGH_0P35, 4.36))
@@ -156,8 +158,9 @@ def draw(folder):
     channel3 = [grid(top3 + 0.5 + PITCH * i) for i in range(8)]
     y4 = channel3[-1] + 0.6
 
-    # Row 4: peaking capacitor in the corner, loads, tap switches under their inverters
-    at["csm"] = place(cell, parts["csm"], 1.0, y4)
+    # Row 4: peaking capacitor halves stacked in the corner, loads, tap switches under their inverters
+    at["csma"] = place(cell, parts["csm"], 1.0, y4)
+    at["csmb"] = place(cell, parts["csm"], 1.0, at["csma"].box[3] + MIM_GAP)
     centre = (at["dumppa"].box[0] + at["dumppb"].box[2]) / 2
     width_loads = 2 * size(parts["loadp"])[0] + GAP
     placed, _ = row(cell, parts, ["loadp", "loadn"], centre - width_loads / 2, y4)
@@ -186,7 +189,7 @@ def draw(folder):
     port_y = grid(vdd_y + VDD_WIDTH / 2 + 0.7)
     supply_x = [grid(right + 0.7 + PITCH * k) for k in range(1 + VDD_RISERS)]
     width = grid(supply_x[-1] + 0.9)
-    height = grid(port_y + 0.9)
+    height = grid(max(port_y + 0.9, at["csmb"].box[3] + 1.1))
     vss_bus = devices.bus_strap("vss", 0, width)
     vdd_bus = devices.bus_strap("vdd", 0, width)
 
@@ -228,24 +231,35 @@ def draw(folder):
             landings += [(pin(f"sdg{bit}", "s"), x(f"sdg{bit}", 0.6)) for bit in range(3)]
         route(cell, net, channel1[level], landings)
 
-    # Peaking capacitor plates out on m4, clear of the capacitor
-    (tx0, ty0), (tx1, ty1) = at["csm"]["top"]
-    (bx0, by0), (bx1, by1) = at["csm"]["bottom"]
-    mim_right = at["csm"].box[2]
-    top_drop, bottom_drop = grid(mim_right + 0.64), grid(mim_right + 0.64 + PITCH)
-    top_y = grid(at["csm"].box[3] + 0.45)
-    rect(cell, "m4", tx1 - 1.5, ty1 - 0.5, tx1, top_y + 0.17)
-    devices.record(cell, "mainsp", "m4", tx1 - 1.5, ty1 - 0.5, tx1, top_y + 0.17)
-    top_plate = lead(cell, "mainsp", tx1 - 1.5, top_drop + 0.2, top_y)
-    bottom_y = grid((by0 + by1) / 2)
-    bottom_plate = lead(cell, "mainsn", bx0, bottom_drop + 0.2, bottom_y)
+    # Peaking capacitor: the lower half's top plate and the upper half's bottom plate to mainsp, the other two to
+    # mainsn, each out on m4 to a drop right of the capacitor
+    (ax0, ay0), (ax1, ay1) = at["csma"]["top"]
+    (sx0, sy0), (sx1, sy1) = at["csma"]["bottom"]
+    (bx0, by0), (bx1, by1) = at["csmb"]["top"]
+    (tx0, ty0), (tx1, ty1) = at["csmb"]["bottom"]
+    mim_right = max(at["csma"].box[2], at["csmb"].box[2])
+    mainsp_drop, mainsn_drop = grid(mim_right + 0.64), grid(mim_right + 0.64 + PITCH)
+    gap_y = grid((at["csma"].box[3] + at["csmb"].box[1]) / 2)
+    top_y = grid(at["csmb"].box[3] + 0.45)
+
+    # lower top plate up into the gap between the halves, across to the mainsp drop
+    rect(cell, "m4", ax1 - 1.5, ay1 - 0.5, ax1, gap_y + 0.17)
+    devices.record(cell, "mainsp", "m4", ax1 - 1.5, ay1 - 0.5, ax1, gap_y + 0.17)
+    lower_top = lead(cell, "mainsp", ax1 - 1.5, mainsp_drop + 0.2, gap_y)
+    upper_bottom = lead(cell, "mainsp", tx0, mainsp_drop + 0.2, grid((ty0 + ty1) / 2))
+    lower_bottom = lead(cell, "mainsn", sx0, mainsn_drop + 0.2, grid((sy0 + sy1) / 2))
+
+    # upper top plate over the capacitor to the mainsn drop
+    rect(cell, "m4", bx1 - 1.5, by1 - 0.5, bx1, top_y + 0.17)
+    devices.record(cell, "mainsn", "m4", bx1 - 1.5, by1 - 0.5, bx1, top_y + 0.17)
+    upper_top = lead(cell, "mainsn", bx1 - 1.5, mainsn_drop + 0.2, top_y)
 
     landings = [(pin(name, "s"), x(name, 0.81)) for name in ("main1a", "main1b")]
     landings += [(pin(f"rdg{bit}", "p"), x(f"rdg{bit}", 1.95 if bit == 2 else 1.3)) for bit in range(3)]
-    landings.append((top_plate, top_drop))
+    landings += [(lower_top, mainsp_drop), (upper_bottom, mainsp_drop)]
     route(cell, "mainsp", channel2[0], landings, x_to=max(link["mainsp"], x("main1b", 0.81)))
     landings = [(pin(name, "s"), x(name, 0.81)) for name in ("main2a", "main2b")]
-    landings += [(pin("rsm", "p"), x("rsm", 1.95)), (bottom_plate, bottom_drop)]
+    landings += [(pin("rsm", "p"), x("rsm", 1.95)), (lower_bottom, mainsn_drop), (upper_top, mainsn_drop)]
     route(cell, "mainsn", channel2[1], landings, x_to=max(link["mainsn"], x("main2b", 0.81)))
 
     # Degeneration steps
@@ -253,7 +267,7 @@ def draw(folder):
         offset = 1.0 if bit == 2 else 0.6
         route(cell, f"dgn{bit}", channel1[3], [(pin(f"rdg{bit}", "n"), x(f"rdg{bit}", offset)),
                                                (pin(f"sdg{bit}", "d"), x(f"sdg{bit}", 1.3))])
-    degen_x = [grid(bottom_drop + 0.76 * (k + 1)) for k in range(3)]
+    degen_x = [grid(mainsn_drop + 0.76 * (k + 1)) for k in range(3)]
     for bit in range(3):
         port = stub(cell, f"degen{bit}", degen_x[bit], port_y)
         route(cell, f"degen{bit}", channel2[2 + bit], [(pin(f"sdg{bit}", "g"), x(f"sdg{bit}", 0.6)),
@@ -353,7 +367,7 @@ def draw(folder):
 
     # Lift the DAC, main tail and mirror sources straight to the vss plane, clear of the capacitor
     for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:
-        supply.lift(cell, at[name], avoid=[at["csm"].box])
+        supply.lift(cell, at[name], avoid=[at["csma"].box, at["csmb"].box])
 
     pieces = {"sigp": [(0, sig_x["sign"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4 + SIGN_BALANCE)],
               "chainp": [(0, chain_x["chainp"] + 0.4)], "chainn": [(0, chain_x["chainn"] + 0.4)]}
