@@ -486,6 +486,45 @@ Review of the drawn equaliser and the routed logic
      - Current table in the equaliser's page (section Supply wiring): every path within half
        of the kit's 90 °C rating at ff_hot, except the vdd bus at a finger gap when fed from
        one end (0.76), so the lane connects both vdd pins.
+   * - ER5
+     - The chain cell's two tails sit apart along the bus current and its loads diagonally,
+       with no dummies. On the RC netlist with cal asserted the chain's output offset grows
+       by about 2.3 mV a cell (24.5 mV at c11, tt), and the output offset moves 27.6 mV (tt)
+       and 41.6 mV (ff_hot) from tap code 0 to 31.
+     - Serious
+     - Not drawn yet: interleaved tails and side-by-side loads with dummies in the chain cell,
+       matched arrays for the output loads.
+     - Equaliser bench on signoff/equalizer_rc.toml (offset_move_mv): 27.8 mV (tt) and
+       41.9 mV (ff_hot) on commit 3dfcbdf, against under 2 mV. Tests
+       ``tests/test_equalizer_post.py``.
+   * - ER6
+     - sigp carried 120.9 fF and sign 103.8 fF, with line3 beside sigp along the row; a
+       common-mode input came out -29.6 dB differential at 800 MHz (tt).
+     - Serious
+     - Bus order vdd, nchain, vss guard, sigp, sign, vss guard, code lines; the code lines end
+       in the first chain cell; sign runs on 11.3 µm in the front to match sigp's longer
+       take-off.
+     - sigp and sign 123.7 fF each (layout/net_capacitance.py). Conversion at sigp and sign
+       -56.6 to -60.0 dB, worst at the outputs -38.7 (ss_cold) to -40.7 dB (ff_hot), so
+       the -40 dB bound is met at ff_hot only (run M4). Tests
+       ``tests/test_net_capacitance.py``.
+   * - ER12
+     - The peaking capacitor's bottom plate was all on one main source, the tap DAC has no
+       centroid or dummies, the output loads are short and alone, nchain ran beside line0.
+     - Minor
+     - The peaking capacitor drawn as two anti-parallel halves (mainsp 79.3, mainsn
+       79.0 fF); nchain between the vdd bus and a vss guard (4.7 fF to the code lines,
+       against 35.1 fF to line0). The DAC, the output loads and nchain's decoupling are not
+       drawn yet.
+     - Worst conversion at tt from -36.8 to -39.4 dB with the split capacitor (runs M2 and
+       M3).
+   * - ER13
+     - The control inputs drive small gates with no antenna diodes.
+     - Minor
+     - Not drawn yet. A kit diode (sky130_fd_pr__diode_pw2nd_05v5) at each control pin
+       must be written with its area in m² (0.4356e-12 for 0.66 x 0.66 µm); Magic's own
+       netlist units (area=4.356e+11) simulate as a 0.9 mA leak.
+     - None yet.
 
 Review of the gain-calibration plan
 -----------------------------------

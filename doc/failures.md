@@ -55,6 +55,10 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **With the vss plane alone, b/a was 10 % high with resistance.** On the RC netlist, before the vdd via arrays, b/a at tap code 31 read 0.974 against 0.882 with capacitance only (tt). The via arrays on the load paths brought it to 0.875 and the vdd strip to 0.894, so the vdd wiring moves b/a as much as the ground does, and a wiring run has to carry both rails.
 - **The m5 plane lengthened the tap delay by 0.04 UI** on the judged netlist (1.032 UI at tt, 1.026 UI at ff_hot), because it adds capacitance to every m4 track under it. The delay codes were not taken again.
 - **The equaliser bench lost its sweep vectors after the new operating-point run.** A `let` after `op` lands in the op's plot, which the next analysis replaces. The deck returns to the constant plot before its own vectors.
+- **The capacitance-only netlist reads no layout offset.** With no wire resistance both copies of the drawn equaliser sit at exactly 0 mV with cal asserted at tap codes 0 and 31, so the bench's offset move is taken from the RC configuration, where it is 27.6 mV (tt) and 41.6 mV (ff_hot). The chain's output offset there grows by about 2.3 mV a cell, and the tap pair passes it to the output in proportion to the tap code.
+- **The bus left sigp 17 fF heavier than sign (ER6).** line3 ran beside sigp over the whole chain, where the code lines were not needed past the first cell's risers, and nothing ran beside sign. sigp and sign now run between two vss guards and the code lines end in the first chain cell, which left sigp 2.7 fF heavier from its longer take-off in the first chain cell, and sign runs on 11.3 µm in the front to match it.
+- **Moving the chain's output pair down onto the code line tracks unbalanced c11p and c11n** (1.58 % apart against 0.08 %), because c11n's track then lay at the edge of the m5 vdd strip and c11p's under it. The pair went back to the two top bus tracks.
+- **The worst common-mode conversion stayed at the outputs** after sigp and sign matched (-36.8 dB at tt). Splitting the peaking capacitor into anti-parallel halves brought it to -39.4 dB, and what is left comes from the main sources' unequal wiring to vss and nmain and the degeneration steps' switches on mainsn.
 
 ## Slicer
 

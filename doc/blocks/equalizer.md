@@ -78,28 +78,28 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 
 ![Equaliser layout](../plots/equalizer_layout.png)
 
-The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
+The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, two vss guards with sigp and sign between them, the four code lines and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
 | eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain | 90.4 x 71.6 |
 | eq_input | the four input transmission gates, the common-mode resistors and the five code inverters of cal and the delay code | 79.7 x 27.7 |
 | eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
-| eq_front | main pair, its tails, degeneration and the 7.5 x 10 µm peaking capacitor, tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
+| eq_front | main pair, its tails, degeneration and the peaking capacitor (two 7.5 x 5 µm halves), tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
 
 The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
 
-Capacitance extracted by Magic (`signoff extract layout/extract.toml equalizer`, coupling to every other net added in):
+Capacitance extracted by Magic (`signoff extract layout/extract.toml equalizer`, coupling to every other net added in). The rows for c11, sigp and sign, mainsp and mainsn and nchain are from the extracted layout of commit 3dfcbdf, which `make layout` prints through layout/net_capacitance.py; the others are from the first drawn cell.
 
 | Net | Total (fF) | Note |
 |---|---|---|
 | chain nodes c1p to c10p | 19.8 to 20.2 | 0.7 fF of it between the p and n nodes of one stage |
 | chain nodes c1n to c10n | 20.8 to 21.1 | |
-| c11p, c11n | 43.0, 44.6 | down to the bus and across to the tap pair's gates |
+| c11p, c11n | 52.7, 52.4 | down to the bus and across to the tap pair's gates |
 | outp, outn | 35.6, 35.5 | 4.8 fF between the two |
-| sigp, sign | 101.6, 83.4 | along the whole row to the main pair, sigp beside line3 |
-| mainsp, mainsn | 63.1, 65.8 | |
-| nchain | 533 | tail bias line to the chain, the replica and the DAC |
+| sigp, sign | 123.7, 123.7 | along the whole row to the main pair, between the vss guards |
+| mainsp, mainsn | 79.3, 79.0 | |
+| nchain | 614 | tail bias line to the chain, the replica and the DAC, 4.7 fF of it to the code lines |
 
 The chain's own wiring is about 5 fF a node. The rest of the 20 fF is what Magic extracts inside the generated devices on the node (the pair's drain stripes, the next gate and the varactor gates). The schematic once carried a 3 fF wire estimate and a 15 fF fixed load on c1 to c10. The fixed loads are gone, because the drawn chain carries that much by itself, and the delay codes were chosen again on the extracted netlist.
 
@@ -148,6 +148,35 @@ The figures below are from run W2, `make wiring` on the extracted layout of comm
 The bound is met at tt (+1.3 % and +0.28 dB) and missed at ff_hot (-1.9 % and -1.52 dB). Before the straps the supply bench read the chain tails +17.9 mV from the replica's ground on average at tt and the DAC +22.9 mV (the same bench on the layout that the review read), and the review's own RC run gave 7.3 dB at tap code 31. At tt the chain's ground offset alone would lower b/a by about 4 %, so part of the agreement there comes from resistance elsewhere in the replica's and the chain's signal paths that moves b/a the other way. With resistance the tap delay is 0.12 UI longer at both corners and lies outside the 0.85 to 1.15 UI row. These misses stand in `signoff/pending` (equalizer_supply_er1_er2).
 
 The m5 plane also adds capacitance to the m4 tracks under it. On the judged netlist (`signoff sim signoff/equalizer.toml equalizer --corner tt,ff_hot -j 2`, extracted, commit a2cd64e) the tap delay rose from 0.992 to 1.032 UI at tt and from 0.992 to 1.026 UI at ff_hot, the boost at tap code 31 went from 26.9 to 26.6 dB (tt) and from 21.5 to 21.3 dB (ff_hot), the boost at tap code 0 from 0.69 to 0.56 dB (tt) and from 0.25 to 0.15 dB (ff_hot), and the bandwidth at tap code 0 from 2.92 to 2.69 GHz (tt). b/a and the supply current are unchanged. The delay codes were not taken again.
+
+### Drawn matching
+
+sigp and sign run on the bus between two vss guard tracks, so each has a guard on one side and the other signal on the other over its whole length. nchain lies between the vdd bus and the lower guard. The code lines run above the upper guard and end at their risers in the first chain cell, and the chain's output pair takes the upper two tracks from the last chain cell on, where the code lines have ended. Both guards are tied to the chain cells' vss drops. sigp's take-off in the first chain cell climbs one pair higher than sign's, so sign runs on 11.3 µm past its take-off in the front to carry the same load. The peaking capacitor is drawn as two anti-parallel 7.5 x 5 µm halves stacked in the front's corner, so each main source carries one bottom plate.
+
+The bench prints the common-mode conversion at 800 MHz (cm_to_diff_db), the worst of the differential voltage at sigp and sign and at both copies' outputs over the common-mode voltage at the pins, with a common-mode source in place of the differential one. It also prints the output offset with cal asserted at tap codes 0 and 31 and its move (offset_move_mv). Without mismatch that move comes only from wire resistance, so it reads 0 on the capacitance-only netlist and is taken from signoff/equalizer_rc.toml.
+
+| Figure | Before (8a99cfe) | After (3dfcbdf) | Bound |
+|---|---|---|---|
+| sigp, sign (fF, extracted) | 120.9, 103.8 (15.2 % apart) | 123.7, 123.7 (0.00 %) | within 2 % |
+| mainsp, mainsn (fF) | 79.0, 75.0 | 79.3, 79.0 | |
+| nchain to the code lines (fF) | 35.1 to line0 (review) | 4.7 | |
+| Common-mode conversion at sigp and sign, tt | -29.8 dB | -58.2 dB | |
+| Common-mode conversion, worst, tt | -29.6 dB | -39.4 dB | under -40 dB |
+| Common-mode conversion, worst, ff_hot | -29.9 dB | -40.7 dB | under -40 dB |
+| Offset move from tap code 0 to 31, RC, tt | 27.6 mV | 27.8 mV | under 2 mV |
+| Offset move from tap code 0 to 31, RC, ff_hot | 41.6 mV | 41.9 mV | under 2 mV |
+
+The figures are from the extracted layout: `signoff sim signoff/equalizer.toml equalizer --corner C -j 2` (capacitance only, run M1 before and M4 after, 82 and 164 CPU s) and the same with signoff/equalizer_rc.toml at tt and ff_hot (runs M1R and M4R, 741 and 752 CPU s). At the five corners after the change (M4):
+
+| Corner | Boost, tap 31 (dB) | b/a, tap 31 | Tap delay (UI) | Common-mode conversion, worst (dB) | At sigp and sign (dB) |
+|---|---|---|---|---|---|
+| tt | 26.55 | 0.934 | 1.034 | -39.4 | -58.2 |
+| ss_hot | 46.26 | 1.005 | 1.082 | -39.3 | -56.6 |
+| ss_cold | 26.42 | 0.931 | 1.051 | -38.7 | -57.2 |
+| ff_hot | 21.20 | 0.889 | 1.027 | -40.7 | -59.0 |
+| ff_cold | 22.28 | 0.896 | 1.033 | -38.9 | -60.0 |
+
+Between them, run M2 (commit 0dbacf9, the guards alone) gave -36.8 dB at tt and run M3 (the split capacitor) -39.4 dB. The worst conversion is now at the outputs at tap code 0, so it comes from the main path. mainsp carries about 8 fF more to vss and nmain than mainsn, and mainsn carries the degeneration steps' switch side. The offset move is the chain's: with cal asserted on the RC netlist at tt the chain's differential output grows by about 2.3 mV a cell to 24.5 mV at c11, and the tap pair passes it to the output at tap code 31. The chain cell, the tap DAC and the output loads are drawn as before, and the control pins have no antenna diodes yet (signoff/pending, equalizer_matching_er5_er6).
 
 ## Crossed corners
 
