@@ -35,6 +35,7 @@ layout: setup
 	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
 	signoff extract layout/extract.toml equalizer
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
+	$(PYTHON) layout/net_capacitance.py $(BUILD)/extracted/equalizer_merged.spice
 
 # Merged fingers against Magic's raw netlist, operating points at tt and ff_hot (about 18 CPU s)
 fingers-check: headers layout
