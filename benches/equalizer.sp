@@ -20,6 +20,15 @@ rbn srcn innb 50
 
 * Code inputs, shared by both copies except the tap code
 vcal cal 0 0
+vcalstep calstep 0 0
+vcalneg calneg 0 0
+* gain trim at its reset code 32
+vgn5 gn5 0 {vdd}
+vgn4 gn4 0 0
+vgn3 gn3 0 0
+vgn2 gn2 0 0
+vgn1 gn1 0 0
+vgn0 gn0 0 0
 vdl3 dl3 0 0
 vdl2 dl2 0 0
 vdl1 dl1 0 0
@@ -39,8 +48,8 @@ vtb1 tb1 0 0
 vtb0 tb0 0 0
 
 * Two copies, so one AC run compares two tap codes
-xa inpa inna outpa outna cal ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refa vdda 0 equalizer
-xb inpb innb outpb outnb cal tb4 tb3 tb2 tb1 tb0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 refb vdd 0 equalizer
+xa inpa inna outpa outna cal calstep calneg ta4 ta3 ta2 ta1 ta0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 gn5 gn4 gn3 gn2 gn1 gn0 refa vdda 0 equalizer
+xb inpb innb outpb outnb cal calstep calneg tb4 tb3 tb2 tb1 tb0 dl3 dl2 dl1 dl0 dg2 dg1 dg0 gn5 gn4 gn3 gn2 gn1 gn0 refb vdd 0 equalizer
 
 * Slicer clocks and trims
 * The lane clocks d0 and e0 on one phase and d1 and e1 on the other, so at any instant two slicers evaluate and two

@@ -55,7 +55,7 @@ xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_first
 
 * Bias, gain lock and the locked tail line
-.subckt eq_bias iref nchain vdd vss
+.subckt eq_bias iref nchain pgate gain5 gain4 gain3 gain2 gain1 gain0 vdd vss
 
 * Constant-gm core, about 28 uA a branch at tt
 xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,7 +88,8 @@ xmcm cmref nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=
 * Rx = Ry, a step near 85 mV
 xrx cmref stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
 * long step sinks so their currents match at unequal drain voltages
-xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fixed part of the input step, 3/4 of the output step; the trim adds the rest
+xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.3867 as=0.3867 pd=3.0533 ps=3.0533
 * replica loads are two cell loads in series at half current
 xrrp1 vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrrp2 repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
@@ -101,9 +102,39 @@ xrrs2 repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
 xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xry repoutp target vss sky130_fd_pr__res_high_po_0p35 l=2.65
-xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 * matching sink on the other replica output
-xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+
+* Gain trim of the input step. Each unit the gain code leaves off adds about 1/124 of the output step, so
+* the input step runs from 1.26 (code 0) through 1.00 (code 32) to 0.75 (code 63) times the output step,
+* and a higher code gives a higher chain gain.
+xigain5 gain5 gainb5 vdd vss eq_inverter
+xigain4 gain4 gainb4 vdd vss eq_inverter
+xigain3 gain3 gainb3 vdd vss eq_inverter
+xigain2 gain2 gainb2 vdd vss eq_inverter
+xigain1 gain1 gainb1 vdd vss eq_inverter
+xigain0 gain0 gainb0 vdd vss eq_inverter
+* a quarter of the output step sets the unit line
+xmxcopy trimref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtrp trimref trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtrm trimgate trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 33 units, two more than a quarter of the step at an eighth of its density, because a unit at the
+* input step's drain voltage carries 7 % more than the diode's at tt
+xmtrd trimgate trimgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=33 mult=33 ad=0.0725 as=0.077 pd=0.79 ps=0.8379
+* binary units, their source switches scaled with them so every unit sees the same drop
+xmu5 stepin trimgate trims5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 mult=32 ad=0.0725 as=0.077 pd=0.79 ps=0.8394
+xmsw5 trims5 gainb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.0725 as=0.077 pd=0.79 ps=0.8394
+xmu4 stepin trimgate trims4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 mult=16 ad=0.0725 as=0.0816 pd=0.79 ps=0.8888
+xmsw4 trims4 gainb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.0725 as=0.0816 pd=0.79 ps=0.8888
+xmu3 stepin trimgate trims3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 mult=8 ad=0.0725 as=0.0906 pd=0.79 ps=0.9875
+xmsw3 trims3 gainb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.0725 as=0.0906 pd=0.79 ps=0.9875
+xmu2 stepin trimgate trims2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 mult=4 ad=0.0725 as=0.1087 pd=0.79 ps=1.185
+xmsw2 trims2 gainb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.0725 as=0.1087 pd=0.79 ps=1.185
+xmu1 stepin trimgate trims1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 mult=2 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xmsw1 trims1 gainb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xmu0 stepin trimgate trims0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsw0 trims0 gainb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Lock amplifier
 * low-threshold mirror, because a standard pfet leaves the pair no drain headroom with inputs near 1.5 V
@@ -115,10 +146,12 @@ xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=
 * dominant pole of the lock loop
 xccout vss lockout vss vss sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Steering pair, tail sized so it sits near balance at the needed chain current
-xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Steering pair, 1:5 so it balances at the sixth of its tail that the nominal die needs; the lock's error then stays
+* under 0.1 mV at gain code 32, where an even pair left 2 mV and moved b/a by a quarter
+xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 mult=20 ad=0.58 as=0.638 pd=4.29 ps=4.719
+* four times the chain current the nominal die needs, so the lock still holds the replica at gain code 63 at ff_cold
+xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=32 mult=32 ad=0.29 as=0.3081 pd=2.29 ps=2.4331
 
 * Locked tail line, 8 um at L 0.5 is one unit
 xmpd pchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -129,11 +162,26 @@ xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 
 .ends eq_bias
 
+* Step sign select, straight when calneg is low
+.subckt eq_select stepp stepn selp seln calneg calnegb vdd vss
+* the step nodes carry no current into the cal switches, so minimum gates serve
+xmpp stepp calneg selp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp stepp calnegb selp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpn stepn calneg seln vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnn stepn calnegb seln vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpxp stepn calnegb selp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnxp stepn calneg selp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpxn stepp calnegb seln vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnxn stepp calneg seln vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends eq_select
+
 * Input select and code lines
-.subckt eq_input inp inn cal delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 vdd vss
+.subckt eq_input inp inn cal calstep calneg delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 pgate vdd vss
 
 * Code inverters
 xical cal calb vdd vss eq_inverter
+xicalstep calstep calstepb vdd vss eq_inverter
+xicalneg calneg calnegb vdd vss eq_inverter
 xidl3 delay3 line3 vdd vss eq_inverter
 xidl2 delay2 line2 vdd vss eq_inverter
 xidl1 delay1 line1 vdd vss eq_inverter
@@ -144,8 +192,20 @@ xrcmp inp cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 xrcmn inn cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 xswp inp sigp calb cal vdd vss eq_switch
 xswn inn sign calb cal vdd vss eq_switch
-xswcp cmsense sigp cal calb vdd vss eq_switch
-xswcn cmsense sign cal calb vdd vss eq_switch
+xswcp selp sigp cal calb vdd vss eq_switch
+xswcn seln sign cal calb vdd vss eq_switch
+
+* Calibration step, a current through a resistor either side of cmsense, so stepp - stepn is about 70 mV at tt
+xrstp cmsense stepp vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2
+xrstn cmsense stepn vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2
+* source and sink both copy the core branch at a seventh of its width, so their difference leaves cmsense
+xmstp stepsrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
+xmstps stepp calstepb stepsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstf stepdio pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
+xmstd stepdio stepdio vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
+xmstn stepsnk stepdio vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
+xmstns stepn calstep stepsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel stepp stepn selp seln calneg calnegb vdd vss eq_select
 
 .ends eq_input
 
@@ -244,10 +304,11 @@ xmdn outn dumpgate dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 p
 
 .ends eq_front
 
-.subckt equalizer inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 iref vdd vss
+.subckt equalizer inp inn outp outn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0
++ gain5 gain4 gain3 gain2 gain1 gain0 iref vdd vss
 * Blocks in floorplan order, left to right along one row
-xbias iref nchain vdd vss eq_bias
-xinput inp inn cal delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 vdd vss eq_input
+xbias iref nchain pgate gain5 gain4 gain3 gain2 gain1 gain0 vdd vss eq_bias
+xinput inp inn cal calstep calneg delay3 delay2 delay1 delay0 sigp sign line3 line2 line1 line0 pgate vdd vss eq_input
 xchain sigp sign c11p c11n nchain line3 line2 line1 line0 vdd vss eq_chain
 xfront sigp sign c11p c11n nchain outp outn tap4 tap3 tap2 tap1 tap0 degen2 degen1 degen0 vdd vss eq_front
 .ends equalizer

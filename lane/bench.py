@@ -80,10 +80,11 @@ def reset_source(vdd, release):
 def lane_pins(codeset):
     """Static pin levels of the lane top for one set of codes."""
     groups = {
-        "eq": [("cal", 0)]
+        "eq": [("cal", 0), ("calstep", 0), ("calneg", 0)]
         + [(f"tap{4 - i}", b) for i, b in enumerate(codes.bits(codeset["tap"], 5))]
         + [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(codeset["delay"], 4))]
-        + [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(codeset["degen"], 3))],
+        + [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(codeset["degen"], 3))]
+        + [(f"gain{5 - i}", b) for i, b in enumerate(codes.bits(codeset.get("gain", codes.GAIN_RESET), 6))],
         "pi": [(f"dcode{5 - i}", b) for i, b in enumerate(codes.bits(codes.gray(codeset["phase"]), 6))]
         + [(f"ecode{5 - i}", b) for i, b in enumerate(codes.bits(codes.gray((codeset["phase"] + 16) % 64), 6))]
         + [(f"band{1 - i}", b) for i, b in enumerate(codes.bits(codeset["band"], 2))],
@@ -96,7 +97,8 @@ def lane_pins(codeset):
 
 LANE_PORTS = (
     "pad_p pad_n cki_p cki_n ckq_p ckq_n rst iref_eq iref_pid iref_pie "
-    "cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
+    "cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
+    "gain5 gain4 gain3 gain2 gain1 gain0 "
     + " ".join(f"{s}trim{i}" for s in ("d0", "d1", "e0", "e1") for i in range(6, -1, -1))
     + " " + " ".join(f"dcode{i}" for i in range(5, -1, -1))
     + " " + " ".join(f"ecode{i}" for i in range(5, -1, -1))

@@ -184,6 +184,8 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     lines.append("xterm pad_p pad_n vdd_die vss_die rx_termination")
     pins = [(f"delay{3 - i}", b) for i, b in enumerate(codes.bits(trims["delay"], 4))]
     pins += [(f"degen{2 - i}", b) for i, b in enumerate(codes.bits(trims["degen"], 3))]
+    pins += [(f"gain{5 - i}", b) for i, b in enumerate(codes.bits(trims.get("gain", codes.GAIN_RESET), 6))]
+    pins += [("calstep", 0), ("calneg", 0)]
     ties, nets = tie_nets({"eq": pins})
     lines += ties
 
@@ -193,7 +195,8 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
         level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
         lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
 
-    static = connect("cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0", nets)
+    static = connect("cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
+                     "gain5 gain4 gain3 gain2 gain1 gain0", nets)
     lines.append(f"xeq pad_p pad_n eqp eqn {static} iref_eq vdd_die vss_die equalizer")
     lines += ["Cw_eqp eqp vss_die 30f", "Cw_eqn eqn vss_die 30f"]
     for slicer in range(4):

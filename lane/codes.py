@@ -1,6 +1,10 @@
 """Code words for the lane's static inputs"""
 
 
+# Gain trim of the equaliser's chain at reset, and the code every bench without a search takes
+GAIN_RESET = 32
+
+
 def gray(value):
     return value ^ (value >> 1)
 

@@ -1,7 +1,8 @@
 * Receive lane top
 
 .subckt rx_lane pad_p pad_n cki_p cki_n ckq_p ckq_n rst iref_eq iref_pid iref_pie
-+ cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0
++ cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0
++ gain5 gain4 gain3 gain2 gain1 gain0
 + d0trim6 d0trim5 d0trim4 d0trim3 d0trim2 d0trim1 d0trim0
 + d1trim6 d1trim5 d1trim4 d1trim3 d1trim2 d1trim1 d1trim0
 + e0trim6 e0trim5 e0trim4 e0trim3 e0trim2 e0trim1 e0trim0
@@ -16,8 +17,8 @@
 
 * input
 xterm pad_p pad_n vdd vss rx_termination
-xeq pad_p pad_n eqp eqn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0
-+ degen2 degen1 degen0 iref_eq vdd vss equalizer
+xeq pad_p pad_n eqp eqn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0
++ degen2 degen1 degen0 gain5 gain4 gain3 gain2 gain1 gain0 iref_eq vdd vss equalizer
 
 * equaliser output bus to the four slicers, about 150 um each side
 Cw_eqp eqp vss 30f
