@@ -146,12 +146,13 @@ xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=
 * dominant pole of the lock loop
 xccout vss lockout vss vss sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Steering pair, 1:5 so it balances at the sixth of its tail that the nominal die needs; the lock's error then stays
-* under 0.1 mV at gain code 32, where an even pair left 2 mV and moved b/a by a quarter
+* Steering pair, 1:2 so it balances near the third of its tail that the nominal die needs at gain code 32
 xmb1 pchain lockout amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
-xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 mult=20 ad=0.58 as=0.638 pd=4.29 ps=4.719
-* four times the chain current the nominal die needs, so the lock still holds the replica at gain code 63 at ff_cold
-xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=32 mult=32 ad=0.29 as=0.3081 pd=2.29 ps=2.4331
+xmb2 vdd lockref amp2src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 ad=0.58 as=0.725 pd=4.29 ps=5.3625
+* Twice the old tail, so the lock follows the gain code to about code 56 on the nominal die. Five times
+* made a second operating point at tt, the chain at full current with its common mode collapsed and the
+* lock latched there, so the tail is kept small enough that the chain cannot reach it.
+xmbt amp2src nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=16 mult=16 ad=0.29 as=0.3263 pd=2.29 ps=2.5763
 
 * Locked tail line, 8 um at L 0.5 is one unit
 xmpd pchain pchain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
