@@ -119,22 +119,23 @@ xigain0 gain0 gainb0 vdd vss eq_inverter
 xmxcopy trimref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtrp trimref trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtrm trimgate trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 33 units, two more than a quarter of the step at an eighth of its density, because a unit at the
-* input step's drain voltage carries 7 % more than the diode's at tt
-xmtrd trimgate trimgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=33 mult=33 ad=0.0725 as=0.077 pd=0.79 ps=0.8379
+* 32 units, one more than a quarter of the step needs at an eighth of its density, because a unit at the
+* input step's drain voltage carries 5 % more than the diode's at tt; w = 1, as drawn fingers of 0.5 short their
+* source and drain straps
+xmtrd trimgate trimgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 mult=32 ad=0.145 as=0.1541 pd=1.29 ps=1.3706
 * binary units, their source switches scaled with them so every unit sees the same drop
-xmu5 stepin trimgate trims5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 mult=32 ad=0.0725 as=0.077 pd=0.79 ps=0.8394
-xmsw5 trims5 gainb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.0725 as=0.077 pd=0.79 ps=0.8394
-xmu4 stepin trimgate trims4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 mult=16 ad=0.0725 as=0.0816 pd=0.79 ps=0.8888
-xmsw4 trims4 gainb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.0725 as=0.0816 pd=0.79 ps=0.8888
-xmu3 stepin trimgate trims3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 mult=8 ad=0.0725 as=0.0906 pd=0.79 ps=0.9875
-xmsw3 trims3 gainb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.0725 as=0.0906 pd=0.79 ps=0.9875
-xmu2 stepin trimgate trims2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 mult=4 ad=0.0725 as=0.1087 pd=0.79 ps=1.185
-xmsw2 trims2 gainb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.0725 as=0.1087 pd=0.79 ps=1.185
-xmu1 stepin trimgate trims1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 mult=2 ad=0.0725 as=0.145 pd=0.79 ps=1.58
-xmsw1 trims1 gainb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.0725 as=0.145 pd=0.79 ps=1.58
-xmu0 stepin trimgate trims0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsw0 trims0 gainb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu5 stepin trimgate trims5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 mult=32 ad=0.145 as=0.1541 pd=1.29 ps=1.3706
+xmsw5 trims5 gainb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32 mult=32 ad=0.145 as=0.1541 pd=1.29 ps=1.3706
+xmu4 stepin trimgate trims4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.145 as=0.1631 pd=1.29 ps=1.4512
+xmsw4 trims4 gainb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.145 as=0.1631 pd=1.29 ps=1.4512
+xmu3 stepin trimgate trims3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.145 as=0.1812 pd=1.29 ps=1.6125
+xmsw3 trims3 gainb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.145 as=0.1812 pd=1.29 ps=1.6125
+xmu2 stepin trimgate trims2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.145 as=0.2175 pd=1.29 ps=1.935
+xmsw2 trims2 gainb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.145 as=0.2175 pd=1.29 ps=1.935
+xmu1 stepin trimgate trims1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmsw1 trims1 gainb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmu0 stepin trimgate trims0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsw0 trims0 gainb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Lock amplifier
 * low-threshold mirror, because a standard pfet leaves the pair no drain headroom with inputs near 1.5 V
@@ -164,16 +165,12 @@ xmnc nchain nchain vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 .ends eq_bias
 
 * Step sign select, straight when calneg is low
-.subckt eq_select stepp stepn selp seln calneg calnegb vdd vss
-* the step nodes carry no current into the cal switches, so minimum gates serve
+.subckt eq_select stepp stepn selp seln calneg calnegb vdd
+* pfets alone, because the step nodes sit near the pads' common mode and carry no current into the cal switches
 xmpp stepp calneg selp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnp stepp calnegb selp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn stepn calneg seln vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnn stepn calnegb seln vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpxp stepn calnegb selp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnxp stepn calneg selp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpxn stepp calnegb seln vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnxn stepp calneg seln vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends eq_select
 
 * Input select and code lines
@@ -206,7 +203,7 @@ xmstf stepdio pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.17
 xmstd stepdio stepdio vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
 xmstn stepsnk stepdio vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=2 mult=2 ad=0.174 as=0.348 pd=1.49 ps=2.98
 xmstns stepn calstep stepsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel stepp stepn selp seln calneg calnegb vdd vss eq_select
+xsel stepp stepn selp seln calneg calnegb vdd eq_select
 
 .ends eq_input
 

@@ -45,7 +45,7 @@ DEVICES = {
     "rcm2": ((HIGH_PO_1P41, 1.83), dict(n="cmref", p="cmmid")),
     "mcm": ((NFET, 8, 0.5, 5), dict(d="cmref", g="nchain", s="vss", b="vss")),
     "rx": ((HIGH_PO_0P35, 2.65), dict(n="stepin", p="cmref")),
-    "mxin": ((NFET, 4, 2, 2), dict(d="stepin", g="nbias", s="vss", b="vss")),
+    "mxin": ((NFET, 2, 2, 3), dict(d="stepin", g="nbias", s="vss", b="vss")),
     "rrp1": ((HIGH_PO_1P41, 1.83), dict(n="vdd", p="repmidp")),
     "rrp2": ((HIGH_PO_1P41, 1.83), dict(n="repoutp", p="repmidp")),
     "rrn1": ((HIGH_PO_1P41, 1.83), dict(n="vdd", p="repmidn")),
@@ -57,8 +57,8 @@ DEVICES = {
     "mrt1": ((NFET, 8, 0.5, 5), dict(d="repsp", g="nchain", s="vss", b="vss")),
     "mrt2": ((NFET, 8, 0.5, 5), dict(d="repsn", g="nchain", s="vss", b="vss")),
     "ry": ((HIGH_PO_0P35, 2.65), dict(n="target", p="repoutp")),
-    "mxout": ((NFET, 4, 2, 2), dict(d="target", g="nbias", s="vss", b="vss")),
-    "mxdum": ((NFET, 4, 2, 2), dict(d="repoutn", g="nbias", s="vss", b="vss")),
+    "mxout": ((NFET, 2, 2, 4), dict(d="target", g="nbias", s="vss", b="vss")),
+    "mxdum": ((NFET, 2, 2, 4), dict(d="repoutn", g="nbias", s="vss", b="vss")),
 
     # lock amplifier
     "ma1": ((NFET, 3, 0.5, 2), dict(d="lockout", g="target", s="ampsrc", b="vss")),
@@ -70,14 +70,45 @@ DEVICES = {
 
     # steering pair
     "mb1": ((NFET, 4, 0.5, 4), dict(d="pchain", g="lockout", s="amp2src", b="vss")),
-    "mb2": ((NFET, 4, 0.5, 4), dict(d="vdd", g="lockref", s="amp2src", b="vss")),
-    "mbt": ((NFET, 2, 0.25, 8), dict(d="amp2src", g="nbias", s="vss", b="vss")),
+    "mb2": ((NFET, 4, 0.5, 8), dict(d="vdd", g="lockref", s="amp2src", b="vss")),
+    "mbt": ((NFET, 2, 0.25, 16), dict(d="amp2src", g="nbias", s="vss", b="vss")),
 
     # locked tail line
     "mpd": ((PFET_LVT, 8, 1, 2), dict(d="pchain", g="pchain", s="vdd", b="vdd")),
     "mpc": ((PFET_LVT, 8, 1, 2), dict(d="nchain", g="pchain", s="vdd", b="vdd")),
     "mpst": ((PFET, 2, 1, 1), dict(d="nchain", g="pgate", s="vdd", b="vdd")),
     "mnc": ((NFET, 8, 0.5, 2), dict(d="nchain", g="nchain", s="vss", b="vss")),
+
+    # gain trim: unit line, gain code inverters, binary units and their source switches. A net named
+    # NET@K is NET on its own track in channel K, joined to NET's track by the link column in LINKS.
+    "mxcopy": ((NFET, 2, 2, 1), dict(d="trimref", g="nbias@4", s="vss", b="vss")),
+    "mtrp": ((PFET, 2, 2, 1), dict(d="trimref", g="trimref", s="vdd", b="vdd")),
+    "mtrm": ((PFET, 2, 2, 1), dict(d="trimgate", g="trimref", s="vdd", b="vdd")),
+    "mtrd": ((NFET, 1, 2, 32), dict(d="trimgate", g="trimgate", s="vss", b="vss")),
+    "mig5n": ((NFET, 0.5, 0.15, 1), dict(d="gainb5", g="gain5", s="vss", b="vss")),
+    "mig5p": ((PFET, 1, 0.15, 1), dict(d="gainb5", g="gain5", s="vdd", b="vdd")),
+    "mig4n": ((NFET, 0.5, 0.15, 1), dict(d="gainb4", g="gain4", s="vss", b="vss")),
+    "mig4p": ((PFET, 1, 0.15, 1), dict(d="gainb4", g="gain4", s="vdd", b="vdd")),
+    "mig3n": ((NFET, 0.5, 0.15, 1), dict(d="gainb3", g="gain3", s="vss", b="vss")),
+    "mig3p": ((PFET, 1, 0.15, 1), dict(d="gainb3", g="gain3", s="vdd", b="vdd")),
+    "mig2n": ((NFET, 0.5, 0.15, 1), dict(d="gainb2", g="gain2", s="vss", b="vss")),
+    "mig2p": ((PFET, 1, 0.15, 1), dict(d="gainb2", g="gain2", s="vdd", b="vdd")),
+    "mig1n": ((NFET, 0.5, 0.15, 1), dict(d="gainb1", g="gain1", s="vss", b="vss")),
+    "mig1p": ((PFET, 1, 0.15, 1), dict(d="gainb1", g="gain1", s="vdd", b="vdd")),
+    "mig0n": ((NFET, 0.5, 0.15, 1), dict(d="gainb0", g="gain0", s="vss", b="vss")),
+    "mig0p": ((PFET, 1, 0.15, 1), dict(d="gainb0", g="gain0", s="vdd", b="vdd")),
+    "mu5": ((NFET, 1, 2, 32), dict(d="stepin@6", g="trimgate", s="trims5", b="vss")),
+    "mu4": ((NFET, 1, 2, 16), dict(d="stepin@6", g="trimgate", s="trims4", b="vss")),
+    "mu3": ((NFET, 1, 2, 8), dict(d="stepin@6", g="trimgate", s="trims3", b="vss")),
+    "mu2": ((NFET, 1, 2, 4), dict(d="stepin@6", g="trimgate", s="trims2", b="vss")),
+    "mu1": ((NFET, 1, 2, 2), dict(d="stepin@6", g="trimgate", s="trims1", b="vss")),
+    "mu0": ((NFET, 1, 2, 1), dict(d="stepin@6", g="trimgate", s="trims0", b="vss")),
+    "msw5": ((NFET, 1, 0.15, 32), dict(d="trims5", g="gainb5", s="vss", b="vss")),
+    "msw4": ((NFET, 1, 0.15, 16), dict(d="trims4", g="gainb4", s="vss", b="vss")),
+    "msw3": ((NFET, 1, 0.15, 8), dict(d="trims3", g="gainb3", s="vss", b="vss")),
+    "msw2": ((NFET, 1, 0.15, 4), dict(d="trims2", g="gainb2", s="vss", b="vss")),
+    "msw1": ((NFET, 1, 0.15, 2), dict(d="trims1", g="gainb1", s="vss", b="vss")),
+    "msw0": ((NFET, 1, 0.15, 1), dict(d="trims0", g="gainb0", s="vss", b="vss")),
 }
 
 # Rows from the bottom up: devices packed from the left, replica pairs from the axis outwards,
@@ -88,6 +119,11 @@ ROWS = [
     (["mn1", "mn2", "rb", "msensen", "mstart", "miref", "mkick"],
      [("rrs1", "rrs2"), ("mr1", "mr2"), ("mxdum", "mxout")], ["ma1", "ma2", "ry", "mpd", "mpc"]),
     (["mp2", "mp1", "mp3", "mpst"], [("rrn1", "rrp1"), ("rrn2", "rrp2")], ["mal", "mar"]),
+    (["mxcopy", "mtrp", "mtrm"] + [f"mig{k}{side}" for k in range(5, -1, -1) for side in "np"], [], []),
+    (["mtrd"], [], []),
+    (["mu5", "mu0"], [], []),
+    (["mu4", "mu3", "mu2", "mu1"], [], []),
+    ([f"msw{k}" for k in range(5, -1, -1)], [], []),
 ]
 
 # Tracks of each channel from the bottom up, channel k running above row k. Nets on one track
@@ -98,32 +134,38 @@ CHANNELS = [
     [["nbias"], ["ampsrc"], ["startx", "cmref"], ["cmmid", "stepin"], ["lockout"], ["nchain"], ["repsp", "repsn"],
      ["vss"], ["vdd"]],
     [["ngate", "kick", "repoutn"], ["coresrc", "repsmid", "repoutp"], ["target"], ["pchain"], ["vdd"]],
-    [["pgate", "repmidn", "repmidp", "lockref"], ["iref"]],
+    [["pgate", "repmidn", "repmidp", "lockref"], ["iref"], ["vss"], ["vdd"]],
+    [["trimref"], ["nbias@4"], [f"gain{k}" for k in range(6)], ["vss"]],
+    [["trimgate"], ["vss"]],
+    [["stepin@6"], ["trims5"], ["trims0"], ["vss"]],
+    [["trims4"], ["trims3"], ["trims2"], ["trims1"], ["vss"]],
+    [[f"gainb{k}"] for k in range(6)],
 ]
 
 # Channel whose rail takes each row's supply pins, with row 0 dropping straight to the bus
-SUPPLY = {1: {"vss": 0, "vdd": 1}, 2: {"vss": 1, "vdd": 1}, 3: {"vdd": 2}}
+SUPPLY = {1: {"vss": 0, "vdd": 1}, 2: {"vss": 1, "vdd": 1}, 3: {"vdd": 2}, 4: {"vss": 3, "vdd": 3}, 5: {"vss": 4},
+          6: {"vss": 5}, 7: {"vss": 6}, 8: {"vss": 7}}
 
 # Drop column of every pin, counted on the m3 grid from the left vss spine (column 0). The right-hand
 # device of each replica pair is left out, because it drops at the mirror image of its partner's columns.
 DROPS = {
     # row 0
     "msensep": dict(d=11, g=8, s=4, b=7),
-    "ccout": dict(d=81, g=82, s=81, b=81),
+    "ccout": dict(d=97, g=98, s=97, b=97),
 
     # row 1
     "mnb": dict(d=5, g=6, s=5, b=5),
     "mat": dict(d=12, g=13, s=12, b=12),
-    "mbt": dict(d=21, g=22, s=22, b=22),
-    "rcm1": dict(n=30, p=29),
-    "rcm2": dict(n=36, p=38),
-    "rx": dict(n=43, p=42),
-    "mxin": dict(d=51, g=52, s=51, b=51),
-    "mrt1": dict(d=62, g=63, s=62, b=62),
-    "mcm": dict(d=83, g=84, s=83, b=83),
-    "mnc": dict(d=92, g=92, s=92, b=92),
-    "mb1": dict(d=100, g=101, s=100, b=101),
-    "mb2": dict(d=109, g=110, s=109, b=110),
+    "mbt": dict(d=24, g=26, s=26, b=26),
+    "rcm1": dict(n=36, p=35),
+    "rcm2": dict(n=42, p=44),
+    "rx": dict(n=49, p=48),
+    "mxin": dict(d=59, g=60, s=59, b=59),
+    "mrt1": dict(d=72, g=73, s=72, b=72),
+    "mcm": dict(d=93, g=94, s=93, b=93),
+    "mnc": dict(d=101, g=101, s=101, b=101),
+    "mb1": dict(d=109, g=110, s=109, b=110),
+    "mb2": dict(d=121, g=122, s=121, b=122),
 
     # row 2
     "mn1": dict(d=4, g=5, s=4, b=4),
@@ -133,24 +175,62 @@ DROPS = {
     "mstart": dict(d=28, g=26, s=27, b=28),
     "miref": dict(d=34, g=34, s=34, b=34),
     "mkick": dict(d=40, g=41, s=40, b=40),
-    "rrs1": dict(n=64, p=64),
-    "mr1": dict(d=58, g=59, s=58, b=57),
-    "mxdum": dict(d=48, g=49, s=48, b=48),
-    "ma1": dict(d=96, g=96, s=95, b=94),
-    "ma2": dict(d=102, g=103, s=102, b=103),
-    "ry": dict(n=108, p=109),
-    "mpd": dict(d=115, g=116, s=115, b=115),
-    "mpc": dict(d=124, g=124, s=123, b=123),
+    "rrs1": dict(n=74, p=74),
+    "mr1": dict(d=68, g=69, s=68, b=67),
+    "mxdum": dict(d=53, g=55, s=53, b=53),
+    "ma1": dict(d=112, g=112, s=111, b=110),
+    "ma2": dict(d=118, g=119, s=118, b=119),
+    "ry": dict(n=124, p=125),
+    "mpd": dict(d=131, g=132, s=131, b=131),
+    "mpc": dict(d=140, g=140, s=139, b=139),
 
     # row 3
     "mp2": dict(d=8, g=8, s=8, b=8),
     "mp1": dict(d=20, g=21, s=21, b=21),
     "mp3": dict(d=37, g=37, s=36, b=36),
     "mpst": dict(d=50, g=51, s=51, b=51),
-    "rrn1": dict(n=64, p=64),
-    "rrn2": dict(n=57, p=57),
-    "mal": dict(d=90, g=91, s=91, b=91),
-    "mar": dict(d=109, g=109, s=109, b=109),
+    "rrn1": dict(n=74, p=74),
+    "rrn2": dict(n=67, p=67),
+    "mal": dict(d=100, g=101, s=101, b=101),
+    "mar": dict(d=119, g=119, s=119, b=119),
+
+    # row 4
+    "mxcopy": dict(g=5, d=7, s=4, b=3),
+    "mtrp": dict(g=14, d=15, s=12, b=11),
+    "mtrm": dict(g=22, d=24, s=21, b=20),
+    "mig5n": dict(g=29, d=31, s=28, b=28),
+    "mig5p": dict(g=35, d=36, s=34, b=34),
+    "mig4n": dict(g=41, d=42, s=40, b=39),
+    "mig4p": dict(g=47, d=48, s=46, b=45),
+    "mig3n": dict(g=52, d=53, s=51, b=51),
+    "mig3p": dict(g=58, d=59, s=58, b=57),
+    "mig2n": dict(g=64, d=65, s=63, b=63),
+    "mig2p": dict(g=70, d=71, s=69, b=69),
+    "mig1n": dict(g=76, d=77, s=75, b=74),
+    "mig1p": dict(g=82, d=83, s=81, b=80),
+    "mig0n": dict(g=87, d=88, s=86, b=86),
+    "mig0p": dict(g=93, d=94, s=92, b=92),
+
+    # row 5
+    "mtrd": dict(g=58, d=85, s=30, b=14),
+
+    # row 6
+    "mu5": dict(g=58, d=85, s=30, b=14),
+    "mu0": dict(g=118, d=119, s=116, b=116),
+
+    # row 7
+    "mu4": dict(g=32, d=45, s=17, b=8),
+    "mu3": dict(g=76, d=84, s=68, b=64),
+    "mu2": dict(g=101, d=105, s=97, b=95),
+    "mu1": dict(g=115, d=118, s=113, b=112),
+
+    # row 8
+    "msw5": dict(g=15, d=21, s=9, b=5),
+    "msw4": dict(g=37, d=40, s=33, b=32),
+    "msw3": dict(g=50, d=52, s=47, b=47),
+    "msw2": dict(g=58, d=60, s=57, b=57),
+    "msw1": dict(g=66, d=67, s=64, b=64),
+    "msw0": dict(g=72, d=73, s=70, b=70),
 }
 
 # Spacing and wiring
@@ -161,6 +241,9 @@ MARGIN = 0.6
 SPINES = {"vss": 1.0, "vdd": 1.68}
 NCHAIN_SPINE = 2.36
 REACH = 0.4
+# Link columns of the NET@K tracks, and the column where pgate drops to the bus level
+LINKS = {"nbias@4": 2, "stepin@6": 54}
+PGATE_EXPORT = 47
 
 
 def build_devices():
@@ -261,6 +344,7 @@ def draw(folder):
         raise RuntimeError(f"{CELL}: rows or drops do not cover the devices")
     channel_of = {net: k for k, tracks in enumerate(CHANNELS) for nets in tracks for net in nets
                   if net not in SPINES}
+    base_net = {net: net.split("@")[0] for net in channel_of}
 
     # Stack rows and channels
     row_y = []
@@ -301,14 +385,31 @@ def draw(folder):
             else:
                 landings.setdefault(net, []).append((device[name], x))
 
+    # Join each NET@K track to NET's track at its link column
+    for alias, index in LINKS.items():
+        x = column(index)
+        y_alias = track_y[(alias, channel_of[alias])]
+        landings[base_net[alias]].append((Strap(x - 0.2, x + 0.2, y_alias, "m4"), x))
+        landings[alias].append((None, x))
+
+    # pgate leaves on the bus level towards the input block, which copies it for the calibration step
+    x = column(PGATE_EXPORT)
+    landings["pgate"].append((Strap(x - 0.2, x + 0.2, BUS["chainp"][0], "m4"), x))
+    track(cell, x - M4_WIDTH / 2, width, BUS["chainp"][0], net="pgate")
+
     # Route the signal nets, nchain on to its spine
     landings["nchain"].append((bus_strap("nchain", 0, width), width - NCHAIN_SPINE))
     for net, pins in landings.items():
-        route(cell, net, track_y[(net, channel_of[net])], pins)
+        drops = [pin for pin in pins if pin[0] is not None]
+        reach = [x for _, x in pins] if len(drops) < len(pins) else [None]
+        route(cell, base_net[net], track_y[(net, channel_of[net])], drops, x_from=min(reach, default=None),
+              x_to=max(reach, default=None))
 
-    # Mark the iref port on its own track
-    iref = [x for _, x in landings["iref"]]
-    ports = {"iref": (grid(sum(iref) / len(iref)), grid(track_y[("iref", channel_of["iref"])]))}
+    # Mark the ports on their own tracks
+    ports = {}
+    for net in ["iref"] + [f"gain{k}" for k in range(6)]:
+        xs = [x for _, x in landings[net]]
+        ports[net] = (grid(sum(xs) / len(xs)), grid(track_y[(net, channel_of[net])]))
 
     bus(cell, width, skip=[name for name in BUS if name not in ("vss", "vdd", "nchain")])
     boundary(cell, width, height)

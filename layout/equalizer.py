@@ -17,8 +17,8 @@ from devices import BUS, M4_WIDTH, boundary, label, rect, write  # noqa: E402
 
 # Blocks left to right along the row; their buses join by abutment
 BLOCKS = (("xbias", bias), ("xinput", input_select), ("xchain", delay_chain), ("xfront", front))
-PORTS = ("inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
-         "iref vdd vss").split()
+PORTS = ("inp inn outp outn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
+         "gain5 gain4 gain3 gain2 gain1 gain0 iref vdd vss").split()
 
 RENDER = """
 import klayout.db as db

@@ -14,7 +14,9 @@ NFET_LVT, PFET_LVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt
 
 # Device rows and the block's own m4 tracks above them
 ROW = DEVICE_FLOOR + 0.2
-TRACKS = {"cal": 0.0, "calb": 0.68, "inp": 1.36, "inn": 2.04, "cmsense": 2.72}
+TRACKS = {"cal": 0.0, "calb": 0.68, "inp": 1.36, "inn": 2.04, "cmsense": 2.72, "calstep": 3.40, "calstepb": 4.08,
+          "calneg": 4.76, "calnegb": 5.44, "stepp": 6.12, "stepn": 6.80, "selp": 7.48, "seln": 8.16,
+          "stepsrc": 8.84, "stepdio": 9.52, "stepsnk": 10.20}
 GAP_N = 0.8
 GAP_P = 1.5
 
@@ -27,7 +29,28 @@ def devices():
         "sw_n": mos("input_switch_n", NFET_LVT, 3, 0.15, 2),
         "sw_p": mos("input_switch_p", PFET_LVT, 4, 0.35, 4),
         "r_cm": resistor("input_common_mode", "sky130_fd_pr__res_xhigh_po_0p35", 3),
+        # calibration step source and its sign select
+        "st_p": mos("input_step_p", PFET, 1.2, 1, 2),
+        "st_n": mos("input_step_n", NFET, 1.2, 1, 2),
+        "st_swp": mos("input_step_switch_p", PFET, 1, 0.15),
+        "st_swn": mos("input_step_switch_n", NFET, 1, 0.15),
+        "r_st": resistor("input_step", "sky130_fd_pr__res_xhigh_po_0p35", 1.2),
+        "sel": mos("input_select", PFET, 1, 0.15),
     }
+
+# Step source and sign select, left to right: (device, pin nets d g s b, gap after)
+STEP = (
+    ("mstp", "st_p", ("stepsrc", "pgate", "vdd", "vdd"), GAP_P),
+    ("mstps", "st_swp", ("stepp", "calstepb", "stepsrc", "vdd"), GAP_P),
+    ("mstf", "st_p", ("stepdio", "pgate", "vdd", "vdd"), GAP_P),
+    ("msel_pp", "sel", ("stepp", "calneg", "selp", "vdd"), GAP_P),
+    ("msel_pn", "sel", ("stepn", "calneg", "seln", "vdd"), GAP_P),
+    ("msel_xp", "sel", ("stepn", "calnegb", "selp", "vdd"), GAP_P),
+    ("msel_xn", "sel", ("stepp", "calnegb", "seln", "vdd"), GAP_P),
+    ("mstd", "st_n", ("stepdio", "stepdio", "vss", "vss"), 1.0),
+    ("mstn", "st_n", ("stepsnk", "stepdio", "vss", "vss"), 1.0),
+    ("mstns", "st_swn", ("stepn", "calstep", "stepsnk", "vss"), GAP_N),
+)
 
 
 def draw(folder):
@@ -47,10 +70,15 @@ def draw(folder):
         return p
 
     inverters = []
-    for name in ("cal", "delay0", "delay1", "delay2", "delay3"):
+    for name in ("cal", "calstep", "calneg", "delay0", "delay1", "delay2", "delay3"):
         n = put("inv_n", 1.0)
         p = put("inv_p", GAP_P)
         inverters.append((name, n, p))
+    step = []
+    for name, key, nets, gap in STEP:
+        step.append((name, key, put(key, gap), nets))
+    r_stp = put("r_st", GAP_N)
+    r_stn = put("r_st", GAP_P)
     switches = {}
     for name in ("swcp", "swp"):
         n = put("sw_n", 1.0)
@@ -69,17 +97,17 @@ def draw(folder):
     ports = {}
 
     # Code inverters: gates up to the port track, outputs down to the line bus
-    port_y = y["cmsense"] + 0.68
+    port_y = max(y.values()) + 0.68
     for name, n, p in inverters:
         cx_n = (n.box[0] + n.box[2]) / 2
         cx_p = (p.box[0] + p.box[2]) / 2
         to_bus(cell, "vss", [(n["s"], cx_n - 0.9), (n["b"], cx_n - 0.9)])
         to_bus(cell, "vdd", [(p["s"], cx_p - 0.75), (p["b"], cx_p - 0.75)])
-        if name == "cal":
-            route(cell, "cal", y["cal"], [(n["g"], cx_n - 0.05), (p["g"], cx_p + 0.7)])
-            route(cell, "calb", y["calb"], [(n["d"], cx_n + 0.9), (p["d"], cx_p - 0.2)])
-            route(cell, "cal", port_y, [(n["g"], cx_n - 0.05)])
-            ports["cal"] = (cx_n - 0.05, port_y)
+        if name in ("cal", "calstep", "calneg"):
+            route(cell, name, y[name], [(n["g"], cx_n - 0.05), (p["g"], cx_p + 0.7)])
+            route(cell, name + "b", y[name + "b"], [(n["d"], cx_n + 0.9), (p["d"], cx_p - 0.2)])
+            route(cell, name, port_y, [(n["g"], cx_n - 0.05)])
+            ports[name] = (cx_n - 0.05, port_y)
             continue
         line = "line" + name[-1]
         route(cell, name, port_y, [(n["g"], cx_n - 0.05), (p["g"], cx_p + 0.7)])
@@ -88,7 +116,7 @@ def draw(folder):
 
     # Transmission gates: a side up to its track, b side down to the signal bus
     gates = {"swp": ("inp", "sigp", "calb", "cal"), "swn": ("inn", "sign", "calb", "cal"),
-             "swcp": ("cmsense", "sigp", "cal", "calb"), "swcn": ("cmsense", "sign", "cal", "calb")}
+             "swcp": ("selp", "sigp", "cal", "calb"), "swcn": ("seln", "sign", "cal", "calb")}
     for name, (a, b, en, enb) in gates.items():
         n, p = switches[name]
         cx_n = (n.box[0] + n.box[2]) / 2
@@ -106,8 +134,29 @@ def draw(folder):
         route(cell, pad, y[pad], [(r["p"], cx + 0.4)])
         route(cell, "cmsense", y["cmsense"], [(r["n"], cx - 0.6)])
 
+    # Step source and select: signals up to their tracks, pgate down to its bus-level track, rails to the bus
+    columns = {"st_p": (1.0, 0.3, -1.0), "st_n": (1.0, 0.3, -1.0)}
+    for name, key, device, (d, g, s, b) in step:
+        cx = (device.box[0] + device.box[2]) / 2
+        xd, xg, xs = columns.get(key, (0.7, 0.0, -0.7))
+        for pin, net, x in (("d", d, xd), ("g", g, xg), ("s", s, xs)):
+            if net in ("vdd", "vss"):
+                to_bus(cell, net, [(device[pin], cx + x)])
+            elif net == "pgate":
+                route(cell, net, BUS["chainp"][0], [(device[pin], cx + x)])
+            else:
+                route(cell, net, y[net], [(device[pin], cx + x)])
+        to_bus(cell, b, [(device["b"], cx + xs)])
+    for r, net in ((r_stp, "stepp"), (r_stn, "stepn")):
+        cx = (r.box[0] + r.box[2]) / 2
+        route(cell, net, y[net], [(r["p"], cx + 0.35)])
+        route(cell, "cmsense", y["cmsense"], [(r["n"], cx - 0.35)])
+    pgate_x = max(w[4] for w in WIRES[cell.name] if w[0] == "pgate" and w[1] == "m4")
+    route(cell, "pgate", BUS["chainp"][0], [], x_from=0.0, x_to=pgate_x)
+
     # Join each net's track pieces across the block
-    for net in ("cal", "calb", "inp", "inn", "cmsense"):
+    for net in ("cal", "calb", "inp", "inn", "cmsense", "calstep", "calstepb", "calneg", "calnegb", "stepp", "stepn",
+                "selp", "seln", "stepsrc", "stepdio", "stepsnk"):
         pieces = [w for w in WIRES.get(cell.name, []) if w[0] == net and w[1] == "m4" and abs((w[3] + w[5]) / 2 - y[net]) < 1e-3]
         lo = min(w[2] for w in pieces)
         hi = max(w[4] for w in pieces)
