@@ -141,7 +141,13 @@ def netlist(env, vdd, trims):
     return lines
 
 
-def step_lines(tap, gain, vdd):
+def lock_nodes(cells):
+    """The lock amplifier's input nodes, named as the schematic's hierarchy or as the flat extraction."""
+    flat = re.search(r"\bxbias_target\b", Path(cells).read_text()) is not None
+    return tuple(f"xeq.xbias{'_' if flat else '.'}{node}" for node in ("target", "repoutn"))
+
+
+def step_lines(tap, gain, vdd, lock=("xeq.xbias.target", "xeq.xbias.repoutn")):
     """Output with the + and - step at one tap and gain code, echoed as 'step TAP GAIN SIGN VOLTS'.
 
     Every slicer is held in precharge, which leaves its latch nothing to decide at the operating point."""
@@ -149,7 +155,7 @@ def step_lines(tap, gain, vdd):
              f"alter vcalstep dc = {vdd}"]
     for sign, level in (("plus", 0), ("minus", vdd)):
         lines += [f"alter vcalneg dc = {level}", "op", "let out = v(outp) - v(outn)",
-                  "let lock = v(xeq.xbias.target) - v(xeq.xbias.repoutn)",
+                  f"let lock = v({lock[0]}) - v({lock[1]})",
                   f'echo "step {tap} {gain} {sign} $&out"', f'echo "lock {tap} {gain} {sign} $&lock"', "destroy all"]
     lines += ["alter vcal dc = 0", "alter vcalstep dc = 0", "alter vcalneg dc = 0"]
     return lines
@@ -206,10 +212,10 @@ def step(found, tap, gain):
         raise CalibrationError(f"no step reading at tap code {tap}, gain code {gain}") from None
 
 
-def final_lines(gain, vdd):
+def final_lines(gain, vdd, lock):
     """At the chosen gain code: the step at the calibration tap again, and the response at tap codes 0
     and 31 at low frequency and at 800 MHz."""
-    lines = step_lines(CAL_TAP, gain, vdd) + [f"alter vckhi dc = {vdd}"]
+    lines = step_lines(CAL_TAP, gain, vdd, lock) + [f"alter vckhi dc = {vdd}"]
     for tap in (0, CAL_TAP):
         lines += [f"alter vcode dc = {tap}",
                   f"ac lin 3 {LOW_FREQUENCY:.4e} {BOOST_FREQUENCY:.4e}",
@@ -260,7 +266,8 @@ def main():
           flush=True)
 
     # Step at tap code 0, read once
-    log = run(deck(env, vdd, trims, step_lines(0, codes.GAIN_RESET, vdd)), folder, "step_tap0")
+    lock = lock_nodes(env["netlist"])
+    log = run(deck(env, vdd, trims, step_lines(0, codes.GAIN_RESET, vdd, lock)), folder, "step_tap0")
     plus0, minus0 = step(read_steps(log), 0, codes.GAIN_RESET)
     m0, saturated0 = step_reading(plus0, minus0)
     print(f"  tap 0: output {plus0 * 1e3:+.2f} and {minus0 * 1e3:+.2f} mV, read as m0 = {m0 * 1e3:.2f} mV", flush=True)
@@ -270,7 +277,7 @@ def main():
     # Search the gain code
     def measure(gain):
         nonlocal saturated
-        text = run(deck(env, vdd, trims, step_lines(CAL_TAP, gain, vdd)), folder, f"trial_{gain}")
+        text = run(deck(env, vdd, trims, step_lines(CAL_TAP, gain, vdd, lock)), folder, f"trial_{gain}")
         plus, minus = step(read_steps(text), CAL_TAP, gain)
         outputs[gain] = (plus, minus)
         m31, clipped = step_reading(plus, minus)
@@ -284,7 +291,7 @@ def main():
     print(f"  search kept gain code {chosen} after {len(readings)} trials", flush=True)
 
     # Judge the chosen code
-    log = run(deck(env, vdd, trims, final_lines(chosen, vdd)), folder, "final")
+    log = run(deck(env, vdd, trims, final_lines(chosen, vdd, lock)), folder, "final")
     again = step(read_steps(log), CAL_TAP, chosen)
     if max(abs(a - b) for a, b in zip(again, outputs[chosen])) > GUARD_TOLERANCE:
         raise CalibrationError(f"the final run reads {again} at gain code {chosen} against {outputs[chosen]}, "
