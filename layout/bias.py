@@ -393,10 +393,10 @@ def draw(folder):
         landings[base_net[alias]].append((Strap(x - 0.2, x + 0.2, y_alias, "m4"), x))
         landings[alias].append((None, x))
 
-    # pgate leaves on the bus level towards the input block, which copies it for the calibration step
+    # pgate leaves on the sigp track's level, free left of the input switches, towards the input block, which copies it for the calibration step
     x = column(PGATE_EXPORT)
-    landings["pgate"].append((Strap(x - 0.2, x + 0.2, BUS["chainp"][0], "m4"), x))
-    track(cell, x - M4_WIDTH / 2, width, BUS["chainp"][0], net="pgate")
+    landings["pgate"].append((Strap(x - 0.2, x + 0.2, BUS["sigp"][0], "m4"), x))
+    track(cell, x - M4_WIDTH / 2, width, BUS["sigp"][0], net="pgate")
 
     # Route the signal nets, nchain on to its spine
     landings["nchain"].append((bus_strap("nchain", 0, width), width - NCHAIN_SPINE))

@@ -143,7 +143,7 @@ def draw(folder):
             if net in ("vdd", "vss"):
                 to_bus(cell, net, [(device[pin], cx + x)])
             elif net == "pgate":
-                route(cell, net, BUS["chainp"][0], [(device[pin], cx + x)])
+                route(cell, net, BUS["sigp"][0], [(device[pin], cx + x)])
             else:
                 route(cell, net, y[net], [(device[pin], cx + x)])
         to_bus(cell, b, [(device["b"], cx + xs)])
@@ -152,7 +152,7 @@ def draw(folder):
         route(cell, net, y[net], [(r["p"], cx + 0.35)])
         route(cell, "cmsense", y["cmsense"], [(r["n"], cx - 0.35)])
     pgate_x = max(w[4] for w in WIRES[cell.name] if w[0] == "pgate" and w[1] == "m4")
-    route(cell, "pgate", BUS["chainp"][0], [], x_from=0.0, x_to=pgate_x)
+    route(cell, "pgate", BUS["sigp"][0], [], x_from=0.0, x_to=pgate_x)
 
     # Join each net's track pieces across the block
     for net in ("cal", "calb", "inp", "inn", "cmsense", "calstep", "calstepb", "calneg", "calnegb", "stepp", "stepn",
