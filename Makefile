@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 include harness/harness.mk
 
-.PHONY: all setup headers tables tables-commit layout fingers-check lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch channel wiring clean
+.PHONY: all setup headers tables tables-commit layout fingers-check lane logic flow test unit signoff handoff handoff-fast crossed crossings decoupling quadrants mismatch mismatch-gain channel wiring clean
 
 all: setup headers tables harness layout
 
@@ -91,6 +91,14 @@ MISMATCH_SAMPLES ?= 10
 mismatch: setup
 	-signoff sim benches/mismatch/mismatch.toml mismatch --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out $(BUILD)/mismatch
 	$(PYTHON) benches/mismatch_report.py $(BUILD)/mismatch --corners tt,ss_cold --samples $(MISMATCH_SAMPLES)
+
+# Gain calibration over 50 mismatch dies at tt and ss_cold, outside CI (ER4); seed k draws the same die at both
+# corners. signoff's exit status counts the rows, so the report judges the figures itself.
+GAIN_DIES ?= 50
+GAIN_JOBS ?= 2
+mismatch-gain: setup layout
+	-signoff sim signoff/equalizer.toml equalizer_cal --corner tt,ss_cold --samples $(GAIN_DIES) -j $(GAIN_JOBS) --out $(BUILD)/mismatch_gain
+	$(PYTHON) benches/mismatch_gain.py $(BUILD)/mismatch_gain/spec/values.csv --corners tt,ss_cold --dies $(GAIN_DIES)
 
 # Equaliser with its wiring's resistance against capacitance only, fingers as drawn, outside CI (ER1)
 # signoff's exit status also counts the boost row, so the report judges each run's own log.

@@ -172,12 +172,14 @@ def pwl(times, values):
 # front end
 
 def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_TAP}", clocks=("vss_die",) * 4,
-              gain_sources=False):
+              gain_sources=False, tap_bits=None):
     """Channel, termination, equaliser and four idle slicers as in the lane, with the tap and cal pins on sources.
 
-    The tap bits follow the level of vcode, so one alter sets the whole tap code. Without the
-    channel the bench drives the pads itself. With gain_sources the gain bits follow vgain as the
-    tap bits follow vcode, and calstep and calneg are sources too; else they are tied to the
+    The tap bits follow the level of vcode, so one alter sets the whole tap code; with code_source
+    None they are sources of their own, at CHECK_TAP or at tap_bits (a value for each bit), which
+    tap_alters sets. Without the channel the bench drives the pads itself. With gain_sources the
+    gain bits are sources at the reset code, which gain_alters sets, and calstep and calneg are
+    sources too; else they are tied to the
     trims' gain code (the reset code without one) with the step off."""
     lines = [f"* lane front end, corner {env['corner']}"] + includes(env) + bench_supply(vdd)
     lines += ["xdecap vdd_die vss_die decoupling scale={decap_scale}"]
@@ -198,15 +200,18 @@ def front_end(env, vdd, trims, channel=True, code_source=f"Vcode code 0 {CHECK_T
     lines += ties
 
     # tap code and cal from the bench
-    lines += [code_source, "Vcal cal 0 0"]
-    for bit in range(5):
-        level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
-        lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
+    if code_source is None:
+        lines.append("Vcal cal 0 0")
+        levels = tap_bits or tap_levels(CHECK_TAP, vdd)
+        lines += [f"Vtap{bit} tap{bit} 0 {levels[bit]}" for bit in range(5)]
+    else:
+        lines += [code_source, "Vcal cal 0 0"]
+        for bit in range(5):
+            level = f"floor(floor(v(code) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(code) + 0.5) / {2 ** (bit + 1)})"
+            lines.append(f"Btap{bit} tap{bit} 0 V = {vdd} * ({level})")
     if gain_sources:
-        lines += [f"Vgain gain 0 {codes.GAIN_RESET}", "Vcalstep calstep 0 0", "Vcalneg calneg 0 0"]
-        for bit in range(6):
-            level = f"floor(floor(v(gain) + 0.5) / {2 ** bit}) - 2 * floor(floor(v(gain) + 0.5) / {2 ** (bit + 1)})"
-            lines.append(f"Bgain{bit} gain{bit} 0 V = {vdd} * ({level})")
+        lines += ["Vcalstep calstep 0 0", "Vcalneg calneg 0 0"]
+        lines += [f"Vgain{bit} gain{bit} 0 {level}" for bit, level in gain_levels(codes.GAIN_RESET, vdd).items()]
 
     static = connect("cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
                      "gain5 gain4 gain3 gain2 gain1 gain0", nets)
@@ -226,25 +231,54 @@ def start_point_deck(env, vdd, trims):
     return "\n".join(lines) + "\n"
 
 
+def tap_levels(code, vdd):
+    """Level of each tap bit's source at a tap code"""
+    return {bit: vdd * ((code >> bit) & 1) for bit in range(5)}
+
+
+def tap_alters(code, vdd):
+    return [f"alter vtap{bit} dc = {level}" for bit, level in tap_levels(code, vdd).items()]
+
+
+def gain_levels(code, vdd):
+    """Level of each gain bit's source at a gain code"""
+    return {bit: vdd * ((code >> bit) & 1) for bit in range(6)}
+
+
+def gain_alters(code, vdd):
+    return [f"alter vgain{bit} dc = {level}" for bit, level in gain_levels(code, vdd).items()]
+
+
 def small_signal_deck(env, vdd, trims, start_point):
     """Transfer to the slicer input at every tap code, the equaliser's output offset with cal asserted
     at OFFSET_CODES, then the large-signal pulse at the check code.
 
     KLU starts each operating point from the sparse solver's solution at the middle code. Direct
-    Newton fails on every operating point at ff_cold and gmin stepping then costs over 4 s, so
-    each search starts with gmin stepping, which ends at the same point in about 2 s there and
-    costs about 0.7 s more at the corners where Newton converges. The transmitter sources carry
-    the AC drive and the pulse together, so one deck load serves both."""
+    Newton fails on every operating point at ff_cold, so each search skips it. Gmin stepping is
+    skipped too and source stepping finds the point: with the gain trim and step source drawn, gmin
+    stepping overflowed a resistor's model at some codes at tt before source stepping rescued it,
+    and source stepping alone gave the same transfer within 1e-5 in less time. Source stepping
+    cannot start the pulse's transient, so that runs first, from the start point at the check
+    code, with gmin stepping. The tap bits are sources of their own here, because with them
+    following vcode's level through floor() the transient's first step failed at ss_cold. The
+    transmitter sources carry the AC drive and the pulse together, so one deck load serves both."""
     times, values = pulse_source(CHECK_LAUNCH)
-    lines = front_end(env, vdd, trims)
+    lines = front_end(env, vdd, trims, code_source=None)
     lines += [
         f"Vtxp txp_src 0 dc 0 ac 0.5 {transmitter.pwl_text(times, values / 2)}",
         f"Vtxn txn_src 0 dc 0 ac -0.5 {transmitter.pwl_text(times, -values / 2)}",
     ]
     lines += start_nodesets(start_point)
-    lines += [".option klu noopiter", ".control"]
+    lines += [
+        ".option klu noopiter",
+        ".control",
+        f"tran 10p {CHECK_LAUNCH + CHECK_SPAN:.4e} 0 {TMAX:.1e}",
+        "wrdata pulse.dat v(eqp) v(eqn)",
+        "destroy all",
+        "option gminsteps=0",
+    ]
     for code in TAP_CODES:
-        lines.append(f"alter vcode dc = {code}")
+        lines += tap_alters(code, vdd)
         if code in OFFSET_CODES:
             lines += [
                 f"alter vcal dc = {vdd}",
@@ -265,27 +299,23 @@ def small_signal_deck(env, vdd, trims, start_point):
                 f"wrdata {name}.dat h_re h_im",
                 "destroy all",
             ]
-    lines += [
-        f"alter vcode dc = {CHECK_TAP}",
-        f"tran 10p {CHECK_LAUNCH + CHECK_SPAN:.4e} 0 {TMAX:.1e}",
-        "wrdata pulse.dat v(eqp) v(eqn)",
-        ".endc",
-        ".end",
-    ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def gain_sweep_deck(env, vdd, trims, start_point):
     """Equaliser output with cal and calstep asserted, the step positive and negative, at tap codes 0 and 31
     and every gain code of GAIN_SWEEP_CODES, with the pads at rest."""
-    lines = front_end(env, vdd, trims, gain_sources=True)
+    lines = front_end(env, vdd, trims, code_source=None, gain_sources=True)
     lines += ["Vtxp txp_src 0 0", "Vtxn txn_src 0 0"]
     lines += start_nodesets(start_point)
-    lines += [".option klu noopiter", ".control", f"alter vcal dc = {vdd}", f"alter vcalstep dc = {vdd}"]
+    # Source stepping alone, as in the small-signal deck: gmin stepping overflowed a resistor's model and
+    # met a singular matrix at cmsense at ss_hot and ff_hot.
+    lines += [".option klu noopiter gminsteps=0", ".control", f"alter vcal dc = {vdd}", f"alter vcalstep dc = {vdd}"]
     for gain in GAIN_SWEEP_CODES:
-        lines.append(f"alter vgain dc = {gain}")
+        lines += gain_alters(gain, vdd)
         for tap in GAIN_SWEEP_TAPS:
-            lines.append(f"alter vcode dc = {tap}")
+            lines += tap_alters(tap, vdd)
             for negative in (0, 1):
                 lines += [
                     f"alter vcalneg dc = {vdd * negative}",
@@ -465,7 +495,9 @@ def linearity_deck(env, vdd, trims, start_point):
         rise = start + LINEARITY_SETTLE
         pad_times += [rise, rise + LINEARITY_RAMP, rise + 2 * LINEARITY_RAMP]
         pad_values += [-LINEARITY_SWING, LINEARITY_SWING, -LINEARITY_SWING]
-    lines = front_end(env, vdd, trims, channel=False, code_source=f"Vcode code 0 {pwl(code_times, code_values)}")
+    # Each tap bit is a source of its own, since a B source on vcode's level stopped the run at ff_cold
+    tap_bits = {bit: pwl(code_times, [vdd * ((code >> bit) & 1) for code in code_values]) for bit in range(5)}
+    lines = front_end(env, vdd, trims, channel=False, code_source=None, tap_bits=tap_bits)
     lines += [f"Vpads pad_p pad_n {pwl(pad_times, pad_values)}"]
     lines += start_nodesets(start_point)
     lines += [

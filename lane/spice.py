@@ -10,8 +10,9 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky1
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n"
 FATAL = re.compile(r"(^error|\berror:|fatal|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|could not find|transient op started)", re.I | re.M)
 
-# a singular matrix met during true gmin stepping, with nothing but blank lines before its completion
-RECOVERED = re.compile(r"Warning: singular matrix:  ?check node \S+\s*\n(?:\s*\n)*Note: True gmin stepping completed")
+# a singular matrix met during true gmin or source stepping, with nothing but blank lines before its completion
+RECOVERED = re.compile(r"Warning: singular matrix:  ?check node \S+\s*\n(?:\s*\n)*"
+                       r"Note: (?:True gmin|Source) stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -51,7 +52,7 @@ def cpu_seconds():
 def fatal(text):
     """The first line of an ngspice log that voids the run, or None.
 
-    A singular-matrix warning inside gmin stepping that ngspice then reports completed is part of
+    A singular-matrix warning inside gmin or source stepping that ngspice then reports completed is part of
     the operating-point search, not a failure; any other match voids the run."""
     recovered = [match.span() for match in RECOVERED.finditer(text)]
     for match in FATAL.finditer(text):

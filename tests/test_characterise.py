@@ -638,14 +638,14 @@ def fake_env(tmp_path):
 
 
 def test_gain_sources_drive_each_bit_with_its_weight(tmp_path):
-    print("the six gain sources decode vgain into gain5..gain0, most significant first")
+    print("the six gain sources start at the reset code 32, and gain_alters sets gain5..gain0 by weight")
     lines = ch.front_end(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0}, gain_sources=True)
-    sources = {line.split()[1]: line.split("V = ", 1)[1] for line in lines if line.startswith("Bgain")}
-    assert sorted(sources) == [f"gain{bit}" for bit in range(6)]
-    for code in range(64):
-        values = {node: eval(text.replace("v(gain)", repr(code + 1e-9)), {"floor": np.floor})
-                  for node, text in sources.items()}
-        assert [values[f"gain{bit}"] / VDD for bit in range(5, -1, -1)] == ch.codes.bits(code, 6)
+    sources = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Vgain")}
+    assert sources == {f"gain{bit}": (VDD if bit == 5 else 0.0) for bit in range(6)}
+    for code in (0, 1, 37, 63):
+        alters = {line.split()[1]: float(line.split()[-1]) for line in ch.gain_alters(code, VDD)}
+        assert [alters[f"vgain{bit}"] / VDD for bit in range(5, -1, -1)] == ch.codes.bits(code, 6)
+    assert not any(line.startswith("Bgain") for line in lines)
     equaliser = next(line for line in lines if line.startswith("xeq"))
     assert " cal calstep calneg tap4 " in equaliser and " gain5 gain4 gain3 gain2 gain1 gain0 " in equaliser
 
@@ -666,5 +666,17 @@ def test_gain_sweep_deck_reads_both_signs_at_both_taps(tmp_path):
     deck = ch.gain_sweep_deck(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0}, start)
     assert deck.count("\nop\n") == 4 * len(ch.GAIN_SWEEP_CODES)
     assert f"alter vcal dc = {VDD}" in deck and f"alter vcalstep dc = {VDD}" in deck
-    assert "alter vgain dc = 63" in deck and "alter vcode dc = 31" in deck and f"alter vcalneg dc = {VDD}" in deck
+    assert deck.count(f"alter vgain0 dc = {VDD}") == sum(code & 1 for code in ch.GAIN_SWEEP_CODES)
+    assert f"alter vtap4 dc = {VDD}" in deck and f"alter vcalneg dc = {VDD}" in deck
+    assert "gminsteps=0" in deck and "Bgain" not in deck and "Btap" not in deck
     assert 'echo "gain_step 63 31 1 $&output"' in deck
+
+
+def test_tap_bit_sources_at_a_code(tmp_path):
+    print("code 16 sets bit 4 alone, code 5 bits 0 and 2, at the corner's supply")
+    assert ch.tap_levels(16, 1.8) == {0: 0.0, 1: 0.0, 2: 0.0, 3: 0.0, 4: 1.8}
+    assert ch.tap_levels(5, 1.71) == {0: 1.71, 1: 0.0, 2: 1.71, 3: 0.0, 4: 0.0}
+    assert ch.tap_alters(31, 1.89) == [f"alter vtap{bit} dc = 1.89" for bit in range(5)]
+    deck = ch.front_end(fake_env(tmp_path), VDD, {"delay": 7, "degen": 0}, code_source=None)
+    print("with code_source None the deck has no vcode and no B source on a tap bit")
+    assert f"Vtap4 tap4 0 {VDD}" in deck and not any(line.startswith(("Vcode", "Btap")) for line in deck)

@@ -84,3 +84,13 @@ def test_cpu_seconds_counts_finished_children():
                    check=True)
     spent = spice.cpu_seconds() - before
     assert 0.25 < spent < 0.6
+
+
+def test_singular_matrix_inside_completed_source_stepping_passes():
+    print("a singular matrix that source stepping steps past passes; one it gives up on fails")
+    recovered = ("Note: Starting source stepping\nWarning: singular matrix:  check node xeq.xfront_dumpgate\n\n"
+                 "Note: Source stepping completed\n")
+    assert spice.fatal(CLEAN + recovered) is None
+    failed = ("Note: Starting source stepping\nWarning: singular matrix:  check node xeq.xfront_dumpgate\n\n"
+              "Warning: source stepping failed\n")
+    assert spice.fatal(CLEAN + failed) == "singular matrix"
