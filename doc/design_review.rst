@@ -451,6 +451,10 @@ on the delay trim, so it has no test yet.
 Review of the drawn equaliser and the routed logic
 --------------------------------------------------
 
+The drawn equaliser and the routed logic were reviewed with runs on the extracted netlist and
+the routed block. Items ER1 to ER14 are the findings. The rows below are those taken up so far,
+and the others stand in ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -486,6 +490,24 @@ Review of the drawn equaliser and the routed logic
      - Current table in the equaliser's page (section Supply wiring): every path within half
        of the kit's 90 °C rating at ff_hot, except the vdd bus at a finger gap when fed from
        one end (0.76), so the lane connects both vdd pins.
+   * - ER3
+     - The merged extraction wrote each transistor's fingers as one finger of the summed
+       width, and the schematic gave no device its finger count, so a chain tail drawn as 8
+       fingers of 10 µm was simulated as one 80 µm finger. The supply read 9.65 mA at tt
+       against 8.19 mA as drawn, and the boost at tap code 31 26.9 against 21.7 dB.
+     - Serious
+     - The schematic writes every FET at its finger width with ``m`` and ``mult`` the
+       drawn finger count and the junctions of one finger. The merge keeps the finger width
+       and writes the same. The delay codes were chosen again (ss from 2 to 1, tt 5 and ff
+       10 unchanged).
+     - ``make fingers-check``: every merged device's current within 0.0004 % of its
+       fingers' sum at tt and ff_hot, and the supply the same in both netlists (part of
+       ``make test``). ``tests/test_fingers.py`` and ``tests/test_fingers_check.py``.
+       Equaliser bench at the five corners, extracted: boost at tap code 31 17.6 to
+       35.3 dB, tap delay 0.972 to 1.016 UI. Lane bench: no error, eye 185.6 (tt), 189.0
+       (ss_hot), 203.3 (ss_cold) and 155.7 mV (ff_hot), model within 3.4 %. At ff_cold the
+       model and lane benches stop in the static-curve run, so the item stays in
+       ``signoff/pending``.
    * - ER5
      - The chain cell's two tails sit apart along the bus current and its loads diagonally,
        with no dummies. On the RC netlist with cal asserted the chain's output offset grows
@@ -652,38 +674,3 @@ the code at every sampled code. The step source (a matched pfet and nfet pair mi
 kohm poly resistors either side of cmsense, with small sign-select gates ahead of the cal switches, so nothing is added on
 sigp and sign) gave 70.6 (ss_cold) to 113.9 mV (ff_hot) at sigp and sign and 55 to 83 mV at the output at tap 0. With
 calstep low it leaves the boost unchanged within 0.0001 dB. These runs fold into GR2 to GR4 and are not yet built.
-
-Review of the drawn equaliser and the routed logic
---------------------------------------------------
-
-The drawn equaliser and the routed logic were reviewed with runs on the extracted netlist and
-the routed block. Items ER1 to ER14 are the findings. The rows below are those taken up so far,
-and the others stand in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Item
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - ER3
-     - The merged extraction wrote each transistor's fingers as one finger of the summed
-       width, and the schematic gave no device its finger count, so a chain tail drawn as 8
-       fingers of 10 µm was simulated as one 80 µm finger. The supply read 9.65 mA at tt
-       against 8.19 mA as drawn, and the boost at tap code 31 26.9 against 21.7 dB.
-     - Serious
-     - The schematic writes every FET at its finger width with ``m`` and ``mult`` the
-       drawn finger count and the junctions of one finger. The merge keeps the finger width
-       and writes the same. The delay codes were chosen again (ss from 2 to 1, tt 5 and ff
-       10 unchanged).
-     - ``make fingers-check``: every merged device's current within 0.0004 % of its
-       fingers' sum at tt and ff_hot, and the supply the same in both netlists (part of
-       ``make test``). ``tests/test_fingers.py`` and ``tests/test_fingers_check.py``.
-       Equaliser bench at the five corners, extracted: boost at tap code 31 17.6 to
-       35.3 dB, tap delay 0.972 to 1.016 UI. Lane bench: no error, eye 185.6 (tt), 189.0
-       (ss_hot), 203.3 (ss_cold) and 155.7 mV (ff_hot), model within 3.4 %. At ff_cold the
-       model and lane benches stop in the static-curve run, so the item stays in
-       ``signoff/pending``.

@@ -166,3 +166,6 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
   Three attempts were made on `model_crossing_offset` (±10 ps), each with the lane bench at ss_cold. With each path's static curve applied after its linear response (`signoff sim` on 9df3ebc), the worst group median was +24.3 ps. Adding the single-bit delay of a front-end run with its slicers clocked as in the lane (8d21fbb) gave +19.2 ps. The model now also delays each transition by the median offset measured in that run for the length of the run before it (1, 2, 3, 4, 5 or more bits, tt 6.1 to 11.2 ps, ss_cold 3.6 to 22.1 ps, ff_hot 3.1 to 5.1 ps), and the lane bench on 96e3323 gave -2.7 ps (tt), -2.6 ps (ss_hot), +1.9 ps (ss_cold), +6.0 ps (ff_hot) and +2.3 ps (ff_cold), the same as in the clean-clone CI run R9 of d87a7c3. The transition delays are measured figures at tap code 16, not a model of the switches and the main pair. The equaliser is unchanged: a smaller first-cell gain or longer degeneration in the chain would give the delay cells room, at a cost in boost and a new layout, and that trade-off has not been studied.
 - **The model's pulse was 10 mV tall in peak distortion (IR3).** It took its DC term from the magnitude at the first AC point, 20 MHz, where the channel's skin branches (corner 10 MHz) have already added loss, and it was cut 20 ns after launch while the skin tail went on. The small-signal run now adds a point at 1 MHz for the DC term, and the pulses run 40 ns inside the FFT's 50 ns period. Peak-distortion analysis refuses a window that ends under 40 UI after the main cursor.
 - **The model bench stopped at ff_cold once the equaliser's transistors were simulated as drawn.** The static-curve run refused the tap path's curve at tap codes 5 and 8 as turning back, by 1.27 and 1.28 mV against the 1 mV allowance, at -0.40 and -0.39 V on the pads, beyond their 0.36 V peak. The tap path is flat there. Its rising ramp alone ripples by 3 to 4 mV peak to peak between -0.45 and -0.30 V while the falling ramp stays within 1 mV, so the turn-back is the ramp's ripple and not a fold of the circuit. Not fixed yet. The lane bench stops the same way at ff_cold, so no lane or model row has a figure there on this netlist (`signoff sim signoff/rx.toml model` and `lane` on commit bc241e4). It stands in `signoff/pending` under equalizer_fingers_er3 and the rows it leaves without a figure.
+
+- **The model bench stopped at ff_cold on a curve beyond the pads' reach.** The static-curve run refused the tap path's curve at tap codes 5 and 8 as turning back by 1.0 to 1.3 mV at -0.39 to -0.44 V on the pads, where the pads never go on PRBS7 (their peak is 0.36 V). Halving the run's largest step left it unchanged, so it is the difference of two compressed curves and not the integration. The turn-back is now refused only between -0.36 and +0.36 V, and beyond that the map is held flat outward from zero (`model/large_signal.py`, tests in `tests/test_model_large_signal.py`). The model bench then trains at ff_cold (eye 159.1 mV).
+- **The characterisation's operating points failed on the merged equaliser.** With the gain trim and step source drawn, gmin stepping overflowed a resistor's model (the dump-gate divider) at some tap codes at tt and met a singular matrix at cmsense in the gain sweep at ss_hot and ff_hot, and the pulse's transient stopped on its first step at ss_cold and the static-curve run at ff_cold, each blamed on a tap bit's B source (floor of vcode's level). The small-signal and gain-sweep decks now drive every tap and gain bit from a source of its own with alters, find their operating points by source stepping (the transfer agreed with the gmin-stepping result within 1e-5 at tt), and run the pulse first from the start point. The static-curve run drives each tap bit with its own PWL source. A singular matrix that source stepping steps past and reports completed is accepted as one inside gmin stepping already was. The model bench then trains at all five corners.
