@@ -22,11 +22,13 @@ CURRENT_LIMIT = 1e-3
 AREA_LIMIT = 1e-4
 
 # Code states of the two operating points, so every switch conducts in one of them
+# Gain codes 32 and 31 turn every trim switch on in one state or the other
 STATES = {
-    "tap31": {"cal": 0, "tap": 31, "delay": 5, "degen": 7},
-    "cal": {"cal": 1, "tap": 0, "delay": 10, "degen": 0},
+    "tap31": {"cal": 0, "calstep": 0, "calneg": 0, "tap": 31, "delay": 5, "degen": 7, "gain": 32},
+    "cal": {"cal": 1, "calstep": 1, "calneg": 1, "tap": 0, "delay": 10, "degen": 0, "gain": 31},
 }
-BUSES = {"tap": 5, "delay": 4, "degen": 3}
+SINGLES = ("cal", "calstep", "calneg")
+BUSES = {"tap": 5, "delay": 4, "degen": 3, "gain": 6}
 IREF = 50e-6
 INPUT_COMMON_MODE = 0.694
 
@@ -132,7 +134,7 @@ def compare_static(raw, merged):
 
 def deck(header, netlist, cell, ports, transistors, folder):
     """Two operating points, each printing every transistor's drain current and every node voltage"""
-    known = {"inp", "inn", "outp", "outn", "cal", "iref", "vdd", "vss"}
+    known = {"inp", "inn", "outp", "outn", "iref", "vdd", "vss", *SINGLES}
     for bus, width in BUSES.items():
         known |= {f"{bus}{bit}" for bit in range(width)}
     if set(ports) != known:
@@ -179,7 +181,7 @@ def deck(header, netlist, cell, ports, transistors, folder):
 
 def levels(codes):
     """Each code port's level as a fraction of vdd"""
-    out = {"cal": codes["cal"]}
+    out = {name: codes[name] for name in SINGLES}
     for bus, width in BUSES.items():
         for bit in range(width):
             out[f"{bus}{bit}"] = (codes[bus] >> bit) & 1
