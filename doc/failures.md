@@ -35,7 +35,16 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Direct Newton failed at every operating point of the loaded equaliser bench.** With four slicers on the outputs, gmin stepping took about 170 iterations a point and the bench ran 7.3 minutes a corner. The bench solves with `.option noopiter klu`, which gives the same sweep at tt in 2.5 minutes.
 - **The delay trim missed the tap-delay row at the crossed passive corners** (0.757 UI with slow transistors and low resistors and capacitors, 1.372 UI with fast transistors and high ones). The code is chosen per transistor process, but the chain's delay follows its poly loads. Codes 11 and 4 give 0.996 and 0.995 UI there, so a trim chosen per part at test would meet the row. The static trim table is still keyed on the transistor process alone, and this case stands open.
 
-- **The delay chain's DC gain is not held under mismatch.** In the mismatch run of DR9 (`make mismatch`, schematic) the equaliser's DC gain at tap code 31 read -1.29 to +0.36 over the 20 samples against +0.05 without mismatch, so b/a there ran from 0.54 to 2.65. One replica cell sets the tail line of all eleven chain cells, so its mismatch gives every cell the same gain error (about 7 % a cell in one tt sample), and the ten unity cells multiply it. No fix has been made. The offset search and the re-centred trims met 12 mV in every sample, and the effect on the lane's equalisation with mismatch has not been run.
+- **The delay chain's DC gain is not held under mismatch.** In the mismatch run of DR9 (`make mismatch`, schematic) the equaliser's DC gain at tap code 31 read -1.29 to +0.36 over the 20 samples against +0.05 without mismatch, so b/a there ran from 0.54 to 2.65. One replica cell sets the tail line of all eleven chain cells, so its mismatch gives every cell the same gain error (about 7 % a cell in one tt sample), and the ten unity cells multiply it. The fix is the per-die gain calibration (the equaliser page, "Gain calibration"). The offset search and the re-centred trims met 12 mV in every sample, and the effect on the lane's equalisation with mismatch has not been run.
+
+- **The gain trim's units carried 15 % more than its diode's fingers at tt**, so code 32 gave b/a 0.76 in place of about 0.87. The units' drains sit at the input step's 1.4 V and the diode's at its own gate voltage, and a 2 µm unit still shows that difference. The diode was given more fingers than a quarter of the step needs (32 of 1 µm, against 31).
+- **An even steering pair on a four-fold tail left 2 mV of lock error at gain code 32**, which raised b/a at that code from about 0.89 to 1.03 at tt. The nominal die needs a sixth of that tail, so the pair sat far from balance. The pair is drawn 1:2 on a two-fold tail, which leaves under 0.4 mV at code 32.
+- **A five-fold steering tail let the lock latch.** At tt the operating point came out with the chain at full current, its common mode collapsed and the replica's step reversed (lock error -53 mV, b/a -0.26 at tap code 31). A tail that large can drive the chain past the point where the loop's sign turns. The tail is two-fold, so the nominal die's lock runs out above about code 56 (ss_cold and ff_cold), and the calibration bench fails any reading whose lock error passes 20 mV.
+- **A 1:5 steering pair on a four-fold tail broke the operating point's gmin stepping** (source stepping at 1.5 CPU s an operating point against 0.09 s before, and the transient fallback in the loaded benches). Neighbouring sizes converged, and 1:2 on a two-fold tail converges by gmin stepping at the five corners.
+- **The calibration bench's runs drew different mismatch when the slicers were left out of some of them**, which gave a 7 % larger step at tt (seed 1). Every run of a sample now takes the same netlist text, and the final run reads the chosen code's step again to within 1 µV.
+- **With mismatch, the calibration bench's operating points fell back to ngspice's transient** under KLU and with two slicers evaluating. The step runs hold every slicer in precharge and solve without KLU, the fallback is accepted there, and every reading's lock error is checked instead.
+- **The gain trim's range does not reach every die.** In the calibration bench's 20-sample runs (extracted netlist) one ss_cold die needed more than code 63 (b/a 0.29 there, with the finger-form extraction of branch h-fingers merged) and, on this branch's summed-width extraction, three ss_cold dies needed less than code 0 (b/a 1.35 to 1.81). The trim spans 0.75 to 1.26 times the output step, about ±2.5 standard deviations of the dies' spread. No fix has been made; a seventh bit with the same unit (or a larger unit with more always-on current) would widen it.
+- **On this branch alone, the equaliser bench's boost_max fell to 3.4 dB at gain code 32.** The extraction writes each transistor as one device of its summed width, so the trim's 1 µm units, the three-finger fixed sink and the four-finger output sink no longer keep their ratios, and b/a at tap code 31 reads 1.27 to 2.63. The finger-form extraction of ER3 (branch h-fingers) keeps the finger width, and with it merged the row holds at every corner.
 
 ## Equaliser layout
 
@@ -50,6 +59,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Finger widths whose quarter is off the 5 nm grid (4.25 and 8.5 µm) broke via enclosure on the source and drain straps**, which sit at a quarter of the finger. The front block uses 3.4 µm main-pair fingers and 6.8 µm tail fingers.
 - **The equaliser's own sign-off left boost_max "met on the schematic".** Its bench listed the slicer as a cell, and a cell without layout keeps a row of kind analog on the schematic. Only the equaliser is drawn, so signoff/equalizer.toml takes the slicers, the bench's load, from blocks/slicer.sp as an include.
 - **The equaliser bench lost its sweep vectors after the new operating-point run.** A `let` after `op` lands in the op's plot, which the next analysis replaces. The deck returns to the constant plot before its own vectors.
+- **Multi-finger devices of 0.5 µm fingers shorted their source to their drain.** The wrapper puts both straps at the finger's middle when the finger is under 0.8 µm wide, which only works for one finger. The gain trim's units, diode and switches are 1 µm fingers.
 
 ## Slicer
 

@@ -11,9 +11,12 @@ Every gain in the tap path is held by a gain lock inside the block. A half-scale
 | inp, inn | in | differential input from the termination, common mode about 0.69·vdd |
 | outp, outn | out | CML output to the slicers' inp and inn |
 | cal | in | 1 connects both paths to the pads' common mode, for offset calibration |
+| calstep | in | with cal at 1, 1 adds the calibration step to both paths |
+| calneg | in | 0 gives a positive step, 1 reverses it |
 | tap4..tap0 | in | tap weight, binary, 0 is the least boost |
 | delay3..delay0 | in | delay trim, binary, higher codes give more delay |
 | degen2..degen0 | in | main-pair degeneration, 000 is the nominal setting |
+| gain5..gain0 | in | chain gain trim, binary, reset code 32, a higher code raises b/a |
 | iref | in | 50 µA bias current into the pin |
 | vdd, vss | supply | 1.8 V nominal |
 
@@ -78,12 +81,12 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 
 ![Equaliser layout](../plots/equalizer_layout.png)
 
-The cell is 482.9 µm by 71.6 µm (34,596 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+The cell is 556.9 µm by 107.7 µm (59,999 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
-| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain | 90.4 x 71.6 |
-| eq_input | the four input transmission gates, the common-mode resistors and the five code inverters of cal and the delay code | 79.7 x 27.7 |
+| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches and the gain code inverters | 101.3 x 107.7 |
+| eq_input | the four input transmission gates, the common-mode resistors, the calibration step source with its resistors and sign select, and the seven code inverters of cal, calstep, calneg and the delay code | 142.8 x 35.2 |
 | eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
 | eq_front | main pair, its tails, degeneration and the 7.5 x 10 µm peaking capacitor, tap pair, tap DAC, dump pair, output loads and the tap inverters | 92.9 x 68.5 |
 
@@ -161,7 +164,63 @@ The tap path loses most at low codes and at the cold corners, where the tap pair
 
 The offset with cal and the data-mode offset at zero input agree within 85 µV at every code, so the cal switch adds no offset of its own. The output common mode moves by at most 6.2 mV over the tap codes.
 
-The gain lock does not hold the delay chain's DC gain under mismatch. The lock sets one tail line for every chain cell from one replica, so the replica's own mismatch gives every cell the same gain error, and the ten unity cells raise it to the tenth power. In one tt sample each cell had a DC gain near 1.07 against 1.003 without mismatch, and the chain's output carried 1.06 times the input against 0.56. The tap path's DC gain then exceeds the main path's from the middle codes up, so the equaliser's DC gain changes sign and b/a at tap code 31 reaches 2.65. In other samples the error goes the other way and b/a at tap code 31 falls to 0.54, which would leave far less than the 14 dB boost at that code. Only the DC gain was measured, so the boost with mismatch is not known. The offset search does not depend on the sign, but the equaliser's low-frequency response and the trained tap code do, and no lane run with mismatch has been made.
+The gain lock does not hold the delay chain's DC gain under mismatch. The lock sets one tail line for every chain cell from one replica, so the replica's own mismatch gives every cell the same gain error, and the ten unity cells raise it to the tenth power. In one tt sample each cell had a DC gain near 1.07 against 1.003 without mismatch, and the chain's output carried 1.06 times the input against 0.56. The tap path's DC gain then exceeds the main path's from the middle codes up, so the equaliser's DC gain changes sign and b/a at tap code 31 reaches 2.65. In other samples the error goes the other way and b/a at tap code 31 falls to 0.54, which would leave far less than the 14 dB boost at that code. Only the DC gain was measured, so the boost with mismatch is not known. The offset search does not depend on the sign, but the equaliser's low-frequency response and the trained tap code do, and no lane run with mismatch has been made. The gain calibration below trims this per die.
+
+## Gain calibration
+
+The gain lock cannot hold the chain's gain against its own mismatch (previous section), so the chain's gain is trimmed on each die. The equaliser supplies a known differential step through the cal path and a 6-bit trim of the lock, and the logic reads the step at the output with data slicer d0's own offset search.
+
+**Step source.** With cal and calstep at 1, a pfet copy of the core's pgate line drives a current into one xhigh_po resistor (l = 1.2 µm, about 8.6 kohm) above cmsense (node stepp), and an nfet copy of the same current draws it out of an equal resistor below cmsense (node stepn). The two copies match, so no current is left in cmsense and the pads' common mode holds. Four pfets in eq_select pass stepp and stepn to the cal switches straight (calneg at 0) or crossed (calneg at 1). The step nodes carry no current into the cal switches, so nothing new loads sigp and sign, and with calstep at 0 the cal path sits at the pads' common mode as before. The step is 77.9 mV differential at sigp and sign at tt and 58.0 mV at ss_cold (schematic, scratch operating points with the merged finger-form netlist). At tap code 0 it gives about 60 mV at the output at tt, so the reading stays inside the slicer trim's reach with the equaliser's and the slicer's offsets added.
+
+**Trim.** The lock sets the replica's gain to the ratio of its output step current to its input step current (Rx = Ry). The input step is now a fixed sink of three quarters of the output step plus binary units that the gain code switches off. A quarter copy of the output step feeds a pfet mirror into a diode of 32 unit fingers (1 µm by 2 µm), and bit k has 2^k such fingers with a source switch scaled alike. A unit is on while its bit is 0, so a higher code takes current out of the input step and raises the chain's gain and b/a.
+
+| Gain code | Input step / output step | Step of the input current a code |
+|---|---|---|
+| 0 | 1.26 | 0.65 % |
+| 32 (reset) | 1.00 | 0.82 % |
+| 63 | 0.75 | 1.10 % |
+
+b/a at tap code 31 goes about as the ninth power of the input step (a 2.5 % larger step lowered b/a from 0.871 to 0.690 at tt), so one code moves b/a by 6 to 10 % and the search's nearest code is within half of that. The units carry about 5 % more than the diode's fingers at tt, because their drains sit at the step's 1.4 V, and the diode has one finger more than a quarter step needs to offset that.
+
+**Lock changes.** The steering tail (xmbt) is twice its former size and the steering pair is drawn 1:2, so the pair balances near the third of its tail that the nominal die needs at code 32. The lock's error there is under 0.4 mV at every corner. A larger tail was tried and rejected (doc/failures.md).
+
+**Calibration bench.** `signoff sim signoff/equalizer.toml equalizer_cal --corner C` runs benches/equalizer_cal.py. It loads the equaliser with the lane's four slicers and 30 fF a side, at the static delay code of the corner's process. It reads the output with the + and - step at tap code 0 once and at tap code 31 for each trial gain code. Each output voltage is read as the slicer trim code whose threshold V(c) = 3.1 c / (1 + |c|/160) mV lies nearest, clamped to ±63. The reading m = V(c+) - V(c-) gives b/a = 1 - m31/m0. The search keeps each bit from gain5 down while b/a stays at or under 0.867, then reads the neighbour of the answer not read yet (code 0 itself if no bit was kept) and keeps whichever code lies nearer 0.867. At the code found it reports:
+
+| Figure | Meaning |
+|---|---|
+| gain_code | code the search keeps |
+| ba_read | b/a as the search read it at that code |
+| ba_tap31 | b/a at tap code 31 from AC at 1 MHz, 1 - H(31)/H(0) |
+| boost_tap31_db | \|H(800 MHz)\| / \|H(1 MHz)\| at tap code 31 |
+| dc_gain_min | the lesser of the DC gains at tap codes 0 and 31 |
+| saturated_readings | readings that ended at trim code ±63 |
+
+Code 31 switches every DAC bit to the tap pair, so no other tap code gives the tap more current, and the DC gain a - b is least at code 31. The bench therefore reads the DC gain at codes 0 and 31 only. The step runs hold all four slicers in precharge, so no latch is left bistable at the operating point. ngspice's transient fallback for the operating point is allowed there, and every reading's lock error must stay within 20 mV, which a latched lock exceeds. Every run of a sample uses the same netlist text, so each draws the same mismatch, and the final run reads the chosen code's step again, which must repeat within 1 µV. The rows cal_ba_tap31 (0.70 to 0.98), cal_boost_tap31 (at least 14 dB) and cal_dc_gain (above 0) hold it over 20 samples at tt and ss_cold, for CPU time. A sample takes about 1 to 2.5 CPU minutes on the extracted netlist (0.75 on the schematic).
+
+The figures below are from the extracted netlist through `signoff sim signoff/equalizer.toml equalizer_cal`, run on two netlists. Run C1 is this branch as committed, whose extraction writes each transistor as one device of its summed width. Run C2 is the same design with the finger-form schematic and extraction of design-review item ER3 (branch h-fingers) merged in a scratch copy, which is what the design is sized for. The summed-width extraction breaks the ratios between the trim's 1 µm units, its three-finger fixed sink and the four-finger output sink, so run C1 finds the nominal die near gain code 23 instead of 32.
+
+Without mismatch, one sample a corner:
+
+| Corner | Code found, C1 | b/a at tap 31, C1 | Boost at tap 31, C1 (dB) | Code found, C2 | b/a at tap 31, C2 | Boost at tap 31, C2 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 23 | 0.872 | 20.9 | 32 | 0.888 | 22.1 |
+| ss_hot | 22 | 0.908 | 24.0 | 30 | 0.870 | 20.8 |
+| ss_cold | 16 | 0.880 | 21.9 | 32 | 0.872 | 21.3 |
+| ff_hot | 27 | 0.876 | 20.5 | 32 | 0.859 | 19.4 |
+| ff_cold | 24 | 0.888 | 21.9 | 34 | 0.905 | 23.4 |
+
+With mismatch, 20 samples (signoff's fixed seeds) at each corner:
+
+| Run | Corner | Codes found | b/a at tap 31 | Boost at tap 31 (dB) | Least DC gain | Samples outside the rows | CPU |
+|---|---|---|---|---|---|---|---|
+| C1 | tt | 0 to 52 | 0.824 to 0.931 | 18.0 to 26.5 | 0.052 | none | 35.8 min |
+| C1 | ss_cold | 0 to 56 | 0.825 to 1.810 | 7.8 to 28.3 | -0.622 | 3, each at code 0 | 8.0 min |
+| C2 | tt | 8 to 63 | 0.714 to 0.925 | 13.3 to 25.6 | 0.061 | 1 (seed 14, code 63, 13.3 dB) | 42.4 min |
+| C2 | ss_cold | 4 to 63 | 0.291 to 0.916 | 4.3 to 25.1 | 0.065 | 1 (seed 14, code 63, b/a 0.291) | 9.3 min |
+
+Every sample whose answer lies inside the trim's range ends within 0.82 to 0.93 in b/a, with a boost of 18 dB or more. The misses are dies whose answer lies beyond an end of the range, so the range, not the search, is what fails. The spread of the codes found is about 14 codes rms, so the 64 codes cover about ±2.3 standard deviations about the reset code. A sample takes 70 to 210 CPU s at tt and 20 to 40 CPU s at ss_cold, where the operating points converge without the transient fallback.
+
+On the schematic of this branch at tt without mismatch, the search keeps code 32 (b/a 0.899 by AC, 24.0 dB, 44 CPU s).
 
 ## Limits
 
@@ -170,3 +229,5 @@ The supply current is 9.7 mA at tt, above the 8 mA budget, and most of it is in 
 b/a at tap code 31 reaches 1.00 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is very large and the last tap step is 7.6 dB on the extracted netlist. The lower codes are unaffected.
 
 The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
+
+The gain trim's range does not reach every die (one of 20 at each corner in run C2), and on the nominal die the lock runs out of steering current above about gain code 56 at ss_cold and ff_cold, where its error reaches -5 mV at code 63. Both stand in signoff/pending. No lane run with the calibration has been made.
