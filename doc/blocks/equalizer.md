@@ -273,9 +273,9 @@ b/a at tap code 31 goes about as the ninth power of the input step (a 2.5 % larg
 | dc_gain_min | the lesser of the DC gains at tap codes 0 and 31 |
 | saturated_readings | readings that ended at trim code ±63 |
 
-Code 31 switches every DAC bit to the tap pair, so no other tap code gives the tap more current, and the DC gain a - b is least at code 31. The bench therefore reads the DC gain at codes 0 and 31 only. The step runs hold all four slicers in precharge, so no latch is left bistable at the operating point. ngspice's transient fallback for the operating point is allowed there, and every reading's lock error must stay within 20 mV, which a latched lock exceeds. Every run of a sample uses the same netlist text, so each draws the same mismatch, and the final run reads the chosen code's step again, which must repeat within 1 µV. The rows cal_ba_tap31 (0.70 to 0.98), cal_boost_tap31 (at least 14 dB) and cal_dc_gain (above 0) hold it over 20 samples at tt and ss_cold, for CPU time. A sample takes about 1 to 2.5 CPU minutes on the extracted netlist (0.75 on the schematic).
+Code 31 switches every DAC bit to the tap pair, so no other tap code gives the tap more current, and the DC gain a - b is least at code 31. The bench therefore reads the DC gain at codes 0 and 31 only. The step runs hold all four slicers in precharge, so no latch is left bistable at the operating point. ngspice's transient fallback for the operating point is allowed there, and every reading's lock error must stay within 20 mV, which a latched lock exceeds. Every run of a sample uses the same netlist text, so each draws the same mismatch, and the final run reads the chosen code's step again, which must repeat within 1 µV. The rows cal_ba_tap31 (0.70 to 0.98), cal_boost_tap31 (at least 14 dB) and cal_dc_gain (above 0) hold it over 20 samples at tt, a corner only for CI's CPU time; `make mismatch-gain` takes 50 dies at tt and ss_cold. A sample takes about 1 to 2.5 CPU minutes on the extracted netlist (0.75 on the schematic).
 
-The figures below are from the extracted netlist through `signoff sim signoff/equalizer.toml equalizer_cal`, run on two netlists. Run C1 is this branch as committed, whose extraction writes each transistor as one device of its summed width. Run C2 is the same design with the finger-form schematic and extraction of design-review item ER3 (branch h-fingers) merged in a scratch copy, which is what the design is sized for. The summed-width extraction breaks the ratios between the trim's 1 µm units, its three-finger fixed sink and the four-finger output sink, so run C1 finds the nominal die near gain code 23 instead of 32.
+The figures below are from the extracted netlist through `signoff sim signoff/equalizer.toml equalizer_cal`, run on two netlists before the supply straps and the drawn symmetry were added. Run C1 used the older extraction that wrote each transistor as one device of its summed width. Run C2 used the finger-form schematic and extraction of design-review item ER3, which is what the design is sized for. The summed-width extraction breaks the ratios between the trim's 1 µm units, its three-finger fixed sink and the four-finger output sink, so run C1 finds the nominal die near gain code 23 instead of 32.
 
 Without mismatch, one sample a corner:
 
@@ -298,7 +298,18 @@ With mismatch, 20 samples (signoff's fixed seeds) at each corner:
 
 Every sample whose answer lies inside the trim's range ends within 0.82 to 0.93 in b/a, with a boost of 18 dB or more. The misses are dies whose answer lies beyond an end of the range, so the range, not the search, is what fails. The spread of the codes found is about 14 codes rms, so the 64 codes cover about ±2.3 standard deviations about the reset code. A sample takes 70 to 210 CPU s at tt and 20 to 40 CPU s at ss_cold, where the operating points converge without the transient fallback.
 
-On the schematic of this branch at tt without mismatch, the search keeps code 32 (b/a 0.899 by AC, 24.0 dB, 44 CPU s).
+On the schematic at tt without mismatch, the search keeps code 32 (b/a 0.899 by AC, 24.0 dB, 44 CPU s).
+
+### Fifty dies on the drawn equaliser
+
+`make mismatch-gain` runs the calibration bench over 50 mismatch dies at tt and ss_cold (seed k draws the same die at both corners) on the extracted equaliser with its fingers, supply straps and drawn symmetry (run G1, commit 33e7cfa, 102 CPU minutes), and benches/mismatch_gain.py reads the figures.
+
+| Corner | b/a at tap 31 after calibration | Dies inside 0.70 to 0.98 | Worst die | Least boost at tap 31 | Dies with DC gain at or below zero |
+|---|---|---|---|---|---|
+| tt | 0.829 to 1.076 (mean 0.878, sigma 0.036) | 49 of 50 | die 1, 1.076 | 17.92 dB (die 46) | 1 (die 1, -0.058) |
+| ss_cold | 0.826 to 1.330 (mean 0.886, sigma 0.069) | 49 of 50 | die 1, 1.330 | 13.98 dB (die 1) | 1 (die 1, -0.255) |
+
+Die 1 ends at gain code 0, the end of the trim, and every other die ends inside the aim with at least 17.9 dB at tt. The codes found span 0 to 56 (sigma 12.7) at tt and 0 to 59 (sigma 14.2) at ss_cold, so the trim's range, not the search, sets the yield, and a seventh bit or a larger unit is needed. Before the calibration, b/a at tap code 31 ran from 0.18 to 5.1 times nominal over the design review's 60 dies.
 
 ## Limits
 
