@@ -302,7 +302,7 @@ On the schematic at tt without mismatch, the search keeps code 32 (b/a 0.899 by 
 
 ### Fifty dies on the drawn equaliser
 
-`make mismatch-gain` runs the calibration bench over 50 mismatch dies at tt and ss_cold (seed k draws the same die at both corners) on the extracted equaliser with its fingers, supply straps and drawn symmetry (run G1, commit 33e7cfa, 102 CPU minutes), and benches/mismatch_gain.py reads the figures.
+`make mismatch-gain` runs the calibration bench over 50 mismatch dies at tt and ss_cold (seed k draws the same die at both corners) on the extracted equaliser with its fingers, supply straps and drawn symmetry (run G1, commit d96a5c6, 102 CPU minutes), and benches/mismatch_gain.py reads the figures.
 
 | Corner | b/a at tap 31 after calibration | Dies inside 0.70 to 0.98 | Worst die | Least boost at tap 31 | Dies with DC gain at or below zero |
 |---|---|---|---|---|---|
