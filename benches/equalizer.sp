@@ -73,10 +73,11 @@ xe0b outpb outnb ckhi e0pb e0nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo
 xe1b outpb outnb cklo e1pb e1nb trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 slicer
 
 * Operating point
-* Direct Newton fails on this bench at every code and falls back to gmin stepping, so skip straight to it. KLU gave
-* the same sweep at tt as the default solver in 20% less time. The evaluating slicers' latches rest at their balance
-* point, with both integration nodes discharged as after a decision.
-.option noopiter klu
+* Direct Newton and both gmin steppings fail on this bench at every code, and source stepping finds the point, so
+* skip straight to it (ss_hot takes 40 CPU s with the same figures, where CI once stopped it at 10 minutes). KLU
+* gave the same sweep at tt as the default solver in 20% less time. The evaluating slicers' latches rest at their
+* balance point, with both integration nodes discharged as after a decision.
+.option noopiter klu gminsteps=0
 
 .control
 * Supply current of one copy, iref included, at tap code 0

@@ -45,6 +45,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **With mismatch, the calibration bench's operating points fell back to ngspice's transient** under KLU and with two slicers evaluating. The step runs hold every slicer in precharge and solve without KLU, the fallback is accepted there, and every reading's lock error is checked instead.
 - **The gain trim's range does not reach every die.** In the calibration bench's 20-sample runs (extracted netlist) one ss_cold die needed more than code 63 (b/a 0.29 there, with the finger-form extraction of branch h-fingers merged) and, on this branch's summed-width extraction, three ss_cold dies needed less than code 0 (b/a 1.35 to 1.81). The trim spans 0.75 to 1.26 times the output step, about ±2.5 standard deviations of the dies' spread. No fix has been made; a seventh bit with the same unit (or a larger unit with more always-on current) would widen it.
 - **On this branch alone, the equaliser bench's boost_max fell to 3.4 dB at gain code 32.** The extraction writes each transistor as one device of its summed width, so the trim's 1 µm units, the three-finger fixed sink and the four-finger output sink no longer keep their ratios, and b/a at tap code 31 reads 1.27 to 2.63. The finger-form extraction of ER3 (branch h-fingers) keeps the finger width, and with it merged the row holds at every corner.
+- **The equaliser bench ran out of time at ss_hot in CI.** Every one of its 26 operating points tried dynamic and then true gmin stepping, failed both and was found by source stepping, and under a loaded machine ss_hot passed the bench's 10 minutes. The deck now sets `gminsteps=0`, which goes straight to source stepping: ss_hot takes 40 CPU s with the same figures (b/a 1.0235, boost 35.47 dB at tap code 31).
 
 ## Equaliser layout
 
