@@ -100,12 +100,14 @@ mismatch-gain: setup layout
 	-signoff sim signoff/equalizer.toml equalizer_cal --corner tt,ss_cold --samples $(GAIN_DIES) -j $(GAIN_JOBS) --out $(BUILD)/mismatch_gain
 	$(PYTHON) benches/mismatch_gain.py $(BUILD)/mismatch_gain/spec/values.csv --corners tt,ss_cold --dies $(GAIN_DIES)
 
-# Equaliser with its wiring's resistance against capacitance only, fingers as drawn, outside CI (ER1)
+# Equaliser with its wiring's resistance against capacitance only, fingers as drawn, at the reset gain code and
+# after each netlist's own gain calibration, outside CI (ER1)
 # signoff's exit status also counts the boost row, so the report judges each run's own log.
 WIRING_CORNERS ?= tt,ff_hot
+WIRING_JOBS ?= 2
 wiring: setup layout
-	-signoff sim signoff/equalizer_rc.toml equalizer supply --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/rc
-	-signoff sim signoff/equalizer_c.toml equalizer --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/c
+	-signoff sim signoff/equalizer_rc.toml equalizer supply equalizer_cal --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) --out $(BUILD)/wiring/rc
+	-signoff sim signoff/equalizer_c.toml equalizer equalizer_cal --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) --out $(BUILD)/wiring/c
 	$(PYTHON) benches/wiring_report.py $(BUILD)/wiring --corners $(WIRING_CORNERS)
 
 unit: setup

@@ -12,6 +12,7 @@ BA_BOUND = 0.05
 BOOST_BOUND_DB = 1.0
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 EQUALIZER = ("ba_ratio_max", "boost_max_db", "tap_delay_ui")
+CALIBRATED = ("gain_code", "ba_tap31", "boost_tap31_db")
 SUPPLY = ("chain_ground_mean_mv", "chain_ground_worst_mv", "dac_ground_mv", "tail_rise_max_mv", "vdd_drop_max_mv")
 
 
@@ -42,12 +43,12 @@ def read_figures(path, names):
     return found
 
 
-def compare(resistance, capacitance):
+def compare(resistance, capacitance, ba="ba_ratio_max", boost="boost_max_db"):
     """b/a error as a fraction and boost difference in dB, resistance against capacitance only"""
-    if capacitance["ba_ratio_max"] <= 0:
+    if capacitance[ba] <= 0:
         raise ReportError("the capacitance-only b/a is not positive")
-    ba_error = resistance["ba_ratio_max"] / capacitance["ba_ratio_max"] - 1
-    boost_error = resistance["boost_max_db"] - capacitance["boost_max_db"]
+    ba_error = resistance[ba] / capacitance[ba] - 1
+    boost_error = resistance[boost] - capacitance[boost]
     return ba_error, boost_error, abs(ba_error) <= BA_BOUND and abs(boost_error) <= BOOST_BOUND_DB
 
 
@@ -74,7 +75,20 @@ def main():
                   f"average, {drop['chain_ground_worst_mv']:+.2f} mV at worst, tap DAC {drop['dac_ground_mv']:+.2f} mV")
             print(f"wiring {corner}: worst tail {drop['tail_rise_max_mv']:.2f} mV above the vss pin, "
                   f"worst vdd piece {drop['vdd_drop_max_mv']:.1f} mV below the vdd pin")
-            print(f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and {BOOST_BOUND_DB:.0f} dB")
+            print(f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and "
+                  f"{BOOST_BOUND_DB:.0f} dB at the reset gain code")
+
+            # Compare again after each netlist's own gain calibration
+            rc_cal = read_figures(folder / "rc/spec/equalizer_cal" / corner / "command.log", CALIBRATED)
+            c_cal = read_figures(folder / "c/spec/equalizer_cal" / corner / "command.log", CALIBRATED)
+            ba_error, boost_error, within = compare(rc_cal, c_cal, "ba_tap31", "boost_tap31_db")
+            met = met and within
+            print(f"wiring {corner}: after calibration, gain code {rc_cal['gain_code']:.0f} with resistance and "
+                  f"{c_cal['gain_code']:.0f} capacitance only, b/a at tap code 31 {rc_cal['ba_tap31']:.3f} and "
+                  f"{c_cal['ba_tap31']:.3f} ({100 * ba_error:+.1f} %), boost {rc_cal['boost_tap31_db']:.2f} and "
+                  f"{c_cal['boost_tap31_db']:.2f} dB ({boost_error:+.2f} dB)")
+            print(f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and "
+                  f"{BOOST_BOUND_DB:.0f} dB after calibration")
     except ReportError as error:
         print(f"wiring_report: {error}", file=sys.stderr)
         return 1

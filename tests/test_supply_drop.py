@@ -75,10 +75,15 @@ def test_missing_or_garbled_input_fails(tmp_path):
         drop.figures(drop.parse_devices(garbled), voltages, 1.8)
 
 
-def write_run(folder, kind, corner, ba, boost, delay=1.0, supply=True):
+def write_run(folder, kind, corner, ba, boost, delay=1.0, supply=True, calibrated=None):
     run = folder / kind / "spec" / "equalizer" / corner
     run.mkdir(parents=True)
     (run / "post.log").write_text(f"noise\nba_ratio_max = {ba}\nboost_max_db = {boost}\ntap_delay_ui = {delay}\n")
+    cal_ba, cal_boost = calibrated or (0.86, 19.0)
+    run = folder / kind / "spec" / "equalizer_cal" / corner
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"  gain code 32: b/a read 0.80\ngain_code = 40\nba_read = 0.86\n"
+                                     f"ba_tap31 = {cal_ba}\nboost_tap31_db = {cal_boost}\n")
     if supply:
         run = folder / kind / "spec" / "supply" / corner
         run.mkdir(parents=True)
@@ -110,5 +115,27 @@ def test_report_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt,ss_cold"])
     assert report.main() == 1
     (tmp_path / "rc/spec/equalizer/tt/post.log").write_text("ba_ratio_max = nan\nboost_max_db = 1\ntap_delay_ui = 1\n")
+    monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt"])
+    assert report.main() == 1
+
+
+def test_report_calibrated(tmp_path, monkeypatch, capsys):
+    print("checking the comparison after calibration, in both directions, and a missing calibration run")
+    write_run(tmp_path, "rc", "tt", 0.88, 21.5, calibrated=(0.86, 19.0))
+    write_run(tmp_path, "c", "tt", 0.89, 21.9, supply=False, calibrated=(0.87, 19.6))
+    write_run(tmp_path, "rc", "ff_hot", 0.89, 21.5, calibrated=(0.76, 15.0))
+    write_run(tmp_path, "c", "ff_hot", 0.89, 21.9, supply=False, calibrated=(0.86, 19.0))
+    write_run(tmp_path, "rc", "ss_cold", 0.89, 21.5, calibrated=(0.86, 21.0))
+    write_run(tmp_path, "c", "ss_cold", 0.89, 21.9, supply=False, calibrated=(0.86, 19.0))
+    monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt"])
+    assert report.main() == 0
+    assert "after calibration, gain code 40" in capsys.readouterr().out
+    monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "ff_hot"])
+    assert report.main() == 2
+    assert "OUTSIDE 5 % and 1 dB after calibration" in capsys.readouterr().out
+    monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "ss_cold"])
+    assert report.main() == 2
+    assert "(+2.00 dB)" in capsys.readouterr().out
+    (tmp_path / "c/spec/equalizer_cal/tt/command.log").write_text("gain_code = 40\nba_tap31 = 0.87\n")
     monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt"])
     assert report.main() == 1
