@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lane import spice  # noqa: E402
+from lane import codes as lane_codes, spice  # noqa: E402
 from lane.trims import STATIC_TRIMS  # noqa: E402
 
 OP_RAW = "supply_op.raw"
@@ -138,21 +138,22 @@ def figures(devices, voltages, supply, instance="x1"):
     }, {group: 1e3 * (value - replica) for group, value in sorted(grounds.items())}
 
 
-def deck(header, netlist, vdd, delay_code):
+def deck(header, netlist, vdd, delay_code, gain_code=lane_codes.GAIN_RESET):
     bits = lambda code, count: [(code >> bit) & 1 for bit in reversed(range(count))]  # noqa: E731
     lines = ["Equaliser supply drop at the operating point", f".include {header}", f".include {netlist}",
              f"vsup vdd 0 {vdd}", "iref vdd ref 50u", "rref vdd ref 1meg",
              f"vinp src 0 {0.694 * vdd:.6g}", "rinp src inp 50", "rinn src inn 50"]
 
     # Tap code 31 draws the most DAC current through the tap pair
-    codes = {"cal": 0}
+    codes = {"cal": 0, "calstep": 0, "calneg": 0}
     codes.update({f"tap{4 - i}": bit for i, bit in enumerate(bits(TAP_CODE, 5))})
     codes.update({f"delay{3 - i}": bit for i, bit in enumerate(bits(delay_code, 4))})
     codes.update({f"degen{bit}": 0 for bit in range(3)})
+    codes.update({f"gain{5 - i}": bit for i, bit in enumerate(bits(gain_code, 6))})
     for name, bit in codes.items():
         lines.append(f"v{name} {name} 0 {vdd * bit:.6g}")
-    lines += ["x1 inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
-              "ref vdd 0 equalizer",
+    lines += ["x1 inp inn outp outn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 "
+              "degen2 degen1 degen0 gain5 gain4 gain3 gain2 gain1 gain0 ref vdd 0 equalizer",
               ".option noopiter klu", ".control", "op", "set filetype=ascii", f"write {OP_RAW} all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -172,7 +173,8 @@ def main():
         print(f"supply_drop: unknown process {process!r}", file=sys.stderr)
         return 1
     delay_code = STATIC_TRIMS[process]["delay"]
-    print(f"supply_drop: operating point at tap code {TAP_CODE}, delay code {delay_code}, vdd {vdd} V")
+    print(f"supply_drop: operating point at tap code {TAP_CODE}, delay code {delay_code}, "
+          f"gain code {lane_codes.GAIN_RESET}, vdd {vdd} V")
     try:
         spice.run(deck(header, netlist, vdd, delay_code), folder, "supply_drop")
         voltages = spice.read_operating_point(folder / OP_RAW)

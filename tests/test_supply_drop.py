@@ -139,3 +139,19 @@ def test_report_calibrated(tmp_path, monkeypatch, capsys):
     (tmp_path / "c/spec/equalizer_cal/tt/command.log").write_text("gain_code = 40\nba_tap31 = 0.87\n")
     monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt"])
     assert report.main() == 1
+
+
+def test_deck_drives_every_port():
+    print("checking that the deck's instance takes the schematic's ports in order, codes set as asked")
+    text = (ROOT / "blocks" / "equalizer.sp").read_text().replace("\n+", " ")
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt equalizer "))
+    lines = drop.deck("header.spice", "cells.spice", 1.8, 5, gain_code=33).splitlines()
+    instance = next(line.split() for line in lines if line.startswith("x1 "))
+    assert len(instance) == len(ports) + 2 and instance[-1] == "equalizer"
+    assert [p for p, n in zip(ports, instance[1:]) if p != n] == ["iref", "vss"]
+    levels = {line.split()[0][1:]: float(line.split()[3]) for line in lines if line.startswith("v") and
+              line.split()[0][1:] in ports}
+    assert [levels[f"gain{bit}"] for bit in range(5, -1, -1)] == [1.8, 0, 0, 0, 0, 1.8]
+    assert [levels[f"delay{bit}"] for bit in range(3, -1, -1)] == [0, 1.8, 0, 1.8]
+    assert [levels[f"tap{bit}"] for bit in range(4, -1, -1)] == [1.8] * 5
+    assert levels["cal"] == levels["calstep"] == levels["calneg"] == 0

@@ -71,6 +71,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Moving the chain's output pair down onto the code line tracks unbalanced c11p and c11n** (1.58 % apart against 0.08 %), because c11n's track then lay at the edge of the m5 vdd strip and c11p's under it. The pair went back to the two top bus tracks.
 - **The worst common-mode conversion stayed at the outputs** after sigp and sign matched (-36.8 dB at tt). Splitting the peaking capacitor into anti-parallel halves brought it to -39.4 dB, and what is left comes from the main sources' unequal wiring to vss and nmain and the degeneration steps' switches on mainsn.
 - **Multi-finger devices of 0.5 µm fingers shorted their source to their drain.** The wrapper puts both straps at the finger's middle when the finger is under 0.8 µm wide, which only works for one finger. The gain trim's units, diode and switches are 1 µm fingers.
+- **The supply bench stopped running when the gain calibration added its pins.** benches/supply_drop.py wrote the equaliser's instance with the old port list, and ngspice refused it (too few parameters), but `make wiring` is outside CI, so nothing failed until it was run again. The deck now drives calstep, calneg and the gain code (the reset code 32), and a test checks its instance against the schematic's port list.
 
 ## Slicer
 
