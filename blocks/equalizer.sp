@@ -28,14 +28,17 @@ xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 m=2 mult=2 ad=0.638
 * 700 ohm load gives about 60 ps a cell at delay code 7
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrd1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrd2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
 * same width per unit of tail current as the replica, so the lock holds their gm equal
 xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 656 ohm degeneration, unity gain with 1/gm near 290 ohm and the body effect
 xrs srcp srcn vss sky130_fd_pr__res_high_po_1p41 l=1.64
-* split tails, 10 units a side
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+* split tails, 10 units a side, drawn as one device of 16 fingers with the two drains interleaved
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_cell
@@ -44,12 +47,15 @@ xtrn outn line3 line2 line1 line0 vss eq_trim
 .subckt eq_delay_first inp inn outp outn nbias line3 line2 line1 line0 vdd vss
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrd1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrd2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 1.78 kohm degeneration for gain 0.5
 xrs srcp srcn vss sky130_fd_pr__res_high_po_0p69 l=2.66
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_first

@@ -34,30 +34,32 @@ GATE_X = 2.06
 OUTN_X = 3.42
 OUTP_X = 4.78
 
-# Columns of the tails and of the nets that rise past the lower trim row, each through a gap in it or beside it
-VSS_X = 1.38
-TAIL_P_X, TAIL_N_X = 0.7, 9.08
-NCHAIN_P_X, NCHAIN_N_X = 3.4, 13.2
-VSS_N_X = 14.0
+# Tail: one device of 16 fingers, its drain stripes ABBABAAB, so both halves share one centroid along the bus and
+# each sees the same share of a source drop that is symmetric about the middle. The columns below count the
+# stripes from the left edge, sources even and drains odd.
+TAIL_X = 0.7
+TAIL_DRAINS = "ABBABAAB"
+TAIL_VSS = (0, 16)
+TAIL_TOWERS = (4, 6, 8, 10, 12)
+TAIL_GATE = (5, 11)
 SRCP_X, SRCN_X, VDD_X = 6.65, 9.5, 16.6
 
 # Cell vdd track between the loads and its two risers down to the bus, sized for 1 mA at ff_hot
 VDD_WIDTH = 1.2
 VDD_DOWN_X = (15.92, VDD_X)
 
-# Band between the chain tracks, right of the pair: degeneration, n load, p load
+# Band between the chain tracks, right of the pair: degeneration, then the loads as one array of four,
+# dummy, p load, n load, dummy, centred on the middle. Both loads stand the same way up, vdd on the upper head and
+# the output on the lower one, because Magic's resistance extraction gives a mirrored head about twice the
+# resistance to its track and the difference appears as offset.
 DEGEN_X = 6.2
 DEGEN_TAP_X = 5.7
-LOAD_N_X = 11.38
-LOAD_P_X = 14.84
-LOAD_N_TAP_X, LOAD_P_TAP_X = 11.625, 15.265
+LOADS_X = 13.25
+LOAD_VDD, LOAD_TAP = -0.34, 0.34
+DUMMY_TIE = 0.3
 
 # Code line risers of the first cell, right of everything else
 LINE_RISER_X = {"line0": 17.25, "line1": 17.93, "line2": 18.61, "line3": 19.29}
-
-# Via stacks from each tail's source strap up to the vss plane, on the vss risers or on source stripes clear of other risers
-TOWER_P_X = (VSS_X, 4.64, 6.22, 7.8)
-TOWER_N_X = (9.86, 11.44, VSS_N_X)
 
 # Take-offs of the last cell to the chainp and chainn bus tracks, c11n through the gap left of var3 to keep them apart
 C11N_X, C11P_X = 12.35, 19.29
@@ -70,9 +72,9 @@ def parts():
     """Every device of the chain, drawn once and placed in all three cell variants"""
     # Finger counts chosen for the least extracted capacitance of the devices' own gate and drain metal
     return {
-        "tail": mos("chain_tail", NFET, 10, 0.5, 8),
+        "tail": mos("chain_tail", NFET, 10, 0.5, 16, drains=TAIL_DRAINS),
         "pair": mos("chain_pair", NFET, 5, 0.15, 4),
-        "load": resistor("chain_load", "sky130_fd_pr__res_high_po_1p41", 1.83),
+        "loads": resistor("chain_loads", "sky130_fd_pr__res_high_po_1p41", 1.83, count=4),
         "degen": resistor("chain_degen", "sky130_fd_pr__res_high_po_1p41", 1.64),
         "degen_first": resistor("chain_degen_first", "sky130_fd_pr__res_high_po_0p69", 2.66),
         "var0": mos("chain_var0", NFET, 1.1, 0.5, 1),
@@ -123,7 +125,7 @@ def floorplan(devices):
     return plan
 
 
-def chain_bus(cell, first, last):
+def chain_bus(cell, first, last, vss_columns):
     """Bus without the code lines, which only the first cell draws up to its risers, and without chainp and
     chainn, which only the last cell draws from its c11 take-offs"""
     lines = ("line0", "line1", "line2", "line3")
@@ -131,7 +133,7 @@ def chain_bus(cell, first, last):
     bus(cell, WIDTH, skip=("chainp", "chainn") + (() if first else lines), pieces=pieces)
 
     # Tie both guards to the vss drops that cross them
-    for x in (VSS_X, VSS_N_X):
+    for x in vss_columns:
         for guard in ("guard_low", "guard_high"):
             via3(cell, x, BUS[guard][0])
     if not last:
@@ -145,18 +147,21 @@ def chain_bus(cell, first, last):
 def delay_cell(name, devices, degeneration, first, last):
     cell = gdstk.Cell(name)
     plan = floorplan(devices)
-    chain_bus(cell, first, last)
     line_from = 0.5 if first else 0.0
     line_to = WIDTH - 0.5 if last else WIDTH
 
-    # Place the tails on the floor, sources to vss, drains up to the pair's sources
-    tail_p = place(cell, devices["tail"], TAIL_P_X, plan["tail"])
-    tail_n = place(cell, devices["tail"], TAIL_N_X, plan["tail"])
-    to_bus(cell, "vss", [(tail_p["s"], VSS_X), (tail_p["b"], VSS_X),
-                         (tail_n["s"], VSS_N_X), (tail_n["b"], VSS_N_X)])
-    to_bus(cell, "nchain", [(tail_p["g"], NCHAIN_P_X), (tail_n["g"], NCHAIN_N_X)])
-    supply.tower(cell, "vss", tail_p["s"].y, TOWER_P_X)
-    supply.tower(cell, "vss", tail_n["s"].y, TOWER_N_X)
+    # Place the tail on the floor, sources to vss at both ends and up to the plane between, gates to nchain
+    tail = place(cell, devices["tail"], TAIL_X, plan["tail"])
+    columns = supply.stripes(tail, "s") + supply.stripes(tail, "dA") + supply.stripes(tail, "dB")
+    columns = sorted(set(columns))
+    if len(columns) != 17:
+        raise RuntimeError(f"tail: expected 17 stripes, found {len(columns)}")
+    # the end columns stand 0.1 outside their stripes, to clear the first cell's sign riser
+    vss_columns = [columns[TAIL_VSS[0]] - 0.1, columns[TAIL_VSS[1]] + 0.1]
+    chain_bus(cell, first, last, vss_columns)
+    to_bus(cell, "vss", [(tail[pin], x) for x in vss_columns for pin in ("s", "b")])
+    to_bus(cell, "nchain", [(tail["g"], columns[k]) for k in TAIL_GATE])
+    supply.tower(cell, "vss", tail["s"].y, [columns[k] for k in TAIL_TOWERS])
 
     # Stack the pair, xm2 flipped under xm1, both gates facing their input tracks
     xm2 = place(cell, devices["pair_flip"], PAIR_X, plan["pair_n"])
@@ -165,25 +170,30 @@ def delay_cell(name, devices, degeneration, first, last):
     # Join the sources, degeneration and tails on their own tracks inside the pair's band
     degen = place(cell, degeneration, DEGEN_X - box_width(degeneration) / 2,
                   plan["middle"] - box_height(degeneration) / 2)
-    route(cell, "srcp", xm1["s"].y, [(xm1["s"], GATE_X), (degen["p"], DEGEN_TAP_X), (tail_p["d"], SRCP_X)])
-    route(cell, "srcn", xm2["s"].y, [(xm2["s"], GATE_X), (degen["n"], DEGEN_TAP_X), (tail_n["d"], SRCN_X)])
+    route(cell, "srcp", xm1["s"].y, [(xm1["s"], GATE_X), (degen["p"], DEGEN_TAP_X), (tail["dA"], SRCP_X)])
+    route(cell, "srcn", xm2["s"].y, [(xm2["s"], GATE_X), (degen["n"], DEGEN_TAP_X), (tail["dB"], SRCN_X)])
 
-    # Place the loads with their chain heads toward the chain tracks, and feed vdd between them
-    load_n = place(cell, devices["load"], LOAD_N_X - box_width(devices["load"]) / 2, plan["pair_n"])
-    load_p = place(cell, devices["load"], LOAD_P_X - box_width(devices["load"]) / 2,
-                   plan["pair_p_top"] - box_height(devices["load"]))
-    # vdd on a wide track between the loads' heads, each head on two via2 risers, and down two risers to the bus
-    vdd_y = plan["middle"]
-    stack = [vdd_y - 0.4, vdd_y, vdd_y + 0.4]
-    track(cell, LOAD_N_X - 0.75, VDD_X + 0.17, vdd_y, VDD_WIDTH, net="vdd")
-    for load, pin, centre in ((load_n, "p", LOAD_N_X), (load_p, "n", LOAD_P_X)):
-        (_, y0, _, y1), _ = supply.head(cell, load, pin)
+    # Place the load array (dummy, p load, n load, dummy) with the output heads' straps on the middle, so both
+    # outputs climb risers of equal length to their tracks
+    array = devices["loads"]
+    loads = place(cell, array, LOADS_X - box_width(array) / 2, plan["middle"] - array.pins["n1"].y + array.box[1])
+    centres = [loads[f"n{k}"].xc for k in range(4)]
+    vdd_y = (loads["n1"].y + loads["p1"].y) / 2
+    dummy_x = centres[0] + DUMMY_TIE
+    track(cell, dummy_x - 0.4, VDD_X + 0.17, vdd_y, VDD_WIDTH, net="vdd")
+
+    # Each load's vdd head on a riser of via2 down to three via3 on the track
+    for pin, centre in (("p1", centres[1]), ("p2", centres[2])):
+        (_, y0, _, y1), _ = supply.head(cell, loads, pin)
         rows = frange(y0 + 0.185, y1 - 0.185, 0.4)
-        for x in (centre - 0.34, centre + 0.34):
-            supply.column(cell, "vdd", x, via2_ys=rows, via3_ys=stack)
+        supply.column(cell, "vdd", centre + LOAD_VDD, via2_ys=rows, via3_ys=[vdd_y - 0.4, vdd_y, vdd_y + 0.4])
+
+    # Tie both heads of each dummy to vdd, the right one on a vdd riser to the bus
+    supply.column(cell, "vdd", dummy_x, via2_ys=[loads["n0"].y, loads["p0"].y], via3_ys=[vdd_y])
     bus_rows = [BUS["vdd"][0] + 0.4 * k for k in range(-2, 3)]
-    for x in VDD_DOWN_X:
-        supply.column(cell, "vdd", x, via3_ys=bus_rows + stack)
+    stack = [vdd_y - 0.4, vdd_y, vdd_y + 0.4]
+    supply.column(cell, "vdd", VDD_DOWN_X[0], via2_ys=[loads["n3"].y, loads["p3"].y], via3_ys=bus_rows + stack)
+    supply.column(cell, "vdd", VDD_DOWN_X[1], via3_ys=bus_rows + stack)
 
     # Place the trim rows, the lower one under the n track and the upper one flipped over the p track
     trim_n, trim_p = {}, {}
@@ -212,8 +222,8 @@ def delay_cell(name, devices, degeneration, first, last):
     gates = [(key, x) for key, _, x, _ in TRIM_ROW if key in trim_n]
     outp_end = {"x_to": WIDTH} if not last else {}
     outn_end = {"x_to": WIDTH} if not last else {}
-    outp = [(xm2["d"], OUTP_X), (load_p["p"], LOAD_P_TAP_X)] + [(trim_p[key]["g"], x) for key, x in gates]
-    outn = [(xm1["d"], OUTN_X), (load_n["n"], LOAD_N_TAP_X)] + [(trim_n[key]["g"], x) for key, x in gates]
+    outp = [(xm2["d"], OUTP_X), (loads["n1"], centres[1] + LOAD_TAP)] + [(trim_p[key]["g"], x) for key, x in gates]
+    outn = [(xm1["d"], OUTN_X), (loads["n2"], centres[2] + LOAD_TAP)] + [(trim_n[key]["g"], x) for key, x in gates]
     if last:
         outp.append((bus_strap("chainp", C11P_X - 0.2, WIDTH), C11P_X))
         outn.append((bus_strap("chainn", C11N_X - 0.2, WIDTH), C11N_X))

@@ -196,6 +196,7 @@ class Device:
 
     def __init__(self, name, model, **params):
         self.name, self.model, self.params = name, model, params
+        self.drains = None
         self.cell = None
         self.pins = {}
         self.box = None
@@ -207,13 +208,17 @@ class Device:
                 f"select top cell\ngds write {path}\n")
 
 
-def mos(name, model, w, l, nf=1):
+def mos(name, model, w, l, nf=1, drains=None):
+    """drains, when given, names each drain stripe's group (as "ABBA"), and each group gets its own strap"""
     params = dict(w=w, l=l, nf=nf, viagb=100)
-    return Device(name, model, **params)
+    device = Device(name, model, **params)
+    device.drains = drains
+    return device
 
 
-def resistor(name, model, l):
-    return Device(name, model, l=l)
+def resistor(name, model, l, count=1):
+    """count above one draws that many side by side in one ring, with pins n0, p0, n1, p1 and so on"""
+    return Device(name, model, l=l, **({"nx": count} if count > 1 else {}))
 
 
 def mim(name, w, l):
@@ -326,7 +331,18 @@ def finish_mos(device, raw, wrap):
     else:
         ys = yd = 0.0
         reach = None
-    for name, y, picks in (("s", ys, stripe_x[0::2]), ("d", yd, stripe_x[1::2])):
+    straps = [("s", ys, stripe_x[0::2])]
+    if device.drains:
+        # Split drains: one strap a group, 0.8 apart around the usual height
+        groups = sorted(set(device.drains))
+        if len(device.drains) != len(stripe_x[1::2]) or not reach:
+            raise RuntimeError(f"{device.name}: drain groups {device.drains} do not fit {nf} fingers")
+        for k, group in enumerate(groups):
+            picks = [x for x, tag in zip(stripe_x[1::2], device.drains) if tag == group]
+            straps.append((f"d{group}", yd + 0.8 * (k - (len(groups) - 1) / 2), picks))
+    else:
+        straps.append(("d", yd, stripe_x[1::2]))
+    for name, y, picks in straps:
         for x in picks:
             via1(wrap, x, y)
         if reach:
@@ -352,11 +368,18 @@ def finish_resistor(device, raw, wrap):
     metal = sorted(shapes(raw, "m1"), key=lambda b: b[0][1])
     (rx0, _), (rx1, _) = raw.bounding_box()
     ends = [b for b in metal if b[1][0] - b[0][0] < rx1 - rx0 - 1.0 and b[1][1] - b[0][1] > 0.3]
-    if len(ends) != 2:
-        raise RuntimeError(f"{device.name}: expected two resistor heads, found {len(ends)}")
-    for name, b in (("n", ends[0]), ("p", ends[1])):
+    count = int(device.params.get("nx", 1))
+    if len(ends) != 2 * count:
+        raise RuntimeError(f"{device.name}: expected {2 * count} resistor heads, found {len(ends)}")
+    if count > 1:
+        # Arrays: heads left to right, each resistor's lower head n and upper head p
+        ends.sort(key=lambda b: (round(b[0][0] + b[1][0], 2), b[0][1]))
+        named = [(f"{pin}{k}", ends[2 * k + (pin == "p")]) for k in range(count) for pin in ("n", "p")]
+    else:
+        named = (("n", ends[0]), ("p", ends[1]))
+    for name, b in named:
         (x0, y0), (x1, y1) = b
-        y = y0 + 0.2 if name == "p" else y1 - 0.2
+        y = y0 + 0.2 if name.startswith("p") else y1 - 0.2
         # narrow heads take one via with its own pads, and a strap wide enough for a via2
         if x1 - x0 < 0.6:
             xc = (x0 + x1) / 2

@@ -156,7 +156,8 @@ def head(cell, placed, pin):
     """m2 over a resistor head's whole m1 pad, joined by a via1 array clear of the generator's own via1"""
     strap = placed[pin]
     pads = [box for box in shapes(placed.device.raw, "m1")
-            if box[0][1] + placed.y - 0.01 <= strap.y <= box[1][1] + placed.y + 0.01]
+            if box[0][1] + placed.y - 0.01 <= strap.y <= box[1][1] + placed.y + 0.01
+            and box[0][0] + placed.x < strap.x1 and strap.x0 < box[1][0] + placed.x]
     if len(pads) != 1:
         raise RuntimeError(f"{placed.device.name}: no single m1 head under its {pin} strap")
     (x0, y0), (x1, y1) = pads[0]
