@@ -191,6 +191,15 @@ xidl2 delay2 line2 vdd vss eq_inverter
 xidl1 delay1 line1 vdd vss eq_inverter
 xidl0 delay0 line0 vdd vss eq_inverter
 
+* Antenna diodes, 0.66 x 0.66 um at each control pin, area in m2 and perimeter in m as the kit's model takes them
+xdacal vss cal sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdacalstep vss calstep sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdacalneg vss calneg sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl3 vss delay3 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl2 vss delay2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl1 vss delay1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl0 vss delay0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+
 * Input select, cal routes the pads' common mode to both paths
 xrcmp inp cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 xrcmn inn cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
@@ -243,6 +252,16 @@ xitap3 tap3 tapb3 vdd vss eq_inverter
 xitap2 tap2 tapb2 vdd vss eq_inverter
 xitap1 tap1 tapb1 vdd vss eq_inverter
 xitap0 tap0 tapb0 vdd vss eq_inverter
+
+* Antenna diodes, as at the input's control pins
+xdatap4 vss tap4 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap3 vss tap3 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap2 vss tap2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap1 vss tap1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap0 vss tap0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg2 vss degen2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg1 vss degen1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg0 vss degen0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
 
 * Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
 xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8

@@ -221,6 +221,10 @@ def resistor(name, model, l, count=1):
     return Device(name, model, l=l, **({"nx": count} if count > 1 else {}))
 
 
+def diode(name, w, l):
+    return Device(name, "sky130_fd_pr__diode_pw2nd_05v5", w=w, l=l)
+
+
 def mim(name, w, l):
     return Device(name, "sky130_fd_pr__cap_mim_m3_1", w=w, l=l)
 
@@ -268,6 +272,8 @@ def finish(device, raw):
         finish_mos(device, raw, wrap)
     elif "cap_mim" in device.model:
         finish_mim(device, raw, wrap)
+    elif "diode" in device.model:
+        finish_diode(device, raw, wrap)
     else:
         finish_resistor(device, raw, wrap)
     (bx0, by0), (bx1, by1) = wrap.bounding_box()
@@ -393,6 +399,19 @@ def finish_resistor(device, raw, wrap):
         for x in frange(x0 + 0.2, x1 - 0.2, 0.5):
             rect(wrap, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         device.pins[name] = s
+
+
+def finish_diode(device, raw, wrap):
+    """The cathode's m1 pad brought up to an m2 strap; the anode is the substrate through the generator's ring"""
+    pads = shapes(raw, "m1")
+    if len(pads) != 1:
+        raise RuntimeError(f"{device.name}: expected one cathode pad, found {len(pads)}")
+    (x0, y0), (x1, y1) = pads[0]
+    xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
+    via1(wrap, xc, yc)
+    cathode = Strap(xc - 0.3, xc + 0.3, yc)
+    strap(wrap, cathode)
+    device.pins["c"] = cathode
 
 
 def finish_mim(device, raw, wrap):

@@ -10,7 +10,10 @@ import sys
 # written once at the finger width with m and mult set to the finger count, and its junction areas
 # and perimeters are the fingers' average, so m times them gives the drawn total. One finger of the
 # summed width would carry about 15 % more current than the drawn fingers, and the kit's mismatch
-# reads mult, not m. Capacitors, resistors and every other line pass unchanged.
+# reads mult, not m. Capacitors, resistors and every other line pass unchanged, except diodes: the
+# extraction writes a diode's area in square micrometres and its perimeter in micrometres, as it
+# writes a transistor's width, but the kit's diode model takes square metres and metres, so the
+# diodes are rescaled here or each one would simulate as a junction of square metres.
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
@@ -52,6 +55,24 @@ def parse_device(line):
     return tokens[0], nodes, tokens[index], params
 
 
+def is_diode(model):
+    return re.search(r"sky130_fd_pr__diode_", model) is not None
+
+
+def diode_in_metres(line):
+    """A diode line of Magic's with its area and perimeter rescaled to the model's units"""
+    name, nodes, model, params = parse_device(line)
+    if len(nodes) != 2 or "area" not in params or "perim" not in params:
+        raise FingerError(f"{name}: a diode needs two nodes, area and perim: {line.strip()}")
+    area, perim = number(params["area"]), number(params["perim"])
+    # a drawn diode lies between 0.01 um2 and 1 mm2, so a value outside is in other units
+    if not (0.01 <= area <= 1e6 and 0.1 <= perim <= 1e4):
+        raise FingerError(f"{name}: area {area:g} and perim {perim:g} are not in micrometres")
+    params["area"] = f"{area * 1e-12:.6g}"
+    params["perim"] = f"{perim * 1e-6:.6g}"
+    return " ".join([name, *nodes, model] + [f"{key}={value}" for key, value in params.items()])
+
+
 def merge(lines):
     """Merged netlist lines, and the count of devices before and after"""
     out = []
@@ -66,6 +87,9 @@ def merge(lines):
             out.append(line)
             continue
         name, nodes, model, params = parse_device(line)
+        if is_diode(model):
+            out.append(diode_in_metres(line))
+            continue
         if not is_fet(model):
             out.append(line)
             continue

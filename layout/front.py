@@ -8,8 +8,8 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
 import supply  # noqa: E402
-from devices import (BUS, M4_WIDTH, Strap, boundary, bus, check_shorts, generate, grid, label, mim, mos, place,  # noqa: E402
-                     rect, resistor, route, track, write)
+from devices import (BUS, M4_WIDTH, Strap, boundary, bus, check_shorts, diode, drop, generate, grid, label, mim,  # noqa: E402
+                     mos, place, rect, resistor, route, track, write)
 
 NAME = "front"
 CELL = "eq_front"
@@ -82,6 +82,9 @@ def make_devices():
     add(resistor("front_rdb", XHIGH_0P35, 8))
     add(mos("front_cdg", NFET, 4, 4, 1))
 
+    # Antenna diodes at the code pins, 0.66 x 0.66 um
+    add(diode("front_antenna", 0.66, 0.66))
+
     # Loads
     add(resistor("front_loadp", HIGH_1P41, 0.8))
     add(resistor("front_loadn", HIGH_1P41, 0.8))
@@ -112,6 +115,11 @@ def lead(cell, net, x0, x1, y):
     """An m4 bar from a capacitor plate out to clear space"""
     track(cell, x0, x1, y, net=net)
     return Strap(x0, x1, y, layer="m4")
+
+
+def ports_of_codes(degen_x, tap_x, port_y):
+    return [(f"degen{bit}", (degen_x[bit], port_y)) for bit in range(3)] + \
+        [(f"tap{bit}", (tap_x[bit], port_y)) for bit in BITS]
 
 
 def draw(folder):
@@ -189,7 +197,11 @@ def draw(folder):
     port_y = grid(vdd_y + VDD_WIDTH / 2 + 0.7)
     supply_x = [grid(right + 0.7 + PITCH * k) for k in range(1 + VDD_RISERS)]
     width = grid(supply_x[-1] + 0.9)
-    height = grid(max(port_y + 0.9, at["csmb"].box[3] + 1.1))
+    # the degeneration ports stand closer than a diode's width, so their diodes are stacked
+    diode_y = grid(port_y + 0.9)
+    diode_pitch = grid(size(parts["antenna"])[1] + 0.5)
+    diode_top = diode_y + 2 * diode_pitch + size(parts["antenna"])[1]
+    height = grid(max(diode_top + 0.5, at["csmb"].box[3] + 1.1))
     vss_bus = devices.bus_strap("vss", 0, width)
     vdd_bus = devices.bus_strap("vdd", 0, width)
 
@@ -369,12 +381,17 @@ def draw(folder):
     for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:
         supply.lift(cell, at[name], avoid=[at["csma"].box, at["csmb"].box])
 
+    # Antenna diodes above the code ports, each cathode down to its port stub
+    for name, (px, py) in ports_of_codes(degen_x, tap_x, port_y):
+        level = int(name[-1]) if name.startswith("degen") else 0
+        antenna = place(cell, parts["antenna"], px - size(parts["antenna"])[0] / 2, diode_y + level * diode_pitch)
+        drop(cell, name, antenna["c"], px, py)
+
     pieces = {"sigp": [(0, sig_x["sign"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4 + SIGN_BALANCE)],
               "chainp": [(0, chain_x["chainp"] + 0.4)], "chainn": [(0, chain_x["chainn"] + 0.4)]}
     bus(cell, width, skip=("line0", "line1", "line2", "line3"), pieces=pieces)
     boundary(cell, width, height)
-    ports = {f"degen{bit}": (degen_x[bit], port_y) for bit in range(3)}
-    ports.update({f"tap{bit}": (tap_x[bit], port_y) for bit in BITS})
+    ports = dict(ports_of_codes(degen_x, tap_x, port_y))
     ports.update({net: (out_x[net], port_y) for net in ("outp", "outn")})
     return cell, width, height, ports
 

@@ -6,8 +6,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (BUS, DEVICE_FLOOR, WIRES, boundary, bus, check_shorts, generate, label, mos,  # noqa: E402
-                     place, resistor, route, to_bus, write)
+from devices import (BUS, DEVICE_FLOOR, WIRES, boundary, bus, check_shorts, diode, drop, generate,  # noqa: E402
+                     label, mos, place, resistor, route, to_bus, write)
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 NFET_LVT, PFET_LVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
@@ -36,6 +36,8 @@ def devices():
         "st_swn": mos("input_step_switch_n", NFET, 1, 0.15),
         "r_st": resistor("input_step", "sky130_fd_pr__res_xhigh_po_0p35", 1.2),
         "sel": mos("input_select", PFET, 1, 0.15),
+        # antenna diode at each control pin, 0.66 x 0.66 um
+        "antenna": diode("input_antenna", 0.66, 0.66),
     }
 
 # Step source and sign select, left to right: (device, pin nets d g s b, gap after)
@@ -114,6 +116,14 @@ def draw(folder):
         to_bus(cell, line, [(n["d"], cx_n + 0.9), (p["d"], cx_p - 0.1)])
         ports[name] = ((cx_n + cx_p) / 2, port_y)
 
+    # Antenna diodes above the control ports, each cathode down to its port track
+    diode_y = port_y + 0.9
+    for name in ("cal", "calstep", "calneg", "delay0", "delay1", "delay2", "delay3"):
+        px, py = ports[name]
+        antenna = place(cell, kit["antenna"], px - (kit["antenna"].box[2] - kit["antenna"].box[0]) / 2, diode_y)
+        drop(cell, name, antenna["c"], px, py)
+    diode_top = antenna.box[3]
+
     # Transmission gates: a side up to its track, b side down to the signal bus
     gates = {"swp": ("inp", "sigp", "calb", "cal"), "swn": ("inn", "sign", "calb", "cal"),
              "swcp": ("selp", "sigp", "cal", "calb"), "swcn": ("seln", "sign", "cal", "calb")}
@@ -168,7 +178,7 @@ def draw(folder):
     first_switch = min(n.box[0] for n, _ in switches.values())
     bus(cell, width, skip=("chainp", "chainn"),
         pieces={"sigp": [(first_switch, width)], "sign": [(first_switch, width)]})
-    height = port_y + 1.0
+    height = diode_top + 0.5
     boundary(cell, width, height)
     check_shorts(cell)
     return cell, width, height, ports

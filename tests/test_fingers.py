@@ -38,7 +38,7 @@ def test_fingers_of_one_transistor_become_one():
         written, before, after = merge(handle.readlines())
     merged = devices(written)
     assert (before, after) == (7, 5)
-    assert set(merged) == {"X0", "X2", "X3", "X4", "X6", "X7"}
+    assert set(merged) == {"X0", "X2", "X3", "X4", "X6", "X7", "X8"}
     x0 = merged["X0"]
     assert x0.split()[1:5] == ["outn", "inp", "tail", "vss"]
     assert field(x0, "w") == pytest.approx(5)
@@ -76,6 +76,28 @@ def test_capacitors_and_resistors_pass_unchanged():
     assert "Cw1 outp vss 2.25f" in written
     assert "X6 outp tail vss sky130_fd_pr__res_high_po_1p41 l=1.83" in written
     assert written[-1] == ".ends pair"
+
+
+def test_diode_area_and_perimeter_become_metres():
+    with open(CASE) as handle:
+        merged = devices(merge(handle.readlines())[0])
+    diode = merged["X8"]
+    assert diode.split()[1:4] == ["vss", "inp", "sky130_fd_pr__diode_pw2nd_05v5"]
+    # 0.66 um square: 0.4356 um2 and 2.64 um
+    assert field(diode, "area") == pytest.approx(0.4356e-12)
+    assert field(diode, "perim") == pytest.approx(2.64e-6)
+
+
+def test_garbled_or_rescaled_diode_fails():
+    with pytest.raises(FingerError):
+        merge(["X8 vss inp sky130_fd_pr__diode_pw2nd_05v5 area=0.4356\n"])
+    with pytest.raises(FingerError):
+        merge(["X8 vss inp sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e-6 area=0.4356e-12\n"])
+    with pytest.raises(FingerError):
+        merge(["X8 vss sky130_fd_pr__diode_pw2nd_05v5 perim=2.64 area=0.4356\n"])
+    # Magic's own units, square picometres
+    with pytest.raises(FingerError):
+        merge(["X8 vss inp sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.356e+11\n"])
 
 
 def test_garbled_transistor_fails():
