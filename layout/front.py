@@ -27,6 +27,9 @@ VDD_RISERS = 4
 # between the peaking capacitor's halves, room for the lower half's m4 lead
 MIM_GAP = 1.3
 BITS = range(5)
+# mainsn's balance plate (width, height) and its clearance from the last degeneration port riser
+BALANCE_PLATE = (6.0, 7.0)
+BALANCE_GAP = 1.0
 # sign runs on past its take-off by this much, because sigp's take-off in the first chain cell climbs one pair
 # higher than sign's and carries that much more load
 SIGN_BALANCE = 11.3
@@ -270,6 +273,15 @@ def draw(folder):
     landings += [(pin(f"rdg{bit}", "p"), x(f"rdg{bit}", 1.95 if bit == 2 else 1.3)) for bit in range(3)]
     landings += [(lower_top, mainsp_drop), (upper_bottom, mainsp_drop)]
     route(cell, "mainsp", channel2[0], landings, x_to=max(link["mainsp"], x("main1b", 0.81)))
+    # Balance plate: mainsp's wiring carries more to vss and nmain than mainsn's, and a common-mode input then
+    # comes out differential at tap code 0, so mainsn gets an m4 plate under the vss plane, joined on m4 to its
+    # capacitor lead. The size was set on the extracted netlist for the least conversion at tap codes 0 and 31.
+    plate_x = grid(mainsn_drop + 0.76 * 3 + BALANCE_GAP)
+    plate_y = grid((sy0 + sy1) / 2 - BALANCE_PLATE[1] / 2)
+    rect(cell, "m4", plate_x, plate_y, plate_x + BALANCE_PLATE[0], plate_y + BALANCE_PLATE[1])
+    devices.record(cell, "mainsn", "m4", plate_x, plate_y, plate_x + BALANCE_PLATE[0], plate_y + BALANCE_PLATE[1])
+    lead(cell, "mainsn", mainsn_drop - 0.17, plate_x, grid((sy0 + sy1) / 2))
+
     landings = [(pin(name, "s"), x(name, 0.81)) for name in ("main2a", "main2b")]
     landings += [(pin("rsm", "p"), x("rsm", 1.95)), (lower_bottom, mainsn_drop), (upper_top, mainsn_drop)]
     route(cell, "mainsn", channel2[1], landings, x_to=max(link["mainsn"], x("main2b", 0.81)))
