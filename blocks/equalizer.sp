@@ -225,6 +225,11 @@ xsel stepp stepn selp seln calneg calnegb vdd eq_select
 * Delay chain
 .subckt eq_chain sigp sign c11p c11n nchain line3 line2 line1 line0 vdd vss
 
+* nchain decoupling, about 2 pF in inversion at the tails' bias: a code line step through its 4.7 fF of wiring then
+* moves nchain by about 3 mV instead of 13 mV. With the lock's diode (about 1 mS) the node's pole falls to about
+* 60 MHz, still far above the lock's dominant pole.
+xcdec vss nchain vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 mult=12 ad=1.45 as=2.175 pd=10.29 ps=15.435
+
 * Delay chain, eleven cells keep the loss at 1.15 UI under 6.5 dB
 xd1 sigp sign c1p c1n nchain line3 line2 line1 line0 vdd vss eq_delay_first
 xd2 c1p c1n c2p c2n nchain line3 line2 line1 line0 vdd vss eq_delay_cell

@@ -64,6 +64,13 @@ LINE_RISER_X = {"line0": 17.25, "line1": 17.93, "line2": 18.61, "line3": 19.29}
 # Take-offs of the last cell to the chainp and chainn bus tracks, c11n through the gap left of var3 to keep them apart
 C11N_X, C11P_X = 12.35, 19.29
 
+# nchain decoupling at the left end of the chain: three MOS capacitors stacked in a cell of their own, gates on one
+# riser to nchain and every other terminal on one riser to vss
+DECAP_WIDTH = 12.0
+DECAP_X = 0.6
+DECAP_ROWS = 3
+DECAP_GATE_X, DECAP_VSS_X = 2.0, 10.0
+
 # Chain input from the bus at the left end of the chain
 SIGP_X, SIGN_X = 0.7, GATE_X
 
@@ -81,6 +88,7 @@ def parts():
         "var1": mos("chain_var1", NFET, 2.2, 0.5, 1),
         "var2": mos("chain_var2", NFET, 4.4, 0.5, 1),
         "var3": mos("chain_var3", NFET, 4.4, 0.5, 2),
+        "decap": mos("chain_decap", NFET, 10, 2, 4),
     }
 
 
@@ -239,6 +247,31 @@ def delay_cell(name, devices, degeneration, first, last):
     return cell, plan
 
 
+def decap_cell(devices):
+    """nchain decoupling: MOS capacitors in inversion at the chain's bias, with the bus passing through"""
+    cell = gdstk.Cell("eq_dchain_decap")
+    bus(cell, DECAP_WIDTH, skip=("chainp", "chainn"))
+    step = box_height(devices["decap"]) + GAP
+    caps = [place(cell, devices["decap"], DECAP_X, DEVICE_FLOOR + row * step) for row in range(DECAP_ROWS)]
+
+    # One riser from every gate down to nchain, one from every source, drain and ring down to vss and the guards
+    gate_ys = [cap["g"].y for cap in caps]
+    rect_column(cell, "nchain", DECAP_GATE_X, gate_ys, BUS["nchain"][0])
+    vss_ys = [cap[pin].y for cap in caps for pin in ("s", "d", "b")]
+    rect_column(cell, "vss", DECAP_VSS_X, vss_ys, BUS["vss"][0], guards=True)
+    boundary(cell, DECAP_WIDTH, caps[-1].box[3] + GAP)
+    check_shorts(cell)
+    return cell
+
+
+def rect_column(cell, net, x, strap_ys, bus_y, guards=False):
+    """An m3 riser at x with a via2 on each strap and a via3 on the bus track, and on both guards when asked"""
+    supply.column(cell, net, x, via2_ys=strap_ys, via3_ys=[bus_y])
+    if guards:
+        for guard in ("guard_low", "guard_high"):
+            via3(cell, x, BUS[guard][0])
+
+
 def draw(folder):
     devices = parts()
     generate(list(devices.values()), folder)
@@ -248,17 +281,19 @@ def draw(folder):
     middle, _ = delay_cell("eq_dchain_cell", devices, devices["degen"], False, False)
     last, _ = delay_cell("eq_dchain_last", devices, devices["degen"], False, True)
 
-    # Abut the stages, each output track meeting the next input track
+    # Decoupling first, then the stages abutted, each output track meeting the next input track
     cell = gdstk.Cell(CELL)
+    cell.add(gdstk.Reference(decap_cell(devices), (0, 0)))
     for stage in range(STAGES):
         variant = first if stage == 0 else last if stage == STAGES - 1 else middle
-        cell.add(gdstk.Reference(variant, (stage * WIDTH, 0)))
+        cell.add(gdstk.Reference(variant, (DECAP_WIDTH + stage * WIDTH, 0)))
 
     # Join the first stage's inputs to sigp and sign
-    drop(cell, "sigp", bus_strap("sigp", 0, SIGP_X + 0.4), SIGP_X, plan["p"])
-    drop(cell, "sign", bus_strap("sign", 0, SIGN_X + 0.4), SIGN_X, plan["n"])
+    sigp_x, sign_x = DECAP_WIDTH + SIGP_X, DECAP_WIDTH + SIGN_X
+    drop(cell, "sigp", bus_strap("sigp", DECAP_WIDTH, sigp_x + 0.4), sigp_x, plan["p"])
+    drop(cell, "sign", bus_strap("sign", DECAP_WIDTH, sign_x + 0.4), sign_x, plan["n"])
 
-    width = STAGES * WIDTH
+    width = DECAP_WIDTH + STAGES * WIDTH
     boundary(cell, width, plan["height"])
     check_shorts(cell)
     return cell, width, plan["height"], {}
