@@ -271,6 +271,9 @@ xdadg0 vss degen0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
 * Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
 xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8
 xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrld1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=0.8
+xrld2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
 * Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
 * (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.

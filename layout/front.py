@@ -27,6 +27,8 @@ VDD_RISERS = 4
 # between the peaking capacitor's halves, room for the lower half's m4 lead
 MIM_GAP = 1.3
 BITS = range(5)
+# Dummy loads: each tie riser stands this far outside the dummy's centre, away from the output risers
+DUMMY_TIE = 0.3
 # mainsn's balance plate (width, height) and its clearance from the last degeneration port riser
 BALANCE_PLATE = (6.0, 7.0)
 BALANCE_GAP = 1.0
@@ -91,6 +93,7 @@ def make_devices():
     # Loads
     add(resistor("front_loadp", HIGH_1P41, 0.8))
     add(resistor("front_loadn", HIGH_1P41, 0.8))
+    add(resistor("front_loaddummy", HIGH_1P41, 0.8))
     return parts
 
 
@@ -173,11 +176,15 @@ def draw(folder):
     at["csma"] = place(cell, parts["csm"], 1.0, y4)
     at["csmb"] = place(cell, parts["csm"], 1.0, at["csma"].box[3] + MIM_GAP)
     centre = (at["dumppa"].box[0] + at["dumppb"].box[2]) / 2
+    # the loads in a row of four at one pitch, a dummy at each end, the right dummy where the n load stood alone
     width_loads = 2 * size(parts["loadp"])[0] + GAP
-    placed, _ = row(cell, parts, ["loadp", "loadn"], centre - width_loads / 2, y4)
+    pitch = size(parts["loadp"])[0] + GAP
+    placed, _ = row(cell, parts, ["loadp", "loadn"], centre - width_loads / 2 - pitch, y4)
     at.update(placed)
+    at["dummyl"] = place(cell, parts["loaddummy"], at["loadp"].box[0] - pitch, y4)
+    at["dummyr"] = place(cell, parts["loaddummy"], at["loadn"].box[0] + pitch, y4)
     # each bit column: inverter pair above, switches below, tap port at its right end
-    column = at["loadn"].box[2] + 1.5
+    column = at["dummyr"].box[2] + 1.5
     column_end = {}
     for bit in (4, 3, 2, 1, 0):
         placed, _ = row(cell, parts, [f"don{bit}", f"doff{bit}"], column + 1.0, y4)
@@ -310,7 +317,7 @@ def draw(folder):
         route(cell, net, channel3[level], landings)
 
     # Summing nodes: pair drains and loads, ports straight above the loads
-    out_x = {"outp": x("loadp", 0.64), "outn": x("loadn", 2.32)}
+    out_x = {"outp": x("loadp", 0.15), "outn": x("loadn", 2.81)}
     for net, level, mains, dumps, taps, load in (
             ("outp", 4, ("main2a", "main2b"), ("dumppa", "dumppb"), ("tappa", "tappb"), "loadp"),
             ("outn", 5, ("main1a", "main1b"), ("dumpna", "dumpnb"), ("tapna", "tapnb"), "loadn")):
@@ -374,6 +381,7 @@ def draw(folder):
     landings = []
     for bit in BITS:
         landings += [(pin(f"invp{bit}", "s"), x(f"invp{bit}", 0.35)), (pin(f"invp{bit}", "b"), x(f"invp{bit}", 0.35))]
+    dummy_x = (x("dummyl", 1.48 - DUMMY_TIE), x("dummyr", 1.48 + DUMMY_TIE))
     route(cell, "vdd", vdd_y, landings, x_from=x("loadp", 1.32) - 0.4, x_to=supply_x[-1] + 0.17, width=VDD_WIDTH)
 
     # Output loads: each head's whole pad on via1, two risers of via2 up to three via3 on the wide track
@@ -383,6 +391,13 @@ def draw(folder):
         rows = devices.frange(y0 + 0.185, y1 - 0.185, 0.4)
         for offset in offsets:
             supply.column(cell, "vdd", x(load, offset), via2_ys=rows, via3_ys=stack)
+
+    # Both heads of each dummy load on vdd: its heads joined on m3, its upper head on m2 to its neighbour's vdd head
+    for name, tie_x, load in zip(("dummyl", "dummyr"), dummy_x, ("loadp", "loadn")):
+        upper = pin(name, "p")
+        supply.column(cell, "vdd", tie_x, via2_ys=[pin(name, "n").y, upper.y])
+        near = pin(load, "p")
+        rect(cell, "m2", min(upper.x1, near.x1), upper.y - 0.16, max(upper.x0, near.x0), upper.y + 0.16)
 
     # Down the right edge on four risers, each with five via3 on the bus
     bus_rows = [grid(BUS["vdd"][0] + 0.4 * k) for k in range(-2, 3)]
