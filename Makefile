@@ -35,6 +35,7 @@ layout: setup
 	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
 	signoff extract layout/extract.toml equalizer
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
+	$(PYTHON) layout/fingers.py --diodes-only $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_asdrawn.spice
 	$(PYTHON) layout/net_capacitance.py $(BUILD)/extracted/equalizer_merged.spice
 
 # Merged fingers against Magic's raw netlist, operating points at tt and ff_hot (about 18 CPU s)
@@ -104,6 +105,8 @@ mismatch-gain: setup layout
 # signoff's exit status also counts the boost row, so the report judges each run's own log.
 WIRING_CORNERS ?= tt,ff_hot
 wiring: setup layout
+	signoff extract layout/extract_rc.toml equalizer --to $(BUILD)/extracted_rc
+	$(PYTHON) layout/fingers.py --diodes-only $(BUILD)/extracted_rc/equalizer.spice $(BUILD)/extracted_rc/equalizer_asdrawn.spice
 	-signoff sim signoff/equalizer_rc.toml equalizer supply --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/rc
 	-signoff sim signoff/equalizer_c.toml equalizer --corner $(WIRING_CORNERS) -j 2 --out $(BUILD)/wiring/c
 	$(PYTHON) benches/wiring_report.py $(BUILD)/wiring --corners $(WIRING_CORNERS)

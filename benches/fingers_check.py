@@ -301,7 +301,7 @@ def check_corner(corner, header, netlists, parsed, groups, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--raw", default=str(ROOT / "build/extracted/equalizer.spice"))
+    parser.add_argument("--raw", default=str(ROOT / "build/extracted/equalizer_asdrawn.spice"))
     parser.add_argument("--merged", default=str(ROOT / "build/extracted/equalizer_merged.spice"))
     parser.add_argument("--header-dir", default=str(ROOT / "build/headers"))
     parser.add_argument("--corners", default="tt,ff_hot")

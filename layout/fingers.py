@@ -136,21 +136,42 @@ def merge(lines):
     return written, before, len(groups)
 
 
+def diodes_only(lines):
+    """The netlist as drawn, every finger kept, with only its diodes rescaled"""
+    written, count = [], 0
+    for raw in lines:
+        line = raw.rstrip("\n")
+        if line.startswith("+"):
+            raise FingerError("continuation lines are not expected in an extracted netlist")
+        if line.upper().startswith("X") and is_diode(parse_device(line)[2]):
+            line = diode_in_metres(line)
+            count += 1
+        written.append(line)
+    return written, count
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="netlist written by signoff extract")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--diodes-only", action="store_true",
+                        help="keep every finger as drawn and only rescale the diodes")
     args = parser.parse_args()
     with open(args.extracted) as handle:
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise FingerError(f"{args.extracted} holds no subcircuit")
-    written, before, after = merge(lines)
+    if args.diodes_only:
+        written, count = diodes_only(lines)
+        note, report = ", diodes rescaled by layout/fingers.py", f"{count} diodes rescaled"
+    else:
+        written, before, after = merge(lines)
+        note, report = ", fingers merged by layout/fingers.py", f"{before} transistors written as {after}"
     if written and written[0].startswith("*"):
-        written[0] = written[0] + ", fingers merged by layout/fingers.py"
+        written[0] = written[0] + note
     with open(args.merged, "w") as handle:
         handle.write("\n".join(written) + "\n")
-    print(f"fingers: {before} transistors written as {after}, {args.merged}")
+    print(f"fingers: {report}, {args.merged}")
 
 
 if __name__ == "__main__":

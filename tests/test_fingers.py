@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from fingers import FingerError, merge, number  # noqa: E402
+from fingers import FingerError, diodes_only, merge, number  # noqa: E402
 
 CASE = os.path.join(ROOT, "tests", "cases", "fingers_extracted.spice")
 
@@ -86,6 +86,19 @@ def test_diode_area_and_perimeter_become_metres():
     # 0.66 um square: 0.4356 um2 and 2.64 um
     assert field(diode, "area") == pytest.approx(0.4356e-12)
     assert field(diode, "perim") == pytest.approx(2.64e-6)
+
+
+def test_diodes_only_keeps_every_finger():
+    with open(CASE) as handle:
+        lines = handle.readlines()
+    written, count = diodes_only(lines)
+    assert count == 1
+    kept = devices(written)
+    assert set(kept) == {"X0", "X1", "X2", "X3", "X4", "X5", "X6", "X7", "X8"}
+    assert kept["X1"] == lines[3].rstrip("\n")
+    assert field(kept["X8"], "area") == pytest.approx(0.4356e-12)
+    with pytest.raises(FingerError):
+        diodes_only(["X8 vss inp sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e-6 area=0.4356e-12\n"])
 
 
 def test_garbled_or_rescaled_diode_fails():
