@@ -13,6 +13,7 @@ from lane.trims import STATIC_TRIMS  # noqa: E402
 
 OP_RAW = "supply_op.raw"
 TAP_CODE = 31
+GAIN_CODE = 32
 NFET = "sky130_fd_pr__nfet_01v8"
 
 # Devices biased from nchain, by the net on their far side
@@ -144,15 +145,16 @@ def deck(header, netlist, vdd, delay_code):
              f"vsup vdd 0 {vdd}", "iref vdd ref 50u", "rref vdd ref 1meg",
              f"vinp src 0 {0.694 * vdd:.6g}", "rinp src inp 50", "rinn src inn 50"]
 
-    # Tap code 31 draws the most DAC current through the tap pair
-    codes = {"cal": 0}
+    # Tap code 31 draws the most DAC current through the tap pair; the gain trim rests at its reset code
+    codes = {"cal": 0, "calstep": 0, "calneg": 0}
     codes.update({f"tap{4 - i}": bit for i, bit in enumerate(bits(TAP_CODE, 5))})
     codes.update({f"delay{3 - i}": bit for i, bit in enumerate(bits(delay_code, 4))})
     codes.update({f"degen{bit}": 0 for bit in range(3)})
+    codes.update({f"gain{5 - i}": bit for i, bit in enumerate(bits(GAIN_CODE, 6))})
     for name, bit in codes.items():
         lines.append(f"v{name} {name} 0 {vdd * bit:.6g}")
-    lines += ["x1 inp inn outp outn cal tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 degen2 degen1 degen0 "
-              "ref vdd 0 equalizer",
+    lines += ["x1 inp inn outp outn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 "
+              "degen2 degen1 degen0 gain5 gain4 gain3 gain2 gain1 gain0 ref vdd 0 equalizer",
               ".option noopiter klu", ".control", "op", "set filetype=ascii", f"write {OP_RAW} all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

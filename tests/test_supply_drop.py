@@ -112,3 +112,21 @@ def test_report_runs(tmp_path, monkeypatch, capsys):
     (tmp_path / "rc/spec/equalizer/tt/post.log").write_text("ba_ratio_max = nan\nboost_max_db = 1\ntap_delay_ui = 1\n")
     monkeypatch.setattr("sys.argv", ["wiring_report", str(tmp_path), "--corners", "tt"])
     assert report.main() == 1
+
+
+def test_deck_feeds_every_port_of_the_equalizer():
+    ports = None
+    with open(ROOT / "blocks" / "equalizer.sp") as handle:
+        for line in handle:
+            if line.startswith(".subckt equalizer "):
+                ports = line.split()[2:]
+            elif ports is not None and line.startswith("+"):
+                ports += line[1:].split()
+            elif ports is not None:
+                break
+    deck = drop.deck("header.spice", "netlist.spice", 1.8, 5)
+    instance = next(line for line in deck.splitlines() if line.startswith("x1 "))
+    assert len(instance.split()) - 2 == len(ports)
+    # gain trim at its reset code 32, the tap at 31, delay code 5
+    assert "vgain5 gain5 0 1.8" in deck and "vgain0 gain0 0 0" in deck
+    assert "vtap0 tap0 0 1.8" in deck and "vdelay1 delay1 0 0" in deck
