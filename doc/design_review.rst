@@ -514,11 +514,12 @@ and the others stand in ``signoff/pending``.
        by about 2.3 mV a cell (24.5 mV at c11, tt), and the output offset moves 27.6 mV (tt)
        and 41.6 mV (ff_hot) from tap code 0 to 31.
      - Serious
-     - Not drawn yet: interleaved tails and side-by-side loads with dummies in the chain cell,
-       matched arrays for the output loads.
-     - Equaliser bench on signoff/equalizer_rc.toml (offset_move_mv): 27.8 mV (tt) and
-       41.9 mV (ff_hot) on commit 3dfcbdf, against under 2 mV. Tests
-       ``tests/test_equalizer_post.py``.
+     - The chain tails drawn as one 16-finger transistor with its drains interleaved
+       ABBABAAB; the chain loads as an array of four with a dummy at each end, both loads
+       upright with equal output risers; the output loads in a row of four with dummies.
+     - Equaliser bench on signoff/equalizer_rc.toml (offset_move_mv, ``make wiring``, run
+       W3 on commit 4b7f6f3): 0.51 mV (tt) and 1.16 mV (ff_hot), against 27.8 and 41.9 mV on
+       commit 3dfcbdf and a bound of 2 mV. Tests ``tests/test_equalizer_post.py``.
    * - ER6
      - sigp carried 120.9 fF and sign 103.8 fF, with line3 beside sigp along the row; a
        common-mode input came out -29.6 dB differential at 800 MHz (tt).
@@ -534,19 +535,25 @@ and the others stand in ``signoff/pending``.
      - The peaking capacitor's bottom plate was all on one main source, the tap DAC has no
        centroid or dummies, the output loads are short and alone, nchain ran beside line0.
      - Minor
-     - The peaking capacitor drawn as two anti-parallel halves (mainsp 79.3, mainsn
-       79.0 fF); nchain between the vdd bus and a vss guard (4.7 fF to the code lines,
-       against 35.1 fF to line0). The DAC, the output loads and nchain's decoupling are not
-       drawn yet.
-     - Worst conversion at tt from -36.8 to -39.4 dB with the split capacitor (runs M2 and
-       M3).
+     - The peaking capacitor drawn as two anti-parallel halves; nchain between the vdd bus
+       and a vss guard (4.7 fF to the code lines, against 35.1 fF to line0) and decoupled by
+       about 2 pF of MOS capacitance at the chain's left end; the output loads in a row of
+       four with a dummy at each end; a 6 x 7 µm m4 plate on mainsn balances the main
+       sources (mainsp 79.4, mainsn 85.1 fF of wiring). The DAC's centroid and the longer
+       output loads are not drawn yet.
+     - Worst conversion from -36.8 to -39.4 dB at tt with the split capacitor (runs M2 and
+       M3), then -43.4 (ss_hot) to -48.6 dB (ff_hot) with the plate (run M6, commit
+       568f3d4, extracted), against under -40 dB.
    * - ER13
      - The control inputs drive small gates with no antenna diodes.
      - Minor
-     - Not drawn yet. A kit diode (sky130_fd_pr__diode_pw2nd_05v5) at each control pin
-       must be written with its area in m² (0.4356e-12 for 0.66 x 0.66 µm); Magic's own
-       netlist units (area=4.356e+11) simulate as a 0.9 mA leak.
-     - None yet.
+     - A kit diode (sky130_fd_pr__diode_pw2nd_05v5, 0.66 x 0.66 µm) drawn at each of the
+       input's and the front's 15 control pins, in the schematic with its area in m²
+       (0.4356e-12) and perimeter in m. The extraction writes µm² and µm, and
+       layout/fingers.py rescales them, so the merged netlist simulates them as drawn.
+     - LVS and DRC pass (``signoff run signoff/equalizer.toml --only drc,lvs,pex``).
+       Tests ``tests/test_fingers.py`` (the diodes' units, a garbled diode and one already
+       in metres fail).
 
 Review of the gain-calibration plan
 -----------------------------------

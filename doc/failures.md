@@ -70,6 +70,15 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Moving the chain's output pair down onto the code line tracks unbalanced c11p and c11n** (1.58 % apart against 0.08 %), because c11n's track then lay at the edge of the m5 vdd strip and c11p's under it. The pair went back to the two top bus tracks.
 - **The worst common-mode conversion stayed at the outputs** after sigp and sign matched (-36.8 dB at tt). Splitting the peaking capacitor into anti-parallel halves brought it to -39.4 dB, and what is left comes from the main sources' unequal wiring to vss and nmain and the degeneration steps' switches on mainsn.
 - **Multi-finger devices of 0.5 µm fingers shorted their source to their drain.** The wrapper puts both straps at the finger's middle when the finger is under 0.8 µm wide, which only works for one finger. The gain trim's units, diode and switches are 1 µm fingers.
+- **Drawing the chain loads as mirror images left 2.4 mV of offset a cell on the RC netlist (ER5).** With the loads side by side, the p load's output on its upper head and the n load's on its lower head, Magic's resistance extraction gave the upper head 20.6 Ω to its track and the lower one 10.8 Ω, and the load current through that difference reached the next cell's gates. Both loads now stand the same way up, vdd on the upper head and the output on the lower one, with the array raised until both outputs climb risers of equal length. The offset fell to about 0.02 mV a cell.
+- **Interleaving the chain tails ABBAABBA left 0.115 mV between their sources.** The source drop of the single 16-finger tail is symmetric about its middle, and ABBAABBA gives one half both end fingers. ABBABAAB gives each half one end and the same share of a symmetric drop, and the two sources then agree within 0.001 mV.
+- **The new tail's nchain riser shorted nchain to sign in the first chain cell**, and its vss riser stood 0.24 µm from sign's riser there. Both risers sit in the parent cell, where the cell's own short check does not look, and LVS and DRC found them. The nchain risers moved to drain stripes 5 and 11 and the vss risers 0.1 µm outside the end stripes.
+- **The extraction writes a diode's area in µm² and its perimeter in µm**, as it writes a transistor's width, but the kit's diode model takes m² and m, so each antenna diode would have simulated as a junction of square metres. The finger merge rescales diodes and fails on a value outside the drawn range.
+- **The wiring runs first simulated the antenna diodes in µm² as m².** signoff/equalizer_rc.toml and signoff/equalizer_c.toml simulated Magic's netlists without the merge step, and on the RC netlist each diode on a pin held high leaks into the vss mesh beside it. The operating point with cal asserted there fell back to gmin and source stepping and ran for minutes against 17 s. Both configurations now take Magic's netlist with only its diodes rescaled (`layout/fingers.py --diodes-only`), and so does `make fingers-check`.
+- **make wiring's supply bench could not run.** Its deck still instantiated the equaliser without the calibration and gain pins that the gain calibration added, so ngspice stopped on too few subcircuit nodes and the wiring report had no ground figures. The deck now drives every pin, the gain trim at its reset code, and a test checks its node count against the schematic.
+- **A 2 x 2 µm MIM on mainsn overbalanced the main sources.** The smallest MIM adds about 9.5 fF and its riser another 3.7 fF, against the 6 to 7 fF that cancels the conversion at tap code 0, and the conversion at tap code 31 then rose to -40.2 dB. It also broke the MIM spacing rules to the riser. An m4 plate on mainsn under the vss plane replaced it, sized on the extracted netlist.
+- **The balance plate's first riser down to mainsn's track shorted mainsn to mainsp** at a main source riser. The front's short check runs only when the block is drawn on its own, which the change skipped, and LVS found it. The plate now joins mainsn's capacitor lead on m4.
+- **A load array of four from the device generator moved the tap switch columns** 2.1 µm right, and their drain risers then met the DAC's risers at several bits. The output loads and their dummies are separate devices at one pitch, placed so that the right dummy stands where the n load stood and the switch columns stay where they were.
 
 ## Slicer
 

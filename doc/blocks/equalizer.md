@@ -121,7 +121,7 @@ signoff/equalizer.toml judges the drawn cell: DRC in the kit's KLayout deck and 
 
 The chain tails, the replica's tails and the tap DAC all take their bias as the gate voltage nchain, which the lock sets against the replica's own ground. A tail whose source sits 1 mV above the replica's loses current, and 1 mV between the whole chain and the replica costs about 3.9 % of the chain's gain, so b/a and the boost at tap code 31 follow the ground difference directly. The supply is drawn to keep that difference small and every via within its rating.
 
-vss is an m5 plane over the whole cell above the bus tracks (from 13.6 µm up), and the vss bus below it is tied to an m5 strip along the cell's bottom edge by a row of via4 over its whole length. m5 fingers 4 µm wide, one every 40 µm and one at each end, join the strip to the plane. Between the fingers an m5 strip 8.2 µm wide lies over the vdd bus and is tied to it by its own via4 row, so the vdd bus carries current on m4 alone only across the 7.2 µm gaps at the fingers. The source of every transistor biased from nchain (chain tails, replica tails, mcm, mnc, the DAC's two largest bits), of the step sinks and of the main tails is lifted straight to the vss plane by stacks of via2 and via3 on its source stripes, an m4 bar and via4 (layout/supply.py). The vdd side of the chain loads and of the output loads has via1 arrays over each resistor head, two via2 risers a head, a 1.2 µm m4 track with three via3 a riser, and two risers a chain cell (four for the output loads) down to the bus with five via3 each on the bus. Both rails have pins at both ends of the cell.
+vss is an m5 plane over the whole cell above the bus tracks (from 13.6 µm up), and the vss bus below it is tied to an m5 strip along the cell's bottom edge by a row of via4 over its whole length. m5 fingers 4 µm wide, one every 40 µm and one at each end, join the strip to the plane. Between the fingers an m5 strip 8.2 µm wide lies over the vdd bus and is tied to it by its own via4 row, so the vdd bus carries current on m4 alone only across the 7.2 µm gaps at the fingers. The source of every transistor biased from nchain (chain tails, replica tails, mcm, mnc, the DAC's two largest bits), of the step sinks and of the main tails is lifted straight to the vss plane by stacks of via2 and via3 on its source stripes, an m4 bar and via4 (layout/supply.py). The vdd side of the chain loads and of the output loads has via1 arrays over each resistor head, via2 risers (one a chain load head, two an output load head) up or down to a 1.2 µm m4 track with three via3 a riser, and two risers a chain cell (four for the output loads) down to the bus with five via3 each on the bus. Both rails have pins at both ends of the cell.
 
 The highest-current paths at ff_hot are listed below against the kit's DC ratings, which the technology LEF of the sky130_fd_sc_hd library gives as average current at a junction temperature of 90 °C (via1 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA a cut; m3 and m4 6.8 mA/µm, m5 10.17 mA/µm). ff_hot runs at 105 °C, so a path is taken as sized with margin when it carries at most half of the 90 °C rating. The currents are those of the review's operating point at ff_hot (output loads 2.78 mA, 1.39 mA a load, 0.99 mA a chain cell) and, for a single tail and the DAC, the share that its unit count gives (0.0495 mA a unit). The supply total is that of the wiring run below at ff_hot.
 
@@ -136,9 +136,9 @@ The highest-current paths at ff_hot are listed below against the kit's DC rating
 | One output load head, via3 on the track | 1.39 | 6 via3 | 2.9 | 0.48 |
 | One chain cell's vdd, via3 on its track | 0.99 | 6 via3 | 2.9 | 0.34 |
 | One chain cell's vdd, via3 on the bus | 0.99 | 10 via3 | 4.8 | 0.21 |
-| One chain load head, via1 and via2 | 0.50 | 16 via1, 10 via2 | 4.6, 4.8 | 0.11, 0.10 |
-| One chain tail's source, n side, via2 and via3 | 0.50 | 3 stacks | 1.44 | 0.35 |
-| One chain tail's source, p side, via2 and via3 | 0.50 | 4 stacks | 1.92 | 0.26 |
+| One chain load head, via1 and via2 | 0.50 | 16 via1, 5 via2 | 4.6, 2.4 | 0.11, 0.21 |
+| One chain load head, via3 on the track | 0.50 | 3 via3 | 1.44 | 0.35 |
+| One chain tail's source (both halves), via2 and via3 | 0.99 | 5 stacks | 2.40 | 0.41 |
 | Tap DAC bit 4 at tap code 31, via2 and via3 | 0.79 | 4 drops and 3 stacks | 3.4 | 0.24 |
 | vss bus to the m5 strip | 15.5 | 302 via4 | 752 | 0.02 |
 | vdd bus at a finger gap, pin at one end | 15.5 | 3 µm m4 | 20.4 | 0.76 |
@@ -163,30 +163,49 @@ The m5 plane also adds capacitance to the m4 tracks under it. On the judged netl
 
 sigp and sign run on the bus between two vss guard tracks, so each has a guard on one side and the other signal on the other over its whole length. nchain lies between the vdd bus and the lower guard. The code lines run above the upper guard and end at their risers in the first chain cell, and the chain's output pair takes the upper two tracks from the last chain cell on, where the code lines have ended. Both guards are tied to the chain cells' vss drops. sigp's take-off in the first chain cell climbs one pair higher than sign's, so sign runs on 11.3 µm past its take-off in the front to carry the same load. The peaking capacitor is drawn as two anti-parallel 7.5 x 5 µm halves stacked in the front's corner, so each main source carries one bottom plate.
 
+Each chain cell's two tails are one transistor of 16 fingers of 10 µm, whose drain stripes go to srcp and srcn in the order ABBABAAB. Both halves then share one centroid along the bus, and each half has one end finger, so a source drop that is symmetric about the transistor's middle reaches both alike. The source strap carries five via stacks to the vss plane on the middle source stripes and a vss riser to the bus just outside each end stripe. The loads are one array of four resistors from the kit's generator (dummy, p load, n load, dummy), and both dummies have both heads on vdd. Both loads stand the same way up, with vdd on the upper head and the output on the lower one, and the array is raised until the output heads' straps lie on the cell's middle, so both outputs climb risers of equal length to their tracks. A load drawn as the mirror image of the other reads about twice the resistance from its head to its track in Magic's resistance extraction, and the load current turns that difference into offset at the next cell's gates.
+
+In the front the output loads stand in a row of four at one pitch with a dummy load at each end, both heads of each dummy on vdd. mainsp's wiring carries more capacitance to vss and nmain than mainsn's, so mainsn has a 6 x 7 µm m4 plate under the vss plane, joined on m4 to its capacitor lead. The plate was sized on the extracted netlist for the least conversion at tap codes 0 and 31 together, because more capacitance on mainsn lowers the conversion at tap code 0 and raises it at tap code 31. nchain is decoupled by about 2 pF of MOS capacitance (12 fingers of 10 x 2 µm, gates on nchain) in a cell of its own at the chain's left end, and the bus runs through that cell.
+
+Each control pin of the input block (cal, calstep, calneg, delay3 to delay0) and of the front (tap4 to tap0, degen2 to degen0) has an antenna diode, a sky130_fd_pr__diode_pw2nd_05v5 of 0.66 x 0.66 µm drawn above its port, with the cathode on the pin and the substrate as anode. The extraction writes the diode's area in µm² and its perimeter in µm, as it writes a transistor's width, while the kit's model takes m² and m, so layout/fingers.py rescales every diode when it merges the fingers. `make layout` also writes Magic's netlist with its fingers as drawn and only its diodes rescaled (build/extracted/equalizer_asdrawn.spice), which signoff/equalizer_c.toml and `make fingers-check` simulate, and `make wiring` treats its RC extraction (layout/extract_rc.toml) the same way for signoff/equalizer_rc.toml. A netlist that skips this step carries junctions of square metres on the control pins.
+
 The bench prints the common-mode conversion at 800 MHz (cm_to_diff_db), the worst of the differential voltage at sigp and sign and at both copies' outputs over the common-mode voltage at the pins, with a common-mode source in place of the differential one. It also prints the output offset with cal asserted at tap codes 0 and 31 and its move (offset_move_mv). Without mismatch that move comes only from wire resistance, so it reads 0 on the capacitance-only netlist and is taken from signoff/equalizer_rc.toml.
 
-| Figure | Before (8a99cfe) | After (3dfcbdf) | Bound |
+The runs below are on the extracted layout. Runs M4 and M4R are those of the guards and the split capacitor, B0 is the equaliser bench on the commit before this drawing, and M6 and W3 are on the drawing described above.
+
+| Run | Commit | Netlist | Command | CPU time |
+|---|---|---|---|---|
+| M4 | 3dfcbdf | extracted, capacitance only | `signoff sim signoff/equalizer.toml equalizer --corner C -j 2`, five corners | 164 s |
+| M4R | 3dfcbdf | extracted, with resistance | the same with signoff/equalizer_rc.toml at tt and ff_hot | 752 s |
+| B0 | 10a6654 | extracted, capacitance only | the same as M4 at tt | 120 s |
+| M6 | 568f3d4 | extracted, capacitance only | the same as M4, one corner a run | 504 s in all |
+| W3 | 4b7f6f3 (layout of 568f3d4) | extracted, with resistance, and capacitance only with the fingers as drawn | `make wiring` at tt and ff_hot | 2615 s |
+| W3S | 698228e (layout of 568f3d4) | extracted, with resistance | `signoff sim signoff/equalizer_rc.toml supply --corner tt -j 1` | 32 s |
+| B0R | 10a6654 | extracted, with resistance | `signoff sim signoff/equalizer_rc.toml equalizer --corner tt -j 1` | not timed, about 5 minutes of wall time |
+
+| Figure | Before | After (M6, W3) | Bound |
 |---|---|---|---|
-| sigp, sign (fF, extracted) | 120.9, 103.8 (15.2 % apart) | 123.7, 123.7 (0.00 %) | within 2 % |
-| mainsp, mainsn (fF) | 79.0, 75.0 | 79.3, 79.0 | |
-| nchain to the code lines (fF) | 35.1 to line0 (review) | 4.7 | |
-| Common-mode conversion at sigp and sign, tt | -29.8 dB | -58.2 dB | |
-| Common-mode conversion, worst, tt | -29.6 dB | -39.4 dB | under -40 dB |
-| Common-mode conversion, worst, ff_hot | -29.9 dB | -40.7 dB | under -40 dB |
-| Offset move from tap code 0 to 31, RC, tt | 27.6 mV | 27.8 mV | under 2 mV |
-| Offset move from tap code 0 to 31, RC, ff_hot | 41.6 mV | 41.9 mV | under 2 mV |
+| Offset move from tap code 0 to 31, RC, tt | 27.8 mV (M4R) | 0.51 mV | under 2 mV |
+| Offset move from tap code 0 to 31, RC, ff_hot | 41.9 mV (M4R) | 1.16 mV | under 2 mV |
+| Common-mode conversion, worst, tt | -38.98 dB (B0) | -46.57 dB | under -40 dB |
+| Common-mode conversion, worst, ss_cold | -38.7 dB (M4) | -44.49 dB | under -40 dB |
+| Common-mode conversion, worst, ff_cold | -38.9 dB (M4) | -47.52 dB | under -40 dB |
+| mainsp, mainsn (fF, wiring) | 79.39, 79.09 | 79.39, 85.08 | |
+| sigp, sign (fF, wiring) | 123.59, 123.66 | 127.00, 126.85 | within 2 % |
+| nchain (fF, wiring) | 634.7 | 659.3, and about 2 pF of MOS capacitance | |
+| Tap delay, tt (UI) | 1.058 (B0) | 1.065 | 0.85 to 1.15 |
 
-The figures are from the extracted layout: `signoff sim signoff/equalizer.toml equalizer --corner C -j 2` (capacitance only, run M1 before and M4 after, 82 and 164 CPU s) and the same with signoff/equalizer_rc.toml at tt and ff_hot (runs M1R and M4R, 741 and 752 CPU s). At the five corners after the change (M4):
+The wiring figures are from layout/net_capacitance.py on the same netlists. At the five corners (M6):
 
-| Corner | Boost, tap 31 (dB) | b/a, tap 31 | Tap delay (UI) | Common-mode conversion, worst (dB) | At sigp and sign (dB) |
-|---|---|---|---|---|---|
-| tt | 26.55 | 0.934 | 1.034 | -39.4 | -58.2 |
-| ss_hot | 46.26 | 1.005 | 1.082 | -39.3 | -56.6 |
-| ss_cold | 26.42 | 0.931 | 1.051 | -38.7 | -57.2 |
-| ff_hot | 21.20 | 0.889 | 1.027 | -40.7 | -59.0 |
-| ff_cold | 22.28 | 0.896 | 1.033 | -38.9 | -60.0 |
+| Corner | Boost, tap 31 (dB) | b/a, tap 31 | Tap delay (UI) | Supply (mA) | Common-mode conversion, worst (dB) | At sigp and sign (dB) |
+|---|---|---|---|---|---|---|
+| tt | 21.70 | 0.888 | 1.065 | 8.29 | -46.57 | -56.33 |
+| ss_hot | 35.39 | 1.024 | 1.063 | 7.79 | -43.45 | -55.14 |
+| ss_cold | 20.81 | 0.872 | 1.027 | 5.96 | -44.49 | -55.79 |
+| ff_hot | 19.00 | 0.859 | 1.046 | 13.49 | -48.61 | -56.84 |
+| ff_cold | 14.98 | 0.771 | 1.041 | 7.90 | -47.52 | -58.09 |
 
-Between them, run M2 (commit 0dbacf9, the guards alone) gave -36.8 dB at tt and run M3 (the split capacitor) -39.4 dB. The worst conversion is now at the outputs at tap code 0, so it comes from the main path. mainsp carries about 8 fF more to vss and nmain than mainsn, and mainsn carries the degeneration steps' switch side. The offset move is the chain's: with cal asserted on the RC netlist at tt the chain's differential output grows by about 2.3 mV a cell to 24.5 mV at c11, and the tap pair passes it to the output at tap code 31. The chain cell, the tap DAC and the output loads are drawn as before, and the control pins have no antenna diodes yet (signoff/pending, equalizer_matching_er5_er6).
+The tap delay stays within 0.85 to 1.15 UI at the delay codes of lane/trims.py, and the worst conversion is now at the outputs at every corner, 3.4 dB or more under the bound. With resistance (W3) the offset with cal asserted is -4.68 mV at tap code 0 and -5.19 mV at tap code 31 (tt), and -5.44 and -6.60 mV (ff_hot). It comes from the front's own wiring, since it hardly moves with the tap code. The same run gives b/a at tap code 31 of 0.949 (tt) and 0.958 (ff_hot) against 0.888 and 0.859 with capacitance only, a boost of 28.1 and 29.0 dB against 21.7 and 19.0 dB, and a tap delay of 1.182 UI at both corners. Before this drawing the RC netlist gave b/a 0.818 at tt (B0R, with an offset of -4.68 mV at tap code 0 and +21.02 mV at tap code 31). The chain's own offset then held the tap pair off balance, which is the likely reason why the resistance's effect on b/a shows only now. The chain tails sit +1.10 mV on average (+1.27 mV worst) from the replica's ground at tt and the tap DAC +1.03 mV (W3S), as in W2, so the difference is not in the ground, and its cause is still open (signoff/pending, equalizer_supply_er1_er2). make wiring's supply bench failed in W3, because its deck had lost the calibration and gain pins, and it was run again on its own as W3S after the fix. The tap DAC's bits are still drawn in a row in separate rings with no centroid or dummies, the output loads are still 0.57 squares long, and c11p and c11n still carry about twice another chain node's load (signoff/pending, equalizer_matching_er5_er6).
 
 ## Crossed corners
 
