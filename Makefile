@@ -35,6 +35,7 @@ layout: setup
 	$(PYTHON) layout/equalizer.py --out $(BUILD)/layout --png doc/plots/equalizer_layout.png
 	signoff extract layout/extract.toml equalizer
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_merged.spice
+	$(PYTHON) layout/fingers.py --diodes-only $(BUILD)/extracted/equalizer.spice $(BUILD)/extracted/equalizer_asdrawn.spice
 	$(PYTHON) layout/net_capacitance.py $(BUILD)/extracted/equalizer_merged.spice
 
 # Merged fingers against Magic's raw netlist, operating points at tt and ff_hot (about 18 CPU s)
@@ -106,6 +107,8 @@ mismatch-gain: setup layout
 WIRING_CORNERS ?= tt,ff_hot
 WIRING_JOBS ?= 2
 wiring: setup layout
+	signoff extract layout/extract_rc.toml equalizer --to $(BUILD)/extracted_rc
+	$(PYTHON) layout/fingers.py --diodes-only $(BUILD)/extracted_rc/equalizer.spice $(BUILD)/extracted_rc/equalizer_asdrawn.spice
 	-signoff sim signoff/equalizer_rc.toml equalizer supply equalizer_cal --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) --out $(BUILD)/wiring/rc
 	-signoff sim signoff/equalizer_c.toml equalizer equalizer_cal --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) --out $(BUILD)/wiring/c
 	$(PYTHON) benches/wiring_report.py $(BUILD)/wiring --corners $(WIRING_CORNERS)

@@ -28,14 +28,17 @@ xc3 line3 node line3 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 m=2 mult=2 ad=0.638
 * 700 ohm load gives about 60 ps a cell at delay code 7
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrd1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrd2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
 * same width per unit of tail current as the replica, so the lock holds their gm equal
 xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 656 ohm degeneration, unity gain with 1/gm near 290 ohm and the body effect
 xrs srcp srcn vss sky130_fd_pr__res_high_po_1p41 l=1.64
-* split tails, 10 units a side
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+* split tails, 10 units a side, drawn as one device of 16 fingers with the two drains interleaved
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_cell
@@ -44,12 +47,15 @@ xtrn outn line3 line2 line1 line0 vss eq_trim
 .subckt eq_delay_first inp inn outp outn nbias line3 line2 line1 line0 vdd vss
 xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrd1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrd2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.825 as=1.1875 pd=5.33 ps=7.975
 * 1.78 kohm degeneration for gain 0.5
 xrs srcp srcn vss sky130_fd_pr__res_high_po_0p69 l=2.66
-xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
-xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.8125 pd=10.29 ps=12.8625
+xt1 srcp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
+xt2 srcn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 mult=8 ad=1.45 as=1.63125 pd=10.29 ps=11.5762
 xtrp outp line3 line2 line1 line0 vss eq_trim
 xtrn outn line3 line2 line1 line0 vss eq_trim
 .ends eq_delay_first
@@ -185,6 +191,15 @@ xidl2 delay2 line2 vdd vss eq_inverter
 xidl1 delay1 line1 vdd vss eq_inverter
 xidl0 delay0 line0 vdd vss eq_inverter
 
+* Antenna diodes, 0.66 x 0.66 um at each control pin, area in m2 and perimeter in m as the kit's model takes them
+xdacal vss cal sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdacalstep vss calstep sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdacalneg vss calneg sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl3 vss delay3 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl2 vss delay2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl1 vss delay1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadl0 vss delay0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+
 * Input select, cal routes the pads' common mode to both paths
 xrcmp inp cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 xrcmn inn cmsense vss sky130_fd_pr__res_xhigh_po_0p35 l=3
@@ -209,6 +224,11 @@ xsel stepp stepn selp seln calneg calnegb vdd eq_select
 
 * Delay chain
 .subckt eq_chain sigp sign c11p c11n nchain line3 line2 line1 line0 vdd vss
+
+* nchain decoupling, about 2 pF in inversion at the tails' bias: a code line step through its 4.7 fF of wiring then
+* moves nchain by about 3 mV instead of 13 mV. With the lock's diode (about 1 mS) the node's pole falls to about
+* 60 MHz, still far above the lock's dominant pole.
+xcdec vss nchain vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 mult=12 ad=1.45 as=2.175 pd=10.29 ps=15.435
 
 * Delay chain, eleven cells keep the loss at 1.15 UI under 6.5 dB
 xd1 sigp sign c1p c1n nchain line3 line2 line1 line0 vdd vss eq_delay_first
@@ -238,9 +258,22 @@ xitap2 tap2 tapb2 vdd vss eq_inverter
 xitap1 tap1 tapb1 vdd vss eq_inverter
 xitap0 tap0 tapb0 vdd vss eq_inverter
 
+* Antenna diodes, as at the input's control pins
+xdatap4 vss tap4 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap3 vss tap3 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap2 vss tap2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap1 vss tap1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdatap0 vss tap0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg2 vss degen2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg1 vss degen1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+xdadg0 vss degen0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 perim=2.64e-6
+
 * Output loads, 462 ohm keeps the output common mode above 1.2 V at ff_hot
 xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=0.8
 xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=0.8
+* dummy loads at both ends of the drawn load array, both heads on vdd
+xrld1 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=0.8
+xrld2 vdd vdd vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
 * Main tail reference. The main gain is mostly a resistor ratio, so its tails follow
 * (vdd - Vgs)/R instead of the lock, which holds the output swing range over the corners.

@@ -8,8 +8,8 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
 import supply  # noqa: E402
-from devices import (BUS, M4_WIDTH, Strap, boundary, bus, check_shorts, generate, grid, label, mim, mos, place,  # noqa: E402
-                     rect, resistor, route, track, write)
+from devices import (BUS, M4_WIDTH, Strap, boundary, bus, check_shorts, diode, drop, generate, grid, label, mim,  # noqa: E402
+                     mos, place, rect, resistor, route, track, write)
 
 NAME = "front"
 CELL = "eq_front"
@@ -27,6 +27,11 @@ VDD_RISERS = 4
 # between the peaking capacitor's halves, room for the lower half's m4 lead
 MIM_GAP = 1.3
 BITS = range(5)
+# Dummy loads: each tie riser stands this far outside the dummy's centre, away from the output risers
+DUMMY_TIE = 0.3
+# mainsn's balance plate (width, height) and its clearance from the last degeneration port riser
+BALANCE_PLATE = (6.0, 7.0)
+BALANCE_GAP = 1.0
 # sign runs on past its take-off by this much, because sigp's take-off in the first chain cell climbs one pair
 # higher than sign's and carries that much more load
 SIGN_BALANCE = 11.3
@@ -82,9 +87,13 @@ def make_devices():
     add(resistor("front_rdb", XHIGH_0P35, 8))
     add(mos("front_cdg", NFET, 4, 4, 1))
 
+    # Antenna diodes at the code pins, 0.66 x 0.66 um
+    add(diode("front_antenna", 0.66, 0.66))
+
     # Loads
     add(resistor("front_loadp", HIGH_1P41, 0.8))
     add(resistor("front_loadn", HIGH_1P41, 0.8))
+    add(resistor("front_loaddummy", HIGH_1P41, 0.8))
     return parts
 
 
@@ -112,6 +121,11 @@ def lead(cell, net, x0, x1, y):
     """An m4 bar from a capacitor plate out to clear space"""
     track(cell, x0, x1, y, net=net)
     return Strap(x0, x1, y, layer="m4")
+
+
+def ports_of_codes(degen_x, tap_x, port_y):
+    return [(f"degen{bit}", (degen_x[bit], port_y)) for bit in range(3)] + \
+        [(f"tap{bit}", (tap_x[bit], port_y)) for bit in BITS]
 
 
 def draw(folder):
@@ -162,11 +176,15 @@ def draw(folder):
     at["csma"] = place(cell, parts["csm"], 1.0, y4)
     at["csmb"] = place(cell, parts["csm"], 1.0, at["csma"].box[3] + MIM_GAP)
     centre = (at["dumppa"].box[0] + at["dumppb"].box[2]) / 2
+    # the loads in a row of four at one pitch, a dummy at each end, the right dummy where the n load stood alone
     width_loads = 2 * size(parts["loadp"])[0] + GAP
-    placed, _ = row(cell, parts, ["loadp", "loadn"], centre - width_loads / 2, y4)
+    pitch = size(parts["loadp"])[0] + GAP
+    placed, _ = row(cell, parts, ["loadp", "loadn"], centre - width_loads / 2 - pitch, y4)
     at.update(placed)
+    at["dummyl"] = place(cell, parts["loaddummy"], at["loadp"].box[0] - pitch, y4)
+    at["dummyr"] = place(cell, parts["loaddummy"], at["loadn"].box[0] + pitch, y4)
     # each bit column: inverter pair above, switches below, tap port at its right end
-    column = at["loadn"].box[2] + 1.5
+    column = at["dummyr"].box[2] + 1.5
     column_end = {}
     for bit in (4, 3, 2, 1, 0):
         placed, _ = row(cell, parts, [f"don{bit}", f"doff{bit}"], column + 1.0, y4)
@@ -189,7 +207,11 @@ def draw(folder):
     port_y = grid(vdd_y + VDD_WIDTH / 2 + 0.7)
     supply_x = [grid(right + 0.7 + PITCH * k) for k in range(1 + VDD_RISERS)]
     width = grid(supply_x[-1] + 0.9)
-    height = grid(max(port_y + 0.9, at["csmb"].box[3] + 1.1))
+    # the degeneration ports stand closer than a diode's width, so their diodes are stacked
+    diode_y = grid(port_y + 0.9)
+    diode_pitch = grid(size(parts["antenna"])[1] + 0.5)
+    diode_top = diode_y + 2 * diode_pitch + size(parts["antenna"])[1]
+    height = grid(max(diode_top + 0.5, at["csmb"].box[3] + 1.1))
     vss_bus = devices.bus_strap("vss", 0, width)
     vdd_bus = devices.bus_strap("vdd", 0, width)
 
@@ -258,6 +280,15 @@ def draw(folder):
     landings += [(pin(f"rdg{bit}", "p"), x(f"rdg{bit}", 1.95 if bit == 2 else 1.3)) for bit in range(3)]
     landings += [(lower_top, mainsp_drop), (upper_bottom, mainsp_drop)]
     route(cell, "mainsp", channel2[0], landings, x_to=max(link["mainsp"], x("main1b", 0.81)))
+    # Balance plate: mainsp's wiring carries more to vss and nmain than mainsn's, and a common-mode input then
+    # comes out differential at tap code 0, so mainsn gets an m4 plate under the vss plane, joined on m4 to its
+    # capacitor lead. The size was set on the extracted netlist for the least conversion at tap codes 0 and 31.
+    plate_x = grid(mainsn_drop + 0.76 * 3 + BALANCE_GAP)
+    plate_y = grid((sy0 + sy1) / 2 - BALANCE_PLATE[1] / 2)
+    rect(cell, "m4", plate_x, plate_y, plate_x + BALANCE_PLATE[0], plate_y + BALANCE_PLATE[1])
+    devices.record(cell, "mainsn", "m4", plate_x, plate_y, plate_x + BALANCE_PLATE[0], plate_y + BALANCE_PLATE[1])
+    lead(cell, "mainsn", mainsn_drop - 0.17, plate_x, grid((sy0 + sy1) / 2))
+
     landings = [(pin(name, "s"), x(name, 0.81)) for name in ("main2a", "main2b")]
     landings += [(pin("rsm", "p"), x("rsm", 1.95)), (lower_bottom, mainsn_drop), (upper_top, mainsn_drop)]
     route(cell, "mainsn", channel2[1], landings, x_to=max(link["mainsn"], x("main2b", 0.81)))
@@ -286,7 +317,7 @@ def draw(folder):
         route(cell, net, channel3[level], landings)
 
     # Summing nodes: pair drains and loads, ports straight above the loads
-    out_x = {"outp": x("loadp", 0.64), "outn": x("loadn", 2.32)}
+    out_x = {"outp": x("loadp", 0.15), "outn": x("loadn", 2.81)}
     for net, level, mains, dumps, taps, load in (
             ("outp", 4, ("main2a", "main2b"), ("dumppa", "dumppb"), ("tappa", "tappb"), "loadp"),
             ("outn", 5, ("main1a", "main1b"), ("dumpna", "dumpnb"), ("tapna", "tapnb"), "loadn")):
@@ -350,6 +381,7 @@ def draw(folder):
     landings = []
     for bit in BITS:
         landings += [(pin(f"invp{bit}", "s"), x(f"invp{bit}", 0.35)), (pin(f"invp{bit}", "b"), x(f"invp{bit}", 0.35))]
+    dummy_x = (x("dummyl", 1.48 - DUMMY_TIE), x("dummyr", 1.48 + DUMMY_TIE))
     route(cell, "vdd", vdd_y, landings, x_from=x("loadp", 1.32) - 0.4, x_to=supply_x[-1] + 0.17, width=VDD_WIDTH)
 
     # Output loads: each head's whole pad on via1, two risers of via2 up to three via3 on the wide track
@@ -360,6 +392,13 @@ def draw(folder):
         for offset in offsets:
             supply.column(cell, "vdd", x(load, offset), via2_ys=rows, via3_ys=stack)
 
+    # Both heads of each dummy load on vdd: its heads joined on m3, its upper head on m2 to its neighbour's vdd head
+    for name, tie_x, load in zip(("dummyl", "dummyr"), dummy_x, ("loadp", "loadn")):
+        upper = pin(name, "p")
+        supply.column(cell, "vdd", tie_x, via2_ys=[pin(name, "n").y, upper.y])
+        near = pin(load, "p")
+        rect(cell, "m2", min(upper.x1, near.x1), upper.y - 0.16, max(upper.x0, near.x0), upper.y + 0.16)
+
     # Down the right edge on four risers, each with five via3 on the bus
     bus_rows = [grid(BUS["vdd"][0] + 0.4 * k) for k in range(-2, 3)]
     for column_x in supply_x[1:]:
@@ -369,12 +408,17 @@ def draw(folder):
     for name in [f"dac{bit}" for bit in BITS] + ["tail1a", "tail2a", "tail2b", "tail1b", "mref"]:
         supply.lift(cell, at[name], avoid=[at["csma"].box, at["csmb"].box])
 
+    # Antenna diodes above the code ports, each cathode down to its port stub
+    for name, (px, py) in ports_of_codes(degen_x, tap_x, port_y):
+        level = int(name[-1]) if name.startswith("degen") else 0
+        antenna = place(cell, parts["antenna"], px - size(parts["antenna"])[0] / 2, diode_y + level * diode_pitch)
+        drop(cell, name, antenna["c"], px, py)
+
     pieces = {"sigp": [(0, sig_x["sign"] + 0.4)], "sign": [(0, sig_x["sign"] + 0.4 + SIGN_BALANCE)],
               "chainp": [(0, chain_x["chainp"] + 0.4)], "chainn": [(0, chain_x["chainn"] + 0.4)]}
     bus(cell, width, skip=("line0", "line1", "line2", "line3"), pieces=pieces)
     boundary(cell, width, height)
-    ports = {f"degen{bit}": (degen_x[bit], port_y) for bit in range(3)}
-    ports.update({f"tap{bit}": (tap_x[bit], port_y) for bit in BITS})
+    ports = dict(ports_of_codes(degen_x, tap_x, port_y))
     ports.update({net: (out_x[net], port_y) for net in ("outp", "outn")})
     return cell, width, height, ports
 
