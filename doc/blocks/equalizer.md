@@ -181,7 +181,7 @@ The runs below are on the extracted layout. Runs M4 and M4R are those of the gua
 | M6 | 568f3d4 | extracted, capacitance only | the same as M4, one corner a run | 504 s in all |
 | W3 | 4b7f6f3 (layout of 568f3d4) | extracted, with resistance, and capacitance only with the fingers as drawn | `make wiring` at tt and ff_hot | 2615 s |
 | W3S | 698228e (layout of 568f3d4) | extracted, with resistance | `signoff sim signoff/equalizer_rc.toml supply --corner tt -j 1` | 32 s |
-| B0R | 10a6654 | extracted, with resistance | `signoff sim signoff/equalizer_rc.toml equalizer --corner tt -j 1` | not timed, about 5 minutes of wall time |
+| B0R | 10a6654 | extracted, with resistance | `signoff sim signoff/equalizer_rc.toml equalizer --corner tt -j 1`, stopped after its tap code 0 and 31 runs | about 900 s |
 
 | Figure | Before | After (M6, W3) | Bound |
 |---|---|---|---|
