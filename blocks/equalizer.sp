@@ -78,33 +78,63 @@ xmsensen startx ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 mult=1 ad=0.
 xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=0.58 as=0.725 pd=4.29 ps=5.3625
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
-* Chain gain lock. A half-scale replica cell sees a DC step of Ix*Rx and the
+* Chain gain lock. A replica cell at twice a cell's current sees a DC step of Ix*Rx and the
 * amplifier moves the nchain line until the replica's output step equals Ix*Ry.
 * Every pair biased from nchain then holds gm*R, and each delay cell its unity gain.
 * The replica input common mode, cmref, copies a chain node.
 xrcm1 vdd cmmid vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xrcm2 cmmid cmref vss sky130_fd_pr__res_high_po_1p41 l=1.83
 xmcm cmref nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
-* Rx = Ry, a step near 85 mV
-xrx cmref stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
-* long step sinks so their currents match at unequal drain voltages
+* Rx = Ry, a step near 85 mV. Each is four units, two in parallel twice in series, so their ratio
+* holds to half of what one unit gives.
+xrx1a cmref rxmid vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xrx1b cmref rxmid vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xrx2a rxmid stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xrx2b rxmid stepin vss sky130_fd_pr__res_high_po_0p35 l=2.65
+* long step sinks so their currents match at unequal drain voltages; 4 um by 4 um fingers keep the
+* current of the old 2 by 2 at four times the area
 * fixed part of the input step, 3/4 of the output step; the trim adds the rest
-xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 mult=3 ad=0.3867 as=0.3867 pd=3.0533 ps=3.0533
-* replica loads are two cell loads in series at half current
-xrrp1 vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xrrp2 repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xrrn1 vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xrrn2 repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
-xmr1 repoutn cmref repsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
-xmr2 repoutp stepin repsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
-xrrs1 repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
-xrrs2 repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
-xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
-xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=5 mult=5 ad=1.392 as=1.392 pd=9.948 ps=9.948
-xry repoutp target vss sky130_fd_pr__res_high_po_0p35 l=2.65
-xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+xmxin stepin nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 mult=3 ad=0.7733 as=0.7733 pd=5.053 ps=5.053
+* replica loads, half a cell load a side from eight cell-load units (two groups of four in parallel, in
+* series), four times the resistor area of the old half-scale replica
+xrrp1a vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp1b vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp1c vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp1d vdd repmidp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp2a repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp2b repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp2c repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrp2d repmidp repoutp vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn1a vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn1b vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn1c vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn1d vdd repmidn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn2a repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn2b repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn2c repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+xrrn2d repmidn repoutn vss sky130_fd_pr__res_high_po_1p41 l=1.83
+* replica pair at a cell's current density and twice its width, four times the old replica's area
+xmr1 repoutn cmref repsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=0.825 as=1.006 pd=5.33 ps=6.652
+xmr2 repoutp stepin repsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=0.825 as=1.006 pd=5.33 ps=6.652
+* degeneration, half a cell's 656 ohm from eight units as the loads are
+xrrs1a repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs1b repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs1c repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs1d repsp repsmid vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs2a repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs2b repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs2c repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+xrrs2d repsmid repsn vss sky130_fd_pr__res_high_po_1p41 l=1.64
+* tails at twice a cell's, 20 units a side
+xmrt1 repsp nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=20 mult=20 ad=1.16 as=1.276 pd=8.29 ps=9.119
+xmrt2 repsn nchain vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=20 mult=20 ad=1.16 as=1.276 pd=8.29 ps=9.119
+xry1a repoutp rymid vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xry1b repoutp rymid vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xry2a rymid target vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xry2b rymid target vss sky130_fd_pr__res_high_po_0p35 l=2.65
+xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 * matching sink on the other replica output
-xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 
 * Gain trim of the input step. Each unit the gain code leaves off adds about 1/124 of the output step, so
 * the input step runs from 1.26 (code 0) through 1.00 (code 32) to 0.75 (code 63) times the output step,
@@ -115,10 +145,18 @@ xigain3 gain3 gainb3 vdd vss eq_inverter
 xigain2 gain2 gainb2 vdd vss eq_inverter
 xigain1 gain1 gainb1 vdd vss eq_inverter
 xigain0 gain0 gainb0 vdd vss eq_inverter
+* antenna diodes, 0.66 x 0.66 um, area in m^2
+dgain5 vss gain5 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dgain4 vss gain4 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dgain3 vss gain3 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dgain2 vss gain2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dgain1 vss gain1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dgain0 vss gain0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
 * a quarter of the output step sets the unit line
-xmxcopy trimref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtrp trimref trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtrm trimgate trimref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxcopy trimref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror at four times its old area, as the step sinks
+xmtrp trimref trimref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtrm trimgate trimref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 32 units, one more than a quarter of the step needs at an eighth of its density, because a unit at the
 * input step's drain voltage carries 5 % more than the diode's at tt; w = 1, as drawn fingers of 0.5 short their
 * source and drain straps
@@ -139,8 +177,9 @@ xmsw0 trims0 gainb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.2
 
 * Lock amplifier
 * low-threshold mirror, because a standard pfet leaves the pair no drain headroom with inputs near 1.5 V
-xma1 lockout target ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xma2 lockref repoutn ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+* input pair at nine times its old area and the same W/L, so its gm and the loop's poles hold
+xma1 lockout target ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=6 mult=6 ad=0.435 as=0.58 pd=3.29 ps=4.387
+xma2 lockref repoutn ampsrc vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=6 mult=6 ad=0.435 as=0.58 pd=3.29 ps=4.387
 xmal lockout lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=1.16 as=1.74 pd=8.29 ps=12.43
 xmar lockref lockref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=1.16 as=1.74 pd=8.29 ps=12.43
 xmat ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58

@@ -263,6 +263,8 @@ def finish(device, raw):
         finish_mos(device, raw, wrap)
     elif "cap_mim" in device.model:
         finish_mim(device, raw, wrap)
+    elif "diode" in device.model:
+        finish_diode(device, raw, wrap)
     else:
         finish_resistor(device, raw, wrap)
     (bx0, by0), (bx1, by1) = wrap.bounding_box()
@@ -378,6 +380,17 @@ def finish_mim(device, raw, wrap):
         raise RuntimeError(f"{device.name}: expected two m4 plates, found {len(plates)}")
     device.pins["bottom"] = plates[0]
     device.pins["top"] = plates[1]
+
+
+def finish_diode(device, raw, wrap):
+    """The cathode's m1 pad brought up to an m2 strap; the anode is the ring's tap into the substrate"""
+    pads = [b for b in shapes(raw, "m1") if b[0][0] < 0 < b[1][0] and b[0][1] < 0 < b[1][1]]
+    if len(pads) != 1:
+        raise RuntimeError(f"{device.name}: expected one cathode pad, found {len(pads)}")
+    via1(wrap, 0, 0)
+    s = Strap(-0.3, 0.3, 0)
+    strap(wrap, s)
+    device.pins["c"] = s
 
 
 def frange(start, stop, step):
