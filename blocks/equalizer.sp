@@ -135,6 +135,11 @@ xry2b rymid target vss sky130_fd_pr__res_high_po_0p35 l=2.65
 xmxout target nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
 * matching sink on the other replica output
 xmxdum repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435
+* three more step currents on each replica output, so both sit as far below a chain node as the
+* half-scale replica's did (Ix through its 2 R_L loads), where the reset gain code was centred; without them
+* the lock gave the chain 0.5 % less gain a cell at the ff corners
+xmxcmp repoutp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=0.58 as=0.7733 pd=4.29 ps=5.72
+xmxcmn repoutn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=0.58 as=0.7733 pd=4.29 ps=5.72
 
 * Gain trim of the input step. Each unit the gain code leaves off adds about 1/124 of the output step, so
 * the input step runs from 1.26 (code 0) through 1.00 (code 32) to 0.75 (code 63) times the output step,

@@ -53,6 +53,8 @@ DEVICES = {
     "mrt2": ((NFET, 8, 0.5, 20), dict(d="repsn", g="nchain", s="vss", b="vss")),
     "mxout": ((NFET, 4, 4, 4), dict(d="target", g="nbias", s="vss", b="vss")),
     "mxdum": ((NFET, 4, 4, 4), dict(d="repoutn", g="nbias", s="vss", b="vss")),
+    "mxcmp": ((NFET, 4, 2, 6), dict(d="repoutp", g="nbias", s="vss", b="vss")),
+    "mxcmn": ((NFET, 4, 2, 6), dict(d="repoutn", g="nbias", s="vss", b="vss")),
     "rrp1a": ((HIGH_PO_1P41, 1.83), dict(n="vdd", p="repmidp")),
     "rrp2a": ((HIGH_PO_1P41, 1.83), dict(n="repoutp", p="repmidp")),
     "rrn1a": ((HIGH_PO_1P41, 1.83), dict(n="vdd", p="repmidn")),
@@ -149,7 +151,7 @@ DEVICES = {
 ROWS = [
     (["msensep"], [], ["ccout"]),
     (["mnb", "mat", "mbt", "rcm1", "rcm2", "mxin"], [("mrt1", "mrt2")], ["mcm", "mnc", "mb1", "mb2"]),
-    (["mn1", "mn2", "rb", "msensen", "mstart", "miref", "mkick"], [("mr1", "mr2"), ("mxdum", "mxout")],
+    (["mn1", "mn2", "rb", "msensen", "mstart", "miref", "mkick"], [("mr1", "mr2"), ("mxdum", "mxout"), ("mxcmn", "mxcmp")],
      ["ma1", "ma2", "mpd", "mpc"]),
     ([], [("rx1a", "ry1a"), ("ry1b", "rx1b"), ("ry2a", "rx2a"), ("rx2b", "ry2b"),
           ("rrs1a", "rrs1c"), ("rrs2a", "rrs2c"), ("rrs2b", "rrs2d"), ("rrs1b", "rrs1d")], []),
@@ -428,7 +430,7 @@ def draw(folder):
         ports[net] = (grid(sum(xs) / len(xs)), grid(track_y[(net, channel_of[net])]))
 
     # Lift the replica, tail line and step sink sources straight to the vss plane
-    for key in ("mrt1", "mrt2", "mcm", "mnc", "mxin", "mxout", "mxdum", "mnb"):
+    for key in ("mrt1", "mrt2", "mcm", "mnc", "mxin", "mxout", "mxdum", "mxcmp", "mxcmn", "mnb"):
         supply.lift(cell, placed[key])
 
     bus(cell, width, skip=[name for name in BUS if name not in ("vss", "vdd", "nchain")])

@@ -2,7 +2,7 @@
 
 The equalizer is a one-tap feed-forward equalizer in CML, after the structure of "A 100-Gb/s, 1-tap Feed-forward based Analog Equalizer for Optical Communication Applications" (Section II). Its output is a·x(t) - b·x(t - T) with T = 1 UI (625 ps). A degenerated main pair gives a·x(t). A chain of eleven degenerated delay cells gives x(t - T), and a lightly degenerated tap pair, whose tail current comes from a 5-bit binary DAC, gives b·x(t - T). Both pairs share one pair of 462 ohm poly loads, and the tap pair's drains reach them crossed, so the tap subtracts. The outputs drive the four slicers directly.
 
-Every gain in the tap path is held by a gain lock inside the block. A half-scale replica of a delay cell receives a DC step of about 85 mV, and an amplifier moves the tail bias line (nchain) until the replica's output step equals the input step, which is set by two equal poly resistors. All delay cells, the replica and the tap DAC are biased from nchain with the same width per unit of current, so every cell keeps a gain of 1 and the tap pair's gm follows 1/R of the kit poly at each corner. The main pair's gain is mostly the ratio of its load to its degeneration resistor, so its tails are biased from a (vdd - Vgs)/R reference instead, which keeps the output common mode and the main pair's swing range steadier over the corners. A constant-gm core fed from iref biases the lock amplifier and the step currents, and iref starts the core.
+Every gain in the tap path is held by a gain lock inside the block. A replica of a delay cell at twice a cell's current receives a DC step of about 85 mV, and an amplifier moves the tail bias line (nchain) until the replica's output step equals the input step, which is set by two equal poly resistors. All delay cells, the replica and the tap DAC are biased from nchain with the same width per unit of current, so every cell keeps a gain of 1 and the tap pair's gm follows 1/R of the kit poly at each corner. The main pair's gain is mostly the ratio of its load to its degeneration resistor, so its tails are biased from a (vdd - Vgs)/R reference instead, which keeps the output common mode and the main pair's swing range steadier over the corners. A constant-gm core fed from iref biases the lock amplifier and the step currents, and iref starts the core.
 
 ## Ports
 
@@ -84,16 +84,16 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 ![Equaliser layout](../plots/equalizer_layout.png)
 
 The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, two vss guards with sigp and sign between them, the four code lines and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
-The cell is 556.9 µm by 107.7 µm (59,999 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+The cell is 601.1 µm by 130.5 µm (78,455 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals. The input, chain and front modules write their columns into the module, and the bias module takes for each pin the free column nearest its strap, the narrowest devices first and the right-hand device of a mirrored pair at its partner's mirror image. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
-| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches and the gain code inverters | 101.3 x 107.7 |
+| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, a row of its Rx, Ry and degeneration units and a row of its load units, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches, the gain code inverters and the gain pins' antenna diodes | 143.4 x 130.5 |
 | eq_input | the four input transmission gates, the common-mode resistors, the calibration step source with its resistors and sign select, and the seven code inverters of cal, calstep, calneg and the delay code | 142.8 x 35.2 |
 | eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
 | eq_front | main pair, its tails, degeneration and the peaking capacitor (two 7.5 x 5 µm halves), tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
 
-The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
+The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Its resistor units stand in two rows about the same axis, interleaved so that the centroid of each group (Rx, Ry, each degeneration half and each side's loads) lies on the axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
 
 Capacitance extracted by Magic (`signoff extract layout/extract.toml equalizer`, coupling to every other net added in). The rows for c11, sigp and sign, mainsp and mainsn and nchain are from the extracted layout of commit 3dfcbdf, which `make layout` prints through layout/net_capacitance.py; the others are from the first drawn cell.
 
