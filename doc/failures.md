@@ -43,7 +43,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A 1:5 steering pair on a four-fold tail broke the operating point's gmin stepping** (source stepping at 1.5 CPU s an operating point against 0.09 s before, and the transient fallback in the loaded benches). Neighbouring sizes converged, and 1:2 on a two-fold tail converges by gmin stepping at the five corners.
 - **The calibration bench's runs drew different mismatch when the slicers were left out of some of them**, which gave a 7 % larger step at tt (seed 1). Every run of a sample now takes the same netlist text, and the final run reads the chosen code's step again to within 1 µV.
 - **With mismatch, the calibration bench's operating points fell back to ngspice's transient** under KLU and with two slicers evaluating. The step runs hold every slicer in precharge and solve without KLU, the fallback is accepted there, and every reading's lock error is checked instead.
-- **The gain trim's range does not reach every die.** In the calibration bench's 20-sample runs (extracted netlist) one ss_cold die needed more than code 63 (b/a 0.29 there, with the finger-form extraction of branch h-fingers merged) and, on this branch's summed-width extraction, three ss_cold dies needed less than code 0 (b/a 1.35 to 1.81). The trim spans 0.75 to 1.26 times the output step, about ±2.5 standard deviations of the dies' spread. No fix has been made; a seventh bit with the same unit (or a larger unit with more always-on current) would widen it.
+- **The gain trim's range does not reach every die.** In the calibration bench's 20-sample runs (extracted netlist) one ss_cold die needed more than code 63 (b/a 0.29 there, with the finger-form extraction of branch h-fingers merged) and, on this branch's summed-width extraction, three ss_cold dies needed less than code 0 (b/a 1.35 to 1.81). The trim spans 0.75 to 1.26 times the output step, about ±2.5 standard deviations of the dies' spread. A seventh bit would not help, because the lock cannot follow codes much above 56. The lock was resized instead (next item).
+- **The lock's common error spread the codes found by about 13 codes rms** (run G1), so the 6-bit trim covered only about ±2.3 standard deviations. The replica, its loads, degeneration, Rx and Ry and the step sinks were drawn at four times their area and the lock pair at nine times (the equaliser page, "Gain calibration"). In scratch operating points on the schematic at gain code 32 over 40 seeds, the chain's gain spread fell from 12.2 to 4.6 % a cell (rms of the log of its DC gain over eleven) at tt and from 13.1 to 4.8 % at ss_cold.
+- **The larger replica moved the reset code's gain at the corners.** With loads a quarter of the old ones the step current Ix dropped the replica's outputs by a quarter as much, so they sat about 32 mV nearer vdd than before. The lock then gave the chain 0.5 to 0.7 % less gain a cell at the ff corners and 0.4 % more at ss_cold, and the boost at tap code 31 at the reset code fell to 13.37 dB at ff_cold (extracted). Three more step currents now sink from each replica output, so they sit where the half-scale replica's did, and ff_cold gives 14.53 dB.
 - **On this branch alone, the equaliser bench's boost_max fell to 3.4 dB at gain code 32.** The extraction writes each transistor as one device of its summed width, so the trim's 1 µm units, the three-finger fixed sink and the four-finger output sink no longer keep their ratios, and b/a at tap code 31 reads 1.27 to 2.63. The finger-form extraction of ER3 (branch h-fingers) keeps the finger width, and with it merged the row holds at every corner.
 
 ## Equaliser layout
@@ -70,6 +72,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Moving the chain's output pair down onto the code line tracks unbalanced c11p and c11n** (1.58 % apart against 0.08 %), because c11n's track then lay at the edge of the m5 vdd strip and c11p's under it. The pair went back to the two top bus tracks.
 - **The worst common-mode conversion stayed at the outputs** after sigp and sign matched (-36.8 dB at tt). Splitting the peaking capacitor into anti-parallel halves brought it to -39.4 dB, and what is left comes from the main sources' unequal wiring to vss and nmain and the degeneration steps' switches on mainsn.
 - **Multi-finger devices of 0.5 µm fingers shorted their source to their drain.** The wrapper puts both straps at the finger's middle when the finger is under 0.8 µm wide, which only works for one finger. The gain trim's units, diode and switches are 1 µm fingers.
+- **Drop columns chosen by the bias module shorted narrow devices.** Its first pass put a via2 anywhere on a pin's strap, but a finger under 0.8 µm wide has its source and drain straps at one height, so the via's m2 pad bridged them, and LVS found startx and gainb0 to gainb5 on vss. The columns of such pins are now kept 0.19 µm inside their own strap.
 
 ## Slicer
 

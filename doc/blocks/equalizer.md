@@ -309,7 +309,16 @@ On the schematic at tt without mismatch, the search keeps code 32 (b/a 0.899 by 
 | tt | 0.829 to 1.076 (mean 0.878, sigma 0.036) | 49 of 50 | die 1, 1.076 | 17.92 dB (die 46) | 1 (die 1, -0.058) |
 | ss_cold | 0.826 to 1.330 (mean 0.886, sigma 0.069) | 49 of 50 | die 1, 1.330 | 13.98 dB (die 1) | 1 (die 1, -0.255) |
 
-Die 1 ends at gain code 0, the end of the trim, and every other die ends inside the aim with at least 17.9 dB at tt. The codes found span 0 to 56 (sigma 12.7) at tt and 0 to 59 (sigma 14.2) at ss_cold, so the trim's range, not the search, sets the yield, and a seventh bit or a larger unit is needed. Before the calibration, b/a at tap code 31 ran from 0.18 to 5.1 times nominal over the design review's 60 dies.
+Die 1 ends at gain code 0, the end of the trim, and every other die ends inside the aim with at least 17.9 dB at tt. The codes found span 0 to 56 (sigma 12.7) at tt and 0 to 59 (sigma 14.2) at ss_cold, so the trim's range, not the search, sets the yield. Before the calibration, b/a at tap code 31 ran from 0.18 to 5.1 times nominal over the design review's 60 dies.
+
+Run G2 is the same target on commit 9d2fb31, with the lock sized by area as described above (28 minutes of wall time at four processes, 110 CPU minutes).
+
+| Corner | b/a at tap 31 after calibration | Dies inside 0.70 to 0.98 | Worst die | Least boost at tap 31 | Dies with DC gain at or below zero | Codes found |
+|---|---|---|---|---|---|---|
+| tt | 0.838 to 0.925 (mean 0.883, sigma 0.022) | 50 of 50 | die 40, 0.925 | 18.36 dB (die 9) | none (least 0.055) | 19 to 44, sigma 6.0 |
+| ss_cold | 0.821 to 0.935 (mean 0.883, sigma 0.023) | 50 of 50 | die 21, 0.935 | 17.72 dB (die 9) | none (least 0.051) | 18 to 44, sigma 6.1 |
+
+Every die ends inside the aim at both corners. The codes found spread about half as much as in G1, so the 64 codes now cover about ±5 standard deviations about the reset code, and the highest code found (44) lies well under code 52, where the nominal die's lock error first passes 1 mV (above). Die 1, which ended at code 0 in G1, ends at code 28 with b/a 0.885 at tt. The dies of CI's 20 samples are the first 20 here, and all of them meet cal_ba_tap31, cal_boost_tap31 and cal_dc_gain at tt.
 
 ## Limits
 
