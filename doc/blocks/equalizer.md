@@ -24,7 +24,7 @@ All code inputs are static CMOS levels.
 
 ## Codes
 
-The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At tap code 31 the DC ratio b/a is 0.82 to 0.97 over the corners, and the boost at 800 MHz rises from under 0.9 dB at code 0 to more than 17.5 dB (extracted).
+The tap code sets the tap DAC from 0 to 31 units. Unused units flow through a dump pair into both loads, so the output common mode moves by less than 6 mV over the tap range. At the reset gain code the DC ratio b/a at tap code 31 is 0.76 to 1.03 over the corners, and the boost at 800 MHz rises from under 0.7 dB at code 0 to 14.5 dB or more at code 31 (extracted, commit 9d2fb31). The gain calibration brings b/a at tap code 31 to about 0.87 on each die.
 
 Each delay cell carries a binary bank of nfet varactors whose lines are driven by the delay code. The delay code is a static trim chosen once for each process at 27 °C on the extracted equaliser, the code whose tap delay is nearest 1.0 UI, and it is used unchanged at the hot and cold corners of that process.
 
@@ -262,6 +262,45 @@ b/a at tap code 31 goes about as the ninth power of the input step (a 2.5 % larg
 
 **Lock changes.** The steering tail (xmbt) is twice its former size and the steering pair is drawn 1:2, so the pair balances near the third of its tail that the nominal die needs at code 32. The lock's error there is under 0.4 mV at every corner. A larger tail was tried and rejected (doc/failures.md).
 
+**Lock sized by area.** In run G1 below the codes found spread 12.7 (tt) and 14.2 (ss_cold) codes rms, so the 64 codes reached only about ±2.3 standard deviations and one die in 50 fell off the end of the trim. A seventh bit would not help, because the lock cannot follow codes much above 56. The spread is the lock's own mismatch, which design-review item ER4 splits into the replica pair against its 85 mV step, the replica loads, the Rx to Ry ratio with its sinks, and the lock amplifier. Each of these is now drawn at four times its area or more, which halves its share, since the kit's mismatch falls with the square root of the gate or resistor area. The step stays at 85 mV, because a larger step would compress the replica's own gain.
+
+| Part | Before | Now | Area |
+|---|---|---|---|
+| Replica pair (xmr1, xmr2) | 2 fingers of 5 µm at L 0.15, half a cell's current | 8 fingers, twice a cell's current | 4 × |
+| Replica tails (xmrt1, xmrt2) | 5 fingers of 8 µm at L 0.5 | 20 fingers | 4 × |
+| Replica loads | 2 cell-load units in series a side | 8 a side, two groups of 4 in parallel in series | 4 × |
+| Replica degeneration | 2 units of 656 ohm in series | 8 units, as the loads | 4 × |
+| Rx, Ry | 1 unit each | 4 units each, 2 in parallel twice in series | 4 × |
+| Step sinks (xmxin, xmxout, xmxdum) and the trim's unit line (xmxcopy, xmtrp, xmtrm) | fingers 2 µm by 2 µm | fingers 4 µm by 4 µm, same count and current | 4 × |
+| Lock pair (xma1, xma2) | 2 fingers of 3 µm at L 0.5 | 6 fingers at L 1.5, same W/L | 9 × |
+| Replica output sinks (xmxcmp, xmxcmn) | none | 6 fingers of 4 µm at L 2 each | new |
+
+The replica pair must keep a cell's length and current density, so that the lock holds the chain's gm·R, and its area therefore grows with its current. The step circuit and the lock pair grow at the same current. The trim's units, the steering pair and the tail line are unchanged. The trim sets a ratio of two step currents, which is unchanged, and a replica at the cell's density needs the same nchain voltage. The replica's loads are a quarter of the old ones, so the step current alone would leave its outputs about 32 mV nearer vdd than the half-scale replica's, which gave the chain about 0.5 % less gain a cell at the ff corners at the reset code. xmxcmp and xmxcmn sink three more step currents from each output, so both outputs sit where they did (doc/failures.md). Before the layout, scratch operating points on the schematic at gain code 32 over 40 seeds gave a chain gain spread of 4.6 % a cell at tt and 4.8 % at ss_cold (rms of the log of the chain's DC gain over eleven), against 12.2 and 13.1 % with the old lock, before the output sinks were added.
+
+The lock adds 0.98 mA at tt, most of it the replica's extra 1.5 cells of current, so the equaliser draws 9.17 mA against its 8 mA budget. The energy per bit is far under its 60 pJ/b limit. The six gain pins also carry an antenna diode each (sky130_fd_pr__diode_pw2nd_05v5, 0.66 µm by 0.66 µm, written with its area in m²) beside their inverters.
+
+The equaliser bench at the reset code on the extracted layout of commit 9d2fb31 (`signoff sim signoff/equalizer.toml equalizer --corner C -j 1`, one corner a run, 1.1 to 5.5 CPU minutes a corner):
+
+| Corner | Boost, tap 31 (dB) | b/a, tap 31 | Tap delay (UI) | Supply (mA) |
+|---|---|---|---|---|
+| tt | 21.33 | 0.883 | 1.058 | 9.17 |
+| ss_hot | 35.03 | 1.025 | 1.055 | 8.64 |
+| ss_cold | 25.69 | 0.925 | 1.019 | 6.72 |
+| ff_hot | 17.73 | 0.838 | 1.039 | 14.79 |
+| ff_cold | 14.53 | 0.759 | 1.034 | 8.70 |
+
+On the nominal die the lock's error (target less repoutn) was read at every gain code from 0 to 63 by operating points on the extracted layout of commit 9d2fb31 (scratch runs through `signoff sim`, one corner a run, 1 to 11 CPU minutes a corner). The error grows as the code asks the chain for more gain than the steering pair gives. The dies of run G2 need codes 18 to 44, where it stays within 0.83 mV.
+
+| Corner | Error at code 0 (mV) | Code 32 | Code 44 | Code 56 | Code 63 | First code past ±1 mV |
+|---|---|---|---|---|---|---|
+| tt | +0.76 | +0.02 | -0.52 | -1.65 | -3.47 | 51 |
+| ss_cold | +0.34 | -0.37 | -0.83 | -2.33 | -6.30 | 47 |
+| ff_cold | +0.71 | +0.09 | -0.30 | -1.70 | -6.30 | 53 |
+SWEEPHOT
+
+The old lock on the schematic gave much the same curve (tt -1.83 mV at code 56 and -3.49 mV at code 63, ff_hot +1.57 mV at code 0 and -7.16 mV at code 63), so the top codes' reach is the steering pair's, not the new sizing's. The lock keeps one operating point. At tt and ff_cold, at gain codes 32 and 63, an operating point from ngspice's own start, one from a nodeset with the chain at full current (nchain 0.3 V under vdd, pchain at 0 V, lockout at vdd) and the end of a 30 µs transient after a supply ramp from 0 V in 1 µs all give the same nchain within 0.004 mV and the same lock error (scratch runs on the extracted layout, 169 CPU s for both corners).
+
+
 **Calibration bench.** `signoff sim signoff/equalizer.toml equalizer_cal --corner C` runs benches/equalizer_cal.py. It loads the equaliser with the lane's four slicers and 30 fF a side, at the static delay code of the corner's process. It reads the output with the + and - step at tap code 0 once and at tap code 31 for each trial gain code. Each output voltage is read as the slicer trim code whose threshold V(c) = 3.1 c / (1 + |c|/160) mV lies nearest, clamped to ±63. The reading m = V(c+) - V(c-) gives b/a = 1 - m31/m0. The search keeps each bit from gain5 down while b/a stays at or under 0.867, then reads the neighbour of the answer not read yet (code 0 itself if no bit was kept) and keeps whichever code lies nearer 0.867. At the code found it reports:
 
 | Figure | Meaning |
@@ -322,11 +361,11 @@ Every die ends inside the aim at both corners. The codes found spread about half
 
 ## Limits
 
-The supply current is 8.19 mA at tt, above the 8 mA budget, and most of it is in the eleven delay cells. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
+The supply current is 9.17 mA at tt, above the 8 mA budget. Most of it is in the eleven delay cells, and 0.98 mA is the gain lock's sizing by area. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
 
 b/a at tap code 31 reaches 0.975 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is large (35.3 dB) and the last tap step is 3.2 dB on the extracted netlist. The lower codes are unaffected.
 
 The gain lock holds each delay cell to within a few percent of the replica's gain, and the ten unity cells multiply that error, so b/a at tap code 31 spreads from 0.819 to 0.975 over the corners.
 The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
 
-The gain trim's range does not reach every die (one of 20 at each corner in run C2), and on the nominal die the lock runs out of steering current above about gain code 56 at ss_cold and ff_cold, where its error reaches -5 mV at code 63. Both stand in signoff/pending. No lane run with the calibration has been made.
+On the nominal die the lock's error passes 1 mV above gain code 47 to 53 and reaches -6.3 mV at code 63 at ss_cold and ff_cold, because the steering pair runs out of current. The dies of run G2 need codes 18 to 44, so this stands in signoff/pending (cal_lock_top_codes) as a reach the trim does not use. No lane run with the calibration has been made.
