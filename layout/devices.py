@@ -422,6 +422,17 @@ def finish_mim(device, raw, wrap):
     device.pins["top"] = plates[1]
 
 
+def finish_diode(device, raw, wrap):
+    """The cathode's m1 pad brought up to an m2 strap; the anode is the ring's tap into the substrate"""
+    pads = [b for b in shapes(raw, "m1") if b[0][0] < 0 < b[1][0] and b[0][1] < 0 < b[1][1]]
+    if len(pads) != 1:
+        raise RuntimeError(f"{device.name}: expected one cathode pad, found {len(pads)}")
+    via1(wrap, 0, 0)
+    s = Strap(-0.3, 0.3, 0)
+    strap(wrap, s)
+    device.pins["c"] = s
+
+
 def frange(start, stop, step):
     if stop < start:
         return [grid((start + stop) / 2)]
