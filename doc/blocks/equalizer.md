@@ -84,11 +84,11 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 ![Equaliser layout](../plots/equalizer_layout.png)
 
 The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, two vss guards with sigp and sign between them, the four code lines and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
-The cell is 601.1 µm by 130.5 µm (78,455 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals. The input, chain and front modules write their columns into the module, and the bias module takes for each pin the free column nearest its strap, the narrowest devices first and the right-hand device of a mirrored pair at its partner's mirror image. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+The cell is 618.8 µm by 130.5 µm (80,762 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals. The input, chain and front modules write their columns into the module, and the bias module takes for each pin the free column nearest its strap, the narrowest devices first and the right-hand device of a mirrored pair at its partner's mirror image. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
-| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, a row of its Rx, Ry and degeneration units and a row of its load units, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches, the gain code inverters and the gain pins' antenna diodes | 143.4 x 130.5 |
+| eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, a row of its Rx, Ry and degeneration units and a row of its load units, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches, the gain code inverters and the gain pins' antenna diodes | 161.1 x 130.5 |
 | eq_input | the four input transmission gates, the common-mode resistors, the calibration step source with its resistors and sign select, and the seven code inverters of cal, calstep, calneg and the delay code | 142.8 x 35.2 |
 | eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
 | eq_front | main pair, its tails, degeneration and the peaking capacitor (two 7.5 x 5 µm halves), tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
