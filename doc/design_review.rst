@@ -505,9 +505,30 @@ and the others stand in ``signoff/pending``.
        ``make test``). ``tests/test_fingers.py`` and ``tests/test_fingers_check.py``.
        Equaliser bench at the five corners, extracted: boost at tap code 31 17.6 to
        35.3 dB, tap delay 0.972 to 1.016 UI. Lane bench: no error, eye 185.6 (tt), 189.0
-       (ss_hot), 203.3 (ss_cold) and 155.7 mV (ff_hot), model within 3.4 %. At ff_cold the
-       model and lane benches stop in the static-curve run, so the item stays in
-       ``signoff/pending``.
+       (ss_hot), 203.3 (ss_cold) and 155.7 mV (ff_hot), model within 3.4 %. Once the
+       characterisation's operating points were repaired, the lane bench on commit 10a6654
+       (run L1, one corner a run) gave no error at ss_hot, ss_cold, ff_hot and ff_cold, eye
+       151.3 (ff_hot) to 192.0 mV (ss_cold), model within 2.9 %.
+   * - ER4
+     - One replica and one lock amplifier set every chain cell's tail line, so their mismatch
+       is a gain error common to all eleven cells (about 8.8 % rms a cell), and b/a at tap
+       code 31 ran from 0.18 to 5.1 times nominal over 60 dies.
+     - Serious
+     - A per-die gain calibration, chosen after the plan was read by a reviewer (section
+       below): a differential step through the cal path (pins calstep and calneg), read by
+       d0's own offset search, and a 6-bit trim of the replica's input step (pins gain5 to
+       gain0), searched in the sequencer's first step GAIN_CAL with the fail code
+       GAIN_RANGE, in the training code, the register map and the model. The replica, its
+       loads, Rx and Ry with their sinks and the lock pair were then drawn at four times
+       their area, because run G1 left the codes found 12.7 to 14.2 codes rms apart and one
+       die in 50 beyond the trim.
+     - ``make mismatch-gain`` (50 dies at tt and ss_cold, extracted): run G1 on commit
+       d96a5c6 left die 1 at code 0 with b/a 1.330 (ss_cold); run G2 on commit 9d2fb31
+       ends every die within 0.821 to 0.935 with at least 17.72 dB at tap code 31 and a
+       positive DC gain, codes 18 to 44 (sigma 6.1). Rows cal_ba_tap31, cal_boost_tap31 and
+       cal_dc_gain in signoff/equalizer.toml, 20 samples at tt. Tests
+       ``tests/test_equalizer_cal.py`` and ``tests/test_mismatch_gain.py``; logic bench
+       cases for each outcome of GAIN_CAL.
    * - ER5
      - The chain cell's two tails sit apart along the bus current and its loads diagonally,
        with no dummies. On the RC netlist with cal asserted the chain's output offset grows
