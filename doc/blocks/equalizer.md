@@ -48,24 +48,26 @@ One copy takes tap code t and the other 31 - t, so one AC run compares two tap c
 
 You run it with `signoff sim signoff/equalizer.toml equalizer --corner CORNER`, on the extracted netlist, or with `--schematic` on blocks/equalizer.sp. The bench must list `slicer` beside `equalizer` among its cells. Each AC run needs its own operating point, where direct Newton fails and gmin stepping takes about 170 iterations, about 3 CPU s at tt, and the bench takes about 1 CPU minute a corner. To run the deck on its own, put the corner's model header, the equaliser's netlist and blocks/slicer.sp ahead of it, because the deck carries none of them.
 
-The figures below are from `signoff sim signoff/equalizer.toml equalizer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on the extracted equaliser and the same with `--schematic`, on commit b38c967, with every transistor simulated as drawn (finger width and count). The two runs took 128 and 131 CPU s for the five corners. The schematic carries no wiring, so it is no longer what the rows judge. Its tap delay is 0.22 to 0.25 UI shorter and its bandwidth about twice the extracted one, which shows how much of the chain's and the outputs' load is wiring. On the schematic alone the tap delay would miss 0.85 UI at every corner, and the boost at tap code 0 would come within 0.2 dB of 2 dB at the ss corners.
+The figures below are from `signoff sim signoff/equalizer.toml equalizer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the extracted equaliser (run E1, `-j 3`) and the same with `--schematic` (run E1S, `-j 1`, 250 CPU s for the five corners), both on commit 7a0d07e, which carries the lock sized by area and the drawn matching. Every transistor is simulated as drawn (finger width and count), and the gain trim is at its reset code 32, so these are the figures before the gain calibration. The schematic carries no wiring, so it is not what the rows judge. Its tap delay is 0.22 to 0.31 UI shorter and its bandwidth about twice the extracted one, which shows how much of the chain's and the outputs' load is wiring. On the schematic alone the tap delay would miss 0.85 UI at every corner.
 
-| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) | Bandwidth, tap 0 (GHz) | Supply (mA) |
-|---|---|---|---|---|---|---|---|---|
-| tt, extracted | 5 | 1.016 | 0.63 | 21.7 | 0.882 | 1.16 | 2.85 | 8.19 |
-| tt, schematic | 5 | 0.799 | 1.23 | 22.7 | 0.882 | 1.21 | 5.97 | 8.19 |
-| ss_hot, extracted | 1 | 1.006 | 0.63 | 35.3 | 0.975 | 3.22 | 2.17 | 7.62 |
-| ss_hot, schematic | 1 | 0.753 | 1.83 | 36.8 | 0.975 | 3.26 | 4.52 | 7.62 |
-| ss_cold, extracted | 1 | 0.972 | 0.88 | 18.1 | 0.819 | 0.96 | 2.53 | 5.83 |
-| ss_cold, schematic | 1 | 0.730 | 1.80 | 19.1 | 0.819 | 1.08 | 5.26 | 5.83 |
-| ff_hot, extracted | 10 | 1.003 | 0.23 | 18.0 | 0.837 | 1.29 | 2.93 | 13.21 |
-| ff_hot, schematic | 10 | 0.822 | 0.72 | 19.0 | 0.837 | 1.23 | 6.30 | 13.21 |
-| ff_cold, extracted | 10 | 1.002 | 0.48 | 17.6 | 0.821 | 1.14 | 3.77 | 7.96 |
-| ff_cold, schematic | 10 | 0.820 | 0.74 | 18.3 | 0.821 | 1.08 | 7.97 | 7.96 |
+| Corner | Delay code | Tap delay (UI) | Boost, tap 0 (dB) | Boost, tap 31 (dB) | b/a, tap 31 | Largest boost step (dB) | Bandwidth, tap 0 (GHz) | Common-mode conversion (dB) | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, extracted | 5 | 1.065 | 0.41 | 21.27 | 0.883 | 1.13 | 2.50 | -46.6 | 9.17 |
+| tt, schematic | 5 | 0.800 | 1.26 | 22.75 | 0.883 | 1.21 | 5.99 | -65.5 | 9.17 |
+| ss_hot, extracted | 1 | 1.063 | 0.26 | 35.73 | 1.023 | 8.67 | 1.91 | -43.4 | 8.64 |
+| ss_hot, schematic | 1 | 0.754 | 1.89 | 37.86 | 1.023 | 11.23 | 4.53 | -62.4 | 8.64 |
+| ss_cold, extracted | 1 | 1.027 | 0.59 | 25.63 | 0.925 | 1.20 | 2.23 | -44.2 | 6.72 |
+| ss_cold, schematic | 1 | 0.732 | 1.87 | 27.48 | 0.928 | 1.50 | 5.28 | -63.3 | 6.72 |
+| ff_hot, extracted | 10 | 1.044 | 0.04 | 17.68 | 0.838 | 1.29 | 2.55 | -48.6 | 14.79 |
+| ff_hot, schematic | 10 | 0.822 | 0.73 | 19.09 | 0.838 | 1.24 | 6.31 | -68.3 | 14.79 |
+| ff_cold, extracted | 10 | 1.040 | 0.36 | 14.49 | 0.759 | 1.02 | 3.31 | -47.5 | 8.70 |
+| ff_cold, schematic | 10 | 0.817 | 0.75 | 15.51 | 0.759 | 0.97 | 7.98 | -69.2 | 8.70 |
+
+At the reset code ff_cold holds the boost row (14 dB) by 0.49 dB and ss_hot sits past b/a 1, where the DC gain changes sign at the greatest code. Both are what the gain calibration takes out on each die (section Gain calibration).
 
 b/a and the supply current are DC figures, so the extraction, which adds capacitance only, leaves them as they were. The largest boost step is taken over the curve at delay code 5 at every corner.
 
-Before the transistors were written as drawn, both netlists simulated each transistor as one finger of its summed width (design-review item ER3). A kit FET drawn as one wide finger carries more current than the same width in fingers, so the supply read 9.65 mA at tt and 15.17 mA at ff_hot, b/a at tap code 31 read 0.934 at tt, and the boost at tap code 31 read 26.9 dB at tt and 21.5 dB at ff_hot. With the devices as drawn the boost at tap code 31 is 3.5 (ff_hot) to 8.7 dB (ss_cold) lower, and at ss_hot, where b/a moved away from 1.00, it fell from 46.9 to 35.3 dB. The row's 14 dB still holds with 3.6 dB to spare (ff_cold).
+Before the transistors were written as drawn, both netlists simulated each transistor as one finger of its summed width (design-review item ER3). A kit FET drawn as one wide finger carries more current than the same width in fingers, so the supply read 9.65 mA at tt and 15.17 mA at ff_hot, b/a at tap code 31 read 0.934 at tt, and the boost at tap code 31 read 26.9 dB at tt and 21.5 dB at ff_hot. With the devices as drawn (commit b38c967, before the lock was sized by area) the supply read 8.19 mA at tt and the boost at tap code 31 17.6 (ff_cold) to 35.3 dB (ss_hot).
 
 Other figures from earlier schematic runs with 70 fF on each output and the fixed chain loads that the layout has since replaced:
 
@@ -83,15 +85,14 @@ The block starts by itself. With the supply ramped from 0 V in 200 ns, the core,
 
 ![Equaliser layout](../plots/equalizer_layout.png)
 
-The cell is 485.0 µm by 71.6 µm (34,742 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals at positions written into each module. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, two vss guards with sigp and sign between them, the four code lines and the chain's output pair), so the blocks join by abutment. Over all of it lie the m5 supply straps of the section below. The picture above is drawn by the same target through KLayout.
-The cell is 618.8 µm by 130.5 µm (80,762 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals. The input, chain and front modules write their columns into the module, and the bias module takes for each pin the free column nearest its strap, the narrowest devices first and the right-hand device of a mirrored pair at its partner's mirror image. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
+The cell is 630.8 µm by 130.5 µm (82,328 µm² by signoff's count), drawn by `make layout`, which runs layout/equalizer.py. Four blocks sit side by side in one row, each drawn by its own module in layout/ and each matching a block subcircuit of blocks/equalizer.sp. Every device is a cell drawn by Magic's own sky130 generator with its own guard ring. The modules place those cells and wire them with m3 verticals and m4 horizontals. The input, chain and front modules write their columns into the module, and the bias module takes for each pin the free column nearest its strap, the narrowest devices first and the right-hand device of a mirrored pair at its partner's mirror image. Along the bottom of every block runs the same bus of m4 tracks (vss and vdd 3 µm wide, nchain, the four code lines, sigp and sign, and the chain's output pair), so the blocks join by abutment. The picture above is drawn by the same target through KLayout.
 
 | Block | Contents | Size (µm) |
 |---|---|---|
 | eq_bias | constant-gm core and start-up, the replica cell of the gain lock with its step sinks, a row of its Rx, Ry and degeneration units and a row of its load units, the lock amplifier and its MOS capacitor, the steering pair and the tail line that drives nchain, and in five rows above them the gain trim's unit line, its units and switches, the gain code inverters and the gain pins' antenna diodes | 161.1 x 130.5 |
-| eq_input | the four input transmission gates, the common-mode resistors, the calibration step source with its resistors and sign select, and the seven code inverters of cal, calstep, calneg and the delay code | 142.8 x 35.2 |
-| eq_chain | eleven delay cells of 20.0 µm in a row | 220.0 x 55.3 |
-| eq_front | main pair, its tails, degeneration and the peaking capacitor (two 7.5 x 5 µm halves), tap pair, tap DAC, dump pair, output loads and the tap inverters | 94.9 x 69.2 |
+| eq_input | the four input transmission gates, the common-mode resistors, the calibration step source with its resistors and sign select, and the seven code inverters of cal, calstep, calneg and the delay code, and the antenna diodes of those seven pins | 142.8 x 37.5 |
+| eq_chain | the nchain decoupling cell (about 2 pF of MOS capacitance, 12 µm) and eleven delay cells of 20.0 µm in a row | 232.0 x 55.3 |
+| eq_front | main pair, its tails, degeneration and the peaking capacitor (two 7.5 x 5 µm halves), tap pair, tap DAC, dump pair, output loads with a dummy at each end, mainsn's balance plate, the tap and degeneration inverters and the antenna diodes of their eight pins | 94.9 x 76.5 |
 
 The main pair, the main tails, the tap pair and the dump pair are each split into halves placed A B B A, so each side's centroid is the pair's centre. The output loads stand side by side with mirrored pins, and the summing nodes outp and outn run as two parallel tracks from the main pair to the tap pair. The replica's two sides in the bias block are mirror images about one axis. Its resistor units stand in two rows about the same axis, interleaved so that the centroid of each group (Rx, Ry, each degeneration half and each side's loads) lies on the axis. Every delay cell is the same cell. The chain node from one cell to the next runs on the cell's own pair of tracks, 15 µm apart so the two polarities do not couple, and abutment gives each stage the same wire.
 
@@ -382,9 +383,8 @@ Every die ends inside the aim at both corners. The codes found spread about half
 
 The supply current is 9.17 mA at tt, above the 8 mA budget. Most of it is in the eleven delay cells, and 0.98 mA is the gain lock's sizing by area. Eleven cells are needed to hold the chain loss at 1.15 UI under 6.5 dB.
 
-b/a at tap code 31 reaches 0.975 at ss_hot, where the DC gain nearly cancels at the greatest code, so the boost there is large (35.3 dB) and the last tap step is 3.2 dB on the extracted netlist. The lower codes are unaffected.
+b/a at tap code 31 reaches 1.023 at ss_hot at the reset gain code, where the DC gain changes sign at the greatest code, so the boost there reads 35.7 dB and the last tap step 8.7 dB on the extracted netlist (run E1 below). The gain calibration brings b/a back to about 0.87 on every die, so the trained lane never sits there.
 
-The gain lock holds each delay cell to within a few percent of the replica's gain, and the ten unity cells multiply that error, so b/a at tap code 31 spreads from 0.819 to 0.975 over the corners.
 The gain lock holds each delay cell to within about 1% of the replica's gain, and the ten unity cells multiply that error, so b/a still spreads by about 12% over the corners.
 
-On the nominal die the lock's error passes 1 mV above gain code 47 to 53 and reaches -6.3 mV at code 63 at ss_cold and ff_cold, because the steering pair runs out of current. The dies of run G2 need codes 18 to 44, so this stands in signoff/pending (cal_lock_top_codes) as a reach the trim does not use. No lane run with the calibration has been made.
+On the nominal die the lock's error passes 1 mV above gain code 47 to 53 and reaches -6.3 mV at code 63 at ss_cold and ff_cold, because the steering pair runs out of current. The dies of run G2 need codes 18 to 44, so this stands in signoff/pending (cal_lock_top_codes) as a reach the trim does not use. The lane bench trains on the model with the gain calibration first and runs the transistors at the code found (gain code 33 at ff_cold in run L1), but no lane run with mismatch has been made.
