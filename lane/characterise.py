@@ -1035,8 +1035,10 @@ def timing_deck(env, vdd, trims, start_point, tap, centre, aperture, rise):
         lines += spice.time_pwl(f"B{name}", node, times, values)
         lines.append(f"R{name} {name}_src {name} 50")
     lines += start_nodesets(start_point)
+    # When Newton misses from the nodesets, go straight to source stepping, because gmin stepping from them
+    # drove a poly resistor's body past its exponent's range at ff_cold
     lines += [
-        ".option klu",
+        ".option klu gminsteps=0",
         ".control",
         f"tran 10p {stop:.4e} 0 {TMAX:.1e}",
         "wrdata timing.dat v(eqp) v(eqn)",
