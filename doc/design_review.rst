@@ -526,7 +526,7 @@ and the others stand in ``signoff/pending``.
        d96a5c6 left die 1 at code 0 with b/a 1.330 (ss_cold); run G2 on commit 9d2fb31
        ends every die within 0.821 to 0.935 with at least 17.72 dB at tap code 31 and a
        positive DC gain, codes 18 to 44 (sigma 6.1). Rows cal_ba_tap31, cal_boost_tap31 and
-       cal_dc_gain in signoff/equalizer.toml, 20 samples at tt. Tests
+       cal_dc_gain in signoff/equalizer.toml, 20 samples at ss_cold. Tests
        ``tests/test_equalizer_cal.py`` and ``tests/test_mismatch_gain.py``; logic bench
        cases for each outcome of GAIN_CAL.
    * - ER5

@@ -332,7 +332,7 @@ The old lock on the schematic gave much the same curve (tt -1.83 mV at code 56 a
 | dc_gain_min | the lesser of the DC gains at tap codes 0 and 31 |
 | saturated_readings | readings that ended at trim code ±63 |
 
-Code 31 switches every DAC bit to the tap pair, so no other tap code gives the tap more current, and the DC gain a - b is least at code 31. The bench therefore reads the DC gain at codes 0 and 31 only. The step runs hold all four slicers in precharge, so no latch is left bistable at the operating point. ngspice's transient fallback for the operating point is allowed there, and every reading's lock error must stay within 20 mV, which a latched lock exceeds. Every run of a sample uses the same netlist text, so each draws the same mismatch, and the final run reads the chosen code's step again, which must repeat within 1 µV. The rows cal_ba_tap31 (0.70 to 0.98), cal_boost_tap31 (at least 14 dB) and cal_dc_gain (above 0) hold it over 20 samples at tt, a corner only for CI's CPU time; `make mismatch-gain` takes 50 dies at tt and ss_cold. A sample takes about 1 to 2.5 CPU minutes on the extracted netlist (0.75 on the schematic).
+Code 31 switches every DAC bit to the tap pair, so no other tap code gives the tap more current, and the DC gain a - b is least at code 31. The bench therefore reads the DC gain at codes 0 and 31 only. The step runs hold all four slicers in precharge, so no latch is left bistable at the operating point. ngspice's transient fallback for the operating point is allowed there, and every reading's lock error must stay within 20 mV, which a latched lock exceeds. Every run of a sample uses the same netlist text, so each draws the same mismatch, and the final run reads the chosen code's step again, which must repeat within 1 µV. The rows cal_ba_tap31 (0.70 to 0.98), cal_boost_tap31 (at least 14 dB) and cal_dc_gain (above 0) hold it over 20 samples at ss_cold, a corner only for CI's CPU time. ss_cold is the corner where b/a after calibration spread widest in runs G1 and G2, and a sample takes 31 CPU s there against 100 at tt (run G2). `make mismatch-gain` takes 50 dies at tt and ss_cold. A sample takes about 1 to 2.5 CPU minutes on the extracted netlist (0.75 on the schematic).
 
 The figures below are from the extracted netlist through `signoff sim signoff/equalizer.toml equalizer_cal`, run on two netlists before the supply straps and the drawn symmetry were added. Run C1 used the older extraction that wrote each transistor as one device of its summed width. Run C2 used the finger-form schematic and extraction of design-review item ER3, which is what the design is sized for. The summed-width extraction breaks the ratios between the trim's 1 µm units, its three-finger fixed sink and the four-finger output sink, so run C1 finds the nominal die near gain code 23 instead of 32.
 
@@ -377,7 +377,7 @@ Run G2 is the same target on commit 9d2fb31, with the lock sized by area as desc
 | tt | 0.838 to 0.925 (mean 0.883, sigma 0.022) | 50 of 50 | die 40, 0.925 | 18.36 dB (die 9) | none (least 0.055) | 19 to 44, sigma 6.0 |
 | ss_cold | 0.821 to 0.935 (mean 0.883, sigma 0.023) | 50 of 50 | die 21, 0.935 | 17.72 dB (die 9) | none (least 0.051) | 18 to 44, sigma 6.1 |
 
-Every die ends inside the aim at both corners. The codes found spread about half as much as in G1, so the 64 codes now cover about ±5 standard deviations about the reset code, and the highest code found (44) lies well under code 52, where the nominal die's lock error first passes 1 mV (above). Die 1, which ended at code 0 in G1, ends at code 28 with b/a 0.885 at tt. The dies of CI's 20 samples are the first 20 here, and all of them meet cal_ba_tap31, cal_boost_tap31 and cal_dc_gain at tt.
+Every die ends inside the aim at both corners. The codes found spread about half as much as in G1, so the 64 codes now cover about ±5 standard deviations about the reset code, and the highest code found (44) lies well under code 52, where the nominal die's lock error first passes 1 mV (above). Die 1, which ended at code 0 in G1, ends at code 28 with b/a 0.885 at tt. The dies of CI's 20 samples are the first 20 here, and all of them meet cal_ba_tap31, cal_boost_tap31 and cal_dc_gain at both corners.
 
 ## Limits
 
