@@ -473,12 +473,16 @@ and the others stand in ``signoff/pending``.
      - Serious
      - An m5 vss plane over the cell with via stacks from every source biased by nchain, the
        step sinks and the main tails; vss fingers through an m5 vdd strip over the vdd bus;
-       pins at both ends. The bias still rides on the ground: the chain tails sit +1.08 mV
-       (tt) and +1.88 mV (ff_hot) from the replica's. A bias sent as currents to local
+       pins at both ends. The bias still rides on the ground: the chain tails sit +1.09 mV
+       (tt) and +1.96 mV (ff_hot) from the replica's. A bias sent as currents to local
        diodes, or the replica's ground taken at the chain, is not built.
-     - ``make wiring`` (RC against capacitance only, tt and ff_hot, run W2): b/a +1.3 % and
-       boost +0.28 dB at tt, -1.9 % and -1.52 dB at ff_hot, so the 1 dB bound is missed at
-       ff_hot. Tests ``tests/test_supply_drop.py``.
+     - ``make wiring`` (RC against capacitance only, tt and ff_hot), which since run W4 also
+       compares the two netlists after each one's own gain calibration. Run W2 (commit
+       a2cd64e): -1.9 % and -1.52 dB at ff_hot at the reset code. Run W4 (commit 7a0d07e):
+       at the reset code -7.0 % and -4.50 dB (tt), -3.4 % and -2.18 dB (ff_hot), from the
+       replica's own wiring (nchain 11 mV higher on the RC netlist); after calibration
+       +1.2 % and +0.23 dB (tt), +4.2 % and +1.41 dB (ff_hot, one trim code apart). The
+       item stays in ``signoff/pending``. Tests ``tests/test_supply_drop.py``.
    * - ER2
      - Single vias carried 4 to 6 times the kit's rating: the output loads (2.78 mA at
        ff_hot) through one via3 and a 0.34 µm m3 riser, each load head through two via1

@@ -158,6 +158,17 @@ The figures below are from run W2, `make wiring` on the extracted layout of comm
 
 The bound is met at tt (+1.3 % and +0.28 dB) and missed at ff_hot (-1.9 % and -1.52 dB). Before the straps the supply bench read the chain tails +17.9 mV from the replica's ground on average at tt and the DAC +22.9 mV (the same bench on the layout that the review read), and the review's own RC run gave 7.3 dB at tap code 31. At tt the chain's ground offset alone would lower b/a by about 4 %, so part of the agreement there comes from resistance elsewhere in the replica's and the chain's signal paths that moves b/a the other way. With resistance the tap delay is 0.12 UI longer at both corners and lies outside the 0.85 to 1.15 UI row. These misses stand in `signoff/pending` (equalizer_supply_er1_er2).
 
+`make wiring` now also runs the gain calibration bench on both netlists, because the trained lane always runs at the gain code its own calibration finds, and benches/wiring_report.py compares the two netlists again at the codes each one finds. Run W4 is `make wiring` on commit 7a0d07e, with the lock sized by area and the drawn matching (`-j 4` for the RC netlist and `-j 2` for the other, about 80 CPU minutes, most of it the RC netlist's calibration at 34 CPU minutes a corner).
+
+| Corner | b/a, tap 31, RC | b/a, tap 31, C | Boost, tap 31, RC (dB) | Boost, tap 31, C (dB) | Tap delay, RC (UI) | Tap delay, C (UI) | Chain ground from the replica's (mV) | Tap DAC ground (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt, reset code 32 | 0.820 | 0.882 | 16.76 | 21.27 | 1.182 | 1.065 | +1.09 mean, +1.24 worst | +1.00 |
+| ff_hot, reset code 32 | 0.809 | 0.838 | 15.50 | 17.68 | 1.175 | 1.044 | +1.96 mean, +2.21 worst | +1.73 |
+| tt, calibrated (RC code 33, C code 32) | 0.893 | 0.883 | 21.50 | 21.27 | | | | |
+| ff_hot, calibrated (RC code 33, C code 32) | 0.872 | 0.837 | 19.14 | 17.73 | | | | |
+
+At the reset code the RC netlist misses both bounds at both corners (-7.0 % and -4.50 dB at tt, -3.4 % and -2.18 dB at ff_hot). The ground is not what moves it. An operating point of both netlists at tt (the supply bench's deck, tap code 31) puts nchain 11 mV higher on the RC netlist (0.7236 against 0.7124 V), the replica's outputs 58 mV lower and the chain's nodes 56 mV lower, because the replica's source nets carry 18.8 mV (repsp) and 14.5 mV (repsn) of drop along their own wiring against 12.2 mV in each chain cell's. The lock then sets every tail for a replica whose gain the wiring has moved. After each netlist's own calibration tt is within both bounds (+1.2 % and +0.23 dB), and ff_hot is within 5 % in b/a but 1.41 dB over in boost, since the two searches end one code apart (33 against 32) and one code moves b/a by 5 to 10 %. The RC netlist's tap delay stays 0.12 to 0.13 UI longer than the judged one, so a part would need a delay code about three steps lower than lane/trims.py gives. Both stand in `signoff/pending` (equalizer_supply_er1_er2).
+
 The m5 plane also adds capacitance to the m4 tracks under it. On the judged netlist (`signoff sim signoff/equalizer.toml equalizer --corner tt,ff_hot -j 2`, extracted, commit a2cd64e) the tap delay rose from 0.992 to 1.032 UI at tt and from 0.992 to 1.026 UI at ff_hot, the boost at tap code 31 went from 26.9 to 26.6 dB (tt) and from 21.5 to 21.3 dB (ff_hot), the boost at tap code 0 from 0.69 to 0.56 dB (tt) and from 0.25 to 0.15 dB (ff_hot), and the bandwidth at tap code 0 from 2.92 to 2.69 GHz (tt). b/a and the supply current are unchanged. The delay codes were not taken again.
 
 ### Drawn matching
@@ -378,6 +389,26 @@ Run G2 is the same target on commit 9d2fb31, with the lock sized by area as desc
 | ss_cold | 0.821 to 0.935 (mean 0.883, sigma 0.023) | 50 of 50 | die 21, 0.935 | 17.72 dB (die 9) | none (least 0.051) | 18 to 44, sigma 6.1 |
 
 Every die ends inside the aim at both corners. The codes found spread about half as much as in G1, so the 64 codes now cover about ±5 standard deviations about the reset code, and the highest code found (44) lies well under code 52, where the nominal die's lock error first passes 1 mV (above). Die 1, which ended at code 0 in G1, ends at code 28 with b/a 0.885 at tt. The dies of CI's 20 samples are the first 20 here, and all of them meet cal_ba_tap31, cal_boost_tap31 and cal_dc_gain at both corners.
+
+### The merged equaliser
+
+Runs N1 and M20 take the calibration bench on the judged netlist of commit 7a0d07e, which adds the drawn matching (section Drawn matching) to the lock of run G2. Without mismatch (run N1, `signoff sim signoff/equalizer.toml equalizer_cal --samples 0`, 11 CPU minutes for the five corners) every corner ends inside the aim, ss_hot included:
+
+| Corner | Code found | b/a at tap 31 | Boost at tap 31 (dB) | Least DC gain |
+|---|---|---|---|---|
+| tt | 32 | 0.883 | 21.27 | 0.090 |
+| ss_hot | 30 | 0.870 | 20.26 | 0.095 |
+| ss_cold | 31 | 0.853 | 19.58 | 0.115 |
+| ff_hot | 32 | 0.837 | 17.74 | 0.120 |
+| ff_cold | 34 | 0.891 | 21.88 | 0.089 |
+
+With mismatch, run M20 took signoff's 20 fixed seeds at tt, ss_hot and ss_cold (`-j 2`, 65 CPU minutes). It was stopped before ff_hot and ff_cold to free the machine for CI.
+
+| Corner | b/a at tap 31 | Least boost at tap 31 | Least DC gain | CPU |
+|---|---|---|---|---|
+| tt | 0.841 to 0.912 | 18.51 dB | 0.069 | 29.9 min |
+| ss_hot | 0.841 to 0.933 | 18.38 dB | 0.050 | 23.3 min |
+| ss_cold | 0.849 to 0.921 | 19.29 dB | 0.063 | 11.5 min |
 
 ## Limits
 
