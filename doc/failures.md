@@ -83,6 +83,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The balance plate's first riser down to mainsn's track shorted mainsn to mainsp** at a main source riser. The front's short check runs only when the block is drawn on its own, which the change skipped, and LVS found it. The plate now joins mainsn's capacitor lead on m4.
 - **A load array of four from the device generator moved the tap switch columns** 2.1 µm right, and their drain risers then met the DAC's risers at several bits. The output loads and their dummies are separate devices at one pitch, placed so that the right dummy stands where the n load stood and the switch columns stay where they were.
 - **Drop columns chosen by the bias module shorted narrow devices.** Its first pass put a via2 anywhere on a pin's strap, but a finger under 0.8 µm wide has its source and drain straps at one height, so the via's m2 pad bridged them, and LVS found startx and gainb0 to gainb5 on vss. The columns of such pins are now kept 0.19 µm inside their own strap.
+- **The planted tap-polarity fault no longer applied.** Its patch still held the tap pair as one 32 µm finger and the front's old summing-node columns, so on the equaliser with its fingers as drawn the schematic hunk failed, which signoff counts as a fault not caught. The patch was written again on the current files, and on a copy it leaves LVS clean and takes the boost at tap code 31 to -9.6 dB at tt.
 
 ## Slicer
 
