@@ -889,6 +889,10 @@ def slicer_deck(env, vdd, common_mode, rise, windows=None, output="slicer.dat"):
     return "\n".join(lines) + "\n"
 
 
+# Ramp steps either side of a threshold flip where decisions may alternate
+FLICKER_STEPS = 4
+
+
 def ramp_threshold(inputs, decisions):
     """Input at which decisions on a rising ramp turn from 0 to 1.
 
@@ -901,10 +905,12 @@ def ramp_threshold(inputs, decisions):
     zeros = int(np.count_nonzero(decisions == 0))
     if zeros == 0 or zeros == decisions.size:
         raise CharacteriseError(f"the slicer never flips over {inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV")
-    # Judge the ramp by its decisions that disagree with the counted flip. A stray decision near the
-    # threshold, even at a ramp end, is noise; an inverted output disagrees almost everywhere.
-    step = (np.arange(decisions.size) >= zeros).astype(int)
-    strays = int(np.count_nonzero(decisions != step))
+    # Judge the ramp by its decisions that disagree with the counted flip, leaving out those within
+    # FLICKER_STEPS of it, where the slicer's memory of its last decision makes it dither (ff_hot). A stray
+    # decision elsewhere, even at a ramp end, is noise; an inverted output disagrees almost everywhere.
+    index = np.arange(decisions.size)
+    step = (index >= zeros).astype(int)
+    strays = int(np.count_nonzero((decisions != step) & (np.abs(index - zeros) > FLICKER_STEPS)))
     if strays > max(2, decisions.size // 10):
         raise CharacteriseError("slicer decisions do not follow a rising input (output inverted)")
     return float((inputs[zeros - 1] + inputs[zeros]) / 2)

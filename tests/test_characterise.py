@@ -268,6 +268,18 @@ def test_ramp_threshold_takes_a_stray_decision_at_a_ramp_end():
     assert ch.ramp_threshold(ramp, decisions) == pytest.approx(0.1e-3, abs=1.5 * step)
 
 
+def test_ramp_threshold_takes_a_dithering_flip():
+    print("fine ramp at ff_hot whose decisions alternate within four steps of the flip (CI run R11)")
+    ramp = np.linspace(-0.13533, -0.10466, 24)
+    decisions = np.array([int(c) for c in "000000000000010010011111"])
+    assert ch.ramp_threshold(ramp, decisions) == pytest.approx((ramp[16] + ramp[17]) / 2, abs=1e-9)
+    print("the same alternation far from the flip, and the same ramp inverted, still fail")
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_threshold(ramp, np.array([int(c) for c in "010010010000000000011111"]))
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_threshold(ramp, 1 - decisions)
+
+
 def test_aperture_from_a_known_flip():
     delays = np.arange(-60e-12, 100e-12 + 1e-15, 4e-12)
     assert ch.aperture_delay(delays, (delays < 21e-12).astype(int)) == pytest.approx(22e-12, abs=1e-15)

@@ -123,6 +123,9 @@ Longer runs are make targets outside CI:
 | `make quadrants` | the data interpolator's code once round all 64 codes and back at ss_cold and ff_cold with the divider and deserializers attached: clock edges a word, word boundary and shortest clock pulses (DR10) |
 | `make mismatch` | the equaliser schematic and data slicer d0 with mismatch, 10 samples at tt and ss_cold, trimmed by the logic's search on the model, residual offset against 12 mV (DR9) |
 | `make crossings` | the front end at ss_cold on PRBS7 at full and a quarter of the swing, at the tap code and at code 0: each path's crossings and each stage's compression (IR4) |
+| `make fingers-check` | Magic's per-finger netlist of the equaliser against the merged one at the operating point, every device's current within 0.1 % (also part of `make test`) |
+| `make mismatch-gain` | the gain calibration over 50 mismatch dies of the extracted equaliser at tt and ss_cold, b/a, boost and DC gain after it (ER4) |
+| `make wiring` | the equaliser on Magic's RC extraction against capacitance only at tt and ff_hot, at the reset gain code and after each netlist's own gain calibration, and the supply drop to every tail (ER1) |
 
 ### Crossed corners
 

@@ -194,3 +194,4 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The model bench stopped at ff_cold on a curve beyond the pads' reach.** The static-curve run refused the tap path's curve at tap codes 5 and 8 as turning back by 1.0 to 1.3 mV at -0.39 to -0.44 V on the pads, where the pads never go on PRBS7 (their peak is 0.36 V). Halving the run's largest step left it unchanged, so it is the difference of two compressed curves and not the integration. The turn-back is now refused only between -0.36 and +0.36 V, and beyond that the map is held flat outward from zero (`model/large_signal.py`, tests in `tests/test_model_large_signal.py`). The model bench then trains at ff_cold (eye 159.1 mV).
 - **The characterisation's operating points failed on the merged equaliser.** With the gain trim and step source drawn, gmin stepping overflowed a resistor's model (the dump-gate divider) at some tap codes at tt and met a singular matrix at cmsense in the gain sweep at ss_hot and ff_hot, and the pulse's transient stopped on its first step at ss_cold and the static-curve run at ff_cold, each blamed on a tap bit's B source (floor of vcode's level). The small-signal and gain-sweep decks now drive every tap and gain bit from a source of its own with alters, find their operating points by source stepping (the transfer agreed with the gmin-stepping result within 1e-5 at tt), and run the pulse first from the start point. The static-curve run drives each tap bit with its own PWL source. A singular matrix that source stepping steps past and reports completed is accepted as one inside gmin stepping already was. The model bench then trains at all five corners.
 - **The front-end timing run stopped at ff_cold on the equaliser with the lock sized by area.** Newton missed from the nodesets, and dynamic gmin stepping drove a kit poly resistor's body past the range of its exponent, which ngspice reports as an error before it goes on to true gmin and source stepping. The timing deck now sets `gminsteps=0`, so a miss goes straight to source stepping, which finds the point in one pass (52 CPU s for the run). The other corners find it by Newton and are unchanged.
+- **The slicer characterisation stopped at ff_hot in CI run R11** with 'output inverted'. On the fine ramp at trim code -48 the decisions read 000000000000010010011111: the slicer alternates within four ramp steps (about 5 mV) of its threshold, a memory of its last decision, and the check counted those four as strays against a limit of two. The check now leaves out decisions within four steps of the counted flip, which still fails an inverted output or strays far from the flip, and a test holds the R11 pattern. The slicer's memory near threshold at ff_hot is a circuit finding for the slicer's own page, not mended here.
