@@ -15,24 +15,27 @@ hodretimer is the receive lane of a retimer for a pluggable optical module, on S
 
 ## Results
 
-The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code. Every figure below comes from one run, R10: `.ci/run` on a clean clone of commit 739f467 with an empty HOME, 2026-12-22, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole; both ended in SIGNOFF PASS. The block pages and the design review also name R9, the same command on a clean clone of commit d87a7c3 on 2026-12-21, before the logic's timing repairs and the hand-off flops' change. "Open" would mean a row standing in `signoff/pending`; none of the rows above does. `signoff/pending` holds three findings outside this table: tap_delay_crossed (see Crossed corners below), and slicer_offset_dr9 and chain_gain_mismatch from the mismatch run of design-review item DR9. R10 simulated the equaliser's transistors each as one finger of its summed width. They are now simulated as drawn (design-review item ER3), and the equaliser's page has the equaliser bench's figures since that change.
+The equaliser is drawn, and every figure that involves it is taken on its extracted netlist ("extracted" below); the other blocks are simulated from their schematics. The model figures come from the lane model built from the same corner's block runs, with each equaliser path through its static curve at the lane's swing and each transition delayed as a front-end run with clocked slicers measured it, trained by the logic and training code, whose first step is the equaliser's gain calibration. Every figure in the table below comes from one run, R12: `.ci/run` on a clean clone of commit a3d878b with an empty HOME, 2026-12-23, which runs `signoff run signoff/equalizer.toml` and `signoff run signoff/rx.toml` whole (verdicts below the table). The equaliser in R12 has every transistor simulated as drawn, the gain lock sized by area, the supply straps and the drawn matching of the design review's items ER1 to ER6, ER12 and ER13. The run before it, R11 (commit 847057e), stopped at ff_hot in the slicer's characterisation, and its failure note is in doc/failures.md. "Open" would mean a row standing in `signoff/pending`; none of the rows in this table does. `signoff/pending` holds the findings that are still open outside it: tap_delay_crossed, slicer_offset_dr9, the supply's remaining ground and wiring-resistance misses (equalizer_supply_er1_er2), the tap DAC's centroid and the other matching details not drawn yet (equalizer_matching_er5_er6), and the gain lock's reach above code 47 (cal_lock_top_codes).
 
 | Row | Limit | Typical | Worst of five corners | Source | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane on trained codes | 0 | 0 | 0 at every corner | extracted equaliser, lane bench | met |
 | Bits compared | at least 254 | 256 | 256 at every corner | extracted equaliser, lane bench | met |
-| Eye height at the slicer input | at least 50 mVppd | 179 mV | 148 mV (ff_hot) | extracted equaliser, lane bench | met |
-| Eye width at the slicer input (tt) | at least 0.45 UI | 0.85 UI | | extracted equaliser, lane bench | met |
-| Energy (tt) | at most 60 pJ/b | 22.1 pJ/b | | extracted equaliser, lane bench | met |
-| Model against transistors, eye height | at most 20 % | 3.2 % | 4.4 % (ff_cold) | model and extracted equaliser, lane bench | met |
-| Model against transistors, zero-crossing time (the project's own row), worst median over the runs before a transition | within ±10 ps | -3.3 ps | +6.1 ps (ff_hot) | model and extracted equaliser, lane bench | met |
+| Eye height at the slicer input | at least 50 mVppd | 174 mV | 149 mV (ff_hot) | extracted equaliser, lane bench | met |
+| Eye width at the slicer input (tt) | at least 0.45 UI | 0.86 UI | | extracted equaliser, lane bench | met |
+| Energy (tt) | at most 60 pJ/b | 21.4 pJ/b | | extracted equaliser, lane bench | met |
+| Model against transistors, eye height | at most 20 % | 2.7 % | 4.4 % (ss_cold) | model and extracted equaliser, lane bench | met |
+| Model against transistors, zero-crossing time (the project's own row), worst median over the runs before a transition | within ±10 ps | -4.6 ps | -6.6 ps (ff_cold) | model and extracted equaliser, lane bench | met |
 | Training on the nominal channel | passes | passed | passed at every corner | model, model bench | met |
-| CDR lock from 16 phases at ±200 ppm, 40 µs runs | under 20 µs | 1.58 µs | 1.92 µs (ff_hot) | model, model bench | met |
-| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.49 UI | 0.39 UI (ff_cold) | model estimate, model bench | met |
-| Eye height, peak distortion (stretch) | at least 50 mVppd | 172 mV | 130 mV (ff_hot) | model, model bench | met |
-| Boost at 800 MHz, tap code 0 | under 2 dB | 0.69 dB | 1.01 dB (ss_cold) | extracted, equaliser bench | met |
-| Boost at 800 MHz, tap code 31 | at least 14 dB | 26.9 dB | 21.5 dB (ff_hot) | extracted, equaliser bench, in both configurations | met |
-| Tap delay after trim | 0.85 to 1.15 UI | 0.992 UI | 1.034 UI (ss_hot) | extracted, equaliser bench | met |
+| CDR lock from 16 phases at ±200 ppm, 40 µs runs | under 20 µs | 1.73 µs | 1.83 µs (ss_hot) | model, model bench | met |
+| Timing margin at 1e-12, 5 mV rms and 10 ps rms (stretch) | at least 0.2 UI | 0.50 UI | 0.43 UI (ff_cold) | model estimate, model bench | met |
+| Eye height, peak distortion (stretch) | at least 50 mVppd | 163 mV | 127 mV (ff_hot) | model, model bench | met |
+| Boost at 800 MHz, tap code 0 | under 2 dB | 0.41 dB | 0.59 dB (ss_cold) | extracted, equaliser bench | met |
+| Boost at 800 MHz, tap code 31, reset gain code | at least 14 dB | 21.3 dB | 14.5 dB (ff_cold) | extracted, equaliser bench, in both configurations | met |
+| Tap delay after trim | 0.85 to 1.15 UI | 1.065 UI | 1.065 UI (tt) | extracted, equaliser bench | met |
+| b/a at tap code 31 after the gain calibration (the project's own row), 20 dies | 0.70 to 0.98 | | 0.849 to 0.921 (ss_cold) | extracted, calibration bench | met |
+| Boost at tap code 31 after the gain calibration (the project's own row), 20 dies | at least 14 dB | | 19.3 dB (ss_cold) | extracted, calibration bench | met |
+| Least DC gain over tap codes after the gain calibration (the project's own row), 20 dies | above 0 | | 0.063 (ss_cold) | extracted, calibration bench | met |
 | Equaliser DRC and LVS | clean | clean | | extracted, `signoff run signoff/equalizer.toml` | met (SIGNOFF PASS) |
 | Slicer offset after trim, 20 samples | within 12 mV | -1.6 to 0.8 mV | 2.4 mV (ff_cold) | schematic, slicer bench | met |
 | Interpolator monotonic over 64 codes | yes | yes | yes | schematic, interpolator bench | met |
@@ -42,11 +45,11 @@ The equaliser is drawn, and every figure that involves it is taken on its extrac
 | Logic bench failures | 0 | 0 | | logic bench | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | logic bench | met |
 | Unreachable channel reported | yes | yes | | logic bench | met |
-| Logic setup slack, slow and fast corners, 5 % derate | at least 0 | | 0.156 ns (slow) | routed logic, `make flow` on b145e8e | met |
-| Logic hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.125 ns (fast) | routed logic, `make flow` on b145e8e | met |
+| Logic setup slack, slow and fast corners, 5 % derate | at least 0 | | 0.156 ns (slow) | routed logic, flow bench | met |
+| Logic hold slack, slow and fast corners, 5 % derate | at least 0 | | 0.125 ns (fast) | routed logic, flow bench | met |
 | Logic routing and antenna violations | 0 | | 0 | routed logic, flow bench | met |
 
-Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R10: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
+Each lane run carries 299 bits and compares every bit of 16 whole words sent after the first 40, on the tap, phase and slicer trims that the logic found on the model at the same corner. A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a transient. The timing margin is an estimate from the model's statistical eye, with 5 mV rms noise and 10 ps rms random jitter, read at the loop's settled point with its dither. The planted faults are all caught in R12: equalizer_tap_polarity (boost_max), interpolator_quadrant (cdr_lock) and loop_filter_sign (logic_failures) in signoff/rx.toml, and layout_cal_switch_gates (LVS) in signoff/equalizer.toml.
 
 Other figures measured on the way:
 
@@ -54,7 +57,7 @@ Other figures measured on the way:
 |---|---|---|
 | Channel SDD21 at 800 MHz, pads included | -14.01 dB | channel model, `make channel` |
 | Channel pulse response against the FFT of SDD21 | within 0.05 % of the peak | channel model, `make channel` |
-| Equaliser cell | 482.9 x 71.6 µm, 34,596 µm² | layout, R10 |
+| Equaliser cell | 630.8 x 130.5 µm, 82,328 µm² | layout, R12 |
 | Routed logic | 9,301 cells in a 227,718 µm² core (7,420 in 186,026 µm² before the gain calibration, R10) | OpenROAD flow, `make flow` on b145e8e |
 | Chain node capacitance, c1 to c10 | 19.8 to 21.1 fF, 0.7 fF between p and n | extracted, `signoff extract layout/extract.toml equalizer` |
 | Equaliser output capacitance, outp and outn | 35.6 and 35.5 fF | extracted, the same extraction |
@@ -66,15 +69,15 @@ Other figures measured on the way:
 | Loop latency, code change to moved clock edge plus the deserializer's word | 13.07 ns at tt, 13.07 to 14.35 ns, 2 words at every corner | schematic interpolator, characterisation, R10 |
 | Baseline wander of the coupling capacitors over PRBS7's longest run | 0.06 to 0.08 mV | model bench, R10 |
 | Settled point against the eye centre | -0.003 UI at tt, -0.038 to +0.025 UI over the corners | model, model bench, R10 |
-| Supply ripple at the die (DR4 budget 20 mVpp) | 14.1 mVpp at tt, 13.0 to 15.9 mVpp over the corners | extracted equaliser, lane bench, R10 |
+| Supply ripple at the die (DR4 budget 20 mVpp) | 14.3 mVpp at tt, at most 15.7 mVpp (ss_hot) | extracted equaliser, lane bench, R12 |
 | Mean differential voltage at the pad, whole PRBS7 periods (DR1, at most 5 mV) | 2.6 to 3.2 mV | extracted equaliser, lane bench, R10 |
 | Worst hand-off slack, retimers to word (DR12) | 185 ps (ss_cold), 190 ps (ff_cold), 166 ps (ss_cold, 400 ps clock-to-Q), 225 ps or more at the crossed corners | schematic, `make handoff`, `make handoff-fast` and the crossed corners, 64 samples a stream, 2026-12-22 |
 | Interpolator code round all 64 codes and back, one step a word, divider and deserializers attached (DR10) | 8 clock edges in every word, 129 words on their boundary, shortest clock pulse 540.6 ps (ff_cold), at ss_cold and ff_cold | schematic, `make quadrants`, 2026-12-22 |
 | Slicer d0 offset after the logic's trim, equaliser and slicer with mismatch (DR9) | -2.5 to +5.4 mV at tt, -12.4 to +11.0 mV at ss_cold (misses 12 mV in one sample); -8.6 to +9.9 mV on the transistors at the trained trims | schematic offsets and model search, `make mismatch`, 10 samples at tt and ss_cold |
-| Equaliser current | 8.19 mA at tt, 5.83 (ss_cold) to 13.21 mA (ff_hot) (8 mA budget) | equaliser bench with the transistors as drawn, in the equaliser's page |
-| CPU time, lane bench a corner (budget 15 min) | 6.8 to 8.2 min (7.2 at tt) | R10 |
-| CPU time, model bench a corner (budget 5 min) | 2.8 to 3.2 min | R10 |
-| CPU time, flow bench (about 10 min planned) | 15.5 min | R10 |
+| Equaliser current | 9.17 mA at tt, 6.72 (ss_cold) to 14.79 mA (ff_hot) (8 mA budget) | extracted, equaliser bench, run E1 in the equaliser's page |
+| CPU time, lane bench a corner (budget 15 min) | 12.8 to 13.1 min (12.8 at tt) | R12 |
+| CPU time, model bench a corner (budget 5 min) | 5.7 to 6.3 min, over its budget since the gain sweep joined the characterisation | R12 |
+| CPU time, flow bench (about 10 min planned) | 24.0 min | R12 |
 | CPU time, interpolator bench a corner (budget 4 min) | 0.9 min | R10 |
 | CPU time, the whole of CI (budget 200 min) | 102.6 min, 28 minutes of wall time on 8 cores | R10 |
 | Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R10 |
