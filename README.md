@@ -79,7 +79,7 @@ Other figures measured on the way:
 | CPU time, model bench a corner (budget 5 min) | 5.7 to 6.3 min, over its budget since the gain sweep joined the characterisation | R12 |
 | CPU time, flow bench (about 10 min planned) | 24.0 min | R12 |
 | CPU time, interpolator bench a corner (budget 4 min) | 0.9 min | R10 |
-| CPU time, the whole of CI (budget 200 min) | 102.6 min, 28 minutes of wall time on 8 cores | R10 |
+| CPU time, the whole of CI (budget 200 min) | 182.7 min, 50.5 minutes of wall time on 8 cores; both configurations SIGNOFF PASS | R12 |
 | Interpolator current | 3.6 mA at tt, 3.0 to 5.1 mA over corners | schematic, interpolator bench, R10 |
 | Equaliser paths at 0.36 V on the pads, output over the small-signal line | tap path 0.51 (tap 2) to 0.83 (tap 31) at tt, 0.42 to 0.94 over the corners; main path 0.97 to 0.98 | extracted, characterisation in the model bench, R10 |
 
