@@ -139,17 +139,16 @@ def figures(devices, voltages, supply, instance="x1"):
 
 
 def deck(header, netlist, vdd, delay_code, gain_code=lane_codes.GAIN_RESET):
-    bits = lambda code, count: [(code >> bit) & 1 for bit in reversed(range(count))]  # noqa: E731
     lines = ["Equaliser supply drop at the operating point", f".include {header}", f".include {netlist}",
              f"vsup vdd 0 {vdd}", "iref vdd ref 50u", "rref vdd ref 1meg",
              f"vinp src 0 {0.694 * vdd:.6g}", "rinp src inp 50", "rinn src inn 50"]
 
     # Tap code 31 draws the most DAC current through the tap pair
     codes = {"cal": 0, "calstep": 0, "calneg": 0}
-    codes.update({f"tap{4 - i}": bit for i, bit in enumerate(bits(TAP_CODE, 5))})
-    codes.update({f"delay{3 - i}": bit for i, bit in enumerate(bits(delay_code, 4))})
+    codes.update({f"tap{4 - i}": bit for i, bit in enumerate(lane_codes.bits(TAP_CODE, 5))})
+    codes.update({f"delay{3 - i}": bit for i, bit in enumerate(lane_codes.bits(delay_code, 4))})
     codes.update({f"degen{bit}": 0 for bit in range(3)})
-    codes.update({f"gain{5 - i}": bit for i, bit in enumerate(bits(gain_code, 6))})
+    codes.update({f"gain{5 - i}": bit for i, bit in enumerate(lane_codes.bits(gain_code, 6))})
     for name, bit in codes.items():
         lines.append(f"v{name} {name} 0 {vdd * bit:.6g}")
     lines += ["x1 inp inn outp outn cal calstep calneg tap4 tap3 tap2 tap1 tap0 delay3 delay2 delay1 delay0 "

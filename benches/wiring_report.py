@@ -52,6 +52,11 @@ def compare(resistance, capacitance, ba="ba_ratio_max", boost="boost_max_db"):
     return ba_error, boost_error, abs(ba_error) <= BA_BOUND and abs(boost_error) <= BOOST_BOUND_DB
 
 
+def verdict(corner, within, when):
+    return (f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and "
+            f"{BOOST_BOUND_DB:.0f} dB {when}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="build folder holding the rc and c runs of signoff sim")
@@ -75,8 +80,7 @@ def main():
                   f"average, {drop['chain_ground_worst_mv']:+.2f} mV at worst, tap DAC {drop['dac_ground_mv']:+.2f} mV")
             print(f"wiring {corner}: worst tail {drop['tail_rise_max_mv']:.2f} mV above the vss pin, "
                   f"worst vdd piece {drop['vdd_drop_max_mv']:.1f} mV below the vdd pin")
-            print(f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and "
-                  f"{BOOST_BOUND_DB:.0f} dB at the reset gain code")
+            print(verdict(corner, within, "at the reset gain code"))
 
             # Compare again after each netlist's own gain calibration
             rc_cal = read_figures(folder / "rc/spec/equalizer_cal" / corner / "command.log", CALIBRATED)
@@ -87,8 +91,7 @@ def main():
                   f"{c_cal['gain_code']:.0f} capacitance only, b/a at tap code 31 {rc_cal['ba_tap31']:.3f} and "
                   f"{c_cal['ba_tap31']:.3f} ({100 * ba_error:+.1f} %), boost {rc_cal['boost_tap31_db']:.2f} and "
                   f"{c_cal['boost_tap31_db']:.2f} dB ({boost_error:+.2f} dB)")
-            print(f"wiring {corner}: {'within' if within else 'OUTSIDE'} {100 * BA_BOUND:.0f} % and "
-                  f"{BOOST_BOUND_DB:.0f} dB after calibration")
+            print(verdict(corner, within, "after calibration"))
     except ReportError as error:
         print(f"wiring_report: {error}", file=sys.stderr)
         return 1
