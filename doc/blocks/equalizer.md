@@ -38,7 +38,7 @@ One delay step is about 0.04 UI. The figures come from the delay-code sweep (ben
 
 The degeneration code switches poly resistors across the main pair's degeneration resistor, each step raising the main gain. At tt the main DC gain a rises from 0.75 at degen 000 to 1.09 at degen 111. A higher degen code lowers b/a and the boost at every tap code, and it narrows the input range over which the main pair stays linear. It also weakens the peaking that offsets the output pole, so at degen 111 the response at tap code 0 falls by 0.3 dB at 800 MHz. The figures below are at degen 000.
 
-When cal is 1, transmission gates disconnect the internal input from inp and inn and tie it to the midpoint of two 22 kohm resistors across the pads. The main pair and the delay chain then see the same common mode, so offset calibration includes the offsets of the chain and of the tap pair. With cal at 1 the differential gain from the pads falls below 1e-5 up to 800 MHz.
+When cal is 1, transmission gates disconnect the internal input from inp and inn and tie it to the midpoint of two 22 kohm resistors across the pads. The main pair and the delay chain then see the same common mode, so offset calibration includes the offsets of the chain and of the tap pair. With cal at 1, the schematic's differential gain from the pads to the output stays below 1e-5 up to 800 MHz (2.2e-6 at 800 MHz). The drawn block does not hold that figure. Its wiring couples each pad to the internal input across the open gates, 3.35 fF from inp to sigp and from inn to sign in the extraction, and the internal input is held only through the step resistors and the common-mode divider. The extracted gain from the pads is therefore 2.9e-4 at 1 MHz, 7.9e-3 at 100 MHz and 1.0e-2 (-40 dB) at 800 MHz. The leak is a zero-mean fraction of the data on the pads. The lane and model benches take the cal path's readings as operating points with no data at the pads (lane/characterise.py), so no run measures what the leak does to a search made while data arrives. These figures come from run I1, a scratch AC run at tt on commit fcab58f and not a project bench, made once on signoff's schematic netlist and once on the extracted netlist (build/extracted/equalizer_merged.spice). Its conditions: the pads fed from a 100 ohm differential source through 100 nF coupling capacitors, with 200 fF on each pad and rx_termination across them; cal 1, calstep and calneg 0, tap code 0, gain code 32, delay code 5 and degen code 0, each code pin driven from a rail through 1 kohm; 50 µA into iref; and the output loaded with the lane's 30 fF bus and its four slicers.
 
 ## Measured figures
 
